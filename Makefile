@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV ?= .venv
+BIN := $(VENV)/bin
+LOCK ?= ../shared/lock
+
+CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
+
+.PHONY: all layout test pytest signoff lock clean
+
+all: layout
+
+$(BIN)/rudder: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+layout: $(GDS)
+
+build/gds/%.gds: $(SOURCES) $(BIN)/rudder
+	$(BIN)/rudder layout $* --out build/gds
+
+test: all
+	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \
+	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/pump.toml; status=$$?; \
+	echo "step signoff pump: $$(( $$(date +%s) - start )) s"; exit $$status
+
+lock:
+	cp $(LOCK)/signoff/pump.limits.toml $(LOCK)/signoff/osc.limits.toml signoff/
+
+clean:
+	rm -rf build

@@ -1,0 +1,287 @@
+import math
+
+import numpy as np
+import laygo2.object as lo
+
+from .tech import DEVICES, RULES as R, ParameterError, count, nm, snap
+
+PITCH_X = 460
+PITCH_Y = 340
+
+
+class Drawing:
+    """Native elements and pins of one template instance, in the template's own nm."""
+
+    def __init__(self):
+        self.elements = {}
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle {x0} {y0} {x1} {y1}")
+        shape = lo.Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, purpose])
+        self.elements[f"{layer}{len(self.elements)}"] = shape
+        return shape
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.pins[net] = lo.Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net)
+
+
+def _params(params, allowed, required):
+    if not isinstance(params, dict):
+        raise ParameterError(f"template parameters {params!r} are not a table")
+    unknown = sorted(set(params) - set(allowed))
+    if unknown:
+        raise ParameterError(f"unknown template parameter {', '.join(unknown)}; known: {', '.join(sorted(allowed))}")
+    missing = [key for key in required if key not in params]
+    if missing:
+        raise ParameterError(f"template parameter {', '.join(missing)} is missing")
+    return {key: params.get(key, default) for key, default in allowed.items()}
+
+
+def _contact_rows(low, high, size, space, margin):
+    """Centres of contacts in a row between low and high, kept margin from both ends."""
+    room = high - low - 2 * margin
+    if room < size:
+        raise ParameterError(f"{high - low} nm leaves no room for a {size} nm contact")
+    n = 1 + (room - size) // (size + space)
+    span = n * size + (n - 1) * space
+    start = snap(low + (high - low - span) / 2)
+    return [start + size // 2 + k * (size + space) for k in range(n)]
+
+
+def mos_geometry(params):
+    """Coordinates of a multi-finger transistor; every routed bar lies on a met1 track."""
+    p = _params(params, {"device": None, "w": None, "l": None, "nf": 1}, ["device", "w"])
+    device = p["device"]
+    if device not in DEVICES:
+        raise ParameterError(f"device {device!r} has no template; known: {', '.join(DEVICES)}")
+    spec = DEVICES[device]
+    w = nm(p["w"], "w")
+    l = nm(p["l"], "l") if p["l"] is not None else spec["l_min"]
+    nf = count(p["nf"], "nf")
+    if w < spec["w_min"]:
+        raise ParameterError(f"{device} w = {w / 1000:g} um is under the model minimum of {spec['w_min'] / 1000:g} um")
+    if l < spec["l_min"]:
+        raise ParameterError(f"{device} l = {l / 1000:g} um is under the model minimum of {spec['l_min'] / 1000:g} um")
+    pitch = PITCH_X * math.ceil((l + 2 * 155) / PITCH_X)
+    gates = [(i + 1) * pitch for i in range(nf)]
+    columns = [gates[0] - pitch // 2 + j * pitch for j in range(nf + 1)]
+    half = R["licon"] // 2
+    source = PITCH_Y
+    diff_x = (columns[0] - half - 70, columns[-1] + half + 70)
+    diff_y = (source + PITCH_Y, source + PITCH_Y + w)
+    rows = _contact_rows(diff_y[0], diff_y[1], R["licon"], R["licon_space"], R["diff_licon"])
+    drain = PITCH_Y * round((diff_y[0] + w / 2) / PITCH_Y)
+    drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
+    gate_track = PITCH_Y * math.ceil(max(diff_y[1] + 305, drain + 2 * PITCH_Y) / PITCH_Y)
+    return {
+        "device": device, "polarity": spec["polarity"], "lvt": spec["lvt"], "w": w, "l": l, "nf": nf,
+        "pitch": pitch, "gates": gates, "columns": columns, "diff_x": diff_x, "diff_y": diff_y,
+        "rows": rows, "source": source, "drain": drain, "gate": gate_track,
+        "bbox": ((0, 0), ((nf + 1) * pitch, gate_track + PITCH_Y)),
+    }
+
+
+def draw_mos(params):
+    g = mos_geometry(params)
+    d = Drawing()
+    half, w, l = R["licon"] // 2, g["w"], g["l"]
+    x0, x1 = g["diff_x"]
+    y0, y1 = g["diff_y"]
+    sources, drains = g["columns"][0::2], g["columns"][1::2]
+
+    # diffusion, implant and threshold layers
+    d.rect("diff", x0, y0, x1, y1)
+    implant = "nsdm" if g["polarity"] == "n" else "psdm"
+    d.rect(implant, x0 - R["implant_diff"], y0 - R["implant_diff"], x1 + R["implant_diff"], y1 + R["implant_diff"])
+    if g["lvt"]:
+        d.rect("lvtn", x0 - R["lvtn_gate"], y0 - R["lvtn_gate"], x1 + R["lvtn_gate"], y1 + R["lvtn_gate"])
+    if g["polarity"] == "p":
+        d.rect("nwell", x0 - R["nwell_pdiff"], y0 - R["nwell_pdiff"], x1 + R["nwell_pdiff"], y1 + R["nwell_pdiff"])
+
+    # gates and their contact bar
+    # poly contacts sit on the gate track, so two devices mirrored about it share one bar
+    bar_y = (g["gate"] - half, g["gate"] + half)
+    for x in g["gates"]:
+        d.rect("poly", x - l // 2, y0 - R["poly_endcap"], x + l // 2, bar_y[0] - R["poly_licon_end"])
+        d.rect("licon", x - half, bar_y[0], x + half, bar_y[1])
+        d.rect("mcon", x - half, bar_y[0], x + half, bar_y[1])
+    gx0, gx1 = g["gates"][0] - half, g["gates"][-1] + half
+    d.rect("poly", gx0 - R["poly_licon_end"], bar_y[0] - R["poly_licon_end"], gx1 + R["poly_licon_end"], bar_y[1] + R["poly_licon_end"])
+    d.rect("npc", gx0 - R["npc_licon"], bar_y[0] - R["npc_licon"], gx1 + R["npc_licon"], bar_y[1] + R["npc_licon"])
+    d.rect("li", gx0 - R["li_licon_end"], bar_y[0], gx1 + R["li_licon_end"], bar_y[1])
+
+    # source and drain columns
+    top = g["rows"][-1] + half + R["li_licon_end"]
+    bottom = g["rows"][0] - half - R["li_licon_end"]
+    for x in g["columns"]:
+        for y in g["rows"]:
+            d.rect("licon", x - half, y - half, x + half, y + half)
+        if x in sources:
+            d.rect("li", x - half, g["source"] - half, x + half, top)
+            d.rect("mcon", x - half, g["source"] - half, x + half, g["source"] + half)
+        else:
+            d.rect("li", x - half, min(bottom, g["drain"] - half), x + half, max(top, g["drain"] + half))
+            d.rect("mcon", x - half, g["drain"] - half, x + half, g["drain"] + half)
+    d.rect("li", sources[0] - half, g["source"] - half, sources[-1] + half, g["source"] + half)
+
+    # met1 bars, full width so each meets the area rule
+    ends = g["columns"][0] - half - R["met1_mcon_end"], g["columns"][-1] + half + R["met1_mcon_end"]
+    reach = half + R["met1_mcon"]
+    for net, y in (("S", g["source"]), ("D", g["drain"]), ("G", g["gate"])):
+        d.rect("met1", ends[0], y - reach, ends[1], y + reach)
+        d.pin(net, "met1", ends[0], y - reach, ends[1], y + reach)
+    return d, g["bbox"]
+
+
+def tap_geometry(params):
+    p = _params(params, {"kind": None, "n": 2}, ["kind"])
+    if p["kind"] not in ("ptap", "ntap"):
+        raise ParameterError(f"tap kind {p['kind']!r} is neither ptap nor ntap")
+    n = count(p["n"], "n")
+    if n < 2:
+        raise ParameterError(f"a tap of {n} pitch is too short for the met1 area rule; use n >= 2")
+    return {"kind": p["kind"], "n": n, "columns": [PITCH_X // 2 + k * PITCH_X for k in range(n)],
+            "track": PITCH_Y, "bbox": ((0, 0), (n * PITCH_X, 2 * PITCH_Y))}
+
+
+def draw_tap(params):
+    g = tap_geometry(params)
+    d = Drawing()
+    half = R["licon"] // 2
+    x0, x1 = 75, g["n"] * PITCH_X - 75
+    y = g["track"]
+    y0, y1 = y - half - R["tap_licon"], y + half + R["tap_licon"]
+    d.rect("tap", x0, y0, x1, y1)
+    implant = "psdm" if g["kind"] == "ptap" else "nsdm"
+    d.rect(implant, x0 - R["implant_diff"], y0 - R["implant_diff"], x1 + R["implant_diff"], y1 + R["implant_diff"])
+    if g["kind"] == "ntap":
+        d.rect("nwell", x0 - R["nwell_ntap"], y0 - R["nwell_ntap"], x1 + R["nwell_ntap"], y1 + R["nwell_ntap"])
+    for x in g["columns"]:
+        d.rect("licon", x - half, y - half, x + half, y + half)
+        d.rect("mcon", x - half, y - half, x + half, y + half)
+    c0, c1 = g["columns"][0], g["columns"][-1]
+    d.rect("li", c0 - half - R["li_licon_end"], y - half, c1 + half + R["li_licon_end"], y + half)
+    reach = half + R["met1_mcon"]
+    d.rect("met1", c0 - half - R["met1_mcon_end"], y - reach, c1 + half + R["met1_mcon_end"], y + reach)
+    d.pin("T", "met1", c0 - half - R["met1_mcon_end"], y - reach, c1 + half + R["met1_mcon_end"], y + reach)
+    return d, g["bbox"]
+
+
+# each cut: (cut layer, size, lower metal, lower enclosure (side, end), upper metal, upper enclosure, pad area floor)
+CUTS = {
+    "mcon": ("mcon", 170, "li", (0, 80), "met1", (30, 60)),
+    "via1": ("via1", 150, "met1", (55, 85), "met2", (55, 85)),
+    "via2": ("via2", 200, "met2", (40, 85), "met3", (65, 65)),
+    "via3": ("via3", 200, "met3", (60, 90), "met4", (65, 65)),
+}
+AREA = {"li": R["li_area"], "met1": R["met1_area"], "met2": R["met2_area"], "met3": R["met3_area"], "met4": R["met4_area"]}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+
+
+def _pad(size, side, end, area):
+    """A pad (x, y) that holds the cut with side and end enclosure and meets the area rule."""
+    x, y = size + 2 * end, size + 2 * side
+    if x * y <= area:
+        side = 10 * math.ceil(math.sqrt(area) / 10)
+        while max(x, side) * max(y, side) <= area:
+            side += 10
+        x, y = max(x, side), max(y, side)
+    return x, y
+
+
+def via_geometry(params):
+    p = _params(params, {"bottom": None, "top": None}, ["bottom", "top"])
+    if p["bottom"] not in STACK or p["top"] not in STACK:
+        raise ParameterError(f"via stack {p['bottom']!r} to {p['top']!r}: layers are {', '.join(STACK)}")
+    low, high = STACK.index(p["bottom"]), STACK.index(p["top"])
+    if high <= low:
+        raise ParameterError(f"via stack {p['bottom']} to {p['top']} does not go up")
+    cuts = [name for name, spec in CUTS.items() if low <= STACK.index(spec[2]) < high]
+    pads = {}
+    for name in cuts:
+        cut, size, lower, lower_enc, upper, upper_enc = CUTS[name]
+        for layer, enc in ((lower, lower_enc), (upper, upper_enc)):
+            x, y = _pad(size, enc[0], enc[1], AREA[layer])
+            old = pads.get(layer, (0, 0))
+            pads[layer] = (max(old[0], x), max(old[1], y))
+    size = max(max(pad) for pad in pads.values())
+    return {"cuts": cuts, "pads": pads, "bbox": ((-size // 2, -size // 2), (size // 2, size // 2))}
+
+
+def draw_via(params):
+    g = via_geometry(params)
+    d = Drawing()
+    for name in g["cuts"]:
+        cut, size = CUTS[name][0], CUTS[name][1]
+        d.rect(cut, -size // 2, -size // 2, size // 2, size // 2)
+    for layer, (x, y) in g["pads"].items():
+        d.rect(layer, -x // 2, -y // 2, x // 2, y // 2)
+    top = params["top"]
+    x, y = g["pads"][top]
+    d.pin("T", top, -x // 2, -y // 2, x // 2, y // 2)
+    return d, g["bbox"]
+
+
+def mim_geometry(params):
+    p = _params(params, {"w": 20.0, "l": 20.0, "via_pitch": 1.0}, [])
+    w, l, via_pitch = nm(p["w"], "w"), nm(p["l"], "l"), nm(p["via_pitch"], "via_pitch")
+    if min(w, l) < R["capm_width"]:
+        raise ParameterError(f"cap_mim_m3_1 {w / 1000:g} by {l / 1000:g} um is under the 1 um capm width")
+    if max(w, l) > 30000:
+        raise ParameterError(f"cap_mim_m3_1 {w / 1000:g} by {l / 1000:g} um is over 30 um on a side")
+    if via_pitch < R["via3"] + R["via3_space"]:
+        raise ParameterError(f"via3 pitch {via_pitch} nm is under {R['via3'] + R['via3_space']} nm")
+    inset = R["capm_via3"] + 200
+    edge = R["met3_capm"]
+    xs = _contact_rows(edge, edge + w, R["via3"], via_pitch - R["via3"], inset)
+    ys = _contact_rows(edge, edge + l, R["via3"], via_pitch - R["via3"], inset)
+    return {"w": w, "l": l, "edge": edge, "vias": (xs, ys), "bbox": ((0, 0), (w + 2 * edge, l + 2 * edge))}
+
+
+def draw_mim(params):
+    """One cap_mim_m3_1: capm on its met3 bottom plate, via3 from capm to the met4 top plate."""
+    g = mim_geometry(params)
+    d = Drawing()
+    w, l, edge = g["w"], g["l"], g["edge"]
+    d.rect("met3", 0, 0, w + 2 * edge, l + 2 * edge)
+    d.rect("capm", edge, edge, edge + w, edge + l)
+    half = R["via3"] // 2
+    xs, ys = g["vias"]
+    for x in xs:
+        for y in ys:
+            d.rect("via3", x - half, y - half, x + half, y + half)
+    m4 = half + R["met4_via3"]
+    d.rect("met4", xs[0] - m4, ys[0] - m4, xs[-1] + m4, ys[-1] + m4)
+    d.pin("TOP", "met4", xs[0] - m4, ys[0] - m4, xs[-1] + m4, ys[-1] + m4)
+    d.pin("BOT", "met3", 0, 0, w + 2 * edge, l + 2 * edge)
+    return d, g["bbox"]
+
+
+def template(name, draw):
+    """A laygo2 template whose shapes come from draw(params)."""
+
+    def bbox(params):
+        return np.array(draw(params)[1])
+
+    def pins(params):
+        return draw(params)[0].pins
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        drawing, box = draw(params)
+        box = np.array(box)
+        return lo.VirtualInstance(name=name, libname="rudder", cellname=f"{template_name}", xy=np.array([0, 0]),
+                                  native_elements=drawing.elements, shape=shape, pitch=pitch,
+                                  transform=transform, unit_size=box[1] - box[0], pins=drawing.pins, params=params)
+
+    template_name = name
+    return lo.template.UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+TEMPLATES = {
+    "mos": template("mos", draw_mos),
+    "tap": template("tap", draw_tap),
+    "via": template("via", draw_via),
+    "mim": template("mim", draw_mim),
+}
