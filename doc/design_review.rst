@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed once before design work (R1 to R9) and read again later for cases at the edges of operation (S1 and S2). Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - At the feasibility sizing (4, 12 and 8 um, 16.9 pF) S10 cut to a tenth still gives 8.45 uA at ss, −20 °C, so the back-end switch fault is not caught.
+     - high
+     - The margin comes from C and every switch stays at its balance width. The tool predicts I_out with each back-end switch at a tenth, and the fault takes the switch with the widest predicted miss. An escape is listed, and no switch is narrowed to catch it.
+     - The sizing tool's tenth-cut test and the ``backend_switch_tenth`` fault entry. Not built yet (sizing tool, pump benches).
+   * - R2
+     - A minimum inverter, a 3x inverter and a 4 um gate draw 0.077 uW at tt, 5 MHz (0.098 uW with drawn diffusion), where the operating point's cgg predicts 0.054 uW. Counting C_bs as switched capacitance predicts 2.2 uW where the bootstrap branches draw 0.18 uW.
+     - high
+     - Energy per cycle of each driver stage with its real load, of the bootstrap branch and of the non-overlap logic is taken from ngspice transients at every corner. The netlist carries ad, as, pd and ps, and the model bench adds the wiring capacitance of the extracted netlist.
+     - The one-chain ngspice test at every corner and the ``model_pdrv`` row. Not built yet (driver-energy characterisation, model bench).
+   * - R3
+     - A command bench that does not read ``$SIGNOFF_NETLIST`` is refused, one that does not include ``$SIGNOFF_HEADER`` prints one figure at every corner, and schematic uniform pumps beside an extracted sized pump charge the parasitics to the sized pump alone.
+     - high
+     - The sized pump and the seven uniform pumps are all derived from the extracted netlist and run in one ngspice process.
+     - The ``wsweep`` bench and its tests. Not built yet (pump benches).
+   * - R4
+     - With V_o held, I_in = 4·I_out whatever R_on is, so at ff, 85 °C a 1 um uniform pump reaches 72.3% against 65.4% for the sized pump, a gap of 7 points.
+     - high
+     - Only uniform pumps that meet the current row count. The tool sizes for the least driver loss at the required current and holds the predicted gap at every corner as a constraint. If no sizing meets both rows, the row is recorded out of reach with the analysis and three attempts.
+     - The tool's per-corner gap prediction and the ``wsweep`` row. Not built yet (sizing tool, pump benches).
+   * - R5
+     - Under the open flying-capacitor fault, unlabelled inner nets take positional names, ``.ic`` names a net that no longer exists, and signoff voids the run, so the fault is not caught.
+     - high
+     - Every net that a bench names is labelled on metal in the top cell, on the switch side of any via stack that a fault removes.
+     - The ``open_flying_cap_iout`` entry and the label test of the pump layout. Not built yet (pump layout). The leaf cells already label every port on met1 in the top cell (``tests/test_layout.py``).
+   * - R6
+     - With ``layout = ""`` the oscillator's model rows can only stand pending, and a release allows nothing open.
+     - high
+     - The oscillator is laid out in this release.
+     - The osc configuration with a layout. Not built yet (oscillator).
+   * - R7
+     - res_xhigh_po (0.35 by 100 um) and a 10 by 10 um MIM spread R·C from 0.742 to 1.307 of nominal, wider than ±25%, and ngspice drops the resistor's tc1.
+     - medium (stretch row)
+     - A 3-bit trim of the timing capacitor, searched by the bench, with the untrimmed spread printed. The tool's prediction and the datasheet carry the card's temperature coefficient. See also S2.
+     - The ``osc_tran`` trim search at every corner. Not built yet (oscillator trim).
+   * - R8
+     - About 130 schematic runs of 12.8 to 20.1 s take 28 to 43 CPU-minutes against the 15 minutes budgeted for the pump.
+     - medium
+     - 2 us windows from ``.ic``, the eight ``wsweep`` pumps in one process, and a budget set again from one measured extracted run. Every CI step's time is recorded in ``doc/ci_times.rst``.
+     - ``doc/ci_times.rst`` holds the steps of the leaf-cell build. The bench timings come with the first pump bench (not built yet).
+   * - R9
+     - The swing V_o·C_bs/(C_bs + C_gate) is below V_o, so a swing of at least 1.4 V has no solution.
+     - low
+     - The target is a gate high level, V_ph plus the swing, of at least 1.4 V at every corner.
+     - The sizing tool's C_bs test. Not built yet (sizing tool).
+   * - S1
+     - With the store at 1.2 V and V_ph at 0.25 V, the clocked pump runs backwards. On the feasibility deck at tt, 3.1 MHz it drew 3.95 uA from the store and pushed 15.7 uA into the cell, and nothing stops the clock in the dark.
+     - high
+     - A lockout with hysteresis holds phase A (S10 off) and stops the clock unless 4·V_ph exceeds V_o by a margin. The rule stands in ``doc/tree_pump.rst``.
+     - The run in ``doc/tree_pump.rst`` shows the case. A light-to-dark bench with the cell model is not built yet; listed as ``miss:dark_drain``.
+   * - S2
+     - The trim code is searched again at each temperature, so the frequency row cannot see drift, and the simulated resistor has none. With the card's coefficients the resistor alone moves f by −11% at −20 °C and +16% at 85 °C.
+     - medium (stretch row)
+     - The code is searched once at 27 °C for each process and passive corner and held at −20 and 85 °C, and the bench applies the body's tc1 and tc2. The rule stands in ``doc/relax_osc.rst``.
+     - The resistor runs in ``doc/relax_osc.rst`` show the case. The held-code search is not built yet; listed as ``miss:trim_drift``.

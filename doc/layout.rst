@@ -1,0 +1,63 @@
+Layout
+======
+
+The pump is drawn from source by ``rudder.layout``, a laygo2 technology for sky130A that the project writes itself. Templates are laygo2 ``UserDefinedTemplate`` objects that emit laygo2 rectangles; cells place them on a placement grid and join them on routing grids. ``rudder.layout.export`` writes the design as one flat GDS top cell through klayout.db, with every port as a pin shape and a label on its metal. No kit cell or PCell is read or copied.
+
+Grids
+-----
+
+All coordinates are integers in nm on the 5 nm manufacturing grid.
+
+============== ================= ============== ==============
+grid           axis              pitch (um)     offset (um)
+============== ================= ============== ==============
+placement      across            0.46           0
+placement      up                0.34           0
+met1 tracks    horizontal        0.34           0
+met2 tracks    vertical          0.46           0.23
+met3 tracks    horizontal        0.68           0
+met4 tracks    vertical          0.92           0.23
+fine placement both              0.005          0
+============== ================= ============== ==============
+
+Gates lie on the 0.46 um poly pitch, so the source and drain columns of a transistor fall on met2 tracks, and the source, drain and gate bars of every transistor lie on met1 tracks. A routing grid pairs a vertical and a horizontal metal (``grids.routing("met2", "met1")``), and its crossings carry the via template between them. MIM arrays and via stacks that must sit off the track grid use the fine placement grid.
+
+Templates
+---------
+
+============ ===================================== =====================================================
+template     parameters                            draws
+============ ===================================== =====================================================
+``mos``      device, w per finger, l, nf           nfet_01v8_lvt (with lvtn) or pfet_01v8 (with its n-well
+                                                   around the diffusion); met1 bars S, D and G
+``tap``      kind (ptap or ntap), n pitches        tap strip with licon, li, mcon and a met1 bar T; an
+                                                   ntap draws its n-well
+``via``      bottom and top metal, li to met4      the cuts between them with pads that meet each
+                                                   metal's enclosure and area rules
+``mim``      w, l (um), via3 pitch                 one cap_mim_m3_1: capm on a met3 bottom plate, via3
+                                                   from capm to the met4 top plate
+============ ===================================== =====================================================
+
+A template refuses a width or length under the model minimum (0.42 and 0.15 um for both devices), a finger count that is not a whole number, a value off the manufacturing grid, an unknown or missing parameter and a kit that is not installed under ``$PDK_ROOT``.
+
+The transistor template places its bars on tracks. The source bar is on the first track, the diffusion starts one track higher, the drain bar takes the track nearest the middle of the diffusion and at least two tracks above the source, and the gate bar takes the first track at least 0.305 um above the diffusion and two tracks above the drain. The gate contacts sit on the gate track itself. Two transistors mirrored about one gate track therefore share one poly bar, which is how the inverter joins its gates. Every source and drain region is 0.31 um long, and a region between two gates is shared by both fingers.
+
+Leaf cells
+----------
+
+Each leaf cell has a SPICE schematic in ``cells/`` and a layout that ``make`` writes to ``build/gds``. Every cell ties its own wells, has exactly one substrate tap on VSS, and labels each port on met1 in its top cell.
+
+================ ============================================================ ==================== ================
+cell             contents                                                     ports                size (um)
+================ ============================================================ ==================== ================
+rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um                             D G S VSS            2.510 x 2.895
+rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap            D G S B VSS          3.430 x 4.795
+rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 um, pfet_01v8          IN OUT VDRV VSS      2.050 x 5.135
+                 3 x 0.84 um, output on met2
+rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TOP BOT VSS          41.330 x 45.350
+                 both plates brought down to met1 on the lower edge
+================ ============================================================ ==================== ================
+
+The sizes are the drawn extents printed by ``rudder layout`` and match signoff's ``CELL.area_um2`` figures of the run named in ``doc/ci_times.rst``. In that run every leaf cell passed drc (KLayout deck and Magic's full rules), lvs with pins and device sizes, and pex. The top plate's via stack keeps its met3 pad 1.34 um from every capm, which both the KLayout deck (capm.2b_a) and Magic (capm.11) require of met3 that is not the bottom plate.
+
+The extent of ``rp_nsw_4u`` and the shape count of a two-finger transistor are checked against a hand calculation in ``tests/test_layout.py``.

@@ -1,0 +1,37 @@
+# rudder-pump
+
+A tree charge pump on sky130A that lifts one photovoltaic cell at about 0.4 V into a store held at 1.2 V, the relaxation oscillator that clocks it, and the Python sizing tool (`rudder`) that turns the pump's equations into widths, tapers, a netlist and a laygo2 layout. Sensor tags use it to harvest from a single cell.
+
+## Setting up and running
+
+On a fresh machine two commands do all the set-up:
+
+    make          # venv, then every netlist, layout and view of the default specification into build/
+    make test     # pytest, then signoff run signoff/pump.toml
+
+`make` creates `.venv` and installs the project with its pinned packages from PyPI: laygo2, numpy, scipy, matplotlib, klayout and pytest, plus PyYAML, which laygo2 imports without declaring it. Every package that the plan names is served. laygo2's own GDS export needs gdspy, which is not installed, so `rudder.layout.export` writes GDS through klayout.db.
+
+The project also needs these tools on PATH, with sky130A under `$PDK_ROOT`:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and the specification's benches |
+| ngspice 45 | fits, characterisation and benches |
+| Magic, Netgen, KLayout | called by signoff |
+
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and CI prints that list at its end. `.ci/run` installs what is missing and calls `make test`.
+
+`make lock` copies the locked limits into `signoff/` from the folder that `LOCK` names. The limits files are never edited.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `rudder/` | the sizing tool and its command line |
+| `rudder/layout/` | the laygo2 technology for sky130A (grids and templates), the GDS writer and the cell generators |
+| `cells/` | SPICE schematics of the leaf cells, written apart from their layouts |
+| `signoff/` | signoff configurations, the locked limits and the pending list |
+| `doc/` | layout reference, design review table, CI step times, block notes |
+| `tests/` | pytest tests, with `cases/` (inputs that the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
+
+The layout technology and the leaf cells are described in `doc/layout.rst`.
