@@ -1,7 +1,6 @@
 PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
-LOCK ?= ../shared/lock
 
 CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -28,6 +27,7 @@ test: all
 	echo "step signoff pump: $$(( $$(date +%s) - start )) s"; exit $$status
 
 lock:
+	@test -n "$(LOCK)" || { echo "make lock LOCK=<folder that holds the locked signoff/>" >&2; exit 2; }
 	cp $(LOCK)/signoff/pump.limits.toml $(LOCK)/signoff/osc.limits.toml signoff/
 
 clean:

@@ -21,7 +21,7 @@ The project also needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and CI prints that list at its end. `.ci/run` installs what is missing and calls `make test`.
 
-`make lock` copies the locked limits into `signoff/` from the folder that `LOCK` names. The limits files are never edited.
+`make lock LOCK=<folder>` copies the locked limits files into `signoff/` from the lock folder that signoff compares against. They are never edited. `signoff/pending` started as the locked list; rows are only dropped once nothing fails under them, and only rows whose reason starts with 'tool:' or that name a listed miss (`miss:`) are added.
 
 ## Repository
 
