@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work (R1 to R9) and read again later for cases at the edges of operation (S1 and S2). Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R9 come from the review of the plan before design work, and S1 and S2 from a second reading of the plan and the specification. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

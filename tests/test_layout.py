@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
 from rudder.layout import cells, export, templates
 from rudder.layout.tech import KitError, ParameterError, kit_path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def mos(**params):
@@ -76,20 +80,31 @@ def test_leaf_cell_extent_against_hand_sum():
     assert (y0, y1) == (10, 2905)
 
 
-def test_ports_are_labelled_on_metal_in_the_top_cell(tmp_path):
-    path = tmp_path / "nsw.gds"
-    export.write_gds(cells.build("rp_nsw_4u"), path, top="rp_nsw_4u")
+METALS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
+
+
+def schematic_ports(name):
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return set(line.split()[2:])
+    raise AssertionError(f"cells/{name}.spice has no .subckt line")
+
+
+@pytest.mark.parametrize("name", sorted(cells.LEAF_CELLS))
+def test_every_schematic_port_is_labelled_on_metal_in_the_top_cell(name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    export.write_gds(cells.build(name), path, top=name)
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    assert top.name == "rp_nsw_4u"
-    label = layout.layer(68, 5)
-    metal = kdb.Region(top.shapes(layout.layer(68, 20)))
+    assert top.name == name
     found = {}
-    for shape in top.shapes(label).each():
-        point = shape.text.trans.disp
-        found[shape.text.string] = not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty()
-    assert found == {"D": True, "G": True, "S": True, "VSS": True}
+    for label, drawn in METALS.items():
+        metal = kdb.Region(top.shapes(layout.layer(*drawn)))
+        for shape in top.shapes(layout.layer(*label)).each():
+            point = shape.text.trans.disp
+            found[shape.text.string] = not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty()
+    assert found == {port: True for port in schematic_ports(name)}
 
 
 def test_unknown_leaf_cell_is_refused():

@@ -61,10 +61,9 @@ def pmos_switch(name, w, nf, kit="sky130A"):
     cell = Cell(name, kit)
     tap = cell.place("tap", {"kind": "ptap", "n": nf + 1}, mn=[0, 0])
     fet = cell.place("mos", {"device": "pfet_01v8", "w": finger, "nf": nf}, mn=[0, 2])
-    gate = mos_geometry(fet.params)["gate"]
-    row = 2 + gate // PITCH_Y + 1
-    well = cell.place("tap", {"kind": "ntap", "n": nf + 1}, mn=[0, row])
     geometry = mos_geometry(fet.params)
+    row = 2 + geometry["gate"] // PITCH_Y + 1
+    well = cell.place("tap", {"kind": "ntap", "n": nf + 1}, mn=[0, row])
     x0, x1 = geometry["diff_x"]
     cell.rect("nwell", x0 - 180, 2 * PITCH_Y + geometry["diff_y"][0] - 180, x1 + 180, (row + 1) * PITCH_Y + NWELL_TAP)
     for net in ("D", "G", "S"):
@@ -137,7 +136,8 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, kit="sky130A"):
     bottom_x, bottom_y = width - 1000, base - strip // 2
     top = cell.place("via", {"bottom": "met1", "top": "met4"}, mn=[top_x // 5, top_y // 5], grid=fine)
     bottom = cell.place("via", {"bottom": "met1", "top": "met3"}, mn=[bottom_x // 5, bottom_y // 5], grid=fine)
-    cell.rect("met4", top_x - 500, top_y - 245, top_x + 500, plate[1] + 500)
+    landing = np.sort(np.asarray(_pad(top, "met4").xy), axis=0)
+    cell.rect("met4", top_x - 500, landing[0][1], top_x + 500, plate[1] + 500)
 
     tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
     cell.pin("TOP", _pad(top, "met1"))

@@ -89,7 +89,7 @@ def draw_mos(params):
     half, w, l = R["licon"] // 2, g["w"], g["l"]
     x0, x1 = g["diff_x"]
     y0, y1 = g["diff_y"]
-    sources, drains = g["columns"][0::2], g["columns"][1::2]
+    sources = g["columns"][0::2]
 
     # diffusion, implant and threshold layers
     d.rect("diff", x0, y0, x1, y1)
@@ -100,7 +100,6 @@ def draw_mos(params):
     if g["polarity"] == "p":
         d.rect("nwell", x0 - R["nwell_pdiff"], y0 - R["nwell_pdiff"], x1 + R["nwell_pdiff"], y1 + R["nwell_pdiff"])
 
-    # gates and their contact bar
     # poly contacts sit on the gate track, so two devices mirrored about it share one bar
     bar_y = (g["gate"] - half, g["gate"] + half)
     for x in g["gates"]:
@@ -169,7 +168,7 @@ def draw_tap(params):
     return d, g["bbox"]
 
 
-# each cut: (cut layer, size, lower metal, lower enclosure (side, end), upper metal, upper enclosure, pad area floor)
+# cut layer, cut size, lower metal and its enclosure (side, end), upper metal and its enclosure
 CUTS = {
     "mcon": ("mcon", 170, "li", (0, 80), "met1", (30, 60)),
     "via1": ("via1", 150, "met1", (55, 85), "met2", (55, 85)),
@@ -229,8 +228,6 @@ def mim_geometry(params):
     w, l, via_pitch = nm(p["w"], "w"), nm(p["l"], "l"), nm(p["via_pitch"], "via_pitch")
     if min(w, l) < R["capm_width"]:
         raise ParameterError(f"cap_mim_m3_1 {w / 1000:g} by {l / 1000:g} um is under the 1 um capm width")
-    if max(w, l) > 30000:
-        raise ParameterError(f"cap_mim_m3_1 {w / 1000:g} by {l / 1000:g} um is over 30 um on a side")
     if via_pitch < R["via3"] + R["via3_space"]:
         raise ParameterError(f"via3 pitch {via_pitch} nm is under {R['via3'] + R['via3_space']} nm")
     inset = R["capm_via3"] + 200
@@ -262,6 +259,8 @@ def draw_mim(params):
 def template(name, draw):
     """A laygo2 template whose shapes come from draw(params)."""
 
+    template_name = name
+
     def bbox(params):
         return np.array(draw(params)[1])
 
@@ -271,11 +270,10 @@ def template(name, draw):
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         drawing, box = draw(params)
         box = np.array(box)
-        return lo.VirtualInstance(name=name, libname="rudder", cellname=f"{template_name}", xy=np.array([0, 0]),
+        return lo.VirtualInstance(name=name, libname="rudder", cellname=template_name, xy=np.array([0, 0]),
                                   native_elements=drawing.elements, shape=shape, pitch=pitch,
                                   transform=transform, unit_size=box[1] - box[0], pins=drawing.pins, params=params)
 
-    template_name = name
     return lo.template.UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
 
 
