@@ -34,8 +34,8 @@ template     parameters                            draws
                                                    ntap draws its n-well
 ``via``      bottom and top metal, li to met4      the cuts between them with pads that meet each
                                                    metal's enclosure and area rules
-``mim``      w, l (um), via3 pitch                 one cap_mim_m3_1: capm on a met3 bottom plate, via3
-                                                   from capm to the met4 top plate
+``mim``      w, l (um), via3 pitch, row pitch      one cap_mim_m3_1: capm on a met3 bottom plate, rows of
+                                                   via3 from capm to met4 stripes joined by a spine
 ============ ===================================== =====================================================
 
 A template refuses a width or length under the model minimum (0.42 and 0.15 um for both devices), a finger count that is not a whole number, a value off the manufacturing grid, an unknown or missing parameter and a kit that is not installed under ``$PDK_ROOT``.
@@ -59,5 +59,7 @@ rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TO
 ================ ============================================================ ==================== ================
 
 The sizes are the drawn extents printed by ``rudder layout`` and match signoff's ``CELL.area_um2`` figures of the run named in ``doc/ci_times.rst``. In that run every leaf cell passed drc (KLayout deck and Magic's full rules), lvs with pins and device sizes, and pex. The top plate's via stack keeps its met3 pad 1.34 um from every capm, which both the KLayout deck (capm.2b_a) and Magic (capm.11) require of met3 that is not the bottom plate.
+
+Magic's extraction counts met4 over capm, and the fringe of its edges, as coupling from the top plate to the met3 bottom plate, although the capm shields it in silicon. A full met4 sheet over the 2 x 2 array added 143 fF between TOP and BOT, 4.5% of the array. The top plate is therefore a comb of three met4 stripes per unit over rows of via3 at an 8 um row pitch, which leaves 48 fF (1.5%) in the extraction of ``signoff extract signoff/pump.toml rp_cfly_2x2`` on 2026-12-22. The extra capacitance makes a simulated pump slightly stronger than silicon.
 
 The extent of ``rp_nsw_4u`` and the shape count of a two-finger transistor are checked against a hand calculation in ``tests/test_layout.py``.

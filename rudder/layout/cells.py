@@ -125,10 +125,14 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, kit="sky130A"):
     # one bottom plate, with a strip below the units for its via stack
     strip = 1000
     cell.rect("met3", 0, base - strip, width, base + height)
+    # top plate: each via row's stripe runs across the array, and one spine joins the rows
     xs, ys = unit["vias"]
-    reach = 100 + 65
-    plate = (xs[0] - reach, base + ys[0] - reach, (columns - 1) * step_x + xs[-1] + reach,
-             base + (rows - 1) * step_y + ys[-1] + reach)
+    reach = unit["stripe"] // 2
+    right = (columns - 1) * step_x + xs[-1] + reach
+    for r in range(rows):
+        for y in ys:
+            cell.rect("met4", xs[0] - reach, base + r * step_y + y - reach, right, base + r * step_y + y + reach)
+    plate = (xs[0] - reach, base + ys[0] - reach, xs[0] + reach, base + (rows - 1) * step_y + ys[-1] + reach)
     cell.rect("met4", *plate)
 
     # the top plate's stack keeps its met3 1.34 um from every capm and clear of the bottom plate
@@ -137,7 +141,7 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, kit="sky130A"):
     top = cell.place("via", {"bottom": "met1", "top": "met4"}, mn=[top_x // 5, top_y // 5], grid=fine)
     bottom = cell.place("via", {"bottom": "met1", "top": "met3"}, mn=[bottom_x // 5, bottom_y // 5], grid=fine)
     landing = np.sort(np.asarray(_pad(top, "met4").xy), axis=0)
-    cell.rect("met4", top_x - 500, landing[0][1], top_x + 500, plate[1] + 500)
+    cell.rect("met4", top_x - 500, landing[0][1], top_x + 500, plate[1] + unit["stripe"])
 
     tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
     cell.pin("TOP", _pad(top, "met1"))

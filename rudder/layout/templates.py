@@ -224,34 +224,41 @@ def draw_via(params):
 
 
 def mim_geometry(params):
-    p = _params(params, {"w": 20.0, "l": 20.0, "via_pitch": 1.0}, [])
-    w, l, via_pitch = nm(p["w"], "w"), nm(p["l"], "l"), nm(p["via_pitch"], "via_pitch")
+    p = _params(params, {"w": 20.0, "l": 20.0, "via_pitch": 1.0, "row_pitch": 8.0}, [])
+    w, l = nm(p["w"], "w"), nm(p["l"], "l")
+    via_pitch, row_pitch = nm(p["via_pitch"], "via_pitch"), nm(p["row_pitch"], "row_pitch")
     if min(w, l) < R["capm_width"]:
         raise ParameterError(f"cap_mim_m3_1 {w / 1000:g} by {l / 1000:g} um is under the 1 um capm width")
-    if via_pitch < R["via3"] + R["via3_space"]:
-        raise ParameterError(f"via3 pitch {via_pitch} nm is under {R['via3'] + R['via3_space']} nm")
+    stripe = R["via3"] + 2 * R["met4_via3"]
+    if via_pitch < R["via3"] + R["via3_space"] or row_pitch < stripe + R["met4_space"]:
+        raise ParameterError(f"via3 pitch {via_pitch} nm or row pitch {row_pitch} nm is too tight")
     inset = R["capm_via3"] + 200
     edge = R["met3_capm"]
     xs = _contact_rows(edge, edge + w, R["via3"], via_pitch - R["via3"], inset)
-    ys = _contact_rows(edge, edge + l, R["via3"], via_pitch - R["via3"], inset)
-    return {"w": w, "l": l, "edge": edge, "vias": (xs, ys), "bbox": ((0, 0), (w + 2 * edge, l + 2 * edge))}
+    ys = _contact_rows(edge, edge + l, R["via3"], row_pitch - R["via3"], inset)
+    return {"w": w, "l": l, "edge": edge, "vias": (xs, ys), "stripe": stripe,
+            "bbox": ((0, 0), (w + 2 * edge, l + 2 * edge))}
 
 
 def draw_mim(params):
-    """One cap_mim_m3_1: capm on its met3 bottom plate, via3 from capm to the met4 top plate."""
+    """One cap_mim_m3_1: capm on its met3 bottom plate, via3 rows from capm to met4 stripes.
+
+    Magic counts met4 over capm as met4 to met3 overlap, which the capm shields in silicon, so the
+    top plate is a comb of stripes over the via rows rather than a sheet.
+    """
     g = mim_geometry(params)
     d = Drawing()
     w, l, edge = g["w"], g["l"], g["edge"]
     d.rect("met3", 0, 0, w + 2 * edge, l + 2 * edge)
     d.rect("capm", edge, edge, edge + w, edge + l)
-    half = R["via3"] // 2
+    half, reach = R["via3"] // 2, g["stripe"] // 2
     xs, ys = g["vias"]
-    for x in xs:
-        for y in ys:
+    for y in ys:
+        for x in xs:
             d.rect("via3", x - half, y - half, x + half, y + half)
-    m4 = half + R["met4_via3"]
-    d.rect("met4", xs[0] - m4, ys[0] - m4, xs[-1] + m4, ys[-1] + m4)
-    d.pin("TOP", "met4", xs[0] - m4, ys[0] - m4, xs[-1] + m4, ys[-1] + m4)
+        d.rect("met4", xs[0] - reach, y - reach, xs[-1] + reach, y + reach)
+    d.rect("met4", xs[0] - reach, ys[0] - reach, xs[0] + reach, ys[-1] + reach)
+    d.pin("TOP", "met4", xs[0] - reach, ys[0] - reach, xs[0] + reach, ys[-1] + reach)
     d.pin("BOT", "met3", 0, 0, w + 2 * edge, l + 2 * edge)
     return d, g["bbox"]
 
