@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout test pytest signoff lock clean
+.PHONY: all layout fit test lock clean
 
-all: layout
+all: layout fit
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +19,15 @@ layout: $(GDS)
 
 build/gds/%.gds: $(SOURCES) $(BIN)/rudder
 	$(BIN)/rudder layout $* --out build/gds
+
+# the fit takes the MIM bottom-plate capacitance from the extracted flying-capacitor cell
+build/extracted/rp_cfly_2x2.spice: build/gds/rp_cfly_2x2.gds
+	signoff extract signoff/pump.toml rp_cfly_2x2
+
+fit: build/fit/table.txt
+
+build/fit/table.txt: $(SOURCES) signoff/pump.limits.toml build/extracted/rp_cfly_2x2.spice
+	$(BIN)/rudder fit
 
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \

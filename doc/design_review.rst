@@ -21,7 +21,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - A minimum inverter, a 3x inverter and a 4 um gate draw 0.077 uW at tt, 5 MHz (0.098 uW with drawn diffusion), where the operating point's cgg predicts 0.054 uW. Counting C_bs as switched capacitance predicts 2.2 uW where the bootstrap branches draw 0.18 uW.
      - high
      - Energy per cycle of each driver stage with its real load, of the bootstrap branch and of the non-overlap logic is taken from ngspice transients at every corner. The netlist carries ad, as, pd and ps, and the model bench adds the wiring capacitance of the extracted netlist.
-     - The one-chain ngspice test at every corner and the ``model_pdrv`` row. Not built yet (driver-energy characterisation, model bench).
+     - ``test_chain_energy_against_the_tools_sum`` in ``tests/test_characterisation.py``: the chain simulated at every corner against the tool's summed energy, within 10% (see ``doc/fit.rst``). The ``model_pdrv`` row is not built yet (model bench).
    * - R3
      - A command bench that does not read ``$SIGNOFF_NETLIST`` is refused, one that does not include ``$SIGNOFF_HEADER`` prints one figure at every corner, and schematic uniform pumps beside an extracted sized pump charge the parasitics to the sized pump alone.
      - high

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -16,6 +17,43 @@ def layout(args):
     return 0
 
 
+def fit(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import energy, spec
+    from . import fit as fitting
+
+    chosen = spec.corners(args.limits)
+    if args.corner:
+        known = {corner.name: corner for corner in chosen}
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
+        chosen = [known[name] for name in args.corner]
+    out = Path(args.out)
+    for corner in chosen:
+        for stale in (out / f"{corner.name}.json", out / f"{corner.name}.energy.json"):
+            stale.unlink(missing_ok=True)
+    fitting.spice.version()
+    energy.plate_per_area(args.extracted)
+
+    def one(corner):
+        runs = out / "runs" / corner.name
+        record = fitting.fit_record(corner, runs, args.kit)
+        return corner, record, energy.characterise(corner, args.extracted, runs / "energy", args.kit)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(one, chosen))
+    text = []
+    for corner, record, energies in results:
+        fitting.write_json(out / f"{corner.name}.json", record)
+        fitting.write_json(out / f"{corner.name}.energy.json", energies)
+        text.append(energy.table(record, energies))
+    report = "\n\n".join(text) + "\n"
+    (out / "table.txt").write_text(report)
+    print(report, end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -24,10 +62,20 @@ def main(argv=None):
     one.add_argument("--out", default="build/gds")
     one.add_argument("--kit", default="sky130A")
     one.set_defaults(run=layout)
+    two = sub.add_parser("fit", help="fit the switch devices and characterise driver energy at every corner")
+    two.add_argument("--corner", action="append", help="one corner of the specification (repeat; default: all)")
+    two.add_argument("--limits", default="signoff/pump.limits.toml")
+    two.add_argument("--extracted", default="build/extracted/rp_cfly_2x2.spice",
+                     help="extracted flying-capacitor cell, for the MIM bottom-plate capacitance")
+    two.add_argument("--out", default="build/fit")
+    two.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    two.add_argument("--kit", default="sky130A")
+    two.set_defaults(run=fit)
     args = parser.parse_args(argv)
+    from .spice import SimulationError
     try:
         return args.run(args)
-    except (ValueError, OSError) as problem:
+    except (ValueError, OSError, SimulationError) as problem:
         print(f"rudder {args.command}: {problem}", file=sys.stderr)
         return 2
 

@@ -83,6 +83,21 @@ def mos_geometry(params):
     }
 
 
+def diffusion(params):
+    """ad, as, pd and ps of each finger in um, as drawn: a region between two gates is split between them."""
+    g = mos_geometry(params)
+    w, l, pitch, nf = g["w"], g["l"], g["pitch"], g["nf"]
+    outer = pitch // 2 - l // 2 + 155
+    lengths = [outer] + [pitch - l] * (nf - 1) + [outer]
+    shares = [1.0] + [0.5] * (nf - 1) + [1.0]
+    regions = [(length * w * share / 1e6, 2 * (length + w) * share / 1e3) for length, share in zip(lengths, shares)]
+    fingers = []
+    for k in range(nf):
+        source, drain = (regions[k], regions[k + 1]) if k % 2 == 0 else (regions[k + 1], regions[k])
+        fingers.append({"ad": drain[0], "as": source[0], "pd": drain[1], "ps": source[1]})
+    return fingers
+
+
 def draw_mos(params):
     g = mos_geometry(params)
     d = Drawing()

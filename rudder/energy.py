@@ -1,0 +1,196 @@
+import re
+from pathlib import Path
+
+from . import circuits, fit, spice
+from .layout.tech import ParameterError
+
+RISE = 100e-12
+DEAD = 2e-9
+PERIODS = 4
+MEASURED = 2
+# switch gates: kind -> device, finger width, level of source and drain
+GATES = {"n0": ("nfet_01v8_lvt", 1.0, "0"), "nph": ("nfet_01v8_lvt", 1.0, "vph"), "p": ("pfet_01v8", 2.0, "vo")}
+GATE_FINGERS = (2, 8)
+BOOT_SIDES = (6.0, 9.0, 12.0)
+BOOT_MID = (4.0, 8.0)
+REFRESH_W = 0.42
+NOL_FANOUT = 6
+PLATE_CELL = "rp_cfly_2x2"
+
+
+class EnergyError(ValueError):
+    pass
+
+
+def plate_per_area(extracted):
+    """Bottom plate to substrate capacitance per um2 of capm, from the extracted flying-capacitor cell."""
+    path = Path(extracted)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise EnergyError(f"no extracted {path}; run signoff extract signoff/pump.toml {PLATE_CELL}") from None
+    area = 0.0
+    plate = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        if words[0].upper().startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in words:
+            size = dict(re.findall(r"(\w+)=(\S+)", line))
+            try:
+                area += float(size["w"]) * float(size["l"])
+            except (KeyError, ValueError):
+                raise EnergyError(f"{path}: a MIM without a readable w and l: {line.strip()[:80]}") from None
+        elif words[0].upper().startswith("C") and len(words) >= 4 and {words[1], words[2]} == {"BOT", "VSS"}:
+            try:
+                plate = (plate or 0.0) + float(words[3])
+            except ValueError:
+                raise EnergyError(f"{path}: unreadable capacitance: {line.strip()[:80]}") from None
+    if area <= 0 or plate is None or plate <= 0:
+        raise EnergyError(f"{path} holds no MIM area or no BOT to VSS capacitance")
+    return plate / area
+
+
+def deck(corner, plate):
+    """Every characterisation circuit at one corner, each measured stage on its own supply."""
+    period = 1 / corner.fclk
+    half = period / 2
+    lines = circuits.definitions("rp_inv_1", "rp_inv_3", "rp_inv_9", "rp_inv_27", "rp_nol")
+    lines += [f"VPRE vpre 0 {corner.vdd:g}", f"VO vo 0 {corner.vdd:g}", f"VPH vph 0 {corner.vph:g}",
+              f"VCLK clk 0 pulse(0 {corner.vdd:g} {RISE:g} {RISE:g} {RISE:g} {half - RISE:g} {period:g})",
+              f"VA a 0 pulse(0 {corner.vdd:g} {DEAD:g} {RISE:g} {RISE:g} {half - 2 * DEAD - RISE:g} {period:g})",
+              f"VB b 0 pulse(0 {corner.vdd:g} {half + DEAD:g} {RISE:g} {RISE:g} {half - 2 * DEAD - RISE:g} {period:g})"]
+    supplies = []
+
+    def supply(name):
+        supplies.append(name)
+        lines.append(f"V{name} {name} 0 {corner.vdd:g}")
+        return name
+
+    # taper: the x3 stage sees an x1 stage's edge and an x9 load
+    lines += ["XTP clk t0 vpre 0 rp_inv_1", f"XT1 t0 t1 {supply('et1')} 0 rp_inv_1", f"XT2 t1 t2 {supply('et2')} 0 rp_inv_3",
+              f"XT3 t2 t3 {supply('et3')} 0 rp_inv_9", "XT4 t3 t4 vpre 0 rp_inv_27"]
+
+    # x3 stages on switch gates of two widths
+    for kind, (device, finger, level) in GATES.items():
+        for nf in GATE_FINGERS:
+            tag = f"{kind}_{nf}"
+            lines += [f"XGP_{tag} clk gp_{tag} vpre 0 rp_inv_1", f"XG1_{tag} gp_{tag} g1_{tag} vpre 0 rp_inv_1",
+                      f"XG3_{tag} g1_{tag} g_{tag} {supply('eg_' + tag)} 0 rp_inv_3"]
+            body = "vo" if device == "pfet_01v8" else "0"
+            lines += circuits.mos(f"SW_{tag}", level, f"g_{tag}", level, body, device, finger, nf=nf)
+
+    # bootstrap branches: an x3 stage on C_bs, whose top plate is the gate; S11 refreshes it to V_ph in phase B
+    for side in BOOT_SIDES:
+        for mid in BOOT_MID:
+            tag = f"{side:g}_{mid:g}"
+            lines += [f"XBP_{tag} a bp_{tag} vpre 0 rp_inv_1", f"XBD_{tag} bp_{tag} bd_{tag} {supply('eb_' + tag)} 0 rp_inv_3",
+                      f"XCB_{tag} bg_{tag} bd_{tag} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}",
+                      f"CPL_{tag} bd_{tag} 0 {plate * side * side:.6g}",
+                      f"XRP_{tag} b rp_{tag} vpre 0 rp_inv_1", f"XRD_{tag} rp_{tag} rg_{tag} {supply('er_' + tag)} 0 rp_inv_1"]
+            lines += circuits.mos(f"REF_{tag}", f"bg_{tag}", f"rg_{tag}", "vph", "0", "nfet_01v8_lvt", REFRESH_W)
+            lines += circuits.mos(f"MID_{tag}", "vph", f"bg_{tag}", "vph", "0", "nfet_01v8_lvt", 1.0, nf=round(mid))
+
+    # non-overlap generator with the first stages of its chains as load
+    lines += [f"XNP clk np vpre 0 rp_inv_1", f"XNOL np na nb {supply('enol')} 0 rp_nol"]
+    for k in range(NOL_FANOUT):
+        lines += [f"XLA{k} na la{k} vpre 0 rp_inv_1", f"XLB{k} nb lb{k} vpre 0 rp_inv_1"]
+
+    start, stop = (PERIODS - MEASURED) * period, PERIODS * period
+    lines += [".control", f"tran 5p {stop:g} 0 50p"]
+    lines += [f"meas tran q_{name} integ i(V{name}) from={start:g} to={stop:g}" for name in supplies]
+    for side in BOOT_SIDES:
+        for mid in BOOT_MID:
+            tag = f"{side:g}_{mid:g}"
+            lines += [f"meas tran high_{tag} max v(bg_{tag}) from={start:g} to={stop:g}",
+                      f"meas tran low_{tag} min v(bg_{tag}) from={start:g} to={stop:g}"]
+    # dead times: A falls before B rises at the clock's falling edge, and B falls before A rises
+    mid_level = corner.vdd / 2
+    lines += [f"meas tran ta_fall when v(na)={mid_level:g} fall=1 from={start:g}",
+              f"meas tran tb_rise when v(nb)={mid_level:g} rise=1 from={start:g}",
+              f"meas tran tb_fall when v(nb)={mid_level:g} fall=1 from={start:g}",
+              f"meas tran ta_rise when v(na)={mid_level:g} rise=1 from={start:g}",
+              ".endc"]
+    return "\n".join(lines), supplies
+
+
+def characterise(corner, extracted, folder, kit="sky130A"):
+    plate = plate_per_area(extracted)
+    body, supplies = deck(corner, plate)
+    log = spice.run(folder, f"driver energy at {corner.name}", corner, body, kit)
+    tags = [f"{side:g}_{mid:g}" for side in BOOT_SIDES for mid in BOOT_MID]
+    names = [f"q_{name}" for name in supplies] + [f"{edge}_{tag}" for tag in tags for edge in ("high", "low")]
+    names += ["ta_fall", "tb_rise", "tb_fall", "ta_rise"]
+    values = spice.measures(log, names)
+    energy = {name: -values[f"q_{name}"] * corner.vdd / MEASURED for name in supplies}
+    for name, joules in energy.items():
+        if not joules > 0:
+            raise EnergyError(f"supply {name} at {corner.name} gave {joules:.3g} J a cycle, not a positive energy")
+    return summarise(corner, plate, energy, values)
+
+
+def summarise(corner, plate, energy, values):
+    """Per-unit energies from the measured supplies."""
+    stage = energy["et2"] / 3
+    gates, selfs = {}, {}
+    for kind, (_device, finger, _level) in GATES.items():
+        low, high = GATE_FINGERS
+        slope = (energy[f"eg_{kind}_{high}"] - energy[f"eg_{kind}_{low}"]) / ((high - low) * finger)
+        gates[kind] = slope
+        selfs[kind] = (energy[f"eg_{kind}_{low}"] - slope * low * finger) / 3
+    bootstrap = []
+    for side in BOOT_SIDES:
+        for mid in BOOT_MID:
+            tag = f"{side:g}_{mid:g}"
+            bootstrap.append({"side_um": side, "mid_um": mid, "driver": 3, "refresh_um": REFRESH_W,
+                              "energy": energy[f"eb_{tag}"] + energy[f"er_{tag}"],
+                              "gate_high": values[f"high_{tag}"], "gate_low": values[f"low_{tag}"]})
+    dead = (values["tb_rise"] - values["ta_fall"], values["ta_rise"] - values["tb_fall"])
+    if min(dead) <= 0:
+        raise EnergyError(f"the non-overlap phases overlap at {corner.name}: dead times {dead[0]:.3g} and {dead[1]:.3g} s")
+    return {"corner": fit.corner_record(corner), "fclk": corner.fclk, "vdd": corner.vdd,
+            "stage": stage, "stage_x9": energy["et3"] / 9, "first_x1": energy["et1"],
+            "gate_per_um": gates, "self_per_unit": selfs, "plate_f_per_um2": plate,
+            "bootstrap": bootstrap,
+            "non_overlap": {"energy": energy["enol"], "fanout": NOL_FANOUT, "dead_ab_s": dead[0], "dead_ba_s": dead[1]}}
+
+
+def chain(record, scales, kind, width):
+    """Energy a cycle of a taper chain of the given stage scales ending on a switch gate of width um."""
+    if not scales or any(not isinstance(scale, int) or scale < 1 for scale in scales):
+        raise ParameterError(f"stage scales {scales!r} are not whole and positive")
+    if kind not in record["gate_per_um"]:
+        raise ParameterError(f"no gate kind {kind!r}; known: {', '.join(record['gate_per_um'])}")
+    inner = sum(scales[:-1]) * record["stage"]
+    return inner + scales[-1] * record["self_per_unit"][kind] + width * record["gate_per_um"][kind]
+
+
+def table(fit_record, energy_record):
+    """The fitted constants and energies of one corner as text a designer reads."""
+    corner = fit_record["corner"]
+    head = (f"corner {corner['name']}: {corner['process']}, {corner['temp']:g} C, V_o {corner['vdd']:g} V, "
+            f"V_ph {corner['params']['vph']:g} V, F_clk {corner['params']['fclk'] / 1e6:g} MHz; "
+            f"{fit_record['ngspice']}, section {fit_record['models']['section']} of {fit_record['models']['library']}")
+    lines = [head, "",
+             f"{'device':<15}{'W/L (um)':>11}{'mu_cox':>12}{'V_th0':>8}{'body':>7}{'R_on err rms':>14}{'max':>8}"
+             f"{'points':>8}{'C_g':>12}{'C_g':>10}",
+             f"{'':<15}{'':>11}{'(uA/V2)':>12}{'(V)':>8}{'(V/V)':>7}{'(%)':>14}{'(%)':>8}{'':>8}{'(fF/um2)':>12}{'(fF/um)':>10}"]
+    for device, entry in fit_record["devices"].items():
+        residual = entry["residual"]
+        lines.append(f"{device:<15}{entry['w_um']:>6g}/{entry['l_um']:<4g}{entry['mu_cox'] * 1e6:>12.1f}{entry['vth0']:>8.3f}"
+                     f"{entry['body']:>7.3f}{residual['rms_pct']:>14.1f}{residual['max_pct']:>8.1f}{residual['points']:>8d}"
+                     f"{entry['cg_area_ff_um2']:>12.2f}{entry['cg_width_ff_um']:>10.3f}")
+    e = energy_record
+    fj = 1e15
+    lines += ["", "energy a cycle (fJ), from VDRV",
+              f"  taper-3 stage, per unit of 0.42/0.84 um: {e['stage'] * fj:.2f} (x3 stage), {e['stage_x9'] * fj:.2f} (x9 stage)",
+              "  last stage on a switch gate: per unit of stage, and per um of switch width",
+              *[f"    {kind:<4} {GATES[kind][0]:<14} at {GATES[kind][2]:<4}  stage {e['self_per_unit'][kind] * fj:.2f}"
+                f"   gate {e['gate_per_um'][kind] * fj:.3f}" for kind in GATES],
+              f"  bootstrap branch, x3 driver on C_bs plus the x1 refresh driver and a {REFRESH_W:g} um S11"
+              f" (plate {e['plate_f_per_um2'] * 1e15 * 1e3:.1f} aF/um2):",
+              *[f"    C_bs {b['side_um']:g} x {b['side_um']:g} um, mid switch {b['mid_um']:g} um: {b['energy'] * fj:.2f},"
+                f" gate {b['gate_low']:.3f} to {b['gate_high']:.3f} V" for b in e["bootstrap"]],
+              f"  non-overlap generator, {e['non_overlap']['fanout']} x1 loads a phase: {e['non_overlap']['energy'] * fj:.2f},"
+              f" dead time {e['non_overlap']['dead_ab_s'] * 1e9:.2f} ns (A to B), {e['non_overlap']['dead_ba_s'] * 1e9:.2f} ns (B to A)"]
+    return "\n".join(lines)

@@ -1,0 +1,202 @@
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import circuits, spice
+from .layout.tech import ParameterError
+
+# the switches' own finger widths, so the fit sees their narrow-width effects
+FINGER = {"nfet_01v8_lvt": 1.0, "pfet_01v8": 2.0}
+POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8": -1}
+LENGTH = 0.15
+BODY_BIAS = (0.0, 0.4, 0.8)
+DRAIN_BIAS = (0.02, 0.05, 0.08)
+STEP = 0.01
+OVERDRIVE = 0.2
+PASSES = 10
+MIN_POINTS = 10
+
+
+class FitError(ValueError):
+    pass
+
+
+def highest_drive(corner):
+    """The bootstrapped gate reaches V_ph above V_o at most, and the pfet's source V_o + V_ph."""
+    return round(corner.vph + corner.vdd, 6)
+
+
+def deck(device, corner):
+    """DC sweeps of one finger in triode at each body and drain bias, then a 0 to V_o gate step."""
+    if device not in FINGER:
+        raise ParameterError(f"no fit for device {device!r}; known: {', '.join(FINGER)}")
+    sign, top = POLARITY[device], highest_drive(corner)
+    lines = circuits.mos("M", "d", "g", "0", "b", device, FINGER[device], LENGTH)
+    lines += [f"VD d 0 {sign * DRAIN_BIAS[0]:g}",
+              f"VG g 0 dc 0 pulse(0 {sign * corner.vdd:g} 0.5n 50p 50p 10n 20n)",
+              "VB b 0 0",
+              ".control", "set wr_vecnames", "set wr_singlescale"]
+    files = {}
+    for i, vsb in enumerate(BODY_BIAS):
+        for j, vds in enumerate(DRAIN_BIAS):
+            name = f"triode_{i}_{j}.txt"
+            files[name] = (vsb, vds)
+            lines += [f"alter VB dc={-sign * vsb:g}", f"alter VD dc={sign * vds:g}",
+                      f"dc VG 0 {sign * top:g} {sign * STEP:g}", f"wrdata {name} i(VD)"]
+    lines += ["alter VB dc=0", "alter VD dc=0", "tran 2p 3n", "meas tran qgate integ i(VG) from=0.2n to=2.5n",
+              ".endc"]
+    return "\n".join(lines), files
+
+
+def read_triode(folder, device, corner, files):
+    sign, rows = POLARITY[device], round(highest_drive(corner) / STEP) + 1
+    vgs, vds, vsb, current = [], [], [], []
+    for name, (body, drain) in files.items():
+        data = spice.table(Path(folder) / name, ["v-sweep", "i(vd)"], rows)
+        vgs += [sign * value for value in data["v-sweep"]]
+        current += [-sign * value for value in data["i(vd)"]]
+        vds += [drain] * rows
+        vsb += [body] * rows
+    return tuple(np.array(values) for values in (vgs, vds, vsb, current))
+
+
+def threshold_guess(vgs, current, vds):
+    """Linear extrapolation at the greatest transconductance of one curve."""
+    gm = np.gradient(current, vgs)
+    peak = int(np.argmax(gm))
+    if gm[peak] <= 0:
+        raise FitError("the drain current never rises with the gate voltage")
+    return vgs[peak] - current[peak] / gm[peak] - vds / 2
+
+
+def fit_triode(vgs, vds, vsb, current, top):
+    """Least squares of 1/R_on = mu_cox·(W/L)·(V_gs − V_th0 − body·V_sb − V_ds/2), weighted to relative error.
+
+    The region is V_gs from V_th(V_sb) + 0.2 V to top, found again from each fit until it stops moving.
+    Returns k = mu_cox·W/L, V_th0, the body coefficient, the R_on residual and the points used.
+    """
+    vgs, vds, vsb, current = map(np.asarray, (vgs, vds, vsb, current))
+    if not (len(vgs) == len(vds) == len(vsb) == len(current)) or len(vgs) == 0:
+        raise FitError("the triode data are empty or of unequal length")
+    if not np.all(np.isfinite(current)):
+        raise FitError("the triode data hold a value that is not a number")
+    lowest = vds == vds.min()
+    guess = {body: threshold_guess(vgs[lowest & (vsb == body)], current[lowest & (vsb == body)], vds.min())
+             for body in np.unique(vsb)}
+    threshold = np.array([guess[body] for body in vsb])
+    history = []
+    for _pass in range(PASSES):
+        chosen = (vgs >= threshold + OVERDRIVE) & (vgs <= top + 1e-9)
+        if history and np.array_equal(chosen, history[-1]):
+            break
+        cycle = [index for index, old in enumerate(history) if np.array_equal(chosen, old)]
+        if cycle:
+            # the grid can make the region alternate; keep the points that every pass of the cycle chose
+            chosen = np.logical_and.reduce(history[cycle[0]:])
+        history.append(chosen)
+        k, vth0, body_coefficient = _solve(vgs, vds, vsb, current, chosen)
+        threshold = vth0 + body_coefficient * vsb
+        if cycle:
+            break
+    else:
+        raise FitError(f"the fit region still moved after {PASSES} passes")
+    region = history[-1]
+    overdrive = vgs[region] - threshold[region] - vds[region] / 2
+    if np.any(overdrive <= 0):
+        raise FitError("the fitted threshold leaves a point of the region without overdrive")
+    error = (current[region] / vds[region]) / (k * overdrive) - 1
+    return {"k": float(k), "vth0": float(vth0), "body": float(body_coefficient),
+            "rms_pct": float(100 * np.sqrt(np.mean(error ** 2))), "max_pct": float(100 * worst(error)),
+            "points": int(region.sum())}
+
+
+def _solve(vgs, vds, vsb, current, region):
+    for body in np.unique(vsb):
+        for drain in np.unique(vds):
+            if np.count_nonzero(region & (vsb == body) & (vds == drain)) < MIN_POINTS:
+                raise FitError(f"fewer than {MIN_POINTS} points lie in the fit region at V_sb = {body:g} V, V_ds = {drain:g} V")
+    conductance = current[region] / vds[region]
+    if np.any(conductance <= 0):
+        raise FitError("a drain current in the fit region is not positive; the sense is wrong")
+    design = np.column_stack([vgs[region] - vds[region] / 2, -np.ones(region.sum()), -vsb[region]])
+    weight = 1 / conductance
+    solution, *_ = np.linalg.lstsq(design * weight[:, None], conductance * weight, rcond=None)
+    k, k_vth, k_body = solution
+    if not k > 0:
+        raise FitError(f"the fitted mu_cox·W/L is {k:.3g}, not positive")
+    return k, k_vth / k, k_body / k
+
+
+def worst(errors):
+    """The error of greatest size, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise FitError("no error to judge")
+    return float(errors[int(np.argmax(np.abs(errors)))])
+
+
+def r_on(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
+    """R_on of eq. 5.3 from a fit, magnitudes of the device's own polarity."""
+    overdrive = vgs - device_fit["vth0"] - device_fit["body"] * vsb - vds / 2
+    if overdrive <= 0:
+        raise FitError(f"V_gs = {vgs:g} V is below the fitted threshold at V_sb = {vsb:g} V")
+    return 1 / (device_fit["mu_cox"] * width / length * overdrive)
+
+
+def fit_device(device, corner, folder, kit="sky130A"):
+    body, files = deck(device, corner)
+    log = spice.run(folder, f"fit of {device} at {corner.name}", corner, body, kit)
+    vgs, vds, vsb, current = read_triode(folder, device, corner, files)
+    result = fit_triode(vgs, vds, vsb, current, highest_drive(corner))
+    charge = spice.measures(log, ["qgate"])["qgate"]
+    gate = -POLARITY[device] * charge / corner.vdd
+    if not gate > 0:
+        raise FitError(f"{device} at {corner.name}: the gate step drew {charge:.3g} C, of the wrong sense")
+    width = FINGER[device]
+    return {
+        "device": device, "w_um": width, "l_um": LENGTH,
+        "mu_cox": result["k"] * LENGTH / width, "vth0": result["vth0"], "body": result["body"],
+        "residual": {"rms_pct": result["rms_pct"], "max_pct": result["max_pct"], "points": result["points"]},
+        "region": {"overdrive": OVERDRIVE, "vgs_max": highest_drive(corner), "vds": list(DRAIN_BIAS), "vsb": list(BODY_BIAS)},
+        "cg_ff": gate * 1e15, "cg_area_ff_um2": gate * 1e15 / (width * LENGTH), "cg_width_ff_um": gate * 1e15 / width,
+    }
+
+
+def fit_record(corner, runs, kit="sky130A"):
+    """Both devices at one corner, each in its own run folder under runs."""
+    runs = Path(runs)
+    return {"corner": corner_record(corner), "kit": kit, "ngspice": spice.version(),
+            "models": {"library": str(spice.library(kit)), "section": corner.process},
+            "devices": {device: fit_device(device, corner, runs / device, kit) for device in FINGER}}
+
+
+def corner_record(corner):
+    return {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+            "res": corner.res, "cap": corner.cap, "params": dict(corner.params)}
+
+
+def write_json(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".part")
+    partial.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(partial, path)
+
+
+def load(path):
+    """A fit file; a missing or garbled one raises."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError:
+        raise FitError(f"no fit file {path}; run make fit") from None
+    except json.JSONDecodeError as problem:
+        raise FitError(f"{path} is not valid JSON: {problem}") from None
+    for device in FINGER:
+        entry = record.get("devices", {}).get(device)
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), (int, float)) for key in ("mu_cox", "vth0", "body")):
+            raise FitError(f"{path} has no complete fit of {device}")
+    return record
+
+

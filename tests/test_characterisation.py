@@ -1,0 +1,151 @@
+from pathlib import Path
+
+import pytest
+
+from rudder import circuits, energy, fit, spec, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "pump.limits.toml"
+FITS = ROOT / "build" / "fit"
+CORNERS = [corner.name for corner in spec.corners(LIMITS)]
+VDS = 0.035
+
+
+def records(name):
+    return fit.load(FITS / f"{name}.json"), energy_record(name)
+
+
+def energy_record(name):
+    import json
+    path = FITS / f"{name}.energy.json"
+    if not path.is_file():
+        raise AssertionError(f"no {path}; run make fit")
+    return json.loads(path.read_text())
+
+
+def bias_points(corner):
+    """Conducting switches: S1 (gate at V_o, source at V_ph), S3 (gate at V_o, source at ground) and S10
+    (gate at ground, source and well at V_o): (device, V_gs, V_ds, V_sb) in the device's own polarity."""
+    return {"S1": ("nfet_01v8_lvt", corner.vdd - corner.vph, VDS, corner.vph),
+            "S3": ("nfet_01v8_lvt", corner.vdd, VDS, 0.0),
+            "S10": ("pfet_01v8", corner.vdd, VDS, 0.0)}
+
+
+@pytest.fixture(scope="module")
+def second_runs(tmp_path_factory):
+    """R_on of each switch at its bias point, from an operating point apart from the fit's sweeps."""
+    found = {}
+    for name in CORNERS:
+        corner = spec.corner(name, LIMITS)
+        lines, probes = [], {}
+        for switch, (device, vgs, vds, vsb) in bias_points(corner).items():
+            sign = fit.POLARITY[device]
+            source = vsb if sign > 0 else corner.vdd
+            body = "0" if sign > 0 else f"s{switch}"
+            lines += circuits.mos(switch, f"d{switch}", f"g{switch}", f"s{switch}", body, device, fit.FINGER[device])
+            lines += [f"VS{switch} s{switch} 0 {source:g}", f"VG{switch} g{switch} 0 {source + sign * vgs:g}",
+                      f"VD{switch} d{switch} 0 {source + sign * vds:g}"]
+            probes[switch] = f"{'-' if sign > 0 else ''}i(vd{switch.lower()})"
+        lines += [".control", "op", *[f"print {probe}" for probe in probes.values()], ".endc"]
+        log = spice.run(tmp_path_factory.mktemp(name), f"second run at {name}", corner, "\n".join(lines))
+        values = spice.measures(log, list(probes.values()))
+        found[name] = {switch: VDS / values[probe] for switch, probe in probes.items()}
+    return found
+
+
+# the fit region starts 0.2 V above threshold; S1 conducts with less overdrive than that at these corners
+S1_BELOW_REGION = {"tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold"}
+
+
+def ron_cases():
+    for name in CORNERS:
+        for switch in ("S1", "S3", "S10"):
+            marks = [pytest.mark.xfail(strict=True, reason="S1 lies below the fit region")] \
+                if switch == "S1" and name in S1_BELOW_REGION else []
+            yield pytest.param(name, switch, marks=marks, id=f"{name}-{switch}")
+
+
+@pytest.mark.parametrize("name, switch", list(ron_cases()))
+def test_ron_from_the_fit_against_a_second_run(name, switch, second_runs):
+    record = fit.load(FITS / f"{name}.json")
+    corner = spec.corner(name, LIMITS)
+    device, vgs, vds, vsb = bias_points(corner)[switch]
+    predicted = fit.r_on(record["devices"][device], fit.FINGER[device], vgs, vds, vsb)
+    simulated = second_runs[name][switch]
+    assert predicted / simulated - 1 == pytest.approx(0, abs=0.10), f"{predicted:.0f} against {simulated:.0f} ohm"
+
+
+@pytest.fixture(scope="module")
+def chain_runs(tmp_path_factory):
+    """Energy a cycle of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, on one supply."""
+    found = {}
+    for name in CORNERS:
+        corner = spec.corner(name, LIMITS)
+        period = 1 / corner.fclk
+        lines = circuits.definitions("rp_inv_1", "rp_inv_3")
+        lines += [f"VPRE vpre 0 {corner.vdd:g}", f"VCHAIN vchain 0 {corner.vdd:g}",
+                  f"VCLK clk 0 pulse(0 {corner.vdd:g} 100p 100p 100p {period / 2 - 100e-12:g} {period:g})",
+                  "XPRE clk c0 vpre 0 rp_inv_1", "X1 c0 c1 vchain 0 rp_inv_1", "X3 c1 c2 vchain 0 rp_inv_3"]
+        lines += circuits.mos("SW", "0", "c2", "0", "0", "nfet_01v8_lvt", 1.0, nf=4)
+        lines += [".control", f"tran 5p {4 * period:g} 0 20p",
+                  f"meas tran qchain integ i(VCHAIN) from={2 * period:g} to={4 * period:g}", ".endc"]
+        log = spice.run(tmp_path_factory.mktemp(name), f"one chain at {name}", corner, "\n".join(lines))
+        found[name] = -spice.measures(log, ["qchain"])["qchain"] * corner.vdd / 2
+    return found
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_chain_energy_against_the_tools_sum(name, chain_runs):
+    summed = energy.chain(energy_record(name), [1, 3], "n0", 4.0)
+    assert summed / chain_runs[name] - 1 == pytest.approx(0, abs=0.10), f"{summed:.3g} against {chain_runs[name]:.3g} J"
+
+
+def gate_cases():
+    for name in CORNERS:
+        marks = [pytest.mark.xfail(strict=True, reason="crowbar current of the x3 stage grows with its load")] \
+            if name == "ff_hot" else []
+        yield pytest.param(name, marks=marks, id=name)
+
+
+@pytest.mark.parametrize("name", list(gate_cases()))
+def test_gate_step_against_the_drivers_gate_energy(name):
+    # charging a gate from VDRV takes C_g·V_o² from the supply, so the two measurements must agree
+    record, energies = records(name)
+    vdd = energies["vdd"]
+    step = record["devices"]["nfet_01v8_lvt"]["cg_width_ff_um"] * 1e-15 * vdd ** 2
+    assert energies["gate_per_um"]["n0"] / step - 1 == pytest.approx(0, abs=0.10)
+
+
+def test_bootstrap_branch_against_hand_calculation():
+    # tt, C_bs 9 x 9 um, mid switch 8 um: the x3 driver charges C_bs in series with the gate, and the plate,
+    # plus its own stage energy; the x1 refresh driver charges the 0.42 um S11 gate
+    record, energies = records("tt")
+    vdd = energies["vdd"]
+    c_bs = 2e-15 * (9 + 0.15) ** 2
+    c_gate = 8 * record["devices"]["nfet_01v8_lvt"]["cg_width_ff_um"] * 1e-15
+    series = c_bs * c_gate / (c_bs + c_gate)
+    plate = energies["plate_f_per_um2"] * 81
+    hand = vdd ** 2 * (series + plate) + 3 * energies["self_per_unit"]["nph"]
+    hand += energies["self_per_unit"]["n0"] + 0.42 * energies["gate_per_um"]["n0"]
+    branch = next(b for b in energies["bootstrap"] if (b["side_um"], b["mid_um"]) == (9.0, 8.0))
+    assert branch["energy"] / hand - 1 == pytest.approx(0, abs=0.15)
+    assert branch["gate_high"] >= 1.4
+
+
+def test_non_overlap_against_a_second_run(tmp_path):
+    corner = spec.corner("tt", LIMITS)
+    period = 1 / corner.fclk
+    lines = circuits.definitions("rp_nol")
+    lines += [f"VPRE vpre 0 {corner.vdd:g}", f"VNOL vnol 0 {corner.vdd:g}",
+              f"VCLK clk 0 pulse(0 {corner.vdd:g} 100p 100p 100p {period / 2 - 100e-12:g} {period:g})",
+              "XP clk c0 vpre 0 rp_inv_1", "XNOL c0 a b vnol 0 rp_nol"]
+    lines += [f"XL{k}{phase} {phase} l{k}{phase} vpre 0 rp_inv_1" for k in range(energy.NOL_FANOUT) for phase in "ab"]
+    lines += [".control", f"tran 5p {4 * period:g} 0 20p",
+              f"meas tran qnol integ i(VNOL) from={2 * period:g} to={4 * period:g}",
+              f"meas tran afall when v(a)={corner.vdd / 2:g} fall=1 from={2 * period:g}",
+              f"meas tran brise when v(b)={corner.vdd / 2:g} rise=1 from={2 * period:g}", ".endc"]
+    log = spice.run(tmp_path / "nol", "non-overlap alone", corner, "\n".join(lines))
+    values = spice.measures(log, ["qnol", "afall", "brise"])
+    _record, energies = records("tt")
+    assert energies["non_overlap"]["energy"] / (-values["qnol"] * corner.vdd / 2) - 1 == pytest.approx(0, abs=0.05)
+    assert energies["non_overlap"]["dead_ab_s"] / (values["brise"] - values["afall"]) - 1 == pytest.approx(0, abs=0.05)

@@ -1,0 +1,183 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rudder import circuits, cli, energy, fit, spec, spice
+from rudder.layout.tech import KitError, ParameterError
+from rudder.layout.templates import diffusion
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FITS = ROOT / "build" / "fit"
+CORNERS = [corner.name for corner in spec.corners(ROOT / "signoff" / "pump.limits.toml")]
+
+
+def synthetic(k=1e-3, vth0=0.505, body=0.1, top=1.6):
+    vgs, vds, vsb = np.meshgrid(np.arange(0, top + 1e-9, 0.01), fit.DRAIN_BIAS, fit.BODY_BIAS, indexing="ij")
+    vgs, vds, vsb = vgs.ravel(), vds.ravel(), vsb.ravel()
+    overdrive = vgs - vth0 - body * vsb - vds / 2
+    # square law in triode above threshold, a weak exponential tail below it
+    current = np.where(overdrive > 0.05, k * overdrive * vds, k * 0.05 * vds * np.exp((overdrive - 0.05) / 0.05))
+    return vgs, vds, vsb, current
+
+
+def test_triode_fit_recovers_known_constants():
+    result = fit.fit_triode(*synthetic(), top=1.6)
+    assert result["k"] == pytest.approx(1e-3, rel=1e-6)
+    assert result["vth0"] == pytest.approx(0.505, abs=1e-6)
+    assert result["body"] == pytest.approx(0.1, abs=1e-6)
+    assert abs(result["max_pct"]) < 1e-6
+
+
+def test_fit_region_starts_at_the_overdrive_limit():
+    vgs, vds, vsb, current = synthetic()
+    result = fit.fit_triode(vgs, vds, vsb, current, top=1.6)
+    # V_th + 0.2 V is 0.705, 0.745 and 0.785 V at V_sb = 0, 0.4 and 0.8 V, so the 10 mV sweep to 1.6 V
+    # keeps 90, 86 and 82 points at each of three drain biases
+    assert result["points"] == 3 * (90 + 86 + 82)
+
+
+def test_fit_refuses_a_region_one_point_short():
+    vgs, vds, vsb, current = synthetic()
+    # at V_sb = 0.8 V the region starts at 0.79 V: a top of 0.885 V leaves 10 points there, 0.875 V leaves 9
+    assert fit.fit_triode(vgs, vds, vsb, current, top=0.885)["points"] > 0
+    with pytest.raises(fit.FitError, match="fewer than 10 points lie in the fit region at V_sb = 0.8 V, V_ds = 0.02 V"):
+        fit.fit_triode(vgs, vds, vsb, current, top=0.875)
+
+
+def test_fit_refuses_a_reversed_current():
+    vgs, vds, vsb, current = synthetic()
+    with pytest.raises(fit.FitError):
+        fit.fit_triode(vgs, vds, vsb, -current, top=1.6)
+
+
+def test_fit_refuses_empty_or_unequal_data():
+    with pytest.raises(fit.FitError, match="empty or of unequal"):
+        fit.fit_triode([], [], [], [], top=1.6)
+    with pytest.raises(fit.FitError, match="empty or of unequal"):
+        fit.fit_triode([1.0, 1.1], [0.02], [0.0, 0.0], [1e-6, 2e-6], top=1.6)
+
+
+@pytest.mark.parametrize("errors, expected", [([0.01, -0.05, 0.03], -0.05), ([-0.01, 0.05, -0.03], 0.05),
+                                              ([0.02, -0.01], 0.02), ([-0.01, 0.02], 0.02)])
+def test_worst_error_keeps_its_sign_in_either_order(errors, expected):
+    assert fit.worst(errors) == expected
+
+
+def test_threshold_guess_follows_the_steepest_point_in_either_order():
+    vgs = np.arange(0, 1.0, 0.01)
+    early = np.clip(vgs - 0.3, 0, None) * 1e-3
+    late = np.clip(vgs - 0.6, 0, None) * 1e-3
+    assert fit.threshold_guess(vgs, early, 0.0) == pytest.approx(0.3, abs=0.011)
+    assert fit.threshold_guess(vgs, late, 0.0) == pytest.approx(0.6, abs=0.011)
+
+
+def test_diffusion_against_hand_count():
+    # three 0.42 um fingers: 0.31 um regions, the two inner ones split between their neighbours
+    fingers = diffusion({"device": "nfet_01v8_lvt", "w": 0.42, "nf": 3})
+    assert fingers[0] == pytest.approx({"as": 0.31 * 0.42, "ad": 0.31 * 0.42 / 2, "ps": 2 * (0.31 + 0.42), "pd": 0.31 + 0.42})
+    assert fingers[1] == pytest.approx({"as": 0.31 * 0.42 / 2, "ad": 0.31 * 0.42 / 2, "ps": 0.31 + 0.42, "pd": 0.31 + 0.42})
+    assert fingers[2]["ad"] == pytest.approx(0.31 * 0.42)
+
+
+@pytest.mark.parametrize("name, words", [("triode_garbled.txt", "line 4 is garbled"),
+                                         ("triode_truncated.txt", "line 4 is garbled"),
+                                         ("triode_wrong_header.txt", "does not start with the columns")])
+def test_garbled_or_truncated_ngspice_output_fails(name, words):
+    with pytest.raises(spice.SimulationError, match=words):
+        spice.table(CASES / "fit" / name, ["v-sweep", "i(vd)"], 3)
+
+
+def test_short_ngspice_output_fails(tmp_path):
+    lines = (CASES / "fit" / "triode_garbled.txt").read_text().splitlines()[:3]
+    (tmp_path / "short.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(spice.SimulationError, match="holds 2 rows where 161 were written"):
+        spice.table(tmp_path / "short.txt", ["v-sweep", "i(vd)"], 161)
+
+
+@pytest.mark.parametrize("name", ["log_failed_measure.txt", "log_double_measure.txt"])
+def test_failed_or_doubled_measure_fails(name):
+    with pytest.raises(spice.SimulationError, match="qgate"):
+        spice.measures((CASES / "fit" / name).read_text(), ["qgate"])
+
+
+@pytest.mark.parametrize("name, words", [("garbled.toml", "not valid TOML"), ("no_fclk.toml", "does not set fclk"),
+                                         ("bad_process.toml", "process 'typical'"), ("missing.toml", "cannot read")])
+def test_missing_or_garbled_specification_fails(name, words):
+    with pytest.raises(spec.SpecError, match=words):
+        spec.corners(CASES / "spec" / name)
+
+
+def test_plate_capacitance_against_hand_sum():
+    # 2 + 1 fF over two 10 by 10 um units
+    assert energy.plate_per_area(CASES / "fit" / "extracted_cfly.spice") == pytest.approx(3e-15 / 200)
+    with pytest.raises(energy.EnergyError, match="no MIM area or no BOT to VSS"):
+        energy.plate_per_area(CASES / "fit" / "extracted_no_plate.spice")
+    with pytest.raises(energy.EnergyError, match="no extracted"):
+        energy.plate_per_area(CASES / "fit" / "missing.spice")
+
+
+def test_chain_sum_against_hand_calculation():
+    record = {"stage": 7e-15, "self_per_unit": {"n0": 1.5e-15}, "gate_per_um": {"n0": 1.6e-15}}
+    assert energy.chain(record, [1, 3], "n0", 4.0) == pytest.approx(7e-15 + 3 * 1.5e-15 + 4 * 1.6e-15)
+    with pytest.raises(ParameterError):
+        energy.chain(record, [1, 2.5], "n0", 4.0)
+    with pytest.raises(ParameterError):
+        energy.chain(record, [1, 3], "nokind", 4.0)
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(ParameterError, match="no fit for device"):
+        fit.deck("nfet_01v8_nokit", spec.corner("tt", ROOT / "signoff" / "pump.limits.toml"))
+
+
+def run_cli(args, tmp_path, capsys):
+    status = cli.main(["fit", "--out", str(tmp_path / "fit"), "--jobs", "1", "--limits",
+                       str(ROOT / "signoff" / "pump.limits.toml"), "--extracted", str(CASES / "fit" / "extracted_cfly.spice"),
+                       *args])
+    written = sorted(path.name for path in (tmp_path / "fit").glob("*.json"))
+    return status, capsys.readouterr().err, written
+
+
+def test_unknown_corner_writes_no_fit(tmp_path, capsys):
+    status, error, written = run_cli(["--corner", "nocorner"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "corner nocorner is not in" in error
+
+
+def test_kit_not_on_this_machine_writes_no_fit(tmp_path, capsys):
+    status, error, written = run_cli(["--corner", "tt", "--kit", "nokit"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "kit nokit is not installed" in error
+
+
+def test_missing_ngspice_writes_no_fit(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    status, error, written = run_cli(["--corner", "tt"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "ngspice is not on PATH" in error
+
+
+def test_missing_model_file_writes_no_fit(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "fit" / "missing_models"))
+    status, error, written = run_cli(["--corner", "tt"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "the model file" in error and "is missing" in error
+
+
+def test_ngspice_error_writes_no_fit(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(circuits, "MODEL", "sky130_fd_pr__{}_nokit")
+    status, error, written = run_cli(["--corner", "tt"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "ngspice failed" in error
+
+
+def test_garbled_fit_file_is_refused(tmp_path):
+    (tmp_path / "tt.json").write_text('{"devices": {"nfet_01v8_lvt": {"mu_cox": 1e-4}')
+    with pytest.raises(fit.FitError, match="not valid JSON"):
+        fit.load(tmp_path / "tt.json")
+    (tmp_path / "tt.json").write_text('{"devices": {"nfet_01v8_lvt": {"mu_cox": 1e-4}}}')
+    with pytest.raises(fit.FitError, match="no complete fit"):
+        fit.load(tmp_path / "tt.json")

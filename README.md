@@ -6,7 +6,7 @@ A tree charge pump on sky130A that lifts one photovoltaic cell at about 0.4 V in
 
 On a fresh machine two commands do all the set-up:
 
-    make          # venv, then every netlist, layout and view of the default specification into build/
+    make          # venv, then every netlist, layout, fit and view of the default specification into build/
     make test     # pytest, then signoff run signoff/pump.toml
 
 `make` creates `.venv` and installs the project with its pinned packages from PyPI: laygo2, numpy, scipy, matplotlib, klayout and pytest, plus PyYAML, which laygo2 imports without declaring it. Every package that the plan names is served. laygo2's own GDS export needs gdspy, which is not installed, so `rudder.layout.export` writes GDS through klayout.db.
@@ -31,7 +31,7 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 | `rudder/layout/` | the laygo2 technology for sky130A (grids and templates), the GDS writer and the cell generators |
 | `cells/` | SPICE schematics of the leaf cells, written apart from their layouts |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `doc/` | layout reference, design review table, CI step times, block notes |
+| `doc/` | layout and fit reference, design review table, CI step times, block notes |
 | `tests/` | pytest tests, with `cases/` (inputs that the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
 
-The layout technology and the leaf cells are described in `doc/layout.rst`.
+The layout technology and the leaf cells are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`.
