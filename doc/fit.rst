@@ -1,0 +1,107 @@
+Device fit and driver energy
+============================
+
+The sizing tool takes every device constant from ngspice. ``make fit`` (``rudder fit``) runs, for each corner of ``signoff/pump.limits.toml``, one ngspice process per switch device and one for the driver energies, each in its own folder under ``build/fit/runs`` with one thread. The models are the kit's combined library, section ``tt``, ``ss`` or ``ff``, with the passive corner swapped in where the corner names one. Each corner gives ``build/fit/CORNER.json`` (fit, residual, model library and section, ngspice version) and ``build/fit/CORNER.energy.json``. ``build/fit/table.txt`` holds the printed table of every corner. A corner that fails writes neither file, and an earlier file of that corner is removed first.
+
+Triode fit
+----------
+
+One finger of each switch device is simulated as the layout draws it, with ``ad``, ``as``, ``pd`` and ``ps`` from the transistor template: nfet_01v8_lvt 1 um and pfet_01v8 2 um wide, both 0.15 um long. DC sweeps of V_gs in 10 mV steps run from 0 to V_ph + V_o (1.6 V), the highest drive of a bootstrapped gate or of the pfet's source, at V_ds of 20, 50 and 80 mV and source-body bias of 0, 0.4 and 0.8 V. The pfet is swept in its own polarity.
+
+The fit is eq. 5.3 of Micro Scale Energy Harvesting for Ultra-Low Power Systems (section 5.4.2) with a linear body effect:
+
+    1/R_on = mu·C_ox·(W/L)·(V_gs − V_th0 − body·V_sb − V_ds/2)
+
+It is linear in mu·C_ox, mu·C_ox·V_th0 and mu·C_ox·body, and is solved by least squares weighted to the relative error of R_on. The region is V_gs from V_th(V_sb) + 0.2 V to 1.6 V. It starts from the threshold extrapolated at the greatest transconductance of each 20 mV curve and is found again from each fit until it stops moving, within ten passes. Where the 10 mV grid makes it alternate between two sets, the points that both sets hold are kept. Every curve must keep at least 10 points in the region. The residual is the rms and the largest error of R_on over the region.
+
+The gate capacitance comes from a 0 to V_o step of the gate with source, drain and body at the source level, as the charge that the gate source delivers divided by V_o. It is given per um² of gate and per um of width, overlap and fringe included.
+
+Driver energy
+-------------
+
+One transient per corner at F_clk (5 MHz) holds every circuit below. Each measured stage has its own supply at V_o, and energies are averaged over the last two of four periods. Every chain is fed by a minimum inverter from an ideal 100 ps clock, so that its first stage sees a real edge. Inverters of scale s have s fingers of nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um.
+
+=========================== =====================================================================================
+figure                      circuit and meaning
+=========================== =====================================================================================
+taper stage                 x1, x3, x9, x27 chain; energy of the x3 stage divided by 3 (a stage loaded by three
+                            times itself, per unit of scale)
+last stage and gate         x1 then x3 on switch gates of two widths, for nfet_01v8_lvt with source and drain at 0
+                            (n0) and at V_ph (nph) and for pfet_01v8 at V_o (p); the slope is the energy per um of
+                            gate, and the intercept over 3 the last stage's own energy per unit
+bootstrap branch            x3 stage on the bottom plate of a cap_mim_m3_1 C_bs whose top plate is the mid switch's
+                            gate; an x1 stage drives the 0.42 um refresh switch S11 to V_ph in phase B; the plate's
+                            capacitance to substrate comes from the extracted ``rp_cfly_2x2`` (18.1 aF/um² of capm);
+                            the energy of both stages, and the gate's low and high level, for C_bs of 6, 9 and 12 um
+                            on a side and mid switches of 4 and 8 um
+non-overlap generator       ``rp_nol`` with six x1 loads on each phase; its energy and both dead times
+=========================== =====================================================================================
+
+The tool sums a chain ending on a switch gate as
+
+    E = (s_1 + … + s_{n−1})·E_stage + s_n·E_last,kind + W·E_gate,kind
+
+where s_k are the stage scales and W is the switch width in um.
+
+The non-overlap generator (``rudder.circuits.non_overlap``) makes A high while CLK is high and B while it is low. Each phase's NOR waits for the other phase to fall through two inverters of 0.75 um length, which set the dead time.
+
+Results
+-------
+
+From ``make fit`` in the clean-clone CI run of commit a91b9d7 on 2026-12-22 (``doc/ci_times.rst``). mu·C_ox is in uA/V², R_on errors in %, C_g in fF/um² and fF/um.
+
+========= =============== ======= ======= ====== ===== ====== ====== =======
+corner    device          mu·C_ox V_th0   body   rms   max    C_g    C_g/W
+========= =============== ======= ======= ====== ===== ====== ====== =======
+tt        nfet_01v8_lvt   190.7   0.609   0.096  4.2   −12.2  7.46   1.118
+tt        pfet_01v8       46.2    0.761   0.136  2.2   −7.6   6.26   0.938
+tt_cold   nfet_01v8_lvt   229.8   0.636   0.096  4.6   −13.9  7.33   1.099
+tt_cold   pfet_01v8       52.1    0.861   0.127  2.4   −8.1   5.87   0.881
+tt_hot    nfet_01v8_lvt   156.3   0.580   0.094  4.0   −10.6  7.60   1.140
+tt_hot    pfet_01v8       40.6    0.639   0.147  2.0   −6.4   6.72   1.009
+ss_cold   nfet_01v8_lvt   210.1   0.688   0.105  4.0   −12.2  7.10   1.065
+ss_cold   pfet_01v8       48.7    0.900   0.140  2.3   −7.3   5.61   0.841
+ss_hot    nfet_01v8_lvt   141.1   0.632   0.103  3.7   −10.0  7.38   1.107
+ss_hot    pfet_01v8       37.9    0.682   0.165  1.9   −6.0   6.43   0.964
+ff_cold   nfet_01v8_lvt   249.4   0.579   0.086  5.2   −15.3  7.58   1.137
+ff_cold   pfet_01v8       55.8    0.819   0.111  2.6   −8.8   6.15   0.923
+ff_hot    nfet_01v8_lvt   172.9   0.523   0.082  4.3   −10.5  7.84   1.176
+ff_hot    pfet_01v8       43.3    0.594   0.125  2.1   7.8    7.03   1.055
+========= =============== ======= ======= ====== ===== ====== ====== =======
+
+Energies a cycle in fJ from VDRV, from the same run. The bootstrap column is the 9 um C_bs on an 8 um mid switch, and the lowest gate high level is over all six branches.
+
+========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
+corner    stage   last   gate    gate    gate    bootstrap gate high  lowest high  non-    dead time
+                  (n0)   n0/um   nph/um  p/um              (V)        (V)         overlap (ns)
+========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
+tt        7.61    1.59   1.555   1.234   1.354   20.61     1.585      1.522       101.1   2.41
+tt_cold   7.27    1.31   1.608   1.215   1.291   19.71     1.589      1.527       96.6    3.43
+tt_hot    8.31    1.76   1.704   1.415   1.447   21.93     1.582      1.517       109.0   1.84
+ss_cold   6.99    1.41   1.512   1.194   1.232   19.87     1.584      1.517       95.4    4.35
+ss_hot    7.64    1.24   1.700   1.310   1.446   20.78     1.584      1.512       105.4   2.21
+ff_cold   7.85    1.26   1.788   1.477   1.366   20.18     1.570      1.497       98.8    2.75
+ff_hot    9.55    2.01   1.992   1.619   1.659   24.83     1.571      1.494       118.1   1.54
+========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
+
+The two dead times agree within 0.02 ns at every corner; the table gives A to B.
+
+Checks
+------
+
+``tests/test_characterisation.py`` compares the files of ``make fit`` with separate simulations. In the run above they passed but for the misses below. The figures were printed by running the same decks again on that run's fit files, on all seven corners:
+
+- R_on from the fit against an operating point at V_ds = 35 mV, which no sweep holds, for S3 (gate at V_o, source at ground) was 3.9 to 5.4% high, and for S10 (gate at ground, source and well at V_o) 1.4 to 3.2% high, within the 10% target.
+- The chain of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, simulated on one supply, against the tool's sum: −3.1 to +4.3%, within 10%. At tt the chain draws 18.4 fJ a cycle, 0.092 uW at 5 MHz.
+- The gate step against the last stage's energy per um of gate (n0), which must equal C_g·V_o²: within 10% at six corners.
+- The 9 um bootstrap branch at tt against a hand calculation with C_bs in series with the gate: within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
+- The non-overlap generator simulated alone at tt: energy and dead time within 5%.
+
+``tests/test_fit.py`` checks the fit on synthetic data of known constants, the region's edges, the picks of the greatest transconductance and the worst error in both orders, the hand count of ``ad``, ``as``, ``pd`` and ``ps``, and that a missing ngspice, a missing model file, an ngspice error, a garbled or truncated output line, a missing or garbled specification, an unknown corner or device and the kit nokit each fail with no fit file.
+
+Limits
+------
+
+- S1, S4, S5 and S8 conduct with the gate at V_o and the source at V_ph, so V_gs is 0.8 V at V_sb = 0.4 V. Only at ff, 85 °C is that 0.2 V above the fitted threshold. Elsewhere eq. 5.3 gives R_on 13 to 40% low there (40% at ss, −20 °C). The six cases stand in ``signoff/pending`` as misses, and the loss model must not take these paths' R_on from eq. 5.3 unchecked.
+- At ff, 85 °C V_th of the nfet and |V_th| of the pfet add to 1.12 V, under V_o, so a driver stage draws crowbar current that grows with its load. The energy per um of gate then exceeds C_g·V_o² by 18%. The case stands in ``signoff/pending`` as a miss. The chain figures include this current.
+- The non-overlap generator draws 101 fJ a cycle at tt, 0.51 uW at 5 MHz, a third of the 1.5 uW planned for drivers, non-overlap logic and bootstrap.
