@@ -181,3 +181,11 @@ def test_garbled_fit_file_is_refused(tmp_path):
     (tmp_path / "tt.json").write_text('{"devices": {"nfet_01v8_lvt": {"mu_cox": 1e-4}}}')
     with pytest.raises(fit.FitError, match="no complete fit"):
         fit.load(tmp_path / "tt.json")
+
+
+def test_garbled_ngspice_output_writes_no_fit(tmp_path, capsys, monkeypatch):
+    real = spice.table
+    monkeypatch.setattr(spice, "table", lambda path, columns, rows=None: real(CASES / "fit" / "triode_garbled.txt", columns, rows))
+    status, error, written = run_cli(["--corner", "tt"], tmp_path, capsys)
+    assert (status, written) == (2, [])
+    assert "is garbled" in error
