@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from .spice import SimulationError, version
+
 
 def layout(args):
     from .layout import cells, export
@@ -33,7 +35,7 @@ def fit(args):
     for corner in chosen:
         for stale in (out / f"{corner.name}.json", out / f"{corner.name}.energy.json"):
             stale.unlink(missing_ok=True)
-    fitting.spice.version()
+    version()
     energy.plate_per_area(args.extracted)
 
     def one(corner):
@@ -72,7 +74,6 @@ def main(argv=None):
     two.add_argument("--kit", default="sky130A")
     two.set_defaults(run=fit)
     args = parser.parse_args(argv)
-    from .spice import SimulationError
     try:
         return args.run(args)
     except (ValueError, OSError, SimulationError) as problem:
