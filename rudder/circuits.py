@@ -39,11 +39,12 @@ def nor2(name="rp_nor2"):
 
 def non_overlap(name="rp_nol"):
     """Two-phase non-overlap generator: A high while CLK is high, B while it is low, about 2 ns apart at tt.
+    AN and BN are their complements, one inverter earlier, for chains of odd length.
 
     Each NOR waits for the other phase to fall through two long-channel inverters, which set the dead time.
     Needs rp_inv_1, rp_inv_3, rp_inv_delay and rp_nor2.
     """
-    return [f".subckt {name} CLK A B VDRV VSS",
+    return [f".subckt {name} CLK A B AN BN VDRV VSS",
             "XCLKB CLK CLKB VDRV VSS rp_inv_1",
             "XNORA CLKB BD A0 VDRV VSS rp_nor2",
             "XNORB CLK AD B0 VDRV VSS rp_nor2",

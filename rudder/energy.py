@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 from . import circuits, fit, spice
 from .layout.tech import ParameterError
 
@@ -15,6 +17,7 @@ BOOT_SIDES = (6.0, 9.0, 12.0)
 BOOT_MID = (4.0, 8.0)
 REFRESH_W = 0.42
 NOL_FANOUT = 6
+MIM_SIDES = (5.0, 10.0, 20.0)
 PLATE_CELL = "rp_cfly_2x2"
 
 
@@ -92,12 +95,18 @@ def deck(corner, plate):
             lines += circuits.mos(f"MID_{tag}", "vph", f"bg_{tag}", "vph", "0", "nfet_01v8_lvt", 1.0, nf=round(mid))
 
     # non-overlap generator with the first stages of its chains as load
-    lines += [f"XNP clk np vpre 0 rp_inv_1", f"XNOL np na nb {supply('enol')} 0 rp_nol"]
+    lines += [f"XNP clk np vpre 0 rp_inv_1", f"XNOL np na nb nan nbn {supply('enol')} 0 rp_nol"]
     for k in range(NOL_FANOUT):
         lines += [f"XLA{k} na la{k} vpre 0 rp_inv_1", f"XLB{k} nb lb{k} vpre 0 rp_inv_1"]
 
+    # MIM units of three sides, each charged once to V_o, for the capacitance per area at this corner
+    for side in MIM_SIDES:
+        lines += [f"VM{side:g} m{side:g} 0 pwl(0 0 1n 0 1.5n {corner.vdd:g})",
+                  f"XM{side:g} m{side:g} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+
     start, stop = (PERIODS - MEASURED) * period, PERIODS * period
     lines += [".control", f"tran 5p {stop:g} 0 50p"]
+    lines += [f"meas tran qmim_{side:g} integ i(VM{side:g}) from=0.5n to=3n" for side in MIM_SIDES]
     lines += [f"meas tran q_{name} integ i(V{name}) from={start:g} to={stop:g}" for name in supplies]
     for side in BOOT_SIDES:
         for mid in BOOT_MID:
@@ -120,13 +129,35 @@ def characterise(corner, extracted, folder, kit="sky130A"):
     log = spice.run(folder, f"driver energy at {corner.name}", corner, body, kit)
     tags = [f"{side:g}_{mid:g}" for side in BOOT_SIDES for mid in BOOT_MID]
     names = [f"q_{name}" for name in supplies] + [f"{edge}_{tag}" for tag in tags for edge in ("high", "low")]
-    names += ["ta_fall", "tb_rise", "tb_fall", "ta_rise"]
+    names += ["ta_fall", "tb_rise", "tb_fall", "ta_rise"] + [f"qmim_{side:g}" for side in MIM_SIDES]
     values = spice.measures(log, names)
     energy = {name: -values[f"q_{name}"] * corner.vdd / MEASURED for name in supplies}
     for name, joules in energy.items():
         if not joules > 0:
             raise EnergyError(f"supply {name} at {corner.name} gave {joules:.3g} J a cycle, not a positive energy")
-    return summarise(corner, plate, energy, values)
+    mim = mim_density({side: -values[f"qmim_{side:g}"] / corner.vdd for side in MIM_SIDES})
+    return summarise(corner, plate, energy, values) | {"mim": mim}
+
+
+def mim_density(capacitance):
+    """C = ca·(side + dw)² through units of several sides: sqrt(C) is linear in the side."""
+    sides = np.array(sorted(capacitance))
+    roots = np.sqrt([capacitance[side] for side in sides])
+    if len(sides) < 2 or not np.all(np.isfinite(roots)) or np.any(roots <= 0):
+        raise EnergyError(f"MIM capacitances {capacitance} do not give a density")
+    slope, intercept = np.polyfit(sides, roots, 1)
+    if not slope > 0:
+        raise EnergyError(f"MIM capacitance does not grow with the side: {capacitance}")
+    fitted = (slope * sides + intercept) ** 2
+    error = float(np.max(np.abs(fitted / (roots ** 2) - 1)))
+    return {"f_per_um2": float(slope ** 2), "dw_um": float(intercept / slope), "max_error": error,
+            "measured": {f"{side:g}": capacitance[side] for side in sides}}
+
+
+def mim_capacitance(record, w, l):
+    """One cap_mim_m3_1 of w by l um at the record's corner."""
+    dw = record["mim"]["dw_um"]
+    return record["mim"]["f_per_um2"] * (w + dw) * (l + dw)
 
 
 def summarise(corner, plate, energy, values):

@@ -14,6 +14,9 @@ LENGTH = 0.15
 BODY_BIAS = (0.0, 0.4, 0.8)
 DRAIN_BIAS = (0.02, 0.05, 0.08)
 STEP = 0.01
+# off-state sweeps for the leakage of switches that are off
+LEAK_GATE = (0.0, 0.5, 0.05)
+LEAK_DRAIN = (0.4, 0.8, 1.2)
 OVERDRIVE = 0.2
 PASSES = 10
 MIN_POINTS = 10
@@ -45,9 +48,17 @@ def deck(device, corner):
             files[name] = (vsb, vds)
             lines += [f"alter VB dc={-sign * vsb:g}", f"alter VD dc={sign * vds:g}",
                       f"dc VG 0 {sign * top:g} {sign * STEP:g}", f"wrdata {name} i(VD)"]
+    leaks = {}
+    low, high, step = LEAK_GATE
+    for i, vsb in enumerate(BODY_BIAS):
+        for j, vds in enumerate(LEAK_DRAIN):
+            name = f"off_{i}_{j}.txt"
+            leaks[name] = (vsb, vds)
+            lines += [f"alter VB dc={-sign * vsb:g}", f"alter VD dc={sign * vds:g}",
+                      f"dc VG {sign * low:g} {sign * high:g} {sign * step:g}", f"wrdata {name} i(VD)"]
     lines += ["alter VB dc=0", "alter VD dc=0", "tran 2p 3n", "meas tran qgate integ i(VG) from=0.2n to=2.5n",
               ".endc"]
-    return "\n".join(lines), files
+    return "\n".join(lines), files, leaks
 
 
 def read_triode(folder, device, corner, files):
@@ -145,8 +156,51 @@ def r_on(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
     return 1 / (device_fit["mu_cox"] * width / length * overdrive)
 
 
+def read_leakage(folder, device, leaks):
+    """Off-state drain current per um of width: {(V_sb, V_ds): [current at each V_gs of LEAK_GATE]}."""
+    sign = POLARITY[device]
+    low, high, step = LEAK_GATE
+    rows = round((high - low) / step) + 1
+    table = {}
+    for name, (body, drain) in leaks.items():
+        data = spice.table(Path(folder) / name, ["v-sweep", "i(vd)"], rows)
+        current = [-sign * value / FINGER[device] for value in data["i(vd)"]]
+        if min(current) <= 0:
+            raise FitError(f"{device}: an off-state current at V_sb = {body:g} V, V_ds = {drain:g} V is not positive")
+        table[f"{body:g},{drain:g}"] = current
+    return {"vgs": [round(low + k * step, 6) for k in range(rows)], "per_um": table}
+
+
+def leakage(device_fit, width, vgs, vds, vsb=0.0):
+    """Off-state current of a switch, interpolated in log current over V_gs and linearly over V_ds and V_sb.
+
+    V_ds and V_sb outside the table take its nearest edge: under 0.4 V of drain bias that overstates the
+    current a little, which errs towards more loss.
+    """
+    table = device_fit["leakage"]
+    grid = np.array(table["vgs"])
+    if not grid[0] - 1e-9 <= vgs <= grid[-1] + 1e-9:
+        raise FitError(f"V_gs = {vgs:g} V lies outside the leakage table ({grid[0]:g} to {grid[-1]:g} V)")
+    bodies = sorted({float(key.split(",")[0]) for key in table["per_um"]})
+    drains = sorted({float(key.split(",")[1]) for key in table["per_um"]})
+    vsb = min(max(vsb, bodies[0]), bodies[-1])
+    vds = min(max(vds, drains[0]), drains[-1])
+
+    def at(body, drain):
+        return np.interp(vgs, grid, np.log(table["per_um"][f"{body:g},{drain:g}"]))
+
+    def between(values, x):
+        k = max(0, min(len(values) - 2, int(np.searchsorted(values, x)) - 1))
+        return values[k], values[k + 1], (x - values[k]) / (values[k + 1] - values[k])
+
+    b0, b1, fb = between(bodies, vsb)
+    d0, d1, fd = between(drains, vds)
+    log_current = ((1 - fb) * ((1 - fd) * at(b0, d0) + fd * at(b0, d1)) + fb * ((1 - fd) * at(b1, d0) + fd * at(b1, d1)))
+    return width * float(np.exp(log_current))
+
+
 def fit_device(device, corner, folder, kit="sky130A"):
-    body, files = deck(device, corner)
+    body, files, leaks = deck(device, corner)
     log = spice.run(folder, f"fit of {device} at {corner.name}", corner, body, kit)
     vgs, vds, vsb, current = read_triode(folder, device, corner, files)
     result = fit_triode(vgs, vds, vsb, current, highest_drive(corner))
@@ -161,6 +215,7 @@ def fit_device(device, corner, folder, kit="sky130A"):
         "residual": {"rms_pct": result["rms_pct"], "max_pct": result["max_pct"], "points": result["points"]},
         "region": {"overdrive": OVERDRIVE, "vgs_max": highest_drive(corner), "vds": list(DRAIN_BIAS), "vsb": list(BODY_BIAS)},
         "cg_ff": gate * 1e15, "cg_area_ff_um2": gate * 1e15 / (width * LENGTH), "cg_width_ff_um": gate * 1e15 / width,
+        "leakage": read_leakage(folder, device, leaks),
     }
 
 
