@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout fit test lock clean
+.PHONY: all layout fit size netlist test lock clean
 
-all: layout fit
+all: layout fit size netlist
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +28,16 @@ fit: build/fit/table.txt
 
 build/fit/table.txt: $(SOURCES) signoff/pump.limits.toml build/extracted/rp_cfly_2x2.spice
 	$(BIN)/rudder fit
+
+size: build/size/tree_pump.json
+
+build/size/tree_pump.json: build/fit/table.txt
+	$(BIN)/rudder size
+
+netlist: build/netlist/tree_pump.spice
+
+build/netlist/tree_pump.spice: build/size/tree_pump.json
+	$(BIN)/rudder netlist
 
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \

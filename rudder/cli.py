@@ -56,23 +56,89 @@ def fit(args):
     return 0
 
 
+def netlist(args):
+    from . import netlist as writer
+    text = writer.write(args.record, args.out)
+    body = text.split(".subckt tree_pump", 1)[1].splitlines()
+    fingers = sum(1 for line in body if line.startswith("XMS"))
+    stages = sum(1 for line in body if " rp_inv_" in line)
+    units = sum(1 for line in body if writer.MIM in line)
+    print(f"tree_pump: {fingers} switch fingers, {stages} driver stages, {units} MIM units -> {args.out}")
+    return 0
+
+
+MARGIN = 1.1
+GATE_FLOOR = 1.4
+
+
+def size(args):
+    import json
+    from . import pump, spec
+
+    names = [corner.name for corner in spec.corners(args.limits)]
+    floor = spec.limit("iout", "min", args.limits)
+    max_gap = spec.limit("wsweep", "max", args.limits)
+    corners = pump.load_corners(names, args.fits)
+    design, log = pump.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
+    record = pump.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".part")
+    partial.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(partial, out)
+    print(pump.table(record))
+    return 0
+
+
+def report(args):
+    from . import report as reporting
+    from .netlist import load
+
+    record = load(args.record)
+    corner = record.get("reference_corner")
+    predictions = record.get("predictions", {})
+    if corner not in predictions:
+        raise reporting.ReportError(f"{args.record} holds no prediction at its reference corner {corner!r}")
+    rows = reporting.compare(predictions[corner], reporting.run_tran(args.config, corner))
+    print(reporting.table(rows, corner))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
-    one = sub.add_parser("layout", help="write leaf-cell layouts as GDS")
-    one.add_argument("cells", nargs="*", help="leaf cells (default: all)")
-    one.add_argument("--out", default="build/gds")
-    one.add_argument("--kit", default="sky130A")
-    one.set_defaults(run=layout)
-    two = sub.add_parser("fit", help="fit the switch devices and characterise driver energy at every corner")
-    two.add_argument("--corner", action="append", help="one corner of the specification (repeat; default: all)")
-    two.add_argument("--limits", default="signoff/pump.limits.toml")
-    two.add_argument("--extracted", default="build/extracted/rp_cfly_2x2.spice",
-                     help="extracted flying-capacitor cell, for the MIM bottom-plate capacitance")
-    two.add_argument("--out", default="build/fit")
-    two.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    two.add_argument("--kit", default="sky130A")
-    two.set_defaults(run=fit)
+    command = sub.add_parser("layout", help="write leaf-cell layouts as GDS")
+    command.add_argument("cells", nargs="*", help="leaf cells (default: all)")
+    command.add_argument("--out", default="build/gds")
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=layout)
+
+    command = sub.add_parser("fit", help="fit the switch devices and characterise driver energy at every corner")
+    command.add_argument("--corner", action="append", help="one corner of the specification (repeat; default: all)")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--extracted", default="build/extracted/rp_cfly_2x2.spice",
+                         help="extracted flying-capacitor cell, for the MIM bottom-plate capacitance")
+    command.add_argument("--out", default="build/fit")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=fit)
+
+    command = sub.add_parser("size", help="size the pump from the fits and write its sizing record")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--fits", default="build/fit")
+    command.add_argument("--out", default="build/size/tree_pump.json")
+    command.set_defaults(run=size)
+
+    command = sub.add_parser("netlist", help="write the pump netlist from a sizing record")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--out", default="build/netlist/tree_pump.spice")
+    command.set_defaults(run=netlist)
+
+    command = sub.add_parser("report", help="the sizing's predictions beside tran on the schematic at the reference corner")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--config", default="signoff/pump.toml")
+    command.set_defaults(run=report)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)

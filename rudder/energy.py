@@ -111,8 +111,10 @@ def deck(corner, plate):
     for side in BOOT_SIDES:
         for mid in BOOT_MID:
             tag = f"{side:g}_{mid:g}"
-            lines += [f"meas tran high_{tag} max v(bg_{tag}) from={start:g} to={stop:g}",
-                      f"meas tran low_{tag} min v(bg_{tag}) from={start:g} to={stop:g}"]
+            # levels in the middle of phase A (boosted) and of phase B (refreshed), and the peak with the drivers' kick
+            lines += [f"meas tran high_{tag} avg v(bg_{tag}) from={start + 0.2 * period:g} to={start + 0.3 * period:g}",
+                      f"meas tran low_{tag} avg v(bg_{tag}) from={start + 0.7 * period:g} to={start + 0.8 * period:g}",
+                      f"meas tran peak_{tag} max v(bg_{tag}) from={start:g} to={stop:g}"]
     # dead times: A falls before B rises at the clock's falling edge, and B falls before A rises
     mid_level = corner.vdd / 2
     lines += [f"meas tran ta_fall when v(na)={mid_level:g} fall=1 from={start:g}",
@@ -128,7 +130,7 @@ def characterise(corner, extracted, folder, kit="sky130A"):
     body, supplies = deck(corner, plate)
     log = spice.run(folder, f"driver energy at {corner.name}", corner, body, kit)
     tags = [f"{side:g}_{mid:g}" for side in BOOT_SIDES for mid in BOOT_MID]
-    names = [f"q_{name}" for name in supplies] + [f"{edge}_{tag}" for tag in tags for edge in ("high", "low")]
+    names = [f"q_{name}" for name in supplies] + [f"{edge}_{tag}" for tag in tags for edge in ("high", "low", "peak")]
     names += ["ta_fall", "tb_rise", "tb_fall", "ta_rise"] + [f"qmim_{side:g}" for side in MIM_SIDES]
     values = spice.measures(log, names)
     energy = {name: -values[f"q_{name}"] * corner.vdd / MEASURED for name in supplies}
@@ -175,7 +177,8 @@ def summarise(corner, plate, energy, values):
             tag = f"{side:g}_{mid:g}"
             bootstrap.append({"side_um": side, "mid_um": mid, "driver": 3, "refresh_um": REFRESH_W,
                               "energy": energy[f"eb_{tag}"] + energy[f"er_{tag}"],
-                              "gate_high": values[f"high_{tag}"], "gate_low": values[f"low_{tag}"]})
+                              "gate_high": values[f"high_{tag}"], "gate_low": values[f"low_{tag}"],
+                              "gate_peak": values[f"peak_{tag}"]})
     dead = (values["tb_rise"] - values["ta_fall"], values["ta_rise"] - values["tb_fall"])
     if min(dead) <= 0:
         raise EnergyError(f"the non-overlap phases overlap at {corner.name}: dead times {dead[0]:.3g} and {dead[1]:.3g} s")
@@ -221,7 +224,7 @@ def table(fit_record, energy_record):
               f"  bootstrap branch, x3 driver on C_bs plus the x1 refresh driver and a {REFRESH_W:g} um S11"
               f" (plate {e['plate_f_per_um2'] * 1e15 * 1e3:.1f} aF/um2):",
               *[f"    C_bs {b['side_um']:g} x {b['side_um']:g} um, mid switch {b['mid_um']:g} um: {b['energy'] * fj:.2f},"
-                f" gate {b['gate_low']:.3f} to {b['gate_high']:.3f} V" for b in e["bootstrap"]],
+                f" gate {b['gate_low']:.3f} to {b['gate_high']:.3f} V, peak {b['gate_peak']:.3f} V" for b in e["bootstrap"]],
               f"  non-overlap generator, {e['non_overlap']['fanout']} x1 loads a phase: {e['non_overlap']['energy'] * fj:.2f},"
               f" dead time {e['non_overlap']['dead_ab_s'] * 1e9:.2f} ns (A to B), {e['non_overlap']['dead_ba_s'] * 1e9:.2f} ns (B to A)"]
     return "\n".join(lines)

@@ -172,7 +172,7 @@ def read_leakage(folder, device, leaks):
 
 
 def leakage(device_fit, width, vgs, vds, vsb=0.0):
-    """Off-state current of a switch, interpolated in log current over V_gs and linearly over V_ds and V_sb.
+    """Off-state current of a switch, its logarithm interpolated linearly over V_gs, V_ds and V_sb.
 
     V_ds and V_sb outside the table take its nearest edge: under 0.4 V of drain bias that overstates the
     current a little, which errs towards more loss.

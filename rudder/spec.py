@@ -79,3 +79,20 @@ def corner(name, path=LIMITS):
         if one.name == name:
             return one
     raise SpecError(f"corner {name!r} is not in {path}; it has {', '.join(c.name for c in corners(path))}")
+
+
+def limit(name, bound, path=LIMITS):
+    """One bound (min or max) of a [[spec]] row of the specification."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as problem:
+        raise SpecError(f"cannot read the specification {path}: {problem.strerror}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise SpecError(f"{path} is not valid TOML: {problem}") from None
+    rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise SpecError(f"{path} has {len(rows)} [[spec]] rows named {name}, not one")
+    if bound not in rows[0]:
+        raise SpecError(f"{path}: row {name} has no {bound}")
+    return _number(rows[0][bound], f"{path} {name}.{bound}")

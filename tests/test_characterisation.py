@@ -138,7 +138,7 @@ def test_non_overlap_against_a_second_run(tmp_path):
     lines = circuits.definitions("rp_nol")
     lines += [f"VPRE vpre 0 {corner.vdd:g}", f"VNOL vnol 0 {corner.vdd:g}",
               f"VCLK clk 0 pulse(0 {corner.vdd:g} 100p 100p 100p {period / 2 - 100e-12:g} {period:g})",
-              "XP clk c0 vpre 0 rp_inv_1", "XNOL c0 a b vnol 0 rp_nol"]
+              "XP clk c0 vpre 0 rp_inv_1", "XNOL c0 a b an bn vnol 0 rp_nol"]
     lines += [f"XL{k}{phase} {phase} l{k}{phase} vpre 0 rp_inv_1" for k in range(energy.NOL_FANOUT) for phase in "ab"]
     lines += [".control", f"tran 5p {4 * period:g} 0 20p",
               f"meas tran qnol integ i(VNOL) from={2 * period:g} to={4 * period:g}",

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -189,3 +190,14 @@ def test_garbled_ngspice_output_writes_no_fit(tmp_path, capsys, monkeypatch):
     status, error, written = run_cli(["--corner", "tt"], tmp_path, capsys)
     assert (status, written) == (2, [])
     assert "is garbled" in error
+
+
+def test_leakage_interpolates_in_log_current():
+    # halfway between 1 nA and 100 nA in V_gs is 10 nA; halfway in V_ds between 10 and 30 nA is their geometric mean
+    table = {"vgs": [0.0, 0.5], "per_um": {f"{b:g},{d:g}": [1e-9 * scale, 1e-7 * scale]
+                                          for b in (0.0, 0.4, 0.8) for d, scale in ((0.4, 1.0), (0.8, 3.0), (1.2, 3.0))}}
+    entry = {"leakage": table}
+    assert fit.leakage(entry, 2.0, 0.25, 0.4) == pytest.approx(2 * 1e-8)
+    assert fit.leakage(entry, 1.0, 0.25, 0.6) == pytest.approx(math.sqrt(3) * 1e-8)
+    with pytest.raises(fit.FitError, match="outside the leakage table"):
+        fit.leakage(entry, 1.0, 0.55, 0.4)

@@ -1,0 +1,220 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from rudder import energy, pump, report, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+P, O, F = 0.4, 1.2, 5e6
+CORNER = {"name": "hand", "process": "tt", "vdd": O, "temp": 27, "res": "typ", "cap": "typ",
+          "params": {"vph": P, "fclk": F}}
+K, C0 = 1e-15, 0.5e-15
+
+
+def device(mu_cox, vth0, body):
+    quiet = {f"{b:g},{d:g}": [1e-30, 1e-30] for b in (0.0, 0.4, 0.8) for d in (0.4, 0.8, 1.2)}
+    return {"mu_cox": mu_cox, "vth0": vth0, "body": body, "cg_area_ff_um2": 7.5, "cg_width_ff_um": 1.1,
+            "leakage": {"vgs": [0.0, 0.5], "per_um": quiet}}
+
+
+def hand_corner():
+    """A made-up corner whose constants make every figure easy to work by hand; no leakage."""
+    fit_record = {"corner": CORNER, "ngspice": "ngspice-45",
+                  "devices": {"nfet_01v8_lvt": device(2e-4, 0.5, 0.1), "pfet_01v8": device(5e-5, 0.6, 0.1)}}
+    e = {"corner": CORNER, "vdd": O, "fclk": F, "stage": 7e-15,
+         "self_per_unit": {"n0": 1.5e-15, "nph": 1.5e-15, "p": 1.5e-15},
+         "gate_per_um": {"n0": 1.5e-15, "nph": 1.5e-15, "p": 1.5e-15},
+         "plate_f_per_um2": 2e-17, "mim": {"f_per_um2": 2e-15, "dw_um": 0.0},
+         "non_overlap": {"energy": 1e-13}, "bootstrap": []}
+    for side in (6.0, 9.0, 12.0):
+        for mid in (4.0, 8.0):
+            c_bs, c_x = 2e-15 * side * side, K * mid + C0
+            high = P + O * c_bs / (c_bs + c_x)
+            spent = O * O * (c_bs * c_x / (c_bs + c_x) + 2e-17 * side * side) + 3 * 1.5e-15 + 1.5e-15 + 0.42 * 1.5e-15
+            e["bootstrap"].append({"side_um": side, "mid_um": mid, "energy": spent, "gate_high": high,
+                                   "gate_low": P, "gate_peak": high + 0.05})
+    return pump.Corner(fit_record, e)
+
+
+FEASIBLE = {"front_top": 4.0, "rail": 4.0, "front_bottom": 4.0, "mid": 4.0, "back_rail": 4.0, "back_out": 4.0}
+
+
+def test_eq_5_2_gives_10_ua_for_15_pf_at_5_mhz():
+    assert pump.output_current(4 * 0.4 - 1.2, pump.slow_resistance(15e-12, 5e6), 0.0) == pytest.approx(10e-6)
+
+
+def test_fast_resistance_is_twice_the_sum_for_unit_multipliers():
+    assert pump.fast_resistance([100.0, 200.0]) == pytest.approx(600.0)
+    assert pump.fast_resistance([100.0], [2.0]) == pytest.approx(800.0)
+
+
+def test_on_resistance_against_hand_calculation():
+    # 4 um at 0.15 um, 0.7 V of overdrive: 1/(2e-4 * 26.67 * 0.7) = 267.9 ohm; gate and level swapped gives none
+    entry = device(2e-4, 0.5, 0.1)
+    assert pump.resistance(entry, 4.0, 1.2, 0.0, 0.0) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.7))
+    assert pump.resistance(entry, 4.0, 1.2, 0.4, 0.4) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.26))
+    assert pump.resistance(entry, 4.0, 0.0, 1.2, 0.0) == math.inf
+
+
+def hand_figures(units=24, side=10.0):
+    """I_out, P_drv, P_sw and efficiency of FEASIBLE worked by hand."""
+    d = (4 * P - O) / 3
+    k = 2e-4 * 4 / 0.15
+    c_bs, c_x = 2e-15 * side * side, K * 4 + C0
+    high = P + O * c_bs / (c_bs + c_x)
+    front_top = 1 / (k * (O - 0.5 - 0.1 * (P - d / 2) - (P - d / 4)))
+    rail = 1 / (k * (O - 0.5))
+    front_bottom = 1 / (k * (O - 0.5 - 0.1 * P - P))
+    mid = 1 / (k * (high - 0.5 - 0.1 * (2 * P - 1.5 * d) - (2 * P - d)))
+    back_out = 1 / (5e-5 * 4 / 0.15 * (O - 0.6 + d / 4))
+    r_fsl = 2 * (2 * front_top + 3 * rail + 2 * front_bottom + 2 * mid + back_out)
+    c = units * 2e-15 * 400
+    i_out = (4 * P - O) / math.hypot(3 / (c * F), r_fsl)
+    # a 4 um gate takes 6 fJ, over the 5.5 fJ that an x1 stage drives at fanout 3, so each chain is x1 then x3
+    chain = 7e-15 + 3 * 1.5e-15 + 4 * 1.5e-15
+    boost = O * O * (c_bs * c_x / (c_bs + c_x) + 2e-17 * side * side) + 3 * 1.5e-15 + 1.5e-15 + 0.42 * 1.5e-15 + 7e-15
+    p_drv = F * (8 * chain + 2 * boost + 1e-13)
+    p_plate = F * 2e-17 * units * 400 * (2 * P * P + (2 * P - d) ** 2)
+    p_in = 4 * P * i_out + p_plate
+    return {"iout_ua": i_out * 1e6, "pdrv_uw": p_drv * 1e6, "psw_uw": (i_out * (4 * P - O) + p_plate) * 1e6,
+            "eff_pct": 100 * (O * i_out - p_drv) / p_in, "gate_high_v": high}
+
+
+def test_loss_model_against_hand_calculation():
+    result = pump.evaluate(pump.Design(FEASIBLE, 24, 10.0), hand_corner())
+    hand = hand_figures()
+    for name, value in hand.items():
+        assert result[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_balance_widths_follow_the_square_root_rule():
+    # rail and front_bottom carry the same driver energy per um, so their balance widths stand as the square
+    # root of their resistance-widths: sqrt(0.26/0.7) = 0.609 of each other
+    widths, _side = pump.balance(pump.Design(FEASIBLE, 24, 10.0), hand_corner())
+    assert widths["rail"] / widths["front_bottom"] == pytest.approx(math.sqrt(0.26 / 0.7), rel=0.02)
+
+
+def test_chain_for_a_load_just_past_fanout_three():
+    corner = hand_corner()
+    # an x1 stage drives 3 x 1.833 fJ at fanout 3, that is a 3.667 um gate
+    assert pump.chain_scales(corner, "n0", 3.66) == [1]
+    assert pump.chain_scales(corner, "n0", 3.67) == [1, 3]
+
+
+@pytest.mark.parametrize("phase, scales, device, net", [("A", [1, 3], "nfet_01v8_lvt", "A"), ("A", [1], "nfet_01v8_lvt", "AN"),
+                                                         ("B", [1, 3], "pfet_01v8", "BN"), ("B", [1], "pfet_01v8", "B")])
+def test_chain_input_keeps_the_switch_on_in_its_phase(phase, scales, device, net):
+    assert pump.chain_input(phase, scales, device) == net
+
+
+def test_width_just_under_the_model_minimum_is_refused():
+    with pytest.raises(pump.SizingError, match="under the model minimum"):
+        pump.fingers(0.415, "nfet_01v8_lvt")
+    assert pump.fingers(0.42, "nfet_01v8_lvt") == (0.42, 1)
+    assert pump.Design(FEASIBLE, 24, 10.0).cut("S9").switch_width("S9") == 0.42
+
+
+def test_side_just_reaches_the_gate_floor():
+    corner = hand_corner()
+    side = pump.choose_side(8.0, [corner], 1.4)
+    assert pump.gate_high(corner, side, 8.0) >= 1.4
+    assert pump.gate_high(corner, side - pump.SIDE_STEP, 8.0) < 1.4
+
+
+OWN = dict(FEASIBLE, mid=8.0)
+
+
+def fake_evaluate(table):
+    def evaluate(design, corner, discrete=True):
+        key = "own" if len(set(design.widths.values())) > 1 else design.widths["rail"]
+        iout, eff = table[key]
+        return {"iout_ua": iout, "eff_pct": eff}
+    return evaluate
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_gap_takes_the_best_uniform_pump_in_either_order(order, monkeypatch):
+    table = {width: (9.0, 50.0) for width in pump.UNIFORM}
+    table[order[0]], table[order[1]] = (9.0, 60.0), (9.0, 55.0)
+    table["own"] = (10.0, 58.0)
+    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
+    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(2.0)
+
+
+def test_gap_counts_a_uniform_pump_just_over_the_floor_and_not_one_just_under(monkeypatch):
+    table = {width: (7.0, 50.0) for width in pump.UNIFORM}
+    table[1.0], table[2.0], table["own"] = (7.99, 70.0), (8.01, 62.0), (10.0, 58.0)
+    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
+    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(4.0)
+
+
+def test_gap_is_none_when_no_uniform_pump_meets_the_floor(monkeypatch):
+    table = {width: (7.9, 70.0) for width in pump.UNIFORM}
+    table["own"] = (10.0, 58.0)
+    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
+    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) is None
+
+
+@pytest.mark.parametrize("low, high", [("S9", "S10"), ("S10", "S9")])
+def test_widest_miss_in_either_order(low, high):
+    tenths = {"tt": {"S6": 9.0, low: 8.5, high: 8.9}, "ss_cold": {"S6": 7.5, low: 6.0, high: 7.0}}
+    assert pump.widest_miss(tenths) == low
+
+
+@pytest.mark.parametrize("slow", ["one", "two"])
+def test_binding_corner_in_either_order(slow, monkeypatch):
+    monkeypatch.setattr(pump, "evaluate", lambda design, corner, discrete=True: {"iout_ua": 8.5 if corner == slow else 9.5})
+    assert pump.binding_corner(None, ["one", "two"]) == slow
+
+
+def test_missing_or_garbled_fit_files_fail(tmp_path):
+    with pytest.raises(Exception, match="no fit file"):
+        pump.load_corners(["tt"], tmp_path)
+    (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
+    with pytest.raises(pump.SizingError, match="no energy file"):
+        pump.load_corners(["tt"], tmp_path)
+    (tmp_path / "tt.energy.json").write_text('{"stage": 1e-15,')
+    with pytest.raises(pump.SizingError, match="not valid JSON"):
+        pump.load_corners(["tt"], tmp_path)
+    (tmp_path / "tt.energy.json").write_text('{"stage": 1e-15}')
+    with pytest.raises(pump.SizingError, match="lacks"):
+        pump.load_corners(["tt"], tmp_path)
+
+
+def test_specification_without_the_current_row_fails():
+    with pytest.raises(spec.SpecError, match="0 \\[\\[spec\\]\\] rows named iout"):
+        spec.limit("iout", "min", CASES / "spec" / "no_fclk.toml")
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.limit("iout", "min", CASES / "spec" / "garbled.toml")
+    assert spec.limit("iout", "min", ROOT / "signoff" / "pump.limits.toml") == 8
+
+
+def test_report_reads_the_tran_line():
+    text = (CASES / "size" / "signoff_sim_tran.txt").read_text()
+    assert report.simulated(text, "tt")["iout_ua"] == pytest.approx(11.071)
+    with pytest.raises(report.ReportError, match="0 result lines"):
+        report.simulated(text, "ff_hot")
+    with pytest.raises(report.ReportError, match="unreadable figure"):
+        report.simulated(text.replace("pdrv_uw=1.2638", "pdrv_uw=1.26e"), "tt")
+    with pytest.raises(report.ReportError, match="lacks eff_pct"):
+        report.simulated(text.replace(", eff_pct=67.788", ""), "tt")
+
+
+def test_report_flags_an_error_just_over_20_percent_of_either_sign():
+    measured = {name: 10.0 for name in report.FIGURES}
+    predicted = dict(measured, iout_ua=12.01, pdrv_uw=7.99, pin_uw=11.99)
+    rows = {name: (error, over) for name, _tool, _tran, error, over in report.compare(predicted, measured)}
+    assert rows["iout_ua"] == (pytest.approx(20.1), True)
+    assert rows["pdrv_uw"] == (pytest.approx(-20.1), True)
+    assert rows["pin_uw"] == (pytest.approx(19.9), False)
+
+
+def test_thesis_figures_against_hand_calculation():
+    # eq. 5.12: 5/2 C_ox W L V_o^2 F over ten 4 um switches at 7.5 fF/um2
+    corner = hand_corner()
+    design = pump.Design(FEASIBLE, 24, 10.0)
+    figures = pump.thesis_figures(design, corner, pump.evaluate(design, corner))
+    assert figures["eq_5_12_uw"] == pytest.approx(10 * 2.5 * 7.5e-3 * 4e-6 * 0.15e-6 * O * O * F * 1e6)
