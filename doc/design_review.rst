@@ -16,7 +16,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - At the feasibility sizing (4, 12 and 8 um, 16.9 pF) S10 cut to a tenth still gives 8.45 uA at ss, −20 °C, so the back-end switch fault is not caught.
      - high
      - The margin comes from C and every switch stays at its balance width. The tool predicts I_out with each back-end switch at a tenth, and the fault takes the switch with the widest predicted miss. An escape is listed, and no switch is narrowed to catch it.
-     - The sizing tool's tenth-cut test and the ``backend_switch_tenth`` fault entry. Not built yet (sizing tool, pump benches).
+     - ``rudder size`` predicts I_out with each back-end switch at a tenth at every corner (``doc/sizing.rst``: S10's tenth gives 6.70 uA at ss, −20 °C against 9.01 uA uncut), and ``test_widest_miss_in_either_order`` in ``tests/test_pump.py``. The ``backend_switch_tenth`` entry is not built yet (pump benches).
    * - R2
      - A minimum inverter, a 3x inverter and a 4 um gate draw 0.077 uW at tt, 5 MHz (0.098 uW with drawn diffusion), where the operating point's cgg predicts 0.054 uW. Counting C_bs as switched capacitance predicts 2.2 uW where the bootstrap branches draw 0.18 uW.
      - high
@@ -31,7 +31,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - With V_o held, I_in = 4·I_out whatever R_on is, so at ff, 85 °C a 1 um uniform pump reaches 72.3% against 65.4% for the sized pump, a gap of 7 points.
      - high
      - Only uniform pumps that meet the current row count. The tool sizes for the least driver loss at the required current and holds the predicted gap at every corner as a constraint. If no sizing meets both rows, the row is recorded out of reach with the analysis and three attempts.
-     - The tool's per-corner gap prediction and the ``wsweep`` row. Not built yet (sizing tool, pump benches).
+     - The tool's gap prediction at every corner, which narrowed the sizing to 0.59 of its balance widths (2.63 points predicted at ff, 85 °C, ``doc/sizing.rst``), and the ``test_gap_*`` cases in ``tests/test_pump.py``. The ``wsweep`` row is not built yet (pump benches).
    * - R5
      - Under the open flying-capacitor fault, unlabelled inner nets take positional names, ``.ic`` names a net that no longer exists, and signoff voids the run, so the fault is not caught.
      - high
@@ -56,7 +56,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - The swing V_o·C_bs/(C_bs + C_gate) is below V_o, so a swing of at least 1.4 V has no solution.
      - low
      - The target is a gate high level, V_ph plus the swing, of at least 1.4 V at every corner.
-     - The sizing tool's C_bs test. Not built yet (sizing tool).
+     - ``test_side_just_reaches_the_gate_floor`` in ``tests/test_pump.py``; the sizing predicts 1.574 to 1.579 V at every corner (``doc/sizing.rst``).
    * - S1
      - With the store at 1.2 V and V_ph at 0.25 V, the clocked pump runs backwards. On the feasibility deck at tt, 3.1 MHz it drew 3.95 uA from the store and pushed 15.7 uA into the cell, and nothing stops the clock in the dark.
      - high

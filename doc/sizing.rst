@@ -1,0 +1,110 @@
+Sizing
+======
+
+``make size`` (``rudder size``) turns the fits of ``build/fit`` into the sizing record ``build/size/tree_pump.json``: the width, fingers and driver chain of every switch, the flying-capacitor unit count, the bootstrap capacitor and the predictions at every corner. ``make netlist`` (``rudder netlist``) writes ``build/netlist/tree_pump.spice`` from that record, and signoff takes it as the schematic of ``tree_pump``. ``rudder report`` sets the predictions at tt beside the tran bench on the schematic. The current row (8 uA) and the sweep gap (3 points) are read from ``signoff/pump.limits.toml``.
+
+Loss model
+----------
+
+With V_o held by a source each transfer switch carries the output charge once a cycle (a_i = 1), so
+
+    R_SSL = N/(C·F_clk),    R_FSL = Σ 2·a_i²·R_on,i,    I_out = ((N+1)·V_ph − V_o)/sqrt(R_SSL² + R_FSL²)
+
+with N = 3, which is eq. 5.2 where R_FSL vanishes and eq. 5.5 per switch where R_SSL does (Micro Scale Energy Harvesting for Ultra-Low Power Systems, sections 5.2 and 5.4.2). R_on,i is eq. 5.14 with the fitted mu·C_ox, V_th0 and body coefficient (``doc/fit.rst``) and the levels of each path. As in the thesis's Table 5.1, the levels are those of the slow-switching limit, in which each flying capacitor swings by d = ((N+1)·V_ph − V_o)/N, 0.133 V at the nominal bias.
+
+======== ========= ======= ============ =============== =================== ================
+group    switches  phase   gate level   channel level   source-body bias    driver load
+======== ========= ======= ============ =============== =================== ================
+front    S1, S5    B, A    V_o          V_ph − d/4      V_ph − d/2          nfet at V_ph
+rail     S3, S7    B, A    V_o          0               0                   nfet at 0
+lift     S4, S8    A, B    V_o          V_ph            V_ph                nfet at V_ph
+mid      S2, S6    A, B    V_gh         2·V_ph − d      2·V_ph − 1.5·d      bootstrap branch
+back     S9        A       V_o          0               0                   nfet at 0
+out      S10       B       V_o          V_o + d/4       0 (well at V_o)     pfet at V_o
+======== ========= ======= ============ =============== =================== ================
+
+In the record the groups are named ``front_top``, ``rail``, ``front_bottom``, ``mid``, ``back_rail`` and ``back_out``. The pfet is taken in its own polarity from its well at V_o, with its gate at ground.
+
+The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density.
+
+The powers are:
+
+- switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the bottom-plate loss F_clk·C_bp·(2·V_ph² + (2·V_ph − d)²), where C_bp is the extracted plate capacitance per um² times the capm area of one capacitor;
+- driver loss P_drv = F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator), each chain summed as in ``doc/fit.rst``; a bootstrap branch is V_o²·(C_bs in series with C_x, plus its plate) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3;
+- leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground.
+
+The input power is (N+1)·V_ph·I_out plus the bottom-plate and leakage loss, and the efficiency is (V_o·I_out − P_drv)/P_in. Thesis eq. 5.12 (an endless taper-3 chain on every switch) and eq. 7.9 (the least loss at the thesis's balance width) are printed beside the tool's figures for the ten transfer switches.
+
+Chains
+------
+
+A chain has taper-3 stages from a minimum inverter until its last stage drives the switch gate at a fanout of 3 or less, counted in the characterised energies at tt. A chain of even length starts from phase A or B and one of odd length from its complement AN or BN, so that an nfet is on in its phase and S10's gate is low in phase B. The bootstrap plates are driven by an x1 and an x3 stage, as characterised, and S11 and S12 by one x1 stage from the complement.
+
+Choice of widths, capacitance and C_bs
+--------------------------------------
+
+1. At the corner that gives the least current, the widths of the six groups and the C_bs side are set where one more unit of driver power buys as much output power as it costs (the greatest V_o·I_out − P_drv). Chain energy is taken per um of gate as an endless taper for this step, so the optimum is smooth.
+2. The widths are snapped to whole fingers (1 um nfet, 2 um pfet). C_bs is the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner, and not less than the balance side; the gate plus the drivers' largest simulated kick must stay under 1.8 V.
+3. The flying capacitors get the fewest 20 by 20 um units that give 8.8 uA, the row with 10% margin, at every corner. The margin comes from C, so no switch is wider than its balance width.
+4. The predicted sweep gap must hold at every corner. Where it does not, all widths are narrowed by 10% and steps 2 and 3 are done again.
+5. The whole is repeated until nothing moves, within 20 passes.
+
+The tool also predicts I_out with each back-end switch (S6, S9, S10) cut to a tenth, not under 0.42 um, and names the one whose cut gives the least current at any corner for the back-end fault.
+
+Result
+------
+
+From ``make size`` in the clean-clone CI run of commit ba5cb77 on 2026-12-22 (``doc/ci_times.rst``): 21 units per flying capacitor (17.1 pF at nominal, 15.1 pF at cap low), C_bs 13 by 13 um, and the widths below, 0.59 of the balance widths at ss, −20 °C because the predicted gap at ff, 85 °C needs it.
+
+======== =============== ======== ======== ======= ========
+switch   device          W (um)   fingers  chain   input
+======== =============== ======== ======== ======= ========
+S1, S5   nfet_01v8_lvt   5.67     6        1, 3    B, A
+S3, S7   nfet_01v8_lvt   2.34     2        1       BN, AN
+S4, S8   nfet_01v8_lvt   7.14     7        1, 3    A, B
+S2, S6   nfet_01v8_lvt   5.58     6        boost
+S9       nfet_01v8_lvt   2.34     2        1       AN
+S10      pfet_01v8       6.705    3        1, 3    BN
+S11, S12 nfet_01v8_lvt   0.42     1        1       BN, AN
+======== =============== ======== ======== ======= ========
+
+Predictions, with I_out from the same run's tran bench on the schematic beside them (signoff's ``iout/schematic`` and ``eff/schematic`` items). Powers are in uW.
+
+========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
+corner    I_out    tran     eff    tran   P_sw  P_drv eq.    eq.   gap   V_gh   I_out with a tenth of
+          (uA)     (uA)     (%)    (%)                5.12   7.9   (pts) (V)    S6 / S9 / S10 (uA)
+========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
+tt        10.65    11.07    64.7   67.8   4.84  1.37  1.00   2.44  0.55  1.578  9.44 / 10.07 / 8.44
+tt_cold   10.70    11.03    65.2   67.9   4.86  1.30  0.97   2.38  0.48  1.579  9.58 / 10.20 / 8.21
+tt_hot    10.57    11.04    63.8   66.8   4.81  1.49  1.02   2.51  0.68  1.578  9.23 / 9.87 / 8.55
+ss_cold   9.01     9.01     63.6   66.5   4.19  1.28  0.94   2.45  0.12  1.577  7.63 / 8.50 / 6.70
+ss_hot    9.02     9.37     62.8   66.2   4.19  1.39  0.99   2.49  0.39  1.576  7.49 / 8.32 / 7.18
+ff_cold   9.78     9.99     63.8   67.0   4.49  1.37  1.01   1.88  1.82  1.575  9.29 / 9.54 / 8.32
+ff_hot    9.71     9.94     61.0   64.1   4.46  1.68  1.05   2.03  2.63  1.574  9.06 / 9.35 / 8.48
+========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
+
+The tran bench holds every corner above the 8 uA row on the schematic, 9.01 uA at ss, −20 °C being the least, and the efficiency above 64%. Over 40 mismatch samples at tt the least efficiency was 67.6%. The model's current is 0 to 4% under the bench's, and its efficiency 3 points under, most of it the 0.68 uW of bottom-plate loss that the schematic does not carry.
+
+The predicted tenth cut of S10 falls under 8 uA at ss, −20 °C (6.70 uA) and at ss, 85 °C, so the back-end fault takes S10. A tenth of S9 stays above 8 uA at every corner.
+
+Tool against tran at tt
+-----------------------
+
+``rudder report`` in the same clone after the run above (tran on the schematic at tt, no mismatch):
+
+========= ======== ======== ===========
+figure    tool     tran     error (%)
+========= ======== ======== ===========
+iout_ua   10.653   11.071   −3.8
+pin_uw    17.639   17.733   −0.5
+pout_uw   12.784   13.285   −3.8
+pdrv_uw   1.366    1.264    +8.1
+eff_pct   64.730   67.788   −4.5
+========= ======== ======== ===========
+
+No figure disagrees by more than 20%.
+
+Checks
+------
+
+``tests/test_pump.py`` works the loss model by hand on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record.

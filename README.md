@@ -30,8 +30,9 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 | `rudder/` | the sizing tool and its command line |
 | `rudder/layout/` | the laygo2 technology for sky130A (grids and templates), the GDS writer and the cell generators |
 | `cells/` | SPICE schematics of the leaf cells, written apart from their layouts |
+| `benches/` | ngspice decks that signoff runs |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `doc/` | layout and fit reference, design review table, CI step times, block notes |
+| `doc/` | layout, fit and sizing reference, design review table, CI step times, block notes |
 | `tests/` | pytest tests, with `cases/` (inputs that the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
 
-The layout technology and the leaf cells are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`.
+The layout technology and the leaf cells are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`, and the loss model, the sizing record and the netlist (`make size netlist`, then `.venv/bin/rudder report` to set the predictions beside the tran bench) in `doc/sizing.rst`.
