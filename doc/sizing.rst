@@ -92,7 +92,7 @@ Tran bench
 
 ``benches/tran.sp`` holds V_o and V_ph with ideal sources and feeds VDRV from a third, so each rail's current is measured apart, and clocks CLK from an ideal pulse at F_clk that starts with phase B. It starts from the end of phase A as the loss model sees it (C1 and C3 tops at 2·V_ph − d, C2 top at V_ph, the bottoms at V_ph, 0 and 0, g2 at V_ph + 0.9·V_o, g6 at V_ph), with d at 80% of its slow-switching value where the tool predicts 93% at tt. It runs for the most whole periods that fit in 2 us and averages over the last five. It prints iout_ua, pin_uw, pout_uw = iout·V_o, pdrv_uw and eff_pct = (pout − pdrv)/pin.
 
-At tt the currents of successive periods in the window agreed within 0.2%, and the first two periods against the last two within 0.1%, in a run outside signoff on the feasibility sizing (14 s on one thread).
+At tt the first and the last period of the window, and the first two against the last two, agreed within 0.2% in a run outside signoff on the feasibility sizing (14 s on one thread).
 
 Tool against tran at tt
 -----------------------
