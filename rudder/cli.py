@@ -68,6 +68,8 @@ def netlist(args):
 
 
 MARGIN = 1.1
+# the tool's efficiencies differ from tran's by up to half a point, so it holds the sweep gap that much under the row
+GAP_MARGIN = 0.5
 GATE_FLOOR = 1.4
 
 
@@ -77,7 +79,7 @@ def size(args):
 
     names = [corner.name for corner in spec.corners(args.limits)]
     floor = spec.limit("iout", "min", args.limits)
-    max_gap = spec.limit("wsweep", "max", args.limits)
+    max_gap = spec.limit("wsweep", "max", args.limits) - GAP_MARGIN
     corners = pump.load_corners(names, args.fits)
     design, log = pump.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
     record = pump.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)

@@ -391,9 +391,10 @@ def size(corners, target, floor, max_gap, gate_floor, start=None):
         log.append({"pass": step + 1, "binding": binding.name, "narrowing": round(narrowing, 4),
                     "units": units, "side_um": side, "widths": trial_widths,
                     "gaps": {name: None if value is None else round(value, 3) for name, value in gaps.items()}})
-        settled = (trial.units == design.units and trial.side == design.side and trial.widths == design.widths)
+        # a pass that gives a design already seen has settled, or it alternates; either way it stops there
+        seen = [(entry["units"], entry["side_um"], entry["widths"]) for entry in log[:-1]]
         design = trial
-        if settled:
+        if (trial.units, trial.side, trial.widths) in seen:
             return design, log
     raise SizingError(f"the sizing did not settle in {PASSES} passes")
 

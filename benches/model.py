@@ -1,0 +1,27 @@
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rudder import benches  # noqa: E402
+
+
+def main():
+    told = benches.environment()
+    record = json.loads(benches.read("build/size/tree_pump.json", "sizing record"))
+    predicted, simulated, errors, wire = benches.model(told, record)
+    print(f"wiring on driven nets: {wire:.4f} uW at this corner, added to the predicted driver power")
+    for name in ("iout", "psw", "pdrv"):
+        print(f"{name}: predicted {predicted[name]:.4f}, simulated {simulated[name]:.4f}")
+    for name in ("iout", "psw", "pdrv"):
+        print(f"err_{name}_pct = {errors[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (benches.BenchError, ValueError, OSError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

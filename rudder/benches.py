@@ -1,0 +1,230 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import circuits, netlist, pump, spec, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+TRAN = ROOT / "benches" / "tran.sp"
+VARIANTS = ("sized",) + pump.UNIFORM
+# nets that no inverter drives; every other net of the pump is charged from VDRV
+UNDRIVEN = {"vph", "vo", "vss", "vdrv", "clk", "0", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner that signoff gives a command bench, and the files it names."""
+    try:
+        told = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("corner", "dir", "netlist", "header", "vdd", "vph", "fclk")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; signoff runs this bench") from None
+    for key in ("vdd", "vph", "fclk"):
+        try:
+            told[key] = float(told[key])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{key.upper()} = {told[key]!r} is not a number") from None
+    return told
+
+
+def read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as problem:
+        raise BenchError(f"cannot read the {what} {path}: {problem.strerror}") from None
+
+
+def pump_subckt(text, name="tree_pump"):
+    """(lines before, body, lines after) of a netlist around the subckt of the pump."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{name}\s", line)]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist holds {len(starts)} definitions of {name}, not one")
+    start = starts[0]
+    ends = [k for k in range(start + 1, len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])]
+    if not ends:
+        raise BenchError(f"the definition of {name} has no .ends")
+    header = lines[start].split()
+    if [port.upper() for port in header[2:]] != netlist.PORTS:
+        raise BenchError(f"{name} has ports {' '.join(header[2:])}, not {' '.join(netlist.PORTS)}")
+    return lines[:start], lines[start + 1:ends[0]], lines[ends[0] + 1:]
+
+
+def uniform(text, record, corner, width, name):
+    """The pump of the netlist with S1 to S10 at one width and their chains tapered again by the tool."""
+    _before, body, _after = pump_subckt(text)
+    switches = [switch for switch in pump.SWITCHES]
+    chained = [switch for switch in switches if pump.SWITCHES[switch][4] is not None]
+    kept, found = [], {switch: 0 for switch in switches}
+    for line in body:
+        match = re.match(r"(?i)^XM(S\d+)_\d+\s", line)
+        if match and match[1].upper() in found:
+            found[match[1].upper()] += 1
+            continue
+        match = re.match(r"(?i)^X(S\d+)_\d+\s.*\brp_inv_\d+\s*$", line)
+        if match and match[1].upper() in chained:
+            continue
+        kept.append(line)
+    missing = [switch for switch, count in found.items() if count == 0]
+    if missing:
+        raise BenchError(f"the netlist has no fingers of {', '.join(missing)}")
+    new, scales_used = [], set()
+    for switch in switches:
+        device, phase, nodes, _group, kind = pump.SWITCHES[switch]
+        entry = record["switches"][switch]
+        finger, count = pump.fingers(width, device)
+        new += circuits.mos(f"M{switch}", nodes[0], entry["gate"], nodes[1], entry["body"], device, finger, nf=count)
+        if kind is not None:
+            scales = pump.chain_scales(corner, kind, finger * count)
+            scales_used |= set(scales)
+            new += netlist._driver(switch, scales, pump.chain_input(phase, scales, device), entry["gate"])
+    lines = [f".subckt {name} {' '.join(netlist.PORTS)}", *kept, *new, ".ends"]
+    return lines, scales_used
+
+
+def defined(text):
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def variants_text(text, record, corner):
+    """The given netlist, then each uniform pump derived from it, with any inverter that they add."""
+    extra, used = [], set()
+    for width in pump.UNIFORM:
+        lines, scales = uniform(text, record, corner, width, variant_name(width))
+        extra += lines
+        used |= scales
+    missing = [f"rp_inv_{scale}" for scale in sorted(used) if f"rp_inv_{scale}" not in defined(text)]
+    return "\n".join([text.rstrip(), *(circuits.definitions(*missing) if missing else []), *extra]) + "\n"
+
+
+def variant_name(width):
+    return "tree_pump" if width == "sized" else f"tree_pump_u{str(width).replace('.', 'p')}"
+
+
+def tran_lines():
+    """The tran deck's lines, without its title, comments and .end."""
+    return [line for line in read(TRAN, "tran bench").splitlines()[1:]
+            if line.strip() and not line.startswith("*") and line.strip().lower() != ".end"]
+
+
+def shared_lines():
+    """The tran deck's clock, window and start-state parameters, once for every pump of a deck."""
+    return [line for line in tran_lines() if re.match(r"(?i)^(Vclk |\.param |\.tran )", line)]
+
+
+def pump_block(prefix, cell):
+    """One pump on its own rails, started from the tran deck's state and measured as the tran deck measures."""
+    start = [re.sub(r"(?i)v\(xpump\.", f"v(x{prefix}pump.", line) for line in tran_lines() if line.lower().startswith(".ic ")]
+    window = "from={tstart} to={tstop}"
+    return [f"V{prefix}o {prefix}vo 0 {{vdd}}", f"V{prefix}ph {prefix}vph 0 {{vph}}", f"V{prefix}drv {prefix}vdrv 0 {{vdd}}",
+            f"X{prefix}pump {prefix}vph {prefix}vo {prefix}vdrv clk 0 {cell}", *start,
+            f".meas tran {prefix}iout_ua avg par('1e6*i(v{prefix}o)') {window}",
+            f".meas tran {prefix}pin_uw avg par('-1e6*v({prefix}vph)*i(v{prefix}ph)') {window}",
+            f".meas tran {prefix}pdrv_uw avg par('-1e6*v({prefix}vdrv)*i(v{prefix}drv)') {window}"]
+
+
+def run(deck, folder, minutes=60):
+    """One ngspice run of a deck that includes its own header; the log, or an error."""
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck)
+    try:
+        done = subprocess.run([spice.ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {minutes} minutes in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "bench.log").write_text(log)
+    found = [line.strip() for line in log.splitlines() if spice.ERRORS.search(line)]
+    if found or done.returncode != 0:
+        raise BenchError(f"ngspice failed: {'; '.join(found[:2]) or f'exit code {done.returncode}'}")
+    return log
+
+
+def efficiency(iout_ua, pin_uw, pdrv_uw, vdd):
+    if not pin_uw > 0:
+        raise BenchError(f"the input power {pin_uw:g} uW is not positive, so no efficiency exists")
+    return 100 * (iout_ua * vdd - pdrv_uw) / pin_uw
+
+
+def gap(results, floor):
+    """Best efficiency among the uniform pumps that meet the floor, less the sized pump's; None where none does.
+
+    results: {"sized" or a width: (I_out in uA, efficiency in %)}.
+    """
+    best = None
+    for variant, (iout, eff) in results.items():
+        if variant != "sized" and iout >= floor and (best is None or eff > best):
+            best = eff
+    return None if best is None else best - results["sized"][1]
+
+
+def wsweep(told, record, corners_folder, limits):
+    """Eight pumps in one ngspice process; returns {variant: (I_out, efficiency)} and the gap."""
+    text = read(told["netlist"], "netlist")
+    read(told["header"], "header")
+    reference = pump.load_corners([record["reference_corner"]], corners_folder)[0]
+    # KLU takes a third off the time of eight pumps in one matrix, with the same figures
+    body = [f"* wsweep of tree_pump at {told['corner']}", f".include {told['header']}", ".include variants.spice",
+            ".options klu"]
+    body += shared_lines()
+    names = {}
+    for index, variant in enumerate(VARIANTS):
+        names[variant] = f"w{index}"
+        body += pump_block(names[variant], variant_name(variant))
+    body.append(".end")
+    folder = Path(told["dir"])
+    (folder / "variants.spice").write_text(variants_text(text, record, reference))
+    log = run("\n".join(body) + "\n", folder)
+    wanted = [f"{prefix}{figure}" for prefix in names.values() for figure in ("iout_ua", "pin_uw", "pdrv_uw")]
+    values = spice.measures(log, wanted)
+    results = {}
+    for variant, prefix in names.items():
+        iout = values[f"{prefix}iout_ua"]
+        results[variant] = (iout, efficiency(iout, values[f"{prefix}pin_uw"], values[f"{prefix}pdrv_uw"], told["vdd"]))
+    return results, gap(results, spec.limit("iout", "min", limits))
+
+
+def wiring(text):
+    """Capacitance in F on the nets that inverters drive, read from the netlist's capacitors."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and re.match(r"(?i)^c", words[0]):
+            nodes = {word.lower() for word in words[1:3]}
+            if nodes - UNDRIVEN:
+                try:
+                    total += float(words[3])
+                except ValueError:
+                    raise BenchError(f"unreadable capacitor {line.strip()[:80]}") from None
+    return total
+
+
+def errors(predicted, simulated):
+    """Absolute errors in % of the simulated figure; a zero figure has none."""
+    found = {}
+    for name in ("iout", "psw", "pdrv"):
+        if simulated[name] == 0:
+            raise BenchError(f"the simulated {name} is zero, so no relative error exists")
+        found[name] = 100 * abs(predicted[name] - simulated[name]) / abs(simulated[name])
+    return found
+
+
+def model(told, record):
+    """The sizing's prediction at this corner, with the netlist's wiring on the driven nets, against tran on it."""
+    text = read(told["netlist"], "netlist")
+    read(told["header"], "header")
+    if told["corner"] not in record.get("predictions", {}):
+        raise BenchError(f"the sizing record holds no prediction at {told['corner']}")
+    prediction = record["predictions"][told["corner"]]
+    deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
+                      f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"
+    log = run(deck, told["dir"])
+    values = spice.measures(log, ["iout_ua", "pin_uw", "pout_uw", "pdrv_uw"])
+    wire = wiring(text) * told["vdd"] ** 2 * told["fclk"] * 1e6
+    predicted = {"iout": prediction["iout_ua"], "psw": prediction["psw_uw"] + prediction["pleak_uw"],
+                 "pdrv": prediction["pdrv_uw"] + wire}
+    simulated = {"iout": values["iout_ua"], "psw": values["pin_uw"] - values["pout_uw"], "pdrv": values["pdrv_uw"]}
+    return predicted, simulated, errors(predicted, simulated), wire
