@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout fit size netlist test lock clean
+.PHONY: all layout fit size netlist pump test lock clean
 
-all: layout fit size netlist
+all: layout fit size netlist pump
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -38,6 +38,14 @@ netlist: build/netlist/tree_pump.spice
 
 build/netlist/tree_pump.spice: build/size/tree_pump.json
 	$(BIN)/rudder netlist
+
+pump: build/gds/tree_pump.gds build/tree_pump.png
+
+build/gds/tree_pump.gds: build/size/tree_pump.json $(SOURCES)
+	$(BIN)/rudder layout tree_pump --out build/gds
+
+build/tree_pump.png: build/gds/tree_pump.gds
+	klayout -zz -r rudder/layout/picture.py -rd gds=build/gds/tree_pump.gds -rd png=$@
 
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \

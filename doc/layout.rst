@@ -63,3 +63,34 @@ The sizes are the drawn extents printed by ``rudder layout`` and match signoff's
 Magic's extraction counts met4 over capm, and the fringe of its edges, as coupling from the top plate to the met3 bottom plate, although the capm shields it in silicon. A full met4 sheet over the 2 x 2 array added 143 fF between TOP and BOT, 4.5% of the array. The top plate is therefore a comb of three met4 stripes per unit over rows of via3 at an 8 um row pitch, which leaves 48 fF (1.5%) in the extraction of ``signoff extract signoff/pump.toml rp_cfly_2x2`` on 2026-12-22. The extra capacitance makes a simulated pump slightly stronger than silicon.
 
 The extent of ``rp_nsw_4u`` and the shape count of a two-finger transistor are checked against a hand calculation in ``tests/test_layout.py``.
+
+The pump
+--------
+
+``rudder layout tree_pump`` draws the whole pump from the sizing record ``build/size/tree_pump.json``, so no width is written twice, and ``make pump`` writes it with a picture (``build/tree_pump.png``, from ``klayout -zz``). The block is flat. Its sub-cells are the leaf generators above, copied in place, and its wires are met2 drops from pins onto met3 channel tracks.
+
+From the bottom up:
+
+=================== ================================================================================================
+row                 contents
+=================== ================================================================================================
+logic channel       a met3 track for every net of the non-overlap generator, its phases A, B, AN and BN among them
+logic row           the non-overlap generator (``rp_nol``: NOR gates, 0.75 um delay inverters, buffers), then the
+                    driver chain of each switch column; one ground rail below and one VDRV rail above, one n-well
+switch row          S1, S3, S4, S2, S11, the C_bs2 plate chain, S5, S7, S8, S6, S12, the C_bs6 plate chain, S9, S10,
+                    each over its own chain; the last stage's output rises on met2 straight to its switch's gate bar
+gate channel        tracks g2, bs2, g6 and bs6, each as short as its own column group
+bootstrap row       C_bs2 and C_bs6 (one cap_mim_m3_1 each) over their switch columns, placed where their via stacks
+                    clear every wire that passes up
+node channel        tracks VPH, VO and c1t to c3b
+capacitor row       C1, C2 and C3, each of the record's 20 by 20 um units in as many columns as divide their count
+                    up to its square root (3 columns of 7 for 21 units), bottom plates to the switch side
+=================== ================================================================================================
+
+A grounded switch source is strapped onto the cell's own tap bar. The switch row's ground rail joins the logic row's on met2 at the right end. S10 stands in its own n-well on VO, and the logic row's n-well is VDRV. The substrate is tied only by VSS taps.
+
+Ports VPH, VO (node channel), CLK (logic channel), VDRV and VSS (logic rails) and the nets that the benches name (c1t to c3b on the node channel, g2 and g6 on the gate channel) are labelled on metal in the top cell. Every label lies on the switch side of the capacitors' via stacks, so a run with a stack left out still finds its nets.
+
+The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
+
+The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.

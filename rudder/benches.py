@@ -53,36 +53,78 @@ def pump_subckt(text, name="tree_pump"):
     return lines[:start], lines[start + 1:ends[0]], lines[ends[0] + 1:]
 
 
+DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+RAILS = {"vdrv", "vss"}
+
+
+def _transistor(words):
+    """(drain, gate, source) of a transistor line, lower case, or None."""
+    models = [word.lower() for word in words if word.lower() in DEVICES]
+    if not words or words[0][0].lower() not in "xm" or not models or len(words) < 6:
+        return None
+    return tuple(word.lower() for word in words[1:4])
+
+
 def uniform(text, record, corner, width, name):
-    """The pump of the netlist with S1 to S10 at one width and their chains tapered again by the tool."""
+    """The pump of the netlist with S1 to S10 at one width and their chains tapered again by the tool.
+
+    Switch fingers are found by their gate net and chain stages by the nets they drive, so a schematic and
+    a flat extracted netlist with the schematic's net names both serve.
+    """
     _before, body, _after = pump_subckt(text)
-    switches = [switch for switch in pump.SWITCHES]
-    chained = [switch for switch in switches if pump.SWITCHES[switch][4] is not None]
-    kept, found = [], {switch: 0 for switch in switches}
+    gates = {record["switches"][switch]["gate"].lower(): switch for switch in pump.SWITCHES}
+    chained = {switch for switch in pump.SWITCHES if pump.SWITCHES[switch][4] is not None}
+    driven = {}
+    for switch in chained:
+        scales = record["switches"][switch]["chain"] or []
+        for net in [f"{switch.lower()}_{k}" for k in range(1, len(scales))] + [record["switches"][switch]["gate"].lower()]:
+            driven[net] = switch
+    kept, found = [], {switch: 0 for switch in pump.SWITCHES}
     for line in body:
-        match = re.match(r"(?i)^XM(S\d+)_\d+\s", line)
-        if match and match[1].upper() in found:
-            found[match[1].upper()] += 1
-            continue
+        words = line.split()
+        nodes = _transistor(words)
+        if nodes:
+            drain, gate, source = nodes
+            if gate in gates:
+                found[gates[gate]] += 1
+                continue
+            if {drain, source} & set(driven) and {drain, source} & RAILS:
+                continue
         match = re.match(r"(?i)^X(S\d+)_\d+\s.*\brp_inv_\d+\s*$", line)
         if match and match[1].upper() in chained:
             continue
         kept.append(line)
-    missing = [switch for switch, count in found.items() if count == 0]
+    missing = [switch for switch, number in found.items() if number == 0]
     if missing:
         raise BenchError(f"the netlist has no fingers of {', '.join(missing)}")
     new, scales_used = [], set()
-    for switch in switches:
+    for switch in pump.SWITCHES:
         device, phase, nodes, _group, kind = pump.SWITCHES[switch]
         entry = record["switches"][switch]
-        finger, count = pump.fingers(width, device)
-        new += circuits.mos(f"M{switch}", nodes[0], entry["gate"], nodes[1], entry["body"], device, finger, nf=count)
+        finger, number = pump.fingers(width, device)
+        new += circuits.mos(f"M{switch}", nodes[0], entry["gate"], nodes[1], entry["body"], device, finger, nf=number)
         if kind is not None:
-            scales = pump.chain_scales(corner, kind, finger * count)
+            scales = pump.chain_scales(corner, kind, finger * number)
             scales_used |= set(scales)
             new += netlist._driver(switch, scales, pump.chain_input(phase, scales, device), entry["gate"])
-    lines = [f".subckt {name} {' '.join(netlist.PORTS)}", *kept, *new, ".ends"]
+    lines = [f".subckt {name} {' '.join(netlist.PORTS)}", *_connected(kept + new), ".ends"]
     return lines, scales_used
+
+
+def _connected(lines):
+    """The lines without capacitors that hang on a net no device reaches any more, which ngspice cannot solve."""
+    reached = {port.lower() for port in netlist.PORTS} | {"0"}
+    for line in lines:
+        words = line.split()
+        if words and not words[0].lower().startswith("c"):
+            reached |= {word.lower() for word in words[1:] if "=" not in word}
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("c") and len(words) >= 3 and not {w.lower() for w in words[1:3]} <= reached:
+            continue
+        kept.append(line)
+    return kept
 
 
 def defined(text):

@@ -7,10 +7,14 @@ from .spice import SimulationError, version
 
 
 def layout(args):
-    from .layout import cells, export
+    from .layout import cells, export, pump as pump_layout
+    from .netlist import load
     names = args.cells or list(cells.LEAF_CELLS)
     for name in names:
-        design = cells.build(name, kit=args.kit)
+        if name == "tree_pump":
+            design = pump_layout.tree_pump(load(args.record), kit=args.kit)
+        else:
+            design = cells.build(name, kit=args.kit)
         path = Path(args.out) / f"{name}.gds"
         export.write_gds(design, path, top=name)
         info = export.summary(design)
@@ -110,7 +114,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
     command = sub.add_parser("layout", help="write leaf-cell layouts as GDS")
-    command.add_argument("cells", nargs="*", help="leaf cells (default: all)")
+    command.add_argument("cells", nargs="*", help="leaf cells, or tree_pump from its sizing record (default: every leaf cell)")
+    command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--out", default="build/gds")
     command.add_argument("--kit", default="sky130A")
     command.set_defaults(run=layout)

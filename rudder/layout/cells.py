@@ -43,20 +43,32 @@ def _fingers(w, nf):
     return total / nf / 1000, nf
 
 
-def nmos_switch(name, w, nf, kit="sky130A"):
-    """nfet_01v8_lvt switch with its own substrate tap: ports D G S VSS."""
+def _bars(cell, fet, nets, reach):
+    """Pins on the transistor's bars, each drawn on to x = reach where it stops short of it."""
+    for net in nets:
+        xy = np.sort(np.asarray(fet.pins[net].xy), axis=0)
+        if reach > xy[1][0]:
+            cell.rect("met1", xy[1][0] - 10, xy[0][1], reach, xy[1][1])
+            xy[1][0] = reach
+        cell.pin(net, lo.Rect(xy=xy, layer=["met1", "drawing"]))
+
+
+def nmos_switch(name, w, nf, reach=0, kit="sky130A"):
+    """nfet_01v8_lvt switch with its own substrate tap: ports D G S VSS.
+
+    reach (nm) draws the source, drain and gate bars on to there, for wires that land beyond the device.
+    """
     finger, nf = _fingers(w, nf)
     cell = Cell(name, kit)
     tap = cell.place("tap", {"kind": "ptap", "n": nf + 1}, mn=[0, 0])
     fet = cell.place("mos", {"device": "nfet_01v8_lvt", "w": finger, "nf": nf}, mn=[0, 2])
-    for net in ("D", "G", "S"):
-        cell.pin(net, fet.pins[net])
+    _bars(cell, fet, ("D", "G", "S"), reach)
     cell.pin("VSS", tap.pins["T"])
     return cell.design
 
 
-def pmos_switch(name, w, nf, kit="sky130A"):
-    """pfet_01v8 switch in its own n-well with a well tap: ports D G S B VSS."""
+def pmos_switch(name, w, nf, reach=0, kit="sky130A"):
+    """pfet_01v8 switch in its own n-well with a well tap: ports D G S B VSS; reach as for nmos_switch."""
     finger, nf = _fingers(w, nf)
     cell = Cell(name, kit)
     tap = cell.place("tap", {"kind": "ptap", "n": nf + 1}, mn=[0, 0])
@@ -66,48 +78,108 @@ def pmos_switch(name, w, nf, kit="sky130A"):
     well = cell.place("tap", {"kind": "ntap", "n": nf + 1}, mn=[0, row])
     x0, x1 = geometry["diff_x"]
     cell.rect("nwell", x0 - 180, 2 * PITCH_Y + geometry["diff_y"][0] - 180, x1 + 180, (row + 1) * PITCH_Y + NWELL_TAP)
-    for net in ("D", "G", "S"):
-        cell.pin(net, fet.pins[net])
-    cell.pin("B", well.pins["T"])
+    _bars(cell, fet, ("D", "G", "S"), reach)
+    _bars(cell, well, ("T",), reach)
+    cell.pin("B", cell.design.pins["T"])
+    del cell.design.pins["T"]
     cell.pin("VSS", tap.pins["T"])
     return cell.design
 
 
-def driver_inverter(name, scale, kit="sky130A"):
-    """Taper stage: nfet_01v8_lvt of scale x 0.42 um and pfet_01v8 of twice that, one finger per unit."""
+def _column_pair(cell, nparams, pparams, x=0):
+    """An nfet with a mirrored pfet above it on one gate track, their taps below and above; returns the parts."""
+    ngeo, pgeo = mos_geometry(nparams), mos_geometry(pparams)
+    width = ngeo["bbox"][1][0] // PITCH_X
+    mx = x // PITCH_X
+    tap = cell.place("tap", {"kind": "ptap", "n": width}, mn=[mx, 0])
+    nfet = cell.place("mos", nparams, mn=[mx, 2])
+    top = 2 + (ngeo["gate"] + pgeo["gate"]) // PITCH_Y
+    pfet = cell.place("mos", pparams, mn=[mx, top], transform="MX")
+    well = cell.place("tap", {"kind": "ntap", "n": width}, mn=[mx, top])
+    pdiff_low = top * PITCH_Y - pgeo["diff_y"][1] - 180
+    cell.rect("nwell", x + 75 - 180, pdiff_low, x + width * PITCH_X - 75 + 180, (top + 1) * PITCH_Y + NWELL_TAP)
+    return {"tap": tap, "nfet": nfet, "pfet": pfet, "well": well, "ngeo": ngeo, "pgeo": pgeo, "top": top,
+            "x": x, "width": width * PITCH_X}
+
+
+def _drain_tracks(parts):
+    """Rows of the nfet's and the pfet's drain bars on the met1 grid."""
+    return (2 * PITCH_Y + parts["ngeo"]["drain"]) // PITCH_Y, (parts["top"] * PITCH_Y - parts["pgeo"]["drain"]) // PITCH_Y
+
+
+def driver_inverter(name, scale, l=0.15, kit="sky130A"):
+    """Inverter of scale fingers: nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um a finger, at length l.
+
+    The taper stages use the least length; the non-overlap generator's delay stages a longer one.
+    """
     scale = count(scale, "scale")
     cell = Cell(name, kit)
-    nparams = {"device": "nfet_01v8_lvt", "w": 0.42, "nf": scale}
-    pparams = {"device": "pfet_01v8", "w": 0.84, "nf": scale}
-    ngeo, pgeo = mos_geometry(nparams), mos_geometry(pparams)
-    tap = cell.place("tap", {"kind": "ptap", "n": scale + 1}, mn=[0, 0])
-    nfet = cell.place("mos", nparams, mn=[0, 2])
-    # the pfet is mirrored about the shared gate track
-    top = 2 + (ngeo["gate"] + pgeo["gate"]) // PITCH_Y
-    pfet = cell.place("mos", pparams, mn=[0, top], transform="MX")
-    well = cell.place("tap", {"kind": "ntap", "n": scale + 1}, mn=[0, top])
-    x0 = PITCH_X // 2 - 145
-    cell.jumper("met1", tap.pins["T"], nfet.pins["S"], x0, x0 + 290)
-    cell.jumper("met1", well.pins["T"], pfet.pins["S"], x0, x0 + 290)
-    pdiff_low = top * PITCH_Y - pgeo["diff_y"][1] - 180
-    cell.rect("nwell", pgeo["diff_x"][0] - 180, pdiff_low, pgeo["diff_x"][1] + 180, (top + 1) * PITCH_Y + NWELL_TAP)
+    parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": 0.42, "l": l, "nf": scale},
+                         {"device": "pfet_01v8", "w": 0.84, "l": l, "nf": scale})
+    source, drain = parts["ngeo"]["columns"][0], parts["ngeo"]["columns"][1]
+    cell.jumper("met1", parts["tap"].pins["T"], parts["nfet"].pins["S"], source - 145, source + 145)
+    cell.jumper("met1", parts["well"].pins["T"], parts["pfet"].pins["S"], source - 145, source + 145)
 
     # output on met2 over the first drain column
     route = grids.routing("met2", "met1")
-    drain_n = (2 * PITCH_Y + ngeo["drain"]) // PITCH_Y
-    drain_p = (top * PITCH_Y - pgeo["drain"]) // PITCH_Y
-    out = cell.design.route(grid=route, mn=[[1, drain_n], [1, drain_p]], via_tag=[True, True])
-    cell.pin("IN", nfet.pins["G"])
+    drain_n, drain_p = _drain_tracks(parts)
+    column = (drain - PITCH_X // 2) // PITCH_X
+    out = cell.design.route(grid=route, mn=[[column, drain_n], [column, drain_p]], via_tag=[True, True])
+    cell.pin("IN", parts["nfet"].pins["G"])
     cell.pin("OUT", out[1])
-    cell.pin("VDRV", well.pins["T"])
-    cell.pin("VSS", tap.pins["T"])
+    cell.pin("VDRV", parts["well"].pins["T"])
+    cell.pin("VSS", parts["tap"].pins["T"])
     return cell.design
 
 
-def mim_array(name, rows, columns, w=20.0, l=20.0, kit="sky130A"):
+def nor2(name, kit="sky130A"):
+    """Two-input NOR of single 0.42/0.84 um fingers: a column for A, a column for B, the pfets in series.
+
+    The columns stand two pitches apart, so their implants and threshold layers keep their spacing.
+    """
+    cell = Cell(name, kit)
+    nparams = {"device": "nfet_01v8_lvt", "w": 0.42, "nf": 1}
+    pparams = {"device": "pfet_01v8", "w": 0.84, "nf": 1}
+    a = _column_pair(cell, nparams, pparams, 0)
+    b = _column_pair(cell, nparams, pparams, a["width"] + 2 * PITCH_X)
+    # rails and well run on across the gap between the columns
+    for row in (1, a["top"] + 1):
+        cell.rect("met1", a["width"] - 300, row * PITCH_Y - 115, b["x"] + 300, row * PITCH_Y + 115)
+    pdiff_low = a["top"] * PITCH_Y - a["pgeo"]["diff_y"][1] - 180
+    cell.rect("nwell", 75 - 180, pdiff_low, b["x"] + b["width"] - 75 + 180, (a["top"] + 1) * PITCH_Y + NWELL_TAP)
+    source_a, drain_a = a["x"] + a["ngeo"]["columns"][0], a["x"] + a["ngeo"]["columns"][1]
+    source_b, drain_b = b["x"] + b["ngeo"]["columns"][0], b["x"] + b["ngeo"]["columns"][1]
+    cell.jumper("met1", a["tap"].pins["T"], a["nfet"].pins["S"], source_a - 145, source_a + 145)
+    cell.jumper("met1", b["tap"].pins["T"], b["nfet"].pins["S"], source_b - 145, source_b + 145)
+    cell.jumper("met1", a["well"].pins["T"], a["pfet"].pins["S"], source_a - 145, source_a + 145)
+
+    drain_n, drain_p = _drain_tracks(a)
+    source_p = a["top"] - 1
+    route = grids.routing("met2", "met1")
+    # both nfet drains on met1, then up to the second pfet's drain on met2: Y
+    y = drain_n * PITCH_Y
+    cell.rect("met1", drain_a, y - 115, drain_b, y + 115)
+    out = cell.design.route(grid=route, mn=[[(drain_b - 230) // PITCH_X, drain_n], [(drain_b - 230) // PITCH_X, drain_p]],
+                            via_tag=[True, True])
+    # the series node on met2: up from the first pfet's drain, across its grounded-source bar, down onto the second's source
+    cell.design.route(grid=route, mn=[[(drain_a - 230) // PITCH_X, drain_p], [(drain_a - 230) // PITCH_X, source_p]],
+                      via_tag=[True, False])
+    cell.rect("met2", drain_a - 70, source_p * PITCH_Y - 70, source_b + 70, source_p * PITCH_Y + 70)
+    cell.design.route(grid=route, mn=[[(source_b - 230) // PITCH_X, source_p], [(source_b - 230) // PITCH_X, source_p]],
+                      via_tag=[True, False])
+    cell.pin("A", a["nfet"].pins["G"])
+    cell.pin("B", b["nfet"].pins["G"])
+    cell.pin("Y", out[1])
+    cell.pin("VDRV", a["well"].pins["T"])
+    cell.pin("VSS", a["tap"].pins["T"])
+    return cell.design
+
+
+def mim_array(name, rows, columns, w=20.0, l=20.0, tap=True, kit="sky130A"):
     """rows x columns cap_mim_m3_1 units on one met3 bottom plate under one met4 top plate.
 
-    Both plates come down to met1 on the lower edge, where the switches sit: ports TOP BOT VSS.
+    Both plates come down to met1 on the lower edge, where the switches sit: ports TOP BOT and, with its
+    substrate tap, VSS. Inside a block that ties the substrate elsewhere the tap is left out.
     """
     rows, columns = count(rows, "rows"), count(columns, "columns")
     cell = Cell(name, kit)
@@ -143,10 +215,11 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, kit="sky130A"):
     landing = np.sort(np.asarray(_pad(top, "met4").xy), axis=0)
     cell.rect("met4", top_x - 500, landing[0][1], top_x + 500, plate[1] + unit["stripe"])
 
-    tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
     cell.pin("TOP", _pad(top, "met1"))
     cell.pin("BOT", _pad(bottom, "met1"))
-    cell.pin("VSS", tap.pins["T"])
+    if tap:
+        tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
+        cell.pin("VSS", tap.pins["T"])
     return cell.design
 
 

@@ -1,0 +1,154 @@
+import numpy as np
+import laygo2.object as lo
+
+from . import export
+from .tech import RULES as R, kit_path
+from .templates import CUTS, PITCH_X, PITCH_Y, STACK, _pad
+
+TRACK = 2 * PITCH_Y  # met3 track pitch
+WIRE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+
+
+class RouteError(ValueError):
+    pass
+
+
+def via_shapes(x, y, bottom, top):
+    """Cuts and the least pads between two metals at (x, y); long wires give the area that the pads lack."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    shapes = []
+    pads = {}
+    for name, (cut, size, lower, lower_enc, upper, upper_enc) in CUTS.items():
+        if not low <= STACK.index(lower) < high:
+            continue
+        shapes.append((cut, (x - size // 2, y - size // 2, x + size // 2, y + size // 2)))
+        for layer, (side, end) in ((lower, lower_enc), (upper, upper_enc)):
+            w, h = size + 2 * end, size + 2 * side
+            old = pads.get(layer, (0, 0))
+            pads[layer] = (max(old[0], w), max(old[1], h))
+    for layer, (w, h) in pads.items():
+        shapes.append((layer, (x - w // 2, y - h // 2, x + w // 2, y + h // 2)))
+    return shapes
+
+
+class Placed:
+    """A sub-design copied into a block: its pins moved to where it now lies."""
+
+    def __init__(self, pins):
+        self.pins = pins
+
+    def pin(self, net):
+        if net not in self.pins:
+            raise RouteError(f"no pin {net}; there are {', '.join(sorted(self.pins))}")
+        return self.pins[net]
+
+
+class Block:
+    """A flat design built from sub-designs and wires, with ports and labels on metal."""
+
+    def __init__(self, name, kit="sky130A"):
+        kit_path(kit)
+        self.design = lo.Design(name=name, libname="rudder")
+        self.verticals = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((int(x0), int(x1)))
+        y0, y1 = sorted((int(y0), int(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise RouteError(f"empty {layer} rectangle at {x0} {y0}")
+        self.design.append(lo.Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
+
+    def add(self, design, x=0, y=0, mirror=False):
+        """Copy every shape of design, shifted by (x, y) and mirrored about y = 0 first when asked."""
+        flip = np.array([1, -1]) if mirror else np.array([1, 1])
+        for layer, xy in export.shapes(design):
+            box = np.sort(np.asarray(xy) * flip, axis=0) + np.array([x, y])
+            self.rect(layer[0], box[0][0], box[0][1], box[1][0], box[1][1])
+        pins = {}
+        for pin in design.pins.values():
+            box = np.sort(np.asarray(pin.xy) * flip, axis=0) + np.array([x, y])
+            pins[pin.netname] = (pin.layer[0], tuple(int(v) for v in box.ravel()))
+        return Placed(pins)
+
+    def via(self, x, y, bottom, top):
+        for layer, box in via_shapes(x, y, bottom, top):
+            self.rect(layer, *box)
+
+    def blocking(self, net, x, y0, y1):
+        """The vertical of another net that a wire at x from y0 to y1 would run beside, or None."""
+        y0, y1 = sorted((y0, y1))
+        for other, ox, oy0, oy1 in self.verticals:
+            if other != net and abs(ox - x) < PITCH_X and oy0 < y1 + PITCH_Y and y0 < oy1 + PITCH_Y:
+                return other, ox
+        return None
+
+    def vertical(self, net, x, y0, y1, layer="met2"):
+        """A vertical wire; two of other nets that share its track and its span are refused."""
+        y0, y1 = sorted((y0, y1))
+        hit = self.blocking(net, x, y0, y1)
+        if hit:
+            raise RouteError(f"{net} at x = {x} runs beside {hit[0]} at x = {hit[1]}")
+        self.verticals.append((net, x, y0, y1))
+        half = WIRE[layer] // 2
+        self.rect(layer, x - half, y0, x + half, y1)
+
+    def horizontal(self, layer, y, x0, x1, width=None):
+        half = (width or WIRE[layer]) // 2
+        self.rect(layer, x0, y - half, x1, y + half)
+
+    def port(self, net, layer, box):
+        x0, y0, x1, y1 = box
+        self.design.append(lo.Pin(name=net, xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net))
+
+
+def center_y(box):
+    return (box[1] + box[3]) // 2
+
+
+def on_track(x):
+    """The nearest met2 track to x."""
+    return PITCH_X // 2 + PITCH_X * round((x - PITCH_X // 2) / PITCH_X)
+
+
+class Channel:
+    """Horizontal met3 tracks, one a net, joined to pins on met1 or met2 by met2 drops."""
+
+    def __init__(self, block, nets, y0):
+        self.block = block
+        self.tracks = {net: y0 + TRACK // 2 + k * TRACK for k, net in enumerate(nets)}
+        self.spans = {}
+        self.drops = {}
+        self.top = y0 + TRACK * len(nets)
+        self.bottom = y0
+
+    def y(self, net):
+        if net not in self.tracks:
+            raise RouteError(f"the channel has no track {net}")
+        return self.tracks[net]
+
+    def crowded(self, net, x):
+        """Whether a drop of the net already lands so near x on its track that their via pads would not clear."""
+        return any(0 < abs(other - x) < 2 * PITCH_X for other in self.drops.get(net, []))
+
+    def drop(self, net, x, pin_y, pin_layer="met1"):
+        """A met2 wire from a pin at (x, pin_y) to the net's track, with a via at each end."""
+        track = self.y(net)
+        if self.crowded(net, x):
+            raise RouteError(f"two drops of {net} land within two pitches of x = {x}")
+        self.drops.setdefault(net, []).append(x)
+        self.block.vertical(net, x, pin_y, track)
+        if pin_layer == "met1":
+            self.block.via(x, pin_y, "met1", "met2")
+        elif pin_layer != "met2":
+            raise RouteError(f"a drop starts on met1 or met2, not {pin_layer}")
+        self.block.via(x, track, "met2", "met3")
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def finish(self):
+        reach = 165
+        for net, (low, high) in self.spans.items():
+            # a track with one drop still meets the met3 area rule
+            short = max(0, R["met3_area"] // WIRE["met3"] + 20 - (high - low + 2 * reach))
+            self.block.horizontal("met3", self.tracks[net], low - reach - short, high + reach)
+            self.spans[net] = (low - short, high)

@@ -1,0 +1,301 @@
+import math
+
+import numpy as np
+
+from . import cells
+from .assemble import Block, Channel, RouteError, center_y, on_track
+from .blocks import GAP, NOL_NETS, NOL_ROW, cell_width, logic_cell, logic_row, row_height
+from .templates import PITCH_X, PITCH_Y
+
+# left to right under the node channel; a boost column holds only the chain that drives a C_bs plate
+COLUMNS = ["S1", "S3", "S4", "S2", "S11", "boost:g2", "S5", "S7", "S8", "S6", "S12", "boost:g6", "S9", "S10"]
+NODES = ["VPH", "VO", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b"]
+GATE_NETS = ["g2", "bs2", "g6", "bs6"]
+BOOST_ANCHOR = {"CBS2": "S2", "CBS6": "S6"}
+FLYING = {"C1": ("c1t", "c1b"), "C2": ("c2t", "c2b"), "C3": ("c3t", "c3b")}
+BOOST_CAPS = {"CBS2": ("g2", "bs2"), "CBS6": ("g6", "bs6")}
+ROW_SPACE = 6 * PITCH_Y  # between rows, for wells of other nets
+PORTS = ("VPH", "VO", "VDRV", "CLK", "VSS")
+BENCH_NETS = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6")
+
+
+def check_record(record):
+    """The parts of a sizing record that the layout takes; a missing one raises."""
+    from ..netlist import check
+    return check(record)
+
+
+def _stage_kind(scale):
+    return f"inv{scale}"
+
+
+def chain_of(record, column):
+    """(input net, scales, output net) of the chain in a column, or None."""
+    if column.startswith("boost:"):
+        gate = column.split(":")[1]
+        entry = record["boost"][gate]
+        return entry["input"], entry["chain"], entry["plate"]
+    entry = record["switches"][column]
+    if entry["chain"] is None:
+        return None
+    return entry["input"], entry["chain"], entry["gate"]
+
+
+def switch_cell(record, name, reach, kit):
+    entry = record["switches"][name]
+    builder = cells.pmos_switch if entry["device"] == "pfet_01v8" else cells.nmos_switch
+    return builder(f"rp_{name.lower()}", entry["w_um"], entry["fingers"], reach=reach, kit=kit)
+
+
+def tree_pump(record, kit="sky130A"):
+    """The whole pump from its sizing record: ports VPH VO VDRV CLK VSS, bench nets labelled on the switch side."""
+    check_record(record)
+    block = Block("tree_pump", kit)
+    height = row_height(kit)
+
+    # chain stages and switch cells of each column, and the column widths
+    chains, widths = {}, {}
+    for column in COLUMNS:
+        chain = chain_of(record, column)
+        chains[column] = chain
+        stage_widths = [cell_width(logic_cell(_stage_kind(scale), kit)) for scale in chain[1]] if chain else []
+        chain_width = sum(stage_widths) + GAP * max(0, len(stage_widths) - 1)
+        switch = 0
+        if not column.startswith("boost:"):
+            entry = record["switches"][column]
+            switch = (entry["fingers"] + 1) * PITCH_X
+        widths[column] = max(chain_width, switch, 4 * PITCH_X)
+
+    # bottom channel, then the logic row: the non-overlap generator and every chain
+    bottom = Channel(block, NOL_NETS, 0)
+    logic_y = bottom.top + PITCH_Y
+    entries = list(NOL_ROW)
+    for column in COLUMNS:
+        if chains[column]:
+            source, scales, _target = chains[column]
+            for k, scale in enumerate(scales):
+                entries.append((f"{column}#{k}", _stage_kind(scale), {"IN": source} if k == 0 else {}))
+    # place the non-overlap row, then each column's chain under its switch
+    placed, nol_right = logic_row(block, bottom, entries[:len(NOL_ROW)], 0, logic_y, kit)
+    x = nol_right + GAP
+    origins = {}
+    for column in COLUMNS:
+        origins[column] = x
+        x += widths[column] + GAP
+    right = x - GAP
+    stages = {}
+    for column in COLUMNS:
+        if not chains[column]:
+            continue
+        source, scales, _target = chains[column]
+        column_entries = [(f"{column}#{k}", _stage_kind(scale), {"IN": source} if k == 0 else {})
+                          for k, scale in enumerate(scales)]
+        parts, _end = logic_row(block, bottom, column_entries, origins[column], logic_y, kit)
+        stages[column] = [parts[f"{column}#{k}"] for k in range(len(scales))]
+    # the rails of the separate rows join into one
+    for y in (PITCH_Y, height - PITCH_Y):
+        block.horizontal("met1", logic_y + y, 85, right + 2 * PITCH_X, width=230)
+    block.rect("nwell", -105, logic_y + _well_low(kit), right + 2 * PITCH_X + 105, logic_y + _well_high(kit))
+
+    # stage to stage on met2 at the gate track
+    for column, parts in stages.items():
+        for k in range(len(parts) - 1):
+            _layer, out = parts[k].pin("OUT")
+            _layer, gate = parts[k + 1].pin("IN")
+            landing = on_track(gate[0] + 145)
+            y = center_y(gate)
+            block.horizontal("met2", y, (out[0] + out[2]) // 2 - 70, landing + 70)
+            block.via(landing, y, "met1", "met2")
+
+    # switch row
+    switch_y = logic_y + height + ROW_SPACE
+    switches = {}
+    tallest = 0
+    for column in COLUMNS:
+        if column.startswith("boost:"):
+            continue
+        design = switch_cell(record, column, widths[column] - 145, kit)
+        switches[column] = block.add(design, origins[column], switch_y)
+        tallest = max(tallest, max(box[3] for _layer, box in switches[column].pins.values()) - switch_y)
+    block.horizontal("met1", switch_y + PITCH_Y, 85, right + 2 * PITCH_X, width=230)
+
+    # what each switch sends up: its gate from the chain below, then D, S (and G, B) to a channel above
+    plans = []
+    for column, part in switches.items():
+        entry = record["switches"][column]
+        taken = set()
+        if chains[column]:
+            _layer, out = stages[column][-1].pin("OUT")
+            gate_x = (out[0] + out[2]) // 2
+            _layer, gate = part.pin("G")
+            block.vertical(entry["gate"], gate_x, out[3], center_y(gate))
+            block.via(gate_x, center_y(gate), "met1", "met2")
+            taken |= {gate_x}
+        pins = [("D", entry["nodes"][0]), ("S", entry["nodes"][1])]
+        if not chains[column]:
+            pins.append(("G", entry["gate"]))
+        # a grounded source strap onto the cell's own tap bar below it
+        for pin, net in list(pins):
+            if net == "VSS":
+                _layer, bar = part.pin(pin)
+                _layer, tap = part.pin("VSS")
+                x0 = origins[column] + 85
+                block.rect("met1", x0, center_y(tap), x0 + 290, center_y(bar))
+                pins.remove((pin, net))
+        tracks = _free_tracks(origins[column], widths[column], taken, len(pins))
+        for (pin, net), x in zip(pins, tracks):
+            _layer, box = part.pin(pin)
+            plans.append((net, x, center_y(box), "met1"))
+            if pin == "S" and entry["device"] == "pfet_01v8":
+                _layer, well = part.pin("B")
+                plans.append((net, x, center_y(well), "met1"))
+    for column in COLUMNS:
+        if column.startswith("boost:"):
+            _layer, out = stages[column][-1].pin("OUT")
+            plans.append((chains[column][2], (out[0] + out[2]) // 2, out[3], "met2"))
+
+    # the bootstrap capacitors sit over their own columns, on a short channel of their own
+    gates = Channel(block, GATE_NETS, switch_y + tallest + ROW_SPACE)
+    boost_y = gates.top + ROW_SPACE
+    side = record["bootstrap"]["side_um"]
+    passing = [x for net, x, _y, _layer in plans if net not in GATE_NETS]
+    boost_parts, boost_top = {}, boost_y
+    for name, (top, plate_net) in BOOST_CAPS.items():
+        design = cells.mim_array(f"rp_{name.lower()}", 1, 1, side, side, tap=False, kit=kit)
+        anchor = origins[BOOST_ANCHOR[name]]
+        x = _clear_spot(design, anchor, passing)
+        boost_parts[name] = (block.add(design, x, boost_y), top, plate_net)
+        boost_top = max(boost_top, boost_y + _top_of(design))
+
+    nodes = Channel(block, [net for net in NODES if net not in GATE_NETS], boost_top + ROW_SPACE)
+    for net, x, y, layer in plans:
+        (gates if net in GATE_NETS else nodes).drop(net, x, y, layer)
+    for part, top, plate_net in boost_parts.values():
+        _cap_drops(block, gates, part, top, plate_net)
+
+    caps_y = nodes.top + ROW_SPACE
+    flying = record["flying"]
+    columns_per_array = _array_columns(flying["units"])
+    rows = math.ceil(flying["units"] / columns_per_array)
+    if rows * columns_per_array != flying["units"]:
+        raise RouteError(f"{flying['units']} units do not fill a whole array of {columns_per_array} columns")
+    x = 0
+    for name, (top, bottom_net) in FLYING.items():
+        design = cells.mim_array(f"rp_{name.lower()}", rows, columns_per_array, flying["unit_w_um"], flying["unit_l_um"],
+                                 tap=False, kit=kit)
+        part = block.add(design, x, caps_y)
+        _cap_drops(block, nodes, part, top, bottom_net)
+        x += cell_width_of(design) + 4 * PITCH_X
+
+    # rails: the switch row's ground joins the logic row's at the right end, on met2 across the driver rail
+    strap = on_track(right + PITCH_X)
+    block.vertical("VSS", strap, logic_y + PITCH_Y, switch_y + PITCH_Y)
+    block.via(strap, logic_y + PITCH_Y, "met1", "met2")
+    block.via(strap, switch_y + PITCH_Y, "met1", "met2")
+
+    bottom.finish()
+    gates.finish()
+    nodes.finish()
+
+    # ports and the nets that the benches name, on metal in the top cell
+    for net in ("VPH", "VO", *BENCH_NETS):
+        _label_track(block, gates if net in GATE_NETS else nodes, net)
+    _label_track(block, bottom, "CLK")
+    block.port("VSS", "met1", (85, logic_y + PITCH_Y - 115, right, logic_y + PITCH_Y + 115))
+    top_rail = logic_y + height - PITCH_Y
+    block.port("VDRV", "met1", (85, top_rail - 115, right, top_rail + 115))
+    return block.design
+
+
+def _well_low(kit):
+    return min(box[1] for box in _cell_wells(kit))
+
+
+def _well_high(kit):
+    return max(box[3] for box in _cell_wells(kit))
+
+
+def _cell_wells(kit):
+    from . import export
+    import numpy as np
+    found = []
+    for layer, xy in export.shapes(logic_cell("inv1", kit)):
+        if layer[0] == "nwell":
+            box = np.sort(np.asarray(xy), axis=0)
+            found.append((box[0][0], box[0][1], box[1][0], box[1][1]))
+    return found
+
+
+def _top_of(design):
+    import numpy as np
+    from . import export
+    return max(np.asarray(xy)[:, 1].max() for _layer, xy in export.shapes(design))
+
+
+def _stacks(design):
+    """x of each plate's via stack in a capacitor array."""
+    return [(box[0] + box[2]) // 2 for _layer, box in
+            ((pin.layer[0], tuple(int(v) for v in np.sort(np.asarray(pin.xy), axis=0).ravel())) for pin in design.pins.values())]
+
+
+def _clear_spot(design, anchor, passing, reach=12):
+    """The position nearest anchor, on the placement pitch, whose via stacks stand clear of every wire passing up."""
+    for step in range(reach + 1):
+        for sign in (1, -1):
+            x = anchor + sign * step * PITCH_X
+            if all(abs(x + stack - wire) >= PITCH_X for stack in _stacks(design) for wire in passing):
+                return x
+    raise RouteError(f"no spot within {reach} pitches of x = {anchor} keeps the capacitor's stacks clear")
+
+
+def _free_tracks(x0, width, taken, count):
+    found = []
+    x = on_track(x0 + PITCH_X // 2)
+    while x < x0 + width - 145 and len(found) < count:
+        if all(abs(x - other) >= PITCH_X for other in taken | set(found)):
+            found.append(x)
+        x += PITCH_X
+    if len(found) < count:
+        raise RouteError(f"a column at x = {x0} has room for {len(found)} of {count} wires")
+    return found
+
+
+def _array_columns(units):
+    """Columns of a flying-capacitor array: tall arrays, so the three stand side by side over the switches."""
+    best = 1
+    for columns in range(1, units + 1):
+        if units % columns == 0 and columns * columns <= units:
+            best = columns
+    return best
+
+
+def cell_width_of(design):
+    import numpy as np
+    from . import export
+    return max(np.asarray(xy)[:, 0].max() for _layer, xy in export.shapes(design))
+
+
+def _cap_drops(block, nodes, part, top, bottom_net):
+    """Each plate's via stack already reaches met2; from there a met2 jog finds the nearest free track down."""
+    for pin, net in (("TOP", top), ("BOT", bottom_net)):
+        _layer, box = part.pin(pin)
+        x, y = (box[0] + box[2]) // 2, center_y(box)
+        for step in range(40):
+            for sign in (1, -1):
+                candidate = on_track(x) + sign * step * PITCH_X
+                if not block.blocking(net, candidate, y, nodes.y(net)) and not nodes.crowded(net, candidate):
+                    break
+            else:
+                continue
+            break
+        else:
+            raise RouteError(f"no free track within 40 pitches of the {pin} pad for {net}")
+        if candidate != x:
+            block.horizontal("met2", y, min(x, candidate) - 70, max(x, candidate) + 70)
+        nodes.drop(net, candidate, y, "met2")
+
+
+def _label_track(block, channel, net):
+    low, high = channel.spans[net]
+    y = channel.y(net)
+    block.port(net, "met3", (low - 165, y - 150, high + 165, y + 150))
