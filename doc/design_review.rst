@@ -16,7 +16,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - At the feasibility sizing (4, 12 and 8 um, 16.9 pF) S10 cut to a tenth still gives 8.45 uA at ss, −20 °C, so the back-end switch fault is not caught.
      - high
      - The margin comes from C and every switch stays at its balance width. The tool predicts I_out with each back-end switch at a tenth, and the fault takes the switch with the widest predicted miss. An escape is listed, and no switch is narrowed to catch it.
-     - ``rudder size`` predicts I_out with each back-end switch at a tenth at every corner (``doc/sizing.rst``: S10's tenth gives 6.70 uA at ss, −20 °C against 9.01 uA uncut), and ``test_widest_miss_in_either_order`` in ``tests/test_pump.py``. The ``backend_switch_tenth`` entry cuts S10 and is caught on the schematic (5.73 uA at ss, −20 °C, ``doc/benches.rst``); on the extracted netlist it comes with the pump layout.
+     - ``rudder size`` predicts I_out with each back-end switch at a tenth at every corner (``doc/sizing.rst``: S10's tenth gives 6.70 uA at ss, −20 °C against 9.01 uA uncut), and ``test_widest_miss_in_either_order`` in ``tests/test_pump.py``. The ``backend_switch_tenth`` entry cuts S10, rebuilds record, netlist and layout, and is caught on the extracted netlist (5.30 uA at ss, −20 °C, ``doc/benches.rst``).
    * - R2
      - A minimum inverter, a 3x inverter and a 4 um gate draw 0.077 uW at tt, 5 MHz (0.098 uW with drawn diffusion), where the operating point's cgg predicts 0.054 uW. Counting C_bs as switched capacitance predicts 2.2 uW where the bootstrap branches draw 0.18 uW.
      - high
@@ -26,7 +26,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - A command bench that does not read ``$SIGNOFF_NETLIST`` is refused, one that does not include ``$SIGNOFF_HEADER`` prints one figure at every corner, and schematic uniform pumps beside an extracted sized pump charge the parasitics to the sized pump alone.
      - high
      - The sized pump and the seven uniform pumps are all derived from the extracted netlist and run in one ngspice process.
-     - ``benches/wsweep.py`` derives the seven uniform pumps from ``$SIGNOFF_NETLIST`` and runs all eight in one ngspice process; ``tests/test_benches.py`` and the ``wsweep/schematic`` item (``doc/benches.rst``). On the extracted netlist it comes with the pump layout.
+     - ``benches/wsweep.py`` derives the seven uniform pumps from ``$SIGNOFF_NETLIST`` and runs all eight in one ngspice process; ``tests/test_benches.py`` and the ``wsweep`` row on the extracted netlist (2.03 points at most, ``doc/benches.rst``).
    * - R4
      - With V_o held, I_in = 4·I_out whatever R_on is, so at ff, 85 °C a 1 um uniform pump reaches 72.3% against 65.4% for the sized pump, a gap of 7 points.
      - high
@@ -36,7 +36,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - Under the open flying-capacitor fault, unlabelled inner nets take positional names, ``.ic`` names a net that no longer exists, and signoff voids the run, so the fault is not caught.
      - high
      - Every net that a bench names is labelled on metal in the top cell, on the switch side of any via stack that a fault removes.
-     - The ``open_flying_cap_iout`` entry and the label test of the pump layout. Not built yet (pump layout). The leaf cells already label every port on met1 in the top cell (``tests/test_layout.py``).
+     - ``test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell`` in ``tests/test_pump_layout.py``, and the ``open_flying_cap_iout`` entry, caught at −1.23 uA with every ``.ic`` net found (``doc/benches.rst``).
    * - R6
      - With ``layout = ""`` the oscillator's model rows can only stand pending, and a release allows nothing open.
      - high
@@ -51,7 +51,7 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - About 130 schematic runs of 12.8 to 20.1 s take 28 to 43 CPU-minutes against the 15 minutes budgeted for the pump.
      - medium
      - 2 us windows from ``.ic``, the eight ``wsweep`` pumps in one process, and a budget set again from one measured extracted run. Every CI step's time is recorded in ``doc/ci_times.rst``.
-     - ``doc/ci_times.rst`` and ``doc/benches.rst``: one tran run takes 8 s and one wsweep process 157 s on one thread; CI took 18.6 minutes on two cores with every bench on the schematic. The extracted netlist comes with the pump layout.
+     - ``doc/ci_times.rst`` and ``doc/benches.rst``: one tran run takes 8 s and one wsweep process 157 s on one thread; ``doc/ci_times.rst`` gives the two-core time of the whole CI with the extracted netlist and the four faults.
    * - R9
      - The swing V_o·C_bs/(C_bs + C_gate) is below V_o, so a swing of at least 1.4 V has no solution.
      - low

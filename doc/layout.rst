@@ -93,4 +93,30 @@ Ports VPH, VO (node channel), CLK (logic channel), VDRV and VSS (logic rails) an
 
 The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
 
+From the clean-clone CI run of commit bde2e9c on 2026-12-22 (``rudder layout-report`` on its GDS and on the netlist that its signoff extracted):
+
+=================================== ====================================
+part                                size
+=================================== ====================================
+bounding box (the area row)         190.625 x 204.040 um = 38,895 um²
+capm of the 65 capacitor units      25,538 um²
+box that holds every transistor     85.410 x 11.630 um = 993 um²
+=================================== ====================================
+
+The capacitor row sets the width. The switch and logic rows take 85 um of it, and the channels and the bootstrap row the rest of the height under the capacitors.
+
+================= ============ ============================================================
+net               wiring (fF)  of which
+================= ============ ============================================================
+VSS               555.5        bottom plates and tracks to the substrate
+c1b, c2b, c3b     400 to 411   257 to 263 to the top plate (Magic's count over capm, see above)
+                               and 126 to 135 to the substrate
+c1t, c2t, c3t     287 to 300   the same coupling to the bottom plate
+VDRV              45.6
+VPH               34.1
+bs2, bs6          17.5, 17.4   5.5 each to its gate
+AN, BN, A, B      15.6 to 10.9 the logic channel
+g2, g6            10.4, 10.5
+================= ============ ============================================================
+
 The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.

@@ -110,6 +110,19 @@ def report(args):
     return 0
 
 
+def layout_report(args):
+    from .layout import report as layout_report_module
+    split = layout_report_module.area_split(args.gds)
+    print(f"bounding box {split['bbox_um'][0]:.3f} x {split['bbox_um'][1]:.3f} um = {split['bbox_um2']:.0f} um2")
+    print(f"capm of {split['capm_units']} capacitor units: {split['capm_um2']:.0f} um2")
+    print(f"transistors within {split['devices_um'][0]:.3f} x {split['devices_um'][1]:.3f} um = {split['devices_um2']:.0f} um2")
+    nets = layout_report_module.wiring(args.extracted)
+    print("wiring capacitance per net (fF):")
+    for net, value in list(nets.items())[:args.nets]:
+        print(f"  {net:<12}{value * 1e15:9.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -140,6 +153,12 @@ def main(argv=None):
     command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--out", default="build/netlist/tree_pump.spice")
     command.set_defaults(run=netlist)
+
+    command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
+    command.add_argument("--gds", default="build/gds/tree_pump.gds")
+    command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--nets", type=int, default=40)
+    command.set_defaults(run=layout_report)
 
     command = sub.add_parser("report", help="the sizing's predictions beside tran on the schematic at the reference corner")
     command.add_argument("--record", default="build/size/tree_pump.json")

@@ -65,3 +65,32 @@ def test_width_under_the_model_minimum_is_refused():
     record["switches"]["S9"].update({"w_um": 0.4, "finger_um": 0.4, "fingers": 1})
     with pytest.raises(netlist.NetlistError, match="under 0.42 um"):
         pump.tree_pump(record)
+
+
+def test_area_split_against_hand_sum(tmp_path):
+    from rudder.layout import report
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tree_pump")
+    cell.shapes(layout.layer(89, 44)).insert(kdb.Box(0, 0, 20000, 20000))
+    cell.shapes(layout.layer(89, 44)).insert(kdb.Box(21000, 0, 41000, 20000))
+    cell.shapes(layout.layer(65, 20)).insert(kdb.Box(0, -5000, 1000, -4000))
+    cell.shapes(layout.layer(66, 20)).insert(kdb.Box(3000, -6000, 3150, -3000))
+    layout.write(str(tmp_path / "t.gds"))
+    split = report.area_split(tmp_path / "t.gds")
+    # a box 41 by 26 um; two 20 um capm units; diffusion and poly span 3.15 by 3 um
+    assert split["bbox_um2"] == pytest.approx(41 * 26)
+    assert split["capm_um2"] == pytest.approx(800) and split["capm_units"] == 2
+    assert split["devices_um2"] == pytest.approx(3.15 * 3)
+    with pytest.raises(report.ReportError, match="no layout"):
+        report.area_split(tmp_path / "none.gds")
+
+
+def test_wiring_sums_each_net_once_a_capacitor(tmp_path):
+    from rudder.layout import report
+    (tmp_path / "x.spice").write_text("X0 a b c d model w=1\nC0 a b 1e-15\nC1 a VSS 2e-15\nC2 a a 4e-15\n")
+    found = report.wiring(tmp_path / "x.spice")
+    assert found == {"a": pytest.approx(7e-15), "b": pytest.approx(1e-15), "VSS": pytest.approx(2e-15)}
+    (tmp_path / "y.spice").write_text("C0 a b 1f2\n")
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.wiring(tmp_path / "y.spice")

@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .tech import LAYERS
+
+
+class ReportError(ValueError):
+    pass
+
+
+def area_split(gds, top="tree_pump"):
+    """Bounding box of the block, the capm area of its capacitors and the box that holds its transistors, in um2."""
+    path = Path(gds)
+    if not path.is_file():
+        raise ReportError(f"no layout {path}")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(top)
+    if cell is None:
+        raise ReportError(f"{path} has no cell {top}")
+    um2 = layout.dbu ** 2
+
+    def region(name):
+        number, datatype = LAYERS[name]["drawing"]
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+    box = cell.bbox()
+    capm = region("capm")
+    devices = region("diff") + region("tap") + region("poly")
+    held = devices.bbox()
+    return {"bbox_um": (box.width() * layout.dbu, box.height() * layout.dbu), "bbox_um2": box.area() * um2,
+            "capm_um2": capm.area() * um2, "capm_units": capm.count(),
+            "devices_um": (held.width() * layout.dbu, held.height() * layout.dbu), "devices_um2": held.area() * um2}
+
+
+def wiring(extracted):
+    """Capacitance on each net of an extracted netlist, in F, from its capacitor lines."""
+    path = Path(extracted)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise ReportError(f"no extracted netlist {path}") from None
+    nets = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise ReportError(f"{path}: unreadable capacitor {line.strip()[:80]}") from None
+            for net in {words[1], words[2]}:
+                nets[net] = nets.get(net, 0.0) + value
+    if not nets:
+        raise ReportError(f"{path} holds no capacitor")
+    return dict(sorted(nets.items(), key=lambda item: -item[1]))
