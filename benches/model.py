@@ -22,6 +22,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (benches.BenchError, ValueError, OSError) as problem:
+    except (benches.BenchError, benches.spice.SimulationError, ValueError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         sys.exit(1)

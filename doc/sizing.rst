@@ -114,4 +114,4 @@ No figure disagrees by more than 20%.
 Checks
 ------
 
-``tests/test_pump.py`` works the loss model by hand on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record.
+``tests/test_pump.py`` checks the loss model against hand calculations on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record.

@@ -231,17 +231,7 @@ def wsweep(told, record, corners_folder, limits):
 
 def wiring(text):
     """Capacitance in F on the nets that inverters drive, read from the netlist's capacitors."""
-    total = 0.0
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and re.match(r"(?i)^c", words[0]):
-            nodes = {word.lower() for word in words[1:3]}
-            if nodes - UNDRIVEN:
-                try:
-                    total += float(words[3])
-                except ValueError:
-                    raise BenchError(f"unreadable capacitor {line.strip()[:80]}") from None
-    return total
+    return sum(value for a, b, value in spice.capacitors(text) if {a.lower(), b.lower()} - UNDRIVEN)
 
 
 def errors(predicted, simulated):

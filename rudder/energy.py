@@ -33,23 +33,19 @@ def plate_per_area(extracted):
     except OSError:
         raise EnergyError(f"no extracted {path}; run signoff extract signoff/pump.toml {PLATE_CELL}") from None
     area = 0.0
-    plate = None
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        if words[0].upper().startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in words:
+        if words and words[0].upper().startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in words:
             size = dict(re.findall(r"(\w+)=(\S+)", line))
             try:
                 area += float(size["w"]) * float(size["l"])
             except (KeyError, ValueError):
                 raise EnergyError(f"{path}: a MIM without a readable w and l: {line.strip()[:80]}") from None
-        elif words[0].upper().startswith("C") and len(words) >= 4 and {words[1], words[2]} == {"BOT", "VSS"}:
-            try:
-                plate = (plate or 0.0) + float(words[3])
-            except ValueError:
-                raise EnergyError(f"{path}: unreadable capacitance: {line.strip()[:80]}") from None
-    if area <= 0 or plate is None or plate <= 0:
+    try:
+        plate = sum(value for a, b, value in spice.capacitors(text, str(path)) if {a, b} == {"BOT", "VSS"})
+    except spice.SimulationError as problem:
+        raise EnergyError(str(problem)) from None
+    if area <= 0 or plate <= 0:
         raise EnergyError(f"{path} holds no MIM area or no BOT to VSS capacitance")
     return plate / area
 

@@ -151,3 +151,14 @@ def table(path, columns, rows=None):
     if rows is not None and len(lines) - 1 != rows:
         raise SimulationError(f"{path} holds {len(lines) - 1} rows where {rows} were written")
     return data
+
+
+def capacitors(text, where="the netlist"):
+    """(node, node, farads) of every capacitor line of a netlist; an unreadable value raises."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            try:
+                yield words[1], words[2], float(words[3])
+            except ValueError:
+                raise SimulationError(f"{where}: unreadable capacitor {line.strip()[:80]}") from None

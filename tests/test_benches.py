@@ -42,7 +42,7 @@ def test_efficiency_against_hand_calculation():
 def test_wiring_counts_only_capacitors_on_driven_nets():
     text = "Cw0 gS1 VSS 1e-15\nCw1 c1t VSS 5e-15\nCw2 A c3t 2e-15\nCw3 VO VPH 7e-15\n"
     assert benches.wiring(text) == pytest.approx(3e-15)
-    with pytest.raises(benches.BenchError, match="unreadable capacitor"):
+    with pytest.raises(spice.SimulationError, match="unreadable capacitor"):
         benches.wiring("Cw0 gS1 VSS 1f2\n")
 
 

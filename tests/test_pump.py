@@ -21,7 +21,7 @@ def device(mu_cox, vth0, body):
 
 
 def hand_corner():
-    """A made-up corner whose constants make every figure easy to work by hand; no leakage."""
+    """A made-up corner whose round constants keep every hand calculation short; no leakage."""
     fit_record = {"corner": CORNER, "ngspice": "ngspice-45",
                   "devices": {"nfet_01v8_lvt": device(2e-4, 0.5, 0.1), "pfet_01v8": device(5e-5, 0.6, 0.1)}}
     e = {"corner": CORNER, "vdd": O, "fclk": F, "stage": 7e-15,
@@ -60,7 +60,7 @@ def test_on_resistance_against_hand_calculation():
 
 
 def hand_figures(units=24, side=10.0):
-    """I_out, P_drv, P_sw and efficiency of FEASIBLE worked by hand."""
+    """I_out, P_drv, P_sw and efficiency of FEASIBLE, each written out from its equation."""
     d = (4 * P - O) / 3
     k = 2e-4 * 4 / 0.15
     c_bs, c_x = 2e-15 * side * side, K * 4 + C0

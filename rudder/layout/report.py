@@ -41,16 +41,14 @@ def wiring(extracted):
         text = path.read_text()
     except OSError:
         raise ReportError(f"no extracted netlist {path}") from None
+    from ..spice import SimulationError, capacitors
     nets = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "Cc":
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise ReportError(f"{path}: unreadable capacitor {line.strip()[:80]}") from None
-            for net in {words[1], words[2]}:
+    try:
+        for a, b, value in capacitors(text, str(path)):
+            for net in {a, b}:
                 nets[net] = nets.get(net, 0.0) + value
+    except SimulationError as problem:
+        raise ReportError(str(problem)) from None
     if not nets:
         raise ReportError(f"{path} holds no capacitor")
     return dict(sorted(nets.items(), key=lambda item: -item[1]))
