@@ -70,6 +70,22 @@ narrow_metal_space       drc          m1.2 of the KLayout deck, 0.13 um between 
 
 On the schematic, before the layout existed, the same benches gave 8.79 uA at least, 64.3% and a gap of 2.82 points (commit 196a6c9).
 
+Crossings
+---------
+
+Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the netlist that signoff extracted from the layout of commit bde2e9c and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-22.
+
+========================================== ========== ========= ========== ==========
+case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)
+========================================== ========== ========= ========== ==========
+ss, −20 °C, res and cap high               9.90       56.4      16.52      2.57
+ss, 85 °C, res and cap high                10.61      56.9      17.69      2.67
+ff, 85 °C, res and cap low, V_o 1.14 V     11.22      53.9      18.81      2.65
+ff, −20 °C, res and cap high               12.51      59.9      20.74      2.59
+========================================== ========== ========= ========== ==========
+
+Every case meets the current and efficiency rows, so no row was added. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+
 Cost
 ----
 

@@ -69,14 +69,8 @@ def tree_pump(record, kit="sky130A"):
     # bottom channel, then the logic row: the non-overlap generator and every chain
     bottom = Channel(block, NOL_NETS, 0)
     logic_y = bottom.top + PITCH_Y
-    entries = list(NOL_ROW)
-    for column in COLUMNS:
-        if chains[column]:
-            source, scales, _target = chains[column]
-            for k, scale in enumerate(scales):
-                entries.append((f"{column}#{k}", _stage_kind(scale), {"IN": source} if k == 0 else {}))
-    # place the non-overlap row, then each column's chain under its switch
-    placed, nol_right = logic_row(block, bottom, entries[:len(NOL_ROW)], 0, logic_y, kit)
+    # the non-overlap row, then each column's chain under its switch
+    _placed, nol_right = logic_row(block, bottom, NOL_ROW, 0, logic_y, kit)
     x = nol_right + GAP
     origins = {}
     for column in COLUMNS:
