@@ -22,4 +22,4 @@ signoff pump                324      1100      the whole ``signoff run signoff/p
 total                       428      1304      wall time of ``.ci/run``
 =========================== ======== ========= ==============================================
 
-One tran run of the schematic takes 8.0 s on one thread and one wsweep process 157 s (``doc/benches.rst``); the extracted netlist adds about a tenth. On two cores the whole CI took 21.7 minutes, against the 60 that CI allows; the pump's signoff took 18.3 of them, against the plan's 15 for its checks and 10 for its faults. The oscillator is not built, and its configuration will add to the total.
+One tran run of the schematic takes 8.0 s on one thread and one wsweep process 157 s (``doc/benches.rst``). On eight cores the spec check took 276 s on the extracted netlist against 239 s on the schematic (commit 196a6c9). On two cores the whole CI took 21.7 minutes, against the 60 that CI allows; the pump's signoff took 18.3 of them, against the plan's 15 for its checks and 10 for its faults. The oscillator is not built, and its configuration will add to the total.
