@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from . import circuits, netlist, pump, spec, spice
@@ -8,6 +7,8 @@ from . import circuits, netlist, pump, spec, spice
 ROOT = Path(__file__).resolve().parents[1]
 TRAN = ROOT / "benches" / "tran.sp"
 VARIANTS = ("sized",) + pump.UNIFORM
+# a command bench keeps the spice init that signoff gives it and writes none of its own
+BENCH_MINUTES = 60
 # nets that no inverter drives; every other net of the pump is charged from VDRV
 UNDRIVEN = {"vph", "vo", "vss", "vdrv", "clk", "0", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6"}
 
@@ -168,23 +169,6 @@ def pump_block(prefix, cell):
             f".meas tran {prefix}pdrv_uw avg par('-1e6*v({prefix}vdrv)*i(v{prefix}drv)') {window}"]
 
 
-def run(deck, folder, minutes=60):
-    """One ngspice run of a deck that includes its own header; the log, or an error."""
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run([spice.ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {minutes} minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "bench.log").write_text(log)
-    found = [line.strip() for line in log.splitlines() if spice.ERRORS.search(line)]
-    if found or done.returncode != 0:
-        raise BenchError(f"ngspice failed: {'; '.join(found[:2]) or f'exit code {done.returncode}'}")
-    return log
-
-
 def efficiency(iout_ua, pin_uw, pdrv_uw, vdd):
     if not pin_uw > 0:
         raise BenchError(f"the input power {pin_uw:g} uW is not positive, so no efficiency exists")
@@ -219,7 +203,7 @@ def wsweep(told, record, corners_folder, limits):
     body.append(".end")
     folder = Path(told["dir"])
     (folder / "variants.spice").write_text(variants_text(text, record, reference))
-    log = run("\n".join(body) + "\n", folder)
+    log = spice.batch(folder, "\n".join(body) + "\n", BENCH_MINUTES, log_name="bench.log")
     wanted = [f"{prefix}{figure}" for prefix in names.values() for figure in ("iout_ua", "pin_uw", "pdrv_uw")]
     values = spice.measures(log, wanted)
     results = {}
@@ -253,7 +237,7 @@ def model(told, record):
     prediction = record["predictions"][told["corner"]]
     deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
                       f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"
-    log = run(deck, told["dir"])
+    log = spice.batch(told["dir"], deck, BENCH_MINUTES, log_name="bench.log")
     values = spice.measures(log, ["iout_ua", "pin_uw", "pout_uw", "pdrv_uw"])
     wire = wiring(text) * told["vdd"] ** 2 * told["fclk"] * 1e6
     predicted = {"iout": prediction["iout_ua"], "psw": prediction["psw_uw"] + prediction["pleak_uw"],

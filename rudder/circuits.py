@@ -2,6 +2,7 @@ from .layout.tech import DEVICES, ParameterError
 from .layout.templates import diffusion
 
 MODEL = "sky130_fd_pr__{}"
+MIM = MODEL.format("cap_mim_m3_1")
 UNIT_N = 0.42
 UNIT_P = 0.84
 DELAY_L = 0.75

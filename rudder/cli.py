@@ -61,12 +61,12 @@ def fit(args):
 
 
 def netlist(args):
-    from . import netlist as writer
+    from . import circuits, netlist as writer
     text = writer.write(args.record, args.out)
     body = text.split(".subckt tree_pump", 1)[1].splitlines()
     fingers = sum(1 for line in body if line.startswith("XMS"))
     stages = sum(1 for line in body if " rp_inv_" in line)
-    units = sum(1 for line in body if writer.MIM in line)
+    units = sum(1 for line in body if circuits.MIM in line)
     print(f"tree_pump: {fingers} switch fingers, {stages} driver stages, {units} MIM units -> {args.out}")
     return 0
 
@@ -78,8 +78,7 @@ GATE_FLOOR = 1.4
 
 
 def size(args):
-    import json
-    from . import pump, spec
+    from . import fit as fitting, pump, spec
 
     names = [corner.name for corner in spec.corners(args.limits)]
     floor = spec.limit("iout", "min", args.limits)
@@ -87,11 +86,7 @@ def size(args):
     corners = pump.load_corners(names, args.fits)
     design, log = pump.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
     record = pump.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_suffix(".part")
-    partial.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(partial, out)
+    fitting.write_json(Path(args.out), record)
     print(pump.table(record))
     return 0
 

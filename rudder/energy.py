@@ -4,18 +4,19 @@ from pathlib import Path
 import numpy as np
 
 from . import circuits, fit, spice
-from .layout.tech import ParameterError
+from .layout.tech import DEVICES, ParameterError
 
 RISE = 100e-12
 DEAD = 2e-9
 PERIODS = 4
 MEASURED = 2
 # switch gates: kind -> device, finger width, level of source and drain
-GATES = {"n0": ("nfet_01v8_lvt", 1.0, "0"), "nph": ("nfet_01v8_lvt", 1.0, "vph"), "p": ("pfet_01v8", 2.0, "vo")}
+GATES = {kind: (device, fit.FINGER[device], level)
+         for kind, device, level in (("n0", "nfet_01v8_lvt", "0"), ("nph", "nfet_01v8_lvt", "vph"), ("p", "pfet_01v8", "vo"))}
 GATE_FINGERS = (2, 8)
 BOOT_SIDES = (6.0, 9.0, 12.0)
 BOOT_MID = (4.0, 8.0)
-REFRESH_W = 0.42
+REFRESH_W = DEVICES["nfet_01v8_lvt"]["w_min"] / 1000
 NOL_FANOUT = 6
 MIM_SIDES = (5.0, 10.0, 20.0)
 PLATE_CELL = "rp_cfly_2x2"
@@ -35,7 +36,7 @@ def plate_per_area(extracted):
     area = 0.0
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].upper().startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in words:
+        if words and words[0].upper().startswith("X") and circuits.MIM in words:
             size = dict(re.findall(r"(\w+)=(\S+)", line))
             try:
                 area += float(size["w"]) * float(size["l"])
@@ -84,7 +85,7 @@ def deck(corner, plate):
         for mid in BOOT_MID:
             tag = f"{side:g}_{mid:g}"
             lines += [f"XBP_{tag} a bp_{tag} vpre 0 rp_inv_1", f"XBD_{tag} bp_{tag} bd_{tag} {supply('eb_' + tag)} 0 rp_inv_3",
-                      f"XCB_{tag} bg_{tag} bd_{tag} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}",
+                      f"XCB_{tag} bg_{tag} bd_{tag} {circuits.MIM} w={side:g} l={side:g}",
                       f"CPL_{tag} bd_{tag} 0 {plate * side * side:.6g}",
                       f"XRP_{tag} b rp_{tag} vpre 0 rp_inv_1", f"XRD_{tag} rp_{tag} rg_{tag} {supply('er_' + tag)} 0 rp_inv_1"]
             lines += circuits.mos(f"REF_{tag}", f"bg_{tag}", f"rg_{tag}", "vph", "0", "nfet_01v8_lvt", REFRESH_W)
@@ -98,7 +99,7 @@ def deck(corner, plate):
     # MIM units of three sides, each charged once to V_o, for the capacitance per area at this corner
     for side in MIM_SIDES:
         lines += [f"VM{side:g} m{side:g} 0 pwl(0 0 1n 0 1.5n {corner.vdd:g})",
-                  f"XM{side:g} m{side:g} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+                  f"XM{side:g} m{side:g} 0 {circuits.MIM} w={side:g} l={side:g}"]
 
     start, stop = (PERIODS - MEASURED) * period, PERIODS * period
     lines += [".control", f"tran 5p {stop:g} 0 50p"]

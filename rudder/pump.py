@@ -3,12 +3,11 @@ import math
 import numpy as np
 
 from . import energy, fit
-from .layout.tech import ParameterError
+from .fit import FINGER, LENGTH
+from .layout.tech import DEVICES
 
 STAGES = 3
-MIN_WIDTH = 0.42
-LENGTH = 0.15
-FINGER = {"nfet_01v8_lvt": 1.0, "pfet_01v8": 2.0}
+MIN_WIDTH = max(DEVICES[device]["w_min"] for device in FINGER) / 1000
 UNIT = (20.0, 20.0)
 
 # switch: device, conducting phase, channel nodes, width group, gate kind of its driver's load
@@ -184,6 +183,7 @@ class Design:
         self.widths = {group: float(widths[group]) for group in GROUPS}
         self.units = int(units)
         self.side = float(side)
+        self.overrides = {}
         if self.units < 1 or self.side <= 0:
             raise SizingError(f"{units} capacitor units or a C_bs side of {side} um is not a design")
 
@@ -200,7 +200,7 @@ class Design:
         return cut
 
     def switch_width(self, switch):
-        return getattr(self, "overrides", {}).get(switch, self.width(switch))
+        return self.overrides.get(switch, self.width(switch))
 
 
 def slow_resistance(capacitance, frequency, stages=STAGES):
@@ -238,7 +238,7 @@ def evaluate(design, corner, discrete=True):
     ripple = i_out / (f * c_fly)
 
     # drivers
-    e_in, per_um = unit_energy(corner)
+    _e_in, per_um = unit_energy(corner)
     chains = {}
     for switch, (device, _phase, _nodes, _group, kind) in SWITCHES.items():
         if kind is None:

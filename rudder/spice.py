@@ -96,14 +96,20 @@ def run(folder, title, corner, body, kit="sky130A", minutes=MINUTES):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = f"* {title}\n" + "\n".join(model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n{body.rstrip()}\n.end\n"
+    return batch(folder, deck, minutes, _environment(folder))
+
+
+def batch(folder, deck, minutes=MINUTES, environment=None, log_name="run.log"):
+    """ngspice -b on deck, written to deck.sp in folder; returns the log. Any error raises."""
+    folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
     try:
         done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, env=_environment(folder))
+                              timeout=60 * minutes, env=environment)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {minutes} minutes in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    (folder / log_name).write_text(log)
     found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
     if found or done.returncode != 0:
         why = "; ".join(found[:2]) or f"exit code {done.returncode}"

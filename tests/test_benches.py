@@ -85,7 +85,7 @@ def test_garbled_ngspice_output_of_the_sweep_fails(tmp_path, monkeypatch, feasib
     told = {"corner": "tt", "dir": str(tmp_path), "netlist": str(tmp_path / "cells.spice"),
             "header": str(tmp_path / "header.spice"), "vdd": 1.2, "vph": 0.4, "fclk": 5e6}
     record = netlist.load(CASES / "size" / "feasibility.json") | {"reference_corner": "tt"}
-    monkeypatch.setattr(benches, "run", lambda deck, folder: "w0iout_ua = 1.2e+01\nw0pin_uw = garbled\n")
+    monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "w0iout_ua = 1.2e+01\nw0pin_uw = garbled\n")
     with pytest.raises(spice.SimulationError):
         benches.wsweep(told, record, ROOT / "build" / "fit", LIMITS)
 

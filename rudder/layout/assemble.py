@@ -3,7 +3,7 @@ import laygo2.object as lo
 
 from . import export
 from .tech import RULES as R, kit_path
-from .templates import CUTS, PITCH_X, PITCH_Y, STACK, _pad
+from .templates import CUTS, PITCH_X, PITCH_Y, STACK
 
 TRACK = 2 * PITCH_Y  # met3 track pitch
 WIRE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}

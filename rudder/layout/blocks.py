@@ -1,8 +1,8 @@
 import numpy as np
 
-from ..circuits import DELAY_L
+from ..circuits import DELAY_L, UNIT_N, UNIT_P
 from . import cells, export
-from .assemble import Block, Channel, RouteError, center_y, on_track
+from .assemble import RouteError, center_y, on_track
 from .templates import PITCH_X, PITCH_Y, mos_geometry
 
 GAP = 2 * PITCH_X  # between cells of a row, so their implants keep their spacing
@@ -35,8 +35,8 @@ def logic_cell(kind, kit):
 
 def row_height(kit="sky130A"):
     """Height of a logic row: all of its cells share taps and gate track."""
-    ngeo = mos_geometry({"device": "nfet_01v8_lvt", "w": 0.42})
-    pgeo = mos_geometry({"device": "pfet_01v8", "w": 0.84})
+    ngeo = mos_geometry({"device": "nfet_01v8_lvt", "w": UNIT_N})
+    pgeo = mos_geometry({"device": "pfet_01v8", "w": UNIT_P})
     return (2 + (ngeo["gate"] + pgeo["gate"]) // PITCH_Y + 2) * PITCH_Y
 
 
@@ -75,24 +75,3 @@ def cell_width(design):
     """Width of a cell on the placement grid: its taps reach to 75 nm inside it."""
     taps = [np.asarray(xy)[:, 0].max() for layer, xy in export.shapes(design) if layer[0] == "tap"]
     return PITCH_X * -(-(max(taps) + 75) // PITCH_X)
-
-
-def non_overlap(block, channel, x0, y0, kit="sky130A"):
-    placed, right = logic_row(block, channel, NOL_ROW, x0, y0, kit)
-    return placed, right
-
-
-def non_overlap_cell(name="rp_nol", kit="sky130A"):
-    """The non-overlap generator alone, its nets on a channel under the row, for checking on its own."""
-    block = Block(name, kit)
-    channel = Channel(block, NOL_NETS, -(len(NOL_NETS) + 1) * 680)
-    _placed, right = non_overlap(block, channel, 0, 0, kit)
-    channel.finish()
-    for net in ("CLK", "A", "B", "AN", "BN"):
-        y = channel.y(net)
-        low, high = channel.spans[net]
-        block.port(net, "met3", (low - 165, y - 150, high + 165, y + 150))
-    block.port("VSS", "met1", (85, PITCH_Y - 115, right - 85, PITCH_Y + 115))
-    top = row_height(kit) - PITCH_Y
-    block.port("VDRV", "met1", (85, top - 115, right - 85, top + 115))
-    return block.design

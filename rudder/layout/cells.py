@@ -1,6 +1,7 @@
 import numpy as np
 import laygo2.object as lo
 
+from ..circuits import UNIT_N, UNIT_P
 from . import grids
 from .tech import ParameterError, count, kit_path, nm
 from .templates import PITCH_X, PITCH_Y, TEMPLATES, mim_geometry, mos_geometry
@@ -114,8 +115,8 @@ def driver_inverter(name, scale, l=0.15, kit="sky130A"):
     """
     scale = count(scale, "scale")
     cell = Cell(name, kit)
-    parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": 0.42, "l": l, "nf": scale},
-                         {"device": "pfet_01v8", "w": 0.84, "l": l, "nf": scale})
+    parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": UNIT_N, "l": l, "nf": scale},
+                         {"device": "pfet_01v8", "w": UNIT_P, "l": l, "nf": scale})
     source, drain = parts["ngeo"]["columns"][0], parts["ngeo"]["columns"][1]
     cell.jumper("met1", parts["tap"].pins["T"], parts["nfet"].pins["S"], source - 145, source + 145)
     cell.jumper("met1", parts["well"].pins["T"], parts["pfet"].pins["S"], source - 145, source + 145)
@@ -138,8 +139,8 @@ def nor2(name, kit="sky130A"):
     The columns stand two pitches apart, so their implants and threshold layers keep their spacing.
     """
     cell = Cell(name, kit)
-    nparams = {"device": "nfet_01v8_lvt", "w": 0.42, "nf": 1}
-    pparams = {"device": "pfet_01v8", "w": 0.84, "nf": 1}
+    nparams = {"device": "nfet_01v8_lvt", "w": UNIT_N, "nf": 1}
+    pparams = {"device": "pfet_01v8", "w": UNIT_P, "nf": 1}
     a = _column_pair(cell, nparams, pparams, 0)
     b = _column_pair(cell, nparams, pparams, a["width"] + 2 * PITCH_X)
     # rails and well run on across the gap between the columns

@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from . import cells
+from . import cells, export
+from ..netlist import BOOTSTRAPPED, FLYING, check
 from .assemble import Block, Channel, RouteError, center_y, on_track
 from .blocks import GAP, NOL_NETS, NOL_ROW, cell_width, logic_cell, logic_row, row_height
 from .templates import PITCH_X, PITCH_Y
@@ -10,19 +11,11 @@ from .templates import PITCH_X, PITCH_Y
 # left to right under the node channel; a boost column holds only the chain that drives a C_bs plate
 COLUMNS = ["S1", "S3", "S4", "S2", "S11", "boost:g2", "S5", "S7", "S8", "S6", "S12", "boost:g6", "S9", "S10"]
 NODES = ["VPH", "VO", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b"]
-GATE_NETS = ["g2", "bs2", "g6", "bs6"]
-BOOST_ANCHOR = {"CBS2": "S2", "CBS6": "S6"}
-FLYING = {"C1": ("c1t", "c1b"), "C2": ("c2t", "c2b"), "C3": ("c3t", "c3b")}
-BOOST_CAPS = {"CBS2": ("g2", "bs2"), "CBS6": ("g6", "bs6")}
+GATE_NETS = [net for pair in BOOTSTRAPPED.values() for net in pair]
+# each C_bs stands over the switch whose gate it lifts
+BOOST_CAPS = {f"C{plate.upper()}": (switch, gate, plate) for switch, (gate, plate) in BOOTSTRAPPED.items()}
 ROW_SPACE = 6 * PITCH_Y  # between rows, for wells of other nets
-PORTS = ("VPH", "VO", "VDRV", "CLK", "VSS")
 BENCH_NETS = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6")
-
-
-def check_record(record):
-    """The parts of a sizing record that the layout takes; a missing one raises."""
-    from ..netlist import check
-    return check(record)
 
 
 def _stage_kind(scale):
@@ -49,7 +42,7 @@ def switch_cell(record, name, reach, kit):
 
 def tree_pump(record, kit="sky130A"):
     """The whole pump from its sizing record: ports VPH VO VDRV CLK VSS, bench nets labelled on the switch side."""
-    check_record(record)
+    check(record)
     block = Block("tree_pump", kit)
     height = row_height(kit)
 
@@ -154,9 +147,9 @@ def tree_pump(record, kit="sky130A"):
     side = record["bootstrap"]["side_um"]
     passing = [x for net, x, _y, _layer in plans if net not in GATE_NETS]
     boost_parts, boost_top = {}, boost_y
-    for name, (top, plate_net) in BOOST_CAPS.items():
+    for name, (switch, top, plate_net) in BOOST_CAPS.items():
         design = cells.mim_array(f"rp_{name.lower()}", 1, 1, side, side, tap=False, kit=kit)
-        anchor = origins[BOOST_ANCHOR[name]]
+        anchor = origins[switch]
         x = _clear_spot(design, anchor, passing)
         boost_parts[name] = (block.add(design, x, boost_y), top, plate_net)
         boost_top = max(boost_top, boost_y + _top_of(design))
@@ -210,8 +203,6 @@ def _well_high(kit):
 
 
 def _cell_wells(kit):
-    from . import export
-    import numpy as np
     found = []
     for layer, xy in export.shapes(logic_cell("inv1", kit)):
         if layer[0] == "nwell":
@@ -221,8 +212,6 @@ def _cell_wells(kit):
 
 
 def _top_of(design):
-    import numpy as np
-    from . import export
     return max(np.asarray(xy)[:, 1].max() for _layer, xy in export.shapes(design))
 
 
@@ -264,8 +253,6 @@ def _array_columns(units):
 
 
 def cell_width_of(design):
-    import numpy as np
-    from . import export
     return max(np.asarray(xy)[:, 0].max() for _layer, xy in export.shapes(design))
 
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..spice import SimulationError, capacitors
 from .tech import LAYERS
 
 
@@ -41,7 +42,6 @@ def wiring(extracted):
         text = path.read_text()
     except OSError:
         raise ReportError(f"no extracted netlist {path}") from None
-    from ..spice import SimulationError, capacitors
     nets = {}
     try:
         for a, b, value in capacitors(text, str(path)):
