@@ -36,10 +36,10 @@ echo "reverse current, clock held low: $held_low nA"
 print leak_na
 alter vclk dc = 0
 
-* both pumps over 2 us, each averaged over its last microsecond: 5 periods at 5 MHz, 10 at 10 MHz
-tran 200p 2u
-meas tran iout_5 avg i(vo) from=1u to=2u
-meas tran iout_10 avg i(vfo) from=1u to=2u
+* both pumps over 1.6 us, each averaged over the last 0.2 us: the eighth period at 5 MHz, the 15th and 16th at 10 MHz
+tran 200p 1.6u
+meas tran iout_5 avg i(vo) from=1.4u to=1.6u
+meas tran iout_10 avg i(vfo) from=1.4u to=1.6u
 let iout_ratio_10m = iout_10/iout_5
 print iout_ratio_10m
 .endc

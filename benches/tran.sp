@@ -1,4 +1,4 @@
-* tree_pump transient from the predicted steady state, averaged over the last five whole clock periods
+* tree_pump transient from the predicted steady state, averaged over the last of eight clock periods
 Xpump vph vo vdrv clk 0 tree_pump
 
 * each rail has its own source, so each current is measured apart
@@ -9,10 +9,10 @@ Vdrv vdrv 0 {vdd}
 * clock low for the first half period, so t = 0 starts phase B
 Vclk clk 0 pulse(0 {vdd} {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
 
-* window
-.param periods = {floor(2e-6*fclk + 1e-6)}
+* window: from this start the eighth period lies within 0.06% of the steady state at every corner (Benches, Settling)
+.param periods = {floor(1.6e-6*fclk + 1e-6)}
 .param tstop = {periods/fclk}
-.param tstart = {(periods - 5)/fclk}
+.param tstart = {(periods - 1)/fclk}
 
 * end of phase A
 .param ripple = {0.8*(4*vph - vdd)/3}

@@ -59,11 +59,11 @@ RAILS = {"vdrv", "vss"}
 
 
 def _transistor(words):
-    """(drain, gate, source) of a transistor line, lower case, or None."""
+    """The nets of drain, gate and source of a transistor line, lower case, or None; an rc piece counts as its net."""
     models = [word.lower() for word in words if word.lower() in DEVICES]
     if not words or words[0][0].lower() not in "xm" or not models or len(words) < 6:
         return None
-    return tuple(word.lower() for word in words[1:4])
+    return tuple(spice.net_of(word) for word in words[1:4])
 
 
 def uniform(text, record, corner, width, name):
@@ -113,16 +113,21 @@ def uniform(text, record, corner, width, name):
 
 
 def _connected(lines):
-    """The lines without capacitors that hang on a net no device reaches any more, which ngspice cannot solve."""
+    """The lines without the capacitors and wire resistors of a net that no device reaches any more.
+
+    ngspice cannot solve such a net. The pieces of an rc extraction count as their net.
+    """
+    passive = ("c", "r")
     reached = {port.lower() for port in netlist.PORTS} | {"0"}
     for line in lines:
         words = line.split()
-        if words and not words[0].lower().startswith("c"):
-            reached |= {word.lower() for word in words[1:] if "=" not in word}
+        if words and not words[0].lower().startswith(passive):
+            reached |= {spice.net_of(word) for word in words[1:] if "=" not in word}
     kept = []
     for line in lines:
         words = line.split()
-        if words and words[0].lower().startswith("c") and len(words) >= 3 and not {w.lower() for w in words[1:3]} <= reached:
+        if (words and words[0].lower().startswith(passive) and len(words) >= 3
+                and not {spice.net_of(word) for word in words[1:3]} <= reached):
             continue
         kept.append(line)
     return kept
@@ -188,34 +193,34 @@ def gap(results, floor):
 
 
 def wsweep(told, record, corners_folder, limits):
-    """Eight pumps in one ngspice process; returns {variant: (I_out, efficiency)} and the gap."""
+    """The sized pump and the uniform ones, each in its own ngspice run; returns {variant: (I_out, efficiency)} and the gap.
+
+    Eight pumps of the rc extraction in one matrix took 437 s at tt against 24 s for one alone, since every pump
+    then steps at the others' edges, so each runs apart in its own folder, one after another.
+    """
     text = read(told["netlist"], "netlist")
     read(told["header"], "header")
     reference = pump.load_corners([record["reference_corner"]], corners_folder)[0]
-    # KLU takes a third off the time of eight pumps in one matrix, with the same figures
-    body = [f"* wsweep of tree_pump at {told['corner']}", f".include {told['header']}", ".include variants.spice",
-            ".options klu"]
-    body += shared_lines()
-    names = {}
-    for index, variant in enumerate(VARIANTS):
-        names[variant] = f"w{index}"
-        body += pump_block(names[variant], variant_name(variant))
-    body.append(".end")
     folder = Path(told["dir"])
     (folder / "variants.spice").write_text(variants_text(text, record, reference))
-    log = spice.batch(folder, "\n".join(body) + "\n", BENCH_MINUTES, log_name="bench.log")
-    wanted = [f"{prefix}{figure}" for prefix in names.values() for figure in ("iout_ua", "pin_uw", "pdrv_uw")]
-    values = spice.measures(log, wanted)
     results = {}
-    for variant, prefix in names.items():
+    for index, variant in enumerate(VARIANTS):
+        prefix = f"w{index}"
+        body = [f"* wsweep of tree_pump at {told['corner']}: {variant_name(variant)}", f".include {told['header']}",
+                f".include {(folder / 'variants.spice').resolve()}", *shared_lines(),
+                *pump_block(prefix, variant_name(variant)), ".end"]
+        run = folder / variant_name(variant)
+        run.mkdir(exist_ok=True)
+        log = spice.batch(run, "\n".join(body) + "\n", BENCH_MINUTES, log_name="bench.log")
+        values = spice.measures(log, [f"{prefix}{figure}" for figure in ("iout_ua", "pin_uw", "pdrv_uw")])
         iout = values[f"{prefix}iout_ua"]
         results[variant] = (iout, efficiency(iout, values[f"{prefix}pin_uw"], values[f"{prefix}pdrv_uw"], told["vdd"]))
     return results, gap(results, spec.limit("iout", "min", limits))
 
 
 def wiring(text):
-    """Capacitance in F on the nets that inverters drive, read from the netlist's capacitors."""
-    return sum(value for a, b, value in spice.capacitors(text) if {a.lower(), b.lower()} - UNDRIVEN)
+    """Capacitance in F on the nets that inverters drive, read from the netlist's capacitors; an rc piece counts as its net."""
+    return sum(value for a, b, value in spice.capacitors(text) if {spice.net_of(a), spice.net_of(b)} - UNDRIVEN)
 
 
 def errors(predicted, simulated):

@@ -118,6 +118,63 @@ def layout_report(args):
     return 0
 
 
+def resistance(args):
+    from .layout import resistance as solver
+    from .netlist import load
+
+    record = load(args.record)
+    gates = {name: entry["gate"] for name, entry in record["switches"].items()}
+    table = solver.switch_table(args.extracted, gates)
+    print("resistance from each net's label to a switch's drain or source, in ohm")
+    print(f"  {'switch':<8}{'net':<8}{'one finger':>12}{'all fingers':>13}")
+    for switch, row in table.items():
+        for (role, net), (largest, together) in sorted(row.items()):
+            if role == "ds":
+                print(f"  {switch:<8}{net:<8}{largest:12.1f}{together:13.1f}")
+    print("resistance from each net's label to all of its capacitor plates at once, in ohm")
+    for net, value in solver.plate_table(args.extracted).items():
+        print(f"  {net:<8}{value:8.1f}")
+    return 0
+
+
+def settle(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import settle as study, spec
+
+    known = {corner.name: corner for corner in spec.corners(args.limits)}
+    unknown = [name for name in args.corner if name not in known]
+    if unknown:
+        raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
+    out = Path(args.out)
+
+    def one(name):
+        return study.run(args.netlist, known[name], args.periods, out / name, vph=args.vph, fclk=args.fclk)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = dict(zip(args.corner, pool.map(one, args.corner)))
+    windows = [tuple(window) for window in args.window]
+    bias = ", ".join(f"{name} = {value:g}" for name, value in (("vph", args.vph), ("fclk", args.fclk)) if value is not None)
+    print(f"settling from the tran bench's start state, {args.periods} periods, reference the last {args.last}"
+          + (f", {bias}" if bias else ""))
+    for name, series in results.items():
+        print(f"{name}: departure of each period's average from the reference, in %")
+        print(f"  {'period':<8}" + "".join(f"{rail:>9}" for rail in study.RAILS))
+        departures = {rail: study.errors(values, args.last) for rail, values in series.items()}
+        for k in range(args.periods - args.last):
+            print(f"  {k:<8}" + "".join(f"{departures[rail][k]:9.3f}" for rail in study.RAILS))
+        for bound in (0.1,):
+            print(f"  within {bound}% from period " + ", ".join(
+                f"{rail} {study.settled(departures[rail], bound)}" for rail in study.RAILS))
+        print("  reference: " + ", ".join(
+            f"{rail} {1e6 * sum(series[rail][-args.last:]) / args.last:.4f} uA" for rail in study.RAILS))
+        for first, count in windows:
+            average = {rail: 1e6 * sum(series[rail][first:first + count]) / count for rail in study.RAILS}
+            print(f"  window of periods {first} to {first + count - 1}: " + ", ".join(
+                f"{rail} {average[rail]:.4f} uA ({study.window_error(series[rail], first, count, args.last):+.3f}%)"
+                for rail in study.RAILS))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -154,6 +211,25 @@ def main(argv=None):
     command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
     command.add_argument("--nets", type=int, default=40)
     command.set_defaults(run=layout_report)
+
+    command = sub.add_parser("resistance", help="resistance from each net's label to the switches' terminals, from an rc extraction")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.set_defaults(run=resistance)
+
+    command = sub.add_parser("settle", help="each rail's current per clock period from the tran bench's start state, on the extracted pump")
+    command.add_argument("--corner", action="append", required=True, help="a corner of the specification (repeat)")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--netlist", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--periods", type=int, default=20)
+    command.add_argument("--last", type=int, default=5, help="periods whose mean is the reference")
+    command.add_argument("--window", nargs=2, type=int, action="append", default=[], metavar=("FIRST", "COUNT"),
+                         help="a bench window to judge, in periods from the start (repeat)")
+    command.add_argument("--vph", type=float)
+    command.add_argument("--fclk", type=float)
+    command.add_argument("--out", default="build/settle")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(run=settle)
 
     command = sub.add_parser("report", help="the sizing's predictions beside tran on the schematic at the reference corner")
     command.add_argument("--record", default="build/size/tree_pump.json")

@@ -159,6 +159,11 @@ def table(path, columns, rows=None):
     return data
 
 
+def net_of(node):
+    """The net that a node belongs to: an rc extraction by Magic names the pieces of net N as N__*."""
+    return node.split("__", 1)[0].lower()
+
+
 def capacitors(text, where="the netlist"):
     """(node, node, farads) of every capacitor line of a netlist; an unreadable value raises."""
     for line in text.splitlines():

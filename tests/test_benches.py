@@ -79,15 +79,42 @@ def test_missing_or_garbled_netlist_is_refused(feasibility_netlist):
         benches.read(CASES / "benches" / "missing.spice", "netlist")
 
 
-def test_garbled_ngspice_output_of_the_sweep_fails(tmp_path, monkeypatch, feasibility_netlist):
+@pytest.fixture
+def sweep(tmp_path, feasibility_netlist):
+    """What signoff gives the sweep at tt, with the feasibility sizing."""
     (tmp_path / "cells.spice").write_text(feasibility_netlist)
     (tmp_path / "header.spice").write_text("* header\n")
     told = {"corner": "tt", "dir": str(tmp_path), "netlist": str(tmp_path / "cells.spice"),
             "header": str(tmp_path / "header.spice"), "vdd": 1.2, "vph": 0.4, "fclk": 5e6}
     record = netlist.load(CASES / "size" / "feasibility.json") | {"reference_corner": "tt"}
+    return told, record
+
+
+def test_garbled_ngspice_output_of_the_sweep_fails(monkeypatch, sweep):
+    told, record = sweep
     monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "w0iout_ua = 1.2e+01\nw0pin_uw = garbled\n")
     with pytest.raises(spice.SimulationError):
         benches.wsweep(told, record, ROOT / "build" / "fit", LIMITS)
+
+
+def test_sweep_runs_each_pump_alone_in_its_own_folder(monkeypatch, sweep):
+    told, record = sweep
+    runs = []
+
+    def batch(folder, deck, *args, **kwargs):
+        pumps = [line.split()[-1] for line in deck.splitlines() if line.startswith("Xw")]
+        runs.append((folder.name, pumps))
+        prefix = deck.split("\nXw", 1)[1].split("pump", 1)[0]
+        # the sized pump gives 9 uA at 50 %, every uniform one 8.5 uA at 52 %
+        iout, pin = (9.0, 1.2 * 9.0 / 0.50) if pumps == ["tree_pump"] else (8.5, 1.2 * 8.5 / 0.52)
+        return f"w{prefix}iout_ua = {iout}\nw{prefix}pin_uw = {pin}\nw{prefix}pdrv_uw = 0\n"
+
+    monkeypatch.setattr(spice, "batch", batch)
+    results, found = benches.wsweep(told, record, ROOT / "build" / "fit", LIMITS)
+    assert [pumps for _folder, pumps in runs] == [[benches.variant_name(v)] for v in benches.VARIANTS]
+    assert len({folder for folder, _pumps in runs}) == len(benches.VARIANTS)
+    assert found == pytest.approx(2.0)
+    assert results["sized"] == (pytest.approx(9.0), pytest.approx(50.0))
 
 
 def test_bench_outside_signoff_is_refused(monkeypatch):

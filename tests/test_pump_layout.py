@@ -88,9 +88,11 @@ def test_area_split_against_hand_sum(tmp_path):
 
 def test_wiring_sums_each_net_once_a_capacitor(tmp_path):
     from rudder.layout import report
-    (tmp_path / "x.spice").write_text("X0 a b c d model w=1\nC0 a b 1e-15\nC1 a VSS 2e-15\nC2 a a 4e-15\n")
+    # an rc piece (a__1) counts as its net, and a capacitor between two pieces of one net once
+    (tmp_path / "x.spice").write_text("X0 a b c d model w=1\nC0 a b 1e-15\nC1 a VSS 2e-15\nC2 a a 4e-15\n"
+                                      "R0 a a__1 3.2\nC3 a__1 b 8e-15\nC4 a__1 a 16e-15\n")
     found = report.wiring(tmp_path / "x.spice")
-    assert found == {"a": pytest.approx(7e-15), "b": pytest.approx(1e-15), "VSS": pytest.approx(2e-15)}
+    assert found == {"a": pytest.approx(31e-15), "b": pytest.approx(9e-15), "vss": pytest.approx(2e-15)}
     (tmp_path / "y.spice").write_text("C0 a b 1f2\n")
     with pytest.raises(report.ReportError, match="unreadable"):
         report.wiring(tmp_path / "y.spice")

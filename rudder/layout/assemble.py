@@ -7,23 +7,34 @@ from .templates import CUTS, PITCH_X, PITCH_Y, STACK
 
 TRACK = 2 * PITCH_Y  # met3 track pitch
 WIRE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+POWER = 300  # a switch terminal's met2 drop, which still clears a drop one track away
+WIDE_SPACE = 400  # between wide met3 tracks, over the least spacing
+SPACE = {"mcon": R["mcon_space"], "via1": R["via1_space"], "via2": R["via2_space"], "via3": R["via3_space"]}
 
 
 class RouteError(ValueError):
     pass
 
 
-def via_shapes(x, y, bottom, top):
-    """Cuts and the least pads between two metals at (x, y); long wires give the area that the pads lack."""
+def via_shapes(x, y, bottom, top, upright=(), cuts=1):
+    """Cuts and the least pads between two metals at (x, y); long wires give the area that the pads lack.
+
+    A pad on a metal in upright has its end enclosure along y, to sit on a vertical wire. cuts > 1 stacks
+    that many cuts of each layer along y, for a wide track.
+    """
     low, high = STACK.index(bottom), STACK.index(top)
     shapes = []
     pads = {}
     for name, (cut, size, lower, lower_enc, upper, upper_enc) in CUTS.items():
         if not low <= STACK.index(lower) < high:
             continue
-        shapes.append((cut, (x - size // 2, y - size // 2, x + size // 2, y + size // 2)))
+        pitch = size + SPACE[cut]
+        span = size + (cuts - 1) * pitch
+        for k in range(cuts):
+            cy = y - span // 2 + size // 2 + k * pitch
+            shapes.append((cut, (x - size // 2, cy - size // 2, x + size // 2, cy + size // 2)))
         for layer, (side, end) in ((lower, lower_enc), (upper, upper_enc)):
-            w, h = size + 2 * end, size + 2 * side
+            w, h = (size + 2 * side, span + 2 * end) if layer in upright else (size + 2 * end, span + 2 * side)
             old = pads.get(layer, (0, 0))
             pads[layer] = (max(old[0], w), max(old[1], h))
     for layer, (w, h) in pads.items():
@@ -70,8 +81,8 @@ class Block:
             pins[pin.netname] = (pin.layer[0], tuple(int(v) for v in box.ravel()))
         return Placed(pins)
 
-    def via(self, x, y, bottom, top):
-        for layer, box in via_shapes(x, y, bottom, top):
+    def via(self, x, y, bottom, top, upright=(), cuts=1):
+        for layer, box in via_shapes(x, y, bottom, top, upright, cuts):
             self.rect(layer, *box)
 
     def blocking(self, net, x, y0, y1):
@@ -82,15 +93,18 @@ class Block:
                 return other, ox
         return None
 
-    def vertical(self, net, x, y0, y1, layer="met2"):
+    def vertical(self, net, x, y0, y1, layer="met2", width=None):
         """A vertical wire; two of other nets that share its track and its span are refused."""
         y0, y1 = sorted((y0, y1))
-        hit = self.blocking(net, x, y0, y1)
-        if hit:
-            raise RouteError(f"{net} at x = {x} runs beside {hit[0]} at x = {hit[1]}")
-        self.verticals.append((net, x, y0, y1))
-        half = WIRE[layer] // 2
-        self.rect(layer, x - half, y0, x + half, y1)
+        width = width or WIRE[layer]
+        if layer == "met2":
+            if width > POWER:
+                raise RouteError(f"a {width} nm met2 wire at x = {x} does not clear the next track")
+            hit = self.blocking(net, x, y0, y1)
+            if hit:
+                raise RouteError(f"{net} at x = {x} runs beside {hit[0]} at x = {hit[1]}")
+            self.verticals.append((net, x, y0, y1))
+        self.rect(layer, x - width // 2, y0, x + width // 2, y1)
 
     def horizontal(self, layer, y, x0, x1, width=None):
         half = (width or WIRE[layer]) // 2
@@ -111,14 +125,22 @@ def on_track(x):
 
 
 class Channel:
-    """Horizontal met3 tracks, one a net, joined to pins on met1 or met2 by met2 drops."""
+    """Horizontal met3 tracks, one a net, joined to pins on met1 or met2 by met2 drops.
 
-    def __init__(self, block, nets, y0):
+    wire is the tracks' width; a wide channel carries a power drop's via2 as a pair of cuts.
+    """
+
+    def __init__(self, block, nets, y0, wire=WIRE["met3"]):
+        if wire < WIRE["met3"]:
+            raise RouteError(f"a met3 track of {wire} nm is under the least width")
         self.block = block
-        self.tracks = {net: y0 + TRACK // 2 + k * TRACK for k, net in enumerate(nets)}
+        self.wire = wire
+        pitch = TRACK if wire == WIRE["met3"] else wire + WIDE_SPACE
+        self.pitch = pitch
+        self.tracks = {net: y0 + pitch // 2 + k * pitch for k, net in enumerate(nets)}
         self.spans = {}
         self.drops = {}
-        self.top = y0 + TRACK * len(nets)
+        self.top = y0 + pitch * len(nets)
         self.bottom = y0
 
     def y(self, net):
@@ -130,25 +152,49 @@ class Channel:
         """Whether a drop of the net already lands so near x on its track that their via pads would not clear."""
         return any(0 < abs(other - x) < 2 * PITCH_X for other in self.drops.get(net, []))
 
-    def drop(self, net, x, pin_y, pin_layer="met1"):
-        """A met2 wire from a pin at (x, pin_y) to the net's track, with a via at each end."""
+    def drop(self, net, x, pin_y, pin_layer="met1", width=None):
+        """A met2 wire from a pin at (x, pin_y) to the net's track, with a via at each end.
+
+        A wide drop (a switch terminal's) has its pads turned along it, and two via2 cuts on a wide track.
+        """
         track = self.y(net)
         if self.crowded(net, x):
             raise RouteError(f"two drops of {net} land within two pitches of x = {x}")
         self.drops.setdefault(net, []).append(x)
-        self.block.vertical(net, x, pin_y, track)
+        self.block.vertical(net, x, pin_y, track, width=width)
+        upright = ("met2",) if width else ()
         if pin_layer == "met1":
-            self.block.via(x, pin_y, "met1", "met2")
+            self.block.via(x, pin_y, "met1", "met2", upright=upright)
         elif pin_layer != "met2":
             raise RouteError(f"a drop starts on met1 or met2, not {pin_layer}")
-        self.block.via(x, track, "met2", "met3")
-        low, high = self.spans.get(net, (x, x))
-        self.spans[net] = (min(low, x), max(high, x))
+        cuts = 2 if width and self.wire > WIRE["met3"] else 1
+        self.block.via(x, track, "met2", "met3", upright=upright, cuts=cuts)
+        self._reach(net, x)
+
+    def strap(self, net, x, y, width):
+        """A met4 strap from a plate landing at (x, y) down to the net's track, on as many via3 as the track holds."""
+        track = self.y(net)
+        self.block.vertical(net, x, y, track - self.wire // 2, layer="met4", width=width)
+        pitch = R["via3"] + R["via3_space"]
+        rows = max(1, (self.wire - 2 * R["met3_via3_end"] - R["via3"]) // pitch + 1)
+        columns = max(1, (width - 2 * R["met4_via3"] - R["via3"]) // pitch + 1)
+        half = R["via3"] // 2
+        for i in range(columns):
+            for j in range(rows):
+                cx = x - (columns - 1) * pitch // 2 + i * pitch
+                cy = track - (rows - 1) * pitch // 2 + j * pitch
+                self.block.rect("via3", cx - half, cy - half, cx + half, cy + half)
+        self._reach(net, x - width // 2 + self.wire // 2, x + width // 2 - self.wire // 2)
+
+    def _reach(self, net, low, high=None):
+        high = low if high is None else high
+        old = self.spans.get(net, (low, high))
+        self.spans[net] = (min(old[0], low), max(old[1], high))
 
     def finish(self):
-        reach = 165
+        reach = max(165, self.wire // 2)
         for net, (low, high) in self.spans.items():
             # a track with one drop still meets the met3 area rule
-            short = max(0, R["met3_area"] // WIRE["met3"] + 20 - (high - low + 2 * reach))
-            self.block.horizontal("met3", self.tracks[net], low - reach - short, high + reach)
+            short = max(0, R["met3_area"] // self.wire + 20 - (high - low + 2 * reach))
+            self.block.horizontal("met3", self.tracks[net], low - reach - short, high + reach, width=self.wire)
             self.spans[net] = (low - short, high)

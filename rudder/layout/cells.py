@@ -3,7 +3,7 @@ import laygo2.object as lo
 
 from ..circuits import UNIT_N, UNIT_P
 from . import grids
-from .tech import ParameterError, count, kit_path, nm
+from .tech import RULES as R, ParameterError, count, kit_path, nm
 from .templates import PITCH_X, PITCH_Y, TEMPLATES, mim_geometry, mos_geometry
 
 NWELL_TAP = 385  # ntap half height plus the well's enclosure
@@ -62,7 +62,7 @@ def nmos_switch(name, w, nf, reach=0, kit="sky130A"):
     finger, nf = _fingers(w, nf)
     cell = Cell(name, kit)
     tap = cell.place("tap", {"kind": "ptap", "n": nf + 1}, mn=[0, 0])
-    fet = cell.place("mos", {"device": "nfet_01v8_lvt", "w": finger, "nf": nf}, mn=[0, 2])
+    fet = cell.place("mos", {"device": "nfet_01v8_lvt", "w": finger, "nf": nf, "power": True}, mn=[0, 2])
     _bars(cell, fet, ("D", "G", "S"), reach)
     cell.pin("VSS", tap.pins["T"])
     return cell.design
@@ -73,7 +73,7 @@ def pmos_switch(name, w, nf, reach=0, kit="sky130A"):
     finger, nf = _fingers(w, nf)
     cell = Cell(name, kit)
     tap = cell.place("tap", {"kind": "ptap", "n": nf + 1}, mn=[0, 0])
-    fet = cell.place("mos", {"device": "pfet_01v8", "w": finger, "nf": nf}, mn=[0, 2])
+    fet = cell.place("mos", {"device": "pfet_01v8", "w": finger, "nf": nf, "power": True}, mn=[0, 2])
     geometry = mos_geometry(fet.params)
     row = 2 + geometry["gate"] // PITCH_Y + 1
     well = cell.place("tap", {"kind": "ntap", "n": nf + 1}, mn=[0, row])
@@ -176,12 +176,16 @@ def nor2(name, kit="sky130A"):
     return cell.design
 
 
-def mim_array(name, rows, columns, w=20.0, l=20.0, tap=True, kit="sky130A"):
+def mim_array(name, rows, columns, w=20.0, l=20.0, tap=True, landing="met1", kit="sky130A"):
     """rows x columns cap_mim_m3_1 units on one met3 bottom plate under one met4 top plate.
 
-    Both plates come down to met1 on the lower edge, where the switches sit: ports TOP BOT and, with its
-    substrate tap, VSS. Inside a block that ties the substrate elsewhere the tap is left out.
+    Both plates come down on the lower edge, where the switches sit: ports TOP BOT and, with its substrate
+    tap, VSS. Inside a block that ties the substrate elsewhere the tap is left out. With landing "met1" each
+    plate has a via stack down to a met1 pad; with "met4" each lands on a wide met4 strip below the array,
+    the bottom plate through a row of via3, for a block that joins them on met4.
     """
+    if landing not in ("met1", "met4"):
+        raise ParameterError(f"a capacitor array lands on met1 or met4, not {landing!r}")
     rows, columns = count(rows, "rows"), count(columns, "columns")
     cell = Cell(name, kit)
     unit = mim_geometry({"w": w, "l": l})
@@ -208,6 +212,13 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, tap=True, kit="sky130A"):
     plate = (xs[0] - reach, base + ys[0] - reach, xs[0] + reach, base + (rows - 1) * step_y + ys[-1] + reach)
     cell.rect("met4", *plate)
 
+    if landing == "met4":
+        _met4_landings(cell, width, base, strip, plate[1] + unit["stripe"])
+        if tap:
+            tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
+            cell.pin("VSS", tap.pins["T"])
+        return cell.design
+
     # the top plate's stack keeps its met3 1.34 um from every capm and clear of the bottom plate
     top_x, top_y = 1000, base - strip - 700
     bottom_x, bottom_y = width - 1000, base - strip // 2
@@ -222,6 +233,30 @@ def mim_array(name, rows, columns, w=20.0, l=20.0, tap=True, kit="sky130A"):
         tap = cell.place("tap", {"kind": "ptap", "n": max(2, width // PITCH_X)}, mn=[0, 0])
         cell.pin("VSS", tap.pins["T"])
     return cell.design
+
+
+LANDING = 1500  # width of a plate's met4 landing strip
+
+
+def _met4_landings(cell, width, base, strip, plate_low):
+    """Each plate on a met4 strip 1 um below the array's bottom-plate strip: TOP from the spine, BOT on via3."""
+    low = base - strip - 1000
+    pitch = R["via3"] + R["via3_space"]
+    top_x, bottom_x = 1000, width - 1000
+    cell.rect("met4", top_x - LANDING // 2, low, top_x + LANDING // 2, plate_low)
+    columns = (LANDING - 2 * R["met4_via3"] - R["via3"]) // pitch + 1
+    rows = (strip - 2 * R["met3_via3_end"] - R["via3"]) // pitch + 1
+    half = R["via3"] // 2
+    cy0 = base - strip // 2 - (rows - 1) * pitch // 2
+    cx0 = bottom_x - (columns - 1) * pitch // 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = cx0 + i * pitch, cy0 + j * pitch
+            cell.rect("via3", x - half, y - half, x + half, y + half)
+    high = cy0 + (rows - 1) * pitch + half + R["met4_via3"]
+    cell.rect("met4", bottom_x - LANDING // 2, low, bottom_x + LANDING // 2, high)
+    cell.pin("TOP", lo.Rect(xy=np.array([[top_x - LANDING // 2, low], [top_x + LANDING // 2, low + 1000]]), layer=["met4", "drawing"]))
+    cell.pin("BOT", lo.Rect(xy=np.array([[bottom_x - LANDING // 2, low], [bottom_x + LANDING // 2, low + 1000]]), layer=["met4", "drawing"]))
 
 
 def _pad(via, metal):

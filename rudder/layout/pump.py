@@ -4,13 +4,15 @@ import numpy as np
 
 from . import cells, export
 from ..netlist import BOOTSTRAPPED, FLYING, check
-from .assemble import Block, Channel, RouteError, center_y, on_track
+from .assemble import POWER, Block, Channel, RouteError, center_y, on_track
 from .blocks import GAP, NOL_NETS, NOL_ROW, cell_width, logic_cell, logic_row, row_height
 from .templates import PITCH_X, PITCH_Y
 
 # left to right under the node channel; a boost column holds only the chain that drives a C_bs plate
 COLUMNS = ["S1", "S3", "S4", "S2", "S11", "boost:g2", "S5", "S7", "S8", "S6", "S12", "boost:g6", "S9", "S10"]
-NODES = ["VPH", "VO", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b"]
+NODES = ["VPH", "VSS", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "VO"]
+NODE_TRACK = 1000  # node channel tracks carry the switches' current
+SPACE_MET4 = 1000  # a met4 strap from a bootstrap capacitor, well over the least spacing
 GATE_NETS = [net for pair in BOOTSTRAPPED.values() for net in pair]
 # each C_bs stands over the switch whose gate it lifts
 BOOST_CAPS = {f"C{plate.upper()}": (switch, gate, plate) for switch, (gate, plate) in BOOTSTRAPPED.items()}
@@ -41,7 +43,11 @@ def switch_cell(record, name, reach, kit):
 
 
 def tree_pump(record, kit="sky130A"):
-    """The whole pump from its sizing record: ports VPH VO VDRV CLK VSS, bench nets labelled on the switch side."""
+    """The whole pump from its sizing record: ports VPH VO VDRV CLK VSS, bench nets labelled on the switch side.
+
+    The node channel lies right over the switch row, so every switch terminal reaches its net on a short
+    wide drop; the bootstrap capacitors stand above it and the flying capacitors come down on met4.
+    """
     check(record)
     block = Block("tree_pump", kit)
     height = row_height(kit)
@@ -62,7 +68,6 @@ def tree_pump(record, kit="sky130A"):
     # bottom channel, then the logic row: the non-overlap generator and every chain
     bottom = Channel(block, NOL_NETS, 0)
     logic_y = bottom.top + PITCH_Y
-    # the non-overlap row, then each column's chain under its switch
     _placed, nol_right = logic_row(block, bottom, NOL_ROW, 0, logic_y, kit)
     x = nol_right + GAP
     origins = {}
@@ -121,14 +126,13 @@ def tree_pump(record, kit="sky130A"):
         pins = [("D", entry["nodes"][0]), ("S", entry["nodes"][1])]
         if not chains[column]:
             pins.append(("G", entry["gate"]))
-        # a grounded source strap onto the cell's own tap bar below it
-        for pin, net in list(pins):
+        # a grounded source is also strapped onto the cell's own tap bar below it
+        for pin, net in pins:
             if net == "VSS":
                 _layer, bar = part.pin(pin)
                 _layer, tap = part.pin("VSS")
                 x0 = origins[column] + 85
                 block.rect("met1", x0, center_y(tap), x0 + 290, center_y(bar))
-                pins.remove((pin, net))
         tracks = _free_tracks(origins[column], widths[column], taken, len(pins))
         for (pin, net), x in zip(pins, tracks):
             _layer, box = part.pin(pin)
@@ -141,57 +145,78 @@ def tree_pump(record, kit="sky130A"):
             _layer, out = stages[column][-1].pin("OUT")
             plans.append((chains[column][2], (out[0] + out[2]) // 2, out[3], "met2"))
 
-    # the bootstrap capacitors sit over their own columns, on a short channel of their own
-    gates = Channel(block, GATE_NETS, switch_y + tallest + ROW_SPACE)
-    boost_y = gates.top + ROW_SPACE
-    side = record["bootstrap"]["side_um"]
-    passing = [x for net, x, _y, _layer in plans if net not in GATE_NETS]
-    boost_parts, boost_top = {}, boost_y
-    for name, (switch, top, plate_net) in BOOST_CAPS.items():
-        design = cells.mim_array(f"rp_{name.lower()}", 1, 1, side, side, tap=False, kit=kit)
-        anchor = origins[switch]
-        x = _clear_spot(design, anchor, passing)
-        boost_parts[name] = (block.add(design, x, boost_y), top, plate_net)
-        boost_top = max(boost_top, boost_y + _top_of(design))
-
-    nodes = Channel(block, [net for net in NODES if net not in GATE_NETS], boost_top + ROW_SPACE)
+    # the node channel over the switch row, on wide tracks, then the gate channel over it
+    nodes = Channel(block, NODES, switch_y + tallest + ROW_SPACE, wire=NODE_TRACK)
+    gates = Channel(block, GATE_NETS, nodes.top + ROW_SPACE)
     for net, x, y, layer in plans:
-        (gates if net in GATE_NETS else nodes).drop(net, x, y, layer)
-    for part, top, plate_net in boost_parts.values():
-        _cap_drops(block, gates, part, top, plate_net)
+        if net in GATE_NETS:
+            gates.drop(net, x, y, layer)
+        else:
+            nodes.drop(net, x, y, layer, width=POWER)
 
-    caps_y = nodes.top + ROW_SPACE
+    # the switch row's ground joins the logic row's at the right end and rises to its node track
+    strap = on_track(right + PITCH_X)
+    block.vertical("VSS", strap, logic_y + PITCH_Y, switch_y + PITCH_Y)
+    block.via(strap, logic_y + PITCH_Y, "met1", "met2")
+    nodes.drop("VSS", strap, switch_y + PITCH_Y, "met1")
+
+    # flying capacitors: where each plate lands, so the bootstrap capacitors keep clear of the met4 straps
     flying = record["flying"]
     columns_per_array = _array_columns(flying["units"])
     rows = math.ceil(flying["units"] / columns_per_array)
     if rows * columns_per_array != flying["units"]:
         raise RouteError(f"{flying['units']} units do not fill a whole array of {columns_per_array} columns")
-    x = 0
+    arrays, x = [], 0
     for name, (top, bottom_net) in FLYING.items():
         design = cells.mim_array(f"rp_{name.lower()}", rows, columns_per_array, flying["unit_w_um"], flying["unit_l_um"],
-                                 tap=False, kit=kit)
-        part = block.add(design, x, caps_y)
-        _cap_drops(block, nodes, part, top, bottom_net)
+                                 tap=False, landing="met4", kit=kit)
+        arrays.append((design, x, top, bottom_net))
         x += cell_width_of(design) + 4 * PITCH_X
+    straps = [(x + (box[0] + box[2]) // 2, cells.LANDING) for design, x, _top, _bottom in arrays
+              for box in (_pin_box(design, pin) for pin in ("TOP", "BOT"))]
 
-    # rails: the switch row's ground joins the logic row's at the right end, on met2 across the driver rail
-    strap = on_track(right + PITCH_X)
-    block.vertical("VSS", strap, logic_y + PITCH_Y, switch_y + PITCH_Y)
-    block.via(strap, logic_y + PITCH_Y, "met1", "met2")
-    block.via(strap, switch_y + PITCH_Y, "met1", "met2")
+    # the bootstrap capacitors over their own columns, on the gate channel
+    boost_y = gates.top + ROW_SPACE
+    side = record["bootstrap"]["side_um"]
+    boost_parts, boost_top = {}, boost_y
+    for name, (switch, top, plate_net) in BOOST_CAPS.items():
+        design = cells.mim_array(f"rp_{name.lower()}", 1, 1, side, side, tap=False, kit=kit)
+        x = _clear_spot(design, origins[switch], straps)
+        boost_parts[name] = (block.add(design, x, boost_y), top, plate_net)
+        boost_top = max(boost_top, boost_y + _top_of(design))
+    for part, top, plate_net in boost_parts.values():
+        _cap_drops(block, gates, part, top, plate_net)
+
+    # flying capacitors above, each plate on a met4 strap down to its node track
+    caps_y = boost_top + ROW_SPACE - _bottom_of(arrays[0][0])
+    for design, x, top, bottom_net in arrays:
+        part = block.add(design, x, caps_y)
+        for pin, net in (("TOP", top), ("BOT", bottom_net)):
+            _layer, box = part.pin(pin)
+            nodes.strap(net, (box[0] + box[2]) // 2, box[3], box[2] - box[0])
 
     bottom.finish()
     gates.finish()
     nodes.finish()
 
     # ports and the nets that the benches name, on metal in the top cell
-    for net in ("VPH", "VO", *BENCH_NETS):
+    for net in ("VPH", "VO", "VSS", *BENCH_NETS):
         _label_track(block, gates if net in GATE_NETS else nodes, net)
     _label_track(block, bottom, "CLK")
-    block.port("VSS", "met1", (85, logic_y + PITCH_Y - 115, right, logic_y + PITCH_Y + 115))
     top_rail = logic_y + height - PITCH_Y
     block.port("VDRV", "met1", (85, top_rail - 115, right, top_rail + 115))
     return block.design
+
+
+def _pin_box(design, name):
+    for pin in design.pins.values():
+        if pin.netname == name:
+            return tuple(int(v) for v in np.sort(np.asarray(pin.xy), axis=0).ravel())
+    raise RouteError(f"{design.name} has no pin {name}")
+
+
+def _bottom_of(design):
+    return min(np.asarray(xy)[:, 1].min() for _layer, xy in export.shapes(design))
 
 
 def _well_low(kit):
@@ -215,20 +240,23 @@ def _top_of(design):
     return max(np.asarray(xy)[:, 1].max() for _layer, xy in export.shapes(design))
 
 
-def _stacks(design):
-    """x of each plate's via stack in a capacitor array."""
-    return [(box[0] + box[2]) // 2 for _layer, box in
-            ((pin.layer[0], tuple(int(v) for v in np.sort(np.asarray(pin.xy), axis=0).ravel())) for pin in design.pins.values())]
+def _clear_spot(design, anchor, straps, reach=40):
+    """The position nearest anchor, on the placement pitch, where the capacitor keeps clear of every met4 strap.
 
-
-def _clear_spot(design, anchor, passing, reach=12):
-    """The position nearest anchor, on the placement pitch, whose via stacks stand clear of every wire passing up."""
+    straps: (x, width) of the straps that pass down beside the bootstrap row.
+    """
+    low, high = _x_extent(design)
     for step in range(reach + 1):
         for sign in (1, -1):
             x = anchor + sign * step * PITCH_X
-            if all(abs(x + stack - wire) >= PITCH_X for stack in _stacks(design) for wire in passing):
+            if all(x + high + SPACE_MET4 <= at - width // 2 or at + width // 2 + SPACE_MET4 <= x + low for at, width in straps):
                 return x
-    raise RouteError(f"no spot within {reach} pitches of x = {anchor} keeps the capacitor's stacks clear")
+    raise RouteError(f"no spot within {reach} pitches of x = {anchor} keeps the capacitor clear of the met4 straps")
+
+
+def _x_extent(design):
+    xs = [np.asarray(xy)[:, 0] for _layer, xy in export.shapes(design)]
+    return min(x.min() for x in xs), max(x.max() for x in xs)
 
 
 def _free_tracks(x0, width, taken, count):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..spice import SimulationError, capacitors
+from ..spice import SimulationError, capacitors, net_of
 from .tech import LAYERS
 
 
@@ -36,7 +36,10 @@ def area_split(gds, top="tree_pump"):
 
 
 def wiring(extracted):
-    """Capacitance on each net of an extracted netlist, in F, from its capacitor lines."""
+    """Capacitance on each net of an extracted netlist, in F, from its capacitor lines; net names in lower case.
+
+    The pieces of a net in an rc extraction count as the net.
+    """
     path = Path(extracted)
     try:
         text = path.read_text()
@@ -45,7 +48,7 @@ def wiring(extracted):
     nets = {}
     try:
         for a, b, value in capacitors(text, str(path)):
-            for net in {a, b}:
+            for net in {net_of(a), net_of(b)}:
                 nets[net] = nets.get(net, 0.0) + value
     except SimulationError as problem:
         raise ReportError(str(problem)) from None

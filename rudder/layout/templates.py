@@ -7,6 +7,7 @@ from .tech import DEVICES, RULES as R, ParameterError, count, nm, snap
 
 PITCH_X = 460
 PITCH_Y = 340
+VIA1_PAD = 130  # half height of a via1's met1 pad on a bar
 
 
 class Drawing:
@@ -51,8 +52,13 @@ def _contact_rows(low, high, size, space, margin):
 
 
 def mos_geometry(params):
-    """Coordinates of a multi-finger transistor; every routed bar lies on a met1 track."""
-    p = _params(params, {"device": None, "w": None, "l": None, "nf": 1}, ["device", "w"])
+    """Coordinates of a multi-finger transistor; every routed bar lies on a met1 track.
+
+    A power device has an mcon on every licon and met1 over every column. Its source columns come down to
+    the source bar under the diffusion and its drain columns go up to a drain bar over it, so no finger's
+    current runs along li1. Logic devices keep one mcon a column and the drain bar across the diffusion.
+    """
+    p = _params(params, {"device": None, "w": None, "l": None, "nf": 1, "power": False}, ["device", "w"])
     device = p["device"]
     if device not in DEVICES:
         raise ParameterError(f"device {device!r} has no template; known: {', '.join(DEVICES)}")
@@ -60,6 +66,9 @@ def mos_geometry(params):
     w = nm(p["w"], "w")
     l = nm(p["l"], "l") if p["l"] is not None else spec["l_min"]
     nf = count(p["nf"], "nf")
+    if not isinstance(p["power"], bool):
+        raise ParameterError(f"power = {p['power']!r} is neither true nor false")
+    power = p["power"]
     if w < spec["w_min"]:
         raise ParameterError(f"{device} w = {w / 1000:g} um is under the model minimum of {spec['w_min'] / 1000:g} um")
     if l < spec["l_min"]:
@@ -71,12 +80,18 @@ def mos_geometry(params):
     source = PITCH_Y
     diff_x = (columns[0] - half - 70, columns[-1] + half + 70)
     diff_y = (source + PITCH_Y, source + PITCH_Y + w)
-    rows = _contact_rows(diff_y[0], diff_y[1], R["licon"], R["licon_space"], R["diff_licon"])
-    drain = PITCH_Y * round((diff_y[0] + w / 2) / PITCH_Y)
-    drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
+    space = max(R["licon_space"], R["mcon_space"]) if power else R["licon_space"]
+    rows = _contact_rows(diff_y[0], diff_y[1], R["licon"], space, R["diff_licon"])
+    if power:
+        # the drain bar's via pads must clear the tops of the source columns' met1
+        strip_top = rows[-1] + half + R["met1_mcon_end"]
+        drain = PITCH_Y * math.ceil((strip_top + R["met1_space"] + VIA1_PAD) / PITCH_Y)
+    else:
+        drain = PITCH_Y * round((diff_y[0] + w / 2) / PITCH_Y)
+        drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
     gate_track = PITCH_Y * math.ceil(max(diff_y[1] + 305, drain + 2 * PITCH_Y) / PITCH_Y)
     return {
-        "device": device, "polarity": spec["polarity"], "lvt": spec["lvt"], "w": w, "l": l, "nf": nf,
+        "device": device, "polarity": spec["polarity"], "lvt": spec["lvt"], "w": w, "l": l, "nf": nf, "power": power,
         "pitch": pitch, "gates": gates, "columns": columns, "diff_x": diff_x, "diff_y": diff_y,
         "rows": rows, "source": source, "drain": drain, "gate": gate_track,
         "bbox": ((0, 0), ((nf + 1) * pitch, gate_track + PITCH_Y)),
@@ -129,6 +144,21 @@ def draw_mos(params):
     # source and drain columns
     top = g["rows"][-1] + half + R["li_licon_end"]
     bottom = g["rows"][0] - half - R["li_licon_end"]
+    if g["power"]:
+        reach = half + R["met1_mcon"]
+        low = g["rows"][0] - half - R["met1_mcon_end"]
+        high = g["rows"][-1] + half + R["met1_mcon_end"]
+        for x in g["columns"]:
+            d.rect("li", x - half, bottom, x + half, top)
+            for y in g["rows"]:
+                d.rect("licon", x - half, y - half, x + half, y + half)
+                d.rect("mcon", x - half, y - half, x + half, y + half)
+            if x in sources:
+                d.rect("met1", x - reach, g["source"], x + reach, high)
+            else:
+                d.rect("met1", x - reach, low, x + reach, g["drain"])
+        _mos_bars(d, g)
+        return d, g["bbox"]
     for x in g["columns"]:
         for y in g["rows"]:
             d.rect("licon", x - half, y - half, x + half, y + half)
@@ -139,14 +169,18 @@ def draw_mos(params):
             d.rect("li", x - half, min(bottom, g["drain"] - half), x + half, max(top, g["drain"] + half))
             d.rect("mcon", x - half, g["drain"] - half, x + half, g["drain"] + half)
     d.rect("li", sources[0] - half, g["source"] - half, sources[-1] + half, g["source"] + half)
+    _mos_bars(d, g)
+    return d, g["bbox"]
 
-    # met1 bars, full width so each meets the area rule
+
+def _mos_bars(d, g):
+    """met1 bars S, D and G, full width so each meets the area rule."""
+    half = R["licon"] // 2
     ends = g["columns"][0] - half - R["met1_mcon_end"], g["columns"][-1] + half + R["met1_mcon_end"]
     reach = half + R["met1_mcon"]
     for net, y in (("S", g["source"]), ("D", g["drain"]), ("G", g["gate"])):
         d.rect("met1", ends[0], y - reach, ends[1], y + reach)
         d.pin(net, "met1", ends[0], y - reach, ends[1], y + reach)
-    return d, g["bbox"]
 
 
 def tap_geometry(params):

@@ -1,0 +1,88 @@
+"""Settling of the pump from the tran bench's start state: each rail's current averaged over every clock period.
+
+The study runs the tran bench's deck for many periods and measures each period apart, so the bench's window can
+be set from how far each period still lies from the steady state (the mean of the last periods).
+"""
+import re
+from dataclasses import replace
+from pathlib import Path
+
+from . import benches, spice
+
+RAILS = {"iout": "i(vo)", "iph": "i(vph)", "idrv": "i(vdrv)"}
+WINDOW = re.compile(r"(?i)^\.(param\s+(periods|tstart|tstop)\b|tran\s|meas\s)")
+
+
+class SettleError(ValueError):
+    pass
+
+
+def deck(netlist, corner, periods):
+    """The tran bench's pump, sources and start state run for periods whole clock periods, each measured apart."""
+    periods = int(periods)
+    if periods < 2:
+        raise SettleError(f"{periods} periods leave nothing to settle against")
+    kept = [line for line in benches.tran_lines() if not WINDOW.match(line)]
+    lines = [f".param vdd = {corner.vdd:g} vph = {corner.vph:g} fclk = {corner.fclk:g}", ".options klu",
+             f".include {Path(netlist).resolve()}", *kept, f".tran 200p {{{periods}/fclk}}"]
+    for k in range(periods):
+        for name, current in RAILS.items():
+            lines.append(f".meas tran {name}_{k} avg {current} from={{{k}/fclk}} to={{{k + 1}/fclk}}")
+    return "\n".join(lines) + "\n"
+
+
+def per_period(values, periods):
+    """{rail: [average current of each period]} from the measures of one run; a missing one raises."""
+    found = {}
+    for name in RAILS:
+        try:
+            found[name] = [values[f"{name}_{k}"] for k in range(periods)]
+        except KeyError as missing:
+            raise SettleError(f"the run has no measure {missing.args[0]}") from None
+    return found
+
+
+def errors(series, last):
+    """Each period's departure from the mean of the last periods, in % of that mean."""
+    if not 1 <= last < len(series):
+        raise SettleError(f"{len(series)} periods do not hold a reference of the last {last} and a period before it")
+    reference = sum(series[-last:]) / last
+    if reference == 0:
+        raise SettleError("the reference current is zero, so no relative departure exists")
+    return [100 * (value - reference) / abs(reference) for value in series[:-last]]
+
+
+def window_error(series, first, count, last):
+    """Departure in % of the average over periods first .. first + count - 1 from the mean of the last periods."""
+    if first < 0 or count < 1 or first + count > len(series) - last:
+        raise SettleError(f"a window of {count} periods from period {first} does not end before the reference")
+    window = sum(series[first:first + count]) / count
+    reference = sum(series[-last:]) / last
+    if reference == 0:
+        raise SettleError("the reference current is zero, so no relative departure exists")
+    return 100 * (window - reference) / abs(reference)
+
+
+def settled(departures, bound):
+    """The first period from which every later departure stays within bound (in %); None if none does."""
+    found = None
+    for k in range(len(departures) - 1, -1, -1):
+        if abs(departures[k]) > bound:
+            break
+        found = k
+    return found
+
+
+def run(netlist, corner, periods, folder, vph=None, fclk=None):
+    """One ngspice run of the study at corner, with vph or fclk set over the corner's; {rail: per-period list}."""
+    params = dict(corner.params)
+    if vph is not None:
+        params["vph"] = vph
+    if fclk is not None:
+        params["fclk"] = fclk
+    corner = replace(corner, params=params)
+    if not Path(netlist).is_file():
+        raise SettleError(f"no netlist {netlist}")
+    log = spice.run(folder, f"settling of tree_pump at {corner.name}", corner, deck(netlist, corner, periods))
+    names = [f"{name}_{k}" for k in range(periods) for name in RAILS]
+    return per_period(spice.measures(log, names), periods)
