@@ -1,7 +1,7 @@
 Benches
 =======
 
-signoff runs four benches on ``tree_pump`` at every corner of ``signoff/pump.limits.toml``, on the netlist that it extracts from the layout. The tran bench is described in ``doc/sizing.rst``.
+signoff runs four benches on ``tree_pump`` at every corner of ``signoff/pump.limits.toml``, on the netlist that it extracts from the layout with resistance and capacitance (``parasitics = "rc"``). Every ngspice run uses the KLU solver (``[spice] options`` of ``signoff/pump.toml``). The tran bench is described in ``doc/sizing.rst``.
 
 ============ ======== =========================================== ===============================================
 bench        kind     prints                                      rows
@@ -16,7 +16,7 @@ model        command  err_iout_pct, err_psw_pct, err_pdrv_pct     model_iout, mo
 Sweep of uniform widths
 -----------------------
 
-``benches/wsweep.py`` reads the netlist that signoff gives (``$SIGNOFF_NETLIST``) and derives seven pumps from it. Each has S1 to S10 at one width, 0.5 to 32 um in factors of two, in the fingers that the sizing tool would draw, and its chains tapered again by the tool's rule at the reference corner. Everything else of the netlist, the refresh switches, the bootstrap branches, the non-overlap generator and any parasitic element among them, is kept, so the sized pump and the uniform ones carry the same wiring. The eight pumps run in one ngspice process on their own rails and a shared clock, each started and measured as the tran bench does, with the KLU solver. The bench prints the best efficiency among the uniform pumps that give at least the current row's 8 uA, less the sized pump's efficiency, in points. Where no uniform pump gives 8 uA it prints no figure and exits with an error. The current of every pump is printed in its log.
+``benches/wsweep.py`` reads the netlist that signoff gives (``$SIGNOFF_NETLIST``) and derives seven pumps from it. Each has S1 to S10 at one width, 0.5 to 32 um in factors of two, in the fingers that the sizing tool would draw, and its chains tapered again by the tool's rule at the reference corner. Everything else of the netlist, the refresh switches, the bootstrap branches, the non-overlap generator and any parasitic element among them, is kept, so the sized pump and the uniform ones carry the same wiring. The eight pumps run one after another, each alone in its own ngspice run and folder, started and measured as the tran bench does. In one matrix, as they first ran, eight pumps of the rc extraction took 437 s at tt against 24 s for one alone, since every pump then steps at the others' edges. The bench prints the best efficiency among the uniform pumps that give at least the current row's 8 uA, less the sized pump's efficiency, in points. Where no uniform pump gives 8 uA it prints no figure and exits with an error. The current of every pump is printed in its log.
 
 The derivation finds each switch's fingers by their gate net and each chain's stages by the nets that they drive, which the extracted netlist names as the schematic does. Capacitors left on a net that no device reaches any more are dropped, since ngspice cannot solve such a node.
 
@@ -28,44 +28,72 @@ Model agreement
 Stretch rows
 ------------
 
-``benches/stretch.sp`` holds two pumps, one at F_clk and one at twice F_clk, and prints the ratio of their currents averaged over the second microsecond of a 2 us run. Before the run it takes two operating points of the first pump with the clock held low and then high and prints the larger current that flows from the V_o source into the pump, in nA, positive when it flows back.
+``benches/stretch.sp`` holds two pumps, one at F_clk and one at twice F_clk, and prints the ratio of their currents averaged over the last 0.2 us of a 1.6 us run: the eighth period at F_clk and the 15th and 16th at twice F_clk. Before the run it takes two operating points of the first pump with the clock held low and then high and prints the larger current that flows from the V_o source into the pump, in nA, positive when it flows back.
 
 Back-end fault
 --------------
 
 The ``backend_switch_tenth`` entry of ``signoff/pump.toml`` applies ``tests/faults/backend_switch_tenth.patch`` to a copy of the project. The patch makes ``rudder size`` cut the back-end switch whose tenth the tool predicts to miss the current row by the widest margin to a tenth of its width, not under 0.42 um, and the entry's build writes the sizing record and the netlist again. The sizing record names the switch (S10 for the current sizing, 6.03 um cut to 0.603 um). The entry rebuilds the record, the netlist and the layout, and fails ``spec:iout``.
 
-The ``open_flying_cap`` entries apply ``tests/faults/open_flying_cap.patch``, which leaves the via2 out of the stack that joins C1's bottom plate to the wiring of S3 and S4, and ``narrow_metal_space`` applies ``tests/faults/narrow_metal_space.patch``, which draws a met1 stub on VDRV 0.13 um short of the switch row's ground rail. Both rebuild the layout.
+The ``open_flying_cap`` entries apply ``tests/faults/open_flying_cap.patch``, which leaves out the row of via3 that joins C1's bottom plate to its met4 landing, so the plate is open while the landing, its strap and the c1b track stay as drawn, and ``narrow_metal_space`` applies ``tests/faults/narrow_metal_space.patch``, which draws a met1 stub on VDRV 0.13 um short of the switch row's ground rail. Both rebuild the layout.
+
+Settling
+--------
+
+The tran bench starts from the end of phase A as the loss model sees it, not from rest. ``rudder settle`` runs the tran deck's pump, sources and start state for 20 periods on the extracted netlist, measures the average current of V_o, V_ph and VDRV in every period apart, and gives each period's departure from the mean of the last five, and the same for the average over a chosen window. ``tests/test_settle.py`` checks the departures and the window against hand sums, the first settled period with a late excursion in either order, the deck's measures, and a missing measure or netlist, which fail.
+
+From ``rudder settle`` on the rc netlist that the clean-clone CI run of commit 813389b extracted (2026-12-23, outside CI), departure of each period's I_out from the reference, in %, periods counted from 0:
+
+========= ====== ====== ====== ====== ====== ====== ====== ============ ============
+corner    3      4      5      6      7      8      9      bench window bench window
+                                                           now (7)      before (5-9)
+========= ====== ====== ====== ====== ====== ====== ====== ============ ============
+tt        +2.232 +0.662 +0.191 +0.066 +0.028 +0.017 +0.014 +0.028       +0.063
+tt_cold   +2.209 +0.660 +0.209 +0.078 +0.040 +0.029 +0.025 +0.040       +0.076
+tt_hot    +2.312 +0.714 +0.236 +0.092 +0.049 +0.036 +0.032 +0.049       +0.089
+ss_cold   +4.985 +1.476 +0.472 +0.154 +0.052 +0.019 +0.009 +0.052       +0.141
+ss_hot    +2.737 +0.900 +0.308 +0.116 +0.054 +0.034 +0.027 +0.054       +0.108
+ff_cold   +1.950 +0.507 +0.137 +0.041 +0.017 +0.011 +0.009 +0.017       +0.043
+ff_hot    +2.012 +0.532 +0.145 +0.044 +0.017 +0.010 +0.008 +0.017       +0.045
+========= ====== ====== ====== ====== ====== ====== ====== ============ ============
+
+The V_ph and VDRV currents lie within 0.1% from period 5 on at every corner and I_out from period 6 or 7, so I_out sets the window. In period 10 every run shows a step of up to 0.08% in all three currents at once, which then holds in every later period; the pump's own settling does not explain a step shared by all three rails, it is most likely the simulator's time grid, and it bounds how closely any window can be judged. The bench averages over period 7 alone, 1.4 to 1.6 us: at most 0.054% over the reference, less than the 0.14% of the five periods 5 to 9 of its 2 us run before, in 80% of the time. At twice F_clk (stretch bench, fclk 10 MHz, 32 periods) periods 14 and 15 lie within 0.06% at tt, ss −20 °C and ff 85 °C, and at V_ph 0.3 V (the iout_low_vph row) period 7 within 0.04% at tt and ff 85 °C.
+
+One point is set against a second simulation: at tt the study's period 7 gave 10.528 uA and the tran bench of the CI run, whose window is that period, 10.524 uA (0.03% apart; at ss, −20 °C 8.1220 against 8.1212 uA).
 
 Results
 -------
 
-signoff judges every row on the netlist that Magic extracts from the layout (``doc/layout.rst``). From the clean-clone CI run of commit bde2e9c on 2026-12-22 (``doc/ci_times.rst``), whose last line was SIGNOFF PASS:
+signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (``doc/layout.rst``). From the clean-clone CI run of commit 813389b on 2026-12-23 under ``taskset -c 0,1`` with an empty HOME (``doc/ci_times.rst``), whose last line was SIGNOFF PASS:
 
 ========= ======= ====== ========= ============== ======= ==========
 corner    iout    eff    gap       iout at 0.3 V  ratio   leak
           (uA)    (%)    (pts)     (uA)           10 MHz  (nA)
 ========= ======= ====== ========= ============== ======= ==========
-tt        10.79   57.3   0.84      −0.270         1.55    0.007
-tt_cold   10.72   57.5   0.61      −0.269         1.52    0.006
-tt_hot    10.76   56.6   0.98      −0.274         1.55    0.034
-ss_cold   8.46    53.3   −0.64     −0.268         1.30    0.006
-ss_hot    8.95    53.6   0.52      −0.273         1.40    0.013
-ff_cold   9.88    56.0   1.18      −0.267         1.82    0.006
-ff_hot    9.82    52.9   2.03      −0.279         1.80    0.171
+tt        10.52   56.8   1.08      −0.277         1.46    0.007
+tt_cold   10.43   56.9   0.90      −0.273         1.42    0.006
+tt_hot    10.49   56.0   1.24      −0.281         1.46    0.034
+ss_cold   8.12    52.1   0.18      −0.272         1.23    0.006
+ss_hot    8.67    52.7   1.06      −0.279         1.33    0.013
+ff_cold   9.80    55.6   1.41      −0.273         1.72    0.006
+ff_hot    9.73    52.7   2.05      −0.285         1.71    0.171
 ========= ======= ====== ========= ============== ======= ==========
 
-Over the 40 mismatch samples at tt the least efficiency was 57.3%. The model bench gave errors of 2.7% on the current, 5.0% on the switch loss and 14.3% on the driver power at tt, against 20% allowed. Against the schematic, extraction took about 0.3 uA off the least current and 10.6 points off the efficiency at tt, most of it the 1.38 uW of driver power that the wiring of the driven nets and the bootstrap plates adds (2.64 against 1.26 uW). Of the stretch rows, leak is met (0.17 nA at most, against 200 nA), iout_10m misses 1.6 at five corners (1.30 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
+The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C; every other corner has at least 8.4%. Over the 40 mismatch samples at tt the least efficiency was 56.65% (sample 29). The model bench gave errors of 0.24% on the current, 3.4% on the switch loss and 14.8% on the driver power at tt, against 20% allowed. Of the stretch rows, leak is met (0.17 nA at most, against 200 nA), iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
+
+Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1); the power terminals, the wide node channel and the met4 straps won 0.21 uA of it back. The window moved from periods 5 to 9 to period 7, which lowers each current by the 0.03 to 0.09% of the settling table.
 
 Every fault of ``signoff/pump.toml`` was caught in that run:
 
 ======================== ============ =====================================================================
 entry                    fails        caught by
 ======================== ============ =====================================================================
-backend_switch_tenth     spec:iout    S10 at 0.603 um: 5.30 uA at ss, −20 °C, under 8 uA at all corners
-open_flying_cap_lvs      lvs          C1's bottom plate and the c1b wiring of S3 and S4 stand as two nets
-open_flying_cap_iout     spec:iout    −1.23 uA at ss, −20 °C, under 8 uA at all corners
-narrow_metal_space       drc          m1.2 of the KLayout deck, 0.13 um between VDRV and VSS
+backend_switch_tenth     spec:iout    S10 at 0.603 um: 4.90 uA at ss, −20 °C, under 8 uA at all corners
+open_flying_cap_lvs      lvs          C1's bottom plate stands as a net of its own, and c1b's switches
+                                      match no schematic net
+open_flying_cap_iout     spec:iout    −1.26 uA at ss, −20 °C, under 8 uA at all corners
+narrow_metal_space       drc          m1.2 of the KLayout deck and met1.2 of Magic, 0.13 um between VDRV
+                                      and VSS
 ======================== ============ =====================================================================
 
 On the schematic, before the layout existed, the same benches gave 8.79 uA at least, 64.3% and a gap of 2.82 points (commit 196a6c9).
@@ -73,20 +101,21 @@ On the schematic, before the layout existed, the same benches gave 8.79 uA at le
 Crossings
 ---------
 
-Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the netlist that signoff extracted from the layout of commit bde2e9c and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-22.
+Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the rc netlist that signoff extracted in the CI run of commit 813389b, the tran deck of that commit and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-23. The capacitance-only runs of commit bde2e9c (2026-12-22) stand beside them.
 
-========================================== ========== ========= ========== ==========
-case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)
-========================================== ========== ========= ========== ==========
-ss, −20 °C, res and cap high               9.90       56.4      16.52      2.57
-ss, 85 °C, res and cap high                10.61      56.9      17.69      2.67
-ff, 85 °C, res and cap low, V_o 1.14 V     11.22      53.9      18.81      2.65
-ff, −20 °C, res and cap high               12.51      59.9      20.74      2.59
-========================================== ========== ========= ========== ==========
+========================================== ========== ========= ========== ========== ===========
+case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)  iout, c
+                                                                                      (uA)
+========================================== ========== ========= ========== ========== ===========
+ss, −20 °C, res and cap high               9.39       55.1      15.73      2.60       9.90
+ss, 85 °C, res and cap high                10.14      55.9      16.96      2.69       10.61
+ff, 85 °C, res and cap low, V_o 1.14 V     11.05      53.6      18.56      2.66       11.22
+ff, −20 °C, res and cap high               12.29      59.4      20.41      2.62       12.51
+========================================== ========== ========= ========== ========== ===========
 
-Every case meets the current and efficiency rows, so no row was added. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+Every case meets the current and efficiency rows, so no row was added. The extracted resistors do not follow the passive corner; only the kit's resistor and capacitor models do. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
 
 Cost
 ----
 
-One tran run of the schematic took 8.0 s on one thread and one wsweep process 157 s with KLU (225 s with ngspice's default solver), at tt on this machine, outside signoff with signoff's ``.spiceinit``. Eight pumps in one matrix take about 20 times one pump, because the whole system iterates for the slowest part at every step. The CI time of every step is in ``doc/ci_times.rst``.
+In the CI run named above, on one thread each: a tran run of the rc netlist took 16.7 s of analysis at tt and 18.4 s at ss, −20 °C; the model bench 16.0 s; a wsweep pump 9.7 to 34.6 s at tt (the sized one 15.7 s, the 32 um one the longest), 135 s for all eight. Before this window and the KLU solver, an rc tran run took 70 to 80 s on the default solver and 22 s with KLU over 2 us, and the eight wsweep pumps in one matrix 437 s at tt with KLU. On the rc netlist of the layout of commit da30821 a tran run at tt gave the same figures with KLU (18.7 s) as with the default solver (79 s), outside signoff on 2026-12-23. The CI time of every step is in ``doc/ci_times.rst``.

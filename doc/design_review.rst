@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R9 come from the review of the plan before design work, and S1 and S2 from a second reading of the plan and the specification. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, and U1 from a reading of the landed layout. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
    * - R3
      - A command bench that does not read ``$SIGNOFF_NETLIST`` is refused, one that does not include ``$SIGNOFF_HEADER`` prints one figure at every corner, and schematic uniform pumps beside an extracted sized pump charge the parasitics to the sized pump alone.
      - high
-     - The sized pump and the seven uniform pumps are all derived from the extracted netlist and run in one ngspice process.
-     - ``benches/wsweep.py`` derives the seven uniform pumps from ``$SIGNOFF_NETLIST`` and runs all eight in one ngspice process; ``tests/test_benches.py`` and the ``wsweep`` row on the extracted netlist (2.03 points at most, ``doc/benches.rst``).
+     - The sized pump and the seven uniform pumps are all derived from the extracted netlist and run with its header, each in its own ngspice run.
+     - ``benches/wsweep.py`` derives the seven uniform pumps from ``$SIGNOFF_NETLIST`` and runs each of the eight alone; ``tests/test_benches.py`` and the ``wsweep`` row on the extracted netlist (``doc/benches.rst``).
    * - R4
      - With V_o held, I_in = 4·I_out whatever R_on is, so at ff, 85 °C a 1 um uniform pump reaches 72.3% against 65.4% for the sized pump, a gap of 7 points.
      - high
@@ -50,8 +50,8 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
    * - R8
      - About 130 schematic runs of 12.8 to 20.1 s take 28 to 43 CPU-minutes against the 15 minutes budgeted for the pump.
      - medium
-     - 2 us windows from ``.ic``, the eight ``wsweep`` pumps in one process, and a budget set again from one measured extracted run. Every CI step's time is recorded in ``doc/ci_times.rst``.
-     - ``doc/ci_times.rst`` and ``doc/benches.rst``: one tran run takes 8 s and one wsweep process 157 s on one thread; ``doc/ci_times.rst`` gives the two-core time of the whole CI with the extracted netlist and the four faults.
+     - Windows from ``.ic`` set by the settling study (1.6 us), the KLU solver in every run, the eight ``wsweep`` pumps each in its own run, and a budget set again from one measured extracted run. Every CI step's time is recorded in ``doc/ci_times.rst``.
+     - ``doc/ci_times.rst`` and ``doc/benches.rst`` (Settling, Cost); ``doc/ci_times.rst`` gives the two-core time of the whole CI with the rc extraction and the four faults.
    * - R9
      - The swing V_o·C_bs/(C_bs + C_gate) is below V_o, so a swing of at least 1.4 V has no solution.
      - low
@@ -67,3 +67,8 @@ R1 to R9 come from the review of the plan before design work, and S1 and S2 from
      - medium (stretch row)
      - The code is searched once at 27 °C for each process and passive corner and held at −20 and 85 °C, and the bench applies the body's tc1 and tc2. The rule stands in ``doc/relax_osc.rst``.
      - The resistor runs in ``doc/relax_osc.rst`` show the case. The held-code search is not built yet; listed as ``miss:trim_drift``.
+   * - U1
+     - Capacitance-only extraction hides the switch terminals' resistance. The layout of da30821, signed off at 8.46 uA least with ``parasitics = "c"``, gave 7.91 uA at ss, −20 °C with ``parasitics = "rc"``, under the 8 uA row; its switch terminals sat 67 to 144 Ω from their labels through all fingers, 135 to 318 Ω to a single finger.
+     - high
+     - ``tree_pump`` is extracted with ``parasitics = "rc"`` for good. Switches are drawn as power devices (an mcon on every licon, met1 over every column, no finger's current along li1), the node channel lies over the switch row on 1 um tracks with 0.3 um drops, and the plates come down on met4 straps. The wiring now adds 4.9 to 16.0 Ω to every transfer-path terminal; what is left is the licons, given per switch for the sizing (``doc/sizing.rst``, Resistance left after layout).
+     - The CI run of commit 813389b with ``parasitics = "rc"``: iout 8.12 uA at ss, −20 °C and SIGNOFF PASS with every fault caught (``doc/benches.rst``); the resistance tables of ``rudder resistance`` in ``doc/layout.rst``; ``tests/test_resistance.py`` and the power-template cases of ``tests/test_layout.py``.

@@ -28,7 +28,7 @@ Templates
 ============ ===================================== =====================================================
 template     parameters                            draws
 ============ ===================================== =====================================================
-``mos``      device, w per finger, l, nf           nfet_01v8_lvt (with lvtn) or pfet_01v8 (with its n-well
+``mos``      device, w per finger, l, nf, power    nfet_01v8_lvt (with lvtn) or pfet_01v8 (with its n-well
                                                    around the diffusion); met1 bars S, D and G
 ``tap``      kind (ptap or ntap), n pitches        tap strip with licon, li, mcon and a met1 bar T; an
                                                    ntap draws its n-well
@@ -42,6 +42,8 @@ A template refuses a width or length under the model minimum (0.42 and 0.15 um f
 
 The transistor template places its bars on tracks. The source bar is on the first track, the diffusion starts one track higher, the drain bar takes the track nearest the middle of the diffusion and at least two tracks above the source, and the gate bar takes the first track at least 0.305 um above the diffusion and two tracks above the drain. The gate contacts sit on the gate track itself. Two transistors mirrored about one gate track therefore share one poly bar, which is how the inverter joins its gates. Every source and drain region is 0.31 um long, and a region between two gates is shared by both fingers.
 
+With ``power`` set, as for every switch, the terminals are drawn as a power device's. The licons of a column stand at the mcon spacing (0.19 um), each with an mcon on it, and a met1 strip covers the column. Source strips come down to the source bar under the diffusion; drain strips go up to a drain bar over the diffusion, on the first track that clears the source strips' ends and a via1 pad. The current of a finger therefore leaves through every licon of its column straight onto met1 and runs along no li1. The gate bar stays two tracks over the drain bar. A logic device keeps one mcon on each column's li1 and its drain bar across the diffusion.
+
 Leaf cells
 ----------
 
@@ -50,8 +52,9 @@ Each leaf cell has a SPICE schematic in ``cells/`` and a layout that ``make`` wr
 ================ ============================================================ ==================== ================
 cell             contents                                                     ports                size (um)
 ================ ============================================================ ==================== ================
-rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um                             D G S VSS            2.510 x 2.895
-rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap            D G S B VSS          3.430 x 4.795
+rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um, power terminals            D G S VSS            2.510 x 3.575
+rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap, power     D G S B VSS          3.430 x 5.475
+                 terminals
 rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 um, pfet_01v8          IN OUT VDRV VSS      2.050 x 5.135
                  3 x 0.84 um, output on met2
 rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TOP BOT VSS          41.330 x 45.350
@@ -62,12 +65,12 @@ The sizes are the drawn extents printed by ``rudder layout`` and match signoff's
 
 Magic's extraction counts met4 over capm, and the fringe of its edges, as coupling from the top plate to the met3 bottom plate, although the capm shields it in silicon. A full met4 sheet over the 2 x 2 array added 143 fF between TOP and BOT, 4.5% of the array. The top plate is therefore a comb of three met4 stripes per unit over rows of via3 at an 8 um row pitch, which leaves 48 fF (1.5%) in the extraction of ``signoff extract signoff/pump.toml rp_cfly_2x2`` on 2026-12-22. The extra capacitance makes a simulated pump slightly stronger than silicon.
 
-The extent of ``rp_nsw_4u`` and the shape count of a two-finger transistor are checked against a hand calculation in ``tests/test_layout.py``.
+The extent of ``rp_nsw_4u``, the shape counts of a two-finger logic and power transistor, the power columns' ends, the via3 arrays of a met4 landing and of a channel strap, and a wide drop's via2 pair are checked against hand calculations in ``tests/test_layout.py``.
 
 The pump
 --------
 
-``rudder layout tree_pump`` draws the whole pump from the sizing record ``build/size/tree_pump.json``, so no width is written twice, and ``make pump`` writes it with a picture (``build/tree_pump.png``, from ``klayout -zz``). The block is flat. Its sub-cells are the leaf generators above, copied in place, and its wires are met2 drops from pins onto met3 channel tracks.
+``rudder layout tree_pump`` draws the whole pump from the sizing record ``build/size/tree_pump.json``, so no width is written twice, and ``make pump`` writes it with a picture (``build/tree_pump.png``, from ``klayout -zz``). The block is flat. Its sub-cells are the leaf generators above, copied in place, and its wires are met2 drops from pins onto met3 channel tracks and, for the flying capacitors, met4 straps.
 
 From the bottom up:
 
@@ -79,44 +82,93 @@ logic row           the non-overlap generator (``rp_nol``: NOR gates, 0.75 um de
                     driver chain of each switch column; one ground rail below and one VDRV rail above, one n-well
 switch row          S1, S3, S4, S2, S11, the C_bs2 plate chain, S5, S7, S8, S6, S12, the C_bs6 plate chain, S9, S10,
                     each over its own chain; the last stage's output rises on met2 straight to its switch's gate bar
+node channel        tracks VPH, VSS, c1t, c1b, c2t, c2b, c3t, c3b and VO, each 1 um of met3 at a 1.4 um pitch; every
+                    switch terminal rises to its track on a 0.3 um met2 drop with its via pads turned along the drop
+                    and two via2 cuts
 gate channel        tracks g2, bs2, g6 and bs6, each as short as its own column group
 bootstrap row       C_bs2 and C_bs6 (one cap_mim_m3_1 each) over their switch columns, placed where their via stacks
-                    clear every wire that passes up
-node channel        tracks VPH, VO and c1t to c3b
+                    clear every wire that passes up and 1 um clear of every met4 strap
 capacitor row       C1, C2 and C3, each of the record's 20 by 20 um units in as many columns as divide their count
-                    up to its square root (3 columns of 7 for 21 units), bottom plates to the switch side
+                    up to its square root (3 columns of 7 for 21 units); each plate lands on a 1.5 um met4 strip
+                    under the array (the bottom plate through a row of via3) and a 1.5 um met4 strap runs from it
+                    down past the bootstrap row to its node track, onto a via3 array
 =================== ================================================================================================
 
-A grounded switch source is strapped onto the cell's own tap bar. The switch row's ground rail joins the logic row's on met2 at the right end. S10 stands in its own n-well on VO, and the logic row's n-well is VDRV. The substrate is tied only by VSS taps.
+A grounded switch source is strapped onto the cell's own tap bar. The switch row's ground rail joins the logic row's on met2 at the right end and rises from there to the VSS node track. S10 stands in its own n-well on VO, and the logic row's n-well is VDRV. The substrate is tied only by VSS taps.
 
-Ports VPH, VO (node channel), CLK (logic channel), VDRV and VSS (logic rails) and the nets that the benches name (c1t to c3b on the node channel, g2 and g6 on the gate channel) are labelled on metal in the top cell. Every label lies on the switch side of the capacitors' via stacks, so a run with a stack left out still finds its nets.
+Ports VPH, VO and VSS (node channel), CLK (logic channel) and VDRV (logic row's upper rail), and the nets that the benches name (c1t to c3b on the node channel, g2 and g6 on the gate channel), are labelled on metal in the top cell. Every label lies on the switch side of the capacitors' straps and via arrays, so a run with one left out still finds its nets.
 
 The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
 
-From the clean-clone CI run of commit bde2e9c on 2026-12-22 (``rudder layout-report`` on its GDS and on the netlist that its signoff extracted):
+From the clean-clone CI run of commit 813389b (``rudder layout-report`` on its GDS and on the rc netlist that its signoff extracted; an rc piece of a net counts as the net):
 
 =================================== ====================================
 part                                size
 =================================== ====================================
-bounding box (the area row)         190.625 x 204.040 um = 38,895 um²
+bounding box (the area row)         190.625 x 209.800 um = 39,993 um²
 capm of the 65 capacitor units      25,538 um²
-box that holds every transistor     85.410 x 11.630 um = 993 um²
+box that holds every transistor     85.410 x 12.310 um = 1,051 um²
 =================================== ====================================
 
-The capacitor row sets the width. The switch and logic rows take 85 um of it, and the channels and the bootstrap row the rest of the height under the capacitors.
+The capacitor row sets the width. The switch and logic rows take 85 um of it, and the channels and the bootstrap row the rest of the height under the capacitors. The power terminals and the wide node channel made the block 5.76 um taller than at commit bde2e9c.
 
 ================= ============ ============================================================
 net               wiring (fF)  of which
 ================= ============ ============================================================
-VSS               555.5        bottom plates and tracks to the substrate
-c1b, c2b, c3b     400 to 411   257 to 263 to the top plate (Magic's count over capm, see above)
-                               and 126 to 135 to the substrate
-c1t, c2t, c3t     287 to 300   the same coupling to the bottom plate
+VSS               575.8        bottom plates and tracks to the substrate
+c1b, c2b, c3b     402 to 414   about 260 to the top plate (Magic's count over capm, see above)
+                               and the rest to the substrate
+c1t, c2t, c3t     287 to 302   the same coupling to the bottom plate
 VDRV              45.6
-VPH               34.1
-bs2, bs6          17.5, 17.4   5.5 each to its gate
+VPH               21.7
 AN, BN, A, B      15.6 to 10.9 the logic channel
-g2, g6            10.4, 10.5
+bs2, bs6          14.8, 14.6
+g2, g6            13.7, 14.0   on the gate channel, over the node channel
 ================= ============ ============================================================
+
+Resistance
+----------
+
+signoff extracts ``tree_pump`` with resistance (``parasitics = "rc"``), so every wire, li1 run and contact reaches the benches. ``rudder resistance`` reads the extracted netlist and solves each net's resistor network with the net's label held at 0 V: for every switch terminal it gives the resistance from the label to the largest single finger and to all fingers at once (shorted together, as the switch's path sees them), and for every capacitor net the resistance to all its plates at once. A transistor belongs to a switch by its gate net from the sizing record. ``tests/test_resistance.py`` checks the solver against a hand-solved three-resistor network (500/6, 150 and, shorted, 75 Ω) and refuses a garbled line, a resistor between two nets and a terminal that no resistor joins to its label.
+
+The table sets the pump of commit da30821 (its sizing record, the template with one mcon a column and the node channel over the bootstrap row) beside this one. "Before" is a copy of da30821 with ``parasitics = "rc"`` and nothing else changed, extracted by ``signoff run --only drc,lvs,pex`` on 2026-12-23; "after" is the extraction of the CI run named above. Both were solved by ``rudder resistance`` of this commit. "Cell" is the same switch cell built alone by ``rudder.layout.pump.switch_cell`` (without the bars drawn on) and extracted alone by ``signoff extract`` with a scratch configuration outside the repository; the difference to the pump's figure is what the wiring from the label adds. All figures are in Ω.
+
+======== ====== ========== ========== ====== ======== ========== ========== ====== ========
+switch   net    before:    before:    before before:  after:     after:     after  after:
+                one finger all        cell   wiring   one finger all        cell   wiring
+======== ====== ========== ========== ====== ======== ========== ========== ====== ========
+S1       c1t    136.3      67.8       30.9   36.9     94.5       36.1       25.8   10.3
+S1       VPH    171.4      80.5       42.8   37.7     93.9       35.8       25.8   10.0
+S3       c1b    135.4      126.6      89.0   37.6     93.6       84.8       73.9   10.9
+S3       VSS    195.8      129.4      67.3   62.1     89.8       48.3       41.5   6.8
+S4       c1b    135.5      67.0       29.7   37.3     94.2       35.6       24.7   10.9
+S4       VPH    171.5      69.4       32.8   36.6     93.3       29.4       19.7   9.7
+S2       c1t    138.8      70.0       31.0   39.0     95.4       36.8       25.9   10.9
+S2       c3t    178.1      87.4       42.6   44.8     98.9       40.4       25.9   14.5
+S5       c2t    136.9      68.3       30.9   37.4     95.4       37.1       25.8   11.3
+S5       VPH    168.9      78.0       42.8   35.2     93.2       35.1       25.8   9.3
+S7       c2b    139.8      131.0      89.0   42.0     95.7       86.9       73.9   13.0
+S7       VSS    183.5      117.1      67.3   49.8     87.9       46.4       41.5   4.9
+S8       c2b    139.9      71.4       29.7   41.7     96.3       37.8       24.7   13.1
+S8       VPH    171.3      69.2       32.8   36.4     93.3       29.3       19.7   9.6
+S6       c2t    137.5      68.7       31.0   37.7     95.8       37.2       25.9   11.3
+S6       c3b    181.7      91.0       42.6   48.4     100.3      41.9       25.9   16.0
+S9       c3b    143.8      135.0      89.0   46.0     97.7       88.9       73.9   15.0
+S9       VSS    173.7      107.3      67.3   40.0     88.0       46.6       41.5   5.1
+S10      c3t    254.5      118.4      80.3   38.1     147.0      77.4       65.5   11.9
+S10      VO     311.4      144.3      109.1  35.2     148.5      79.2       65.5   13.7
+S11      g2     261.3      261.3      248.5  12.8     265.0      265.0      238.9  26.1
+S11      VPH    315.6      315.6      280.1  35.5     248.5      248.5      238.9  9.6
+S12      g6     262.5      262.5      248.5  14.0     266.2      266.2      238.9  27.3
+S12      VPH    318.1      318.1      280.1  38.0     249.3      249.3      238.9  10.4
+======== ====== ========== ========== ====== ======== ========== ========== ====== ========
+
+From label to all plates at once: c1b 16.3 → 2.8, c1t 21.5 → 3.3, c2b 18.2 → 3.7, c2t 17.2 → 2.3, c3b 21.6 → 4.9, c3t 22.2 → 4.0 Ω, g2 17.4 → 17.1 and g6 16.2 → 15.9 Ω (the bootstrap capacitors' top plates).
+
+What changed, and what is left:
+
+- Wiring. Each switch terminal hung on 35 to 62 Ω of wiring of its own: a 0.14 um met2 drop with one via2 onto a 0.3 um met3 track, the node channel above the bootstrap row, and met1 via stacks at the capacitors' lower edge with one via2 and one via3 each. The node channel now lies right over the switch row on 1 um tracks, each terminal rises on a 0.3 um drop with two via2 cuts, and each plate comes down on a 1.5 um met4 strap onto a via3 array on its track. The wiring now adds 4.9 to 16.0 Ω to every terminal on a transfer path (the target was at most about 50 Ω), and 26 to 27 Ω to the refresh switches' g2 and g6 terminals, which carry only the gates' charge.
+- Cells. With an mcon on every licon and met1 on every column, a switch cell's own resistance from its bar to all fingers fell by 16 to 40% on S1 to S10 and by 4 to 15% on the one-finger refresh switches. What is left is the licons themselves: Magic gives 185 Ω for a licon on n-diffusion and 585 Ω on p-diffusion, so a column of three licons on a 1 um nfet finger is about 62 Ω and a column of five on a 2 um pfet finger about 117 Ω, against under 1 Ω for the met1 strip over it. A terminal with few columns keeps most of it: the drain of S3, S7 and S9 (two fingers, one shared drain column) is 74 Ω. Only more diffusion contacts on a terminal, that is more or longer fingers, lower it further, which is the sizing's choice (Sizing, Resistance left after layout).
+- Bootstrap plates. The plate of C_bs2 lies on bs2's label node and the plate of C_bs6 295 Ω from bs6's label (282 Ω before). With C_bs (13 by 13 um, about 0.34 pF) 295 Ω is a 0.1 ns time constant against a 100 ns phase.
 
 The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.

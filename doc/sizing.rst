@@ -90,9 +90,9 @@ The predicted tenth cut of S10 falls under 8 uA at ss, −20 °C (6.70 uA) and a
 Tran bench
 ----------
 
-``benches/tran.sp`` holds V_o and V_ph with ideal sources and feeds VDRV from a third, so each rail's current is measured apart, and clocks CLK from an ideal pulse at F_clk that starts with phase B. It starts from the end of phase A as the loss model sees it (C1 and C3 tops at 2·V_ph − d, C2 top at V_ph, the bottoms at V_ph, 0 and 0, g2 at V_ph + 0.9·V_o, g6 at V_ph), with d at 80% of its slow-switching value where the tool predicts 93% at tt. It runs for the most whole periods that fit in 2 us and averages over the last five. It prints iout_ua, pin_uw, pout_uw = iout·V_o, pdrv_uw and eff_pct = (pout − pdrv)/pin.
+``benches/tran.sp`` holds V_o and V_ph with ideal sources and feeds VDRV from a third, so each rail's current is measured apart, and clocks CLK from an ideal pulse at F_clk that starts with phase B. It starts from the end of phase A as the loss model sees it (C1 and C3 tops at 2·V_ph − d, C2 top at V_ph, the bottoms at V_ph, 0 and 0, g2 at V_ph + 0.9·V_o, g6 at V_ph), with d at 80% of its slow-switching value where the tool predicts 93% at tt. It runs for the most whole periods that fit in 1.6 us, eight at 5 MHz, and averages over the last one (Benches, Settling). It prints iout_ua, pin_uw, pout_uw = iout·V_o, pdrv_uw and eff_pct = (pout − pdrv)/pin.
 
-At tt the first and the last period of the window, and the first two against the last two, agreed within 0.2% in a run outside signoff on the feasibility sizing (14 s on one thread).
+How far the window lies from the steady state at each corner is in Benches, Settling.
 
 Tool against tran at tt
 -----------------------
@@ -110,6 +110,26 @@ eff_pct   64.730   67.788   −4.5
 ========= ======== ======== ===========
 
 No figure disagrees by more than 20%.
+
+Resistance left after layout
+----------------------------
+
+The loss model counts each transfer switch's channel as R_on,i and nothing in series with it. On the laid-out pump each of the ten transfer switches has two terminals, and each terminal adds the resistance from its net's label to all of its fingers at once (Layout, Resistance). The table adds the two terminals of each switch, from the extraction of the clean-clone CI run of commit 813389b, and sets them beside R_on,i of the model at ss, −20 °C, the corner that binds the current row. "Cell" is the part inside the switch cell, the switch's licons for the most part; "wiring" is what the routing from the labels adds.
+
+======== ========= ======== ========== ========== ========== ===========
+switch   W (um)    fingers  R_on,i     terminals  of which   of R_on,i
+                            (Ω)        (Ω)        cell (Ω)   (%)
+======== ========= ======== ========== ========== ========== ===========
+S1, S5   5.125     5        1259       71.9, 72.2 51.6       5.7
+S3, S7   2.11      2        660        133.1,     115.4      20.2
+                                       133.3
+S9       2.11      2        660        135.5      115.4      20.5
+S4, S8   6.42      6        1582       65.0, 67.1 44.4       4.1, 4.2
+S2, S6   5.025     5        880        77.2, 79.1 51.8       8.8, 9.0
+S10      6.03      3        1534       156.6      131.0      10.2
+======== ========= ======== ========== ========== ========== ===========
+
+The ten switches add 991 Ω (1,898 Ω before the power terminals and the wide node channel, commit da30821). In eq. 5.5 each counts twice, so R_FSL grows from 21.9 to 23.9 kΩ against R_SSL of 39.7 kΩ, and the model's I_out at ss, −20 °C falls by 2.1%, from 8.82 to 8.63 uA (by 4.1% with the resistance before). The rail switches S3, S7 and S9 carry the largest share, 20% over their channel, since their two fingers share one drain column of three licons. The model does not yet carry this resistance. It belongs in R_FSL as a term per switch that falls with the diffusion contacts of each terminal, that is with the number and width of its fingers, which the width alone does not give.
 
 Checks
 ------
