@@ -162,16 +162,14 @@ def settle(args):
         departures = {rail: study.errors(values, args.last) for rail, values in series.items()}
         for k in range(args.periods - args.last):
             print(f"  {k:<8}" + "".join(f"{departures[rail][k]:9.3f}" for rail in study.RAILS))
-        for bound in (0.1,):
-            print(f"  within {bound}% from period " + ", ".join(
-                f"{rail} {study.settled(departures[rail], bound)}" for rail in study.RAILS))
+        print(f"  within {study.BOUND}% from period " + ", ".join(
+            f"{rail} {study.settled(departures[rail], study.BOUND)}" for rail in study.RAILS))
         print("  reference: " + ", ".join(
-            f"{rail} {1e6 * sum(series[rail][-args.last:]) / args.last:.4f} uA" for rail in study.RAILS))
+            f"{rail} {1e6 * study.reference(series[rail], args.last):.4f} uA" for rail in study.RAILS))
         for first, count in windows:
-            average = {rail: 1e6 * sum(series[rail][first:first + count]) / count for rail in study.RAILS}
             print(f"  window of periods {first} to {first + count - 1}: " + ", ".join(
-                f"{rail} {average[rail]:.4f} uA ({study.window_error(series[rail], first, count, args.last):+.3f}%)"
-                for rail in study.RAILS))
+                f"{rail} {1e6 * study.average(series[rail], first, count):.4f} uA "
+                f"({study.window_error(series[rail], first, count, args.last):+.3f}%)" for rail in study.RAILS))
     return 0
 
 

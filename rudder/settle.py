@@ -10,6 +10,7 @@ from pathlib import Path
 from . import benches, spice
 
 RAILS = {"iout": "i(vo)", "iph": "i(vph)", "idrv": "i(vdrv)"}
+BOUND = 0.1  # % of the steady state that counts as settled
 WINDOW = re.compile(r"(?i)^\.(param\s+(periods|tstart|tstop)\b|tran\s|meas\s)")
 
 
@@ -42,25 +43,35 @@ def per_period(values, periods):
     return found
 
 
-def errors(series, last):
-    """Each period's departure from the mean of the last periods, in % of that mean."""
+def average(series, first, count):
+    """The mean over periods first .. first + count - 1."""
+    if first < 0 or count < 1 or first + count > len(series):
+        raise SettleError(f"a window of {count} periods from period {first} does not lie in {len(series)} periods")
+    return sum(series[first:first + count]) / count
+
+
+def reference(series, last):
+    """The mean of the last periods, which stands for the steady state; it must leave a period before it."""
     if not 1 <= last < len(series):
         raise SettleError(f"{len(series)} periods do not hold a reference of the last {last} and a period before it")
-    reference = sum(series[-last:]) / last
-    if reference == 0:
+    found = average(series, len(series) - last, last)
+    if found == 0:
         raise SettleError("the reference current is zero, so no relative departure exists")
-    return [100 * (value - reference) / abs(reference) for value in series[:-last]]
+    return found
+
+
+def errors(series, last):
+    """Each period's departure from the mean of the last periods, in % of that mean."""
+    steady = reference(series, last)
+    return [100 * (value - steady) / abs(steady) for value in series[:-last]]
 
 
 def window_error(series, first, count, last):
     """Departure in % of the average over periods first .. first + count - 1 from the mean of the last periods."""
-    if first < 0 or count < 1 or first + count > len(series) - last:
+    if first + count > len(series) - last:
         raise SettleError(f"a window of {count} periods from period {first} does not end before the reference")
-    window = sum(series[first:first + count]) / count
-    reference = sum(series[-last:]) / last
-    if reference == 0:
-        raise SettleError("the reference current is zero, so no relative departure exists")
-    return 100 * (window - reference) / abs(reference)
+    steady = reference(series, last)
+    return 100 * (average(series, first, count) - steady) / abs(steady)
 
 
 def settled(departures, bound):

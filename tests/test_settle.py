@@ -36,6 +36,10 @@ def test_window_against_a_hand_sum():
     assert settle.window_error(series, 1, 2, 2) == pytest.approx(3.0)
     with pytest.raises(settle.SettleError, match="does not end before"):
         settle.window_error(series, 2, 2, 2)
+    assert settle.average(series, 1, 2) == pytest.approx(1.03)
+    assert settle.reference(series, 2) == pytest.approx(1.0)
+    with pytest.raises(settle.SettleError, match="does not lie in"):
+        settle.average(series, 4, 2)
 
 
 def test_settled_is_the_first_period_after_the_last_excursion_in_either_order():

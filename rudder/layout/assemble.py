@@ -3,7 +3,7 @@ import laygo2.object as lo
 
 from . import export
 from .tech import RULES as R, kit_path
-from .templates import CUTS, PITCH_X, PITCH_Y, STACK
+from .templates import CUTS, PITCH_X, PITCH_Y, STACK, via3_array
 
 TRACK = 2 * PITCH_Y  # met3 track pitch
 WIRE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
@@ -175,15 +175,8 @@ class Channel:
         """A met4 strap from a plate landing at (x, y) down to the net's track, on as many via3 as the track holds."""
         track = self.y(net)
         self.block.vertical(net, x, y, track - self.wire // 2, layer="met4", width=width)
-        pitch = R["via3"] + R["via3_space"]
-        rows = max(1, (self.wire - 2 * R["met3_via3_end"] - R["via3"]) // pitch + 1)
-        columns = max(1, (width - 2 * R["met4_via3"] - R["via3"]) // pitch + 1)
-        half = R["via3"] // 2
-        for i in range(columns):
-            for j in range(rows):
-                cx = x - (columns - 1) * pitch // 2 + i * pitch
-                cy = track - (rows - 1) * pitch // 2 + j * pitch
-                self.block.rect("via3", cx - half, cy - half, cx + half, cy + half)
+        for box in via3_array(x, track, width, self.wire):
+            self.block.rect("via3", *box)
         self._reach(net, x - width // 2 + self.wire // 2, x + width // 2 - self.wire // 2)
 
     def _reach(self, net, low, high=None):

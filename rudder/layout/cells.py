@@ -4,7 +4,7 @@ import laygo2.object as lo
 from ..circuits import UNIT_N, UNIT_P
 from . import grids
 from .tech import RULES as R, ParameterError, count, kit_path, nm
-from .templates import PITCH_X, PITCH_Y, TEMPLATES, mim_geometry, mos_geometry
+from .templates import PITCH_X, PITCH_Y, TEMPLATES, mim_geometry, mos_geometry, via3_array
 
 NWELL_TAP = 385  # ntap half height plus the well's enclosure
 
@@ -241,19 +241,12 @@ LANDING = 1500  # width of a plate's met4 landing strip
 def _met4_landings(cell, width, base, strip, plate_low):
     """Each plate on a met4 strip 1 um below the array's bottom-plate strip: TOP from the spine, BOT on via3."""
     low = base - strip - 1000
-    pitch = R["via3"] + R["via3_space"]
     top_x, bottom_x = 1000, width - 1000
     cell.rect("met4", top_x - LANDING // 2, low, top_x + LANDING // 2, plate_low)
-    columns = (LANDING - 2 * R["met4_via3"] - R["via3"]) // pitch + 1
-    rows = (strip - 2 * R["met3_via3_end"] - R["via3"]) // pitch + 1
-    half = R["via3"] // 2
-    cy0 = base - strip // 2 - (rows - 1) * pitch // 2
-    cx0 = bottom_x - (columns - 1) * pitch // 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = cx0 + i * pitch, cy0 + j * pitch
-            cell.rect("via3", x - half, y - half, x + half, y + half)
-    high = cy0 + (rows - 1) * pitch + half + R["met4_via3"]
+    cuts = via3_array(bottom_x, base - strip // 2, LANDING, strip)
+    for box in cuts:
+        cell.rect("via3", *box)
+    high = max(box[3] for box in cuts) + R["met4_via3"]
     cell.rect("met4", bottom_x - LANDING // 2, low, bottom_x + LANDING // 2, high)
     cell.pin("TOP", lo.Rect(xy=np.array([[top_x - LANDING // 2, low], [top_x + LANDING // 2, low + 1000]]), layer=["met4", "drawing"]))
     cell.pin("BOT", lo.Rect(xy=np.array([[bottom_x - LANDING // 2, low], [bottom_x + LANDING // 2, low + 1000]]), layer=["met4", "drawing"]))

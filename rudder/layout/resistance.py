@@ -3,10 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ..circuits import MIM, MODEL
 from ..spice import NUMBER, net_of
+from .tech import DEVICES
 
-MOS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8")
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+MOS = tuple(MODEL.format(device) for device in DEVICES)
 ROLES = {4: ("d", "g", "s", "b"), 2: ("top", "bot")}
 
 

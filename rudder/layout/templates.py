@@ -7,7 +7,6 @@ from .tech import DEVICES, RULES as R, ParameterError, count, nm, snap
 
 PITCH_X = 460
 PITCH_Y = 340
-VIA1_PAD = 130  # half height of a via1's met1 pad on a bar
 
 
 class Drawing:
@@ -85,7 +84,8 @@ def mos_geometry(params):
     if power:
         # the drain bar's via pads must clear the tops of the source columns' met1
         strip_top = rows[-1] + half + R["met1_mcon_end"]
-        drain = PITCH_Y * math.ceil((strip_top + R["met1_space"] + VIA1_PAD) / PITCH_Y)
+        _cut, size, _lower, (side, _end), _upper, _upper_enc = CUTS["via1"]
+        drain = PITCH_Y * math.ceil((strip_top + R["met1_space"] + size // 2 + side) / PITCH_Y)
     else:
         drain = PITCH_Y * round((diff_y[0] + w / 2) / PITCH_Y)
         drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
@@ -226,6 +226,17 @@ CUTS = {
 }
 AREA = {"li": R["li_area"], "met1": R["met1_area"], "met2": R["met2_area"], "met3": R["met3_area"], "met4": R["met4_area"]}
 STACK = ["li", "met1", "met2", "met3", "met4"]
+
+
+def via3_array(x, y, width, height):
+    """Boxes of the via3 cuts centred on (x, y) that a met4 width across and a met3 height along y hold, at least one."""
+    pitch = R["via3"] + R["via3_space"]
+    columns = max(1, (width - 2 * R["met4_via3"] - R["via3"]) // pitch + 1)
+    rows = max(1, (height - 2 * R["met3_via3_end"] - R["via3"]) // pitch + 1)
+    half = R["via3"] // 2
+    centres = [(x - (columns - 1) * pitch // 2 + i * pitch, y - (rows - 1) * pitch // 2 + j * pitch)
+               for i in range(columns) for j in range(rows)]
+    return [(cx - half, cy - half, cx + half, cy + half) for cx, cy in centres]
 
 
 def _pad(size, side, end, area):
