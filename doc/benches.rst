@@ -83,6 +83,8 @@ The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C; every other
 
 Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1); the power terminals, the wide node channel and the met4 straps won 0.21 uA of it back. The window moved from periods 5 to 9 to period 7, which lowers each current by the 0.03 to 0.09% of the settling table.
 
+A clean-clone run of commit 3187ba3 on all eight cores (2026-12-23), which only reworked code without changing the layout (its GDS equal to 813389b's, shape for shape), gave every corner figure of this table and of the faults below unchanged, and the same least Monte Carlo sample.
+
 Every fault of ``signoff/pump.toml`` was caught in that run:
 
 ======================== ============ =====================================================================

@@ -1,7 +1,7 @@
 CI step times
 =============
 
-``.ci/run`` prints the time of each of its steps, and ``signoff run`` the time of each check. The figures below come from one run of ``.ci/run`` on a clean clone of commit 813389b with an empty HOME, on 2026-12-23, under ``taskset -c 0,1``, the two cores that CI has, on this project's machine (8 cores). The venv was built from PyPI with no pip cache. The run ended with SIGNOFF PASS, with ``parasitics = "rc"`` on ``tree_pump``. While its signoff ran, the settling study and the crossing runs used cores 2 to 7 of the same machine. Beside it stands the two-core run of commit bde2e9c (2026-12-22), which extracted capacitance only.
+``.ci/run`` prints the time of each of its steps, and ``signoff run`` the time of each check. The figures below come from one run of ``.ci/run`` on a clean clone of commit 813389b with an empty HOME, on 2026-12-23, under ``taskset -c 0,1``, the two cores that CI has, on this project's machine (8 cores). The venv was built from PyPI with no pip cache. The run ended with SIGNOFF PASS, with ``parasitics = "rc"`` on ``tree_pump``. While its signoff ran, the settling study and the crossing runs used cores 2 to 7 of the same machine. Beside it stands the two-core run of commit bde2e9c (2026-12-22), which extracted capacitance only. On all eight cores, a clean clone of commit 3187ba3 (the same layout and benches) ran ``.ci/run`` in 460 s, its signoff in 366 s (spec 285 s, faults 79 s), with SIGNOFF PASS.
 
 =========================== ========= ========= ==============================================
 step                        2 cores,  2 cores,  contents
