@@ -10,8 +10,9 @@ from rudder import benches  # noqa: E402
 def main():
     told = benches.environment()
     record = json.loads(benches.read("build/size/tree_pump.json", "sizing record"))
-    predicted, simulated, errors, wire = benches.model(told, record)
-    print(f"wiring on driven nets: {wire:.4f} uW at this corner, added to the predicted driver power")
+    predicted, simulated, errors, power = benches.model(told, record, "build/netlist/tree_pump.spice", "build/fit")
+    print(f"capacitance on driven nets: {power['wiring']:.4f} uW at this corner, added to the predicted driver power")
+    print(f"bootstrap bottom plates: {power['plates']:.4f} uW, taken out of the prediction, since the netlist holds them")
     for name in ("iout", "psw", "pdrv"):
         print(f"{name}: predicted {predicted[name]:.4f}, simulated {simulated[name]:.4f}")
     for name in ("iout", "psw", "pdrv"):

@@ -9,8 +9,6 @@ TRAN = ROOT / "benches" / "tran.sp"
 VARIANTS = ("sized",) + pump.UNIFORM
 # a command bench keeps the spice init that signoff gives it and writes none of its own
 BENCH_MINUTES = 60
-# nets that no inverter drives; every other net of the pump is charged from VDRV
-UNDRIVEN = {"vph", "vo", "vss", "vdrv", "clk", "0", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6"}
 
 
 class BenchError(RuntimeError):
@@ -218,9 +216,69 @@ def wsweep(told, record, corners_folder, limits):
     return results, gap(results, spec.limit("iout", "min", limits))
 
 
-def wiring(text):
-    """Capacitance in F on the nets that inverters drive, read from the netlist's capacitors; an rc piece counts as its net."""
-    return sum(value for a, b, value in spice.capacitors(text) if {spice.net_of(a), spice.net_of(b)} - UNDRIVEN)
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in a netlist."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
+
+
+def driven_nets(schematic, cell="tree_pump"):
+    """Nets of the cell that a transistor inside a driver subcircuit charges, named as a flat extraction names them.
+
+    An inner net of instance XNOL is xnol_NET. The cell's ports are never driven nets, and nor is any net
+    that the schematic does not name, so an unlabelled extracted net cannot count.
+    """
+    cells = subcircuits(schematic)
+    if cell not in cells:
+        raise BenchError(f"the schematic holds no subcircuit {cell}")
+    ports = set(cells[cell][0])
+    found = set()
+
+    def walk(name, nets, path, depth):
+        _ports, lines = cells[name]
+        for words in lines:
+            if words[0][0].lower() != "x":
+                continue
+            words = [word for word in words if "=" not in word]
+            model, terminals = words[-1].lower(), [word.lower() for word in words[1:-1]]
+            mapped = [nets.get(net, "_".join(path + [net])) for net in terminals]
+            if model not in cells:
+                if not model.startswith(circuits.MODEL.format("")):
+                    raise BenchError(f"instance {words[0]} of {name} names no subcircuit or device that the schematic holds")
+                if model in DEVICES and depth > 0:
+                    found.update(net for net in (mapped[0], mapped[2]) if net not in ports)
+                continue
+            inner = cells[model][0]
+            if len(inner) != len(mapped):
+                raise BenchError(f"instance {words[0]} gives {model} {len(mapped)} nets for {len(inner)} ports")
+            walk(model, dict(zip(inner, mapped)), path + [words[0].lower()], depth + 1)
+
+    walk(cell, {port: port for port in ports}, [], 0)
+    return found
+
+
+def wiring(text, driven):
+    """Capacitance in F on the driven nets, read from the netlist's capacitors; an rc piece counts as its net."""
+    return sum(value for a, b, value in spice.capacitors(text) if {spice.net_of(a), spice.net_of(b)} & driven)
+
+
+def plate_power(corner, record):
+    """What the model charges for the bootstrap capacitors' bottom plates, in W; the kit's MIM model has no bottom
+    plate, so the prediction leaves this out and takes the plates from the netlist's capacitance instead."""
+    side = record["bootstrap"]["side_um"]
+    return (len(record["boost"]) * corner.fclk * corner.boost["scale"] * corner.vdd ** 2
+            * corner.plate * side * side)
 
 
 def errors(predicted, simulated):
@@ -233,19 +291,21 @@ def errors(predicted, simulated):
     return found
 
 
-def model(told, record):
-    """The sizing's prediction at this corner, with the netlist's wiring on the driven nets, against tran on it."""
+def model(told, record, schematic, corners_folder):
+    """The sizing's prediction at this corner, with the netlist's capacitance on the driven nets, against tran on it."""
     text = read(told["netlist"], "netlist")
     read(told["header"], "header")
     if told["corner"] not in record.get("predictions", {}):
         raise BenchError(f"the sizing record holds no prediction at {told['corner']}")
     prediction = record["predictions"][told["corner"]]
+    corner = pump.load_corners([told["corner"]], corners_folder)[0]
+    plates = plate_power(corner, record) * 1e6
     deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
                       f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"
     log = spice.batch(told["dir"], deck, BENCH_MINUTES, log_name="bench.log")
     values = spice.measures(log, ["iout_ua", "pin_uw", "pout_uw", "pdrv_uw"])
-    wire = wiring(text) * told["vdd"] ** 2 * told["fclk"] * 1e6
+    wire = wiring(text, driven_nets(read(schematic, "schematic"))) * told["vdd"] ** 2 * told["fclk"] * 1e6
     predicted = {"iout": prediction["iout_ua"], "psw": prediction["psw_uw"] + prediction["pleak_uw"],
-                 "pdrv": prediction["pdrv_uw"] + wire}
+                 "pdrv": prediction["pdrv_uw"] - plates + wire}
     simulated = {"iout": values["iout_ua"], "psw": values["pin_uw"] - values["pout_uw"], "pdrv": values["pdrv_uw"]}
-    return predicted, simulated, errors(predicted, simulated), wire
+    return predicted, simulated, errors(predicted, simulated), {"wiring": wire, "plates": plates}

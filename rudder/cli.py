@@ -173,6 +173,28 @@ def settle(args):
     return 0
 
 
+def fringe(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import fringe as study, spec
+
+    known = {corner.name: corner for corner in spec.corners(args.limits)}
+    unknown = [name for name in args.corner if name not in known]
+    if unknown:
+        raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
+    out = Path(args.out)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = dict(zip(args.corner, pool.map(lambda name: study.run(args.netlist, known[name], out / name),
+                                                 args.corner)))
+    print(f"tran bench on {args.netlist}, as extracted and without the capacitors between the flying capacitors' plates")
+    print(f"  {'corner':<9}{'netlist':<11}{'removed (fF)':>24}{'I_out (uA)':>12}{'P_in (uW)':>11}{'P_drv (uW)':>12}{'eff (%)':>9}")
+    for name, (figures, removed) in results.items():
+        taken = " ".join(f"{value * 1e15:.1f}" for value in removed.values())
+        for kind, values in figures.items():
+            print(f"  {name:<9}{kind:<11}{taken if kind == 'stand-in' else '':>24}{values['iout_ua']:12.4f}"
+                  f"{values['pin_uw']:11.4f}{values['pdrv_uw']:12.4f}{values['eff_pct']:9.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -228,6 +250,14 @@ def main(argv=None):
     command.add_argument("--out", default="build/settle")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.set_defaults(run=settle)
+
+    command = sub.add_parser("fringe", help="tran on the extracted pump without the plate-to-plate capacitors of the flying capacitors")
+    command.add_argument("--corner", action="append", required=True, help="a corner of the specification (repeat)")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--netlist", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--out", default="build/fringe")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(run=fringe)
 
     command = sub.add_parser("report", help="the sizing's predictions beside tran on the schematic at the reference corner")
     command.add_argument("--record", default="build/size/tree_pump.json")

@@ -5,7 +5,6 @@ import subprocess
 from .spice import NUMBER
 
 FIGURES = ("iout_ua", "pin_uw", "pout_uw", "pdrv_uw", "eff_pct")
-LIMIT_PCT = 20.0
 
 
 class ReportError(ValueError):
@@ -40,23 +39,21 @@ def run_tran(config, corner):
     return simulated(done.stdout, corner)
 
 
-def compare(predicted, measured, limit=LIMIT_PCT):
-    """Rows of (figure, predicted, simulated, error in %, over the limit)."""
+def compare(predicted, measured):
+    """Rows of (figure, predicted, simulated, signed error in % of the simulated figure)."""
     rows = []
     for name in FIGURES:
         if name not in predicted:
             raise ReportError(f"the prediction lacks {name}")
         if measured[name] == 0:
             raise ReportError(f"the simulated {name} is zero, so no relative error exists")
-        error = 100 * (predicted[name] - measured[name]) / abs(measured[name])
-        rows.append((name, predicted[name], measured[name], error, abs(error) > limit))
+        rows.append((name, predicted[name], measured[name], 100 * (predicted[name] - measured[name]) / abs(measured[name])))
     return rows
 
 
-def table(rows, corner, limit=LIMIT_PCT):
+def table(rows, corner):
+    """The rows as text; the model rows of the specification are judged by signoff's model bench, not here."""
     lines = [f"tree_pump at {corner}: the tool's prediction against tran on the schematic",
              f"{'figure':<10}{'tool':>10}{'tran':>10}{'error (%)':>11}"]
-    lines += [f"{name:<10}{tool:>10.3f}{tran:>10.3f}{error:>+11.1f}" for name, tool, tran, error, _over in rows]
-    over = [name for name, *_rest, flagged in rows if flagged]
-    lines.append(f"disagreements over {limit:g}%: {', '.join(over) if over else 'none'}")
+    lines += [f"{name:<10}{tool:>10.3f}{tran:>10.3f}{error:>+11.1f}" for name, tool, tran, error in rows]
     return "\n".join(lines)

@@ -40,10 +40,31 @@ def test_efficiency_against_hand_calculation():
 
 
 def test_wiring_counts_only_capacitors_on_driven_nets():
-    text = "Cw0 gS1 VSS 1e-15\nCw1 c1t VSS 5e-15\nCw2 A c3t 2e-15\nCw3 VO VPH 7e-15\n"
-    assert benches.wiring(text) == pytest.approx(3e-15)
+    driven = {"gs1", "bs2", "a"}
+    text = ("Cw0 gS1__a_1_2t0 VSS 1e-15\nCw1 c1t VSS 5e-15\nCw2 A c3t 2e-15\nCw3 VO VPH 7e-15\n"
+            "Cw4 a_100_200# VSS 4e-15\nCw5 VSUBS c1b 8e-15\nCw6 bs2 VSUBS 3e-15\n")
+    assert benches.wiring(text, driven) == pytest.approx(6e-15)
     with pytest.raises(spice.SimulationError, match="unreadable capacitor"):
-        benches.wiring("Cw0 gS1 VSS 1f2\n")
+        benches.wiring("Cw0 gS1 VSS 1f2\n", driven)
+
+
+def test_driven_nets_are_the_ones_that_driver_transistors_charge(feasibility_netlist):
+    driven = benches.driven_nets(feasibility_netlist)
+    assert {"a", "b", "an", "bn", "bs2", "bs2_1", "bs6", "gs1", "gs10", "s1_1", "xnol_clkb", "xnol_a0",
+            "xnol_xnora_m"} <= driven
+    assert not driven & {"vph", "vo", "vdrv", "clk", "vss", "c1t", "c3b", "g2", "g6", "0", "vsubs"}
+    with pytest.raises(benches.BenchError, match="no subcircuit tree_pump"):
+        benches.driven_nets("* nothing\n")
+    with pytest.raises(benches.BenchError, match="names no subcircuit or device"):
+        benches.driven_nets(feasibility_netlist.replace("rp_nol\n", "rp_nolx\n", 1))
+
+
+def test_plate_power_against_hand_calculation():
+    # two 10 um plates at 20 aF/um2 swung by 1.2 V at 5 MHz, model scale 0.9
+    class Corner:
+        fclk, vdd, plate, boost = 5e6, 1.2, 20e-18, {"scale": 0.9}
+    record = {"bootstrap": {"side_um": 10.0}, "boost": {"g2": {}, "g6": {}}}
+    assert benches.plate_power(Corner, record) == pytest.approx(2 * 5e6 * 0.9 * 1.44 * 20e-18 * 100)
 
 
 @pytest.fixture(scope="module")
@@ -93,7 +114,7 @@ def sweep(tmp_path, feasibility_netlist):
 def test_garbled_ngspice_output_of_the_sweep_fails(monkeypatch, sweep):
     told, record = sweep
     monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "w0iout_ua = 1.2e+01\nw0pin_uw = garbled\n")
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="w0pin_uw is not a number"):
         benches.wsweep(told, record, ROOT / "build" / "fit", LIMITS)
 
 
@@ -117,17 +138,63 @@ def test_sweep_runs_each_pump_alone_in_its_own_folder(monkeypatch, sweep):
     assert results["sized"] == (pytest.approx(9.0), pytest.approx(50.0))
 
 
+def test_model_without_a_prediction_at_the_corner_fails(sweep):
+    told, record = sweep
+    record = dict(record, predictions={"ff_hot": {}})
+    with pytest.raises(benches.BenchError, match="no prediction at tt"):
+        benches.model(told, record, told["netlist"], ROOT / "build" / "fit")
+
+
+def test_garbled_ngspice_output_of_the_model_bench_fails(monkeypatch, sweep):
+    told, record = sweep
+    (Path(told["dir"]) / "schematic.spice").write_text(Path(told["netlist"]).read_text())
+    record = record | {"predictions": {"tt": {"iout_ua": 10.0, "psw_uw": 4.0, "pleak_uw": 0.0, "pdrv_uw": 2.0}}}
+    monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "iout_ua = 1.1e+01\npin_uw = 17.7\npout_uw = 1.3.1\n")
+    with pytest.raises(spice.SimulationError, match="pout_uw is not a number"):
+        benches.model(told, record, Path(told["dir"]) / "schematic.spice", ROOT / "build" / "fit")
+
+
 def test_bench_outside_signoff_is_refused(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(benches.BenchError, match="not set"):
         benches.environment()
 
 
-def test_leak_is_positive_when_current_flows_back_from_the_store(tmp_path):
-    # 1 Gohm from VO to ground draws 1.2 nA out of the store in either clock state
+def stretch(tmp_path, case, **params):
+    """The stretch deck at tt on a made-up pump from tests/cases/benches, with the pump's own parameters."""
     corner = spec.corner("tt", LIMITS)
-    body = (CASES / "benches" / "resistor_pump.spice").read_text()
+    body = (CASES / "benches" / case).read_text()
+    body += "".join(f".param {name}={value:g}\n" for name, value in params.items())
     body += f".param vdd={corner.vdd:g} vph={corner.vph:g} fclk={corner.fclk:g}\n"
     body += "\n".join((ROOT / "benches" / "stretch.sp").read_text().splitlines()[1:])
-    log = spice.run(tmp_path / "leak", "leak on a resistor", corner, body.replace(".end\n", ""))
+    return spice.run(tmp_path / "stretch", f"stretch on {case}", corner, body.replace(".end\n", ""))
+
+
+def test_leak_is_positive_when_current_flows_back_from_the_store(tmp_path):
+    # 1 Gohm from VO to ground draws 1.2 nA out of the store in either clock state
+    log = stretch(tmp_path, "resistor_pump.spice")
     assert spice.measures(log, ["leak_na"])["leak_na"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [((4.0, 1.0), (1.0, 5.0)), ((1.0, 5.0), (4.0, 1.0))])
+def test_leak_is_the_larger_clock_state_of_both_rails_together(tmp_path, low, high):
+    # states sum to 5 and 6 nA; V_o alone would give 4 and the larger of each rail 9
+    log = stretch(tmp_path, "clocked_leak_pump.spice", leak_low_o=low[0], leak_low_drv=low[1],
+                  leak_high_o=high[0], leak_high_drv=high[1])
+    assert spice.measures(log, ["leak_na"])["leak_na"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_current_ratio_against_hand_calculation(tmp_path):
+    # 0.9 uA less 66.67 fF at 1.2 V: 0.5 uA at 5 MHz and 0.1 uA at 10 MHz
+    log = stretch(tmp_path, "switched_pump.spice", source_ua=0.9, fly_ff=200 / 3)
+    assert spice.measures(log, ["iout_ratio_10m"])["iout_ratio_10m"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_current_ratio_has_no_figure_when_the_current_at_the_clock_is_negative(tmp_path):
+    # -0.5 against -0.1 uA would read 5.0 and pass the row
+    log = stretch(tmp_path, "switched_pump.spice", source_ua=0.3, fly_ff=200 / 3)
+    assert "no iout_ratio_10m" in log
+    with pytest.raises(spice.SimulationError, match="0 times"):
+        spice.measures(log, ["iout_ratio_10m"])
+    assert spice.measures(log, ["iout_5", "iout_10"]) == {"iout_5": pytest.approx(-0.1e-6, rel=0.02),
+                                                          "iout_10": pytest.approx(-0.5e-6, rel=0.02)}

@@ -203,13 +203,18 @@ def test_report_reads_the_tran_line():
         report.simulated(text.replace(", eff_pct=67.788", ""), "tt")
 
 
-def test_report_flags_an_error_just_over_20_percent_of_either_sign():
-    measured = {name: 10.0 for name in report.FIGURES}
-    predicted = dict(measured, iout_ua=12.01, pdrv_uw=7.99, pin_uw=11.99)
-    rows = {name: (error, over) for name, _tool, _tran, error, over in report.compare(predicted, measured)}
-    assert rows["iout_ua"] == (pytest.approx(20.1), True)
-    assert rows["pdrv_uw"] == (pytest.approx(-20.1), True)
-    assert rows["pin_uw"] == (pytest.approx(19.9), False)
+def test_report_errors_against_hand_calculation():
+    # a factor of 2 either way and a swapped sign each show
+    measured = {name: 10.0 for name in report.FIGURES} | {"pdrv_uw": -10.0}
+    predicted = dict(measured, iout_ua=20.0, pin_uw=5.0, pdrv_uw=10.0)
+    rows = {name: error for name, _tool, _tran, error in report.compare(predicted, measured)}
+    assert rows == {"iout_ua": pytest.approx(100.0), "pin_uw": pytest.approx(-50.0), "pout_uw": 0.0,
+                    "pdrv_uw": pytest.approx(200.0), "eff_pct": 0.0}
+    assert "verdict" not in report.table(report.compare(predicted, measured), "tt")
+    with pytest.raises(report.ReportError, match="lacks eff_pct"):
+        report.compare({name: 1.0 for name in report.FIGURES[:-1]}, measured)
+    with pytest.raises(report.ReportError, match="zero"):
+        report.compare(measured, dict(measured, pout_uw=0.0))
 
 
 def test_thesis_figures_against_hand_calculation():
