@@ -6,7 +6,7 @@ The sizing tool takes every device constant from ngspice. ``make fit`` (``rudder
 Triode fit
 ----------
 
-One finger of each switch device is simulated as the layout draws it, with ``ad``, ``as``, ``pd`` and ``ps`` from the transistor template: nfet_01v8_lvt 1 um and pfet_01v8 2 um wide, both 0.15 um long. DC sweeps of V_gs in 10 mV steps run from 0 to V_ph + V_o (1.6 V), the highest drive of a bootstrapped gate or of the pfet's source, at V_ds of 20, 50 and 80 mV and source-body bias of 0, 0.4 and 0.8 V. The pfet is swept in its own polarity.
+One finger of each switch device is simulated as the layout draws it, with ``ad``, ``as``, ``pd`` and ``ps`` from the finger geometry of ``rudder.kit``, which the transistor template also draws: nfet_01v8_lvt 1 um and pfet_01v8 2 um wide, both 0.15 um long. DC sweeps of V_gs in 10 mV steps run from 0 to V_ph + V_o (1.6 V), the highest drive of a bootstrapped gate or of the pfet's source, at V_ds of 20, 50 and 80 mV and source-body bias of 0, 0.4 and 0.8 V. The pfet is swept in its own polarity.
 
 The fit is eq. 5.3 of Micro Scale Energy Harvesting for Ultra-Low Power Systems (section 5.4.2) with a linear body effect:
 

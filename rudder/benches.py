@@ -2,11 +2,15 @@ import os
 import re
 from pathlib import Path
 
-from . import circuits, netlist, pump, spec, spice
+from . import circuits, netlist, spec, spice
+from .loss import chain_scales
+from .optimise import UNIFORM, fingers
+from .record import chain_input, load_corners
+from .topology import SWITCHES
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAN = ROOT / "benches" / "tran.sp"
-VARIANTS = ("sized",) + pump.UNIFORM
+VARIANTS = ("sized",) + UNIFORM
 # a command bench keeps the spice init that signoff gives it and writes none of its own
 BENCH_MINUTES = 60
 # nets that no inverter drives; every other net of the pump is charged from VDRV
@@ -73,14 +77,14 @@ def uniform(text, record, corner, width, name):
     a flat extracted netlist with the schematic's net names both serve.
     """
     _before, body, _after = pump_subckt(text)
-    gates = {record["switches"][switch]["gate"].lower(): switch for switch in pump.SWITCHES}
-    chained = {switch for switch in pump.SWITCHES if pump.SWITCHES[switch][4] is not None}
+    gates = {record["switches"][switch]["gate"].lower(): switch for switch in SWITCHES}
+    chained = {switch.name for switch in SWITCHES.values() if switch.load is not None}
     driven = {}
     for switch in chained:
         scales = record["switches"][switch]["chain"] or []
         for net in [f"{switch.lower()}_{k}" for k in range(1, len(scales))] + [record["switches"][switch]["gate"].lower()]:
             driven[net] = switch
-    kept, found = [], {switch: 0 for switch in pump.SWITCHES}
+    kept, found = [], {switch: 0 for switch in SWITCHES}
     for line in body:
         words = line.split()
         nodes = _transistor(words)
@@ -99,15 +103,15 @@ def uniform(text, record, corner, width, name):
     if missing:
         raise BenchError(f"the netlist has no fingers of {', '.join(missing)}")
     new, scales_used = [], set()
-    for switch in pump.SWITCHES:
-        device, phase, nodes, _group, kind = pump.SWITCHES[switch]
-        entry = record["switches"][switch]
-        finger, number = pump.fingers(width, device)
-        new += circuits.mos(f"M{switch}", nodes[0], entry["gate"], nodes[1], entry["body"], device, finger, nf=number)
-        if kind is not None:
-            scales = pump.chain_scales(corner, kind, finger * number)
+    for switch in SWITCHES.values():
+        entry = record["switches"][switch.name]
+        finger, number = fingers(width, switch.device)
+        new += circuits.mos(f"M{switch.name}", switch.drain, entry["gate"], switch.source, entry["body"], switch.device,
+                            finger, nf=number)
+        if switch.load is not None:
+            scales = chain_scales(corner, switch.load, finger * number)
             scales_used |= set(scales)
-            new += netlist._driver(switch, scales, pump.chain_input(phase, scales, device), entry["gate"])
+            new += netlist._driver(switch.name, scales, chain_input(switch.phase, scales, switch.device), entry["gate"])
     lines = [f".subckt {name} {' '.join(netlist.PORTS)}", *_connected(kept + new), ".ends"]
     return lines, scales_used
 
@@ -140,7 +144,7 @@ def defined(text):
 def variants_text(text, record, corner):
     """The given netlist, then each uniform pump derived from it, with any inverter that they add."""
     extra, used = [], set()
-    for width in pump.UNIFORM:
+    for width in UNIFORM:
         lines, scales = uniform(text, record, corner, width, variant_name(width))
         extra += lines
         used |= scales
@@ -200,7 +204,7 @@ def wsweep(told, record, corners_folder, limits):
     """
     text = read(told["netlist"], "netlist")
     read(told["header"], "header")
-    reference = pump.load_corners([record["reference_corner"]], corners_folder)[0]
+    reference = load_corners([record["reference_corner"]], corners_folder)[0]
     folder = Path(told["dir"])
     (folder / "variants.spice").write_text(variants_text(text, record, reference))
     results = {}

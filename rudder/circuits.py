@@ -1,5 +1,4 @@
-from .layout.tech import DEVICES, ParameterError
-from .layout.templates import diffusion
+from .kit import DEVICES, ParameterError, diffusion
 
 MODEL = "sky130_fd_pr__{}"
 MIM = MODEL.format("cap_mim_m3_1")

@@ -78,16 +78,16 @@ GATE_FLOOR = 1.4
 
 
 def size(args):
-    from . import fit as fitting, pump, spec
+    from . import fit as fitting, optimise, record, spec
 
     names = [corner.name for corner in spec.corners(args.limits)]
     floor = spec.limit("iout", "min", args.limits)
     max_gap = spec.limit("wsweep", "max", args.limits) - GAP_MARGIN
-    corners = pump.load_corners(names, args.fits)
-    design, log = pump.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
-    record = pump.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)
-    fitting.write_json(Path(args.out), record)
-    print(pump.table(record))
+    corners = record.load_corners(names, args.fits)
+    design, log = optimise.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
+    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)
+    fitting.write_json(Path(args.out), sizing)
+    print(record.table(sizing))
     return 0
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuits, fit, spice
-from .layout.tech import DEVICES, ParameterError
+from .kit import DEVICES, ParameterError
 
 RISE = 100e-12
 DEAD = 2e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuits, spice
-from .layout.tech import ParameterError
+from .kit import ParameterError
 
 # the switches' own finger widths, so the fit sees their narrow-width effects
 FINGER = {"nfet_01v8_lvt": 1.0, "pfet_01v8": 2.0}

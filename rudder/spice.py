@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .layout.tech import kit_path
+from .kit import kit_path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 MINUTES = 30

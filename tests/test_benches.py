@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from rudder import benches, netlist, pump, spec, spice
+from rudder import benches, netlist, spec, spice
+from rudder.record import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -53,7 +54,7 @@ def feasibility_netlist():
 
 def test_uniform_pump_has_every_switch_at_one_width(feasibility_netlist):
     record = netlist.load(CASES / "size" / "feasibility.json")
-    corner = pump.load_corners(["tt"], ROOT / "build" / "fit")[0]
+    corner = load_corners(["tt"], ROOT / "build" / "fit")[0]
     lines, _scales = benches.uniform(feasibility_netlist, record, corner, 2.0, "tree_pump_u2")
     fingers = [line for line in lines if line.startswith("XMS")]
     # ten switches of two 1 um fingers, S10 of one 2 um finger, S11 and S12 kept at 0.42 um
@@ -71,7 +72,7 @@ def test_missing_or_garbled_netlist_is_refused(feasibility_netlist):
     with pytest.raises(benches.BenchError, match="no .ends"):
         benches.pump_subckt(feasibility_netlist.split(".subckt tree_pump")[0] + ".subckt tree_pump VPH VO VDRV CLK VSS\n")
     record = netlist.load(CASES / "size" / "feasibility.json")
-    corner = pump.load_corners(["tt"], ROOT / "build" / "fit")[0]
+    corner = load_corners(["tt"], ROOT / "build" / "fit")[0]
     gutted = "\n".join(line for line in feasibility_netlist.splitlines() if not line.startswith("XMS9_"))
     with pytest.raises(benches.BenchError, match="no fingers of S9"):
         benches.uniform(gutted, record, corner, 2.0, "tree_pump_u2")

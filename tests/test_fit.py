@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from rudder import circuits, cli, energy, fit, spec, spice
-from rudder.layout.tech import KitError, ParameterError
-from rudder.layout.templates import diffusion
+from rudder.kit import KitError, ParameterError, diffusion
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

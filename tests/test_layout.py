@@ -4,9 +4,9 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
+from rudder.kit import KitError, ParameterError, kit_path
 from rudder.layout import cells, export, templates
 from rudder.layout.assemble import Block, Channel, RouteError, via_shapes
-from rudder.layout.tech import KitError, ParameterError, kit_path
 
 ROOT = Path(__file__).resolve().parents[1]
 

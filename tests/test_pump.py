@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder import energy, pump, report, spec
+from rudder import energy, loss, optimise, record, report, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,27 +36,27 @@ def hand_corner():
             spent = O * O * (c_bs * c_x / (c_bs + c_x) + 2e-17 * side * side) + 3 * 1.5e-15 + 1.5e-15 + 0.42 * 1.5e-15
             e["bootstrap"].append({"side_um": side, "mid_um": mid, "energy": spent, "gate_high": high,
                                    "gate_low": P, "gate_peak": high + 0.05})
-    return pump.Corner(fit_record, e)
+    return loss.Corner(fit_record, e)
 
 
 FEASIBLE = {"front_top": 4.0, "rail": 4.0, "front_bottom": 4.0, "mid": 4.0, "back_rail": 4.0, "back_out": 4.0}
 
 
 def test_eq_5_2_gives_10_ua_for_15_pf_at_5_mhz():
-    assert pump.output_current(4 * 0.4 - 1.2, pump.slow_resistance(15e-12, 5e6), 0.0) == pytest.approx(10e-6)
+    assert loss.output_current(4 * 0.4 - 1.2, loss.slow_resistance(15e-12, 5e6), 0.0) == pytest.approx(10e-6)
 
 
 def test_fast_resistance_is_twice_the_sum_for_unit_multipliers():
-    assert pump.fast_resistance([100.0, 200.0]) == pytest.approx(600.0)
-    assert pump.fast_resistance([100.0], [2.0]) == pytest.approx(800.0)
+    assert loss.fast_resistance([100.0, 200.0]) == pytest.approx(600.0)
+    assert loss.fast_resistance([100.0], [2.0]) == pytest.approx(800.0)
 
 
 def test_on_resistance_against_hand_calculation():
     # 4 um at 0.15 um, 0.7 V of overdrive: 1/(2e-4 * 26.67 * 0.7) = 267.9 ohm; gate and level swapped gives none
     entry = device(2e-4, 0.5, 0.1)
-    assert pump.resistance(entry, 4.0, 1.2, 0.0, 0.0) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.7))
-    assert pump.resistance(entry, 4.0, 1.2, 0.4, 0.4) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.26))
-    assert pump.resistance(entry, 4.0, 0.0, 1.2, 0.0) == math.inf
+    assert loss.resistance(entry, 4.0, 1.2, 0.0, 0.0) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.7))
+    assert loss.resistance(entry, 4.0, 1.2, 0.4, 0.4) == pytest.approx(1 / (2e-4 * 4 / 0.15 * 0.26))
+    assert loss.resistance(entry, 4.0, 0.0, 1.2, 0.0) == math.inf
 
 
 def hand_figures(units=24, side=10.0):
@@ -84,7 +84,7 @@ def hand_figures(units=24, side=10.0):
 
 
 def test_loss_model_against_hand_calculation():
-    result = pump.evaluate(pump.Design(FEASIBLE, 24, 10.0), hand_corner())
+    result = loss.evaluate(loss.Design(FEASIBLE, 24, 10.0), hand_corner())
     hand = hand_figures()
     for name, value in hand.items():
         assert result[name] == pytest.approx(value, rel=1e-6), name
@@ -93,35 +93,35 @@ def test_loss_model_against_hand_calculation():
 def test_balance_widths_follow_the_square_root_rule():
     # rail and front_bottom carry the same driver energy per um, so their balance widths stand as the square
     # root of their resistance-widths: sqrt(0.26/0.7) = 0.609 of each other
-    widths, _side = pump.balance(pump.Design(FEASIBLE, 24, 10.0), hand_corner())
+    widths, _side = optimise.balance(loss.Design(FEASIBLE, 24, 10.0), hand_corner())
     assert widths["rail"] / widths["front_bottom"] == pytest.approx(math.sqrt(0.26 / 0.7), rel=0.02)
 
 
 def test_chain_for_a_load_just_past_fanout_three():
     corner = hand_corner()
     # an x1 stage drives 3 x 1.833 fJ at fanout 3, that is a 3.667 um gate
-    assert pump.chain_scales(corner, "n0", 3.66) == [1]
-    assert pump.chain_scales(corner, "n0", 3.67) == [1, 3]
+    assert loss.chain_scales(corner, "n0", 3.66) == [1]
+    assert loss.chain_scales(corner, "n0", 3.67) == [1, 3]
 
 
 @pytest.mark.parametrize("phase, scales, device, net", [("A", [1, 3], "nfet_01v8_lvt", "A"), ("A", [1], "nfet_01v8_lvt", "AN"),
                                                          ("B", [1, 3], "pfet_01v8", "BN"), ("B", [1], "pfet_01v8", "B")])
 def test_chain_input_keeps_the_switch_on_in_its_phase(phase, scales, device, net):
-    assert pump.chain_input(phase, scales, device) == net
+    assert record.chain_input(phase, scales, device) == net
 
 
 def test_width_just_under_the_model_minimum_is_refused():
-    with pytest.raises(pump.SizingError, match="under the model minimum"):
-        pump.fingers(0.415, "nfet_01v8_lvt")
-    assert pump.fingers(0.42, "nfet_01v8_lvt") == (0.42, 1)
-    assert pump.Design(FEASIBLE, 24, 10.0).cut("S9").switch_width("S9") == 0.42
+    with pytest.raises(loss.SizingError, match="under the model minimum"):
+        optimise.fingers(0.415, "nfet_01v8_lvt")
+    assert optimise.fingers(0.42, "nfet_01v8_lvt") == (0.42, 1)
+    assert loss.Design(FEASIBLE, 24, 10.0).cut("S9").switch_width("S9") == 0.42
 
 
 def test_side_just_reaches_the_gate_floor():
     corner = hand_corner()
-    side = pump.choose_side(8.0, [corner], 1.4)
-    assert pump.gate_high(corner, side, 8.0) >= 1.4
-    assert pump.gate_high(corner, side - pump.SIDE_STEP, 8.0) < 1.4
+    side = optimise.choose_side(8.0, [corner], 1.4)
+    assert loss.gate_high(corner, side, 8.0) >= 1.4
+    assert loss.gate_high(corner, side - optimise.SIDE_STEP, 8.0) < 1.4
 
 
 OWN = dict(FEASIBLE, mid=8.0)
@@ -137,51 +137,51 @@ def fake_evaluate(table):
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
 def test_gap_takes_the_best_uniform_pump_in_either_order(order, monkeypatch):
-    table = {width: (9.0, 50.0) for width in pump.UNIFORM}
+    table = {width: (9.0, 50.0) for width in optimise.UNIFORM}
     table[order[0]], table[order[1]] = (9.0, 60.0), (9.0, 55.0)
     table["own"] = (10.0, 58.0)
-    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
-    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(2.0)
+    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(2.0)
 
 
 def test_gap_counts_a_uniform_pump_just_over_the_floor_and_not_one_just_under(monkeypatch):
-    table = {width: (7.0, 50.0) for width in pump.UNIFORM}
+    table = {width: (7.0, 50.0) for width in optimise.UNIFORM}
     table[1.0], table[2.0], table["own"] = (7.99, 70.0), (8.01, 62.0), (10.0, 58.0)
-    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
-    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(4.0)
+    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(4.0)
 
 
 def test_gap_is_none_when_no_uniform_pump_meets_the_floor(monkeypatch):
-    table = {width: (7.9, 70.0) for width in pump.UNIFORM}
+    table = {width: (7.9, 70.0) for width in optimise.UNIFORM}
     table["own"] = (10.0, 58.0)
-    monkeypatch.setattr(pump, "evaluate", fake_evaluate(table))
-    assert pump.gap(pump.Design(OWN, 24, 10.0), None, 8.0) is None
+    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) is None
 
 
 @pytest.mark.parametrize("low, high", [("S9", "S10"), ("S10", "S9")])
 def test_widest_miss_in_either_order(low, high):
     tenths = {"tt": {"S6": 9.0, low: 8.5, high: 8.9}, "ss_cold": {"S6": 7.5, low: 6.0, high: 7.0}}
-    assert pump.widest_miss(tenths) == low
+    assert optimise.widest_miss(tenths) == low
 
 
 @pytest.mark.parametrize("slow", ["one", "two"])
 def test_binding_corner_in_either_order(slow, monkeypatch):
-    monkeypatch.setattr(pump, "evaluate", lambda design, corner, discrete=True: {"iout_ua": 8.5 if corner == slow else 9.5})
-    assert pump.binding_corner(None, ["one", "two"]) == slow
+    monkeypatch.setattr(optimise, "evaluate", lambda design, corner, discrete=True: {"iout_ua": 8.5 if corner == slow else 9.5})
+    assert optimise.binding_corner(None, ["one", "two"]) == slow
 
 
 def test_missing_or_garbled_fit_files_fail(tmp_path):
     with pytest.raises(Exception, match="no fit file"):
-        pump.load_corners(["tt"], tmp_path)
+        record.load_corners(["tt"], tmp_path)
     (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
-    with pytest.raises(pump.SizingError, match="no energy file"):
-        pump.load_corners(["tt"], tmp_path)
+    with pytest.raises(loss.SizingError, match="no energy file"):
+        record.load_corners(["tt"], tmp_path)
     (tmp_path / "tt.energy.json").write_text('{"stage": 1e-15,')
-    with pytest.raises(pump.SizingError, match="not valid JSON"):
-        pump.load_corners(["tt"], tmp_path)
+    with pytest.raises(loss.SizingError, match="not valid JSON"):
+        record.load_corners(["tt"], tmp_path)
     (tmp_path / "tt.energy.json").write_text('{"stage": 1e-15}')
-    with pytest.raises(pump.SizingError, match="lacks"):
-        pump.load_corners(["tt"], tmp_path)
+    with pytest.raises(loss.SizingError, match="lacks"):
+        record.load_corners(["tt"], tmp_path)
 
 
 def test_specification_without_the_current_row_fails():
@@ -215,6 +215,6 @@ def test_report_flags_an_error_just_over_20_percent_of_either_sign():
 def test_thesis_figures_against_hand_calculation():
     # eq. 5.12: 5/2 C_ox W L V_o^2 F over ten 4 um switches at 7.5 fF/um2
     corner = hand_corner()
-    design = pump.Design(FEASIBLE, 24, 10.0)
-    figures = pump.thesis_figures(design, corner, pump.evaluate(design, corner))
+    design = loss.Design(FEASIBLE, 24, 10.0)
+    figures = record.thesis_figures(design, corner, loss.evaluate(design, corner))
     assert figures["eq_5_12_uw"] == pytest.approx(10 * 2.5 * 7.5e-3 * 4e-6 * 0.15e-6 * O * O * F * 1e6)

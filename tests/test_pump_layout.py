@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from rudder import netlist
+from rudder import netlist, topology
 from rudder.layout import export, pump
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell(built):
         for shape in top.shapes(layout.layer(*label)).each():
             point = shape.text.trans.disp
             found.setdefault(shape.text.string, []).append(not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty())
-    for net in (*netlist.PORTS, *pump.BENCH_NETS):
+    for net in (*topology.PORTS, *topology.BENCH_NETS):
         assert found.get(net) and all(found[net]), net
 
 

@@ -1,12 +1,15 @@
 import numpy as np
 import laygo2.object as lo
 
+from ..kit import PITCH_X, PITCH_Y, kit_path
 from . import export
-from .tech import RULES as R, kit_path
-from .templates import CUTS, PITCH_X, PITCH_Y, STACK, via3_array
+from .tech import RULES as R
+from .templates import CUTS, STACK, via3_array
 
 TRACK = 2 * PITCH_Y  # met3 track pitch
-WIRE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+WIRE = {metal: R[f"{metal}_width"] for metal in ("met1", "met2", "met3", "met4")}
+# half the met3 pad of a via2, which a track's end must cover
+PAD_REACH = R["via2"] // 2 + R["met3_via2"]
 POWER = 300  # a switch terminal's met2 drop, which still clears a drop one track away
 WIDE_SPACE = 400  # between wide met3 tracks, over the least spacing
 SPACE = {"mcon": R["mcon_space"], "via1": R["via1_space"], "via2": R["via2_space"], "via3": R["via3_space"]}
@@ -185,7 +188,7 @@ class Channel:
         self.spans[net] = (min(old[0], low), max(old[1], high))
 
     def finish(self):
-        reach = max(165, self.wire // 2)
+        reach = max(PAD_REACH, self.wire // 2)
         for net, (low, high) in self.spans.items():
             # a track with one drop still meets the met3 area rule
             short = max(0, R["met3_area"] // self.wire + 20 - (high - low + 2 * reach))

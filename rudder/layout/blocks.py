@@ -1,11 +1,16 @@
 import numpy as np
 
 from ..circuits import DELAY_L, UNIT_N, UNIT_P
+from ..kit import PITCH_X, PITCH_Y
 from . import cells, export
 from .assemble import RouteError, center_y, on_track
-from .templates import PITCH_X, PITCH_Y, mos_geometry
+from .tech import RULES as R
+from .templates import BAR, BAR_END, TAP_INSET, mos_geometry
 
 GAP = 2 * PITCH_X  # between cells of a row, so their implants keep their spacing
+# a row's rails and well start where those of its first cell's taps do
+RAIL_INSET = PITCH_X // 2 - BAR_END
+WELL_OVERHANG = R["nwell_ntap"] - TAP_INSET
 NOL_NETS = ["CLK", "CLKB", "A0", "A1", "AD", "B0", "B1", "BD", "AN", "A", "BN", "B"]
 # instance, cell kind, {pin: net}, in the order of the row
 NOL_ROW = [
@@ -57,21 +62,21 @@ def logic_row(block, channel, entries, x0, y0, kit="sky130A"):
                 channel.drop(net, (box[0] + box[2]) // 2, box[1], "met2")
             else:
                 # a gate bar: drop at its first track, over a source column and clear of the cell's output
-                channel.drop(net, on_track(box[0] + 145), center_y(box))
+                channel.drop(net, on_track(box[0] + BAR_END), center_y(box))
         x += cell_width(design) + GAP
     right = x - GAP
     # rails and one well across the whole row
     height = row_height(kit)
     for y in (PITCH_Y, height - PITCH_Y):
-        block.horizontal("met1", y0 + y, x0 + 85, right - 85, width=230)
+        block.horizontal("met1", y0 + y, x0 + RAIL_INSET, right - RAIL_INSET, width=BAR)
     wells = [np.asarray(xy) for layer, xy in export.shapes(made[entries[0][1]]) if layer[0] == "nwell"]
     low = min(box[:, 1].min() for box in wells)
     high = max(box[:, 1].max() for box in wells)
-    block.rect("nwell", x0 - 105, y0 + low, right + 105, y0 + high)
+    block.rect("nwell", x0 - WELL_OVERHANG, y0 + low, right + WELL_OVERHANG, y0 + high)
     return placed, right
 
 
 def cell_width(design):
-    """Width of a cell on the placement grid: its taps reach to 75 nm inside it."""
+    """Width of a cell on the placement grid: its taps reach to TAP_INSET inside it."""
     taps = [np.asarray(xy)[:, 0].max() for layer, xy in export.shapes(design) if layer[0] == "tap"]
-    return PITCH_X * -(-(max(taps) + 75) // PITCH_X)
+    return PITCH_X * -(-(max(taps) + TAP_INSET) // PITCH_X)

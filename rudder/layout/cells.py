@@ -2,11 +2,13 @@ import numpy as np
 import laygo2.object as lo
 
 from ..circuits import UNIT_N, UNIT_P
+from ..kit import PITCH_X, PITCH_Y, ParameterError, count, kit_path, nm
 from . import grids
-from .tech import RULES as R, ParameterError, count, kit_path, nm
-from .templates import PITCH_X, PITCH_Y, TEMPLATES, mim_geometry, mos_geometry, via3_array
+from .tech import RULES as R
+from .templates import BAR, BAR_END, TAP_INSET, TEMPLATES, mim_geometry, mos_geometry, via3_array
 
-NWELL_TAP = 385  # ntap half height plus the well's enclosure
+# n-well above an ntap's track: half the tap (its licon and the tap's enclosure) and the well's enclosure
+NWELL_TAP = R["licon"] // 2 + R["tap_licon"] + R["nwell_ntap"]
 
 
 class Cell:
@@ -78,7 +80,9 @@ def pmos_switch(name, w, nf, reach=0, kit="sky130A"):
     row = 2 + geometry["gate"] // PITCH_Y + 1
     well = cell.place("tap", {"kind": "ntap", "n": nf + 1}, mn=[0, row])
     x0, x1 = geometry["diff_x"]
-    cell.rect("nwell", x0 - 180, 2 * PITCH_Y + geometry["diff_y"][0] - 180, x1 + 180, (row + 1) * PITCH_Y + NWELL_TAP)
+    enclosure = R["nwell_pdiff"]
+    cell.rect("nwell", x0 - enclosure, 2 * PITCH_Y + geometry["diff_y"][0] - enclosure, x1 + enclosure,
+              (row + 1) * PITCH_Y + NWELL_TAP)
     _bars(cell, fet, ("D", "G", "S"), reach)
     _bars(cell, well, ("T",), reach)
     cell.pin("B", cell.design.pins["T"])
@@ -97,8 +101,9 @@ def _column_pair(cell, nparams, pparams, x=0):
     top = 2 + (ngeo["gate"] + pgeo["gate"]) // PITCH_Y
     pfet = cell.place("mos", pparams, mn=[mx, top], transform="MX")
     well = cell.place("tap", {"kind": "ntap", "n": width}, mn=[mx, top])
-    pdiff_low = top * PITCH_Y - pgeo["diff_y"][1] - 180
-    cell.rect("nwell", x + 75 - 180, pdiff_low, x + width * PITCH_X - 75 + 180, (top + 1) * PITCH_Y + NWELL_TAP)
+    pdiff_low = top * PITCH_Y - pgeo["diff_y"][1] - R["nwell_pdiff"]
+    reach = R["nwell_ntap"] - TAP_INSET
+    cell.rect("nwell", x - reach, pdiff_low, x + width * PITCH_X + reach, (top + 1) * PITCH_Y + NWELL_TAP)
     return {"tap": tap, "nfet": nfet, "pfet": pfet, "well": well, "ngeo": ngeo, "pgeo": pgeo, "top": top,
             "x": x, "width": width * PITCH_X}
 
@@ -118,8 +123,8 @@ def driver_inverter(name, scale, l=0.15, kit="sky130A"):
     parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": UNIT_N, "l": l, "nf": scale},
                          {"device": "pfet_01v8", "w": UNIT_P, "l": l, "nf": scale})
     source, drain = parts["ngeo"]["columns"][0], parts["ngeo"]["columns"][1]
-    cell.jumper("met1", parts["tap"].pins["T"], parts["nfet"].pins["S"], source - 145, source + 145)
-    cell.jumper("met1", parts["well"].pins["T"], parts["pfet"].pins["S"], source - 145, source + 145)
+    cell.jumper("met1", parts["tap"].pins["T"], parts["nfet"].pins["S"], source - BAR_END, source + BAR_END)
+    cell.jumper("met1", parts["well"].pins["T"], parts["pfet"].pins["S"], source - BAR_END, source + BAR_END)
 
     # output on met2 over the first drain column
     route = grids.routing("met2", "met1")
@@ -144,30 +149,33 @@ def nor2(name, kit="sky130A"):
     a = _column_pair(cell, nparams, pparams, 0)
     b = _column_pair(cell, nparams, pparams, a["width"] + 2 * PITCH_X)
     # rails and well run on across the gap between the columns
+    overlap = 300  # into each column's own rail
     for row in (1, a["top"] + 1):
-        cell.rect("met1", a["width"] - 300, row * PITCH_Y - 115, b["x"] + 300, row * PITCH_Y + 115)
-    pdiff_low = a["top"] * PITCH_Y - a["pgeo"]["diff_y"][1] - 180
-    cell.rect("nwell", 75 - 180, pdiff_low, b["x"] + b["width"] - 75 + 180, (a["top"] + 1) * PITCH_Y + NWELL_TAP)
+        cell.rect("met1", a["width"] - overlap, row * PITCH_Y - BAR // 2, b["x"] + overlap, row * PITCH_Y + BAR // 2)
+    pdiff_low = a["top"] * PITCH_Y - a["pgeo"]["diff_y"][1] - R["nwell_pdiff"]
+    reach = R["nwell_ntap"] - TAP_INSET
+    cell.rect("nwell", -reach, pdiff_low, b["x"] + b["width"] + reach, (a["top"] + 1) * PITCH_Y + NWELL_TAP)
     source_a, drain_a = a["x"] + a["ngeo"]["columns"][0], a["x"] + a["ngeo"]["columns"][1]
     source_b, drain_b = b["x"] + b["ngeo"]["columns"][0], b["x"] + b["ngeo"]["columns"][1]
-    cell.jumper("met1", a["tap"].pins["T"], a["nfet"].pins["S"], source_a - 145, source_a + 145)
-    cell.jumper("met1", b["tap"].pins["T"], b["nfet"].pins["S"], source_b - 145, source_b + 145)
-    cell.jumper("met1", a["well"].pins["T"], a["pfet"].pins["S"], source_a - 145, source_a + 145)
+    cell.jumper("met1", a["tap"].pins["T"], a["nfet"].pins["S"], source_a - BAR_END, source_a + BAR_END)
+    cell.jumper("met1", b["tap"].pins["T"], b["nfet"].pins["S"], source_b - BAR_END, source_b + BAR_END)
+    cell.jumper("met1", a["well"].pins["T"], a["pfet"].pins["S"], source_a - BAR_END, source_a + BAR_END)
 
     drain_n, drain_p = _drain_tracks(a)
     source_p = a["top"] - 1
     route = grids.routing("met2", "met1")
     # both nfet drains on met1, then up to the second pfet's drain on met2: Y
     y = drain_n * PITCH_Y
-    cell.rect("met1", drain_a, y - 115, drain_b, y + 115)
-    out = cell.design.route(grid=route, mn=[[(drain_b - 230) // PITCH_X, drain_n], [(drain_b - 230) // PITCH_X, drain_p]],
-                            via_tag=[True, True])
+    cell.rect("met1", drain_a, y - BAR // 2, drain_b, y + BAR // 2)
+    column_b = (drain_b - PITCH_X // 2) // PITCH_X
+    out = cell.design.route(grid=route, mn=[[column_b, drain_n], [column_b, drain_p]], via_tag=[True, True])
     # the series node on met2: up from the first pfet's drain, across its grounded-source bar, down onto the second's source
-    cell.design.route(grid=route, mn=[[(drain_a - 230) // PITCH_X, drain_p], [(drain_a - 230) // PITCH_X, source_p]],
-                      via_tag=[True, False])
-    cell.rect("met2", drain_a - 70, source_p * PITCH_Y - 70, source_b + 70, source_p * PITCH_Y + 70)
-    cell.design.route(grid=route, mn=[[(source_b - 230) // PITCH_X, source_p], [(source_b - 230) // PITCH_X, source_p]],
-                      via_tag=[True, False])
+    column_a = (drain_a - PITCH_X // 2) // PITCH_X
+    cell.design.route(grid=route, mn=[[column_a, drain_p], [column_a, source_p]], via_tag=[True, False])
+    half = R["met2_width"] // 2
+    cell.rect("met2", drain_a - half, source_p * PITCH_Y - half, source_b + half, source_p * PITCH_Y + half)
+    column_s = (source_b - PITCH_X // 2) // PITCH_X
+    cell.design.route(grid=route, mn=[[column_s, source_p], [column_s, source_p]], via_tag=[True, False])
     cell.pin("A", a["nfet"].pins["G"])
     cell.pin("B", b["nfet"].pins["G"])
     cell.pin("Y", out[1])

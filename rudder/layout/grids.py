@@ -2,11 +2,13 @@ import numpy as np
 import laygo2.object as lo
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
-from .templates import PITCH_X, PITCH_Y, TEMPLATES
+from ..kit import PITCH_X, PITCH_Y
+from .tech import RULES as R
+from .templates import TEMPLATES
 
-# sky130 track pitches in nm: met1 0.34 across, met2 0.46 along, met3 0.68, met4 0.92
-TRACKS = {"met1": (PITCH_Y, 0, 140), "met2": (PITCH_X, PITCH_X // 2, 140),
-          "met3": (2 * PITCH_Y, 0, 300), "met4": (2 * PITCH_X, PITCH_X // 2, 300)}
+# track pitch, offset and wire width in nm: met1 0.34 across, met2 0.46 along, met3 0.68, met4 0.92
+TRACKS = {"met1": (PITCH_Y, 0, R["met1_width"]), "met2": (PITCH_X, PITCH_X // 2, R["met2_width"]),
+          "met3": (2 * PITCH_Y, 0, R["met3_width"]), "met4": (2 * PITCH_X, PITCH_X // 2, R["met4_width"])}
 
 
 def _axis(name, layer):

@@ -2,22 +2,35 @@ import math
 
 import numpy as np
 
+from ..kit import PITCH_X, PITCH_Y
+from ..netlist import check
+from ..topology import BENCH_NETS, BOOTSTRAPPED, FLYING, PLATES, REFRESH, SWITCHES
 from . import cells, export
-from ..netlist import BOOTSTRAPPED, FLYING, check
-from .assemble import POWER, Block, Channel, RouteError, center_y, on_track
-from .blocks import GAP, NOL_NETS, NOL_ROW, cell_width, logic_cell, logic_row, row_height
-from .templates import PITCH_X, PITCH_Y
+from .assemble import PAD_REACH, POWER, WIRE, Block, Channel, RouteError, center_y, on_track
+from .blocks import GAP, NOL_NETS, NOL_ROW, RAIL_INSET, WELL_OVERHANG, cell_width, logic_cell, logic_row, row_height
+from .templates import BAR, BAR_END
 
-# left to right under the node channel; a boost column holds only the chain that drives a C_bs plate
-COLUMNS = ["S1", "S3", "S4", "S2", "S11", "boost:g2", "S5", "S7", "S8", "S6", "S12", "boost:g6", "S9", "S10"]
-NODES = ["VPH", "VSS", "c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "VO"]
+
+def _columns():
+    """Left to right under the node channel: each bootstrapped switch, then the refresh switch of its gate and a
+    boost column, which holds only the chain that drives its C_bs plate."""
+    columns = []
+    for switch in SWITCHES.values():
+        columns.append(switch.name)
+        if switch.plate:
+            refresh = next(name for name, other in REFRESH.items() if other.drain == switch.gate)
+            columns += [refresh, f"boost:{switch.gate}"]
+    return columns
+
+
+COLUMNS = _columns()
+NODES = ["VPH", "VSS", *PLATES, "VO"]
 NODE_TRACK = 1000  # node channel tracks carry the switches' current
 SPACE_MET4 = 1000  # a met4 strap from a bootstrap capacitor, well over the least spacing
-GATE_NETS = [net for pair in BOOTSTRAPPED.values() for net in pair]
+GATE_NETS = [net for switch in BOOTSTRAPPED.values() for net in (switch.gate, switch.plate)]
 # each C_bs stands over the switch whose gate it lifts
-BOOST_CAPS = {f"C{plate.upper()}": (switch, gate, plate) for switch, (gate, plate) in BOOTSTRAPPED.items()}
+BOOST_CAPS = {f"C{switch.plate.upper()}": switch for switch in BOOTSTRAPPED.values()}
 ROW_SPACE = 6 * PITCH_Y  # between rows, for wells of other nets
-BENCH_NETS = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b", "g2", "g6")
 
 
 def _stage_kind(scale):
@@ -86,17 +99,18 @@ def tree_pump(record, kit="sky130A"):
         stages[column] = [parts[f"{column}#{k}"] for k in range(len(scales))]
     # the rails of the separate rows join into one
     for y in (PITCH_Y, height - PITCH_Y):
-        block.horizontal("met1", logic_y + y, 85, right + 2 * PITCH_X, width=230)
-    block.rect("nwell", -105, logic_y + _well_low(kit), right + 2 * PITCH_X + 105, logic_y + _well_high(kit))
+        block.horizontal("met1", logic_y + y, RAIL_INSET, right + 2 * PITCH_X, width=BAR)
+    block.rect("nwell", -WELL_OVERHANG, logic_y + _well_low(kit), right + 2 * PITCH_X + WELL_OVERHANG,
+               logic_y + _well_high(kit))
 
     # stage to stage on met2 at the gate track
     for column, parts in stages.items():
         for k in range(len(parts) - 1):
             _layer, out = parts[k].pin("OUT")
             _layer, gate = parts[k + 1].pin("IN")
-            landing = on_track(gate[0] + 145)
+            landing = on_track(gate[0] + BAR_END)
             y = center_y(gate)
-            block.horizontal("met2", y, (out[0] + out[2]) // 2 - 70, landing + 70)
+            block.horizontal("met2", y, (out[0] + out[2]) // 2 - WIRE["met2"] // 2, landing + WIRE["met2"] // 2)
             block.via(landing, y, "met1", "met2")
 
     # switch row
@@ -109,7 +123,7 @@ def tree_pump(record, kit="sky130A"):
         design = switch_cell(record, column, widths[column] - 145, kit)
         switches[column] = block.add(design, origins[column], switch_y)
         tallest = max(tallest, max(box[3] for _layer, box in switches[column].pins.values()) - switch_y)
-    block.horizontal("met1", switch_y + PITCH_Y, 85, right + 2 * PITCH_X, width=230)
+    block.horizontal("met1", switch_y + PITCH_Y, RAIL_INSET, right + 2 * PITCH_X, width=BAR)
 
     # what each switch sends up: its gate from the chain below, then D, S (and G, B) to a channel above
     plans = []
@@ -131,8 +145,8 @@ def tree_pump(record, kit="sky130A"):
             if net == "VSS":
                 _layer, bar = part.pin(pin)
                 _layer, tap = part.pin("VSS")
-                x0 = origins[column] + 85
-                block.rect("met1", x0, center_y(tap), x0 + 290, center_y(bar))
+                first = origins[column] + PITCH_X // 2
+                block.rect("met1", first - BAR_END, center_y(tap), first + BAR_END, center_y(bar))
         tracks = _free_tracks(origins[column], widths[column], taken, len(pins))
         for (pin, net), x in zip(pins, tracks):
             _layer, box = part.pin(pin)
@@ -179,10 +193,10 @@ def tree_pump(record, kit="sky130A"):
     boost_y = gates.top + ROW_SPACE
     side = record["bootstrap"]["side_um"]
     boost_parts, boost_top = {}, boost_y
-    for name, (switch, top, plate_net) in BOOST_CAPS.items():
+    for name, switch in BOOST_CAPS.items():
         design = cells.mim_array(f"rp_{name.lower()}", 1, 1, side, side, tap=False, kit=kit)
-        x = _clear_spot(design, origins[switch], straps)
-        boost_parts[name] = (block.add(design, x, boost_y), top, plate_net)
+        x = _clear_spot(design, origins[switch.name], straps)
+        boost_parts[name] = (block.add(design, x, boost_y), switch.gate, switch.plate)
         boost_top = max(boost_top, boost_y + _top_of(design))
     for part, top, plate_net in boost_parts.values():
         _cap_drops(block, gates, part, top, plate_net)
@@ -204,7 +218,7 @@ def tree_pump(record, kit="sky130A"):
         _label_track(block, gates if net in GATE_NETS else nodes, net)
     _label_track(block, bottom, "CLK")
     top_rail = logic_y + height - PITCH_Y
-    block.port("VDRV", "met1", (85, top_rail - 115, right, top_rail + 115))
+    block.port("VDRV", "met1", (RAIL_INSET, top_rail - BAR // 2, right, top_rail + BAR // 2))
     return block.design
 
 
@@ -300,11 +314,12 @@ def _cap_drops(block, nodes, part, top, bottom_net):
         else:
             raise RouteError(f"no free track within 40 pitches of the {pin} pad for {net}")
         if candidate != x:
-            block.horizontal("met2", y, min(x, candidate) - 70, max(x, candidate) + 70)
+            block.horizontal("met2", y, min(x, candidate) - WIRE["met2"] // 2, max(x, candidate) + WIRE["met2"] // 2)
         nodes.drop(net, candidate, y, "met2")
 
 
 def _label_track(block, channel, net):
     low, high = channel.spans[net]
     y = channel.y(net)
-    block.port(net, "met3", (low - 165, y - 150, high + 165, y + 150))
+    half = WIRE["met3"] // 2
+    block.port(net, "met3", (low - PAD_REACH, y - half, high + PAD_REACH, y + half))

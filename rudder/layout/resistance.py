@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from ..circuits import MIM, MODEL
+from ..kit import DEVICES
 from ..spice import NUMBER, net_of
-from .tech import DEVICES
 
 MOS = tuple(MODEL.format(device) for device in DEVICES)
 ROLES = {4: ("d", "g", "s", "b"), 2: ("top", "bot")}

@@ -1,8 +1,3 @@
-import os
-from pathlib import Path
-
-KIT = "sky130A"
-
 # gds layer and datatype
 LAYERS = {
     "nwell": {"drawing": (64, 20), "label": (64, 5), "pin": (64, 16)},
@@ -30,7 +25,6 @@ LAYERS = {
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
 # drawn rules in nm, from the kit's design rules
-GRID = 5
 RULES = {
     "poly_width": 150,
     "poly_space": 210,
@@ -57,6 +51,7 @@ RULES = {
     "li_space": 170,
     "li_licon_end": 80,
     "li_area": 56100,
+    "li_mcon": 0,
     "mcon": 170,
     "mcon_space": 190,
     "met1_mcon": 30,
@@ -94,65 +89,3 @@ RULES = {
     "met3_capm": 140,
     "capm_via3": 140,
 }
-
-# smallest drawn width and length with a model, in nm
-DEVICES = {
-    "nfet_01v8_lvt": {"polarity": "n", "w_min": 420, "l_min": 150, "lvt": True},
-    "pfet_01v8": {"polarity": "p", "w_min": 420, "l_min": 150, "lvt": False},
-}
-
-
-class KitError(ValueError):
-    pass
-
-
-class ParameterError(ValueError):
-    pass
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so no process kit can be found")
-    return Path(root)
-
-
-def kit_path(kit=KIT):
-    """The kit's folder; a kit that this machine lacks or that has no templates here is refused."""
-    if not isinstance(kit, str) or not kit:
-        raise KitError(f"kit name {kit!r} is not a name")
-    path = pdk_root() / kit
-    if not (path / "libs.tech").is_dir():
-        raise KitError(f"kit {kit} is not installed under {pdk_root()}")
-    if kit != KIT:
-        raise KitError(f"kit {kit} is installed but rudder has templates for {KIT} only")
-    return path
-
-
-def nm(value, name="value"):
-    """um to nm on the manufacturing grid; anything else is refused."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ParameterError(f"{name} = {value!r} is not a number of um")
-    if value != value or value in (float("inf"), float("-inf")):
-        raise ParameterError(f"{name} = {value!r} is not a finite number of um")
-    scaled = round(value * 1000)
-    if abs(scaled - value * 1000) > 1e-6 or scaled % GRID:
-        raise ParameterError(f"{name} = {value} um is off the {GRID} nm manufacturing grid")
-    return scaled
-
-
-def count(value, name="count"):
-    """A whole, positive count such as fingers; 2.0 or '2' is refused."""
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ParameterError(f"{name} = {value!r} is not a whole number")
-    if value < 1:
-        raise ParameterError(f"{name} = {value} must be at least 1")
-    return value
-
-
-def snap(value):
-    return GRID * round(value / GRID)
-
-
-def snap_up(value):
-    return GRID * -(-value // GRID)

@@ -3,10 +3,14 @@ import math
 import numpy as np
 import laygo2.object as lo
 
-from .tech import DEVICES, RULES as R, ParameterError, count, nm, snap
+from ..kit import COLUMN_REACH, PITCH_X, PITCH_Y, ParameterError, count, nm, parameters, snap, transistor
+from .tech import RULES as R
 
-PITCH_X = 460
-PITCH_Y = 340
+# a met1 bar over one row of mcon, and its reach past the centre of the outer contact
+BAR = R["mcon"] + 2 * R["met1_mcon"]
+BAR_END = R["licon"] // 2 + R["met1_mcon_end"]
+# taps start in line with the diffusion of a least-length transistor
+TAP_INSET = PITCH_X // 2 - COLUMN_REACH
 
 
 class Drawing:
@@ -27,18 +31,6 @@ class Drawing:
         self.pins[net] = lo.Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net)
 
 
-def _params(params, allowed, required):
-    if not isinstance(params, dict):
-        raise ParameterError(f"template parameters {params!r} are not a table")
-    unknown = sorted(set(params) - set(allowed))
-    if unknown:
-        raise ParameterError(f"unknown template parameter {', '.join(unknown)}; known: {', '.join(sorted(allowed))}")
-    missing = [key for key in required if key not in params]
-    if missing:
-        raise ParameterError(f"template parameter {', '.join(missing)} is missing")
-    return {key: params.get(key, default) for key, default in allowed.items()}
-
-
 def _contact_rows(low, high, size, space, margin):
     """Centres of contacts in a row between low and high, kept margin from both ends."""
     room = high - low - 2 * margin
@@ -57,27 +49,11 @@ def mos_geometry(params):
     the source bar under the diffusion and its drain columns go up to a drain bar over it, so no finger's
     current runs along li1. Logic devices keep one mcon a column and the drain bar across the diffusion.
     """
-    p = _params(params, {"device": None, "w": None, "l": None, "nf": 1, "power": False}, ["device", "w"])
-    device = p["device"]
-    if device not in DEVICES:
-        raise ParameterError(f"device {device!r} has no template; known: {', '.join(DEVICES)}")
-    spec = DEVICES[device]
-    w = nm(p["w"], "w")
-    l = nm(p["l"], "l") if p["l"] is not None else spec["l_min"]
-    nf = count(p["nf"], "nf")
-    if not isinstance(p["power"], bool):
-        raise ParameterError(f"power = {p['power']!r} is neither true nor false")
-    power = p["power"]
-    if w < spec["w_min"]:
-        raise ParameterError(f"{device} w = {w / 1000:g} um is under the model minimum of {spec['w_min'] / 1000:g} um")
-    if l < spec["l_min"]:
-        raise ParameterError(f"{device} l = {l / 1000:g} um is under the model minimum of {spec['l_min'] / 1000:g} um")
-    pitch = PITCH_X * math.ceil((l + 2 * 155) / PITCH_X)
-    gates = [(i + 1) * pitch for i in range(nf)]
-    columns = [gates[0] - pitch // 2 + j * pitch for j in range(nf + 1)]
+    g = transistor(params)
+    w, nf, power, columns = g["w"], g["nf"], g["power"], g["columns"]
     half = R["licon"] // 2
     source = PITCH_Y
-    diff_x = (columns[0] - half - 70, columns[-1] + half + 70)
+    diff_x = (columns[0] - COLUMN_REACH, columns[-1] + COLUMN_REACH)
     diff_y = (source + PITCH_Y, source + PITCH_Y + w)
     space = max(R["licon_space"], R["mcon_space"]) if power else R["licon_space"]
     rows = _contact_rows(diff_y[0], diff_y[1], R["licon"], space, R["diff_licon"])
@@ -90,27 +66,8 @@ def mos_geometry(params):
         drain = PITCH_Y * round((diff_y[0] + w / 2) / PITCH_Y)
         drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
     gate_track = PITCH_Y * math.ceil(max(diff_y[1] + 305, drain + 2 * PITCH_Y) / PITCH_Y)
-    return {
-        "device": device, "polarity": spec["polarity"], "lvt": spec["lvt"], "w": w, "l": l, "nf": nf, "power": power,
-        "pitch": pitch, "gates": gates, "columns": columns, "diff_x": diff_x, "diff_y": diff_y,
-        "rows": rows, "source": source, "drain": drain, "gate": gate_track,
-        "bbox": ((0, 0), ((nf + 1) * pitch, gate_track + PITCH_Y)),
-    }
-
-
-def diffusion(params):
-    """ad, as, pd and ps of each finger in um, as drawn: a region between two gates is split between them."""
-    g = mos_geometry(params)
-    w, l, pitch, nf = g["w"], g["l"], g["pitch"], g["nf"]
-    outer = pitch // 2 - l // 2 + 155
-    lengths = [outer] + [pitch - l] * (nf - 1) + [outer]
-    shares = [1.0] + [0.5] * (nf - 1) + [1.0]
-    regions = [(length * w * share / 1e6, 2 * (length + w) * share / 1e3) for length, share in zip(lengths, shares)]
-    fingers = []
-    for k in range(nf):
-        source, drain = (regions[k], regions[k + 1]) if k % 2 == 0 else (regions[k + 1], regions[k])
-        fingers.append({"ad": drain[0], "as": source[0], "pd": drain[1], "ps": source[1]})
-    return fingers
+    return g | {"diff_x": diff_x, "diff_y": diff_y, "rows": rows, "source": source, "drain": drain, "gate": gate_track,
+                "bbox": ((0, 0), ((nf + 1) * g["pitch"], gate_track + PITCH_Y))}
 
 
 def draw_mos(params):
@@ -175,16 +132,15 @@ def draw_mos(params):
 
 def _mos_bars(d, g):
     """met1 bars S, D and G, full width so each meets the area rule."""
-    half = R["licon"] // 2
-    ends = g["columns"][0] - half - R["met1_mcon_end"], g["columns"][-1] + half + R["met1_mcon_end"]
-    reach = half + R["met1_mcon"]
+    ends = g["columns"][0] - BAR_END, g["columns"][-1] + BAR_END
+    reach = BAR // 2
     for net, y in (("S", g["source"]), ("D", g["drain"]), ("G", g["gate"])):
         d.rect("met1", ends[0], y - reach, ends[1], y + reach)
         d.pin(net, "met1", ends[0], y - reach, ends[1], y + reach)
 
 
 def tap_geometry(params):
-    p = _params(params, {"kind": None, "n": 2}, ["kind"])
+    p = parameters(params, {"kind": None, "n": 2}, ["kind"])
     if p["kind"] not in ("ptap", "ntap"):
         raise ParameterError(f"tap kind {p['kind']!r} is neither ptap nor ntap")
     n = count(p["n"], "n")
@@ -198,7 +154,7 @@ def draw_tap(params):
     g = tap_geometry(params)
     d = Drawing()
     half = R["licon"] // 2
-    x0, x1 = 75, g["n"] * PITCH_X - 75
+    x0, x1 = TAP_INSET, g["n"] * PITCH_X - TAP_INSET
     y = g["track"]
     y0, y1 = y - half - R["tap_licon"], y + half + R["tap_licon"]
     d.rect("tap", x0, y0, x1, y1)
@@ -217,12 +173,13 @@ def draw_tap(params):
     return d, g["bbox"]
 
 
-# cut layer, cut size, lower metal and its enclosure (side, end), upper metal and its enclosure
+# cut layer, cut size, lower metal and its enclosure (side, end), upper metal and its enclosure;
+# li keeps the end enclosure of a licon under an mcon
 CUTS = {
-    "mcon": ("mcon", 170, "li", (0, 80), "met1", (30, 60)),
-    "via1": ("via1", 150, "met1", (55, 85), "met2", (55, 85)),
-    "via2": ("via2", 200, "met2", (40, 85), "met3", (65, 65)),
-    "via3": ("via3", 200, "met3", (60, 90), "met4", (65, 65)),
+    "mcon": ("mcon", R["mcon"], "li", (R["li_mcon"], R["li_licon_end"]), "met1", (R["met1_mcon"], R["met1_mcon_end"])),
+    "via1": ("via1", R["via1"], "met1", (R["met1_via1"], R["met1_via1_end"]), "met2", (R["met2_via1"], R["met2_via1_end"])),
+    "via2": ("via2", R["via2"], "met2", (R["met2_via2"], R["met2_via2_end"]), "met3", (R["met3_via2"], R["met3_via2"])),
+    "via3": ("via3", R["via3"], "met3", (R["met3_via3"], R["met3_via3_end"]), "met4", (R["met4_via3"], R["met4_via3"])),
 }
 AREA = {"li": R["li_area"], "met1": R["met1_area"], "met2": R["met2_area"], "met3": R["met3_area"], "met4": R["met4_area"]}
 STACK = ["li", "met1", "met2", "met3", "met4"]
@@ -251,7 +208,7 @@ def _pad(size, side, end, area):
 
 
 def via_geometry(params):
-    p = _params(params, {"bottom": None, "top": None}, ["bottom", "top"])
+    p = parameters(params, {"bottom": None, "top": None}, ["bottom", "top"])
     if p["bottom"] not in STACK or p["top"] not in STACK:
         raise ParameterError(f"via stack {p['bottom']!r} to {p['top']!r}: layers are {', '.join(STACK)}")
     low, high = STACK.index(p["bottom"]), STACK.index(p["top"])
@@ -284,7 +241,7 @@ def draw_via(params):
 
 
 def mim_geometry(params):
-    p = _params(params, {"w": 20.0, "l": 20.0, "via_pitch": 1.0, "row_pitch": 8.0}, [])
+    p = parameters(params, {"w": 20.0, "l": 20.0, "via_pitch": 1.0, "row_pitch": 8.0}, [])
     w, l = nm(p["w"], "w"), nm(p["l"], "l")
     via_pitch, row_pitch = nm(p["via_pitch"], "via_pitch"), nm(p["row_pitch"], "row_pitch")
     if min(w, l) < R["capm_width"]:

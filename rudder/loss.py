@@ -1,0 +1,260 @@
+import math
+
+import numpy as np
+
+from . import energy, fit
+from .fit import FINGER, LENGTH
+from .kit import DEVICES
+from .topology import BOOTSTRAPPED, EVERY, GROUPS, SWITCHES
+
+STAGES = 3
+MIN_WIDTH = max(DEVICES[device]["w_min"] for device in FINGER) / 1000
+UNIT = (20.0, 20.0)
+
+
+class SizingError(ValueError):
+    pass
+
+
+class Corner:
+    """What the model needs of one corner: its fit, its energies and its bias."""
+
+    def __init__(self, fit_record, energy_record):
+        self.fit = fit_record
+        self.energy = energy_record
+        corner = fit_record["corner"]
+        if energy_record["corner"]["name"] != corner["name"]:
+            raise SizingError(f"fit of {corner['name']} paired with energies of {energy_record['corner']['name']}")
+        self.name = corner["name"]
+        self.vph = corner["params"]["vph"]
+        self.vdd = corner["vdd"]
+        self.fclk = corner["params"]["fclk"]
+        self.unit = energy.mim_capacitance(energy_record, *UNIT)
+        self.plate = energy_record["plate_f_per_um2"]
+        self.boost = boost_model(self)
+
+    def device(self, name):
+        return self.fit["devices"][name]
+
+
+class Design:
+    """Widths of the six groups (um), flying capacitor units and the C_bs side (um)."""
+
+    def __init__(self, widths, units, side):
+        missing = [group for group in GROUPS if group not in widths]
+        if missing:
+            raise SizingError(f"no width for {', '.join(missing)}")
+        self.widths = {group: float(widths[group]) for group in GROUPS}
+        self.units = int(units)
+        self.side = float(side)
+        self.overrides = {}
+        if self.units < 1 or self.side <= 0:
+            raise SizingError(f"{units} capacitor units or a C_bs side of {side} um is not a design")
+
+    def width(self, switch):
+        return self.widths[SWITCHES[switch].group]
+
+    def uniform(self, width):
+        return Design({group: width for group in GROUPS}, self.units, self.side)
+
+    def cut(self, switch, factor=0.1):
+        """The design with one switch alone at a fraction of its width, not under the model minimum."""
+        cut = Design(self.widths, self.units, self.side)
+        cut.overrides = {switch: max(MIN_WIDTH, self.width(switch) * factor)}
+        return cut
+
+    def switch_width(self, switch):
+        return self.overrides.get(switch, self.width(switch))
+
+
+# slow and fast switching limits
+def slow_resistance(capacitance, frequency, stages=STAGES):
+    """R_SSL = N/(C·F_clk), so that (N+1)·V_ph − V_o over it is eq. 5.2."""
+    return stages / (capacitance * frequency)
+
+
+def fast_resistance(resistances, multipliers=None):
+    """R_FSL = Σ 2·a_i²·R_on,i, eq. 5.5 per switch; every transfer switch carries the output charge once (a_i = 1)."""
+    resistances = list(resistances)
+    multipliers = [1.0] * len(resistances) if multipliers is None else list(multipliers)
+    return sum(2 * a * a * r for a, r in zip(multipliers, resistances))
+
+
+def output_current(drive, r_ssl, r_fsl):
+    """I_out between the slow and the fast switching limit; negative drive runs the pump backwards."""
+    return drive / math.hypot(r_ssl, r_fsl)
+
+
+# switch resistance and the levels that it sees
+def resistance(device_fit, width, gate, mid, vsb):
+    """Eq. 5.14: R_on = 1/(mu·C_ox·(W/L)·(V_g − V_th − (V_d + V_s)/2)); infinite without overdrive."""
+    overdrive = gate - device_fit["vth0"] - device_fit["body"] * vsb - mid
+    if overdrive <= 0:
+        return math.inf
+    return 1 / (device_fit["mu_cox"] * width / LENGTH * overdrive)
+
+
+def on_levels(group, vph, vdd, ripple, high):
+    """Gate level, mean channel level and source-body bias while the switch carries charge, as eq. 5.14 takes them.
+
+    Each cap swings by the ripple; the pfet is seen from its well at V_o, in its own polarity.
+    """
+    p, o, d = vph, vdd, ripple
+    return {"front_top": (o, p - d / 4, p - d / 2), "rail": (o, 0.0, 0.0), "front_bottom": (o, p, p),
+            "mid": (high, 2 * p - d, 2 * p - 1.5 * d), "back_rail": (o, 0.0, 0.0),
+            "back_out": (o, -d / 4, 0.0)}[group]
+
+
+def off_levels(switch, vph, vdd, ripple, high):
+    """V_gs, V_ds and V_sb of a switch while it is off, in its own polarity."""
+    p, o, d = vph, vdd, ripple
+    return {"S1": (0.0, p, p), "S5": (0.0, p, p), "S3": (0.0, p, 0.0), "S7": (0.0, p, 0.0),
+            "S4": (0.0, p, 0.0), "S8": (0.0, p, 0.0), "S2": (0.0, o - p, p), "S6": (p, p, 0.0),
+            "S9": (0.0, 2 * p - d, 0.0), "S10": (0.0, o - (2 * p - d), 0.0),
+            "S11": (0.0, high - p, p), "S12": (0.0, high - p, p)}[switch]
+
+
+# bootstrapped gates
+def boost_model(corner):
+    """Gate high level and energy of a bootstrap branch, from the characterised branches.
+
+    The gate sees C_bs against C_x = k·W_mid + c0, fitted to the simulated gate high levels; the energy is
+    V_o²·(C_bs in series with C_x + plate) plus the x3 and x1 stages, scaled by the mean ratio of simulation
+    to that formula.
+    """
+    e = corner.energy
+    rows, sides, ratios = [], [], []
+    for branch in e["bootstrap"]:
+        side, mid = branch["side_um"], branch["mid_um"]
+        c_bs = energy.mim_capacitance(e, side, side)
+        ratio = (branch["gate_high"] - corner.vph) / corner.vdd
+        if not 0 < ratio < 1:
+            raise SizingError(f"{corner.name}: a bootstrap branch reached {branch['gate_high']:.3f} V, not between V_ph and V_ph + V_o")
+        rows.append((mid, 1.0))
+        sides.append(c_bs * (1 / ratio - 1))
+    (slope, offset), *_ = np.linalg.lstsq(np.array(rows), np.array(sides), rcond=None)
+    model = {"k": float(slope), "c0": float(offset)}
+    for branch in e["bootstrap"]:
+        ratios.append(branch["energy"] / _boost_formula(corner, model, branch["side_um"], branch["mid_um"]))
+    model["scale"] = float(np.mean(ratios))
+    model["spread"] = float(max(ratios) / min(ratios) - 1)
+    return model
+
+
+def _boost_formula(corner, model, side, mid):
+    e = corner.energy
+    c_bs = energy.mim_capacitance(e, side, side)
+    c_x = model["k"] * mid + model["c0"]
+    series = c_bs * c_x / (c_bs + c_x)
+    refresh = e["self_per_unit"]["n0"] + energy.REFRESH_W * e["gate_per_um"]["n0"]
+    return corner.vdd ** 2 * (series + corner.plate * side * side) + 3 * e["self_per_unit"]["nph"] + refresh
+
+
+def gate_high(corner, side, mid):
+    c_bs = energy.mim_capacitance(corner.energy, side, side)
+    c_x = corner.boost["k"] * mid + corner.boost["c0"]
+    return corner.vph + corner.vdd * c_bs / (c_bs + c_x)
+
+
+def boost_energy(corner, side, mid):
+    """One bootstrap branch a cycle, with the x1 stage before its x3 driver."""
+    return corner.boost["scale"] * _boost_formula(corner, corner.boost, side, mid) + corner.energy["stage"]
+
+
+# gate drivers
+def unit_energy(corner):
+    """Input energy of a minimum inverter and the endless taper-3 chain's energy per um of each gate kind."""
+    e = corner.energy
+    e_in = (e["stage"] - e["self_per_unit"]["n0"]) / 3
+    if not e_in > 0:
+        raise SizingError(f"{corner.name}: the taper stage energy leaves no input energy")
+    per_um = {kind: e["gate_per_um"][kind] * (1 + (e["self_per_unit"][kind] + e["stage"] / 2) / (3 * e_in))
+              for kind in e["gate_per_um"]}
+    return e_in, per_um
+
+
+def chain_scales(corner, kind, width):
+    """Taper-3 stages from a minimum inverter until the last one drives its gate at a fanout of 3 or less."""
+    e_in, _per_um = unit_energy(corner)
+    load = width * corner.energy["gate_per_um"][kind]
+    scales = [1]
+    while load > 3 * scales[-1] * e_in:
+        scales.append(3 * scales[-1])
+        if len(scales) > 8:
+            raise SizingError(f"a {width:g} um gate needs more than 8 taper stages")
+    return scales
+
+
+def driver_energy(design, corner, discrete=True):
+    """Energy a cycle of each switch's chain and of each bootstrap branch; smooth per um where not discrete."""
+    _e_in, per_um = unit_energy(corner)
+    chains = {}
+    for name, switch in SWITCHES.items():
+        if switch.load is None:
+            continue
+        width = design.switch_width(name)
+        if discrete:
+            chains[name] = energy.chain(corner.energy, chain_scales(corner, switch.load, width), switch.load, width)
+        else:
+            chains[name] = per_um[switch.load] * width
+    boosts = {switch.gate: boost_energy(corner, design.side, design.switch_width(name))
+              for name, switch in BOOTSTRAPPED.items()}
+    return chains, boosts
+
+
+# leakage and bottom plates
+def leakage(design, corner, swing, high):
+    """Power that each switch leaks while it is off, for half a period; the refresh switches at the least width."""
+    leaks = {}
+    for name, switch in EVERY.items():
+        width = design.switch_width(name) if name in SWITCHES else MIN_WIDTH
+        vgs, vds, vsb = off_levels(name, corner.vph, corner.vdd, swing, high)
+        current = fit.leakage(corner.device(switch.device), width, vgs, max(vds, 0.0), vsb)
+        leaks[name] = 0.5 * current * max(vds, 0.0)
+    return leaks
+
+
+def plate_power(design, corner, swing):
+    """Bottom plates to substrate: C1 and C2 swing by V_ph, C3 by its bottom's rise."""
+    p = corner.vph
+    plate = corner.plate * design.units * UNIT[0] * UNIT[1]
+    return corner.fclk * plate * (2 * p * p + (2 * p - swing) ** 2)
+
+
+def evaluate(design, corner, discrete=True):
+    """The loss model at one corner: currents, powers and efficiency."""
+    p, o, f = corner.vph, corner.vdd, corner.fclk
+    c_fly = design.units * corner.unit
+    high = gate_high(corner, design.side, design.switch_width("S2"))
+    drive = (STAGES + 1) * p - o
+    r_ssl = slow_resistance(c_fly, f)
+    # levels at the slow-switching ripple, as the thesis's Table 5.1 takes them before charge sharing
+    swing = max(drive, 0.0) / STAGES
+    r_on = {}
+    for name, switch in SWITCHES.items():
+        gate, level, vsb = on_levels(switch.group, p, o, swing, high)
+        r_on[name] = resistance(corner.device(switch.device), design.switch_width(name), gate, level, vsb)
+    r_fsl = fast_resistance(r_on.values())
+    i_out = output_current(drive, r_ssl, r_fsl)
+    ripple = i_out / (f * c_fly)
+
+    chains, boosts = driver_energy(design, corner, discrete)
+    e_nol = corner.energy["non_overlap"]["energy"]
+    p_drv = f * (sum(chains.values()) + sum(boosts.values()) + e_nol)
+    leaks = leakage(design, corner, swing, high)
+    p_leak = sum(leaks.values())
+    p_plate = plate_power(design, corner, swing)
+
+    p_out = o * i_out
+    p_in = (STAGES + 1) * p * i_out + p_plate + p_leak
+    efficiency = (p_out - p_drv) / p_in if p_in > 0 else -math.inf
+    return {
+        "iout_ua": i_out * 1e6, "iin_ua": p_in / p * 1e6, "eff_pct": 100 * efficiency,
+        "pin_uw": p_in * 1e6, "pout_uw": p_out * 1e6, "psw_uw": (i_out * drive + p_plate) * 1e6,
+        "pdrv_uw": p_drv * 1e6, "pleak_uw": p_leak * 1e6, "pplate_uw": p_plate * 1e6,
+        "pdrv_chains_uw": f * sum(chains.values()) * 1e6, "pdrv_boost_uw": f * sum(boosts.values()) * 1e6,
+        "pdrv_nol_uw": f * e_nol * 1e6, "ripple_v": ripple, "gate_high_v": high,
+        "r_ssl_kohm": r_ssl / 1e3, "r_fsl_kohm": r_fsl / 1e3, "c_fly_pf": c_fly * 1e12,
+        "r_on_kohm": {switch: value / 1e3 for switch, value in r_on.items()},
+        "leak_nw": {switch: value * 1e9 for switch, value in leaks.items()},
+    }

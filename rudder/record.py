@@ -1,0 +1,133 @@
+import json
+import math
+from pathlib import Path
+
+from . import fit
+from .fit import LENGTH
+from .loss import MIN_WIDTH, STAGES, UNIT, Corner, SizingError, chain_scales, evaluate, on_levels
+from .optimise import fingers, gap, tenth_cuts, widest_miss
+from .topology import BACK_END, BOOTSTRAPPED, REFRESH, SWITCHES
+
+
+def load_corners(names, folder):
+    """Fit and energy records of each named corner; a missing or garbled file raises."""
+    found = []
+    for name in names:
+        record = fit.load(Path(folder) / f"{name}.json")
+        path = Path(folder) / f"{name}.energy.json"
+        try:
+            energies = json.loads(path.read_text())
+        except OSError:
+            raise SizingError(f"no energy file {path}; run make fit") from None
+        except json.JSONDecodeError as problem:
+            raise SizingError(f"{path} is not valid JSON: {problem}") from None
+        needed = ("stage", "self_per_unit", "gate_per_um", "bootstrap", "non_overlap", "plate_f_per_um2", "mim")
+        missing = [key for key in needed if key not in energies]
+        if missing:
+            raise SizingError(f"{path} lacks {', '.join(missing)}")
+        if record["corner"]["name"] != name:
+            raise SizingError(f"{Path(folder) / (name + '.json')} holds the fit of {record['corner']['name']}")
+        found.append(Corner(record, energies))
+    return found
+
+
+def chain_input(phase, scales, device):
+    """The phase net that a chain starts from: an nfet's gate follows its phase, a pfet's its complement."""
+    want_true = device == "nfet_01v8_lvt"
+    if len(scales) % 2:
+        want_true = not want_true
+    return phase if want_true else phase + "N"
+
+
+def thesis_figures(design, corner, result):
+    """Eq. 5.12 (switching loss of an endless taper-3 chain) and eq. 7.9 (least loss at the balance), summed over
+    the ten transfer switches at their widths and on-state levels."""
+    p, o, f = corner.vph, corner.vdd, corner.fclk
+    swing = max((STAGES + 1) * p - o, 0.0) / STAGES
+    high = result["gate_high_v"]
+    switching, least = 0.0, 0.0
+    i_on = 2 * result["iout_ua"] * 1e-6
+    for name, switch in SWITCHES.items():
+        entry = corner.device(switch.device)
+        c_ox = entry["cg_area_ff_um2"] * 1e-3
+        switching += 2.5 * c_ox * design.switch_width(name) * 1e-6 * LENGTH * 1e-6 * o * o * f
+        gate, level, vsb = on_levels(switch.group, p, o, swing, high)
+        overdrive = gate - entry["vth0"] - entry["body"] * vsb - level
+        mobility = entry["mu_cox"] / c_ox
+        least += i_on * o * LENGTH * 1e-6 * math.sqrt(5 * f / (mobility * overdrive)) if overdrive > 0 else math.inf
+    return {"eq_5_12_uw": switching * 1e6, "eq_7_9_uw": least * 1e6}
+
+
+def start_state(corner, result):
+    """Node voltages at the end of phase A that the tran bench starts from; a gate lifted in phase A is high."""
+    p, d = corner.vph, result["ripple_v"]
+    state = {"c1b": p, "c1t": 2 * p - d, "c2b": 0.0, "c2t": p, "c3b": 0.0, "c3t": 2 * p - d}
+    for switch in BOOTSTRAPPED.values():
+        state[switch.gate] = result["gate_high_v"] if switch.phase == "A" else p
+    return state
+
+
+def record(design, corners, reference, limits, folder, log, target, floor, max_gap, gate_floor):
+    """The sizing record that the netlist and layout are written from."""
+    tt = next(corner for corner in corners if corner.name == reference)
+    switches = {}
+    for name, switch in SWITCHES.items():
+        width = design.switch_width(name)
+        finger, count = fingers(width, switch.device)
+        scales = chain_scales(tt, switch.load, width) if switch.load else None
+        switches[name] = {"device": switch.device, "w_um": round(finger * count, 3), "finger_um": finger, "fingers": count,
+                          "phase": switch.phase, "nodes": list(switch.nodes), "body": switch.body, "chain": scales,
+                          "input": chain_input(switch.phase, scales, switch.device) if scales else None,
+                          "gate": switch.gate}
+    for name, switch in REFRESH.items():
+        scales = chain_scales(tt, switch.load, MIN_WIDTH)
+        switches[name] = {"device": switch.device, "w_um": MIN_WIDTH, "finger_um": MIN_WIDTH, "fingers": 1,
+                          "phase": switch.phase, "nodes": list(switch.nodes), "body": switch.body, "chain": scales,
+                          "input": chain_input(switch.phase, scales, switch.device), "gate": switch.gate}
+    predictions = {}
+    for corner in corners:
+        result = evaluate(design, corner)
+        result["gap_pts"] = gap(design, corner, floor)
+        result["tenth_iout_ua"] = tenth_cuts(design, corner)
+        result.update(thesis_figures(design, corner, result))
+        result["start"] = start_state(corner, result)
+        predictions[corner.name] = result
+    rows = math.isqrt(design.units)
+    while design.units % rows:
+        rows -= 1
+    worst = widest_miss({name: result["tenth_iout_ua"] for name, result in predictions.items()})
+    return {
+        "tool": "rudder size", "kit": "sky130A", "limits": str(limits), "fits": str(folder),
+        "ngspice": tt.fit["ngspice"], "reference_corner": reference, "stages": STAGES,
+        "targets": {"iout_ua": target, "iout_floor_ua": floor, "gap_pts": max_gap, "gate_high_v": gate_floor},
+        "widths_um": design.widths,
+        "flying": {"unit_w_um": UNIT[0], "unit_l_um": UNIT[1], "units": design.units,
+                   "rows": rows, "columns": design.units // rows},
+        "bootstrap": {"side_um": design.side},
+        "switches": switches,
+        "boost": {switch.gate: {"phase": switch.phase, "chain": [1, 3], "input": switch.phase, "plate": switch.plate}
+                  for switch in BOOTSTRAPPED.values()},
+        "backend_fault": {"switch": worst, "width_um": max(MIN_WIDTH, round(design.switch_width(worst) * 0.1, 3))},
+        "predictions": predictions, "passes": log,
+    }
+
+
+def table(record):
+    """The sizing and its predictions as text."""
+    lines = [f"tree_pump sizing: {record['flying']['units']} units of {record['flying']['unit_w_um']:g} x "
+             f"{record['flying']['unit_l_um']:g} um per flying capacitor, C_bs {record['bootstrap']['side_um']:g} x "
+             f"{record['bootstrap']['side_um']:g} um; back-end fault on {record['backend_fault']['switch']}", ""]
+    lines.append(f"{'switch':<7}{'device':<15}{'W (um)':>8}{'fingers':>9}  chain       input")
+    for name, entry in record["switches"].items():
+        chain = "boost" if entry["chain"] is None else "-".join(str(scale) for scale in entry["chain"])
+        lines.append(f"{name:<7}{entry['device']:<15}{entry['w_um']:>8g}{entry['fingers']:>9d}  {chain:<11} {entry['input'] or ''}")
+    lines += ["", f"{'corner':<9}{'I_out':>7}{'eff':>7}{'P_sw':>7}{'P_drv':>7}{'5.12':>7}{'7.9':>7}{'leak':>7}"
+                  f"{'gap':>7}{'V_gh':>7}   I_out with a tenth of {' '.join(BACK_END)}",
+              f"{'':<9}{'(uA)':>7}{'(%)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(pts)':>7}{'(V)':>7}"]
+    for name, result in record["predictions"].items():
+        gap_text = "none" if result["gap_pts"] is None else f"{result['gap_pts']:.2f}"
+        tenth = " ".join(f"{result['tenth_iout_ua'][switch]:.2f}" for switch in BACK_END)
+        lines.append(f"{name:<9}{result['iout_ua']:>7.2f}{result['eff_pct']:>7.1f}{result['psw_uw']:>7.2f}{result['pdrv_uw']:>7.2f}"
+                     f"{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}{result['pleak_uw']:>7.3f}{gap_text:>7}"
+                     f"{result['gate_high_v']:>7.3f}   {tenth}")
+    return "\n".join(lines)
