@@ -23,12 +23,14 @@ The derivation finds each switch's fingers by their gate net and each chain's st
 Model agreement
 ---------------
 
-``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The predicted driver power gets V_o²·F_clk times the capacitance that the netlist places on nets that inverters drive (every net but the rails, the flying capacitors' plates and the bootstrapped gates). The switch loss is compared as the input less the output power of the simulation against the predicted switch, bottom-plate and leakage loss. Each error is the absolute difference in % of the simulated figure.
+``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The driven nets are taken from the schematic ``build/netlist/tree_pump.spice``: every net that a transistor inside a driver subcircuit (the taper stages, the non-overlap generator and its NOR gates) charges, other than the pump's ports. These are the phase nets A, B, AN and BN with the generator's inner nets (``xnol_a0`` and so on, as the extraction names them), the chain nets and switch gates, and the bootstrap plates bs2 and bs6 with their x1 stages. The bootstrapped gates g2 and g6, the flying capacitors' plates and any net that the schematic does not name (an unlabelled ``a_…#`` net or VSUBS) never count. The predicted driver power gets V_o²·F_clk times the capacitance that the netlist places on the driven nets. The kit's MIM model has no bottom plate, so the tool's bootstrap branch charges it itself (Sizing, Loss model). On an extracted netlist the plate stands among the capacitors of bs2 and bs6 (3.05 fF each at tt), so that term of the prediction, F_clk·V_o²·C_plate times the branch's fitted scale for each of the two branches, is taken out before the netlist's capacitance is added. The switch loss is compared as the input less the output power of the simulation against the predicted switch, bottom-plate and leakage loss. Each error is the absolute difference in % of the simulated figure.
 
 Stretch rows
 ------------
 
-``benches/stretch.sp`` holds two pumps, one at F_clk and one at twice F_clk, and prints the ratio of their currents averaged over the last 0.2 us of a 1.6 us run: the eighth period at F_clk and the 15th and 16th at twice F_clk. Before the run it takes two operating points of the first pump with the clock held low and then high and prints the larger current that flows from the V_o source into the pump, in nA, positive when it flows back.
+``benches/stretch.sp`` holds two pumps, one at F_clk and one at twice F_clk, and prints the ratio of their currents averaged over the last 0.2 us of a 1.6 us run: the eighth period at F_clk and the 15th and 16th at twice F_clk. Where the current at F_clk is not positive the ratio means nothing, so the bench prints no ``iout_ratio_10m`` and says why in its log, and signoff fails the row for the missing figure. Before the run it takes two operating points of the first pump with the clock held low and then high. In each it adds the currents that the V_o and VDRV sources give the pump, since both come out of the store in a system, and prints the larger of the two states as ``leak_na``, in nA, positive when the store pays. Each rail's share in each state is echoed in the log.
+
+``tests/test_benches.py`` runs the deck on made-up pumps from ``tests/cases/benches``: a 1 Gohm resistor from VO (1.2 nA in either state), a pump whose two clock states and two rails leak 4 and 1 nA and 1 and 5 nA in both orders (6 nA, where V_o alone would give 4 and the larger of each rail 9), and a switched capacitor of 66.67 fF beside a current source, whose ratio is checked against the hand figure of 0.2 and which gives no ratio at −0.1 against −0.5 uA.
 
 Back-end fault
 --------------

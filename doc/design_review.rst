@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, and U1 from a reading of the landed layout. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, U1 from a reading of the landed layout, and T1 to T4 from the review of the plan's second round (sizing after layout, light lockout, stopped-clock loss). Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,23 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - high
      - ``tree_pump`` is extracted with ``parasitics = "rc"`` for good. Switches are drawn as power devices (an mcon on every licon, met1 over every column, no finger's current along li1), the node channel lies over the switch row on 1 um tracks with 0.3 um drops, and the plates come down on met4 straps. The wiring now adds 4.9 to 16.0 Ω to every transfer-path terminal; what is left is the licons, given per switch for the sizing (``doc/sizing.rst``, Resistance left after layout).
      - The CI run of commit 813389b with ``parasitics = "rc"``: iout 8.12 uA at ss, −20 °C and SIGNOFF PASS with every fault caught (``doc/benches.rst``); the resistance tables of ``rudder resistance`` in ``doc/layout.rst``; ``tests/test_resistance.py`` and the power-template cases of ``tests/test_layout.py``.
+   * - T1
+     - A lockout trip at 4·V_ph = V_o + 50 mV lets the store lose charge. Every cycle the store pays the drivers about 0.44 pC and the pump returns (C/3)·(4·V_ph − V_o), so at V_ph 0.3125 V and 3.9 MHz the pump delivers 1.11 uA and costs the store 2.70 uA.
+     - high
+     - The lower trip meets 4·V_ph ≥ V_o + N·(Q_drv + Q_osc)/C at the low capacitance corner (about 1.12·V_o) plus four times the comparator's offset, and the tool computes it at every corner. The light-to-dark bench holds a dim level, and its mean store current must not be negative.
+     - Not built yet. The tool's trip and the lockout come with issue 14 (Relaxation oscillator, part 1), the light-to-dark bench with its dim level with issue 16 (Maximum power point study). Listed as ``miss:dark_drain``.
+   * - T2
+     - With the clock held low at ff, 85 °C the extracted pump draws about 203 nA from VDRV and under 1 nA from V_o, twice the 100 nA lockout budget, while the stretch bench counted V_o alone.
+     - medium
+     - The stretch bench counts V_o and VDRV together in both clock states. The sizing holds the stopped-clock store loss to at most 50 nA in the pump at every corner, and the lockout budget is split 50 nA for the pump and 50 nA for the oscillator and comparator, measured at V_ph = 0 and at the lower trip.
+     - ``leak_na`` of the stretch bench is the larger clock state of both rails together (``test_leak_is_the_larger_clock_state_of_both_rails_together`` in ``tests/test_benches.py``). The leak row misses at ff, 85 °C and stands as ``miss:stretch/leak`` with its figure (Benches, Results). The sizing constraint is not built yet (issue 12, Sizing that holds after layout, part 2), and the runs at V_ph = 0 and at the trip wait for the lockout.
+   * - T3
+     - Once the second sizing pass writes the extracted wiring into the record, the model bench would add the netlist's wiring again, 4.02 against 2.64 uW at tt.
+     - high
+     - The record keeps device and wiring terms apart and names the extraction that it read. The bench replaces the wiring terms with those of the netlist under test and never adds to them.
+     - In part now: the model bench counts the capacitance on the nets that the schematic's driver transistors charge once, and takes the bootstrap bottom plates, which the tool already charges, out of the prediction (``test_driven_nets_are_the_ones_that_driver_transistors_charge``, ``test_wiring_counts_only_capacitors_on_driven_nets`` and ``test_plate_power_against_hand_calculation`` in ``tests/test_benches.py``). The record's wiring terms and the test that counts them once are not built yet (issue 12, part 3).
+   * - T4
+     - The plan held two sizing objectives. The efficiency one fills any area budget, so the pre-layout area estimate decides the design, and wider switches let the back-end fault escape (S10's tenth at 8.2 uA at 1.5 times today's widths).
+     - medium
+     - One objective, the greatest least-corner efficiency within an area budget given to the tool (60,000 um² by default), with the best efficiency printed at other budgets. The tenth-cut currents are printed with the model's error at ss, −20 °C, and a better design that lets the fault escape keeps the escape listed.
+     - Not built yet (issue 12, parts 2 and 5).

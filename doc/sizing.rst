@@ -46,7 +46,7 @@ Choice of widths, capacitance and C_bs
 1. At the corner that gives the least current, the widths of the six groups and the C_bs side are set where one more unit of driver power buys as much output power as it costs (the greatest V_o·I_out − P_drv). Chain energy is taken per um of gate as an endless taper for this step, so the optimum is smooth.
 2. The widths are snapped to whole fingers (1 um nfet, 2 um pfet). C_bs is the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner, and not less than the balance side; the gate plus the drivers' largest simulated kick must stay under 1.8 V.
 3. The flying capacitors get the fewest 20 by 20 um units that give 8.8 uA, the row with 10% margin, at every corner. The margin comes from C, so no switch is wider than its balance width.
-4. The predicted sweep gap must hold at every corner. Where it does not, all widths are narrowed by 10% and steps 2 and 3 are done again.
+4. The predicted sweep gap must stay at every corner half a point under the row, at 2.5 points, because the tool's efficiencies differed from the bench's by up to half a point on the schematic. Where it does not, all widths are narrowed by 10% and steps 2 and 3 are done again.
 5. The whole is repeated until nothing moves, within 20 passes.
 
 The tool also predicts I_out with each back-end switch (S6, S9, S10) cut to a tenth, not under 0.42 um, and names the one whose cut gives the least current at any corner for the back-end fault.

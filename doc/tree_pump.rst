@@ -3,7 +3,7 @@ Tree pump
 
 ``tree_pump`` lifts the cell voltage V_ph (0.4 V nominal) into the store V_o (1.2 V) with two front-end doublers in opposite phases feeding one back-end stage, N = 3. Ten transfer switches and two bootstrap refresh switches are driven from VDRV through taper-3 chains. The back-end switch S10 is a driven pfet_01v8, not a diode, so the pump moves charge whichever way (N+1)·V_ph − V_o points.
 
-Only the leaf cells are built so far (see ``doc/layout.rst``). The rules below bind the block when it is built.
+The block is sized by ``rudder size``, netlisted from its sizing record and laid out whole with laygo2 (Sizing; Layout). It is signed off on the netlist that Magic extracts with resistance and capacitance, at every corner of the specification (Benches, Results). The light lockout below is not built yet.
 
 Light lockout
 -------------
@@ -23,4 +23,4 @@ V_ph    F_clk    into V_o (uA)     eq. 5.2 (uA)        into the cell (uA)
 0.25 V  3.1 MHz  −3.95             −3.93               +15.73
 ======= ======== ================= =================== ===================
 
-The lockout is not built. It stands in ``signoff/pending`` as ``miss:dark_drain``.
+The lockout is not built, and the case stands in ``signoff/pending`` as ``miss:dark_drain``.

@@ -6,7 +6,8 @@ the plate-to-plate capacitors of the flying capacitors taken out, beside the sam
 """
 from pathlib import Path
 
-from . import benches, netlist, spice
+from . import benches, spice
+from .topology import FLYING
 
 FIGURES = ("iout_ua", "pin_uw", "pdrv_uw", "eff_pct")
 
@@ -17,7 +18,7 @@ class FringeError(ValueError):
 
 def strip(text, pairs=None):
     """The netlist without the capacitors between the plates of each pair, and the farads taken out of each."""
-    pairs = pairs or list(netlist.FLYING.values())
+    pairs = pairs or list(FLYING.values())
     wanted = {frozenset(net.lower() for net in pair): pair for pair in pairs}
     removed = {pair: 0.0 for pair in pairs}
     kept = []
