@@ -1,7 +1,7 @@
 Benches
 =======
 
-signoff runs four benches on ``tree_pump`` at every corner of ``signoff/pump.limits.toml``, on the netlist that it extracts from the layout with resistance and capacitance (``parasitics = "rc"``). Every ngspice run uses the KLU solver (``[spice] options`` of ``signoff/pump.toml``). The tran bench is described in ``doc/sizing.rst``.
+signoff runs four benches on ``tree_pump`` at every corner of ``signoff/pump.limits.toml``, on the netlist that it extracts from the layout with resistance and capacitance (``parasitics = "rc"``). Every ngspice run uses the KLU solver (``[spice] options`` of ``signoff/pump.toml``). The tran bench is described in Sizing, Tran bench.
 
 ============ ======== =========================================== ===============================================
 bench        kind     prints                                      rows
@@ -44,7 +44,7 @@ Settling
 
 The tran bench starts from the end of phase A as the loss model sees it, not from rest. ``rudder settle`` runs the tran deck's pump, sources and start state for 20 periods on the extracted netlist, measures the average current of V_o, V_ph and VDRV in every period apart, and gives each period's departure from the mean of the last five, and the same for the average over a chosen window. ``tests/test_settle.py`` checks the departures and the window against hand sums, the first settled period with a late excursion in either order, the deck's measures, and a missing measure or netlist, which fail.
 
-From ``rudder settle`` on the rc netlist that the clean-clone CI run of commit 813389b extracted (2026-12-23, outside CI), departure of each period's I_out from the reference, in %, periods counted from 0:
+From ``rudder settle`` on the rc netlist that the clean-clone CI run of commit 813389b extracted (2026-12-23, outside CI), departure of each period's I_out from the reference, in %, periods counted from 0. The layout and the tran deck of commit ef2f938 are those of 813389b, so the study was not run again:
 
 ========= ====== ====== ====== ====== ====== ====== ====== ============ ============
 corner    3      4      5      6      7      8      9      bench window bench window
@@ -66,28 +66,28 @@ One point is set against a second simulation: at tt the study's period 7 gave 10
 Results
 -------
 
-signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (``doc/layout.rst``). From the clean-clone CI run of commit 813389b on 2026-12-23 under ``taskset -c 0,1`` with an empty HOME (``doc/ci_times.rst``), whose last line was SIGNOFF PASS:
+signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
 
 ========= ======= ====== ========= ============== ======= ==========
 corner    iout    eff    gap       iout at 0.3 V  ratio   leak
           (uA)    (%)    (pts)     (uA)           10 MHz  (nA)
 ========= ======= ====== ========= ============== ======= ==========
-tt        10.52   56.8   1.08      −0.277         1.46    0.007
-tt_cold   10.43   56.9   0.90      −0.273         1.42    0.006
-tt_hot    10.49   56.0   1.24      −0.281         1.46    0.034
-ss_cold   8.12    52.1   0.18      −0.272         1.23    0.006
-ss_hot    8.67    52.7   1.06      −0.279         1.33    0.013
-ff_cold   9.80    55.6   1.41      −0.273         1.72    0.006
-ff_hot    9.73    52.7   2.05      −0.285         1.71    0.171
+tt        10.52   56.8   1.08      −0.277         1.46    1.44
+tt_cold   10.43   56.9   0.90      −0.273         1.42    0.085
+tt_hot    10.49   56.0   1.24      −0.281         1.46    41.6
+ss_cold   8.12    52.1   0.18      −0.272         1.23    0.066
+ss_hot    8.67    52.7   1.06      −0.279         1.33    8.11
+ff_cold   9.80    55.6   1.41      −0.273         1.72    0.467
+ff_hot    9.73    52.7   2.05      −0.285         1.71    203.0
 ========= ======= ====== ========= ============== ======= ==========
 
-The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C; every other corner has at least 8.4%. Over the 40 mismatch samples at tt the least efficiency was 56.65% (sample 29). The model bench gave errors of 0.24% on the current, 3.4% on the switch loss and 14.8% on the driver power at tt, against 20% allowed. Of the stretch rows, leak is met (0.17 nA at most, against 200 nA), iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
+The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C, and every other corner has at least 8.4%. Over the 40 mismatch samples at tt the least efficiency was 56.65% (sample 29). The model bench gave errors of 0.24% on the current, 3.4% on the switch loss and 16.4% on the driver power at tt, against 20% allowed. The driver power was predicted at 2.207 uW against 2.641 uW simulated. The prediction holds 1.333 uW of devices and bootstrap plates, less the plates' 0.042 uW, plus 0.916 uW for the 127.2 fF that the extraction places on the driven nets. Before the plates were taken out of the prediction, the same run's bench would have given 2.249 uW and an error of 14.8%.
 
-Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1); the power terminals, the wide node channel and the met4 straps won 0.21 uA of it back. The window moved from periods 5 to 9 to period 7, which lowers each current by the 0.03 to 0.09% of the settling table.
+Of the stretch rows, leak misses at ff, 85 °C. With the clock held low the store pays 203.0 nA there, 0.17 nA from V_o and 202.8 nA from VDRV (184.7 nA held high), against 200 nA. The next highest corner is tt, 85 °C with 41.6 nA. The VDRV current is the drivers' off-state leakage, which the bench did not count while it read V_o alone (0.17 nA at most), and the row stands in ``signoff/pending`` as ``miss:stretch/leak``. iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
 
-A clean-clone run of commit 3187ba3 on all eight cores (2026-12-23), which only reworked code without changing the layout (its GDS equal to 813389b's, shape for shape), gave every corner figure of this table and of the faults below unchanged, and the same least Monte Carlo sample.
+The layout of ef2f938 is the layout of commit 813389b shape for shape, and its tran, wsweep, iout_10m and iout_low_vph figures and every fault figure are those of the run of 813389b. Only leak and model_pdrv moved, with their benches. Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1). The power terminals, the wide node channel and the met4 straps won 0.21 uA of it back.
 
-Every fault of ``signoff/pump.toml`` was caught in that run:
+Every fault of ``signoff/pump.toml`` was caught in the run of ef2f938:
 
 ======================== ============ =====================================================================
 entry                    fails        caught by
@@ -101,6 +101,26 @@ narrow_metal_space       drc          m1.2 of the KLayout deck and met1.2 of Mag
 ======================== ============ =====================================================================
 
 On the schematic, before the layout existed, the same benches gave 8.79 uA at least, 64.3% and a gap of 2.82 points (commit 196a6c9).
+
+Plate edge
+----------
+
+Magic extracts about 0.26 pF between the top and bottom plate of each flying capacitor, at the edges of its 21 units. The kit's MIM model already holds an edge term of the same size: the fitted density of 2.009 fF/um² applies to a plate grown by 0.15 um (Device fit and driver energy), which gives 21 × 2.009 × (20.15² − 20²) fF = 0.25 pF per capacitor. The sign-off's figures therefore count the edge twice and the flying capacitors come out about 1.5% larger than the model alone. ``rudder fringe`` stands in for the model alone. It runs the tran bench on the extracted netlist as it stands and again with every capacitor between the two plate nets of C1, C2 and C3 taken out, on the corner's models through ``rudder.spice.run``. ``tests/test_fringe.py`` checks the stripping with the nodes in either order and the pieces of an rc net, and refuses a pair with no capacitor, a garbled value, a missing netlist and a run without a measure.
+
+On the extraction of the CI run of commit ef2f938, outside CI on 2026-12-23:
+
+========= ============= ================ ========== ========== ========== =========
+corner    netlist       taken out (fF)   I_out (uA) P_in (uW)  P_drv (uW) eff (%)
+========= ============= ================ ========== ========== ========== =========
+ss_cold   as extracted                   8.1212     13.722     2.5945     52.115
+ss_cold   stand-in      257.7, 258.1,    8.0335     13.582     2.5944     51.876
+                        263.0
+tt        as extracted                   10.5245    17.589     2.6405     56.791
+tt        stand-in      257.7, 258.1,    10.3953    17.382     2.6405     56.574
+                        263.0
+========= ============= ================ ========== ========== ========== =========
+
+The sign-off's figure is the one as extracted, which signoff's tran bench gave to the same digits (8.1212 uA at ss, −20 °C and 10.5245 uA at tt), a second simulation of the same point. The stand-in gives 1.1% less current at ss, −20 °C, 8.03 uA, still over the 8 uA row with 0.03 uA to spare. The bootstrap capacitors carry about 5.6 fF each between their plates in the extraction, which the stand-in leaves in.
 
 Crossings
 ---------
@@ -117,9 +137,9 @@ ff, 85 °C, res and cap low, V_o 1.14 V     11.05      53.6      18.56      2.66
 ff, −20 °C, res and cap high               12.29      59.4      20.41      2.62       12.51
 ========================================== ========== ========= ========== ========== ===========
 
-Every case meets the current and efficiency rows, so no row was added. The extracted resistors do not follow the passive corner; only the kit's resistor and capacitor models do. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+The layout and the tran deck of commit ef2f938 are those of 813389b, so these runs were not made again. Every case meets the current and efficiency rows, so no row was added. The extracted resistors do not follow the passive corner; only the kit's resistor and capacitor models do. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
 
 Cost
 ----
 
-In the CI run named above, on one thread each: a tran run of the rc netlist took 16.7 s of analysis at tt and 18.4 s at ss, −20 °C; the model bench 16.0 s; a wsweep pump 9.7 to 34.6 s at tt (the sized one 15.7 s, the 32 um one the longest), 135 s for all eight. Before this window and the KLU solver, an rc tran run took 70 to 80 s on the default solver and 22 s with KLU over 2 us, and the eight wsweep pumps in one matrix 437 s at tt with KLU. On the rc netlist of the layout of commit da30821 a tran run at tt gave the same figures with KLU (18.7 s) as with the default solver (79 s), outside signoff on 2026-12-23. The CI time of every step is in ``doc/ci_times.rst``.
+In the CI run of commit 813389b under ``taskset -c 0,1``, on one thread each: a tran run of the rc netlist took 16.7 s of analysis at tt and 18.4 s at ss, −20 °C; the model bench 16.0 s; a wsweep pump 9.7 to 34.6 s at tt (the sized one 15.7 s, the 32 um one the longest), 135 s for all eight. In the run of ef2f938 on eight cores, where eight runs shared the machine at a time, the same runs took 17.4 and 18.4 s, the model bench 17.1 s and the eight wsweep pumps 154 s at tt (10.4 to 40.9 s). Before this window and the KLU solver, an rc tran run took 70 to 80 s on the default solver and 22 s with KLU over 2 us, and the eight wsweep pumps in one matrix 437 s at tt with KLU. On the rc netlist of the layout of commit da30821 a tran run at tt gave the same figures with KLU (18.7 s) as with the default solver (79 s), outside signoff on 2026-12-23. The CI time of every step is in CI step times.

@@ -48,7 +48,7 @@ The non-overlap generator (``rudder.circuits.non_overlap``) makes A high while C
 Results
 -------
 
-From ``make fit`` in the clean-clone CI run of commit a91b9d7 on 2026-12-22 (``doc/ci_times.rst``). mu·C_ox is in uA/V², R_on errors in %, C_g in fF/um² and fF/um.
+The figures come from ``make fit`` in the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores (CI step times). mu·C_ox is in uA/V², R_on errors in %, C_g in fF/um² and fF/um.
 
 ========= =============== ======= ======= ====== ===== ====== ====== =======
 corner    device          mu·C_ox V_th0   body   rms   max    C_g    C_g/W
@@ -69,33 +69,33 @@ ff_hot    nfet_01v8_lvt   172.9   0.523   0.082  4.3   −10.5  7.84   1.176
 ff_hot    pfet_01v8       43.3    0.594   0.125  2.1   7.8    7.03   1.055
 ========= =============== ======= ======= ====== ===== ====== ====== =======
 
-Energies a cycle in fJ from VDRV, from the same run. The bootstrap column is the 9 um C_bs on an 8 um mid switch, and the lowest gate high level is over all six branches.
+Energies a cycle in fJ from VDRV, from the same run. The bootstrap columns are the branch with a 9 um C_bs on an 8 um mid switch. Its gate high level is the mean over the middle of phase A, and its peak includes the drivers' kick at the edge. The lowest high level is the least of all six branches.
 
-========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
-corner    stage   last   gate    gate    gate    bootstrap gate high  lowest high  non-    dead time
-                  (n0)   n0/um   nph/um  p/um              (V)        (V)         overlap (ns)
-========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
-tt        7.61    1.59   1.555   1.234   1.354   20.61     1.585      1.522       101.1   2.41
-tt_cold   7.27    1.31   1.608   1.215   1.291   19.71     1.589      1.527       96.6    3.43
-tt_hot    8.31    1.76   1.704   1.415   1.447   21.93     1.582      1.517       109.0   1.84
-ss_cold   6.99    1.41   1.512   1.194   1.232   19.87     1.584      1.517       95.4    4.35
-ss_hot    7.64    1.24   1.700   1.310   1.446   20.78     1.584      1.512       105.4   2.21
-ff_cold   7.85    1.26   1.788   1.477   1.366   20.18     1.570      1.497       98.8    2.75
-ff_hot    9.55    2.01   1.992   1.619   1.659   24.83     1.571      1.494       118.1   1.54
-========= ======= ====== ======= ======= ======= ========= ========== =========== ======= ===========
+========= ======= ====== ======= ======= ======= ========= ========= ======= ========= ======= =========
+corner    stage   last   gate    gate    gate    bootstrap gate high peak    lowest    non-    dead time
+                  (n0)   n0/um   nph/um  p/um              (V)       (V)     high (V)  overlap (ns)
+========= ======= ====== ======= ======= ======= ========= ========= ======= ========= ======= =========
+tt        7.61    1.59   1.555   1.234   1.354   20.61     1.540     1.585   1.476     101.1   2.41
+tt_cold   7.27    1.31   1.608   1.215   1.291   19.71     1.541     1.589   1.478     96.6    3.43
+tt_hot    8.31    1.76   1.704   1.415   1.447   21.93     1.538     1.582   1.473     109.0   1.84
+ss_cold   6.99    1.41   1.512   1.194   1.232   19.87     1.535     1.584   1.466     95.4    4.35
+ss_hot    7.64    1.24   1.700   1.310   1.446   20.78     1.532     1.584   1.460     105.4   2.21
+ff_cold   7.85    1.26   1.788   1.477   1.366   20.18     1.530     1.570   1.457     98.8    2.75
+ff_hot    9.55    2.01   1.992   1.619   1.659   24.83     1.527     1.571   1.451     118.1   1.54
+========= ======= ====== ======= ======= ======= ========= ========= ======= ========= ======= =========
 
-The two dead times agree within 0.02 ns at every corner; the table gives A to B.
+The two dead times agree within 0.02 ns at every corner, and the table gives A to B.
 
 Checks
 ------
 
-``tests/test_characterisation.py`` compares the files of ``make fit`` with separate simulations. In the run above they passed but for the misses below. The figures were printed by running the same decks again on that run's fit files, on all seven corners:
+``tests/test_characterisation.py`` compares the files of ``make fit`` with separate simulations. In the run above every case passed except the listed misses under Limits. The figures below come from the same decks, run again on that run's fit files at all seven corners:
 
-- R_on from the fit against an operating point at V_ds = 35 mV, which no sweep holds, for S3 (gate at V_o, source at ground) was 3.9 to 5.4% high, and for S10 (gate at ground, source and well at V_o) 1.4 to 3.2% high, within the 10% target.
-- The chain of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, simulated on one supply, against the tool's sum: −3.1 to +4.3%, within 10%. At tt the chain draws 18.4 fJ a cycle, 0.092 uW at 5 MHz.
-- The gate step against the last stage's energy per um of gate (n0), which must equal C_g·V_o²: within 10% at six corners.
-- The 9 um bootstrap branch at tt against a hand calculation with C_bs in series with the gate: within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
-- The non-overlap generator simulated alone at tt: energy and dead time within 5%.
+- Against an operating point at V_ds = 35 mV, which no sweep holds, R_on from the fit was 3.9 to 5.4% high for S3 (gate at V_o, source at ground) and 1.4 to 3.2% high for S10 (gate at ground, source and well at V_o), within the 10% target.
+- For a chain of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, the tool's sum was −3.1 to +4.3% off the same chain simulated on one supply, within 10%. At tt the chain draws 18.4 fJ a cycle, 0.092 uW at 5 MHz.
+- The last stage's energy per um of gate (n0) must equal C_g·V_o² from the gate step. It was −3.4 to +9.2% off at six corners, within 10%.
+- The 9 um bootstrap branch at tt drew 3.0% less than a hand calculation with C_bs in series with the gate, within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
+- The non-overlap generator simulated alone at tt agreed with the fit file within 0.2% in energy and in dead time, within 5%.
 
 ``tests/test_fit.py`` checks the fit on synthetic data of known constants, the region's edges, the picks of the greatest transconductance and the worst error in both orders, the hand count of ``ad``, ``as``, ``pd`` and ``ps``, and that a missing ngspice, a missing model file, an ngspice error, a garbled or truncated output line, a missing or garbled specification, an unknown corner or device and the kit nokit each fail with no fit file.
 
@@ -103,5 +103,5 @@ Limits
 ------
 
 - S1, S4, S5 and S8 conduct with the gate at V_o and the source at V_ph, so V_gs is 0.8 V at V_sb = 0.4 V. Only at ff, 85 °C is that 0.2 V above the fitted threshold. Elsewhere eq. 5.3 gives R_on 13 to 40% low there (40% at ss, −20 °C). The six cases stand in ``signoff/pending`` as misses, and the loss model must not take these paths' R_on from eq. 5.3 unchecked.
-- At ff, 85 °C V_th of the nfet and |V_th| of the pfet add to 1.12 V, under V_o, so a driver stage draws crowbar current that grows with its load. The energy per um of gate then exceeds C_g·V_o² by 18%. The case stands in ``signoff/pending`` as a miss. The chain figures include this current.
+- At ff, 85 °C the nfet's threshold and the magnitude of the pfet's add to 1.12 V, under V_o, so a driver stage draws crowbar current that grows with its load. The energy per um of gate then exceeds C_g·V_o² by 18%. The case stands in ``signoff/pending`` as a miss. The chain figures include this current.
 - The non-overlap generator draws 101 fJ a cycle at tt, 0.51 uW at 5 MHz, a third of the 1.5 uW planned for drivers, non-overlap logic and bootstrap.

@@ -49,21 +49,21 @@ Leaf cells
 
 Each leaf cell has a SPICE schematic in ``cells/`` and a layout that ``make`` writes to ``build/gds``. Every cell ties its own wells, has exactly one substrate tap on VSS, and labels each port on met1 in its top cell.
 
-================ ============================================================ ==================== ================
-cell             contents                                                     ports                size (um)
-================ ============================================================ ==================== ================
-rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um, power terminals            D G S VSS            2.510 x 3.575
-rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap, power     D G S B VSS          3.430 x 5.475
+================ ============================================================ ==================== ================ ==========
+cell             contents                                                     ports                size (um)        area (um²)
+================ ============================================================ ==================== ================ ==========
+rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um, power terminals            D G S VSS            2.510 x 3.575    8.973
+rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap, power     D G S B VSS          3.430 x 5.475    18.779
                  terminals
-rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 um, pfet_01v8          IN OUT VDRV VSS      2.050 x 5.135
+rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 um, pfet_01v8          IN OUT VDRV VSS      2.050 x 5.135    10.527
                  3 x 0.84 um, output on met2
-rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TOP BOT VSS          41.330 x 45.350
+rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TOP BOT VSS          41.330 x 45.350  1,874.3
                  both plates brought down to met1 on the lower edge
-================ ============================================================ ==================== ================
+================ ============================================================ ==================== ================ ==========
 
-The sizes are the drawn extents printed by ``rudder layout`` and match signoff's ``CELL.area_um2`` figures of the run named in ``doc/ci_times.rst``. In that run every leaf cell passed drc (KLayout deck and Magic's full rules), lvs with pins and device sizes, and pex. The top plate's via stack keeps its met3 pad 1.34 um from every capm, which both the KLayout deck (capm.2b_a) and Magic (capm.11) require of met3 that is not the bottom plate.
+The sizes are the drawn extents that ``rudder layout`` printed in the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores (CI step times), and the areas are that run's ``CELL.area_um2`` figures from signoff. In that run every leaf cell passed drc (KLayout deck and Magic's full rules), lvs with pins and device sizes, and pex. The top plate's via stack keeps its met3 pad 1.34 um from every capm, which both the KLayout deck (capm.2b_a) and Magic (capm.11) require of met3 that is not the bottom plate.
 
-Magic's extraction counts met4 over capm, and the fringe of its edges, as coupling from the top plate to the met3 bottom plate, although the capm shields it in silicon. A full met4 sheet over the 2 x 2 array added 143 fF between TOP and BOT, 4.5% of the array. The top plate is therefore a comb of three met4 stripes per unit over rows of via3 at an 8 um row pitch, which leaves 48 fF (1.5%) in the extraction of ``signoff extract signoff/pump.toml rp_cfly_2x2`` on 2026-12-22. The extra capacitance makes a simulated pump slightly stronger than silicon.
+Magic's extraction counts met4 over capm, and the fringe of its edges, as coupling from the top plate to the met3 bottom plate, although the capm shields it in silicon. A full met4 sheet over the 2 x 2 array added 143 fF between TOP and BOT, 4.5% of the array. The top plate is therefore a comb of three met4 stripes per unit over rows of via3 at an 8 um row pitch, which leaves 48 fF (1.5%) in the extraction of ``signoff extract signoff/pump.toml rp_cfly_2x2`` in the same run. The extra capacitance makes a simulated pump slightly stronger than silicon.
 
 The extent of ``rp_nsw_4u``, the shape counts of a two-finger logic and power transistor, the power columns' ends, the via3 arrays of a met4 landing and of a channel strap, and a wide drop's via2 pair are checked against hand calculations in ``tests/test_layout.py``.
 
@@ -100,7 +100,7 @@ Ports VPH, VO and VSS (node channel), CLK (logic channel) and VDRV (logic row's 
 
 The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
 
-From the clean-clone CI run of commit 813389b (``rudder layout-report`` on its GDS and on the rc netlist that its signoff extracted; an rc piece of a net counts as the net):
+The two tables below come from ``rudder layout-report`` in the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores. It reads that run's GDS and the rc netlist that its signoff extracted, and an rc piece of a net counts as the net.
 
 =================================== ====================================
 part                                size
@@ -118,10 +118,10 @@ net               wiring (fF)  of which
 VSS               575.8        bottom plates and tracks to the substrate
 c1b, c2b, c3b     402 to 414   about 260 to the top plate (Magic's count over capm, see above)
                                and the rest to the substrate
-c1t, c2t, c3t     287 to 302   the same coupling to the bottom plate
+c1t, c2t, c3t     286 to 302   the same coupling to the bottom plate
 VDRV              45.6
 VPH               21.7
-AN, BN, A, B      15.6 to 10.9 the logic channel
+AN, BN, A, B      10.9 to 15.6 the logic channel
 bs2, bs6          14.8, 14.6
 g2, g6            13.7, 14.0   on the gate channel, over the node channel
 ================= ============ ============================================================
@@ -131,7 +131,7 @@ Resistance
 
 signoff extracts ``tree_pump`` with resistance (``parasitics = "rc"``), so every wire, li1 run and contact reaches the benches. ``rudder resistance`` reads the extracted netlist and solves each net's resistor network with the net's label held at 0 V: for every switch terminal it gives the resistance from the label to the largest single finger and to all fingers at once (shorted together, as the switch's path sees them), and for every capacitor net the resistance to all its plates at once. A transistor belongs to a switch by its gate net from the sizing record. ``tests/test_resistance.py`` checks the solver against a hand-solved three-resistor network (500/6, 150 and, shorted, 75 Ω) and refuses a garbled line, a resistor between two nets and a terminal that no resistor joins to its label.
 
-The table sets the pump of commit da30821 (its sizing record, the template with one mcon a column and the node channel over the bootstrap row) beside this one. "Before" is a copy of da30821 with ``parasitics = "rc"`` and nothing else changed, extracted by ``signoff run --only drc,lvs,pex`` on 2026-12-23; "after" is the extraction of the CI run named above. Both were solved by ``rudder resistance`` of this commit. "Cell" is the same switch cell built alone by ``rudder.layout.pump.switch_cell`` (without the bars drawn on) and extracted alone by ``signoff extract`` with a scratch configuration outside the repository; the difference to the pump's figure is what the wiring from the label adds. All figures are in Ω.
+The table sets the pump of commit da30821 (its sizing record, the template with one mcon a column and the node channel over the bootstrap row) beside this one. "Before" is a copy of da30821 with ``parasitics = "rc"`` and nothing else changed, extracted by ``signoff run --only drc,lvs,pex`` on 2026-12-23 and solved by ``rudder resistance`` of commit 813389b. The "after" columns for one finger and for all fingers are ``rudder resistance`` on the rc extraction of the clean-clone CI run of commit ef2f938 (2026-12-23, eight cores). "Cell" is the same switch cell built alone by ``rudder.layout.pump.switch_cell`` (without the bars drawn on) and extracted alone by ``signoff extract`` with a scratch configuration outside the repository. The "after" cell figures date from commit 813389b and stand unchanged, because every switch cell of ef2f938 is shape-for-shape equal to that of 813389b, as is the whole layout. The wiring columns are the figure for all fingers less the cell's, which is what the wiring from the label adds. All figures are in Ω.
 
 ======== ====== ========== ========== ====== ======== ========== ========== ====== ========
 switch   net    before:    before:    before before:  after:     after:     after  after:
@@ -169,6 +169,6 @@ What changed, and what is left:
 
 - Wiring. Each switch terminal hung on 35 to 62 Ω of wiring of its own: a 0.14 um met2 drop with one via2 onto a 0.3 um met3 track, the node channel above the bootstrap row, and met1 via stacks at the capacitors' lower edge with one via2 and one via3 each. The node channel now lies right over the switch row on 1 um tracks, each terminal rises on a 0.3 um drop with two via2 cuts, and each plate comes down on a 1.5 um met4 strap onto a via3 array on its track. The wiring now adds 4.9 to 16.0 Ω to every terminal on a transfer path (the target was at most about 50 Ω), and 26 to 27 Ω to the refresh switches' g2 and g6 terminals, which carry only the gates' charge.
 - Cells. With an mcon on every licon and met1 on every column, a switch cell's own resistance from its bar to all fingers fell by 16 to 40% on S1 to S10 and by 4 to 15% on the one-finger refresh switches. What is left is the licons themselves: Magic gives 185 Ω for a licon on n-diffusion and 585 Ω on p-diffusion, so a column of three licons on a 1 um nfet finger is about 62 Ω and a column of five on a 2 um pfet finger about 117 Ω, against under 1 Ω for the met1 strip over it. A terminal with few columns keeps most of it: the drain of S3, S7 and S9 (two fingers, one shared drain column) is 74 Ω. Only more diffusion contacts on a terminal, that is more or longer fingers, lower it further, which is the sizing's choice (Sizing, Resistance left after layout).
-- Bootstrap plates. The plate of C_bs2 lies on bs2's label node and the plate of C_bs6 295 Ω from bs6's label (282 Ω before). With C_bs (13 by 13 um, about 0.34 pF) 295 Ω is a 0.1 ns time constant against a 100 ns phase.
+- Bootstrap plates. The plate of C_bs2 lies on bs2's label node and the plate of C_bs6 296 Ω from bs6's label (282 Ω before). With C_bs (13 by 13 um, about 0.34 pF) 296 Ω is a 0.1 ns time constant against a 100 ns phase.
 
 The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.

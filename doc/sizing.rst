@@ -10,7 +10,7 @@ With V_o held by a source each transfer switch carries the output charge once a 
 
     R_SSL = N/(C·F_clk),    R_FSL = Σ 2·a_i²·R_on,i,    I_out = ((N+1)·V_ph − V_o)/sqrt(R_SSL² + R_FSL²)
 
-with N = 3, which is eq. 5.2 where R_FSL vanishes and eq. 5.5 per switch where R_SSL does (Micro Scale Energy Harvesting for Ultra-Low Power Systems, sections 5.2 and 5.4.2). R_on,i is eq. 5.14 with the fitted mu·C_ox, V_th0 and body coefficient (``doc/fit.rst``) and the levels of each path. As in the thesis's Table 5.1, the levels are those of the slow-switching limit, in which each flying capacitor swings by d = ((N+1)·V_ph − V_o)/N, 0.133 V at the nominal bias.
+with N = 3, which is eq. 5.2 where R_FSL vanishes and eq. 5.5 per switch where R_SSL does (Micro Scale Energy Harvesting for Ultra-Low Power Systems, sections 5.2 and 5.4.2). R_on,i is eq. 5.14 with the fitted mu·C_ox, V_th0 and body coefficient (Device fit and driver energy) and the levels of each path. As in the thesis's Table 5.1, the levels are those of the slow-switching limit, in which each flying capacitor swings by d = ((N+1)·V_ph − V_o)/N, 0.133 V at the nominal bias.
 
 ======== ========= ======= ============ =============== =================== ================
 group    switches  phase   gate level   channel level   source-body bias    driver load
@@ -30,7 +30,7 @@ The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where 
 The powers are:
 
 - switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the bottom-plate loss F_clk·C_bp·(2·V_ph² + (2·V_ph − d)²), where C_bp is the extracted plate capacitance per um² times the capm area of one capacitor;
-- driver loss P_drv = F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator), each chain summed as in ``doc/fit.rst``; a bootstrap branch is V_o²·(C_bs in series with C_x, plus its plate) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3;
+- driver loss P_drv = F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator), each chain summed as in Device fit and driver energy, Driver energy; a bootstrap branch is V_o²·(C_bs in series with C_x, plus its plate) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3;
 - leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground.
 
 The input power is (N+1)·V_ph·I_out plus the bottom-plate and leakage loss, and the efficiency is (V_o·I_out − P_drv)/P_in. Thesis eq. 5.12 (an endless taper-3 chain on every switch) and eq. 7.9 (the least loss at the thesis's balance width) are printed beside the tool's figures for the ten transfer switches.
@@ -54,38 +54,40 @@ The tool also predicts I_out with each back-end switch (S6, S9, S10) cut to a te
 Result
 ------
 
-From ``make size`` in the clean-clone CI run of commit ba5cb77 on 2026-12-22 (``doc/ci_times.rst``): 21 units per flying capacitor (17.1 pF at nominal, 15.1 pF at cap low), C_bs 13 by 13 um, and the widths below, 0.59 of the balance widths at ss, −20 °C because the predicted gap at ff, 85 °C needs it.
+From ``make size`` in the clean-clone CI run of commit ef2f938 on 2026-12-23 (CI step times): 21 units per flying capacitor (17.1 pF at nominal, 15.1 pF at cap low), C_bs 13 by 13 um, and the widths below. They are 0.53 of the balance widths at ss, −20 °C, because the predicted gap at ff, 85 °C needs it. The sizing settled in its third pass.
 
 ======== =============== ======== ======== ======= ========
 switch   device          W (um)   fingers  chain   input
 ======== =============== ======== ======== ======= ========
-S1, S5   nfet_01v8_lvt   5.67     6        1, 3    B, A
-S3, S7   nfet_01v8_lvt   2.34     2        1       BN, AN
-S4, S8   nfet_01v8_lvt   7.14     7        1, 3    A, B
-S2, S6   nfet_01v8_lvt   5.58     6        boost
-S9       nfet_01v8_lvt   2.34     2        1       AN
-S10      pfet_01v8       6.705    3        1, 3    BN
+S1, S5   nfet_01v8_lvt   5.125    5        1, 3    B, A
+S3, S7   nfet_01v8_lvt   2.11     2        1       BN, AN
+S4, S8   nfet_01v8_lvt   6.42     6        1, 3    A, B
+S2, S6   nfet_01v8_lvt   5.025    5        boost
+S9       nfet_01v8_lvt   2.11     2        1       AN
+S10      pfet_01v8       6.03     3        1, 3    BN
 S11, S12 nfet_01v8_lvt   0.42     1        1       BN, AN
 ======== =============== ======== ======== ======= ========
 
-Predictions, with I_out from the same run's tran bench on the schematic beside them (signoff's ``iout/schematic`` and ``eff/schematic`` items). Powers are in uW.
+The predictions, with the sign-off's tran figures on the extracted netlist of the same run beside them (Benches, Results). Powers are in uW.
 
-========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
-corner    I_out    tran     eff    tran   P_sw  P_drv eq.    eq.   gap   V_gh   I_out with a tenth of
-          (uA)     (uA)     (%)    (%)                5.12   7.9   (pts) (V)    S6 / S9 / S10 (uA)
-========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
-tt        10.65    11.07    64.7   67.8   4.84  1.37  1.00   2.44  0.55  1.578  9.44 / 10.07 / 8.44
-tt_cold   10.70    11.03    65.2   67.9   4.86  1.30  0.97   2.38  0.48  1.579  9.58 / 10.20 / 8.21
-tt_hot    10.57    11.04    63.8   66.8   4.81  1.49  1.02   2.51  0.68  1.578  9.23 / 9.87 / 8.55
-ss_cold   9.01     9.01     63.6   66.5   4.19  1.28  0.94   2.45  0.12  1.577  7.63 / 8.50 / 6.70
-ss_hot    9.02     9.37     62.8   66.2   4.19  1.39  0.99   2.49  0.39  1.576  7.49 / 8.32 / 7.18
-ff_cold   9.78     9.99     63.8   67.0   4.49  1.37  1.01   1.88  1.82  1.575  9.29 / 9.54 / 8.32
-ff_hot    9.71     9.94     61.0   64.1   4.46  1.68  1.05   2.03  2.63  1.574  9.06 / 9.35 / 8.48
-========= ======== ======== ====== ====== ===== ===== ====== ===== ===== ====== ==========================
+========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
+corner    I_out   tran    eff    tran   P_sw  P_drv eq.   eq.   gap   V_gh   I_out with a tenth of
+          (uA)    (uA)    (%)    (%)                5.12  7.9   (pts) (V)    S6 / S9 / S10 (uA)
+========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
+tt        10.50   10.52   64.8   56.8   4.78  1.33  0.90  2.40  0.50  1.580  9.12 / 9.91 / 8.02
+tt_cold   10.55   10.43   65.2   56.9   4.80  1.27  0.88  2.35  0.43  1.581  9.28 / 10.04 / 7.79
+tt_hot    10.40   10.49   63.8   56.0   4.74  1.45  0.92  2.47  0.61  1.580  8.89 / 9.70 / 8.15
+ss_cold   8.82    8.12    63.5   52.1   4.11  1.25  0.85  2.39  0.14  1.579  7.30 / 8.31 / 6.30
+ss_hot    8.82    8.67    62.8   52.7   4.11  1.35  0.89  2.44  0.40  1.578  7.15 / 8.13 / 6.81
+ff_cold   9.72    9.80    64.0   55.6   4.47  1.33  0.91  1.87  1.65  1.577  9.14 / 9.47 / 8.03
+ff_hot    9.63    9.73    61.2   52.7   4.43  1.64  0.95  2.01  2.38  1.576  8.88 / 9.26 / 8.21
+========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
 
-The tran bench holds every corner above the 8 uA row on the schematic, 9.01 uA at ss, −20 °C being the least, and the efficiency above 64%. Over 40 mismatch samples at tt the least efficiency was 67.6%. The model's current is 0 to 4% under the bench's, and its efficiency 3 points under, most of it the 0.68 uW of bottom-plate loss that the schematic does not carry.
+The model's current is within 1.8% of the extracted pump's at every corner but ss, −20 °C, where the extracted pump gives 8.12 uA against 8.82 uA predicted (8% under). The efficiency is 7.8 to 11.4 points under the prediction. At tt the extracted pump's driver power is 2.64 uW against 1.33 uW predicted, 0.92 uW of it on the wiring of the driven nets (Benches, Model agreement), which the schematic sizing does not see.
 
-The predicted tenth cut of S10 falls under 8 uA at ss, −20 °C (6.70 uA) and at ss, 85 °C, so the back-end fault takes S10. A tenth of S9 stays above 8 uA at every corner.
+The least current after extraction is 8.12 uA at ss, −20 °C in the sign-off. The stand-in without the flying capacitors' plate-to-plate edge capacitance, which the kit's MIM model already holds (Benches, Plate edge), gives 8.03 uA there on the same extraction. Both meet the 8 uA row, with 0.12 and 0.03 uA to spare, and the lower one is the figure that a change of sizing must keep above the row.
+
+The predicted tenth cut of S10 falls under 8 uA at ss, −20 °C (6.30 uA) and at three other corners, so the back-end fault takes S10. A tenth of S9 stays above 8 uA at every corner in the model. On the extracted pump the S10 fault gives 4.90 uA at ss, −20 °C (Benches, Results).
 
 Tran bench
 ----------
@@ -97,24 +99,22 @@ How far the window lies from the steady state at each corner is in Benches, Sett
 Tool against tran at tt
 -----------------------
 
-``rudder report`` in the same clone after the run above (tran on the schematic at tt, no mismatch):
+``rudder report`` prints the prediction at tt beside the tran bench on the schematic (``signoff sim`` with ``--schematic``, no mismatch), as signed errors in % of the simulated figure, and judges nothing. The model rows are judged by signoff's model bench on the extracted netlist. In the clone of the CI run named above, after that run:
 
 ========= ======== ======== ===========
 figure    tool     tran     error (%)
 ========= ======== ======== ===========
-iout_ua   10.653   11.071   −3.8
-pin_uw    17.639   17.733   −0.5
-pout_uw   12.784   13.285   −3.8
-pdrv_uw   1.366    1.264    +8.1
-eff_pct   64.730   67.788   −4.5
+iout_ua   10.499   10.948   −4.1
+pin_uw    17.391   17.539   −0.8
+pout_uw   12.599   13.138   −4.1
+pdrv_uw   1.333    1.233    +8.1
+eff_pct   64.781   67.877   −4.6
 ========= ======== ======== ===========
-
-No figure disagrees by more than 20%.
 
 Resistance left after layout
 ----------------------------
 
-The loss model counts each transfer switch's channel as R_on,i and nothing in series with it. On the laid-out pump each of the ten transfer switches has two terminals, and each terminal adds the resistance from its net's label to all of its fingers at once (Layout, Resistance). The table adds the two terminals of each switch, from the extraction of the clean-clone CI run of commit 813389b, and sets them beside R_on,i of the model at ss, −20 °C, the corner that binds the current row. "Cell" is the part inside the switch cell, the switch's licons for the most part; "wiring" is what the routing from the labels adds.
+The loss model counts each transfer switch's channel as R_on,i and nothing in series with it. On the laid-out pump each of the ten transfer switches has two terminals, and each terminal adds the resistance from its net's label to all of its fingers at once (Layout, Resistance). The table adds the two terminals of each switch, from the extraction of the clean-clone CI run of commit ef2f938 (figure for figure those of the run of 813389b), and sets them beside R_on,i of the model at ss, −20 °C, the corner that binds the current row. "Cell" is the part inside the switch cell, the switch's licons for the most part; "wiring" is what the routing from the labels adds.
 
 ======== ========= ======== ========== ========== ========== ===========
 switch   W (um)    fingers  R_on,i     terminals  of which   of R_on,i
@@ -134,4 +134,4 @@ The ten switches add 991 Ω (1,898 Ω before the power terminals and the wide no
 Checks
 ------
 
-``tests/test_pump.py`` checks the loss model against hand calculations on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record.
+``tests/test_pump.py`` checks the loss model against hand calculations on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record. The errors of ``rudder report`` are checked against hand figures with a factor of 2 either way and a swapped sign, and a prediction without a figure or a zero simulated figure is refused.

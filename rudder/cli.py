@@ -28,13 +28,7 @@ def fit(args):
     from . import energy, spec
     from . import fit as fitting
 
-    chosen = spec.corners(args.limits)
-    if args.corner:
-        known = {corner.name: corner for corner in chosen}
-        unknown = [name for name in args.corner if name not in known]
-        if unknown:
-            raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
-        chosen = [known[name] for name in args.corner]
+    chosen = list(chosen_corners(args.corner, args.limits).values()) if args.corner else spec.corners(args.limits)
     out = Path(args.out)
     for corner in chosen:
         for stale in (out / f"{corner.name}.json", out / f"{corner.name}.energy.json"):
@@ -137,14 +131,22 @@ def resistance(args):
     return 0
 
 
+def chosen_corners(names, limits):
+    """{name: corner} of the named corners of the specification; an unknown name is refused."""
+    from . import spec
+
+    known = {corner.name: corner for corner in spec.corners(limits)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise spec.SpecError(f"corner {', '.join(unknown)} is not in {limits}; it has {', '.join(known)}")
+    return {name: known[name] for name in names}
+
+
 def settle(args):
     from concurrent.futures import ThreadPoolExecutor
-    from . import settle as study, spec
+    from . import settle as study
 
-    known = {corner.name: corner for corner in spec.corners(args.limits)}
-    unknown = [name for name in args.corner if name not in known]
-    if unknown:
-        raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
+    known = chosen_corners(args.corner, args.limits)
     out = Path(args.out)
 
     def one(name):
@@ -175,12 +177,9 @@ def settle(args):
 
 def fringe(args):
     from concurrent.futures import ThreadPoolExecutor
-    from . import fringe as study, spec
+    from . import fringe as study
 
-    known = {corner.name: corner for corner in spec.corners(args.limits)}
-    unknown = [name for name in args.corner if name not in known]
-    if unknown:
-        raise spec.SpecError(f"corner {', '.join(unknown)} is not in {args.limits}; it has {', '.join(known)}")
+    known = chosen_corners(args.corner, args.limits)
     out = Path(args.out)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = dict(zip(args.corner, pool.map(lambda name: study.run(args.netlist, known[name], out / name),
