@@ -3,10 +3,10 @@ import re
 from pathlib import Path
 
 from . import circuits, netlist, spec, spice
-from .loss import chain_scales
+from .loss import boost_plate_energy, chain_scales
 from .optimise import UNIFORM, fingers
 from .record import chain_input, load_corners
-from .topology import SWITCHES
+from .topology import BOOTSTRAPPED, SWITCHES
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAN = ROOT / "benches" / "tran.sp"
@@ -154,6 +154,12 @@ def variant_name(width):
     return "tree_pump" if width == "sized" else f"tree_pump_u{str(width).replace('.', 'p')}"
 
 
+def standalone(netlist_path, corner):
+    """The lines that stand for signoff's header when a study runs the tran deck on a netlist by itself."""
+    return [f".param vdd = {corner.vdd:g} vph = {corner.vph:g} fclk = {corner.fclk:g}", ".options klu",
+            f".include {Path(netlist_path).resolve()}"]
+
+
 def tran_lines():
     """The tran deck's lines, without its title, comments and .end."""
     return [line for line in read(TRAN, "tran bench").splitlines()[1:]
@@ -278,11 +284,9 @@ def wiring(text, driven):
 
 
 def boost_plate_power(corner, record):
-    """What the model charges for the bootstrap capacitors' bottom plates, in W; the kit's MIM model has no bottom
-    plate, so the prediction leaves this out and takes the plates from the netlist's capacitance instead."""
-    side = record["bootstrap"]["side_um"]
-    return (len(record["boost"]) * corner.fclk * corner.boost["scale"] * corner.vdd ** 2
-            * corner.plate * side * side)
+    """What the prediction holds for the bootstrap capacitors' bottom plates, in W, which an extracted netlist
+    carries among the capacitors of the plates' nets."""
+    return corner.fclk * len(BOOTSTRAPPED) * boost_plate_energy(corner, record["bootstrap"]["side_um"])
 
 
 def errors(predicted, simulated):

@@ -39,8 +39,7 @@ def strip(text, pairs=None):
 
 def deck(netlist_path, corner):
     """The tran bench as signoff runs it, at the corner's bias, on the given netlist."""
-    return "\n".join([f".param vdd = {corner.vdd:g} vph = {corner.vph:g} fclk = {corner.fclk:g}", ".options klu",
-                      f".include {Path(netlist_path).resolve()}", *benches.tran_lines()]) + "\n"
+    return "\n".join([*benches.standalone(netlist_path, corner), *benches.tran_lines()]) + "\n"
 
 
 def run(netlist_path, corner, folder):

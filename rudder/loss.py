@@ -147,7 +147,17 @@ def _boost_formula(corner, model, side, mid):
     c_x = model["k"] * mid + model["c0"]
     series = c_bs * c_x / (c_bs + c_x)
     refresh = e["self_per_unit"]["n0"] + energy.REFRESH_W * e["gate_per_um"]["n0"]
-    return corner.vdd ** 2 * (series + corner.plate * side * side) + 3 * e["self_per_unit"]["nph"] + refresh
+    return corner.vdd ** 2 * (series + boost_plate(corner, side)) + 3 * e["self_per_unit"]["nph"] + refresh
+
+
+def boost_plate(corner, side):
+    """Bottom plate to substrate of one C_bs, which its x3 stage swings by V_o; the kit's MIM model has none."""
+    return corner.plate * side * side
+
+
+def boost_plate_energy(corner, side):
+    """The part of a bootstrap branch's energy that charges its bottom plate, at the branch's fitted scale."""
+    return corner.boost["scale"] * corner.vdd ** 2 * boost_plate(corner, side)
 
 
 def gate_high(corner, side, mid):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import fit
 from .fit import LENGTH
+from .kit import DEVICES
 from .loss import MIN_WIDTH, STAGES, UNIT, Corner, SizingError, chain_scales, evaluate, on_levels
 from .optimise import fingers, gap, tenth_cuts, widest_miss
 from .topology import BACK_END, BOOTSTRAPPED, REFRESH, SWITCHES
@@ -33,7 +34,7 @@ def load_corners(names, folder):
 
 def chain_input(phase, scales, device):
     """The phase net that a chain starts from: an nfet's gate follows its phase, a pfet's its complement."""
-    want_true = device == "nfet_01v8_lvt"
+    want_true = DEVICES[device]["polarity"] == "n"
     if len(scales) % 2:
         want_true = not want_true
     return phase if want_true else phase + "N"

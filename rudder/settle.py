@@ -24,8 +24,7 @@ def deck(netlist, corner, periods):
     if periods < 2:
         raise SettleError(f"{periods} periods leave nothing to settle against")
     kept = [line for line in benches.tran_lines() if not WINDOW.match(line)]
-    lines = [f".param vdd = {corner.vdd:g} vph = {corner.vph:g} fclk = {corner.fclk:g}", ".options klu",
-             f".include {Path(netlist).resolve()}", *kept, f".tran 200p {{{periods}/fclk}}"]
+    lines = [*benches.standalone(netlist, corner), *kept, f".tran 200p {{{periods}/fclk}}"]
     for k in range(periods):
         for name, current in RAILS.items():
             lines.append(f".meas tran {name}_{k} avg {current} from={{{k}/fclk}} to={{{k + 1}/fclk}}")
