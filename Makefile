@@ -31,8 +31,22 @@ build/fit/table.txt: $(SOURCES) signoff/pump.limits.toml build/extracted/rp_cfly
 
 size: build/size/tree_pump.json
 
-build/size/tree_pump.json: build/fit/table.txt
-	$(BIN)/rudder size
+# first pass on the schematic, then its layout extracted as the sign-off extracts the pump
+build/size/first.json: build/fit/table.txt $(SOURCES)
+	$(BIN)/rudder size --out $@
+
+build/size/first.spice: build/size/first.json
+	$(BIN)/rudder netlist --record $< --out $@
+
+build/size/first.extracted.spice: build/size/first.spice
+	$(BIN)/rudder netlist --record build/size/first.json --out build/netlist/tree_pump.spice
+	$(BIN)/rudder layout tree_pump --record build/size/first.json --out build/gds
+	signoff extract signoff/pump.toml tree_pump
+	mv build/extracted/tree_pump.spice $@
+
+# second pass with the wiring of that extraction
+build/size/tree_pump.json: build/size/first.extracted.spice
+	$(BIN)/rudder size --extracted $< --first build/size/first.json --schematic build/size/first.spice --check ss_cold --out $@
 
 netlist: build/netlist/tree_pump.spice
 

@@ -10,9 +10,9 @@ from rudder import benches  # noqa: E402
 def main():
     told = benches.environment()
     record = json.loads(benches.read("build/size/tree_pump.json", "sizing record"))
-    predicted, simulated, errors, power = benches.model(told, record, "build/netlist/tree_pump.spice", "build/fit")
-    print(f"capacitance on driven nets: {power['wiring']:.4f} uW at this corner, added to the predicted driver power")
-    print(f"bootstrap bottom plates: {power['plates']:.4f} uW, taken out of the prediction, since the netlist holds them")
+    predicted, simulated, errors, power = benches.model(told, record, "build/netlist/tree_pump.spice")
+    print(f"driven nets of this netlist: {power['wiring']:.4f} uW in place of the record's {power['record_wiring']:.4f} uW")
+    print(f"flying nodes of this netlist: {power['nodes']:.4f} uW in place of the record's {power['record_nodes']:.4f} uW")
     for name in ("iout", "psw", "pdrv"):
         print(f"{name}: predicted {predicted[name]:.4f}, simulated {simulated[name]:.4f}")
     for name in ("iout", "psw", "pdrv"):

@@ -43,13 +43,38 @@ A chain has taper-3 stages from a minimum inverter until its last stage drives t
 Choice of widths, capacitance and C_bs
 --------------------------------------
 
-1. At the corner that gives the least current, the widths of the six groups and the C_bs side are set where one more unit of driver power buys as much output power as it costs (the greatest V_o·I_out − P_drv). Chain energy is taken per um of gate as an endless taper for this step, so the optimum is smooth.
-2. The widths are snapped to whole fingers (1 um nfet, 2 um pfet). C_bs is the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner, and not less than the balance side; the gate plus the drivers' largest simulated kick must stay under 1.8 V.
-3. The flying capacitors get the fewest 20 by 20 um units that give 8.8 uA, the row with 10% margin, at every corner. The margin comes from C, so no switch is wider than its balance width.
-4. The predicted sweep gap must stay at every corner half a point under the row, at 2.5 points, because the tool's efficiencies differed from the bench's by up to half a point on the schematic. Where it does not, all widths are narrowed by 10% and steps 2 and 3 are done again.
-5. The whole is repeated until nothing moves, within 20 passes.
+The tool has one objective: the greatest efficiency at the least efficient corner, within an area budget (``rudder size --budget``, 60,000 um² by default). A candidate must meet at every corner:
 
-The tool also predicts I_out with each back-end switch (S6, S9, S10) cut to a tenth, not under 0.42 um, and names the one whose cut gives the least current at any corner for the back-end fault.
+================================ ========================================================
+constraint                       bound
+================================ ========================================================
+I_out                            8.8 uA, the current row plus 10%
+gate high level of S2 and S6     1.4 V, with the drivers' largest simulated kick under 1.8 V
+predicted sweep gap              2.5 points, half a point under the row
+store loss with the clock held   50 nA, V_o and VDRV together, in either clock state
+bounding box                     the area budget
+================================ ========================================================
+
+The search runs over the flying-capacitor unit count and one scale for all six width groups:
+
+1. The groups share a total switch resistance. Each group adds 2·ρ_g/W_g to R_FSL and e_g·W_g to the driver energy a cycle, where ρ_g is R_on of its switches at 1 um and e_g the energy per um of gate of an endless taper chain (for S2 and S6, the slope of the bootstrap branch's energy with the gate width). For a given R_FSL the sum of energies is least at W_g ∝ sqrt(ρ_g/e_g), which is the per-path form of the balance of conduction and switching loss in the thesis's eq. 7.8 and 7.9. The shares are taken at the corner that binds the start design, and then again at the least efficient corner of each pass's choice, until a choice repeats.
+2. For every unit count whose three arrays fit the largest budget, the widest group takes each width from 0.42 to 64 um in 10% steps, and the others follow their shares. Widths are snapped to whole fingers (1 um nfet, 2 um pfet), and C_bs is the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner.
+3. The candidates are taken in order of least-corner efficiency, and the first that meets every constraint is the design. The same list gives the best design at 40,000, 60,000 and 80,000 um², which ``rudder size`` prints so that the area is chosen on purpose.
+
+The bounding box is estimated from the floor plan that ``rudder layout`` draws: three arrays side by side over the switch row (each with as many columns as still leave it at least as tall as wide, 21 um a unit), the switch and logic rows under them, and the bootstrap capacitors over the gate channel (Layout, Floor plan). The estimate is checked against the drawn bounding box of the built layout.
+
+Two passes
+----------
+
+A sizing is done twice. The first pass sizes on the schematic, with the bootstrap and flying-capacitor bottom plates of the model standing for the layout. ``make`` then writes its netlist and layout, extracts them with ``signoff extract`` as the sign-off extracts the pump (``parasitics = "rc"``), and sizes again with the wiring of that extraction:
+
+- the capacitance of every driven net (a net that a transistor inside a driver subcircuit charges), a capacitor between two driven nets shared half and half. A switch's gate and its chain's inner nets are scaled with the switch's width, the phase nets and the non-overlap generator's nets are taken as extracted. Each costs V_o²·F_clk·C in the driver power, and the bootstrap bottom plates of the model give way to it;
+- the capacitance of every flying node to every other net that holds still or to another flying node, scaled with the unit count. Each costs F_clk·C·(ΔV_a − ΔV_b)², where ΔV is a node's level in phase B less its level in phase A, and it replaces the model's bottom plates in the input power;
+- the wire resistance in series with each transfer switch: both of its terminals to their labels with all fingers at once, and each flying node's label to all of its plates (``rudder resistance``). It adds to R_on,i in R_FSL, as extracted.
+
+A kind of capacitance that the extraction does not carry keeps the model's plates, so an extraction without wiring leaves the first pass's design and predictions as they were. The record keeps the device terms (``pdrv_device_uw``) and the wiring terms (``pdrv_wiring_uw``, ``pplate_uw``, ``r_wire_kohm``) apart, and names the extraction that it read under ``wiring``. The model bench puts the wiring of the netlist under test in place of the record's and never beside it (Benches, Model agreement).
+
+The second pass also runs the tran bench on the first pass's extraction at ss, −20 °C and sets the model's current for that design beside it. The tool prints the tenth-cut currents of the final design there with that error, so that a catch within the model's error of the row shows before the sign-off meets it.
 
 Result
 ------

@@ -3,10 +3,11 @@ import re
 from pathlib import Path
 
 from . import circuits, netlist, spec, spice
-from .loss import boost_plate_energy, chain_scales
+from . import wiring as wiring_nets
+from .loss import chain_scales
 from .optimise import UNIFORM, fingers
 from .record import chain_input, load_corners
-from .topology import BOOTSTRAPPED, SWITCHES
+from .topology import SWITCHES
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAN = ROOT / "benches" / "tran.sp"
@@ -56,7 +57,7 @@ def pump_subckt(text, name="tree_pump"):
     return lines[:start], lines[start + 1:ends[0]], lines[ends[0] + 1:]
 
 
-DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+DEVICES = wiring_nets.DRIVER_MODELS
 RAILS = {"vdrv", "vss"}
 
 
@@ -226,69 +227,6 @@ def wsweep(told, record, corners_folder, limits):
     return results, gap(results, spec.limit("iout", "min", limits))
 
 
-def subcircuits(text):
-    """{name: (ports, instance lines)} of every .subckt in a netlist."""
-    found, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            found[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name is not None:
-            found[name][1].append(words)
-    return found
-
-
-def driven_nets(schematic, cell="tree_pump"):
-    """Nets of the cell that a transistor inside a driver subcircuit charges, named as a flat extraction names them.
-
-    An inner net of instance XNOL is xnol_NET. The cell's ports are never driven nets, and nor is any net
-    that the schematic does not name, so an unlabelled extracted net cannot count.
-    """
-    cells = subcircuits(schematic)
-    if cell not in cells:
-        raise BenchError(f"the schematic holds no subcircuit {cell}")
-    ports = set(cells[cell][0])
-    found = set()
-
-    def walk(name, nets, path, depth):
-        _ports, lines = cells[name]
-        for words in lines:
-            if words[0][0].lower() != "x":
-                continue
-            words = [word for word in words if "=" not in word]
-            model, terminals = words[-1].lower(), [word.lower() for word in words[1:-1]]
-            mapped = [nets.get(net, "_".join(path + [net])) for net in terminals]
-            if model not in cells:
-                if not model.startswith(circuits.MODEL.format("")):
-                    raise BenchError(f"instance {words[0]} of {name} names no subcircuit or device that the schematic holds")
-                if model in DEVICES and depth > 0:
-                    found.update(net for net in (mapped[0], mapped[2]) if net not in ports)
-                continue
-            inner = cells[model][0]
-            if len(inner) != len(mapped):
-                raise BenchError(f"instance {words[0]} gives {model} {len(mapped)} nets for {len(inner)} ports")
-            walk(model, dict(zip(inner, mapped)), path + [words[0].lower()], depth + 1)
-
-    walk(cell, {port: port for port in ports}, [], 0)
-    return found
-
-
-def wiring(text, driven):
-    """Capacitance in F on the driven nets, read from the netlist's capacitors; an rc piece counts as its net."""
-    return sum(value for a, b, value in spice.capacitors(text) if {spice.net_of(a), spice.net_of(b)} & driven)
-
-
-def boost_plate_power(corner, record):
-    """What the prediction holds for the bootstrap capacitors' bottom plates, in W, which an extracted netlist
-    carries among the capacitors of the plates' nets."""
-    return corner.fclk * len(BOOTSTRAPPED) * boost_plate_energy(corner, record["bootstrap"]["side_um"])
-
-
 def errors(predicted, simulated):
     """Absolute errors in % of the simulated figure; a zero figure has none."""
     found = {}
@@ -299,21 +237,38 @@ def errors(predicted, simulated):
     return found
 
 
-def model(told, record, schematic, corners_folder):
-    """The sizing's prediction at this corner, with the netlist's capacitance on the driven nets, against tran on it."""
+def model(told, record, schematic):
+    """The sizing's prediction at this corner against tran on the netlist under test.
+
+    The record keeps the device terms apart from the wiring terms, which it read from an earlier extraction or
+    took from the model's bottom plates. The bench puts the wiring of the netlist under test in their place:
+    the capacitance of its driven nets in the driver power and that of its flying nodes in the switch loss.
+    """
     text = read(told["netlist"], "netlist")
     read(told["header"], "header")
     if told["corner"] not in record.get("predictions", {}):
         raise BenchError(f"the sizing record holds no prediction at {told['corner']}")
     prediction = record["predictions"][told["corner"]]
-    corner = load_corners([told["corner"]], corners_folder)[0]
-    plates = boost_plate_power(corner, record) * 1e6
+    missing = [key for key in ("iout_ua", "psw_uw", "pplate_uw", "pleak_uw", "pdrv_device_uw", "pdrv_wiring_uw", "ripple_v")
+               if key not in prediction]
+    if missing:
+        raise BenchError(f"the prediction at {told['corner']} lacks {', '.join(missing)}")
+    driven = wiring_nets.driven_nets(read(schematic, "schematic"))
+    try:
+        nets = sum(wiring_nets.capacitance(text, driven, told["netlist"]).values())
+        pairs = wiring_nets.node_pairs(text, driven, told["netlist"])
+    except wiring_nets.WiringError as problem:
+        raise BenchError(str(problem)) from None
+    wire = nets * told["vdd"] ** 2 * told["fclk"] * 1e6
+    nodes = wiring_nets.node_power(pairs, told["vph"], told["vdd"], prediction["ripple_v"], told["fclk"]) * 1e6
     deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
                       f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"
     log = spice.batch(told["dir"], deck, BENCH_MINUTES, log_name="bench.log")
     values = spice.measures(log, ["iout_ua", "pin_uw", "pout_uw", "pdrv_uw"])
-    wire = wiring(text, driven_nets(read(schematic, "schematic"))) * told["vdd"] ** 2 * told["fclk"] * 1e6
-    predicted = {"iout": prediction["iout_ua"], "psw": prediction["psw_uw"] + prediction["pleak_uw"],
-                 "pdrv": prediction["pdrv_uw"] - plates + wire}
+    predicted = {"iout": prediction["iout_ua"],
+                 "psw": prediction["psw_uw"] - prediction["pplate_uw"] + nodes + prediction["pleak_uw"],
+                 "pdrv": prediction["pdrv_device_uw"] + wire}
     simulated = {"iout": values["iout_ua"], "psw": values["pin_uw"] - values["pout_uw"], "pdrv": values["pdrv_uw"]}
-    return predicted, simulated, errors(predicted, simulated), {"wiring": wire, "plates": plates}
+    replaced = {"wiring": wire, "nodes": nodes, "record_wiring": prediction["pdrv_wiring_uw"],
+                "record_nodes": prediction["pplate_uw"]}
+    return predicted, simulated, errors(predicted, simulated), replaced

@@ -69,17 +69,31 @@ MARGIN = 1.1
 # the tool's efficiencies differ from tran's by up to half a point, so it holds the sweep gap that much under the row
 GAP_MARGIN = 0.5
 GATE_FLOOR = 1.4
+STOPPED = 50e-9
+BUDGETS = (40000.0, 60000.0, 80000.0)
 
 
 def size(args):
-    from . import fit as fitting, optimise, record, spec
+    from . import fit as fitting, loss, optimise, record, spec, wiring
+    from .netlist import load
 
     names = [corner.name for corner in spec.corners(args.limits)]
     floor = spec.limit("iout", "min", args.limits)
-    max_gap = spec.limit("wsweep", "max", args.limits) - GAP_MARGIN
+    aims = {"target_ua": MARGIN * floor, "floor_ua": floor, "gap_pts": spec.limit("wsweep", "max", args.limits) - GAP_MARGIN,
+            "gate_v": GATE_FLOOR, "stopped_a": STOPPED, "area_um2": args.budget}
     corners = record.load_corners(names, args.fits)
-    design, log = optimise.size(corners, MARGIN * floor, floor, max_gap, GATE_FLOOR)
-    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, MARGIN * floor, floor, max_gap, GATE_FLOOR)
+    read, check = None, None
+    if args.extracted:
+        first = load(args.first)
+        read = wiring.read(args.extracted, args.schematic, first)
+        if args.check:
+            known = {corner.name: corner for corner in corners}
+            if args.check not in known:
+                raise spec.SpecError(f"corner {args.check} is not in {args.limits}")
+            check = record.model_check(first, read, known[args.check], args.extracted, Path(args.runs) / args.check)
+    design, terms, frontier, log = optimise.size(corners, aims, loss.stopped_loss, read, corners[0], BUDGETS)
+    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier,
+                           loss.stopped_loss, check)
     fitting.write_json(Path(args.out), sizing)
     print(record.table(sizing))
     return 0
@@ -113,7 +127,7 @@ def layout_report(args):
 
 
 def resistance(args):
-    from .layout import resistance as solver
+    from . import resistance as solver
     from .netlist import load
 
     record = load(args.record)
@@ -217,6 +231,12 @@ def main(argv=None):
     command = sub.add_parser("size", help="size the pump from the fits and write its sizing record")
     command.add_argument("--limits", default="signoff/pump.limits.toml")
     command.add_argument("--fits", default="build/fit")
+    command.add_argument("--budget", type=float, default=60000.0, help="area budget of the bounding box in um2")
+    command.add_argument("--extracted", help="extraction of the first pass's layout, for the second pass")
+    command.add_argument("--first", default="build/size/first.json", help="the sizing record that the extraction was drawn from")
+    command.add_argument("--schematic", default="build/size/first.spice", help="the netlist that the extraction was matched against")
+    command.add_argument("--check", help="corner at which tran on the extraction checks the model's current")
+    command.add_argument("--runs", default="build/size/check")
     command.add_argument("--out", default="build/size/tree_pump.json")
     command.set_defaults(run=size)
 

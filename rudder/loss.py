@@ -6,6 +6,7 @@ from . import energy, fit
 from .fit import FINGER, LENGTH
 from .kit import DEVICES
 from .topology import BOOTSTRAPPED, EVERY, GROUPS, SWITCHES
+from .wiring import node_power
 
 STAGES = 3
 MIN_WIDTH = max(DEVICES[device]["w_min"] for device in FINGER) / 1000
@@ -231,8 +232,13 @@ def plate_power(design, corner, swing):
     return corner.fclk * plate * (2 * p * p + (2 * p - swing) ** 2)
 
 
-def evaluate(design, corner, discrete=True):
-    """The loss model at one corner: currents, powers and efficiency."""
+def evaluate(design, corner, discrete=True, wiring=None):
+    """The loss model at one corner: currents, powers and efficiency.
+
+    wiring: the terms of rudder.wiring for this design, from an extraction; without them the layout's parasitics
+    are the bootstrap and flying-capacitor bottom plates of the model, which the driver and plate terms keep
+    apart from the devices' own.
+    """
     p, o, f = corner.vph, corner.vdd, corner.fclk
     c_fly = design.units * corner.unit
     high = gate_high(corner, design.side, design.switch_width("S2"))
@@ -240,20 +246,27 @@ def evaluate(design, corner, discrete=True):
     r_ssl = slow_resistance(c_fly, f)
     # levels at the slow-switching ripple, as the thesis's Table 5.1 takes them before charge sharing
     swing = max(drive, 0.0) / STAGES
-    r_on = {}
+    r_on, r_wire = {}, {}
     for name, switch in SWITCHES.items():
         gate, level, vsb = on_levels(switch.group, p, o, swing, high)
         r_on[name] = resistance(corner.device(switch.device), design.switch_width(name), gate, level, vsb)
-    r_fsl = fast_resistance(r_on.values())
+        r_wire[name] = wiring["path_ohm"][name] if wiring else 0.0
+    r_fsl = fast_resistance(r_on[name] + r_wire[name] for name in SWITCHES)
     i_out = output_current(drive, r_ssl, r_fsl)
     ripple = i_out / (f * c_fly)
 
     chains, boosts = driver_energy(design, corner, discrete)
+    plates = len(boosts) * boost_plate_energy(corner, design.side)
     e_nol = corner.energy["non_overlap"]["energy"]
-    p_drv = f * (sum(chains.values()) + sum(boosts.values()) + e_nol)
+    p_device = f * (sum(chains.values()) + sum(boosts.values()) - plates + e_nol)
+    # where the extraction carries no capacitance of a kind, the model's bottom plates stand for it
+    extracted_nets = bool(wiring) and wiring["driven_f"] > 0
+    extracted_nodes = bool(wiring) and sum(wiring["nodes_f"].values()) > 0
+    p_wiring = f * o * o * wiring["driven_f"] if extracted_nets else f * plates
+    p_drv = p_device + p_wiring
     leaks = leakage(design, corner, swing, high)
     p_leak = sum(leaks.values())
-    p_plate = plate_power(design, corner, swing)
+    p_plate = node_power(wiring["nodes_f"], p, o, swing, f) if extracted_nodes else plate_power(design, corner, swing)
 
     p_out = o * i_out
     p_in = (STAGES + 1) * p * i_out + p_plate + p_leak
@@ -261,10 +274,12 @@ def evaluate(design, corner, discrete=True):
     return {
         "iout_ua": i_out * 1e6, "iin_ua": p_in / p * 1e6, "eff_pct": 100 * efficiency,
         "pin_uw": p_in * 1e6, "pout_uw": p_out * 1e6, "psw_uw": (i_out * drive + p_plate) * 1e6,
-        "pdrv_uw": p_drv * 1e6, "pleak_uw": p_leak * 1e6, "pplate_uw": p_plate * 1e6,
-        "pdrv_chains_uw": f * sum(chains.values()) * 1e6, "pdrv_boost_uw": f * sum(boosts.values()) * 1e6,
+        "pdrv_uw": p_drv * 1e6, "pdrv_device_uw": p_device * 1e6, "pdrv_wiring_uw": p_wiring * 1e6,
+        "pleak_uw": p_leak * 1e6, "pplate_uw": p_plate * 1e6, "pplate_from": "extraction" if extracted_nodes else "model",
+        "pdrv_chains_uw": f * sum(chains.values()) * 1e6, "pdrv_boost_uw": f * (sum(boosts.values()) - plates) * 1e6,
         "pdrv_nol_uw": f * e_nol * 1e6, "ripple_v": ripple, "gate_high_v": high,
         "r_ssl_kohm": r_ssl / 1e3, "r_fsl_kohm": r_fsl / 1e3, "c_fly_pf": c_fly * 1e12,
         "r_on_kohm": {switch: value / 1e3 for switch, value in r_on.items()},
+        "r_wire_kohm": {switch: value / 1e3 for switch, value in r_wire.items()},
         "leak_nw": {switch: value * 1e9 for switch, value in leaks.items()},
     }

@@ -2,38 +2,51 @@ import math
 
 import numpy as np
 
+from .area import ARRAYS, footprint
 from .fit import FINGER
-from .loss import MIN_WIDTH, UNIT, Design, SizingError, evaluate, gate_high
-from .topology import BACK_END, GROUPS
+from .loss import (MIN_WIDTH, STAGES, UNIT, Design, SizingError, boost_energy, chain_scales, evaluate, gate_high,
+                   on_levels, resistance, unit_energy)
+from .topology import BACK_END, GROUPS, SWITCHES
+from .wiring import terms as wiring_terms
 
 UNIFORM = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
 WIDEST = 64.0
+# widths of the widest group that the search tries, 10% apart
+SCALES = tuple(float(value) for value in np.geomspace(MIN_WIDTH, WIDEST, 54))
 SIDE_STEP = 0.5
-PASSES = 20
+PASSES = 6
 GATE_LIMIT = 1.8
+BOOST_CHAIN = [1, 3]
+START = {"front_top": 4.0, "rail": 4.0, "front_bottom": 4.0, "mid": 8.0, "back_rail": 4.0, "back_out": 12.0}
 
 
-def gap(design, corner, floor):
+def gap(design, corner, floor, wiring=None):
     """Best efficiency among the uniform pumps that meet the current floor, less the design's, in points.
 
+    The uniform pumps keep the design's wiring, as the sweep bench derives them from its extracted netlist.
     None when no uniform pump meets the floor.
     """
-    own = evaluate(design, corner)["eff_pct"]
+    own = evaluate(design, corner, wiring=wiring)["eff_pct"]
     best = None
     for width in UNIFORM:
-        result = evaluate(design.uniform(width), corner)
+        result = evaluate(design.uniform(width), corner, wiring=wiring)
         if result["iout_ua"] >= floor and (best is None or result["eff_pct"] > best):
             best = result["eff_pct"]
     return None if best is None else best - own
 
 
-def tenth_cuts(design, corner):
-    return {switch: evaluate(design.cut(switch), corner)["iout_ua"] for switch in BACK_END}
+def tenth_cuts(design, corner, wiring=None):
+    return {switch: evaluate(design.cut(switch), corner, wiring=wiring)["iout_ua"] for switch in BACK_END}
 
 
-def binding_corner(design, corners):
+def binding_corner(design, corners, wiring=None):
     """The corner where the design gives the least current."""
-    return min(corners, key=lambda corner: evaluate(design, corner)["iout_ua"])
+    return min(corners, key=lambda corner: evaluate(design, corner, wiring=wiring)["iout_ua"])
+
+
+def least_efficient(results):
+    """The corner name whose efficiency is least: {corner: evaluation}."""
+    return min(results, key=lambda name: results[name]["eff_pct"])
 
 
 def widest_miss(tenths):
@@ -41,30 +54,36 @@ def widest_miss(tenths):
     return min(BACK_END, key=lambda switch: min(cut[switch] for cut in tenths.values()))
 
 
-def balance(design, corner):
-    """Group widths and C_bs side where one more unit of driver power buys as much output power as it costs."""
-    from scipy.optimize import minimize
+def shares(design, corner):
+    """Relative group widths that share a total switch resistance at the least driver power.
 
-    def loss(x):
-        trial = Design(dict(zip(GROUPS, np.exp(x[:-1]))), design.units, math.exp(x[-1]))
-        result = evaluate(trial, corner, discrete=False)
-        return -(result["pout_uw"] - result["pdrv_uw"])
-
-    start = np.log([design.widths[group] for group in GROUPS] + [design.side])
-    bounds = [(math.log(MIN_WIDTH), math.log(WIDEST))] * len(GROUPS) + [(math.log(2.0), math.log(30.0))]
-    found = minimize(loss, start, method="L-BFGS-B", bounds=bounds, options={"maxiter": 500})
-    if not found.success:
-        raise SizingError(f"the balance at {corner.name} did not converge: {found.message}")
-    return {group: float(width) for group, width in zip(GROUPS, np.exp(found.x[:-1]))}, float(np.exp(found.x[-1]))
-
-
-def choose_units(widths, side, corners, target, most=400):
-    """The fewest capacitor units that give every corner the target current."""
-    for units in range(1, most + 1):
-        design = Design(widths, units, side)
-        if all(evaluate(design, corner)["iout_ua"] >= target for corner in corners):
-            return units
-    raise SizingError(f"{most} units of {UNIT[0]:g} x {UNIT[1]:g} um per capacitor do not give {target:g} uA at every corner")
+    Each group of eq. 5.5 adds 2·ρ_g/W_g to R_FSL and e_g·W_g to the driver energy a cycle; for a given
+    R_FSL the sum of energies is least at W_g ∝ sqrt(ρ_g/e_g), the per-path form of the balance of the
+    thesis's eq. 7.8 and 7.9.
+    """
+    p, o = corner.vph, corner.vdd
+    swing = max((STAGES + 1) * p - o, 0.0) / STAGES
+    high = gate_high(corner, design.side, design.width("S2"))
+    _e_in, per_um = unit_energy(corner)
+    found = {}
+    for group in GROUPS:
+        members = [name for name, switch in SWITCHES.items() if switch.group == group]
+        rho, cost = 0.0, 0.0
+        for name in members:
+            switch = SWITCHES[name]
+            gate, level, vsb = on_levels(group, p, o, swing, high)
+            rho += 2 * resistance(corner.device(switch.device), 1.0, gate, level, vsb)
+            if switch.load is not None:
+                cost += per_um[switch.load]
+            else:
+                width = design.width(name)
+                step = 0.01 * width
+                cost += (boost_energy(corner, design.side, width + step) - boost_energy(corner, design.side, width - step)) / (2 * step)
+        if not (math.isfinite(rho) and rho > 0 and cost > 0):
+            raise SizingError(f"{corner.name}: group {group} has no finite resistance or no driver cost per um")
+        found[group] = math.sqrt(rho / cost)
+    scale = max(found.values())
+    return {group: value / scale for group, value in found.items()}
 
 
 def choose_side(mid, corners, floor, largest=30.0):
@@ -102,34 +121,142 @@ def snap(widths):
     return snapped
 
 
-def size(corners, target, floor, max_gap, gate_floor, start=None):
-    """Widths at balance, C for the margin, C_bs for the gate level; narrower where the sweep gap demands.
+def columns(design, reference):
+    """(fingers, chain scales) of every column of the switch row, in the layout's order: each bootstrapped
+    switch is followed by the refresh switch of its gate and by the chain of its C_bs plate."""
+    found = []
+    for name, switch in SWITCHES.items():
+        width = design.switch_width(name)
+        _finger, count = fingers(width, switch.device)
+        found.append((count, chain_scales(reference, switch.load, width) if switch.load else []))
+        if switch.plate:
+            found.append((1, chain_scales(reference, "nph", MIN_WIDTH)))
+            found.append((0, BOOST_CHAIN))
+    return found
 
-    Returns the design and a log of the passes.
+
+def area_of(design, reference):
+    return footprint(design.units, UNIT, design.side, columns(design, reference))
+
+
+def trial(widths, units, corners, aims, wiring):
+    """One candidate with snapped widths and the least C_bs for the gate floor, evaluated at every corner; None
+    where no C_bs lifts its gate."""
+    widths = snap({group: max(MIN_WIDTH, width) for group, width in widths.items()})
+    try:
+        side = choose_side(widths["mid"], corners, aims["gate_v"])
+    except SizingError:
+        return None
+    design = Design(widths, units, side)
+    terms = wiring_terms(wiring, design)
+    results = {corner.name: evaluate(design, corner, wiring=terms) for corner in corners}
+    return {"design": design, "terms": terms, "results": results,
+            "eff_least": min(result["eff_pct"] for result in results.values()),
+            "iout_least": min(result["iout_ua"] for result in results.values())}
+
+
+def judge(candidate, corners, aims, stopped, reference):
+    """The constraints that a candidate misses, by name; empty when it meets all of them."""
+    design, terms = candidate["design"], candidate["terms"]
+    misses = []
+    if area_of(design, reference)["area_um2"] > aims["area_um2"]:
+        misses.append("area")
+    if candidate["iout_least"] < aims["target_ua"]:
+        misses.append("current")
+    if min(result["gate_high_v"] for result in candidate["results"].values()) < aims["gate_v"]:
+        misses.append("gate")
+    if misses:
+        return misses
+    for corner in corners:
+        loss_a = stopped(design, corner)
+        if not (isinstance(loss_a, (int, float)) and math.isfinite(loss_a) and loss_a >= 0):
+            raise SizingError(f"{corner.name}: the stopped-clock loss {loss_a!r} is not a current")
+        if loss_a > aims["stopped_a"]:
+            misses.append("stopped")
+            break
+    for corner in corners:
+        value = gap(design, corner, aims["floor_ua"], terms)
+        if value is None or value > aims["gap_pts"]:
+            misses.append("gap")
+            break
+    return misses
+
+
+def unit_counts(budget, reference):
+    """Unit counts whose three arrays alone fit the budget."""
+    counts = []
+    units = 1
+    while True:
+        least = Design({group: MIN_WIDTH for group in GROUPS}, units, 2.0)
+        if ARRAYS * units * UNIT[0] * UNIT[1] > budget:
+            return counts
+        if area_of(least, reference)["area_um2"] <= budget:
+            counts.append(units)
+        units += 1
+
+
+def search(corners, aims, wiring, stopped, reference, share, budgets):
+    """The candidate of greatest least-corner efficiency that meets every constraint, for each budget.
+
+    share: the relative group widths; the widest group takes each width of SCALES in turn.
     """
-    design = start or Design({"front_top": 4, "rail": 4, "front_bottom": 4, "mid": 8, "back_rail": 4, "back_out": 12}, 24, 9)
-    log = []
-    for step in range(PASSES):
-        binding = binding_corner(design, corners)
-        widths, balanced_side = balance(design, binding)
-        narrowing = 1.0
-        for _attempt in range(40):
-            trial_widths = snap({group: max(MIN_WIDTH, width * narrowing) for group, width in widths.items()})
-            side = max(choose_side(trial_widths["mid"], corners, gate_floor), SIDE_STEP * math.ceil(balanced_side / SIDE_STEP))
-            units = choose_units(trial_widths, side, corners, target)
-            trial = Design(trial_widths, units, side)
-            gaps = {corner.name: gap(trial, corner, floor) for corner in corners}
-            if all(value is not None and value <= max_gap for value in gaps.values()):
+    largest = max(budgets)
+    tried, rejected = [], {}
+    for units in unit_counts(largest, reference):
+        for top in SCALES:
+            candidate = trial({group: top * share[group] for group in GROUPS}, units, corners, aims, wiring)
+            if candidate is not None:
+                candidate["area_um2"] = area_of(candidate["design"], reference)["area_um2"]
+                tried.append(candidate)
+    tried.sort(key=lambda candidate: -candidate["eff_least"])
+    best = {}
+    for budget in budgets:
+        bounded = dict(aims, area_um2=budget)
+        counts = {}
+        for candidate in tried:
+            misses = judge(candidate, corners, bounded, stopped, reference)
+            if not misses:
+                best[budget] = candidate
                 break
-            narrowing *= 0.9
-        else:
-            raise SizingError(f"no narrowing of the balance widths holds the sweep gap under {max_gap} points: {gaps}")
-        log.append({"pass": step + 1, "binding": binding.name, "narrowing": round(narrowing, 4),
-                    "units": units, "side_um": side, "widths": trial_widths,
-                    "gaps": {name: None if value is None else round(value, 3) for name, value in gaps.items()}})
-        # a pass that gives a design already seen has settled, or it alternates; either way it stops there
-        seen = [(entry["units"], entry["side_um"], entry["widths"]) for entry in log[:-1]]
-        design = trial
-        if (trial.units, trial.side, trial.widths) in seen:
-            return design, log
-    raise SizingError(f"the sizing did not settle in {PASSES} passes")
+            counts[misses[0]] = counts.get(misses[0], 0) + 1
+        rejected[budget] = counts
+    return best, rejected, len(tried)
+
+
+def size(corners, aims, stopped, wiring=None, reference=None, budgets=()):
+    """The design of greatest least-corner efficiency within the area budget, and the best at other budgets.
+
+    aims: target_ua (every corner), floor_ua (the row the uniform pumps must meet), gap_pts, gate_v, stopped_a
+    and area_um2. stopped(design, corner) gives the store loss in A with the clock stopped. wiring: an
+    extraction read by rudder.wiring, or None on the schematic. Returns the design, its wiring terms, the best
+    least-corner efficiency at each budget and a log of the passes.
+    """
+    reference = reference or corners[0]
+    budgets = sorted({aims["area_um2"], *budgets})
+    by_name = {corner.name: corner for corner in corners}
+    chosen = Design(START, 21, 10.0)
+    share_corner = binding_corner(chosen, corners)
+    seen, log = [], []
+    for step in range(PASSES):
+        share = shares(chosen, share_corner)
+        best, rejected, count = search(corners, aims, wiring, stopped, reference, share, budgets)
+        if aims["area_um2"] not in best:
+            raise SizingError(f"no design of {count} tried within {aims['area_um2']:g} um2 meets every constraint; "
+                              f"first misses: {rejected[aims['area_um2']]}")
+        pick = best[aims["area_um2"]]
+        chosen = pick["design"]
+        least = least_efficient(pick["results"])
+        log.append({"pass": step + 1, "shares_at": share_corner.name, "shares": {g: round(v, 4) for g, v in share.items()},
+                    "tried": count, "units": chosen.units, "side_um": chosen.side, "widths": chosen.widths,
+                    "eff_least_pct": round(pick["eff_least"], 3), "least_corner": least,
+                    "rejected_first_miss": rejected[aims["area_um2"]]})
+        key = (chosen.units, chosen.side, tuple(sorted(chosen.widths.items())), share_corner.name)
+        if key in seen:
+            break
+        seen.append(key)
+        share_corner = by_name[least]
+    else:
+        raise SizingError(f"the sizing did not settle in {PASSES} passes")
+    frontier = {budget: (round(candidate["eff_least"], 3), candidate["design"].units) if candidate else None
+                for budget, candidate in ((budget, best.get(budget)) for budget in budgets)}
+    return chosen, pick["terms"], frontier, log

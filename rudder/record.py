@@ -5,9 +5,10 @@ from pathlib import Path
 from . import fit
 from .fit import LENGTH
 from .kit import DEVICES
-from .loss import MIN_WIDTH, STAGES, UNIT, Corner, SizingError, chain_scales, evaluate, on_levels
-from .optimise import fingers, gap, tenth_cuts, widest_miss
+from .loss import MIN_WIDTH, STAGES, UNIT, Corner, Design, SizingError, chain_scales, evaluate, on_levels
+from .optimise import BOOST_CHAIN, area_of, fingers, gap, tenth_cuts, widest_miss
 from .topology import BACK_END, BOOTSTRAPPED, REFRESH, SWITCHES
+from .wiring import terms as wiring_terms
 
 
 def load_corners(names, folder):
@@ -68,8 +69,38 @@ def start_state(corner, result):
     return state
 
 
-def record(design, corners, reference, limits, folder, log, target, floor, max_gap, gate_floor):
-    """The sizing record that the netlist and layout are written from."""
+def design_of(sizing):
+    """The design that a sizing record holds, with any switch that differs from its group's width as an override."""
+    design = Design(sizing["widths_um"], sizing["flying"]["units"], sizing["bootstrap"]["side_um"])
+    for name in SWITCHES:
+        drawn = sizing["switches"][name]["w_um"]
+        if not math.isclose(drawn, design.widths[SWITCHES[name].group], rel_tol=1e-9):
+            design.overrides[name] = drawn
+    return design
+
+
+def model_check(first, read, corner, extracted, folder):
+    """The model's current for the first pass's design with its extracted wiring, against tran on that extraction."""
+    from . import fringe, spice
+
+    design = design_of(first)
+    predicted = evaluate(design, corner, wiring=wiring_terms(read, design))["iout_ua"]
+    log = spice.run(folder, f"tran of the first pass at {corner.name}", corner, fringe.deck(extracted, corner))
+    simulated = spice.measures(log, ["iout_ua"])["iout_ua"]
+    if not simulated > 0:
+        raise SizingError(f"tran on {extracted} at {corner.name} gave {simulated:g} uA, so the model has no error there")
+    return {"corner": corner.name, "netlist": str(extracted), "predicted_ua": predicted, "simulated_ua": simulated,
+            "error_pct": 100 * (predicted - simulated) / simulated}
+
+
+def record(design, corners, reference, limits, folder, log, aims, terms=None, wiring=None, frontier=None,
+           stopped=None, check=None):
+    """The sizing record that the netlist and layout are written from.
+
+    terms: the wiring terms of this design (rudder.wiring), wiring: the extraction they were scaled from, both
+    None on the schematic; stopped(design, corner) gives the stopped-clock store loss in A; check: the model's
+    current against a simulation of the extraction that the pass read.
+    """
     tt = next(corner for corner in corners if corner.name == reference)
     switches = {}
     for name, switch in SWITCHES.items():
@@ -87,48 +118,72 @@ def record(design, corners, reference, limits, folder, log, target, floor, max_g
                           "input": chain_input(switch.phase, scales, switch.device), "gate": switch.gate}
     predictions = {}
     for corner in corners:
-        result = evaluate(design, corner)
-        result["gap_pts"] = gap(design, corner, floor)
-        result["tenth_iout_ua"] = tenth_cuts(design, corner)
+        result = evaluate(design, corner, wiring=terms)
+        result["gap_pts"] = gap(design, corner, aims["floor_ua"], terms)
+        result["tenth_iout_ua"] = tenth_cuts(design, corner, terms)
+        if stopped is not None:
+            result["stopped_na"] = stopped(design, corner) * 1e9
         result.update(thesis_figures(design, corner, result))
         result["start"] = start_state(corner, result)
         predictions[corner.name] = result
-    rows = math.isqrt(design.units)
-    while design.units % rows:
-        rows -= 1
+    footprint = area_of(design, tt)
     worst = widest_miss({name: result["tenth_iout_ua"] for name, result in predictions.items()})
     return {
         "tool": "rudder size", "kit": "sky130A", "limits": str(limits), "fits": str(folder),
         "ngspice": tt.fit["ngspice"], "reference_corner": reference, "stages": STAGES,
-        "targets": {"iout_ua": target, "iout_floor_ua": floor, "gap_pts": max_gap, "gate_high_v": gate_floor},
+        "aims": aims,
         "widths_um": design.widths,
         "flying": {"unit_w_um": UNIT[0], "unit_l_um": UNIT[1], "units": design.units,
-                   "rows": rows, "columns": design.units // rows},
+                   "rows": footprint["rows"], "columns": footprint["columns"]},
         "bootstrap": {"side_um": design.side},
+        "area": footprint,
         "switches": switches,
-        "boost": {switch.gate: {"phase": switch.phase, "chain": [1, 3], "input": switch.phase, "plate": switch.plate}
+        "boost": {switch.gate: {"phase": switch.phase, "chain": list(BOOST_CHAIN), "input": switch.phase, "plate": switch.plate}
                   for switch in BOOTSTRAPPED.values()},
         "backend_fault": {"switch": worst, "width_um": max(MIN_WIDTH, round(design.switch_width(worst) * 0.1, 3))},
+        "wiring": {"read": wiring, "terms": terms},
+        "budgets": {f"{budget:g}": entry for budget, entry in (frontier or {}).items()},
+        "model_check": check,
         "predictions": predictions, "passes": log,
     }
 
 
 def table(record):
     """The sizing and its predictions as text."""
+    area = record["area"]
+    read = record["wiring"]["read"]
     lines = [f"tree_pump sizing: {record['flying']['units']} units of {record['flying']['unit_w_um']:g} x "
-             f"{record['flying']['unit_l_um']:g} um per flying capacitor, C_bs {record['bootstrap']['side_um']:g} x "
-             f"{record['bootstrap']['side_um']:g} um; back-end fault on {record['backend_fault']['switch']}", ""]
+             f"{record['flying']['unit_l_um']:g} um per flying capacitor ({area['rows']} x {area['columns']} a capacitor), "
+             f"C_bs {record['bootstrap']['side_um']:g} x {record['bootstrap']['side_um']:g} um, "
+             f"{area['width_um']:.1f} x {area['height_um']:.1f} um = {area['area_um2']:.0f} um2; "
+             f"back-end fault on {record['backend_fault']['switch']}",
+             "wiring: " + (f"from {read['extraction']}" if read else "none (schematic), bottom plates from the model"), ""]
     lines.append(f"{'switch':<7}{'device':<15}{'W (um)':>8}{'fingers':>9}  chain       input")
     for name, entry in record["switches"].items():
         chain = "boost" if entry["chain"] is None else "-".join(str(scale) for scale in entry["chain"])
         lines.append(f"{name:<7}{entry['device']:<15}{entry['w_um']:>8g}{entry['fingers']:>9d}  {chain:<11} {entry['input'] or ''}")
-    lines += ["", f"{'corner':<9}{'I_out':>7}{'eff':>7}{'P_sw':>7}{'P_drv':>7}{'5.12':>7}{'7.9':>7}{'leak':>7}"
-                  f"{'gap':>7}{'V_gh':>7}   I_out with a tenth of {' '.join(BACK_END)}",
-              f"{'':<9}{'(uA)':>7}{'(%)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(pts)':>7}{'(V)':>7}"]
+    lines += ["", f"{'corner':<9}{'I_out':>7}{'eff':>7}{'P_sw':>7}{'P_drv':>7}{'wire':>7}{'5.12':>7}{'7.9':>7}{'leak':>7}"
+                  f"{'gap':>7}{'V_gh':>7}{'stop':>7}   I_out with a tenth of {' '.join(BACK_END)}",
+              f"{'':<9}{'(uA)':>7}{'(%)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(pts)':>7}"
+              f"{'(V)':>7}{'(nA)':>7}"]
     for name, result in record["predictions"].items():
         gap_text = "none" if result["gap_pts"] is None else f"{result['gap_pts']:.2f}"
+        stop = f"{result['stopped_na']:.1f}" if "stopped_na" in result else "-"
         tenth = " ".join(f"{result['tenth_iout_ua'][switch]:.2f}" for switch in BACK_END)
         lines.append(f"{name:<9}{result['iout_ua']:>7.2f}{result['eff_pct']:>7.1f}{result['psw_uw']:>7.2f}{result['pdrv_uw']:>7.2f}"
-                     f"{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}{result['pleak_uw']:>7.3f}{gap_text:>7}"
-                     f"{result['gate_high_v']:>7.3f}   {tenth}")
+                     f"{result['pdrv_wiring_uw']:>7.2f}{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}"
+                     f"{result['pleak_uw']:>7.3f}{gap_text:>7}{result['gate_high_v']:>7.3f}{stop:>7}   {tenth}")
+    check = record.get("model_check")
+    if check:
+        error = check["error_pct"]
+        lines += ["", f"model against tran on {check['netlist']} at {check['corner']}: I_out {check['predicted_ua']:.3f} "
+                      f"predicted, {check['simulated_ua']:.3f} simulated, {error:+.1f}%",
+                  f"tenth cuts at {check['corner']} with that error: " + ", ".join(
+                      f"{switch} {value:.2f} uA (as simulated {value / (1 + error / 100):.2f})"
+                      for switch, value in record["predictions"][check["corner"]]["tenth_iout_ua"].items())]
+    if record.get("budgets"):
+        lines += ["", "best least-corner efficiency within each area budget:"]
+        for budget, entry in record["budgets"].items():
+            lines.append(f"  {float(budget):>8.0f} um2: " + ("no design meets every constraint" if entry is None
+                                                            else f"{entry[0]:.2f}% with {entry[1]} units"))
     return "\n".join(lines)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder import benches, netlist, spec, spice
+from rudder import benches, netlist, spec, spice, wiring
 from rudder.record import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,34 +43,73 @@ def test_efficiency_against_hand_calculation():
 def test_wiring_counts_only_capacitors_on_driven_nets():
     driven = {"gs1", "bs2", "a"}
     text = ("Cw0 gS1__a_1_2t0 VSS 1e-15\nCw1 c1t VSS 5e-15\nCw2 A c3t 2e-15\nCw3 VO VPH 7e-15\n"
-            "Cw4 a_100_200# VSS 4e-15\nCw5 VSUBS c1b 8e-15\nCw6 bs2 VSUBS 3e-15\n")
-    assert benches.wiring(text, driven) == pytest.approx(6e-15)
-    with pytest.raises(spice.SimulationError, match="unreadable capacitor"):
-        benches.wiring("Cw0 gS1 VSS 1f2\n", driven)
+            "Cw4 a_100_200# VSS 4e-15\nCw5 VSUBS c1b 8e-15\nCw6 bs2 VSUBS 3e-15\nCw7 gS1 bs2 2e-15\n")
+    found = wiring.capacitance(text, driven)
+    # the capacitor between two driven nets goes half to each, so the sum counts it once
+    assert found == {"a": pytest.approx(2e-15), "bs2": pytest.approx(4e-15), "gs1": pytest.approx(2e-15)}
+    assert sum(found.values()) == pytest.approx(8e-15)
+    with pytest.raises(wiring.WiringError, match="unreadable capacitor"):
+        wiring.capacitance("Cw0 gS1 VSS 1f2\n", driven)
 
 
 def test_driven_nets_are_the_ones_that_driver_transistors_charge(feasibility_netlist):
-    driven = benches.driven_nets(feasibility_netlist)
+    driven = wiring.driven_nets(feasibility_netlist)
     assert {"a", "b", "an", "bn", "bs2", "bs2_1", "bs6", "gs1", "gs10", "s1_1", "xnol_clkb", "xnol_a0",
             "xnol_xnora_m"} <= driven
     assert not driven & {"vph", "vo", "vdrv", "clk", "vss", "c1t", "c3b", "g2", "g6", "0", "vsubs"}
-    with pytest.raises(benches.BenchError, match="no subcircuit tree_pump"):
-        benches.driven_nets("* nothing\n")
-    with pytest.raises(benches.BenchError, match="names no subcircuit or device"):
-        benches.driven_nets(feasibility_netlist.replace("rp_nol\n", "rp_nolx\n", 1))
+    with pytest.raises(wiring.WiringError, match="no subcircuit tree_pump"):
+        wiring.driven_nets("* nothing\n")
+    with pytest.raises(wiring.WiringError, match="names no subcircuit or device"):
+        wiring.driven_nets(feasibility_netlist.replace("rp_nol\n", "rp_nolx\n", 1))
 
 
-def test_plate_power_against_hand_calculation():
-    # two 10 um plates at 20 aF/um2 swung by 1.2 V at 5 MHz, model scale 0.9
-    class Corner:
-        fclk, vdd, plate, boost = 5e6, 1.2, 20e-18, {"scale": 0.9}
-    record = {"bootstrap": {"side_um": 10.0}, "boost": {"g2": {}, "g6": {}}}
-    assert benches.boost_plate_power(Corner, record) == pytest.approx(2 * 5e6 * 0.9 * 1.44 * 20e-18 * 100)
+def model_run(monkeypatch, sweep, netlist_text, prediction):
+    """The model bench on the given netlist, with tran giving 10 uA, 16 uW in and 2 uW to the drivers."""
+    told, record = sweep
+    Path(told["netlist"]).write_text(netlist_text)
+    (Path(told["dir"]) / "schematic.spice").write_text(SCHEMATIC)
+    monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "iout_ua = 10\npin_uw = 16\npout_uw = 12\npdrv_uw = 2\n")
+    return benches.model(told, record | {"predictions": {"tt": prediction}}, Path(told["dir"]) / "schematic.spice")
+
+
+def test_model_bench_counts_the_wiring_once(monkeypatch, sweep):
+    # the record read 20 fF on the driven nets from the same extraction that the bench is given: the bench
+    # puts the netlist's 20 fF (0.144 uW at 1.2 V and 5 MHz) in place of the record's, never beside it
+    netlist_text = EXTRACTED + "Cw0 gS1 VSS 12e-15\nCw1 A VSS 8e-15\n"
+    wire = 20e-15 * 1.44 * 5e6 * 1e6
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "ripple_v": 0.1,
+                  "pdrv_device_uw": 1.8, "pdrv_wiring_uw": wire, "pdrv_uw": 1.8 + wire}
+    predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, netlist_text, prediction)
+    assert replaced["wiring"] == pytest.approx(wire)
+    assert predicted["pdrv"] == pytest.approx(1.8 + wire)
+    assert predicted["pdrv"] != pytest.approx(1.8 + 2 * wire)
+
+
+def test_model_bench_replaces_the_flying_nodes_of_the_record(monkeypatch, sweep):
+    # the record's bottom plates from the model (0.5 uW) give way to the netlist's 100 fF from c1b to ground,
+    # swung by V_ph: 100 fF x 0.16 V2 x 5 MHz = 0.08 uW
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.5, "pplate_uw": 0.5, "pleak_uw": 0.01, "ripple_v": 0.1,
+                  "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.05, "pdrv_uw": 1.85}
+    predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, EXTRACTED + "Cw0 c1b VSS 100e-15\n", prediction)
+    assert replaced["nodes"] == pytest.approx(0.08)
+    assert predicted["psw"] == pytest.approx(4.0 + 0.08 + 0.01)
+    assert predicted["pdrv"] == pytest.approx(1.8)
+
+
+def test_model_bench_refuses_a_prediction_without_its_terms_apart(monkeypatch, sweep):
+    with pytest.raises(benches.BenchError, match="lacks pdrv_device_uw"):
+        model_run(monkeypatch, sweep, EXTRACTED, {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
+                                                  "ripple_v": 0.1, "pdrv_wiring_uw": 0.0})
 
 
 @pytest.fixture(scope="module")
 def feasibility_netlist():
     return netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
+
+
+SCHEMATIC = netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
+# a flat pump of the schematic's nets, to which each test adds its capacitors
+EXTRACTED = "* flat\n"
 
 
 def test_uniform_pump_has_every_switch_at_one_width(feasibility_netlist):
@@ -143,16 +182,17 @@ def test_model_without_a_prediction_at_the_corner_fails(sweep):
     told, record = sweep
     record = dict(record, predictions={"ff_hot": {}})
     with pytest.raises(benches.BenchError, match="no prediction at tt"):
-        benches.model(told, record, told["netlist"], ROOT / "build" / "fit")
+        benches.model(told, record, told["netlist"])
 
 
 def test_garbled_ngspice_output_of_the_model_bench_fails(monkeypatch, sweep):
     told, record = sweep
     (Path(told["dir"]) / "schematic.spice").write_text(Path(told["netlist"]).read_text())
-    record = record | {"predictions": {"tt": {"iout_ua": 10.0, "psw_uw": 4.0, "pleak_uw": 0.0, "pdrv_uw": 2.0}}}
+    record = record | {"predictions": {"tt": {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
+                                              "pdrv_device_uw": 2.0, "pdrv_wiring_uw": 0.0, "ripple_v": 0.1}}}
     monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "iout_ua = 1.1e+01\npin_uw = 17.7\npout_uw = 1.3.1\n")
     with pytest.raises(spice.SimulationError, match="pout_uw is not a number"):
-        benches.model(told, record, Path(told["dir"]) / "schematic.spice", ROOT / "build" / "fit")
+        benches.model(told, record, Path(told["dir"]) / "schematic.spice")
 
 
 def test_bench_outside_signoff_is_refused(monkeypatch):

@@ -90,11 +90,12 @@ def test_loss_model_against_hand_calculation():
         assert result[name] == pytest.approx(value, rel=1e-6), name
 
 
-def test_balance_widths_follow_the_square_root_rule():
-    # rail and front_bottom carry the same driver energy per um, so their balance widths stand as the square
-    # root of their resistance-widths: sqrt(0.26/0.7) = 0.609 of each other
-    widths, _side = optimise.balance(loss.Design(FEASIBLE, 24, 10.0), hand_corner())
-    assert widths["rail"] / widths["front_bottom"] == pytest.approx(math.sqrt(0.26 / 0.7), rel=0.02)
+def test_shares_follow_the_square_root_rule():
+    # rail and front_bottom carry the same driver energy per um, so their shares of a total resistance stand as
+    # the square root of their resistance-widths: sqrt(0.26/0.7) = 0.609 of each other
+    share = optimise.shares(loss.Design(FEASIBLE, 24, 10.0), hand_corner())
+    assert share["rail"] / share["front_bottom"] == pytest.approx(math.sqrt(0.26 / 0.7), rel=1e-6)
+    assert max(share.values()) == pytest.approx(1.0)
 
 
 def test_chain_for_a_load_just_past_fanout_three():
@@ -128,7 +129,7 @@ OWN = dict(FEASIBLE, mid=8.0)
 
 
 def fake_evaluate(table):
-    def evaluate(design, corner, discrete=True):
+    def evaluate(design, corner, discrete=True, wiring=None):
         key = "own" if len(set(design.widths.values())) > 1 else design.widths["rail"]
         iout, eff = table[key]
         return {"iout_ua": iout, "eff_pct": eff}
@@ -166,7 +167,7 @@ def test_widest_miss_in_either_order(low, high):
 
 @pytest.mark.parametrize("slow", ["one", "two"])
 def test_binding_corner_in_either_order(slow, monkeypatch):
-    monkeypatch.setattr(optimise, "evaluate", lambda design, corner, discrete=True: {"iout_ua": 8.5 if corner == slow else 9.5})
+    monkeypatch.setattr(optimise, "evaluate", lambda design, corner, discrete=True, wiring=None: {"iout_ua": 8.5 if corner == slow else 9.5})
     assert optimise.binding_corner(None, ["one", "two"]) == slow
 
 

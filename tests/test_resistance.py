@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder.layout import resistance
+from rudder import resistance
 
 CASES = Path(__file__).resolve().parent / "cases" / "resistance"
 

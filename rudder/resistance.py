@@ -3,9 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..circuits import MIM, MODEL
-from ..kit import DEVICES
-from ..spice import NUMBER, net_of
+from .circuits import MIM, MODEL
+from .kit import DEVICES
+from .spice import NUMBER, net_of
 
 MOS = tuple(MODEL.format(device) for device in DEVICES)
 ROLES = {4: ("d", "g", "s", "b"), 2: ("top", "bot")}

@@ -1,0 +1,156 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from rudder import area, cli, loss, optimise, spice, wiring
+from test_pump import FEASIBLE, hand_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+AIMS = {"target_ua": 8.8, "floor_ua": 8.0, "gap_pts": 2.5, "gate_v": 1.4, "stopped_a": 50e-9, "area_um2": 60000.0}
+
+
+def candidate(iout=9.0, gate=1.5):
+    design = loss.Design(FEASIBLE, 24, 10.0)
+    results = {"one": {"iout_ua": iout, "eff_pct": 60.0, "gate_high_v": gate},
+               "two": {"iout_ua": iout + 1.0, "eff_pct": 62.0, "gate_high_v": gate}}
+    return {"design": design, "terms": None, "results": results, "eff_least": 60.0, "iout_least": iout}
+
+
+@pytest.fixture
+def quiet_gap(monkeypatch):
+    monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: 0.5)
+
+
+def judge(found, aims=AIMS, stopped=lambda design, corner: 0.0):
+    corner = hand_corner()
+    return optimise.judge(found, [corner], aims, stopped, corner)
+
+
+def test_current_just_under_and_just_over_the_target(quiet_gap):
+    assert judge(candidate(iout=8.79)) == ["current"]
+    assert judge(candidate(iout=8.81)) == []
+
+
+def test_stopped_loss_just_under_and_just_over_the_limit(quiet_gap):
+    assert judge(candidate(), stopped=lambda design, corner: 49e-9) == []
+    assert judge(candidate(), stopped=lambda design, corner: 51e-9) == ["stopped"]
+
+
+def test_area_budget_a_square_micron_either_side(quiet_gap):
+    found = candidate()
+    size = optimise.area_of(found["design"], hand_corner())["area_um2"]
+    assert judge(found, dict(AIMS, area_um2=size + 1)) == []
+    assert judge(found, dict(AIMS, area_um2=size - 1)) == ["area"]
+
+
+def test_gate_level_under_the_floor_is_refused(quiet_gap):
+    assert judge(candidate(gate=1.399)) == ["gate"]
+
+
+def test_gap_just_over_its_aim_is_refused(monkeypatch):
+    monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: 2.51)
+    assert judge(candidate()) == ["gap"]
+    monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: None)
+    assert judge(candidate()) == ["gap"]
+
+
+def test_a_stopped_loss_that_is_no_current_fails(quiet_gap):
+    with pytest.raises(loss.SizingError, match="not a current"):
+        judge(candidate(), stopped=lambda design, corner: float("nan"))
+
+
+@pytest.mark.parametrize("low, high", [("one", "two"), ("two", "one")])
+def test_least_efficient_corner_in_either_order(low, high):
+    assert optimise.least_efficient({low: {"eff_pct": 55.0}, high: {"eff_pct": 58.0}}) == low
+
+
+def test_footprint_against_hand_calculation():
+    # 21 units stand 7 high and 3 across: 3 x 3 x 21 um + 1.625 um wide, 49.8 + 13 + 7 x 21 um high
+    found = area.footprint(21, (20.0, 20.0), 13.0, [(5, [1, 3])] * 4)
+    assert (found["rows"], found["columns"]) == (7, 3)
+    assert found["width_um"] == pytest.approx(190.625)
+    assert found["height_um"] == pytest.approx(209.8)
+    assert found["area_um2"] == pytest.approx(190.625 * 209.8)
+    with pytest.raises(area.AreaError, match="not a positive whole number"):
+        area.array_columns(0)
+
+
+def test_wiring_scales_with_the_switch_and_the_unit_count():
+    read = {"units": 20, "widths_um": {"S1": 2.0}, "owners": {"gs1": "S1"},
+            "driven_f": {"gs1": 4e-15, "a": 10e-15}, "nodes_f": {"c1b|rail": 100e-15}, "path_ohm": {"S1": 70.0}}
+    design = loss.Design(dict(FEASIBLE, front_top=3.0), 30, 10.0)
+    found = wiring.terms(read, design)
+    assert found["driven_f"] == pytest.approx(4e-15 * 1.5 + 10e-15)
+    assert found["nodes_f"]["c1b|rail"] == pytest.approx(150e-15)
+    assert found["path_ohm"] == {"S1": 70.0}
+
+
+def test_node_power_against_hand_calculation():
+    # C1's bottom swings by V_ph against a rail, and C1's top against C2's top by 2·(V_ph − d)
+    found = wiring.node_power({"c1b|rail": 100e-15, "c1t|c2t": 10e-15}, 0.4, 1.2, 0.1, 5e6)
+    assert found == pytest.approx(5e6 * (100e-15 * 0.16 + 10e-15 * 0.36))
+    with pytest.raises(wiring.WiringError, match="names no flying node"):
+        wiring.node_power({"c9t|rail": 1e-15}, 0.4, 1.2, 0.1, 5e6)
+
+
+def size_fails(tmp_path, extracted):
+    first = ROOT / "build" / "size" / "first.json"
+    schematic = ROOT / "build" / "size" / "first.spice"
+    code = cli.main(["size", "--fits", str(ROOT / "build" / "fit"), "--limits", str(ROOT / "signoff" / "pump.limits.toml"),
+                     "--extracted", str(extracted), "--first", str(first), "--schematic", str(schematic),
+                     "--out", str(tmp_path / "second.json")])
+    return code, not (tmp_path / "second.json").exists()
+
+
+def test_a_missing_extraction_fails_rudder_size(tmp_path, capsys):
+    assert size_fails(tmp_path, tmp_path / "none.spice") == (2, True)
+    assert "cannot read the extracted netlist" in capsys.readouterr().err
+
+
+def test_a_garbled_extraction_fails_rudder_size(tmp_path, capsys):
+    text = (ROOT / "build" / "size" / "first.extracted.spice").read_text()
+    (tmp_path / "garbled.spice").write_text(text.replace("\nC", "\nC garbled", 1))
+    assert size_fails(tmp_path, tmp_path / "garbled.spice") == (2, True)
+    assert "capacitor" in capsys.readouterr().err
+
+
+def test_an_extraction_of_another_circuit_fails_rudder_size(tmp_path, capsys):
+    (tmp_path / "other.spice").write_text("* other\nR1 a b 10\nXM1 a g b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n")
+    assert size_fails(tmp_path, tmp_path / "other.spice") == (2, True)
+    assert "has no fingers of" in capsys.readouterr().err
+
+
+def without_wiring(text):
+    """The extraction with its capacitors and wire resistors out and each piece named as its net."""
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "CcRr":
+            continue
+        if words and words[0][0] in "Xx":
+            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            words[1:model] = [spice.net_of(word) for word in words[1:model]]
+            line = " ".join(words)
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def test_second_pass_on_an_extraction_without_wiring_keeps_the_first_pass(tmp_path):
+    first = json.loads((ROOT / "build" / "size" / "first.json").read_text())
+    if first.get("wiring", {}).get("read") is not None:
+        raise AssertionError("build/size/first.json is not a first pass; run make size")
+    text = (ROOT / "build" / "size" / "first.extracted.spice").read_text()
+    (tmp_path / "bare.spice").write_text(without_wiring(text))
+    code = cli.main(["size", "--fits", str(ROOT / "build" / "fit"), "--limits", str(ROOT / "signoff" / "pump.limits.toml"),
+                     "--extracted", str(tmp_path / "bare.spice"), "--first", str(ROOT / "build" / "size" / "first.json"),
+                     "--schematic", str(ROOT / "build" / "size" / "first.spice"), "--out", str(tmp_path / "second.json")])
+    assert code == 0
+    second = json.loads((tmp_path / "second.json").read_text())
+    # the second pass names the extraction it read; all the rest must stand as the first pass wrote it
+    assert second["wiring"]["read"]["extraction"] == str(tmp_path / "bare.spice")
+    assert sum(second["wiring"]["read"]["driven_f"].values()) == 0
+    for record in (first, second):
+        record.pop("wiring")
+    assert second == first
