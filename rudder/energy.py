@@ -204,13 +204,13 @@ def table(fit_record, energy_record):
             f"{fit_record['ngspice']}, section {fit_record['models']['section']} of {fit_record['models']['library']}")
     lines = [head, "",
              f"{'device':<15}{'W/L (um)':>11}{'mu_cox':>12}{'V_th0':>8}{'body':>7}{'R_on err rms':>14}{'max':>8}"
-             f"{'points':>8}{'C_g':>12}{'C_g':>10}",
-             f"{'':<15}{'':>11}{'(uA/V2)':>12}{'(V)':>8}{'(V/V)':>7}{'(%)':>14}{'(%)':>8}{'':>8}{'(fF/um2)':>12}{'(fF/um)':>10}"]
+             f"{'points':>8}{'C_g':>12}{'C_g':>10}{'local':>8}",
+             f"{'':<15}{'':>11}{'(uA/V2)':>12}{'(V)':>8}{'(V/V)':>7}{'(%)':>14}{'(%)':>8}{'':>8}{'(fF/um2)':>12}{'(fF/um)':>10}{'(%)':>8}"]
     for device, entry in fit_record["devices"].items():
         residual = entry["residual"]
         lines.append(f"{device:<15}{entry['w_um']:>6g}/{entry['l_um']:<4g}{entry['mu_cox'] * 1e6:>12.1f}{entry['vth0']:>8.3f}"
                      f"{entry['body']:>7.3f}{residual['rms_pct']:>14.1f}{residual['max_pct']:>8.1f}{residual['points']:>8d}"
-                     f"{entry['cg_area_ff_um2']:>12.2f}{entry['cg_width_ff_um']:>10.3f}")
+                     f"{entry['cg_area_ff_um2']:>12.2f}{entry['cg_width_ff_um']:>10.3f}{fit.local_worst(entry['local']):>8.1f}")
     e = energy_record
     fj = 1e15
     lines += ["", "energy a cycle (fJ), from VDRV",

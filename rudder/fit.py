@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from pathlib import Path
 
@@ -20,6 +21,10 @@ LEAK_DRAIN = (0.4, 0.8, 1.2)
 OVERDRIVE = 0.2
 PASSES = 10
 MIN_POINTS = 10
+# local fits at each body bias: V_gs windows of ±50 mV, the narrowest that keep MIN_POINTS a curve at the 10 mV step,
+# centred every 20 mV; windows of ±0.1 V reach into the weak-inversion tail and read S1 39% high at ss, -20 C
+WINDOW = 0.05
+GRID = 0.02
 
 
 class FitError(ValueError):
@@ -148,12 +153,122 @@ def worst(errors):
     return float(errors[int(np.argmax(np.abs(errors)))])
 
 
+def local_fit(vgs, vds, current, low, high):
+    """Eq. 5.3 at one body bias over low ≤ V_gs ≤ high: mu_cox·W/L and V_th, each drain bias with MIN_POINTS or more."""
+    vgs, vds, current = map(np.asarray, (vgs, vds, current))
+    chosen = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
+    for drain in np.unique(vds):
+        if np.count_nonzero(chosen & (vds == drain)) < MIN_POINTS:
+            raise FitError(f"fewer than {MIN_POINTS} points lie in the window {low:g} to {high:g} V at V_ds = {drain:g} V")
+    conductance = current[chosen] / vds[chosen]
+    if np.any(conductance <= 0):
+        raise FitError("a drain current in the window is not positive; the sense is wrong")
+    design = np.column_stack([vgs[chosen] - vds[chosen] / 2, -np.ones(chosen.sum())])
+    weight = 1 / conductance
+    (k, k_vth), *_ = np.linalg.lstsq(design * weight[:, None], conductance * weight, rcond=None)
+    if not k > 0:
+        raise FitError(f"the local mu_cox·W/L over {low:g} to {high:g} V is {k:.3g}, not positive")
+    return float(k), float(k_vth / k)
+
+
+def windows(vgs, vds, low, top):
+    """(centre, low edge, high edge) of each window on the GRID over low < V_gs ≤ top that holds enough points.
+
+    A window is cut at the threshold and at the top of the sweep; one cut below MIN_POINTS on a curve is left out.
+    """
+    vgs, vds = np.asarray(vgs), np.asarray(vds)
+    found = []
+    for step in range(int(np.ceil(low / GRID - 1e-9)), int(np.floor(top / GRID + 1e-9)) + 1):
+        centre = round(step * GRID, 6)
+        edges = (max(centre - WINDOW, low + 1e-6), min(centre + WINDOW, top))
+        inside = (vgs >= edges[0] - 1e-9) & (vgs <= edges[1] + 1e-9)
+        if all(np.count_nonzero(inside & (vds == drain)) >= MIN_POINTS for drain in np.unique(vds)):
+            found.append((centre, *edges))
+    return found
+
+
+def local_table(vgs, vds, vsb, current, threshold, top, width):
+    """Local fits at each body bias, on windows from threshold(V_sb) to the top of the sweep, of a device width um wide.
+
+    Each row holds mu_cox and V_th at each window centre, and the worst R_on error of the table as on_resistance
+    reads it back at the swept points from the row's first centre to the top.
+    """
+    vgs, vds, vsb, current = map(np.asarray, (vgs, vds, vsb, current))
+    rows = []
+    for body in np.unique(vsb):
+        at = vsb == body
+        low = threshold(body)
+        chosen = windows(vgs[at], vds[at], low, top)
+        if len(chosen) < 2:
+            raise FitError(f"fewer than two local windows lie between {low:.3f} and {top:g} V at V_sb = {body:g} V")
+        fits = [local_fit(vgs[at], vds[at], current[at], *edges) for _centre, *edges in chosen]
+        rows.append({"vsb": float(body), "vgs": [centre for centre, *_edges in chosen],
+                     "mu_cox": [k * LENGTH / width for k, _vth in fits], "vth": [vth for _k, vth in fits]})
+    table = {"window": WINDOW, "grid": GRID, "vgs_max": top, "rows": rows}
+    for row in rows:
+        at = (vsb == row["vsb"]) & (vgs >= row["vgs"][0] - 1e-9) & (vgs <= top + 1e-9)
+        error = [_read(table, width / LENGTH, vgs[i], vds[i], row["vsb"]) / (vds[i] / current[i]) - 1
+                 for i in np.flatnonzero(at)]
+        row["max_pct"] = float(100 * worst(error))
+    return table
+
+
+def local_worst(table):
+    """The local table's R_on error of greatest size over its rows, with its sign."""
+    return worst([row["max_pct"] for row in table["rows"]])
+
+
+def _constants(table, vgs, vsb):
+    """mu_cox and V_th of the local fits, linear in V_gs along each row and in V_sb between rows."""
+    rows = table["rows"]
+    bodies = [row["vsb"] for row in rows]
+    if not bodies[0] - 1e-9 <= vsb <= bodies[-1] + 1e-9:
+        raise FitError(f"V_sb = {vsb:g} V lies outside the local fits ({bodies[0]:g} to {bodies[-1]:g} V)")
+    if vgs > table["vgs_max"] + 1e-9:
+        raise FitError(f"V_gs = {vgs:g} V lies above the local fits' sweep top of {table['vgs_max']:g} V")
+
+    def along(row):
+        return np.interp(vgs, row["vgs"], row["mu_cox"]), np.interp(vgs, row["vgs"], row["vth"])
+
+    if len(rows) == 1:
+        return along(rows[0])
+    index = max(0, min(len(rows) - 2, int(np.searchsorted(bodies, vsb)) - 1))
+    share = (vsb - bodies[index]) / (bodies[index + 1] - bodies[index])
+    (k0, vth0), (k1, vth1) = along(rows[index]), along(rows[index + 1])
+    return float((1 - share) * k0 + share * k1), float((1 - share) * vth0 + share * vth1)
+
+
+def _read(table, squares, vgs, vds, vsb):
+    mu_cox, vth = _constants(table, vgs, vsb)
+    overdrive = vgs - vth - vds / 2
+    return 1 / (mu_cox * squares * overdrive) if overdrive > 0 else math.inf
+
+
+def on_resistance(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
+    """R_on of eq. 5.3 with the local fit at the bias, magnitudes of the device's own polarity; infinite without overdrive.
+
+    mu_cox and V_th are interpolated linearly in V_gs and V_sb between the window centres and held at the first and
+    last centre of a row, so a V_gs under a row's first centre takes the line of its lowest window. Close under that
+    centre the line reads R_on low, further down high, then infinite. A V_sb outside the swept body biases or a
+    V_gs above the top of the sweep is refused.
+    """
+    table = device_fit.get("local")
+    if not isinstance(table, dict):
+        raise FitError(f"the fit of {device_fit.get('device', 'this device')} has no local fit table; run make fit")
+    return _read(table, width / length, vgs, vds, vsb)
+
+
 def r_on(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
-    """R_on of eq. 5.3 from a fit, magnitudes of the device's own polarity."""
-    overdrive = vgs - device_fit["vth0"] - device_fit["body"] * vsb - vds / 2
-    if overdrive <= 0:
-        raise FitError(f"V_gs = {vgs:g} V is below the fitted threshold at V_sb = {vsb:g} V")
-    return 1 / (device_fit["mu_cox"] * width / length * overdrive)
+    """R_on of eq. 5.3 from the local fit at the bias; raises without overdrive."""
+    value = on_resistance(device_fit, width, vgs, vds, vsb, length)
+    if math.isinf(value):
+        raise FitError(f"V_gs = {vgs:g} V is below the local threshold at V_sb = {vsb:g} V")
+    return value
+
+
+def channel_resistance(device_fit, width, gate, mid, vsb):
+    """Eq. 5.14 from the gate level, the mean channel level and the source-body bias, the source at vsb."""
+    return on_resistance(device_fit, width, gate - vsb, 2 * (mid - vsb), vsb)
 
 
 def read_leakage(folder, device, leaks):
@@ -203,19 +318,21 @@ def fit_device(device, corner, folder, kit="sky130A"):
     body, files, leaks = deck(device, corner)
     log = spice.run(folder, f"fit of {device} at {corner.name}", corner, body, kit)
     vgs, vds, vsb, current = read_triode(folder, device, corner, files)
-    result = fit_triode(vgs, vds, vsb, current, highest_drive(corner))
+    top = highest_drive(corner)
+    result = fit_triode(vgs, vds, vsb, current, top)
     charge = spice.measures(log, ["qgate"])["qgate"]
     gate = -POLARITY[device] * charge / corner.vdd
     if not gate > 0:
         raise FitError(f"{device} at {corner.name}: the gate step drew {charge:.3g} C, of the wrong sense")
     width = FINGER[device]
+    local = local_table(vgs, vds, vsb, current, lambda body: result["vth0"] + result["body"] * body, top, width)
     return {
         "device": device, "w_um": width, "l_um": LENGTH,
         "mu_cox": result["k"] * LENGTH / width, "vth0": result["vth0"], "body": result["body"],
         "residual": {"rms_pct": result["rms_pct"], "max_pct": result["max_pct"], "points": result["points"]},
         "region": {"overdrive": OVERDRIVE, "vgs_max": highest_drive(corner), "vds": list(DRAIN_BIAS), "vsb": list(BODY_BIAS)},
         "cg_ff": gate * 1e15, "cg_area_ff_um2": gate * 1e15 / (width * LENGTH), "cg_width_ff_um": gate * 1e15 / width,
-        "leakage": read_leakage(folder, device, leaks),
+        "leakage": read_leakage(folder, device, leaks), "local": local,
     }
 
 
@@ -252,6 +369,33 @@ def load(path):
         entry = record.get("devices", {}).get(device)
         if not isinstance(entry, dict) or not all(isinstance(entry.get(key), (int, float)) for key in ("mu_cox", "vth0", "body")):
             raise FitError(f"{path} has no complete fit of {device}")
+        if "local" not in entry:
+            raise FitError(f"{path} has no local fit table of {device}; run make fit")
+        problem = local_problem(entry["local"])
+        if problem:
+            raise FitError(f"{path}: the local fit table of {device} is garbled: {problem}")
     return record
 
 
+def local_problem(table):
+    """What is wrong with a local fit table, or None."""
+    def numbers(values):
+        return isinstance(values, list) and all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
+
+    if not isinstance(table, dict) or not isinstance(table.get("rows"), list) or not table["rows"]:
+        return "no rows"
+    if not numbers([table.get("vgs_max")]):
+        return "no top of the sweep"
+    for row in table["rows"]:
+        if not isinstance(row, dict) or not numbers([row.get("vsb"), row.get("max_pct")]):
+            return "a row without its V_sb or its residual"
+        if not all(numbers(row.get(key)) for key in ("vgs", "mu_cox", "vth")):
+            return f"the row at V_sb = {row['vsb']:g} V lacks a list of V_gs, mu_cox or V_th"
+        if not 2 <= len(row["vgs"]) == len(row["mu_cox"]) == len(row["vth"]):
+            return f"the row at V_sb = {row['vsb']:g} V holds lists of unequal length or under two windows"
+        if any(b <= a for a, b in zip(row["vgs"], row["vgs"][1:])) or min(row["mu_cox"]) <= 0:
+            return f"the row at V_sb = {row['vsb']:g} V has V_gs out of order or a mu_cox that is not positive"
+    bodies = [row["vsb"] for row in table["rows"]]
+    if any(b <= a for a, b in zip(bodies, bodies[1:])):
+        return "the rows' V_sb are out of order"
+    return None

@@ -87,11 +87,9 @@ def output_current(drive, r_ssl, r_fsl):
 
 # switch resistance and the levels that it sees
 def resistance(device_fit, width, gate, mid, vsb):
-    """Eq. 5.14: R_on = 1/(mu·C_ox·(W/L)·(V_g − V_th − (V_d + V_s)/2)); infinite without overdrive."""
-    overdrive = gate - device_fit["vth0"] - device_fit["body"] * vsb - mid
-    if overdrive <= 0:
-        return math.inf
-    return 1 / (device_fit["mu_cox"] * width / LENGTH * overdrive)
+    """Eq. 5.14: R_on = 1/(mu·C_ox·(W/L)·(V_g − V_th − (V_d + V_s)/2)), mu·C_ox and V_th from the local fit at the
+    bias; infinite without overdrive."""
+    return fit.channel_resistance(device_fit, width, gate, mid, vsb)
 
 
 def on_levels(group, vph, vdd, ripple, high):

@@ -53,16 +53,10 @@ def second_runs(tmp_path_factory):
     return found
 
 
-# the fit region starts 0.2 V above threshold; S1 conducts with less overdrive than that at these corners
-S1_BELOW_REGION = {"tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold"}
-
-
 def ron_cases():
     for name in CORNERS:
         for switch in ("S1", "S3", "S10"):
-            marks = [pytest.mark.xfail(strict=True, reason="S1 lies below the fit region")] \
-                if switch == "S1" and name in S1_BELOW_REGION else []
-            yield pytest.param(name, switch, marks=marks, id=f"{name}-{switch}")
+            yield pytest.param(name, switch, id=f"{name}-{switch}")
 
 
 @pytest.mark.parametrize("name, switch", list(ron_cases()))

@@ -1,5 +1,7 @@
+import json
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -200,3 +202,130 @@ def test_leakage_interpolates_in_log_current():
     assert fit.leakage(entry, 1.0, 0.25, 0.6) == pytest.approx(math.sqrt(3) * 1e-8)
     with pytest.raises(fit.FitError, match="outside the leakage table"):
         fit.leakage(entry, 1.0, 0.55, 0.4)
+
+
+def local_entry(rows, top=1.6):
+    return {"local": {"vgs_max": top, "rows": [dict(row, max_pct=0.0) for row in rows]}}
+
+
+def test_local_fit_recovers_known_constants():
+    vgs, vds, vsb, current = synthetic()
+    # the synthetic device follows eq. 5.3 from 50 mV of overdrive, V_ds/2 included, so windows above V_th + 0.1 V are exact
+    table = fit.local_table(vgs, vds, vsb, current, lambda body: 0.505 + 0.1 * body + 0.1, 1.6, 1.0)
+    for row in table["rows"]:
+        assert row["mu_cox"] == pytest.approx([1e-3 * fit.LENGTH] * len(row["vgs"]), rel=1e-6)
+        assert row["vth"] == pytest.approx([0.505 + 0.1 * row["vsb"]] * len(row["vgs"]), abs=1e-6)
+        assert abs(row["max_pct"]) < 1e-6
+    assert fit.r_on({"local": table}, 2.0, 0.9, 0.035, 0.6) == pytest.approx(1 / (1e-3 * 2.0 * (0.9 - 0.565 - 0.0175)))
+
+
+def test_local_residual_against_a_halved_current():
+    # one point at half the current has twice the R_on that the table reads there, -50% less the few points that
+    # its windows move towards it; a swapped sense would give +100%
+    vgs, vds, vsb, current = synthetic()
+    point = int(np.flatnonzero((np.abs(vgs - 1.0) < 1e-6) & (vds == 0.05) & (vsb == 0.4))[0])
+    current[point] /= 2
+    table = fit.local_table(vgs, vds, vsb, current, lambda body: 0.505 + 0.1 * body + 0.1, 1.6, 1.0)
+    assert fit.local_worst(table) == pytest.approx(-50, abs=4)
+    assert [abs(row["max_pct"]) < 1 for row in table["rows"]] == [True, False, True]
+
+
+@pytest.mark.parametrize("low, high", [((1e-4, 0.5), (3e-4, 0.7)), ((3e-4, 0.7), (1e-4, 0.5))])
+def test_local_fits_interpolate_in_either_order(low, high):
+    # halfway in V_gs between two centres, then halfway in V_sb between two rows: mu_cox 2e-4 and V_th 0.6
+    along = local_entry([{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [low[0], high[0]], "vth": [low[1], high[1]]}])
+    across = local_entry([{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [low[0]] * 2, "vth": [low[1]] * 2},
+                          {"vsb": 0.4, "vgs": [0.8, 1.0], "mu_cox": [high[0]] * 2, "vth": [high[1]] * 2}])
+    hand = 1 / (2e-4 * 4 / 0.15 * (0.9 - 0.6 - 0.05))
+    assert fit.r_on(along, 4.0, 0.9, 0.1, 0.0) == pytest.approx(hand)
+    assert fit.r_on(across, 4.0, 0.9, 0.1, 0.2) == pytest.approx(hand)
+
+
+def test_channel_resistance_takes_the_source_at_the_body_bias():
+    # gate 1.2 V, channel 0.45 V, source 0.4 V: V_gs 0.8 V and V_ds 0.1 V; gate and channel swapped give none
+    entry = local_entry([{"vsb": 0.0, "vgs": [0.6, 1.6], "mu_cox": [2e-4] * 2, "vth": [0.5] * 2},
+                         {"vsb": 0.8, "vgs": [0.6, 1.6], "mu_cox": [2e-4] * 2, "vth": [0.58] * 2}])
+    assert fit.channel_resistance(entry, 4.0, 1.2, 0.45, 0.4) == pytest.approx(1 / (2e-4 * 4 / 0.15 * (0.8 - 0.54 - 0.05)))
+    assert fit.channel_resistance(entry, 4.0, 0.45, 1.2, 0.4) == math.inf
+    with pytest.raises(fit.FitError, match="below the local threshold"):
+        fit.r_on(entry, 4.0, 0.5, 0.05, 0.0)
+
+
+def test_local_window_one_point_short_is_refused():
+    vgs, vds, vsb, current = synthetic()
+    at = vsb == 0.0
+    # 1.00 to 1.09 V holds 10 points a curve, 1.00 to 1.08 V holds 9
+    assert fit.local_fit(vgs[at], vds[at], current[at], 1.0, 1.09) == pytest.approx((1e-3, 0.505), rel=1e-6)
+    with pytest.raises(fit.FitError, match="fewer than 10 points lie in the window 1 to 1.08 V at V_ds = 0.02 V"):
+        fit.local_fit(vgs[at], vds[at], current[at], 1.0, 1.08)
+
+
+def test_local_windows_end_where_the_top_leaves_enough_points():
+    vgs, vds, vsb, _current = synthetic()
+    at = vsb == 0.0
+    # a top of 1.6 V leaves 1.51 to 1.6 V, 10 points, to the 1.56 V centre; at 1.59 V that window holds 9
+    assert fit.windows(vgs[at], vds[at], 0.6, 1.6)[-1] == pytest.approx((1.56, 1.51, 1.6))
+    assert fit.windows(vgs[at], vds[at], 0.6, 1.59)[-1] == pytest.approx((1.54, 1.49, 1.59))
+    # the threshold cuts the lowest windows: above 0.595 V the 0.64 V centre keeps 0.60 to 0.69 V, 10 points;
+    # above 0.6 V it keeps 9, so the 0.66 V centre comes first
+    assert fit.windows(vgs[at], vds[at], 0.595, 1.6)[0] == pytest.approx((0.64, 0.595001, 0.69))
+    assert fit.windows(vgs[at], vds[at], 0.6, 1.6)[0] == pytest.approx((0.66, 0.61, 0.71))
+
+
+def test_local_worst_keeps_its_sign_in_either_order():
+    rows = [{"max_pct": -6.0}, {"max_pct": 4.0}]
+    assert fit.local_worst({"rows": rows}) == -6.0
+    assert fit.local_worst({"rows": rows[::-1]}) == -6.0
+    assert fit.local_worst({"rows": [{"max_pct": 6.0}, {"max_pct": -4.0}]}) == 6.0
+
+
+def test_bias_outside_the_local_fits():
+    entry = local_entry([{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4, 3e-4], "vth": [0.5, 0.5]},
+                         {"vsb": 0.8, "vgs": [0.9, 1.1], "mu_cox": [1e-4, 3e-4], "vth": [0.6, 0.6]}])
+    with pytest.raises(fit.FitError, match="V_sb = 0.85 V lies outside the local fits"):
+        fit.r_on(entry, 1.0, 1.0, 0.05, 0.85)
+    with pytest.raises(fit.FitError, match="V_sb = -0.05 V lies outside the local fits"):
+        fit.r_on(entry, 1.0, 1.0, 0.05, -0.05)
+    with pytest.raises(fit.FitError, match="above the local fits' sweep top"):
+        fit.r_on(entry, 1.0, 1.61, 0.05, 0.0)
+    # under the first centre and over the last, a row holds its end line
+    assert fit.r_on(entry, 1.0, 0.7, 0.05, 0.0) == pytest.approx(1 / (1e-4 / 0.15 * (0.7 - 0.5 - 0.025)))
+    assert fit.r_on(entry, 1.0, 1.5, 0.05, 0.8) == pytest.approx(1 / (3e-4 / 0.15 * (1.5 - 0.6 - 0.025)))
+    with pytest.raises(fit.FitError, match="has no local fit table"):
+        fit.r_on({"mu_cox": 1e-4, "vth0": 0.5, "body": 0.1}, 1.0, 1.0, 0.05, 0.0)
+
+
+def fit_file(tmp_path, local):
+    entry = {"mu_cox": 1e-4, "vth0": 0.5, "body": 0.1}
+    good = local_entry([{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4, 2e-4], "vth": [0.5, 0.5]}])["local"]
+    record = {"devices": {"nfet_01v8_lvt": dict(entry, local=good), "pfet_01v8": dict(entry)}}
+    if local is not None:
+        record["devices"]["pfet_01v8"]["local"] = local
+    (tmp_path / "tt.json").write_text(json.dumps(record))
+    return tmp_path / "tt.json"
+
+
+def test_fit_file_with_a_local_table_is_taken(tmp_path):
+    good = local_entry([{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4, 2e-4], "vth": [0.5, 0.5]}])["local"]
+    assert fit.load(fit_file(tmp_path, good))["devices"]["pfet_01v8"]["local"] == good
+
+
+@pytest.mark.parametrize("local, words", [
+    (None, "has no local fit table of pfet_01v8"),
+    ({"vgs_max": 1.6, "rows": []}, "no rows"),
+    ({"vgs_max": 1.6, "rows": [{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4], "vth": [0.5, 0.5], "max_pct": 1.0}]},
+     "unequal length"),
+    ({"vgs_max": 1.6, "rows": [{"vsb": 0.0, "vgs": [1.0, 0.8], "mu_cox": [1e-4] * 2, "vth": [0.5] * 2, "max_pct": 1.0}]},
+     "out of order"),
+    ({"vgs_max": 1.6, "rows": [{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4, "x"], "vth": [0.5] * 2, "max_pct": 1.0}]},
+     "lacks a list"),
+    ({"vgs_max": 1.6, "rows": [{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4] * 2, "vth": [0.5] * 2}]},
+     "without its V_sb or its residual"),
+    ({"rows": [{"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4] * 2, "vth": [0.5] * 2, "max_pct": 1.0}]},
+     "no top of the sweep"),
+    ({"vgs_max": 1.6, "rows": [{"vsb": 0.4, "vgs": [0.8, 1.0], "mu_cox": [1e-4] * 2, "vth": [0.5] * 2, "max_pct": 1.0},
+                               {"vsb": 0.0, "vgs": [0.8, 1.0], "mu_cox": [1e-4] * 2, "vth": [0.5] * 2, "max_pct": 1.0}]},
+     "rows' V_sb are out of order")])
+def test_missing_or_garbled_local_table_is_refused(tmp_path, local, words):
+    with pytest.raises(fit.FitError, match=re.escape(words)):
+        fit.load(fit_file(tmp_path, local))

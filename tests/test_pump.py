@@ -16,8 +16,11 @@ K, C0 = 1e-15, 0.5e-15
 
 def device(mu_cox, vth0, body):
     quiet = {f"{b:g},{d:g}": [1e-30, 1e-30] for b in (0.0, 0.4, 0.8) for d in (0.4, 0.8, 1.2)}
+    # one line at every bias, so that the local fits give the hand calculations' eq. 5.3
+    local = {"vgs_max": 1.6, "rows": [{"vsb": b, "vgs": [0.0, 1.6], "mu_cox": [mu_cox] * 2, "vth": [vth0 + body * b] * 2,
+                                       "max_pct": 0.0} for b in (0.0, 0.4, 0.8)]}
     return {"mu_cox": mu_cox, "vth0": vth0, "body": body, "cg_area_ff_um2": 7.5, "cg_width_ff_um": 1.1,
-            "leakage": {"vgs": [0.0, 0.5], "per_um": quiet}}
+            "leakage": {"vgs": [0.0, 0.5], "per_um": quiet}, "local": local}
 
 
 def hand_corner():
