@@ -14,6 +14,8 @@ The fit is eq. 5.3 of Micro Scale Energy Harvesting for Ultra-Low Power Systems 
 
 It is linear in mu·C_ox, mu·C_ox·V_th0 and mu·C_ox·body, and is solved by least squares weighted to the relative error of R_on. The region is V_gs from V_th(V_sb) + 0.2 V to 1.6 V. It starts from the threshold extrapolated at the greatest transconductance of each 20 mV curve and is found again from each fit until it stops moving, within ten passes. Where the 10 mV grid makes it alternate between two sets, the points that both sets hold are kept. Every curve must keep at least 10 points in the region. The residual is the rms and the largest error of R_on over the region.
 
+The global fit above stays in the fit file for the thesis figures, but the switch paths conduct at biases that one line over the region reads badly. S1, S4, S5 and S8 conduct at V_gs 0.8 V and V_sb 0.4 V, where the global fit read S1's R_on 13 to 40% low. So each device entry also holds a table of local fits of the same eq. 5.3, one row at each swept V_sb. At each row, mu·C_ox and V_th are fitted over V_gs windows of ±50 mV, centred every 20 mV from the global fit's threshold at that V_sb to the top of the sweep, with all three drain biases. A window is cut at that threshold and at 1.6 V, and a window that then holds fewer than 10 points on a curve is left out, so a row's centres run from 40 to 60 mV above that threshold to 1.56 V. The ±50 mV window is the narrowest that keeps 10 points a curve on the 10 mV grid. A ±0.1 V window reaches into the weak-inversion tail and reads S1 39% high at ss, −20 °C. ``rudder.fit.r_on`` and the loss model's R_on take mu·C_ox and V_th interpolated linearly in V_gs along the rows and in V_sb between them, and hold a row's end values outside its centres. A V_sb outside 0 to 0.8 V or a V_gs over 1.6 V is refused. The table's residual is the largest R_on error of that reading against every swept point from a row's first centre to 1.6 V. It is −5.9 to −8.7% for nfet_01v8_lvt and −3.0 to −7.6% for pfet_01v8 over the seven corners. At every corner it lies at a row's first centre, where the conductance bends most within the window and the threshold cuts the window's lower half. ``build/fit/table.txt`` prints it as the column "local".
+
 The gate capacitance comes from a 0 to V_o step of the gate with source, drain and body at the source level, as the charge that the gate source delivers divided by V_o. It is given per um² of gate and per um of width, overlap and fringe included.
 
 Driver energy
@@ -91,17 +93,33 @@ Checks
 
 ``tests/test_characterisation.py`` compares the files of ``make fit`` with separate simulations. In the run above every case passed except the listed misses under Limits. The figures below come from the same decks, run again on that run's fit files at all seven corners:
 
-- Against an operating point at V_ds = 35 mV, which no sweep holds, R_on from the fit was 3.9 to 5.4% high for S3 (gate at V_o, source at ground) and 1.4 to 3.2% high for S10 (gate at ground, source and well at V_o), within the 10% target.
+- Against an operating point at V_ds = 35 mV, which no sweep holds, R_on from the global fit was 3.9 to 5.4% high for S3 (gate at V_o, source at ground) and 1.4 to 3.2% high for S10 (gate at ground, source and well at V_o), within the 10% target. The local fits now give these figures, in the table below.
 - For a chain of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, the tool's sum was −3.1 to +4.3% off the same chain simulated on one supply, within 10%. At tt the chain draws 18.4 fJ a cycle, 0.092 uW at 5 MHz.
 - The last stage's energy per um of gate (n0) must equal C_g·V_o² from the gate step. It was −3.4 to +9.2% off at six corners, within 10%.
 - The 9 um bootstrap branch at tt drew 3.0% less than a hand calculation with C_bs in series with the gate, within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
 - The non-overlap generator simulated alone at tt agreed with the fit file within 0.2% in energy and in dead time, within 5%.
 
-``tests/test_fit.py`` checks the fit on synthetic data of known constants, the region's edges, the picks of the greatest transconductance and the worst error in both orders, the hand count of ``ad``, ``as``, ``pd`` and ``ps``, and that a missing ngspice, a missing model file, an ngspice error, a garbled or truncated output line, a missing or garbled specification, an unknown corner or device and the kit nokit each fail with no fit file.
+R_on from the local fits against the same operating point, in %, with the global fit's error before them. The fit files come from ``rudder fit --jobs 2`` at commit f2910f0, and the figures from the operating-point deck of ``tests/test_characterisation.py`` run on those files.
+
+========= ============== ============== ==============
+corner    S1             S3             S10
+          global  local  global  local  global  local
+========= ============== ============== ==============
+tt        −20.4   −2.1   +4.6    +0.6   +2.5    +0.1
+tt_cold   −29.9   −2.4   +5.3    +0.8   +2.7    +0.0
+tt_hot    −13.4   −1.7   +4.2    +0.5   +1.7    +0.1
+ss_cold   −39.8   −1.5   +5.4    +0.7   +2.3    −0.0
+ss_hot    −21.1   −3.1   +4.4    +0.4   +2.0    +0.1
+ff_cold   −16.3   −1.1   +5.0    +0.8   +3.2    +0.2
+ff_hot    −5.5    −0.7   +3.9    +0.5   +1.4    +0.3
+========= ============== ============== ==============
+
+``tests/test_fit.py`` checks the fit on synthetic data of known constants, the region's edges, the picks of the greatest transconductance and the worst error in both orders, the hand count of ``ad``, ``as``, ``pd`` and ``ps``, the local fits' constants and residual on synthetic data, their interpolation in both orders, a window one point short, a bias outside the table, and that a missing ngspice, a missing model file, an ngspice error, a garbled or truncated output line, a missing or garbled specification, an unknown corner or device and the kit nokit each fail with no fit file, and that a fit file without a local table or with a garbled one is refused.
 
 Limits
 ------
 
-- S1, S4, S5 and S8 conduct with the gate at V_o and the source at V_ph, so V_gs is 0.8 V at V_sb = 0.4 V. Only at ff, 85 °C is that 0.2 V above the fitted threshold. Elsewhere eq. 5.3 gives R_on 13 to 40% low there (40% at ss, −20 °C). The six cases stand in ``signoff/pending`` as misses, and the loss model must not take these paths' R_on from eq. 5.3 unchecked.
+- The drain biases of the sweep end at 80 mV. The loss model sees S2 and S6 at V_ds = d, 133 mV, at V_sb 0.6 V. At V_gs 0.9 V there, an operating point run apart from the tests gives an R_on that the local fits read 9.4% high at ss, −20 °C and 3.1% high at tt. Fitting drain biases up to 140 mV as well would bring the first to 1% but would read S1 12% high.
+- Under a row's first centre the lowest window's line is held. At V_sb = 0.8 V and ss, −20 °C, against the same kind of operating point, that reads R_on 16% low at V_gs 0.8 V and 4.4 times too high at 0.75 V, and gives no overdrive at 0.7 V, where the device has 670 kohm for 1 um. At the levels of the sized pump every path's V_gs lies on or above the first centres of the rows it reads, by 20 mV at least (S4 and S8 at ss, −20 °C).
 - At ff, 85 °C the nfet's threshold and the magnitude of the pfet's add to 1.12 V, under V_o, so a driver stage draws crowbar current that grows with its load. The energy per um of gate then exceeds C_g·V_o² by 18%. The case stands in ``signoff/pending`` as a miss. The chain figures include this current.
 - The non-overlap generator draws 101 fJ a cycle at tt, 0.51 uW at 5 MHz, a third of the 1.5 uW planned for drivers, non-overlap logic and bootstrap.
