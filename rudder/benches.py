@@ -253,13 +253,15 @@ def model(told, record, schematic):
                if key not in prediction]
     if missing:
         raise BenchError(f"the prediction at {told['corner']} lacks {', '.join(missing)}")
-    driven = wiring_nets.driven_nets(read(schematic, "schematic"))
+    if "gate_high_v" not in prediction:
+        raise BenchError(f"the prediction at {told['corner']} holds no gate_high_v")
+    lifted = wiring_nets.lifted_gates(record, prediction["gate_high_v"], told["vph"])
     try:
-        nets = sum(wiring_nets.capacitance(text, driven, told["netlist"]).values())
-        pairs = wiring_nets.node_pairs(text, driven, told["netlist"])
+        paid = wiring_nets.energy(text, read(schematic, "schematic"), told["vdd"], lifted, where=told["netlist"])
+        pairs = wiring_nets.node_pairs(text, set(paid), told["netlist"])
     except wiring_nets.WiringError as problem:
         raise BenchError(str(problem)) from None
-    wire = nets * told["vdd"] ** 2 * told["fclk"] * 1e6
+    wire = sum(paid.values()) * told["fclk"] * 1e6
     nodes = wiring_nets.node_power(pairs, told["vph"], told["vdd"], prediction["ripple_v"], told["fclk"]) * 1e6
     deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
                       f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"

@@ -85,7 +85,7 @@ def size(args):
     read, check = None, None
     if args.extracted:
         first = load(args.first)
-        read = wiring.read(args.extracted, args.schematic, first)
+        read = wiring.read(args.extracted, args.schematic, first, corners[0])
         if args.check:
             known = {corner.name: corner for corner in corners}
             if args.check not in known:

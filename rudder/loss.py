@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import energy, fit
-from .fit import FINGER, LENGTH
+from .fit import FINGER
 from .kit import DEVICES
 from .topology import BOOTSTRAPPED, EVERY, GROUPS, SWITCHES
 from .wiring import node_power

@@ -15,6 +15,8 @@ WIDEST = 64.0
 SCALES = tuple(float(value) for value in np.geomspace(MIN_WIDTH, WIDEST, 54))
 SIDE_STEP = 0.5
 PASSES = 6
+REFINE_STEP = 0.1
+REFINE_ROUNDS = 30
 GATE_LIMIT = 1.8
 BOOST_CHAIN = [1, 3]
 START = {"front_top": 4.0, "rail": 4.0, "front_bottom": 4.0, "mid": 8.0, "back_rail": 4.0, "back_out": 12.0}
@@ -76,14 +78,23 @@ def shares(design, corner):
             if switch.load is not None:
                 cost += per_um[switch.load]
             else:
-                width = design.width(name)
-                step = 0.01 * width
-                cost += (boost_energy(corner, design.side, width + step) - boost_energy(corner, design.side, width - step)) / (2 * step)
+                cost += boost_slope(corner, design.side, design.width(name))
         if not (math.isfinite(rho) and rho > 0 and cost > 0):
             raise SizingError(f"{corner.name}: group {group} has no finite resistance or no driver cost per um")
         found[group] = math.sqrt(rho / cost)
     scale = max(found.values())
     return {group: value / scale for group, value in found.items()}
+
+
+def boost_slope(corner, side, width):
+    """Energy a cycle per um of a bootstrapped gate, with C_bs grown beside it to hold the gate's level."""
+    step = 0.01 * width
+
+    def held(mid):
+        grown = (corner.boost["k"] * mid + corner.boost["c0"]) / (corner.boost["k"] * width + corner.boost["c0"])
+        return boost_energy(corner, side * math.sqrt(grown), mid)
+
+    return (held(width + step) - held(width - step)) / (2 * step)
 
 
 def choose_side(mid, corners, floor, largest=30.0):
@@ -223,6 +234,26 @@ def search(corners, aims, wiring, stopped, reference, share, budgets):
     return best, rejected, len(tried)
 
 
+def refine(pick, corners, aims, wiring, stopped, reference):
+    """Each group's width a step wider or narrower in turn while the least-corner efficiency rises and every
+    constraint holds."""
+    best = pick
+    for _round in range(REFINE_ROUNDS):
+        moved = False
+        for group in GROUPS:
+            for factor in (1 + REFINE_STEP, 1 / (1 + REFINE_STEP)):
+                widths = dict(best["design"].widths, **{group: best["design"].widths[group] * factor})
+                found = trial(widths, best["design"].units, corners, aims, wiring)
+                if found is None or found["eff_least"] <= best["eff_least"] + 1e-9:
+                    continue
+                if not judge(found, corners, aims, stopped, reference):
+                    found["area_um2"] = area_of(found["design"], reference)["area_um2"]
+                    best, moved = found, True
+        if not moved:
+            return best
+    return best
+
+
 def size(corners, aims, stopped, wiring=None, reference=None, budgets=()):
     """The design of greatest least-corner efficiency within the area budget, and the best at other budgets.
 
@@ -257,6 +288,16 @@ def size(corners, aims, stopped, wiring=None, reference=None, budgets=()):
         share_corner = by_name[least]
     else:
         raise SizingError(f"the sizing did not settle in {PASSES} passes")
-    frontier = {budget: (round(candidate["eff_least"], 3), candidate["design"].units) if candidate else None
-                for budget, candidate in ((budget, best.get(budget)) for budget in budgets)}
-    return chosen, pick["terms"], frontier, log
+    frontier = {}
+    for budget in budgets:
+        if budget not in best:
+            frontier[budget] = None
+            continue
+        bounded = dict(aims, area_um2=budget)
+        found = refine(best[budget], corners, bounded, wiring, stopped, reference)
+        frontier[budget] = (round(found["eff_least"], 3), found["design"].units)
+        if budget == aims["area_um2"]:
+            pick = found
+    log.append({"refined": {"widths": pick["design"].widths, "side_um": pick["design"].side,
+                            "eff_least_pct": round(pick["eff_least"], 3), "least_corner": least_efficient(pick["results"])}})
+    return pick["design"], pick["terms"], frontier, log

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder import benches, netlist, spec, spice, wiring
+from rudder import benches, circuits, netlist, spec, spice, wiring
 from rudder.record import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,16 +40,68 @@ def test_efficiency_against_hand_calculation():
         benches.efficiency(10.0, 0.0, 1.0, 1.2)
 
 
-def test_wiring_counts_only_capacitors_on_driven_nets():
-    driven = {"gs1", "bs2", "a"}
-    text = ("Cw0 gS1__a_1_2t0 VSS 1e-15\nCw1 c1t VSS 5e-15\nCw2 A c3t 2e-15\nCw3 VO VPH 7e-15\n"
-            "Cw4 a_100_200# VSS 4e-15\nCw5 VSUBS c1b 8e-15\nCw6 bs2 VSUBS 3e-15\nCw7 gS1 bs2 2e-15\n")
-    found = wiring.capacitance(text, driven)
-    # the capacitor between two driven nets goes half to each, so the sum counts it once
-    assert found == {"a": pytest.approx(2e-15), "bs2": pytest.approx(4e-15), "gs1": pytest.approx(2e-15)}
-    assert sum(found.values()) == pytest.approx(8e-15)
+# one capacitor at a time, 1 fF unless named, at V_o = 1.2 V; the unit-step timing of the phases is
+# AN up 3, A down 4, BN down 6, B up 7, then BN up 12, B down 13, AN down 15, A up 16
+WIRING_CASES = [
+    ("Cw0 gS1__a_1_2t0 VSS 1e-15", 1.44e-15),  # to a rail: one rise
+    ("Cw1 A AN 1e-15", 3 * 1.44e-15),  # output and input of one stage: two rises, A falls while AN is high
+    ("Cw1 AN A 1e-15", 3 * 1.44e-15),
+    ("Cw2 A B 1e-15", 2 * 1.44e-15),  # pulses that never overlap: two rises
+    ("Cw2 B A 1e-15", 2 * 1.44e-15),
+    ("Cw3 A BN 1e-15", 3 * 1.44e-15),  # A's pulse within BN's: A falls while BN is high
+    ("Cw4 AN BN 1e-15", 4 * 1.44e-15),  # each falls once while the other is high
+    ("Cw4 BN AN 1e-15", 4 * 1.44e-15),
+    ("Cw5 c1t VSS 5e-15", 0.0),
+    ("Cw6 a_100_200# VSS 4e-15", 0.0),  # a net that the schematic does not name
+    ("Cw7 bs2 VSUBS 3e-15", 3 * 1.44e-15),
+    ("Cw8 gS1 c1t 1e-15", 1.44e-15),
+    ("Cw9 CLK xnol_clkb 1e-15", 1.44e-15),  # the clock source pays for its own edges
+    ("Cw10 g2 VSS 2e-15", 1.2 * 1.0 * 2e-15),  # lifted by 1 V through C_bs
+    ("Cw11 bs2 g2__label9xt2 1e-15", 1.2 * 0.2 * 1e-15),  # the plate outruns its gate by 0.2 V
+]
+
+
+@pytest.mark.parametrize("line, joules", WIRING_CASES)
+def test_wiring_energy_against_hand_calculation(feasibility_netlist, line, joules):
+    lifted = {"g2": (1.0, "bs2"), "g6": (1.0, "bs6")}
+    found = wiring.energy(line + "\n", feasibility_netlist, 1.2, lifted)
+    assert sum(found.values()) == pytest.approx(joules, abs=1e-21)
+
+
+def test_phase_timing_of_the_drivers(feasibility_netlist):
+    changes, start = wiring.driver_timing(feasibility_netlist)
+    assert changes["an"] == [(3, 1), (15, 0)] and changes["a"] == [(4, 0), (16, 1)]
+    assert changes["bn"] == [(6, 0), (12, 1)] and changes["b"] == [(7, 1), (13, 0)]
+    assert start["a"] == 1 and start["b"] == 0
+
+
+INVERTER = (".subckt rp_inv_1 IN OUT VDRV VSS\nXN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+            "XP OUT IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends\n")
+
+
+def test_wiring_energy_refuses_garbled_or_unsound_inputs(feasibility_netlist):
     with pytest.raises(wiring.WiringError, match="unreadable capacitor"):
-        wiring.capacitance("Cw0 gS1 VSS 1f2\n", driven)
+        wiring.energy("Cw0 gS1 VSS 1f2\n", feasibility_netlist, 1.2)
+    with pytest.raises(wiring.WiringError, match="no subcircuit tree_pump"):
+        wiring.energy("Cw0 gS1 VSS 1e-15\n", "* nothing\n", 1.2)
+    with pytest.raises(wiring.WiringError, match="which no driver charges"):
+        wiring.energy("Cw0 g2 VSS 1e-15\n", feasibility_netlist, 1.2, {"g2": (1.0, "c1t")})
+    for swing in (0.0, 1.21):
+        with pytest.raises(wiring.WiringError, match="not between 0 and V_o"):
+            wiring.energy("Cw0 g2 VSS 1e-15\n", feasibility_netlist, 1.2, {"g2": (swing, "bs2")})
+    ring = INVERTER + "\n".join(circuits.definitions("rp_nor2")) + (
+        "\n.subckt tree_pump VPH VO VDRV CLK VSS\nX1 CLK n3 n1 VDRV VSS rp_nor2\nX2 n1 n2 VDRV VSS rp_inv_1\n"
+        "X3 n2 n3 VDRV VSS rp_inv_1\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="do not settle"):
+        wiring.energy("Cw0 n1 VSS 1e-15\n", ring, 1.2)
+    floating = INVERTER + (".subckt tree_pump VPH VO VDRV CLK VSS\nX1 CLK n1 VDRV VSS rp_inv_1\n"
+                           "X2 nowhere n2 VDRV VSS rp_inv_1\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="n2 never takes a level"):
+        wiring.energy("Cw0 n1 VSS 1e-15\n", floating, 1.2)
+    fight = INVERTER + (".subckt tree_pump VPH VO VDRV CLK VSS\nX1 CLK n1 VDRV VSS rp_inv_1\n"
+                        "X2 VSS n1 VDRV VSS rp_inv_1\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="join VDRV to VSS"):
+        wiring.energy("Cw0 n1 VSS 1e-15\n", fight, 1.2)
 
 
 def test_driven_nets_are_the_ones_that_driver_transistors_charge(feasibility_netlist):
@@ -77,7 +129,7 @@ def test_model_bench_counts_the_wiring_once(monkeypatch, sweep):
     # puts the netlist's 20 fF (0.144 uW at 1.2 V and 5 MHz) in place of the record's, never beside it
     netlist_text = EXTRACTED + "Cw0 gS1 VSS 12e-15\nCw1 A VSS 8e-15\n"
     wire = 20e-15 * 1.44 * 5e6 * 1e6
-    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "ripple_v": 0.1,
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "ripple_v": 0.1, "gate_high_v": 1.5,
                   "pdrv_device_uw": 1.8, "pdrv_wiring_uw": wire, "pdrv_uw": 1.8 + wire}
     predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, netlist_text, prediction)
     assert replaced["wiring"] == pytest.approx(wire)
@@ -88,12 +140,18 @@ def test_model_bench_counts_the_wiring_once(monkeypatch, sweep):
 def test_model_bench_replaces_the_flying_nodes_of_the_record(monkeypatch, sweep):
     # the record's bottom plates from the model (0.5 uW) give way to the netlist's 100 fF from c1b to ground,
     # swung by V_ph: 100 fF x 0.16 V2 x 5 MHz = 0.08 uW
-    prediction = {"iout_ua": 10.0, "psw_uw": 4.5, "pplate_uw": 0.5, "pleak_uw": 0.01, "ripple_v": 0.1,
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.5, "pplate_uw": 0.5, "pleak_uw": 0.01, "ripple_v": 0.1, "gate_high_v": 1.5,
                   "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.05, "pdrv_uw": 1.85}
     predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, EXTRACTED + "Cw0 c1b VSS 100e-15\n", prediction)
     assert replaced["nodes"] == pytest.approx(0.08)
     assert predicted["psw"] == pytest.approx(4.0 + 0.08 + 0.01)
     assert predicted["pdrv"] == pytest.approx(1.8)
+
+
+def test_model_bench_refuses_a_prediction_without_the_gate_level(monkeypatch, sweep):
+    with pytest.raises(benches.BenchError, match="no gate_high_v"):
+        model_run(monkeypatch, sweep, EXTRACTED, {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
+                                                  "ripple_v": 0.1, "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.0})
 
 
 def test_model_bench_refuses_a_prediction_without_its_terms_apart(monkeypatch, sweep):
@@ -102,12 +160,12 @@ def test_model_bench_refuses_a_prediction_without_its_terms_apart(monkeypatch, s
                                                   "ripple_v": 0.1, "pdrv_wiring_uw": 0.0})
 
 
+SCHEMATIC = netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
+
+
 @pytest.fixture(scope="module")
 def feasibility_netlist():
-    return netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
-
-
-SCHEMATIC = netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
+    return SCHEMATIC
 # a flat pump of the schematic's nets, to which each test adds its capacitors
 EXTRACTED = "* flat\n"
 
@@ -189,7 +247,8 @@ def test_garbled_ngspice_output_of_the_model_bench_fails(monkeypatch, sweep):
     told, record = sweep
     (Path(told["dir"]) / "schematic.spice").write_text(Path(told["netlist"]).read_text())
     record = record | {"predictions": {"tt": {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
-                                              "pdrv_device_uw": 2.0, "pdrv_wiring_uw": 0.0, "ripple_v": 0.1}}}
+                                              "pdrv_device_uw": 2.0, "pdrv_wiring_uw": 0.0, "ripple_v": 0.1,
+                                              "gate_high_v": 1.5}}}
     monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "iout_ua = 1.1e+01\npin_uw = 17.7\npout_uw = 1.3.1\n")
     with pytest.raises(spice.SimulationError, match="pout_uw is not a number"):
         benches.model(told, record, Path(told["dir"]) / "schematic.spice")
