@@ -87,10 +87,9 @@ def size(args):
         first = load(args.first)
         read = wiring.read(args.extracted, args.schematic, first, corners[0])
         if args.check:
+            bias = chosen_corners([args.check], args.limits)[args.check]
             known = {corner.name: corner for corner in corners}
-            if args.check not in known:
-                raise spec.SpecError(f"corner {args.check} is not in {args.limits}")
-            check = record.model_check(first, read, known[args.check], args.extracted, Path(args.runs) / args.check)
+            check = record.model_check(first, read, known[args.check], bias, args.extracted, Path(args.runs) / args.check)
     design, terms, frontier, log = optimise.size(corners, aims, loss.stopped_loss, read, corners[0], BUDGETS)
     sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier,
                            loss.stopped_loss, check)

@@ -159,9 +159,14 @@ def boost_plate_energy(corner, side):
     return corner.boost["scale"] * corner.vdd ** 2 * boost_plate(corner, side)
 
 
-def gate_high(corner, side, mid):
+def gate_high(corner, side, mid, wiring=None):
+    """V_ph plus V_o shared between C_bs and the gate; an extraction's wiring adds to the gate's side and, where
+    it joins the gate to its own plate, to C_bs, at the less favourable of the two lifted gates."""
     c_bs = energy.mim_capacitance(corner.energy, side, side)
     c_x = corner.boost["k"] * mid + corner.boost["c0"]
+    if wiring:
+        c_bs += min(wiring["lifted_plate_f"].values())
+        c_x += max(wiring["lifted_f"].values())
     return corner.vph + corner.vdd * c_bs / (c_bs + c_x)
 
 
@@ -239,7 +244,7 @@ def evaluate(design, corner, discrete=True, wiring=None):
     """
     p, o, f = corner.vph, corner.vdd, corner.fclk
     c_fly = design.units * corner.unit
-    high = gate_high(corner, design.side, design.switch_width("S2"))
+    high = gate_high(corner, design.side, design.switch_width("S2"), wiring)
     drive = (STAGES + 1) * p - o
     r_ssl = slow_resistance(c_fly, f)
     # levels at the slow-switching ripple, as the thesis's Table 5.1 takes them before charge sharing

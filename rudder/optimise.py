@@ -97,11 +97,11 @@ def boost_slope(corner, side, width):
     return (held(width + step) - held(width - step)) / (2 * step)
 
 
-def choose_side(mid, corners, floor, largest=30.0):
+def choose_side(mid, corners, floor, largest=30.0, wiring=None):
     """The smallest C_bs side (0.5 um steps) whose gate reaches the floor at every corner and stays under the rating."""
     side = 2.0
     while side <= largest:
-        levels = [gate_high(corner, side, mid) for corner in corners]
+        levels = [gate_high(corner, side, mid, wiring) for corner in corners]
         kicks = [max(b["gate_peak"] - b["gate_high"] for b in corner.energy["bootstrap"]) for corner in corners]
         if min(levels) >= floor:
             if max(level + kick for level, kick in zip(levels, kicks)) > GATE_LIMIT:
@@ -154,12 +154,13 @@ def trial(widths, units, corners, aims, wiring):
     """One candidate with snapped widths and the least C_bs for the gate floor, evaluated at every corner; None
     where no C_bs lifts its gate."""
     widths = snap({group: max(MIN_WIDTH, width) for group, width in widths.items()})
+    # the wiring terms follow the widths and the unit count, not the side
+    terms = wiring_terms(wiring, Design(widths, units, 1.0))
     try:
-        side = choose_side(widths["mid"], corners, aims["gate_v"])
+        side = choose_side(widths["mid"], corners, aims["gate_v"], wiring=terms)
     except SizingError:
         return None
     design = Design(widths, units, side)
-    terms = wiring_terms(wiring, design)
     results = {corner.name: evaluate(design, corner, wiring=terms) for corner in corners}
     return {"design": design, "terms": terms, "results": results,
             "eff_least": min(result["eff_pct"] for result in results.values()),

@@ -79,13 +79,16 @@ def design_of(sizing):
     return design
 
 
-def model_check(first, read, corner, extracted, folder):
-    """The model's current for the first pass's design with its extracted wiring, against tran on that extraction."""
+def model_check(first, read, corner, bias, extracted, folder):
+    """The model's current for the first pass's design with its extracted wiring, against tran on that extraction.
+
+    corner: the loss model's corner; bias: the same corner of the specification, which the simulation takes.
+    """
     from . import fringe, spice
 
     design = design_of(first)
     predicted = evaluate(design, corner, wiring=wiring_terms(read, design))["iout_ua"]
-    log = spice.run(folder, f"tran of the first pass at {corner.name}", corner, fringe.deck(extracted, corner))
+    log = spice.run(folder, f"tran of the first pass at {corner.name}", bias, fringe.deck(extracted, bias))
     simulated = spice.measures(log, ["iout_ua"])["iout_ua"]
     if not simulated > 0:
         raise SizingError(f"tran on {extracted} at {corner.name} gave {simulated:g} uA, so the model has no error there")

@@ -224,6 +224,24 @@ def node_pairs(text, paying, where="the netlist"):
     return found
 
 
+def gate_loads(text, lifted, where="the netlist"):
+    """Capacitance in F on each lifted gate: to every other net, and to its own C_bs plate apart."""
+    gates = dict.fromkeys(lifted, 0.0)
+    plates = dict.fromkeys(lifted, 0.0)
+    try:
+        for a, b, value in spice.capacitors(text, where):
+            nets = {spice.net_of(a), spice.net_of(b)}
+            for gate, (_swing, plate) in lifted.items():
+                if gate in nets and len(nets) == 2:
+                    if plate in nets:
+                        plates[gate] += value
+                    else:
+                        gates[gate] += value
+    except spice.SimulationError as problem:
+        raise WiringError(str(problem)) from None
+    return gates, plates
+
+
 def owners(record):
     """The transfer switch whose width sets each driven net that grows with it: its gate and its chain's inner nets."""
     found = {}
@@ -274,15 +292,16 @@ def read(extracted, schematic, record, corner):
     lifted = lifted_gates(record, record["predictions"][corner.name]["gate_high_v"], corner.vph)
     paid = energy(text, drivers, corner.vdd, lifted, where=str(extracted))
     pairs = node_pairs(text, set(paid), str(extracted))
+    gates, plates = gate_loads(text, lifted, str(extracted))
     return {"extraction": str(extracted), "schematic": str(schematic), "units": record["flying"]["units"],
             "widths_um": {name: record["switches"][name]["w_um"] for name in SWITCHES},
             "owners": owners(record), "driven_f": {net: value / corner.vdd ** 2 for net, value in paid.items()},
-            "nodes_f": pairs, "path_ohm": paths(extracted, record)}
+            "nodes_f": pairs, "lifted_f": gates, "lifted_plate_f": plates, "path_ohm": paths(extracted, record)}
 
 
 def terms(wiring, design):
     """Wiring of a design, scaled from the extracted one: a driven net with its switch's width, the flying nodes
-    with the unit count; the wire resistance as extracted."""
+    with the unit count; the lifted gates' load and the wire resistance as extracted."""
     if wiring is None:
         return None
     driven = 0.0
@@ -291,6 +310,7 @@ def terms(wiring, design):
         driven += value * (design.switch_width(owner) / wiring["widths_um"][owner] if owner else 1.0)
     grow = design.units / wiring["units"]
     return {"driven_f": driven, "nodes_f": {key: value * grow for key, value in wiring["nodes_f"].items()},
+            "lifted_f": dict(wiring["lifted_f"]), "lifted_plate_f": dict(wiring["lifted_plate_f"]),
             "path_ohm": dict(wiring["path_ohm"])}
 
 
@@ -310,20 +330,3 @@ def node_power(nodes_f, vph, vdd, ripple, fclk):
             raise WiringError(f"wiring class {key!r} names no flying node")
         total += value * (levels[first] - levels[second]) ** 2
     return fclk * total
-
-
-def check(wiring):
-    """A wiring table read back from a sizing record; a garbled one raises."""
-    if not isinstance(wiring, dict):
-        raise WiringError("the wiring is not a table")
-    for key in ("extraction", "units", "widths_um", "owners", "driven_f", "nodes_f", "path_ohm"):
-        if key not in wiring:
-            raise WiringError(f"the wiring has no {key!r}")
-    for table in ("driven_f", "nodes_f", "path_ohm"):
-        for name, value in wiring[table].items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-                raise WiringError(f"wiring {table} {name} = {value!r} is not a positive number")
-    missing = [name for name in SWITCHES if name not in wiring["path_ohm"]]
-    if missing:
-        raise WiringError(f"the wiring has no wire resistance of {', '.join(missing)}")
-    return wiring

@@ -79,7 +79,8 @@ def test_footprint_against_hand_calculation():
 
 def test_wiring_scales_with_the_switch_and_the_unit_count():
     read = {"units": 20, "widths_um": {"S1": 2.0}, "owners": {"gs1": "S1"},
-            "driven_f": {"gs1": 4e-15, "a": 10e-15}, "nodes_f": {"c1b|rail": 100e-15}, "path_ohm": {"S1": 70.0}}
+            "driven_f": {"gs1": 4e-15, "a": 10e-15}, "nodes_f": {"c1b|rail": 100e-15}, "path_ohm": {"S1": 70.0},
+            "lifted_f": {"g2": 9e-15, "g6": 8e-15}, "lifted_plate_f": {"g2": 2e-15, "g6": 1.5e-15}}
     design = loss.Design(dict(FEASIBLE, front_top=3.0), 30, 10.0)
     found = wiring.terms(read, design)
     assert found["driven_f"] == pytest.approx(4e-15 * 1.5 + 10e-15)
@@ -154,3 +155,16 @@ def test_second_pass_on_an_extraction_without_wiring_keeps_the_first_pass(tmp_pa
     for record in (first, second):
         record.pop("wiring")
     assert second == first
+
+
+@pytest.mark.parametrize("order", [("g2", "g6"), ("g6", "g2")])
+def test_gate_level_takes_the_heavier_lifted_gate_in_either_order(order):
+    # C_bs 10 um: 2 fF/um2 x 100 um2 = 200 fF, against C_x = 1 fF/um x 4 um + 0.5 fF; the heavier gate's
+    # 20 fF and the lighter plate coupling of 2 fF count
+    corner = hand_corner()
+    heavy, light = order
+    terms = {"lifted_f": {heavy: 20e-15, light: 5e-15}, "lifted_plate_f": {heavy: 2e-15, light: 6e-15}}
+    found = loss.gate_high(corner, 10.0, 4.0, terms)
+    c_bs, c_x = 200e-15 + 2e-15, 4.5e-15 + 20e-15
+    assert found == pytest.approx(0.4 + 1.2 * c_bs / (c_bs + c_x))
+    assert found < loss.gate_high(corner, 10.0, 4.0)
