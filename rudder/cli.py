@@ -109,6 +109,11 @@ def layout_report(args):
     print("wiring capacitance per net (fF):")
     for net, value in list(nets.items())[:args.nets]:
         print(f"  {net:<12}{value * 1e15:9.1f}")
+    driven, total = layout_report_module.driven(args.extracted, args.schematic)
+    print(f"driven nets of {args.schematic} (fF):")
+    for net, value in driven.items():
+        print(f"  {net:<14}{value * 1e15:7.2f}")
+    print(f"  {'sum':<14}{total * 1e15:7.2f}  (a capacitor between two driven nets once)")
     return 0
 
 
@@ -229,6 +234,7 @@ def main(argv=None):
     command.add_argument("--gds", default="build/gds/tree_pump.gds")
     command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
     command.add_argument("--nets", type=int, default=40)
+    command.add_argument("--schematic", default="build/netlist/tree_pump.spice", help="whose drivers name the driven nets")
     command.set_defaults(run=layout_report)
 
     command = sub.add_parser("resistance", help="resistance from each net's label to the switches' terminals, from an rc extraction")

@@ -96,3 +96,51 @@ def test_wiring_sums_each_net_once_a_capacitor(tmp_path):
     (tmp_path / "y.spice").write_text("C0 a b 1f2\n")
     with pytest.raises(report.ReportError, match="unreadable"):
         report.wiring(tmp_path / "y.spice")
+
+
+DRIVEN_SCHEMATIC = """.subckt rp_inv_1 IN OUT VDRV VSS
+XN_0 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP_0 OUT IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
+.subckt tree_pump VPH VO VDRV CLK VSS
+X1 CLK n1 VDRV VSS rp_inv_1
+X2 n1 n2 VDRV VSS rp_inv_1
+XM1 VO n2 VPH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+"""
+
+
+def test_driven_nets_against_a_hand_sum(tmp_path):
+    from rudder.layout import report
+    (tmp_path / "s.spice").write_text(DRIVEN_SCHEMATIC)
+    # n1 holds 2 + 3 fF and n2 3 + 4 fF; the 3 fF between them counts once in the sum, 2 + 3 + 4 = 9 fF,
+    # and the 8 fF on ports only not at all
+    (tmp_path / "x.spice").write_text("C0 n1 VSS 2e-15\nC1 n1__1 n2 3e-15\nC2 n2 VO 4e-15\nC3 VO VSS 8e-15\n")
+    nets, total = report.driven(tmp_path / "x.spice", tmp_path / "s.spice")
+    assert list(nets) == ["n2", "n1"]
+    assert nets == {"n1": pytest.approx(5e-15), "n2": pytest.approx(7e-15)}
+    assert total == pytest.approx(9e-15)
+    # the larger net first, whichever it is
+    (tmp_path / "y.spice").write_text("C0 n1 VSS 6e-15\nC1 n1__1 n2 3e-15\nC2 n2 VO 1e-15\n")
+    nets, total = report.driven(tmp_path / "y.spice", tmp_path / "s.spice")
+    assert list(nets) == ["n1", "n2"] and total == pytest.approx(10e-15)
+
+
+def test_driven_nets_refuse_a_missing_or_garbled_input(tmp_path):
+    from rudder.layout import report
+    (tmp_path / "s.spice").write_text(DRIVEN_SCHEMATIC)
+    (tmp_path / "x.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 n2 3e-15\n")
+    with pytest.raises(report.ReportError, match="no extracted netlist"):
+        report.driven(tmp_path / "none.spice", tmp_path / "s.spice")
+    with pytest.raises(report.ReportError, match="no schematic"):
+        report.driven(tmp_path / "x.spice", tmp_path / "none.spice")
+    (tmp_path / "g.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 n2 3f\n")
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.driven(tmp_path / "g.spice", tmp_path / "s.spice")
+    # an extraction that lost a driven net's name, and a schematic without the pump
+    (tmp_path / "n.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 a_12_7# 3e-15\n")
+    with pytest.raises(report.ReportError, match="no capacitor on the driven nets n2"):
+        report.driven(tmp_path / "n.spice", tmp_path / "s.spice")
+    (tmp_path / "o.spice").write_text(DRIVEN_SCHEMATIC.replace("tree_pump", "other"))
+    with pytest.raises(report.ReportError, match="no subcircuit tree_pump"):
+        report.driven(tmp_path / "x.spice", tmp_path / "o.spice")
