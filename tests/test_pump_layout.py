@@ -144,3 +144,42 @@ def test_driven_nets_refuse_a_missing_or_garbled_input(tmp_path):
     (tmp_path / "o.spice").write_text(DRIVEN_SCHEMATIC.replace("tree_pump", "other"))
     with pytest.raises(report.ReportError, match="no subcircuit tree_pump"):
         report.driven(tmp_path / "x.spice", tmp_path / "o.spice")
+
+
+def test_generator_goes_where_the_phase_tracks_are_shortest_in_all():
+    from rudder.layout.assemble import Block, Channel, RouteError
+    channel = Channel(Block("t"), ["A", "B"], 0)
+    generator = [("A", 0), ("B", 920)]
+    # A spans 4.6 um wherever the generator's A lies between the chains' A drops; B is shortest with the
+    # generator's B drop on the chain's at 6.44 um, so at x = 6.44 - 0.92 = 5.52 um
+    chains = [("A", 4600), ("A", 9200), ("B", 6440)]
+    assert pump._generator_x(channel, generator, chains, 0, 20000) == 5520
+    # the chains 9.2 um further right: the least now lies near the end of the scan, not its start
+    assert pump._generator_x(channel, generator, [(net, x + 9200) for net, x in chains], 0, 20000) == 5520 + 9200
+    # a chain's A drop at 6.44 um would cross the generator's B drop there on its way to the lower track;
+    # a pitch either way the generator's A lands too near a chain's A drop, so the generator stands on one
+    # of them, at 4.6 or 6.44 um with 0.92 um of B, and the first wins
+    crossing = chains + [("A", 6440)]
+    assert pump._generator_x(channel, generator, crossing, 0, 20000) == 4600
+    with pytest.raises(RouteError, match="no place for the generator row"):
+        pump._generator_x(channel, generator, crossing, 5520, 5520)
+    # two drops of one net within two pitches on one track are refused too; on one spot they meet
+    assert pump._generator_x(channel, generator, chains + [("B", 5980)], 5520, 6440) == 6440
+    assert pump._generator_x(channel, generator, chains + [("A", 5520)], 5520, 5520) == 5520
+
+
+def test_logic_row_joins_neighbours_on_a_net_without_a_track():
+    from rudder.layout import blocks
+    from rudder.layout.assemble import Block, Channel, RouteError
+    block = Block("t")
+    channel = Channel(block, ["A"], 0)
+    parts, right = blocks.logic_row(block, channel, [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv3", {"IN": "n"})],
+                                    0, channel.top + 340)
+    # two cells of 0.92 and 1.84 um with one gap of 0.92 um
+    assert right == 920 + 920 + 1840
+    for entries in ([("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv1", {"OUT": "n"})],
+                    [("X1", "inv1", {"IN": "n"}), ("X2", "inv1", {"IN": "A", "OUT": "n"})],
+                    [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv1", {}), ("X3", "inv1", {"IN": "n"})],
+                    [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "nor2", {"A": "A", "B": "n"})]):
+        with pytest.raises(RouteError, match="n has no track"):
+            blocks.logic_row(Block("t"), Channel(Block("t"), ["A"], 0), entries, 0, 2000)

@@ -7,7 +7,8 @@ from ..netlist import check
 from ..topology import BENCH_NETS, BOOTSTRAPPED, FLYING, PLATES, REFRESH, SWITCHES
 from . import cells, export
 from .assemble import PAD_REACH, POWER, WIRE, Block, Channel, RouteError, center_y, on_track
-from .blocks import GAP, NOL_NETS, NOL_ROW, RAIL_INSET, WELL_OVERHANG, cell_width, logic_cell, logic_row, row_height
+from .blocks import (GAP, NOL_NETS, NOL_ROW, RAIL_INSET, WELL_OVERHANG, cell_width, logic_cell, logic_row, row_cells,
+                     row_drops, row_height, well_span)
 from .templates import BAR, BAR_END
 
 
@@ -58,8 +59,10 @@ def switch_cell(record, name, reach, kit):
 def tree_pump(record, kit="sky130A"):
     """The whole pump from its sizing record: ports VPH VO VDRV CLK VSS, bench nets labelled on the switch side.
 
-    The node channel lies right over the switch row, so every switch terminal reaches its net on a short
-    wide drop; the bootstrap capacitors stand above it and the flying capacitors come down on met4.
+    The non-overlap generator has a row of its own under the chains, across the logic channel from them, so
+    that its phases take short tracks. The node channel lies right over the switch row, so every switch
+    terminal reaches its net on a short wide drop; the bootstrap capacitors stand above it and the flying
+    capacitors come down on met4.
     """
     check(record)
     block = Block("tree_pump", kit)
@@ -78,40 +81,52 @@ def tree_pump(record, kit="sky130A"):
             switch = (entry["fingers"] + 1) * PITCH_X
         widths[column] = max(chain_width, switch, 4 * PITCH_X)
 
-    # bottom channel, then the logic row: the non-overlap generator and every chain
-    bottom = Channel(block, NOL_NETS, 0)
-    logic_y = bottom.top + PITCH_Y
-    _placed, nol_right = logic_row(block, bottom, NOL_ROW, 0, logic_y, kit)
-    x = nol_right + GAP
+    # the columns start one generator width in from the left edge: moved either way under the capacitor row,
+    # the switch row lengthens some terminal's path along the node channel to its label
+    _cells, generator_width = row_cells(NOL_ROW, 0, kit)
+    x = generator_width + GAP
     origins = {}
     for column in COLUMNS:
         origins[column] = x
         x += widths[column] + GAP
     right = x - GAP
-    stages = {}
+    # each chain's stages, every stage after the first fed by the one before; the last one's output rises to the switch
+    rows = {}
     for column in COLUMNS:
-        if not chains[column]:
-            continue
-        source, scales, _target = chains[column]
-        column_entries = [(f"{column}#{k}", _stage_kind(scale), {"IN": source} if k == 0 else {})
-                          for k, scale in enumerate(scales)]
-        parts, _end = logic_row(block, bottom, column_entries, origins[column], logic_y, kit)
-        stages[column] = [parts[f"{column}#{k}"] for k in range(len(scales))]
-    # the rails of the separate rows join into one
+        if chains[column]:
+            source, scales, _target = chains[column]
+            inputs = [source] + [f"{column}#{k}" for k in range(1, len(scales))]
+            rows[column] = [(f"{column}#{k}", _stage_kind(scale), {"IN": inputs[k], "OUT": inputs[k + 1]})
+                            for k, scale in enumerate(scales[:-1])]
+            rows[column].append((f"{column}#{len(scales) - 1}", _stage_kind(scales[-1]), {"IN": inputs[-1]}))
+
+    # the generator row at the bottom, turned so that its n-fets face the logic channel above it, and placed
+    # under the chains where its phases reach them on the shortest tracks; the two straps on its left need 3 gaps
+    channel = Channel(block, NOL_NETS, height + PITCH_Y)
+    chain_drops = [drop for column, entries in rows.items() for drop in row_drops(entries, origins[column], channel.tracks, kit)]
+    generator_x = _generator_x(channel, row_drops(NOL_ROW, 0, channel.tracks, kit), chain_drops, 3 * GAP, right)
+    logic_row(block, channel, NOL_ROW, generator_x, 0, kit, mirror=True)
+
+    # the chain row over the logic channel, each chain under its own switch, its rails and well the whole width
+    logic_y = channel.top + PITCH_Y
+    stages = {}
+    for column, entries in rows.items():
+        parts, _end = logic_row(block, channel, entries, origins[column], logic_y, kit)
+        stages[column] = [parts[instance] for instance, _kind, _nets in entries]
     for y in (PITCH_Y, height - PITCH_Y):
         block.horizontal("met1", logic_y + y, RAIL_INSET, right + 2 * PITCH_X, width=BAR)
-    block.rect("nwell", -WELL_OVERHANG, logic_y + _well_low(kit), right + 2 * PITCH_X + WELL_OVERHANG,
-               logic_y + _well_high(kit))
+    low, high = well_span(logic_cell("inv1", kit))
+    block.rect("nwell", -WELL_OVERHANG, logic_y + low, right + 2 * PITCH_X + WELL_OVERHANG, logic_y + high)
 
-    # stage to stage on met2 at the gate track
-    for column, parts in stages.items():
-        for k in range(len(parts) - 1):
-            _layer, out = parts[k].pin("OUT")
-            _layer, gate = parts[k + 1].pin("IN")
-            landing = on_track(gate[0] + BAR_END)
-            y = center_y(gate)
-            block.horizontal("met2", y, (out[0] + out[2]) // 2 - WIRE["met2"] // 2, landing + WIRE["met2"] // 2)
-            block.via(landing, y, "met1", "met2")
+    # the generator's rails run on left of both rows and rise there to the chain row's
+    supply = on_track(min(generator_x, origins[COLUMNS[0]]) - GAP)
+    ground = supply - GAP
+    for y in (PITCH_Y, height - PITCH_Y):
+        block.horizontal("met1", y, ground - BAR_END, generator_x + RAIL_INSET + BAR_END, width=BAR)
+    block.vertical("VDRV", supply, PITCH_Y, logic_y + height - PITCH_Y)
+    block.vertical("VSS", ground, height - PITCH_Y, logic_y + PITCH_Y)
+    for x, y in ((supply, PITCH_Y), (supply, logic_y + height - PITCH_Y), (ground, height - PITCH_Y), (ground, logic_y + PITCH_Y)):
+        block.via(x, y, "met1", "met2")
 
     # switch row
     switch_y = logic_y + height + ROW_SPACE
@@ -209,14 +224,14 @@ def tree_pump(record, kit="sky130A"):
             _layer, box = part.pin(pin)
             nodes.strap(net, (box[0] + box[2]) // 2, box[3], box[2] - box[0])
 
-    bottom.finish()
+    channel.finish()
     gates.finish()
     nodes.finish()
 
     # ports and the nets that the benches name, on metal in the top cell
     for net in ("VPH", "VO", "VSS", *BENCH_NETS):
         _label_track(block, gates if net in GATE_NETS else nodes, net)
-    _label_track(block, bottom, "CLK")
+    _label_track(block, channel, "CLK")
     top_rail = logic_y + height - PITCH_Y
     block.port("VDRV", "met1", (RAIL_INSET, top_rail - BAR // 2, right, top_rail + BAR // 2))
     return block.design
@@ -231,23 +246,6 @@ def _pin_box(design, name):
 
 def _bottom_of(design):
     return min(np.asarray(xy)[:, 1].min() for _layer, xy in export.shapes(design))
-
-
-def _well_low(kit):
-    return min(box[1] for box in _cell_wells(kit))
-
-
-def _well_high(kit):
-    return max(box[3] for box in _cell_wells(kit))
-
-
-def _cell_wells(kit):
-    found = []
-    for layer, xy in export.shapes(logic_cell("inv1", kit)):
-        if layer[0] == "nwell":
-            box = np.sort(np.asarray(xy), axis=0)
-            found.append((box[0][0], box[0][1], box[1][0], box[1][1]))
-    return found
 
 
 def _top_of(design):
@@ -266,6 +264,35 @@ def _clear_spot(design, anchor, straps, reach=40):
             if all(x + high + SPACE_MET4 <= at - width // 2 or at + width // 2 + SPACE_MET4 <= x + low for at, width in straps):
                 return x
     raise RouteError(f"no spot within {reach} pitches of x = {anchor} keeps the capacitor clear of the met4 straps")
+
+
+def _generator_x(channel, generator, chains, low, high):
+    """The generator row's left edge from low to high, on the placement pitch, that gives the phases the least
+    track length in all, where no drop of the generator meets one of the chain row on its way to the channel.
+
+    generator: (net, x) of the generator's drops from its own left edge; chains: (net, x) of the chain row's.
+    """
+    phases = {net for net, _x in chains}
+    best = None
+    for x0 in range(low, high + 1, PITCH_X):
+        if any(_meets(channel, net, x0 + x, other, at) for net, x in generator for other, at in chains):
+            continue
+        length = 0
+        for phase in phases:
+            xs = [x0 + x for net, x in generator if net == phase] + [at for net, at in chains if net == phase]
+            length += max(xs) - min(xs)
+        if best is None or length < best[0]:
+            best = (length, x0)
+    if best is None:
+        raise RouteError(f"no place for the generator row from x = {low} to {high} keeps its drops clear of the chains'")
+    return best[1]
+
+
+def _meets(channel, net, x, other, at):
+    """Whether a drop of net that rises at x to its track meets a drop of other that comes down at at to its own."""
+    if net == other:
+        return 0 < abs(x - at) < 2 * PITCH_X
+    return abs(x - at) < PITCH_X and channel.y(other) < channel.y(net) + PITCH_Y
 
 
 def _x_extent(design):
