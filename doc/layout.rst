@@ -77,9 +77,16 @@ From the bottom up:
 =================== ================================================================================================
 row                 contents
 =================== ================================================================================================
-logic channel       a met3 track for every net of the non-overlap generator, its phases A, B, AN and BN among them
-logic row           the non-overlap generator (``rp_nol``: NOR gates, 0.75 um delay inverters, buffers), then the
-                    driver chain of each switch column; one ground rail below and one VDRV rail above, one n-well
+generator row       the non-overlap generator (``rp_nol``: NOR gates, 0.75 um delay inverters, buffers), turned
+                    upside down so that its n-fets face the logic channel. The buffers of A and B come first, then
+                    the half of the ring that makes A and the half that makes B. The row stands under the chains,
+                    at the place on the placement pitch that gives the four phases the least track length in all
+                    and where none of its drops crosses a chain's
+logic channel       met3 tracks CLK, A0, B0, BD and AD for the generator, then B, AN, A and BN for the chains. CLKB,
+                    A1 and B1, like the nets inside a chain, join an output to the next cell's input on met2 at the
+                    gate track instead
+chain row           the driver chain of each switch column, under its switch; one ground rail below and one VDRV rail
+                    above, one n-well
 switch row          S1, S3, S4, S2, S11, the C_bs2 plate chain, S5, S7, S8, S6, S12, the C_bs6 plate chain, S9, S10,
                     each over its own chain; the last stage's output rises on met2 straight to its switch's gate bar
 node channel        tracks VPH, VSS, c1t, c1b, c2t, c2b, c3t, c3b and VO, each 1 um of met3 at a 1.4 um pitch; every
@@ -94,9 +101,11 @@ capacitor row       C1, C2 and C3, each of the record's 20 by 20 um units in as 
                     down past the bootstrap row to its node track, onto a via3 array
 =================== ================================================================================================
 
-A grounded switch source is strapped onto the cell's own tap bar. The switch row's ground rail joins the logic row's on met2 at the right end and rises from there to the VSS node track. S10 stands in its own n-well on VO, and the logic row's n-well is VDRV. The substrate is tied only by VSS taps.
+The switch row starts one generator width in from the left edge, as it did when the generator stood at the left end of the chain row. Moved 16 or 32 um left or 10 or 20 um right, it lengthened the path from at least one switch terminal to its label by 0.5 to 0.8 Ω (``rudder resistance`` on ``signoff extract`` of each moved layout of the record), so it stays there.
 
-Ports VPH, VO and VSS (node channel), CLK (logic channel) and VDRV (logic row's upper rail), and the nets that the benches name (c1t to c3b on the node channel, g2 and g6 on the gate channel), are labelled on metal in the top cell. Every label lies on the switch side of the capacitors' straps and via arrays, so a run with one left out still finds its nets.
+A grounded switch source is strapped onto the cell's own tap bar. The switch row's ground rail joins the chain row's on met2 at the right end and rises from there to the VSS node track. The generator row's two rails run on to the left of both rows, where a met2 strap takes each up to the chain row's rail of its net. S10 stands in its own n-well on VO, and the n-wells of both logic rows are VDRV. The substrate is tied only by VSS taps.
+
+Ports VPH, VO and VSS (node channel), CLK (logic channel) and VDRV (chain row's upper rail), and the nets that the benches name (c1t to c3b on the node channel, g2 and g6 on the gate channel), are labelled on metal in the top cell. Every label lies on the switch side of the capacitors' straps and via arrays, so a run with one left out still finds its nets.
 
 The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
 
@@ -172,3 +181,77 @@ What changed, and what is left:
 - Bootstrap plates. The plate of C_bs2 lies on bs2's label node and the plate of C_bs6 296 Ω from bs6's label (282 Ω before). With C_bs (13 by 13 um, about 0.34 pF) 296 Ω is a 0.1 ns time constant against a 100 ns phase.
 
 The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.
+
+Driven nets
+-----------
+
+A driven net is one that a transistor inside a driver subcircuit charges (``rudder.benches.driven_nets`` on the schematic ``build/netlist/tree_pump.spice``): the phases, the generator's inner nets, the nets inside the chains, the switch gates and the bootstrap plates bs2 and bs6. ``rudder layout-report`` prints the capacitance of each from an extracted netlist, every capacitor on the net, and their sum as the model bench counts it, with a capacitor between two driven nets once. It refuses a missing or unreadable netlist or schematic and a driven net that the extraction does not name. ``tests/test_pump_layout.py`` checks both figures against a hand sum.
+
+"Before" is the layout of commit f91534a, with the generator at the left end of one logic row with the chains, extracted with ``parasitics = "rc"`` by ``signoff run signoff/pump.toml`` and read by ``rudder layout-report`` of commit d5f0d09. "After" is the layout of commit ac0da89 (``rudder layout tree_pump``), extracted by ``signoff run signoff/pump.toml -j 2 --only drc,lvs,pex`` on 2026-12-23 and read by ``rudder layout-report`` of the same commit. ``signoff extract signoff/pump.toml tree_pump`` gives the same sums for both layouts. P_wiring is V_o²·F_clk times the sum at tt, 1.2 V and 5 MHz.
+
+=============== ============ ============
+net             before (fF)  after (fF)
+=============== ============ ============
+an              15.57        10.55
+bs2             14.78        14.78
+bn              14.76        12.18
+bs6             14.62        14.62
+a               12.64        7.63
+b               10.90        10.67
+xnol_bd         6.29         5.35
+xnol_a0         6.09         4.35
+xnol_b0         5.74         4.36
+xnol_ad         4.20         3.38
+gs4             3.75         3.75
+gs8             3.75         3.75
+gs1             3.57         3.56
+gs5             3.56         3.56
+gs10            3.49         3.49
+xnol_b1         3.42         1.92
+xnol_a1         3.39         1.93
+xnol_clkb       2.98         1.27
+gs3             2.45         2.45
+gs7             2.45         2.45
+gs9             2.44         2.44
+gs11            2.06         2.06
+gs12            2.06         2.06
+bs2_1           1.88         1.88
+bs6_1           1.88         1.88
+s1_1            1.88         1.88
+s5_1            1.88         1.88
+s10_1           1.87         1.88
+s4_1            1.87         1.87
+s8_1            1.87         1.87
+xnol_xnora_m    0.76         0.76
+xnol_xnorb_m    0.76         0.76
+sum             127.25       113.90
+P_wiring (uW)   0.916        0.820
+=============== ============ ============
+
+The bounding box grew from 190.625 x 209.800 um (39,993 um²) to 190.625 x 213.420 um (40,683 um²). The generator row takes 5.44 um of height with its spacing, the logic channel is 2.04 um lower without tracks for CLKB, A1 and B1, and the generator's taps reach 0.22 um below where the lowest track ended. The box that holds every transistor is now 54.590 x 24.210 um.
+
+Before, the phases ran along the logic channel from the generator at the left end to the chains at the far end of the row, over about 41 um (A), 66 um (AN), 44 um (B) and 53 um (BN). Under the chains each phase track spans little more than its own chains. A and AN lose 5 fF each. B and BN keep most of theirs, because their chains sit at both ends of the switch row, S1 and S3 at the left and the C_bs6 chain and S10 at the right. The generator's inner nets lose 9.6 fF between them, about half of it on the three nets now joined in the row. The switch gates and the nets inside the chains keep their wiring, since the chain row and everything above it are drawn as before, 3.40 um higher. ``rudder resistance`` gives every switch terminal the same resistance to its label to 0.1 Ω, and so for the plates of c1t to c3b and the bootstrapped gates. The figure for bs6 went from 296 to 0 Ω because bs6 carries no label and Magic roots it at another node. From the x3 stage's drains to the plate both layouts give 113.7 Ω on bs2 and on bs6.
+
+What is left:
+
+- bs2 and bs6 stand unchanged. Of each, 10.1 fF is C_bs's own bottom plate (4.68 fF to the substrate and 5.46 fF to its top plate in Magic's count of met4 over capm), from a 13 um C_bs built alone by ``cells.mim_array`` and extracted by ``signoff extract`` with a scratch configuration outside the repository. The run from the x3 stage up past the switch row and the node channel adds 4.5 to 4.6 fF, a little more than a chain's rise to its switch gate (gs4 3.75 fF). A boost chain placed beside its C_bs would move that run onto the phase net that feeds the chain rather than remove it.
+- The switch order stays. With the C1 group turned round (the C_bs2 chain, S11, S2, S4, S3, S1) B lost 1.8 fF, but A, BN and bs2 gained as much, and the paths from S1 to c1t and from S11 to VPH lengthened by 0.7 to 0.8 Ω.
+- Each phase track has neighbours at the 0.68 um track pitch. An empty track between the phases saved 0.44 fF for 2.04 um more height, so they stay at the pitch.
+
+The generator keeps working for other sizings. Five records edited from the sizing record were laid out by commit ac0da89 and by the layout code of commit d5f0d09, extracted by ``signoff extract`` and read by ``rudder layout-report``, and each layout of ac0da89 passed ``signoff run signoff/pump.toml -j 2 --only drc,lvs`` with its own netlist. ``tests/test_pump_layout.py`` builds three more from the test case and checks their labels.
+
+============ ============ ============== ============== =============================================================
+before (fF)  after (fF)   height before  height after   edited record
+                          (um)           (um)
+============ ============ ============== ============== =============================================================
+154.83       136.06       141.80         145.42         16 units, C_bs 8 um, S1, S4, S8 and S10 of 10, 12, 12 and 8
+                                                        fingers on three-stage chains from the other phase, as is the
+                                                        C_bs2 chain, S2 and S6 of 10 fingers
+129.38       116.04       159.80         163.42         24 units of 15 by 15 um, C_bs 14 um
+110.31       98.69        191.12         194.74         30 units, C_bs 16 um, one- and two-finger switches, one-stage
+                                                        chains on S1, S4, S5, S8 and the C_bs6 plate
+198.44       183.50       185.80         189.42         36 units, C_bs 10 um, three-stage chains on S3, S7 and S9 of
+                                                        6 fingers, four-stage chains on S5 and S10
+125.21       111.77       208.80         212.42         42 units, C_bs 12 um, S1, S4, S5 and S8 of four 1.5 um fingers,
+                                                        S2 and S6 of seven
+============ ============ ============== ============== =============================================================

@@ -22,6 +22,10 @@ def built(tmp_path_factory):
 
 def test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell(built):
     _design, path = built
+    assert_labelled(path)
+
+
+def assert_labelled(path):
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -34,6 +38,29 @@ def test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell(built):
             found.setdefault(shape.text.string, []).append(not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty())
     for net in (*topology.PORTS, *topology.BENCH_NETS):
         assert found.get(net) and all(found[net]), net
+
+
+def _edited(units, side, switches=(), boost=()):
+    record = json.loads(CASE.read_text())
+    record["flying"]["units"] = units
+    record["bootstrap"]["side_um"] = side
+    for name, fingers, finger, chain, source in switches:
+        record["switches"][name].update({"fingers": fingers, "finger_um": finger, "w_um": fingers * finger,
+                                          "chain": chain, "input": source})
+    for gate, chain, source in boost:
+        record["boost"][gate].update({"chain": chain, "input": source})
+    return record
+
+
+@pytest.mark.parametrize("record", [
+    _edited(16, 8.0, [("S1", 10, 1.0, [1, 3, 9], "BN"), ("S10", 8, 2.0, [1, 3, 9], "B")], [("g2", [1, 3, 9], "AN")]),
+    _edited(30, 16.0, [("S1", 1, 0.6, [1], "BN"), ("S4", 2, 0.7, [1], "AN"), ("S9", 1, 0.5, [1], "AN")], [("g6", [1], "BN")]),
+    _edited(42, 12.0, [("S5", 8, 1.0, [1, 3, 9, 27], "A"), ("S10", 10, 2.0, [1, 3, 9, 27], "BN")]),
+], ids=["16-units", "30-units", "42-units"])
+def test_other_sizings_place_and_label(record, tmp_path):
+    design = pump.tree_pump(record)
+    export.write_gds(design, tmp_path / "tree_pump.gds", top="tree_pump")
+    assert_labelled(tmp_path / "tree_pump.gds")
 
 
 def test_width_against_a_hand_sum_of_the_capacitor_arrays(built):
