@@ -22,6 +22,10 @@ def built(tmp_path_factory):
 
 def test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell(built):
     _design, path = built
+    assert_labelled(path)
+
+
+def assert_labelled(path):
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -34,6 +38,29 @@ def test_every_port_and_bench_net_is_labelled_on_metal_in_the_top_cell(built):
             found.setdefault(shape.text.string, []).append(not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty())
     for net in (*topology.PORTS, *topology.BENCH_NETS):
         assert found.get(net) and all(found[net]), net
+
+
+def _edited(units, side, switches=(), boost=()):
+    record = json.loads(CASE.read_text())
+    record["flying"]["units"] = units
+    record["bootstrap"]["side_um"] = side
+    for name, fingers, finger, chain, source in switches:
+        record["switches"][name].update({"fingers": fingers, "finger_um": finger, "w_um": fingers * finger,
+                                          "chain": chain, "input": source})
+    for gate, chain, source in boost:
+        record["boost"][gate].update({"chain": chain, "input": source})
+    return record
+
+
+@pytest.mark.parametrize("record", [
+    _edited(16, 8.0, [("S1", 10, 1.0, [1, 3, 9], "BN"), ("S10", 8, 2.0, [1, 3, 9], "B")], [("g2", [1, 3, 9], "AN")]),
+    _edited(30, 16.0, [("S1", 1, 0.6, [1], "BN"), ("S4", 2, 0.7, [1], "AN"), ("S9", 1, 0.5, [1], "AN")], [("g6", [1], "BN")]),
+    _edited(42, 12.0, [("S5", 8, 1.0, [1, 3, 9, 27], "A"), ("S10", 10, 2.0, [1, 3, 9, 27], "BN")]),
+], ids=["16-units", "30-units", "42-units"])
+def test_other_sizings_place_and_label(record, tmp_path):
+    design = pump.tree_pump(record)
+    export.write_gds(design, tmp_path / "tree_pump.gds", top="tree_pump")
+    assert_labelled(tmp_path / "tree_pump.gds")
 
 
 def test_width_against_a_hand_sum_of_the_capacitor_arrays(built):
@@ -96,3 +123,90 @@ def test_wiring_sums_each_net_once_a_capacitor(tmp_path):
     (tmp_path / "y.spice").write_text("C0 a b 1f2\n")
     with pytest.raises(report.ReportError, match="unreadable"):
         report.wiring(tmp_path / "y.spice")
+
+
+DRIVEN_SCHEMATIC = """.subckt rp_inv_1 IN OUT VDRV VSS
+XN_0 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP_0 OUT IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
+.subckt tree_pump VPH VO VDRV CLK VSS
+X1 CLK n1 VDRV VSS rp_inv_1
+X2 n1 n2 VDRV VSS rp_inv_1
+XM1 VO n2 VPH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+"""
+
+
+def test_driven_nets_against_a_hand_sum(tmp_path):
+    from rudder.layout import report
+    (tmp_path / "s.spice").write_text(DRIVEN_SCHEMATIC)
+    # n1 holds 2 + 3 fF and n2 3 + 4 fF; the 3 fF between them counts once in the sum, 2 + 3 + 4 = 9 fF,
+    # and the 8 fF on ports only not at all
+    (tmp_path / "x.spice").write_text("C0 n1 VSS 2e-15\nC1 n1__1 n2 3e-15\nC2 n2 VO 4e-15\nC3 VO VSS 8e-15\n")
+    nets, total = report.driven(tmp_path / "x.spice", tmp_path / "s.spice")
+    assert list(nets) == ["n2", "n1"]
+    assert nets == {"n1": pytest.approx(5e-15), "n2": pytest.approx(7e-15)}
+    assert total == pytest.approx(9e-15)
+    # the larger net first, whichever it is
+    (tmp_path / "y.spice").write_text("C0 n1 VSS 6e-15\nC1 n1__1 n2 3e-15\nC2 n2 VO 1e-15\n")
+    nets, total = report.driven(tmp_path / "y.spice", tmp_path / "s.spice")
+    assert list(nets) == ["n1", "n2"] and total == pytest.approx(10e-15)
+
+
+def test_driven_nets_refuse_a_missing_or_garbled_input(tmp_path):
+    from rudder.layout import report
+    (tmp_path / "s.spice").write_text(DRIVEN_SCHEMATIC)
+    (tmp_path / "x.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 n2 3e-15\n")
+    with pytest.raises(report.ReportError, match="no extracted netlist"):
+        report.driven(tmp_path / "none.spice", tmp_path / "s.spice")
+    with pytest.raises(report.ReportError, match="no schematic"):
+        report.driven(tmp_path / "x.spice", tmp_path / "none.spice")
+    (tmp_path / "g.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 n2 3f\n")
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.driven(tmp_path / "g.spice", tmp_path / "s.spice")
+    # an extraction that lost a driven net's name, and a schematic without the pump
+    (tmp_path / "n.spice").write_text("C0 n1 VSS 2e-15\nC1 n1 a_12_7# 3e-15\n")
+    with pytest.raises(report.ReportError, match="no capacitor on the driven nets n2"):
+        report.driven(tmp_path / "n.spice", tmp_path / "s.spice")
+    (tmp_path / "o.spice").write_text(DRIVEN_SCHEMATIC.replace("tree_pump", "other"))
+    with pytest.raises(report.ReportError, match="no subcircuit tree_pump"):
+        report.driven(tmp_path / "x.spice", tmp_path / "o.spice")
+
+
+def test_generator_goes_where_the_phase_tracks_are_shortest_in_all():
+    from rudder.layout.assemble import Block, Channel, RouteError
+    channel = Channel(Block("t"), ["A", "B"], 0)
+    generator = [("A", 0), ("B", 920)]
+    # A spans 4.6 um wherever the generator's A lies between the chains' A drops; B is shortest with the
+    # generator's B drop on the chain's at 6.44 um, so at x = 6.44 - 0.92 = 5.52 um
+    chains = [("A", 4600), ("A", 9200), ("B", 6440)]
+    assert pump._generator_x(channel, generator, chains, 0, 20000) == 5520
+    # the chains 9.2 um further right: the least now lies near the end of the scan, not its start
+    assert pump._generator_x(channel, generator, [(net, x + 9200) for net, x in chains], 0, 20000) == 5520 + 9200
+    # a chain's A drop at 6.44 um would cross the generator's B drop there on its way to the lower track;
+    # a pitch either way the generator's A lands too near a chain's A drop, so the generator stands on one
+    # of them, at 4.6 or 6.44 um with 0.92 um of B, and the first wins
+    crossing = chains + [("A", 6440)]
+    assert pump._generator_x(channel, generator, crossing, 0, 20000) == 4600
+    with pytest.raises(RouteError, match="no place for the generator row"):
+        pump._generator_x(channel, generator, crossing, 5520, 5520)
+    # two drops of one net within two pitches on one track are refused too; on one spot they meet
+    assert pump._generator_x(channel, generator, chains + [("B", 5980)], 5520, 6440) == 6440
+    assert pump._generator_x(channel, generator, chains + [("A", 5520)], 5520, 5520) == 5520
+
+
+def test_logic_row_joins_neighbours_on_a_net_without_a_track():
+    from rudder.layout import blocks
+    from rudder.layout.assemble import Block, Channel, RouteError
+    block = Block("t")
+    channel = Channel(block, ["A"], 0)
+    parts, right = blocks.logic_row(block, channel, [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv3", {"IN": "n"})],
+                                    0, channel.top + 340)
+    # two cells of 0.92 and 1.84 um with one gap of 0.92 um
+    assert right == 920 + 920 + 1840
+    for entries in ([("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv1", {"OUT": "n"})],
+                    [("X1", "inv1", {"IN": "n"}), ("X2", "inv1", {"IN": "A", "OUT": "n"})],
+                    [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "inv1", {}), ("X3", "inv1", {"IN": "n"})],
+                    [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "nor2", {"A": "A", "B": "n"})]):
+        with pytest.raises(RouteError, match="n has no track"):
+            blocks.logic_row(Block("t"), Channel(Block("t"), ["A"], 0), entries, 0, 2000)
