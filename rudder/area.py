@@ -3,11 +3,12 @@ import math
 from .kit import PITCH_X
 
 # the pump's floor plan as rudder.layout.pump draws it, in um: three flying-capacitor arrays side by side over
-# the switch row, the logic row under it, and C_bs over the gate channel; tests/test_pump_layout.py holds the
-# drawn bounding box to this estimate
+# the switch row, the chain and generator rows under it, and C_bs over the gate channel; tests/test_pump_layout.py
+# holds the drawn bounding box to this estimate, exactly where the arrays set the width and within 1.5% where
+# the switch row does, since the generator's place under the chains can move the right edge
 ARRAY_GAP = 1.0
 ARRAY_SIDE = 1.625
-BELOW_ARRAYS = 49.8
+BELOW_ARRAYS = 53.42
 ROW_GAP = 2 * PITCH_X / 1000
 ROW_EXTRA = 33.33
 ARRAYS = 3

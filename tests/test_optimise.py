@@ -67,12 +67,12 @@ def test_least_efficient_corner_in_either_order(low, high):
 
 
 def test_footprint_against_hand_calculation():
-    # 21 units stand 7 high and 3 across: 3 x 3 x 21 um + 1.625 um wide, 49.8 + 13 + 7 x 21 um high
+    # 21 units stand 7 high and 3 across: 3 x 3 x 21 um + 1.625 um wide, 53.42 + 13 + 7 x 21 um high
     found = area.footprint(21, (20.0, 20.0), 13.0, [(5, [1, 3])] * 4)
     assert (found["rows"], found["columns"]) == (7, 3)
     assert found["width_um"] == pytest.approx(190.625)
-    assert found["height_um"] == pytest.approx(209.8)
-    assert found["area_um2"] == pytest.approx(190.625 * 209.8)
+    assert found["height_um"] == pytest.approx(213.42)
+    assert found["area_um2"] == pytest.approx(190.625 * 213.42)
     with pytest.raises(area.AreaError, match="not a positive whole number"):
         area.array_columns(0)
 

@@ -210,3 +210,39 @@ def test_logic_row_joins_neighbours_on_a_net_without_a_track():
                     [("X1", "inv1", {"IN": "A", "OUT": "n"}), ("X2", "nor2", {"A": "A", "B": "n"})]):
         with pytest.raises(RouteError, match="n has no track"):
             blocks.logic_row(Block("t"), Channel(Block("t"), ["A"], 0), entries, 0, 2000)
+
+
+def estimate(record):
+    """The sizing's area estimate for a record, its columns in the layout's order."""
+    from rudder import area
+    columns = []
+    for name, switch in topology.SWITCHES.items():
+        entry = record["switches"][name]
+        columns.append((entry["fingers"], entry["chain"] or []))
+        if switch.plate:
+            refresh = next(other for other, spare in topology.REFRESH.items() if spare.drain == switch.gate)
+            columns.append((1, record["switches"][refresh]["chain"]))
+            columns.append((0, record["boost"][switch.gate]["chain"]))
+    flying = record["flying"]
+    return area.footprint(flying["units"], (flying["unit_w_um"], flying["unit_l_um"]), record["bootstrap"]["side_um"], columns)
+
+
+def widened(record, fingers):
+    record = json.loads(json.dumps(record))
+    for name in ("S1", "S5", "S4", "S8"):
+        record["switches"][name].update(w_um=float(fingers), finger_um=1.0, fingers=fingers)
+    return record
+
+
+@pytest.mark.parametrize("case, tolerance", [("arrays", 0.0001), ("switch row", 0.015)])
+def test_drawn_bounding_box_against_the_sizing_estimate(case, tolerance):
+    # the arrays set the width of the feasibility pump, exactly; 120 fingers on four switches make the switch
+    # row wider, where the generator's place under the chains moves the right edge by a few um
+    record = json.loads(CASE.read_text())
+    if case == "switch row":
+        record = widened(record, 120)
+    found = estimate(record)
+    assert found["limited_by"] == case
+    (x0, y0), (x1, y1) = export.summary(pump.tree_pump(record))["bbox"]
+    assert (x1 - x0) / 1000 == pytest.approx(found["width_um"], rel=tolerance)
+    assert (y1 - y0) / 1000 == pytest.approx(found["height_um"], abs=0.01)

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from ..area import array_columns
 from ..kit import PITCH_X, PITCH_Y
 from ..netlist import check
 from ..topology import BENCH_NETS, BOOTSTRAPPED, FLYING, PLATES, REFRESH, SWITCHES
@@ -191,7 +192,7 @@ def tree_pump(record, kit="sky130A"):
 
     # flying capacitors: where each plate lands, so the bootstrap capacitors keep clear of the met4 straps
     flying = record["flying"]
-    columns_per_array = _array_columns(flying["units"])
+    columns_per_array = array_columns(flying["units"])
     rows = math.ceil(flying["units"] / columns_per_array)
     if rows * columns_per_array != flying["units"]:
         raise RouteError(f"{flying['units']} units do not fill a whole array of {columns_per_array} columns")
@@ -310,15 +311,6 @@ def _free_tracks(x0, width, taken, count):
     if len(found) < count:
         raise RouteError(f"a column at x = {x0} has room for {len(found)} of {count} wires")
     return found
-
-
-def _array_columns(units):
-    """Columns of a flying-capacitor array: tall arrays, so the three stand side by side over the switches."""
-    best = 1
-    for columns in range(1, units + 1):
-        if units % columns == 0 and columns * columns <= units:
-            best = columns
-    return best
 
 
 def cell_width_of(design):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import benches
+from .. import wiring as wiring_nets
 from ..spice import SimulationError, capacitors, net_of
 from .tech import LAYERS
 
@@ -61,14 +61,14 @@ def wiring(extracted):
 def driven(extracted, schematic):
     """Capacitance in F on each net that the schematic's drivers charge, from an extracted netlist, and their sum.
 
-    A net's figure holds every capacitor on it; the sum holds a capacitor between two driven nets once, as the
-    model bench counts the wiring. A driven net that the extraction does not name is refused.
+    A net's figure holds every capacitor on it; the sum holds a capacitor between two driven nets once. A
+    driven net that the extraction does not name is refused.
     """
     try:
-        names = benches.driven_nets(Path(schematic).read_text())
+        names = wiring_nets.driven_nets(Path(schematic).read_text())
     except OSError:
         raise ReportError(f"no schematic {schematic}") from None
-    except benches.BenchError as problem:
+    except wiring_nets.WiringError as problem:
         raise ReportError(f"{schematic}: {problem}") from None
     if not names:
         raise ReportError(f"{schematic} has no driver that charges a net")
@@ -76,5 +76,6 @@ def driven(extracted, schematic):
     missing = sorted(names - set(nets))
     if missing:
         raise ReportError(f"{extracted} names no capacitor on the driven nets {', '.join(missing)}")
-    total = benches.wiring(Path(extracted).read_text(), names)
+    total = sum(value for a, b, value in capacitors(Path(extracted).read_text())
+                if {net_of(a), net_of(b)} & names)
     return {net: value for net, value in nets.items() if net in names}, total
