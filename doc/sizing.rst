@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``make size`` (``rudder size``) turns the fits of ``build/fit`` into the sizing record ``build/size/tree_pump.json``: the width, fingers and driver chain of every switch, the flying-capacitor unit count, the bootstrap capacitor and the predictions at every corner. ``make netlist`` (``rudder netlist``) writes ``build/netlist/tree_pump.spice`` from that record, and signoff takes it as the schematic of ``tree_pump``. ``rudder report`` sets the predictions at tt beside the tran bench on the schematic. The current row (8 uA) and the sweep gap (3 points) are read from ``signoff/pump.limits.toml``.
+``make size`` (``rudder size``, twice, Two passes) turns the fits of ``build/fit`` into the sizing record ``build/size/tree_pump.json``: the width, fingers and driver chain of every switch, the flying-capacitor unit count, the bootstrap capacitor, the bounding box and the predictions at every corner. ``make netlist`` (``rudder netlist``) writes ``build/netlist/tree_pump.spice`` from that record, and signoff takes it as the schematic of ``tree_pump``. ``rudder report`` sets the predictions at tt beside the tran bench on the schematic. The current row (8 uA) and the sweep gap (3 points) are read from ``signoff/pump.limits.toml``.
 
 Loss model
 ----------
@@ -10,7 +10,7 @@ With V_o held by a source each transfer switch carries the output charge once a 
 
     R_SSL = N/(C·F_clk),    R_FSL = Σ 2·a_i²·R_on,i,    I_out = ((N+1)·V_ph − V_o)/sqrt(R_SSL² + R_FSL²)
 
-with N = 3, which is eq. 5.2 where R_FSL vanishes and eq. 5.5 per switch where R_SSL does (Micro Scale Energy Harvesting for Ultra-Low Power Systems, sections 5.2 and 5.4.2). R_on,i is eq. 5.14 with the fitted mu·C_ox, V_th0 and body coefficient (Device fit and driver energy) and the levels of each path. As in the thesis's Table 5.1, the levels are those of the slow-switching limit, in which each flying capacitor swings by d = ((N+1)·V_ph − V_o)/N, 0.133 V at the nominal bias.
+with N = 3, which is eq. 5.2 where R_FSL vanishes and eq. 5.5 per switch where R_SSL does (Micro Scale Energy Harvesting for Ultra-Low Power Systems, sections 5.2 and 5.4.2). R_on,i is eq. 5.14 with mu·C_ox and V_th of the local fits at the path's own gate drive and source-body bias (Device fit and driver energy), plus, in the second pass, the extracted wire resistance of its terminals. As in the thesis's Table 5.1, the levels are those of the slow-switching limit, in which each flying capacitor swings by d = ((N+1)·V_ph − V_o)/N, 0.133 V at the nominal bias.
 
 ======== ========= ======= ============ =============== =================== ================
 group    switches  phase   gate level   channel level   source-body bias    driver load
@@ -25,12 +25,12 @@ out      S10       B       V_o          V_o + d/4       0 (well at V_o)     pfet
 
 In the record the groups are named ``front_top``, ``rail``, ``front_bottom``, ``mid``, ``back_rail`` and ``back_out``. The pfet is taken in its own polarity from its well at V_o, with its gate at ground.
 
-The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density.
+The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density. In the second pass C_x also holds the extracted capacitance of the heavier lifted gate to every net but its own plate, and C_bs the lighter gate's capacitance to its plate. On the first layout of this sizing the gates' 9.5 fF of wiring took 90 mV off V_gh at ss, −20 °C, and the extracted pump gave 4.18 uA there against 11.85 uA predicted without it.
 
 The powers are:
 
-- switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the bottom-plate loss F_clk·C_bp·(2·V_ph² + (2·V_ph − d)²), where C_bp is the extracted plate capacitance per um² times the capm area of one capacitor;
-- driver loss P_drv = F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator), each chain summed as in Device fit and driver energy, Driver energy; a bootstrap branch is V_o²·(C_bs in series with C_x, plus its plate) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3;
+- switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the loss on the flying nodes' parasitics. In the first pass that is the bottom-plate loss F_clk·C_bp·(2·V_ph² + (2·V_ph − d)²), where C_bp is the extracted plate capacitance per um² of the flying-capacitor cell times the capm area of one capacitor; in the second pass it is the extraction's own (Two passes);
+- driver loss P_drv, the device terms F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator) plus the wiring terms. Each chain is summed as in Device fit and driver energy, Driver energy; a bootstrap branch is V_o²·(C_bs in series with C_x) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3. The wiring terms are the bootstrap bottom plates, which the kit's MIM model lacks, in the first pass, and the extracted wiring of the driven and lifted nets in the second;
 - leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground.
 
 The input power is (N+1)·V_ph·I_out plus the bottom-plate and leakage loss, and the efficiency is (V_o·I_out − P_drv)/P_in. Thesis eq. 5.12 (an endless taper-3 chain on every switch) and eq. 7.9 (the least loss at the thesis's balance width) are printed beside the tool's figures for the ten transfer switches.
