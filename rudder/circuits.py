@@ -4,6 +4,9 @@ MODEL = "sky130_fd_pr__{}"
 MIM = MODEL.format("cap_mim_m3_1")
 UNIT_N = 0.42
 UNIT_P = 0.84
+LENGTH_N = 0.15
+# pfet_01v8 at 0.15 um leaks about twelve times as much with its gate off as at 0.18 um
+LENGTH_P = 0.18
 DELAY_L = 0.75
 
 
@@ -19,12 +22,13 @@ def mos(name, drain, gate, source, body, device, w, l=0.15, nf=1):
     return lines
 
 
-def inverter(scale, l=0.15, name=None):
-    """A taper stage of scale fingers: nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um each."""
+def inverter(scale, l=None, name=None):
+    """A taper stage of scale fingers: nfet_01v8_lvt 0.42 by 0.15 um and pfet_01v8 0.84 by 0.18 um each.
+    A length l sets both devices, as in the delay stages."""
     name = name or f"rp_inv_{scale}"
     lines = [f".subckt {name} IN OUT VDRV VSS"]
-    lines += mos("N", "OUT", "IN", "VSS", "VSS", "nfet_01v8_lvt", UNIT_N, l, scale)
-    lines += mos("P", "OUT", "IN", "VDRV", "VDRV", "pfet_01v8", UNIT_P, l, scale)
+    lines += mos("N", "OUT", "IN", "VSS", "VSS", "nfet_01v8_lvt", UNIT_N, l or LENGTH_N, scale)
+    lines += mos("P", "OUT", "IN", "VDRV", "VDRV", "pfet_01v8", UNIT_P, l or LENGTH_P, scale)
     return lines + [".ends"]
 
 
@@ -32,8 +36,8 @@ def nor2(name="rp_nor2"):
     lines = [f".subckt {name} A B Y VDRV VSS"]
     lines += mos("NA", "Y", "A", "VSS", "VSS", "nfet_01v8_lvt", UNIT_N)
     lines += mos("NB", "Y", "B", "VSS", "VSS", "nfet_01v8_lvt", UNIT_N)
-    lines += mos("PA", "M", "A", "VDRV", "VDRV", "pfet_01v8", UNIT_P)
-    lines += mos("PB", "Y", "B", "M", "VDRV", "pfet_01v8", UNIT_P)
+    lines += mos("PA", "M", "A", "VDRV", "VDRV", "pfet_01v8", UNIT_P, LENGTH_P)
+    lines += mos("PB", "Y", "B", "M", "VDRV", "pfet_01v8", UNIT_P, LENGTH_P)
     return lines + [".ends"]
 
 

@@ -10,6 +10,8 @@ RISE = 100e-12
 DEAD = 2e-9
 PERIODS = 4
 MEASURED = 2
+# a 50 ps step read the last stage's energy per um of gate 6% high at tt
+MAX_STEP = 20e-12
 # switch gates: kind -> device, finger width, level of source and drain
 GATES = {kind: (device, fit.FINGER[device], level)
          for kind, device, level in (("n0", "nfet_01v8_lvt", "0"), ("nph", "nfet_01v8_lvt", "vph"), ("p", "pfet_01v8", "vo"))}
@@ -20,6 +22,11 @@ REFRESH_W = DEVICES["nfet_01v8_lvt"]["w_min"] / 1000
 NOL_FANOUT = 6
 MIM_SIDES = (5.0, 10.0, 20.0)
 PLATE_CELL = "rp_cfly_2x2"
+# stage whose supply current with its input held gives the off-state current per unit
+HELD_SCALE = 3
+# held levels, by the output of a stage and by the clock of the non-overlap generator
+HELD = {"stage_high": (f"rp_inv_{HELD_SCALE}", "0"), "stage_low": (f"rp_inv_{HELD_SCALE}", "vo"),
+        "nol_clk_low": ("rp_nol", "0"), "nol_clk_high": ("rp_nol", "vo")}
 
 
 class EnergyError(ValueError):
@@ -96,13 +103,19 @@ def deck(corner, plate):
     for k in range(NOL_FANOUT):
         lines += [f"XLA{k} na la{k} vpre 0 rp_inv_1", f"XLB{k} nb lb{k} vpre 0 rp_inv_1"]
 
+    # held stages and generators on supplies of their own, for the currents with the clock stopped
+    for name, (cell, level) in HELD.items():
+        outputs = [f"{net}_{name}" for net in (("ha", "hb", "han", "hbn") if cell == "rp_nol" else ("ho",))]
+        lines += [f"VH_{name} h_{name} 0 {corner.vdd:g}", f"XH_{name} {level} {' '.join(outputs)} h_{name} 0 {cell}"]
+
     # MIM units of three sides, each charged once to V_o, for the capacitance per area at this corner
     for side in MIM_SIDES:
         lines += [f"VM{side:g} m{side:g} 0 pwl(0 0 1n 0 1.5n {corner.vdd:g})",
                   f"XM{side:g} m{side:g} 0 {circuits.MIM} w={side:g} l={side:g}"]
 
     start, stop = (PERIODS - MEASURED) * period, PERIODS * period
-    lines += [".control", f"tran 5p {stop:g} 0 50p"]
+    lines += [".control", "op", *[f"let held_{name} = -i(VH_{name})" for name in HELD],
+              *[f"print held_{name}" for name in HELD], f"tran 5p {stop:g} 0 {MAX_STEP:g}"]
     lines += [f"meas tran qmim_{side:g} integ i(VM{side:g}) from=0.5n to=3n" for side in MIM_SIDES]
     lines += [f"meas tran q_{name} integ i(V{name}) from={start:g} to={stop:g}" for name in supplies]
     for side in BOOT_SIDES:
@@ -129,6 +142,7 @@ def characterise(corner, extracted, folder, kit="sky130A"):
     tags = [f"{side:g}_{mid:g}" for side in BOOT_SIDES for mid in BOOT_MID]
     names = [f"q_{name}" for name in supplies] + [f"{edge}_{tag}" for tag in tags for edge in ("high", "low", "peak")]
     names += ["ta_fall", "tb_rise", "tb_fall", "ta_rise"] + [f"qmim_{side:g}" for side in MIM_SIDES]
+    names += [f"held_{name}" for name in HELD]
     values = spice.measures(log, names)
     energy = {name: -values[f"q_{name}"] * corner.vdd / MEASURED for name in supplies}
     for name, joules in energy.items():
@@ -179,7 +193,13 @@ def summarise(corner, plate, energy, values):
     dead = (values["tb_rise"] - values["ta_fall"], values["ta_rise"] - values["tb_fall"])
     if min(dead) <= 0:
         raise EnergyError(f"the non-overlap phases overlap at {corner.name}: dead times {dead[0]:.3g} and {dead[1]:.3g} s")
-    return {"corner": fit.corner_record(corner), "fclk": corner.fclk, "vdd": corner.vdd,
+    held = {}
+    for name, (cell, _level) in HELD.items():
+        current = values[f"held_{name}"]
+        if not current > 0:
+            raise EnergyError(f"the held {cell} ({name}) at {corner.name} drew {current:.3g} A from VDRV, not a positive current")
+        held[f"{name}_a"] = current / HELD_SCALE if cell.startswith("rp_inv_") else current
+    return {"corner": fit.corner_record(corner), "fclk": corner.fclk, "vdd": corner.vdd, "held": held,
             "stage": stage, "stage_x9": energy["et3"] / 9, "first_x1": energy["et1"],
             "gate_per_um": gates, "self_per_unit": selfs, "plate_f_per_um2": plate,
             "bootstrap": bootstrap,
@@ -223,5 +243,10 @@ def table(fit_record, energy_record):
               *[f"    C_bs {b['side_um']:g} x {b['side_um']:g} um, mid switch {b['mid_um']:g} um: {b['energy'] * fj:.2f},"
                 f" gate {b['gate_low']:.3f} to {b['gate_high']:.3f} V, peak {b['gate_peak']:.3f} V" for b in e["bootstrap"]],
               f"  non-overlap generator, {e['non_overlap']['fanout']} x1 loads a phase: {e['non_overlap']['energy'] * fj:.2f},"
-              f" dead time {e['non_overlap']['dead_ab_s'] * 1e9:.2f} ns (A to B), {e['non_overlap']['dead_ba_s'] * 1e9:.2f} ns (B to A)"]
+              f" dead time {e['non_overlap']['dead_ab_s'] * 1e9:.2f} ns (A to B), {e['non_overlap']['dead_ba_s'] * 1e9:.2f} ns (B to A)",
+              "", "current from VDRV with the clock stopped (nA)",
+              f"  taper stage, per unit: {e['held']['stage_high_a'] * 1e9:.3g} with its output high,"
+              f" {e['held']['stage_low_a'] * 1e9:.3g} with its output low",
+              f"  non-overlap generator: {e['held']['nol_clk_low_a'] * 1e9:.3g} with CLK held low,"
+              f" {e['held']['nol_clk_high_a'] * 1e9:.3g} held high"]
     return "\n".join(lines)

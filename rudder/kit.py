@@ -6,8 +6,10 @@ KIT = "sky130A"
 GRID = 5
 PITCH_X = 460  # poly pitch
 PITCH_Y = 340  # met1 track pitch
-# diffusion from a contact column's centre to its end, and the least room from that centre to a gate's edge
+# diffusion from a contact column's centre to its end
 COLUMN_REACH = 155
+# least room from a contact column's centre to a gate's edge: half a licon and the licon-to-gate space
+GATE_ROOM = 140
 
 # smallest drawn width and length with a model, in nm
 DEVICES = {
@@ -97,7 +99,7 @@ def transistor(params):
         raise ParameterError(f"{device} w = {w / 1000:g} um is under the model minimum of {spec['w_min'] / 1000:g} um")
     if l < spec["l_min"]:
         raise ParameterError(f"{device} l = {l / 1000:g} um is under the model minimum of {spec['l_min'] / 1000:g} um")
-    pitch = PITCH_X * math.ceil((l + 2 * COLUMN_REACH) / PITCH_X)
+    pitch = PITCH_X * math.ceil((l + 2 * GATE_ROOM) / PITCH_X)
     gates = [(i + 1) * pitch for i in range(nf)]
     columns = [gates[0] - pitch // 2 + j * pitch for j in range(nf + 1)]
     return {"device": device, "polarity": spec["polarity"], "lvt": spec["lvt"], "w": w, "l": l, "nf": nf,

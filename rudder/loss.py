@@ -268,3 +268,72 @@ def evaluate(design, corner, discrete=True):
         "r_on_kohm": {switch: value / 1e3 for switch, value in r_on.items()},
         "leak_nw": {switch: value * 1e9 for switch, value in leaks.items()},
     }
+
+
+# store current with the clock stopped
+HELD_CLOCK = {"low": {"A": False, "B": True}, "high": {"A": True, "B": False}}
+
+
+def held_stages(scales, source, clock):
+    """(scale, output high) of each stage of a chain from a phase net, with CLK held "low" or "high"."""
+    if clock not in HELD_CLOCK:
+        raise SizingError(f"the clock is held low or high, not {clock!r}")
+    if source not in ("A", "B", "AN", "BN"):
+        raise SizingError(f"chain input {source!r} is not a phase net")
+    if not scales or any(isinstance(scale, bool) or not isinstance(scale, int) or scale < 1 for scale in scales):
+        raise SizingError(f"stage scales {scales!r} are not whole and positive")
+    level = HELD_CLOCK[clock][source[0]] != source.endswith("N")
+    stages = []
+    for scale in scales:
+        level = not level
+        stages.append((scale, level))
+    return stages
+
+
+def held_store_bound(design, corner, clock, vph):
+    """Upper bound of the current out of V_o with the clock held, from the off switches' leakage table.
+
+    V_o reaches the pump only through S10. Held low (phase B) S10 is on and puts V_o on C3 top, which S2
+    alone joins to the rest of the pump: C3 passes no direct current, and S1 and S11 hold S2's source and
+    gate at V_ph. Held high (phase A) S10 is off, and its current can leave C3 top and C1 top, which S2
+    joins, only through S1, whose gate is at 0 and source at VPH, and through S2's two junctions to the
+    substrate, each no more than S2 draws with V_o across it. The table's edge values and the gate at
+    its source err high.
+    """
+    o = corner.vdd
+    nfet = corner.device(SWITCHES["S2"].device)
+    if clock == "low":
+        return fit.leakage(nfet, design.switch_width("S2"), 0.0, o - vph, vph)
+    return (fit.leakage(corner.device(SWITCHES["S1"].device), design.switch_width("S1"), 0.0, o - vph, vph)
+            + 2 * fit.leakage(nfet, design.switch_width("S2"), 0.0, o, 0.0))
+
+
+def stopped_loss(design, corner, chains, vph=None):
+    """Current that the store pays with CLK held low and held high, in nA, and the larger of the two.
+
+    chains maps each switch with a driver, and each lifted gate for the chain on its C_bs plate, to
+    (stage scales, input net) as the sizing record holds them. VDRV pays the off device of every held
+    stage, per unit of stage, and the non-overlap generator; V_o is bounded by held_store_bound. vph sets
+    the cell's level, 0 for the lockout.
+    """
+    held = corner.energy["held"]
+    vph = corner.vph if vph is None else vph
+    # the bootstrap branches: the chains on the C_bs plates and those of the refresh switches
+    boost = {switch.gate for switch in BOOTSTRAPPED.values()} | (set(EVERY) - set(SWITCHES))
+    wanted = boost | {name for name, switch in SWITCHES.items() if switch.load}
+    if set(chains) != wanted:
+        missing, extra = sorted(wanted - set(chains)), sorted(set(chains) - wanted)
+        raise SizingError(f"the chains lack {', '.join(missing) or 'nothing'} and hold unknown {', '.join(extra) or 'nothing'}")
+    states = {}
+    for clock in HELD_CLOCK:
+        drivers, branches = {}, {}
+        for name, (scales, source) in chains.items():
+            current = sum(scale * held["stage_high_a" if high else "stage_low_a"] for scale, high in held_stages(scales, source, clock))
+            (branches if name in boost else drivers)[name] = current * 1e9
+        nol = held[f"nol_clk_{clock}_a"] * 1e9
+        vdrv = sum(drivers.values()) + sum(branches.values()) + nol
+        vo = held_store_bound(design, corner, clock, vph) * 1e9
+        states[clock] = {"chains_na": drivers, "boost_na": branches, "nol_na": nol, "vdrv_na": vdrv, "vo_na": vo,
+                         "store_na": vdrv + vo}
+    worst = max(states, key=lambda clock: states[clock]["store_na"])
+    return {"held": states, "leak_na": states[worst]["store_na"], "clock": worst, "vph": vph}

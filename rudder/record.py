@@ -7,7 +7,10 @@ from .fit import LENGTH
 from .kit import DEVICES
 from .loss import MIN_WIDTH, STAGES, UNIT, Corner, SizingError, chain_scales, evaluate, on_levels
 from .optimise import fingers, gap, tenth_cuts, widest_miss
-from .topology import BACK_END, BOOTSTRAPPED, REFRESH, SWITCHES
+from .topology import BACK_END, BOOTSTRAPPED, LIFTED, REFRESH, SWITCHES
+
+# currents with the clock stopped that the energy file must hold
+HELD_KEYS = ("stage_high_a", "stage_low_a", "nol_clk_low_a", "nol_clk_high_a")
 
 
 def load_corners(names, folder):
@@ -22,10 +25,15 @@ def load_corners(names, folder):
             raise SizingError(f"no energy file {path}; run make fit") from None
         except json.JSONDecodeError as problem:
             raise SizingError(f"{path} is not valid JSON: {problem}") from None
-        needed = ("stage", "self_per_unit", "gate_per_um", "bootstrap", "non_overlap", "plate_f_per_um2", "mim")
+        needed = ("stage", "self_per_unit", "gate_per_um", "bootstrap", "non_overlap", "plate_f_per_um2", "mim", "held")
         missing = [key for key in needed if key not in energies]
         if missing:
             raise SizingError(f"{path} lacks {', '.join(missing)}")
+        held = energies["held"]
+        for key in HELD_KEYS:
+            value = held.get(key) if isinstance(held, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise SizingError(f"{path} held {key} = {value!r} is not a positive current; run make fit")
         if record["corner"]["name"] != name:
             raise SizingError(f"{Path(folder) / (name + '.json')} holds the fit of {record['corner']['name']}")
         found.append(Corner(record, energies))
@@ -38,6 +46,28 @@ def chain_input(phase, scales, device):
     if len(scales) % 2:
         want_true = not want_true
     return phase if want_true else phase + "N"
+
+
+def chains(design, reference):
+    """(stage scales, input net) of every chain as record() builds them: by switch, tapered at the reference
+    corner, and by lifted gate for the chain on its C_bs plate."""
+    found = {}
+    for name, switch in (SWITCHES | REFRESH).items():
+        if switch.load:
+            width = design.switch_width(name) if name in SWITCHES else MIN_WIDTH
+            scales = chain_scales(reference, switch.load, width)
+            found[name] = (scales, chain_input(switch.phase, scales, switch.device))
+    for switch in BOOTSTRAPPED.values():
+        found[switch.gate] = ([1, 3], switch.phase)
+    return found
+
+
+def chains_of(sizing):
+    """(stage scales, input net) of every chain in a sizing record, as chains() gives them."""
+    found = {name: (entry["chain"], entry["input"]) for name, entry in sizing["switches"].items() if entry["chain"]}
+    for gate in LIFTED:
+        found[gate] = (sizing["boost"][gate]["chain"], sizing["boost"][gate]["input"])
+    return found
 
 
 def thesis_figures(design, corner, result):

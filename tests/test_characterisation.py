@@ -100,14 +100,7 @@ def test_chain_energy_against_the_tools_sum(name, chain_runs):
     assert summed / chain_runs[name] - 1 == pytest.approx(0, abs=0.10), f"{summed:.3g} against {chain_runs[name]:.3g} J"
 
 
-def gate_cases():
-    for name in CORNERS:
-        marks = [pytest.mark.xfail(strict=True, reason="crowbar current of the x3 stage grows with its load")] \
-            if name == "ff_hot" else []
-        yield pytest.param(name, marks=marks, id=name)
-
-
-@pytest.mark.parametrize("name", list(gate_cases()))
+@pytest.mark.parametrize("name", CORNERS)
 def test_gate_step_against_the_drivers_gate_energy(name):
     # charging a gate from VDRV takes C_g·V_o² from the supply, so the two measurements must agree
     record, energies = records(name)
@@ -149,3 +142,50 @@ def test_non_overlap_against_a_second_run(tmp_path):
     _record, energies = records("tt")
     assert energies["non_overlap"]["energy"] / (-values["qnol"] * corner.vdd / 2) - 1 == pytest.approx(0, abs=0.05)
     assert energies["non_overlap"]["dead_ab_s"] / (values["brise"] - values["afall"]) - 1 == pytest.approx(0, abs=0.05)
+
+
+@pytest.fixture(scope="module")
+def stopped_pump(tmp_path_factory):
+    """The schematic of the current sizing at ff, 85 C with CLK held low and held high: nA from V_o and VDRV."""
+    import json
+    from rudder import netlist
+    sizing = json.loads((ROOT / "build" / "size" / "tree_pump.json").read_text())
+    corner = spec.corner("ff_hot", LIMITS)
+    lines = [netlist.tree_pump(sizing), "Xpump vph vo vdrv clk 0 tree_pump", f"Vo vo 0 {corner.vdd:g}",
+             f"Vdrv vdrv 0 {corner.vdd:g}", f"Vph vph 0 {corner.vph:g}", "Vclk clk 0 dc 0", ".control"]
+    for clock, level in (("low", 0.0), ("high", corner.vdd)):
+        lines += [f"alter vclk dc = {level:g}", "op", f"let {clock}_vo = -1e9*i(vo)", f"let {clock}_vdrv = -1e9*i(vdrv)",
+                  f"print {clock}_vo {clock}_vdrv"]
+    lines += [".endc"]
+    log = spice.run(tmp_path_factory.mktemp("stopped"), "stopped clock at ff_hot", corner, "\n".join(lines))
+    return sizing, spice.measures(log, [f"{clock}_{rail}" for clock in ("low", "high") for rail in ("vo", "vdrv")])
+
+
+def test_stopped_loss_against_a_second_run(stopped_pump):
+    from rudder import loss, record
+    sizing, simulated = stopped_pump
+    corner = record.load_corners(["ff_hot"], FITS)[0]
+    design = loss.Design(sizing["widths_um"], sizing["flying"]["units"], sizing["bootstrap"]["side_um"])
+    predicted = loss.stopped_loss(design, corner, record.chains_of(sizing))
+    for clock in ("low", "high"):
+        state = predicted["held"][clock]
+        assert state["vdrv_na"] / simulated[f"{clock}_vdrv"] - 1 == pytest.approx(0, abs=0.15), clock
+        # a bound, but not one that swamps the drivers
+        assert simulated[f"{clock}_vo"] <= state["vo_na"] < 0.25 * state["vdrv_na"], clock
+    worst = max(simulated["low_vo"] + simulated["low_vdrv"], simulated["high_vo"] + simulated["high_vdrv"])
+    assert predicted["leak_na"] / worst - 1 == pytest.approx(0, abs=0.25)
+
+
+@pytest.mark.parametrize("clock", ["low", "high"])
+def test_held_chain_against_a_second_run(clock, tmp_path):
+    # a 1-3 chain from B at ff, 85 C: held low, B is high, so the x1 stage's pfet and the x3 stage's nfet are off
+    from rudder import loss
+    corner = spec.corner("ff_hot", LIMITS)
+    level = corner.vdd if clock == "low" else 0.0
+    lines = circuits.definitions("rp_inv_1", "rp_inv_3")
+    lines += [f"VB b 0 {level:g}", f"VCHAIN vchain 0 {corner.vdd:g}", "X1 b c1 vchain 0 rp_inv_1", "X3 c1 c2 vchain 0 rp_inv_3",
+              ".control", "op", "let chain = -i(VCHAIN)", "print chain", ".endc"]
+    log = spice.run(tmp_path / "chain", f"held chain at ff_hot, clock {clock}", corner, "\n".join(lines))
+    held = energy_record("ff_hot")["held"]
+    predicted = sum(scale * held["stage_high_a" if high else "stage_low_a"] for scale, high in loss.held_stages([1, 3], "B", clock))
+    assert predicted / spice.measures(log, ["chain"])["chain"] - 1 == pytest.approx(0, abs=0.05)

@@ -200,3 +200,33 @@ def test_leakage_interpolates_in_log_current():
     assert fit.leakage(entry, 1.0, 0.25, 0.6) == pytest.approx(math.sqrt(3) * 1e-8)
     with pytest.raises(fit.FitError, match="outside the leakage table"):
         fit.leakage(entry, 1.0, 0.55, 0.4)
+
+
+def made_up_characterisation(held):
+    """Supplies and measures of the energy deck with round values, and the held currents given."""
+    corner = spec.corner("tt", ROOT / "signoff" / "pump.limits.toml")
+    joules = {"et1": 7e-15, "et2": 21e-15, "et3": 63e-15, "enol": 1e-13}
+    joules |= {f"eg_{kind}_{nf}": (3 + nf) * 1e-15 for kind in energy.GATES for nf in energy.GATE_FINGERS}
+    tags = [f"{side:g}_{mid:g}" for side in energy.BOOT_SIDES for mid in energy.BOOT_MID]
+    joules |= {f"{supply}_{tag}": 1e-14 for tag in tags for supply in ("eb", "er")}
+    values = {f"{edge}_{tag}": level for tag in tags for edge, level in (("high", 1.5), ("low", 0.4), ("peak", 1.6))}
+    values |= {"ta_fall": 1e-7, "tb_rise": 102e-9, "tb_fall": 2e-7, "ta_rise": 202e-9}
+    values |= {f"held_{name}": current for name, current in held.items()}
+    return corner, joules, values
+
+
+def test_held_currents_per_unit_of_stage():
+    # the held x3 stage draws 3 and 30 nA: 1 and 10 nA a unit; the generator's currents stand as they are
+    held = {"stage_high": 3e-9, "stage_low": 30e-9, "nol_clk_low": 5e-9, "nol_clk_high": 7e-9}
+    corner, joules, values = made_up_characterisation(held)
+    found = energy.summarise(corner, 2e-17, joules, values)["held"]
+    assert found == {"stage_high_a": pytest.approx(1e-9), "stage_low_a": pytest.approx(10e-9),
+                     "nol_clk_low_a": pytest.approx(5e-9), "nol_clk_high_a": pytest.approx(7e-9)}
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-12])
+def test_held_current_that_is_not_positive_fails(current):
+    held = {"stage_high": 3e-9, "stage_low": current, "nol_clk_low": 5e-9, "nol_clk_high": 7e-9}
+    corner, joules, values = made_up_characterisation(held)
+    with pytest.raises(energy.EnergyError, match="stage_low.*not a positive current"):
+        energy.summarise(corner, 2e-17, joules, values)

@@ -99,6 +99,21 @@ def test_power_columns_reach_their_own_bar_only():
     assert [(y0, y1) for _x0, _x1, y0, y1 in strips] == [(340, 1685), (675, 2040), (340, 1685)]
 
 
+def test_driver_pfet_keeps_the_least_pitch_at_exactly_the_contact_to_gate_space():
+    # 0.18 um gates on a 460 nm pitch leave (460 - 180) / 2 - 85 = 55 nm from each contact to the gate;
+    # 0.19 um would be 50 nm and takes two pitches
+    from rudder.kit import GATE_ROOM
+    from rudder.layout.tech import RULES
+    assert GATE_ROOM == RULES["licon"] // 2 + RULES["gate_to_licon"]
+    drawing, _box = mos(device="pfet_01v8", w=0.84, l=0.18, nf=3)
+    gates = [element.xy for element in drawing.elements.values() if element.layer[0] == "poly" and element.xy[1][0] - element.xy[0][0] == 180]
+    contacts = [element.xy for element in drawing.elements.values() if element.layer[0] == "licon" and element.xy[0][1] < 900]
+    assert len(gates) == 3
+    assert min(abs(c[b][0] - g[a][0]) for g in gates for c in contacts for a, b in ((0, 1), (1, 0))) == 55
+    assert templates.mos_geometry({"device": "pfet_01v8", "w": 0.84, "l": 0.18})["pitch"] == 460
+    assert templates.mos_geometry({"device": "pfet_01v8", "w": 0.84, "l": 0.19})["pitch"] == 920
+
+
 @pytest.mark.parametrize("power", ["yes", 1, None])
 def test_power_flag_must_be_true_or_false(power):
     with pytest.raises(ParameterError, match="neither true nor false"):

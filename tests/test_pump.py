@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -182,6 +183,114 @@ def test_missing_or_garbled_fit_files_fail(tmp_path):
     (tmp_path / "tt.energy.json").write_text('{"stage": 1e-15}')
     with pytest.raises(loss.SizingError, match="lacks"):
         record.load_corners(["tt"], tmp_path)
+
+
+@pytest.mark.parametrize("held, complaint", [
+    (None, "lacks held"), ({"stage_high_a": 1e-10}, "stage_low_a = None"), ("1e-10", "stage_high_a = None"),
+    ({**{key: 1e-10 for key in record.HELD_KEYS}, "nol_clk_high_a": "1e-10"}, "nol_clk_high_a = '1e-10'"),
+    ({**{key: 1e-10 for key in record.HELD_KEYS}, "stage_low_a": -1e-10}, "stage_low_a = -1e-10"),
+    ({**{key: 1e-10 for key in record.HELD_KEYS}, "stage_high_a": 0.0}, "stage_high_a = 0.0")])
+def test_missing_or_garbled_held_currents_fail(tmp_path, held, complaint):
+    energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
+    energies.pop("held", None)
+    if held is not None:
+        energies["held"] = held
+    (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
+    (tmp_path / "tt.energy.json").write_text(json.dumps(energies))
+    with pytest.raises(loss.SizingError, match=re.escape(complaint)):
+        record.load_corners(["tt"], tmp_path)
+
+
+def test_held_currents_are_read(tmp_path):
+    energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
+    energies["held"] = {key: (k + 1) * 1e-10 for k, key in enumerate(record.HELD_KEYS)}
+    (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
+    (tmp_path / "tt.energy.json").write_text(json.dumps(energies))
+    assert record.load_corners(["tt"], tmp_path)[0].energy["held"]["nol_clk_high_a"] == 4e-10
+
+
+def stopped_corner(nol_low, nol_high):
+    """The hand corner with held currents of 1 nA a unit with the output high, 10 nA low, and a leakage table
+    that gives 2 nA/um at V_ds 0.8 V and V_sb 0.4 V and 3 nA/um at V_ds 1.2 V and V_sb 0, both at V_gs 0."""
+    corner = hand_corner()
+    corner.energy = dict(corner.energy, held={"stage_high_a": 1e-9, "stage_low_a": 10e-9,
+                                              "nol_clk_low_a": nol_low * 1e-9, "nol_clk_high_a": nol_high * 1e-9})
+    table = {f"{b:g},{d:g}": [1e-30, 1e-30] for b in (0.0, 0.4, 0.8) for d in (0.4, 0.8, 1.2)}
+    table["0.4,0.8"] = [2e-9, 2e-9]
+    table["0,1.2"] = [3e-9, 3e-9]
+    corner.fit = dict(corner.fit, devices={name: dict(entry, leakage={"vgs": [0.0, 0.5], "per_um": table})
+                                           for name, entry in corner.fit["devices"].items()})
+    return corner
+
+
+# every chain a lone x1 stage from A, but S1 and g2's 1-3 chains from B and A
+HAND_CHAINS = {name: ([1], "A") for name in ("S3", "S4", "S5", "S7", "S8", "S9", "S10", "S11", "S12", "g6")}
+HAND_CHAINS |= {"S1": ([1, 3], "B"), "g2": ([1, 3], "A")}
+
+
+def test_stopped_loss_against_hand_calculation():
+    # held low, A is low and B high. Each lone stage holds its output high, 1 nA; S1's x1 stage is low (10)
+    # and its x3 high (3); g2's x1 is high (1) and its x3 low (30); with the generator's 5, VDRV pays
+    # 10 + 13 + 31 + 5 = 59 nA. Held high the lone stages are low, 10 nA each, S1 gives 1 + 30 and g2
+    # 10 + 3, and the generator 7: 151 nA.
+    # V_o: S2 alone with 0.8 V across it held low, 4 um at 2 nA/um; held high S1 as much, and S2's two
+    # junctions at 3 nA/um each: 8 and 32 nA.
+    design = loss.Design(FEASIBLE, 20, 10.0)
+    found = loss.stopped_loss(design, stopped_corner(5.0, 7.0), HAND_CHAINS)
+    low, high = found["held"]["low"], found["held"]["high"]
+    assert low["chains_na"] == {name: pytest.approx(13.0 if name == "S1" else 1.0)
+                                for name in ("S1", "S3", "S4", "S5", "S7", "S8", "S9", "S10")}
+    assert low["boost_na"] == {"S11": pytest.approx(1.0), "S12": pytest.approx(1.0), "g2": pytest.approx(31.0),
+                               "g6": pytest.approx(1.0)}
+    assert (low["vdrv_na"], low["vo_na"], low["store_na"]) == (pytest.approx(59.0), pytest.approx(8.0), pytest.approx(67.0))
+    assert (high["vdrv_na"], high["vo_na"], high["store_na"]) == (pytest.approx(151.0), pytest.approx(32.0), pytest.approx(183.0))
+    assert (found["clock"], found["leak_na"]) == ("high", pytest.approx(183.0))
+
+
+@pytest.mark.parametrize("nol, clock", [((5.0, 7.0), "high"), ((200.0, 7.0), "low")])
+def test_stopped_loss_takes_the_larger_clock_state_in_either_order(nol, clock):
+    # with the generator at 200 nA held low that state reaches 262 nA against 183 held high
+    found = loss.stopped_loss(loss.Design(FEASIBLE, 20, 10.0), stopped_corner(*nol), HAND_CHAINS)
+    assert found["clock"] == clock
+    assert found["leak_na"] == pytest.approx(max(state["store_na"] for state in found["held"].values()))
+    assert found["leak_na"] == pytest.approx({"high": 183.0, "low": 262.0}[clock])
+
+
+def test_stopped_loss_in_the_lockout_puts_v_o_across_s2():
+    # V_ph 0: S2 held low has 1.2 V across it and no body bias, 4 um at 3 nA/um
+    found = loss.stopped_loss(loss.Design(FEASIBLE, 20, 10.0), stopped_corner(5.0, 7.0), HAND_CHAINS, vph=0.0)
+    assert found["held"]["low"]["vo_na"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (lambda chains: chains.pop("S12"), "lack S12"), (lambda chains: chains.update(S2=([1], "A")), "unknown S2"),
+    (lambda chains: chains.update(S3=([1, "3"], "A")), "not whole"), (lambda chains: chains.update(S3=([], "A")), "not whole")])
+def test_stopped_loss_refuses_missing_or_garbled_chains(change, complaint):
+    chains = dict(HAND_CHAINS)
+    change(chains)
+    with pytest.raises(loss.SizingError, match=complaint):
+        loss.stopped_loss(loss.Design(FEASIBLE, 20, 10.0), stopped_corner(5.0, 7.0), chains)
+
+
+@pytest.mark.parametrize("scales, source, clock, levels", [
+    ([1, 3], "B", "low", [False, True]), ([1, 3], "B", "high", [True, False]), ([1], "AN", "low", [False]),
+    ([1, 3, 9], "A", "high", [False, True, False])])
+def test_held_stages_follow_the_phase_nets(scales, source, clock, levels):
+    assert [high for _scale, high in loss.held_stages(scales, source, clock)] == levels
+
+
+def test_held_stages_refuse_an_unknown_clock_or_input():
+    with pytest.raises(loss.SizingError, match="low or high"):
+        loss.held_stages([1], "A", "stopped")
+    with pytest.raises(loss.SizingError, match="not a phase net"):
+        loss.held_stages([1], "CLK", "low")
+
+
+def test_chains_of_the_record_match_the_ones_it_is_built_from():
+    sizing = json.loads((ROOT / "build" / "size" / "tree_pump.json").read_text())
+    corner = record.load_corners([sizing["reference_corner"]], ROOT / "build" / "fit")[0]
+    design = loss.Design(sizing["widths_um"], sizing["flying"]["units"], sizing["bootstrap"]["side_um"])
+    assert record.chains_of(sizing) == {name: (list(scales), source) for name, (scales, source) in record.chains(design, corner).items()}
 
 
 def test_specification_without_the_current_row_fails():

@@ -1,6 +1,6 @@
 import numpy as np
 
-from ..circuits import DELAY_L, UNIT_N, UNIT_P
+from ..circuits import DELAY_L, LENGTH_N, LENGTH_P, UNIT_N, UNIT_P
 from ..kit import PITCH_X, PITCH_Y
 from . import cells, export
 from .assemble import RouteError, center_y, on_track
@@ -40,8 +40,8 @@ def logic_cell(kind, kit):
 
 def row_height(kit="sky130A"):
     """Height of a logic row: all of its cells share taps and gate track."""
-    ngeo = mos_geometry({"device": "nfet_01v8_lvt", "w": UNIT_N})
-    pgeo = mos_geometry({"device": "pfet_01v8", "w": UNIT_P})
+    ngeo = mos_geometry({"device": "nfet_01v8_lvt", "w": UNIT_N, "l": LENGTH_N})
+    pgeo = mos_geometry({"device": "pfet_01v8", "w": UNIT_P, "l": LENGTH_P})
     return (2 + (ngeo["gate"] + pgeo["gate"]) // PITCH_Y + 2) * PITCH_Y
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import laygo2.object as lo
 
-from ..circuits import UNIT_N, UNIT_P
+from ..circuits import LENGTH_N, LENGTH_P, UNIT_N, UNIT_P
 from ..kit import PITCH_X, PITCH_Y, ParameterError, count, kit_path, nm
 from . import grids
 from .tech import RULES as R
@@ -113,15 +113,16 @@ def _drain_tracks(parts):
     return (2 * PITCH_Y + parts["ngeo"]["drain"]) // PITCH_Y, (parts["top"] * PITCH_Y - parts["pgeo"]["drain"]) // PITCH_Y
 
 
-def driver_inverter(name, scale, l=0.15, kit="sky130A"):
-    """Inverter of scale fingers: nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um a finger, at length l.
+def driver_inverter(name, scale, l=None, kit="sky130A"):
+    """Inverter of scale fingers: nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um a finger.
 
-    The taper stages use the least length; the non-overlap generator's delay stages a longer one.
+    The taper stages take the lengths of circuits.inverter; the non-overlap generator's delay stages one
+    longer length l for both devices.
     """
     scale = count(scale, "scale")
     cell = Cell(name, kit)
-    parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": UNIT_N, "l": l, "nf": scale},
-                         {"device": "pfet_01v8", "w": UNIT_P, "l": l, "nf": scale})
+    parts = _column_pair(cell, {"device": "nfet_01v8_lvt", "w": UNIT_N, "l": l or LENGTH_N, "nf": scale},
+                         {"device": "pfet_01v8", "w": UNIT_P, "l": l or LENGTH_P, "nf": scale})
     source, drain = parts["ngeo"]["columns"][0], parts["ngeo"]["columns"][1]
     cell.jumper("met1", parts["tap"].pins["T"], parts["nfet"].pins["S"], source - BAR_END, source + BAR_END)
     cell.jumper("met1", parts["well"].pins["T"], parts["pfet"].pins["S"], source - BAR_END, source + BAR_END)
@@ -139,13 +140,14 @@ def driver_inverter(name, scale, l=0.15, kit="sky130A"):
 
 
 def nor2(name, kit="sky130A"):
-    """Two-input NOR of single 0.42/0.84 um fingers: a column for A, a column for B, the pfets in series.
+    """Two-input NOR of single 0.42/0.84 um fingers at the taper stages' lengths: a column for A, a column for
+    B, the pfets in series.
 
     The columns stand two pitches apart, so their implants and threshold layers keep their spacing.
     """
     cell = Cell(name, kit)
-    nparams = {"device": "nfet_01v8_lvt", "w": UNIT_N, "nf": 1}
-    pparams = {"device": "pfet_01v8", "w": UNIT_P, "nf": 1}
+    nparams = {"device": "nfet_01v8_lvt", "w": UNIT_N, "l": LENGTH_N, "nf": 1}
+    pparams = {"device": "pfet_01v8", "w": UNIT_P, "l": LENGTH_P, "nf": 1}
     a = _column_pair(cell, nparams, pparams, 0)
     b = _column_pair(cell, nparams, pparams, a["width"] + 2 * PITCH_X)
     # rails and well run on across the gap between the columns
