@@ -83,7 +83,7 @@ ff_hot    9.73    52.7   2.05      −0.285         1.71    203.0
 
 The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C, and every other corner has at least 8.4%. Over the 40 mismatch samples at tt the least efficiency was 56.65% (sample 29). The model bench gave errors of 0.24% on the current, 3.4% on the switch loss and 16.4% on the driver power at tt, against 20% allowed. The driver power was predicted at 2.207 uW against 2.641 uW simulated. The prediction holds 1.333 uW of devices and bootstrap plates, less the plates' 0.042 uW, plus 0.916 uW for the 127.2 fF that the extraction places on the driven nets. Before the plates were taken out of the prediction, the same run's bench would have given 2.249 uW and an error of 14.8%.
 
-Of the stretch rows, leak misses at ff, 85 °C. With the clock held low the store pays 203.0 nA there, 0.17 nA from V_o and 202.8 nA from VDRV (184.7 nA held high), against 200 nA. The next highest corner is tt, 85 °C with 41.6 nA. The VDRV current is the drivers' off-state leakage, which the bench did not count while it read V_o alone (0.17 nA at most), and the row stands in ``signoff/pending`` as ``miss:stretch/leak``. iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
+Of the stretch rows, leak misses at ff, 85 °C. With the clock held low the store pays 203.0 nA there, 0.17 nA from V_o and 202.8 nA from VDRV (184.7 nA held high), against 200 nA. The next highest corner is tt, 85 °C with 41.6 nA. The VDRV current is the drivers' off-state leakage, which the bench did not count while it read V_o alone (0.17 nA at most), and the row stood in ``signoff/pending`` as ``miss:stretch/leak`` until the driver pfets went to 0.18 um (Stopped clock). iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
 
 The layout of ef2f938 is the layout of commit 813389b shape for shape, and its tran, wsweep, iout_10m and iout_low_vph figures and every fault figure are those of the run of 813389b. Only leak and model_pdrv moved, with their benches. Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1). The power terminals, the wide node channel and the met4 straps won 0.21 uA of it back.
 
@@ -101,6 +101,28 @@ narrow_metal_space       drc          m1.2 of the KLayout deck and met1.2 of Mag
 ======================== ============ =====================================================================
 
 On the schematic, before the layout existed, the same benches gave 8.79 uA at least, 64.3% and a gap of 2.82 points (commit 196a6c9).
+
+Stopped clock
+-------------
+
+With the driver pfets at 0.18 um (commit c7abb6e), ``signoff sim signoff/pump.toml stretch -j 2`` and the same with ``--at vph=0`` ran on the extraction of that commit's layout, outside CI on 2026-12-23. The 0.15 um column is the CI run of commit ef2f938 above. The figure is the larger clock state of V_o and VDRV together, in nA.
+
+========= ================= ============= ============= ==============
+corner    ef2f938, 0.4 V    c7abb6e,      c7abb6e,      predicted,
+          (0.15 um pfets)   V_ph 0.4 V    V_ph 0        V_ph 0.4 V
+========= ================= ============= ============= ==============
+tt        1.44              0.117         0.124         0.145
+tt_cold   0.085             0.067         0.067         0.080
+tt_hot    41.6              3.21          3.37          3.39
+ss_cold   0.066             0.066         0.066         0.079
+ss_hot    8.11              0.702         0.742         0.764
+ff_cold   0.467             0.074         0.076         0.092
+ff_hot    203.0             18.6          19.4          19.3
+========= ================= ============= ============= ==============
+
+At ff, 85 °C the clock held low costs 18.44 nA from VDRV and 0.17 nA from V_o, and held high 17.04 and 0.015 nA. At V_ph = 0, where S2 holds V_o across it, V_o gives 0.92 nA held low. The prediction is ``rudder.loss.stopped_loss`` on the sizing of c7abb6e, whose V_o part is a bound and puts the larger state held high at every corner. The cold corners lie at ngspice's least conductance. An operating point settles a floating node only to its tolerance, and nA of leakage follow from tens of uV on a node that an on device holds: on the schematic at tt, 85 °C one operating point gave the non-overlap generator 3.26 nA held high where the next gave 0.77 nA.
+
+In the same way, ``signoff sim signoff/pump.toml tran --corner tt --samples 0`` gave 10.67 uA, 56.55% and a driver power of 2.724 uW at tt (10.52 uA, 56.79% and 2.641 uW in ef2f938), and at ss, −20 °C 8.31 uA and 52.16% (8.12 uA and 52.11%). The sizing of c7abb6e has switches about 10% wider than that of ef2f938. The model bench gave errors of 0.48% on the current, 3.6% on the switch loss and 17.7% on the driver power at tt, 2.242 against 2.724 uW.
 
 Plate edge
 ----------

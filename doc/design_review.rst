@@ -81,7 +81,7 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - With the clock held low at ff, 85 °C the extracted pump draws about 203 nA from VDRV and under 1 nA from V_o, twice the 100 nA lockout budget, while the stretch bench counted V_o alone.
      - medium
      - The stretch bench counts V_o and VDRV together in both clock states. The sizing holds the stopped-clock store loss to at most 50 nA in the pump at every corner, and the lockout budget is split 50 nA for the pump and 50 nA for the oscillator and comparator, measured at V_ph = 0 and at the lower trip.
-     - ``leak_na`` of the stretch bench is the larger clock state of both rails together (``test_leak_is_the_larger_clock_state_of_both_rails_together`` in ``tests/test_benches.py``). The leak row misses at ff, 85 °C and stands as ``miss:stretch/leak`` with its figure (Benches, Results). The sizing constraint is not built yet (issue 12, Sizing that holds after layout, part 2), and the runs at V_ph = 0 and at the trip wait for the lockout.
+     - ``leak_na`` of the stretch bench is the larger clock state of both rails together (``test_leak_is_the_larger_clock_state_of_both_rails_together`` in ``tests/test_benches.py``). The driver pfets are 0.18 um long (Device fit and driver energy), and the extracted pump pays at most 18.6 nA at ff, 85 °C, and 19.4 nA at V_ph = 0 (Benches, Stopped clock). ``rudder.loss.stopped_loss`` predicts the figure (Sizing, Store loss with the clock stopped), and the sizing constraint that takes it is not built yet (issue 12, Sizing that holds after layout, part 2). The runs at the trip wait for the lockout.
    * - T3
      - Once the second sizing pass writes the extracted wiring into the record, the model bench would add the netlist's wiring again, 4.02 against 2.64 uW at tt.
      - high

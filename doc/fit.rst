@@ -19,7 +19,7 @@ The gate capacitance comes from a 0 to V_o step of the gate with source, drain a
 Driver energy
 -------------
 
-One transient per corner at F_clk (5 MHz) holds every circuit below. Each measured stage has its own supply at V_o, and energies are averaged over the last two of four periods. Every chain is fed by a minimum inverter from an ideal 100 ps clock, so that its first stage sees a real edge. Inverters of scale s have s fingers of nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um.
+One transient per corner at F_clk (5 MHz) holds every circuit below. Each measured stage has its own supply at V_o, and energies are averaged over the last two of four periods. Every chain is fed by a minimum inverter from an ideal 100 ps clock, so that its first stage sees a real edge. Inverters of scale s have s fingers of nfet_01v8_lvt 0.42 by 0.15 um and pfet_01v8 0.84 by 0.18 um, and the NOR's devices are of the same sizes. An operating point before the transient gives the currents with the clock stopped.
 
 =========================== =====================================================================================
 figure                      circuit and meaning
@@ -35,6 +35,11 @@ bootstrap branch            x3 stage on the bottom plate of a cap_mim_m3_1 C_bs 
                             the energy of both stages, and the gate's low and high level, for C_bs of 6, 9 and 12 um
                             on a side and mid switches of 4 and 8 um
 non-overlap generator       ``rp_nol`` with six x1 loads on each phase; its energy and both dead times
+held currents               an x3 stage with its input held at 0 and at V_o, each on its own supply, and an
+                            ``rp_nol`` with CLK held low and held high; the supply current with the output high
+                            and low per unit of stage, and the generator's in each clock state (``held`` in the
+                            energy file), which ``rudder.record.load_corners`` refuses where missing or not a
+                            positive current
 =========================== =====================================================================================
 
 The tool sums a chain ending on a switch gate as
@@ -42,6 +47,8 @@ The tool sums a chain ending on a switch gate as
     E = (s_1 + … + s_{n−1})·E_stage + s_n·E_last,kind + W·E_gate,kind
 
 where s_k are the stage scales and W is the switch width in um.
+
+The driver pfets are 0.18 um long, although 0.15 um is the least. With its gate off, pfet_01v8 leaks about 9.1 nA a finger at 0.15 um and 0.77 nA at 0.18 um at ff, 85 °C, against 0.065 nA for the nfet_01v8_lvt finger. At 0.15 um the pfets of the held stages gave 164 of the 203 nA that the extracted pump drew from VDRV with the clock held low there. At 0.18 um the pfet keeps about three quarters of its drive, and the gates still fit the 0.46 um poly pitch, 55 nm from each contact, the least that the rules allow. nfet_01v8 would cut the nfet's share, about 1.3 nA of the 203 nA, for a quarter to a third of its drive, so the nfets stay low-threshold.
 
 The non-overlap generator (``rudder.circuits.non_overlap``) makes A high while CLK is high and B while it is low. Each phase's NOR waits for the other phase to fall through two inverters of 0.75 um length, which set the dead time.
 
@@ -93,7 +100,8 @@ Checks
 
 - Against an operating point at V_ds = 35 mV, which no sweep holds, R_on from the fit was 3.9 to 5.4% high for S3 (gate at V_o, source at ground) and 1.4 to 3.2% high for S10 (gate at ground, source and well at V_o), within the 10% target.
 - For a chain of a minimum inverter, a 3x inverter and a 4 um nfet_01v8_lvt gate, the tool's sum was −3.1 to +4.3% off the same chain simulated on one supply, within 10%. At tt the chain draws 18.4 fJ a cycle, 0.092 uW at 5 MHz.
-- The last stage's energy per um of gate (n0) must equal C_g·V_o² from the gate step. It was −3.4 to +9.2% off at six corners, within 10%.
+- The last stage's energy per um of gate (n0) must equal C_g·V_o² from the gate step. It was −3.4 to +9.2% off at six corners, within 10%. With the 0.18 um driver pfets and the transient's step held to 20 ps (``rudder fit --jobs 2``, then ``pytest``) it was +3.5 to +7.2% off at all seven corners.
+- An x1 and an x3 stage held from B draw from their supply, in an operating point at ff, 85 °C, what the held currents per unit predict, within 5% with the clock held low and held high.
 - The 9 um bootstrap branch at tt drew 3.0% less than a hand calculation with C_bs in series with the gate, within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
 - The non-overlap generator simulated alone at tt agreed with the fit file within 0.2% in energy and in dead time, within 5%.
 
@@ -103,5 +111,5 @@ Limits
 ------
 
 - S1, S4, S5 and S8 conduct with the gate at V_o and the source at V_ph, so V_gs is 0.8 V at V_sb = 0.4 V. Only at ff, 85 °C is that 0.2 V above the fitted threshold. Elsewhere eq. 5.3 gives R_on 13 to 40% low there (40% at ss, −20 °C). The six cases stand in ``signoff/pending`` as misses, and the loss model must not take these paths' R_on from eq. 5.3 unchecked.
-- At ff, 85 °C the nfet's threshold and the magnitude of the pfet's add to 1.12 V, under V_o, so a driver stage draws crowbar current that grows with its load. The energy per um of gate then exceeds C_g·V_o² by 18%. The case stands in ``signoff/pending`` as a miss. The chain figures include this current.
+- The transient takes steps of at most 20 ps. At 50 ps the energy per um of gate read 11% over C_g·V_o² at tt against 5% at 20 and 10 ps, and at ff, 85 °C 18% over with the 0.15 um pfets, where 20 ps gives 5%. The fit takes about twice as long as at 50 ps, 5.8 minutes for the seven corners on two cores.
 - The non-overlap generator draws 101 fJ a cycle at tt, 0.51 uW at 5 MHz, a third of the 1.5 uW planned for drivers, non-overlap logic and bootstrap.

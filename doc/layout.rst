@@ -55,8 +55,8 @@ cell             contents                                                     po
 rp_nsw_4u        nfet_01v8_lvt, 4 fingers of 1 um, power terminals            D G S VSS            2.510 x 3.575    8.973
 rp_psw_12u       pfet_01v8, 6 fingers of 2 um, own n-well and ntap, power     D G S B VSS          3.430 x 5.475    18.779
                  terminals
-rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 um, pfet_01v8          IN OUT VDRV VSS      2.050 x 5.135    10.527
-                 3 x 0.84 um, output on met2
+rp_drv_inv_3     taper-3 stage: nfet_01v8_lvt 3 x 0.42 by 0.15 um, pfet_01v8  IN OUT VDRV VSS      2.050 x 5.135    10.527
+                 3 x 0.84 by 0.18 um, output on met2
 rp_cfly_2x2      2 x 2 cap_mim_m3_1 units of 20 x 20 um on one bottom plate,  TOP BOT VSS          41.330 x 45.350  1,874.3
                  both plates brought down to met1 on the lower edge
 ================ ============================================================ ==================== ================ ==========

@@ -40,6 +40,25 @@ Chains
 
 A chain has taper-3 stages from a minimum inverter until its last stage drives the switch gate at a fanout of 3 or less, counted in the characterised energies at tt. A chain of even length starts from phase A or B and one of odd length from its complement AN or BN, so that an nfet is on in its phase and S10's gate is low in phase B. The bootstrap plates are driven by an x1 and an x3 stage, as characterised, and S11 and S12 by one x1 stage from the complement.
 
+Store loss with the clock stopped
+---------------------------------
+
+``rudder.loss.stopped_loss`` predicts the current that the store pays with CLK held low and held high, from VDRV and from V_o, and gives the larger state. ``rudder.record.chains`` gives the chains of a design as the record builds them and ``rudder.record.chains_of`` reads them from a record. Held low, B and AN are high; held high, A and BN are. Each stage inverts its input, so the first stage holds the opposite level to the chain's input and the second the same. A stage whose output is high leaks through its nfet and one whose output is low through its pfet, each at the held current per unit of stage of the fit (Device fit and driver energy). VDRV pays the switches' chains, the bootstrap branches (the chains on the C_bs plates and those of S11 and S12) and the non-overlap generator in that clock state.
+
+The V_o current is bounded from the off-state tables of the fit. V_o reaches the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 alone leads on from there, with its gate and source held at V_ph by S11 and S1, so the bound is S2 at V_gs = 0 with V_o − V_ph across it. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions to the substrate. The bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice S2 at V_gs = 0 with V_o across it and no body bias, since S2's drain current there includes one such junction. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for its 6.765 um, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it.
+
+======== ============================== ============================== =========
+corner   held low (nA)                  held high (nA)                 larger
+         VDRV       V_o bound           VDRV       V_o bound           (nA)
+======== ========== =================== ========== =================== =========
+tt       0.109      0.008               0.106      0.038               0.145
+tt_hot   3.167      0.039               2.941      0.447               3.388
+ss_hot   0.686      0.016               0.638      0.126               0.764
+ff_hot   18.436     0.189               17.033     2.258               19.291
+======== ========== =================== ========== =================== =========
+
+These are the predictions at V_ph = 0.4 V for the sizing with 0.18 um driver pfets. At V_ph = 0 the largest is 20.16 nA at ff, 85 °C. The cold corners lie under 0.1 nA, where ngspice's least conductance sets the figure. The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``.
+
 Choice of widths, capacitance and C_bs
 --------------------------------------
 
