@@ -74,7 +74,7 @@ BUDGETS = (40000.0, 60000.0, 80000.0)
 
 
 def size(args):
-    from . import fit as fitting, loss, optimise, record, spec, wiring
+    from . import fit as fitting, optimise, record, spec, wiring
     from .netlist import load
 
     names = [corner.name for corner in spec.corners(args.limits)]
@@ -90,9 +90,10 @@ def size(args):
             bias = chosen_corners([args.check], args.limits)[args.check]
             known = {corner.name: corner for corner in corners}
             check = record.model_check(first, read, known[args.check], bias, args.extracted, Path(args.runs) / args.check)
-    design, terms, frontier, log = optimise.size(corners, aims, loss.stopped_loss, read, corners[0], BUDGETS)
+    held = record.stopped(corners[0])
+    design, terms, frontier, log = optimise.size(corners, aims, held, read, corners[0], BUDGETS)
     sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier,
-                           loss.stopped_loss, check)
+                           held, check)
     fitting.write_json(Path(args.out), sizing)
     print(record.table(sizing))
     return 0
