@@ -46,14 +46,19 @@ build/size/first.extracted.spice: build/size/first.spice
 
 # second pass with the wiring of that extraction
 build/size/tree_pump.json: build/size/first.extracted.spice
-	$(BIN)/rudder size --extracted $< --first build/size/first.json --schematic build/size/first.spice --check ss_cold --out $@
+	$(BIN)/rudder size --extracted $< --first build/size/first.json --schematic build/size/first.spice --out $@
 
 netlist: build/netlist/tree_pump.spice
 
 build/netlist/tree_pump.spice: build/size/tree_pump.json
 	$(BIN)/rudder netlist
 
-pump: build/gds/tree_pump.gds build/tree_pump.png
+pump: build/gds/tree_pump.gds build/tree_pump.png build/size/check.json
+
+# the model's current at ss, -20 C against tran on the final layout's extraction, with the tenth cuts
+build/size/check.json: build/gds/tree_pump.gds build/netlist/tree_pump.spice
+	signoff extract signoff/pump.toml tree_pump
+	$(BIN)/rudder check --out $@
 
 build/gds/tree_pump.gds: build/size/tree_pump.json $(SOURCES)
 	$(BIN)/rudder layout tree_pump --out build/gds

@@ -82,20 +82,25 @@ def size(args):
     aims = {"target_ua": MARGIN * floor, "floor_ua": floor, "gap_pts": spec.limit("wsweep", "max", args.limits) - GAP_MARGIN,
             "gate_v": GATE_FLOOR, "stopped_a": STOPPED, "area_um2": args.budget}
     corners = record.load_corners(names, args.fits)
-    read, check = None, None
+    read = None
     if args.extracted:
-        first = load(args.first)
-        read = wiring.read(args.extracted, args.schematic, first, corners[0])
-        if args.check:
-            bias = chosen_corners([args.check], args.limits)[args.check]
-            known = {corner.name: corner for corner in corners}
-            check = record.model_check(first, read, known[args.check], bias, args.extracted, Path(args.runs) / args.check)
+        read = wiring.read(args.extracted, args.schematic, load(args.first), corners[0])
     held = record.stopped(corners[0])
     design, terms, frontier, log = optimise.size(corners, aims, held, read, corners[0], BUDGETS)
-    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier,
-                           held, check)
+    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier, held)
     fitting.write_json(Path(args.out), sizing)
     print(record.table(sizing))
+    return 0
+
+
+def check(args):
+    from . import fit as fitting, record, spec
+    from .netlist import load
+
+    bias = chosen_corners([args.corner], args.limits)[args.corner]
+    found = record.model_check(load(args.record), bias, args.extracted, Path(args.runs) / args.corner)
+    fitting.write_json(Path(args.out), found)
+    print(record.check_table(found, spec.limit("iout", "min", args.limits)))
     return 0
 
 
@@ -240,10 +245,17 @@ def main(argv=None):
     command.add_argument("--extracted", help="extraction of the first pass's layout, for the second pass")
     command.add_argument("--first", default="build/size/first.json", help="the sizing record that the extraction was drawn from")
     command.add_argument("--schematic", default="build/size/first.spice", help="the netlist that the extraction was matched against")
-    command.add_argument("--check", help="corner at which tran on the extraction checks the model's current")
-    command.add_argument("--runs", default="build/size/check")
     command.add_argument("--out", default="build/size/tree_pump.json")
     command.set_defaults(run=size)
+
+    command = sub.add_parser("check", help="the record's current against tran on its extracted layout, with the tenth cuts")
+    command.add_argument("--corner", default="ss_cold")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--extracted", default="build/extracted/tree_pump.spice")
+    command.add_argument("--runs", default="build/size/check")
+    command.add_argument("--out", default="build/size/check.json")
+    command.set_defaults(run=check)
 
     command = sub.add_parser("netlist", help="write the pump netlist from a sizing record")
     command.add_argument("--record", default="build/size/tree_pump.json")

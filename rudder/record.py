@@ -119,30 +119,46 @@ def design_of(sizing):
     return design
 
 
-def model_check(first, read, corner, bias, extracted, folder):
-    """The model's current for the first pass's design with its extracted wiring, against tran on that extraction.
+def model_check(sizing, bias, extracted, folder):
+    """The record's current at one corner against tran on the extraction of its own layout, and the tenth-cut
+    currents there scaled by what the simulation gave for the prediction.
 
-    corner: the loss model's corner; bias: the same corner of the specification, which the simulation takes.
+    bias: the corner of the specification, which the simulation takes.
     """
     from . import fringe, spice
 
-    design = design_of(first)
-    predicted = evaluate(design, corner, wiring=wiring_terms(read, design))["iout_ua"]
-    log = spice.run(folder, f"tran of the first pass at {corner.name}", bias, fringe.deck(extracted, bias))
+    prediction = sizing.get("predictions", {}).get(bias.name)
+    if prediction is None:
+        raise SizingError(f"the sizing record holds no prediction at {bias.name}")
+    log = spice.run(folder, f"tran of tree_pump at {bias.name}", bias, fringe.deck(extracted, bias))
     simulated = spice.measures(log, ["iout_ua"])["iout_ua"]
-    if not simulated > 0:
-        raise SizingError(f"tran on {extracted} at {corner.name} gave {simulated:g} uA, so the model has no error there")
-    return {"corner": corner.name, "netlist": str(extracted), "predicted_ua": predicted, "simulated_ua": simulated,
-            "error_pct": 100 * (predicted - simulated) / simulated}
+    predicted = prediction["iout_ua"]
+    if not simulated > 0 or not predicted > 0:
+        raise SizingError(f"at {bias.name} the model gives {predicted:g} uA and tran on {extracted} {simulated:g} uA, "
+                          "so the model has no error there")
+    return {"corner": bias.name, "netlist": str(extracted), "predicted_ua": predicted, "simulated_ua": simulated,
+            "error_pct": 100 * (predicted - simulated) / simulated,
+            "tenth_iout_ua": prediction["tenth_iout_ua"],
+            "tenth_as_simulated_ua": {switch: value * simulated / predicted for switch, value in prediction["tenth_iout_ua"].items()}}
+
+
+def check_table(check, row):
+    """The model check as text, with each tenth cut's distance from the current row."""
+    lines = [f"I_out at {check['corner']}: {check['predicted_ua']:.3f} uA predicted, {check['simulated_ua']:.3f} uA by tran on "
+             f"{check['netlist']}, model error {check['error_pct']:+.1f}%",
+             f"{'tenth of':<10}{'model (uA)':>12}{'with that error (uA)':>22}{'under the row by (uA)':>24}"]
+    for switch, value in check["tenth_iout_ua"].items():
+        scaled = check["tenth_as_simulated_ua"][switch]
+        lines.append(f"{switch:<10}{value:>12.2f}{scaled:>22.2f}{row - scaled:>24.2f}")
+    return "\n".join(lines)
 
 
 def record(design, corners, reference, limits, folder, log, aims, terms=None, wiring=None, frontier=None,
-           stopped=None, check=None):
+           stopped=None):
     """The sizing record that the netlist and layout are written from.
 
     terms: the wiring terms of this design (rudder.wiring), wiring: the extraction they were scaled from, both
-    None on the schematic; stopped(design, corner) gives the stopped-clock store loss in A; check: the model's
-    current against a simulation of the extraction that the pass read.
+    None on the schematic; stopped(design, corner) gives the stopped-clock store loss in A.
     """
     tt = next(corner for corner in corners if corner.name == reference)
     switches = {}
@@ -188,7 +204,6 @@ def record(design, corners, reference, limits, folder, log, aims, terms=None, wi
         "backend_fault": {"switch": worst, "width_um": max(MIN_WIDTH, round(design.switch_width(worst) * 0.1, 3))},
         "wiring": {"read": wiring, "terms": terms},
         "budgets": {f"{budget:g}": entry for budget, entry in (frontier or {}).items()},
-        "model_check": check,
         "predictions": predictions, "passes": log,
     }
 
@@ -218,14 +233,6 @@ def table(record):
         lines.append(f"{name:<9}{result['iout_ua']:>7.2f}{result['eff_pct']:>7.1f}{result['psw_uw']:>7.2f}{result['pdrv_uw']:>7.2f}"
                      f"{result['pdrv_wiring_uw']:>7.2f}{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}"
                      f"{result['pleak_uw']:>7.3f}{gap_text:>7}{result['gate_high_v']:>7.3f}{stop:>7}   {tenth}")
-    check = record.get("model_check")
-    if check:
-        error = check["error_pct"]
-        lines += ["", f"model against tran on {check['netlist']} at {check['corner']}: I_out {check['predicted_ua']:.3f} "
-                      f"predicted, {check['simulated_ua']:.3f} simulated, {error:+.1f}%",
-                  f"tenth cuts at {check['corner']} with that error: " + ", ".join(
-                      f"{switch} {value:.2f} uA (as simulated {value / (1 + error / 100):.2f})"
-                      for switch, value in record["predictions"][check["corner"]]["tenth_iout_ua"].items())]
     if record.get("budgets"):
         lines += ["", "best least-corner efficiency within each area budget:"]
         for budget, entry in record["budgets"].items():

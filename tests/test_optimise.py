@@ -118,7 +118,7 @@ def test_a_garbled_extraction_fails_rudder_size(tmp_path, capsys):
 
 
 def test_an_extraction_of_another_circuit_fails_rudder_size(tmp_path, capsys):
-    (tmp_path / "other.spice").write_text("* other\nR1 a b 10\nXM1 a g b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n")
+    (tmp_path / "other.spice").write_text("* other\nR1 a a__1 10\nXM1 a__1 g b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n")
     assert size_fails(tmp_path, tmp_path / "other.spice") == (2, True)
     assert "has no fingers of" in capsys.readouterr().err
 
@@ -138,15 +138,15 @@ def without_wiring(text):
     return "\n".join(kept) + "\n"
 
 
-def test_second_pass_on_an_extraction_without_wiring_keeps_the_first_pass(tmp_path):
+def test_second_pass_on_an_extraction_without_wiring_keeps_the_first_pass(tmp_path, monkeypatch):
+    # run from the project's root with make's arguments, so the record names the same fit and limit files
+    monkeypatch.chdir(ROOT)
     first = json.loads((ROOT / "build" / "size" / "first.json").read_text())
     if first.get("wiring", {}).get("read") is not None:
         raise AssertionError("build/size/first.json is not a first pass; run make size")
     text = (ROOT / "build" / "size" / "first.extracted.spice").read_text()
     (tmp_path / "bare.spice").write_text(without_wiring(text))
-    code = cli.main(["size", "--fits", str(ROOT / "build" / "fit"), "--limits", str(ROOT / "signoff" / "pump.limits.toml"),
-                     "--extracted", str(tmp_path / "bare.spice"), "--first", str(ROOT / "build" / "size" / "first.json"),
-                     "--schematic", str(ROOT / "build" / "size" / "first.spice"), "--out", str(tmp_path / "second.json")])
+    code = cli.main(["size", "--extracted", str(tmp_path / "bare.spice"), "--out", str(tmp_path / "second.json")])
     assert code == 0
     second = json.loads((tmp_path / "second.json").read_text())
     # the second pass names the extraction it read; all the rest must stand as the first pass wrote it
@@ -168,3 +168,34 @@ def test_gate_level_takes_the_heavier_lifted_gate_in_either_order(order):
     c_bs, c_x = 200e-15 + 2e-15, 4.5e-15 + 20e-15
     assert found == pytest.approx(0.4 + 1.2 * c_bs / (c_bs + c_x))
     assert found < loss.gate_high(corner, 10.0, 4.0)
+
+
+def checked(monkeypatch, predicted, simulated):
+    from rudder import record as recording, spec as specification
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: f"iout_ua = {simulated}\n")
+    sizing = {"predictions": {"ss_cold": {"iout_ua": predicted, "tenth_iout_ua": {"S6": 5.0, "S9": 9.0}}}}
+    bias = specification.corner("ss_cold", ROOT / "signoff" / "pump.limits.toml")
+    return recording.model_check(sizing, bias, ROOT / "build" / "netlist" / "tree_pump.spice", ROOT / "build" / "unused")
+
+
+def test_model_check_against_hand_calculation(monkeypatch):
+    # 11 uA predicted where tran gives 10: +10%, and each tenth cut scaled by 10/11
+    found = checked(monkeypatch, 11.0, 10.0)
+    assert found["error_pct"] == pytest.approx(10.0)
+    assert found["tenth_as_simulated_ua"] == {"S6": pytest.approx(50 / 11), "S9": pytest.approx(90 / 11)}
+    assert checked(monkeypatch, 10.0, 11.0)["error_pct"] == pytest.approx(-100 / 11)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(0.0, 10.0), (10.0, 0.0), (10.0, -1.0)])
+def test_model_check_without_a_current_fails(monkeypatch, predicted, simulated):
+    with pytest.raises(loss.SizingError, match="no error there"):
+        checked(monkeypatch, predicted, simulated)
+
+
+@pytest.mark.parametrize("light, dark", [(30.0, 45.0), (45.0, 30.0)])
+def test_stopped_constraint_takes_the_larger_of_light_and_dark(monkeypatch, light, dark):
+    from rudder import record as recording
+    corner = hand_corner()
+    monkeypatch.setattr(recording, "stopped_loss",
+                        lambda design, corner, held, vph=None: {"leak_na": dark if vph == 0.0 else light})
+    assert recording.stopped(corner)(loss.Design(FEASIBLE, 24, 10.0), corner) == pytest.approx(45e-9)
