@@ -159,14 +159,14 @@ def boost_plate_energy(corner, side):
     return corner.boost["scale"] * corner.vdd ** 2 * boost_plate(corner, side)
 
 
-def gate_high(corner, side, mid, wiring=None):
+def gate_high(corner, side, mid, wiring=None, gate=None):
     """V_ph plus V_o shared between C_bs and the gate; an extraction's wiring adds to the gate's side and, where
-    it joins the gate to its own plate, to C_bs, at the less favourable of the two lifted gates."""
+    it joins the gate to its own plate, to C_bs, for the named lifted gate or else the less favourable of both."""
     c_bs = energy.mim_capacitance(corner.energy, side, side)
     c_x = corner.boost["k"] * mid + corner.boost["c0"]
     if wiring:
-        c_bs += min(wiring["lifted_plate_f"].values())
-        c_x += max(wiring["lifted_f"].values())
+        c_bs += wiring["lifted_plate_f"][gate] if gate else min(wiring["lifted_plate_f"].values())
+        c_x += wiring["lifted_f"][gate] if gate else max(wiring["lifted_f"].values())
     return corner.vph + corner.vdd * c_bs / (c_bs + c_x)
 
 
@@ -217,11 +217,15 @@ def driver_energy(design, corner, discrete=True):
 
 
 # leakage and bottom plates
-def leakage(design, corner, swing, high):
-    """Power that each switch leaks while it is off, for half a period; the refresh switches at the least width."""
+def leakage(design, corner, swing, highs):
+    """Power that each switch leaks while it is off, for half a period; the refresh switches at the least width.
+
+    highs: the high level of each lifted gate, which its refresh switch holds off.
+    """
     leaks = {}
     for name, switch in EVERY.items():
         width = design.switch_width(name) if name in SWITCHES else MIN_WIDTH
+        high = highs.get(switch.drain, min(highs.values()))
         vgs, vds, vsb = off_levels(name, corner.vph, corner.vdd, swing, high)
         current = fit.leakage(corner.device(switch.device), width, vgs, max(vds, 0.0), vsb)
         leaks[name] = 0.5 * current * max(vds, 0.0)
@@ -244,14 +248,17 @@ def evaluate(design, corner, discrete=True, wiring=None):
     """
     p, o, f = corner.vph, corner.vdd, corner.fclk
     c_fly = design.units * corner.unit
-    high = gate_high(corner, design.side, design.switch_width("S2"), wiring)
+    # each lifted gate with its own switch's width, so a cut S6 sees its own, higher level
+    highs = {switch.gate: gate_high(corner, design.side, design.switch_width(name), wiring, switch.gate)
+             for name, switch in BOOTSTRAPPED.items()}
+    high = min(highs.values())
     drive = (STAGES + 1) * p - o
     r_ssl = slow_resistance(c_fly, f)
     # levels at the slow-switching ripple, as the thesis's Table 5.1 takes them before charge sharing
     swing = max(drive, 0.0) / STAGES
     r_on, r_wire = {}, {}
     for name, switch in SWITCHES.items():
-        gate, level, vsb = on_levels(switch.group, p, o, swing, high)
+        gate, level, vsb = on_levels(switch.group, p, o, swing, highs.get(switch.gate, high))
         r_on[name] = resistance(corner.device(switch.device), design.switch_width(name), gate, level, vsb)
         r_wire[name] = wiring["path_ohm"][name] if wiring else 0.0
     r_fsl = fast_resistance(r_on[name] + r_wire[name] for name in SWITCHES)
@@ -267,7 +274,7 @@ def evaluate(design, corner, discrete=True, wiring=None):
     extracted_nodes = bool(wiring) and sum(wiring["nodes_f"].values()) > 0
     p_wiring = f * o * o * wiring["driven_f"] if extracted_nets else f * plates
     p_drv = p_device + p_wiring
-    leaks = leakage(design, corner, swing, high)
+    leaks = leakage(design, corner, swing, highs)
     p_leak = sum(leaks.values())
     p_plate = node_power(wiring["nodes_f"], p, o, swing, f) if extracted_nodes else plate_power(design, corner, swing)
 

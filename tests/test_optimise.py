@@ -199,3 +199,16 @@ def test_stopped_constraint_takes_the_larger_of_light_and_dark(monkeypatch, ligh
     monkeypatch.setattr(recording, "stopped_loss",
                         lambda design, corner, held, vph=None: {"leak_na": dark if vph == 0.0 else light})
     assert recording.stopped(corner)(loss.Design(FEASIBLE, 24, 10.0), corner) == pytest.approx(45e-9)
+
+
+def test_a_cut_lifted_switch_sees_its_own_gate_level():
+    # a tenth of S6 loads its C_bs less, so its gate rises higher than S2's and its R_on follows that level
+    corner = hand_corner()
+    design = loss.Design(FEASIBLE, 24, 10.0).cut("S6")
+    result = loss.evaluate(design, corner)
+    d = (4 * 0.4 - 1.2) / 3
+    own = loss.gate_high(corner, 10.0, 0.42)
+    hand = loss.resistance(corner.device("nfet_01v8_lvt"), 0.42, own, 2 * 0.4 - d, 2 * 0.4 - 1.5 * d)
+    assert own > loss.gate_high(corner, 10.0, 4.0)
+    assert result["r_on_kohm"]["S6"] == pytest.approx(hand / 1e3)
+    assert result["gate_high_v"] == pytest.approx(loss.gate_high(corner, 10.0, 4.0))
