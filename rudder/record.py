@@ -9,7 +9,6 @@ from .loss import (MIN_WIDTH, STAGES, UNIT, Corner, Design, SizingError, chain_s
                    stopped_loss)
 from .optimise import BOOST_CHAIN, area_of, fingers, gap, tenth_cuts, widest_miss
 from .topology import BACK_END, BOOTSTRAPPED, LIFTED, REFRESH, SWITCHES
-from .wiring import terms as wiring_terms
 
 # currents with the clock stopped that the energy file must hold
 HELD_KEYS = ("stage_high_a", "stage_low_a", "nol_clk_low_a", "nol_clk_high_a")

@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 import pytest
 
 from rudder import circuits, cli, energy, fit, spec, spice
-from rudder.kit import KitError, ParameterError, diffusion
+from rudder.kit import ParameterError, diffusion
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
