@@ -44,24 +44,36 @@ Settling
 
 The tran bench starts from the end of phase A as the loss model sees it, not from rest. ``rudder settle`` runs the tran deck's pump, sources and start state for 20 periods on the extracted netlist, measures the average current of V_o, V_ph and VDRV in every period apart, and gives each period's departure from the mean of the last five, and the same for the average over a chosen window. ``tests/test_settle.py`` checks the departures and the window against hand sums, the first settled period with a late excursion in either order, the deck's measures, and a missing measure or netlist, which fail.
 
-From ``rudder settle`` on the rc netlist that the clean-clone CI run of commit 813389b extracted (2026-12-23, outside CI), departure of each period's I_out from the reference, in %, periods counted from 0. The layout and the tran deck of commit ef2f938 are those of 813389b, so the study was not run again:
+From ``rudder settle --window 7 1`` on the rc extraction of the layout of commit 485df93, extracted by signoff extract (2026-12-23, outside CI), departure of each period's I_out from the reference, in %, periods counted from 0:
 
-========= ====== ====== ====== ====== ====== ====== ====== ============ ============
-corner    3      4      5      6      7      8      9      bench window bench window
-                                                           now (7)      before (5-9)
-========= ====== ====== ====== ====== ====== ====== ====== ============ ============
-tt        +2.232 +0.662 +0.191 +0.066 +0.028 +0.017 +0.014 +0.028       +0.063
-tt_cold   +2.209 +0.660 +0.209 +0.078 +0.040 +0.029 +0.025 +0.040       +0.076
-tt_hot    +2.312 +0.714 +0.236 +0.092 +0.049 +0.036 +0.032 +0.049       +0.089
-ss_cold   +4.985 +1.476 +0.472 +0.154 +0.052 +0.019 +0.009 +0.052       +0.141
-ss_hot    +2.737 +0.900 +0.308 +0.116 +0.054 +0.034 +0.027 +0.054       +0.108
-ff_cold   +1.950 +0.507 +0.137 +0.041 +0.017 +0.011 +0.009 +0.017       +0.043
-ff_hot    +2.012 +0.532 +0.145 +0.044 +0.017 +0.010 +0.008 +0.017       +0.045
-========= ====== ====== ====== ====== ====== ====== ====== ============ ============
+========= ====== ====== ====== ====== ====== ====== ====== ============
+corner    3      4      5      6      7      8      9      bench window
+                                                           (7)
+========= ====== ====== ====== ====== ====== ====== ====== ============
+tt        +1.986 +0.569 +0.169 +0.053 +0.020 +0.011 +0.008 +0.020
+ss_cold   +1.812 +0.399 +0.097 +0.032 +0.018 +0.016 +0.015 +0.018
+ff_hot    +2.014 +0.540 +0.152 +0.051 +0.024 +0.017 +0.015 +0.024
+========= ====== ====== ====== ====== ====== ====== ====== ============
 
-The V_ph and VDRV currents lie within 0.1% from period 5 on at every corner and I_out from period 6 or 7, so I_out sets the window. In period 10 every run shows a step of up to 0.08% in all three currents at once, which then holds in every later period; the pump's own settling does not explain a step shared by all three rails, it is most likely the simulator's time grid, and it bounds how closely any window can be judged. The bench averages over period 7 alone, 1.4 to 1.6 us: at most 0.054% over the reference, less than the 0.14% of the five periods 5 to 9 of its 2 us run before, in 80% of the time. At twice F_clk (stretch bench, fclk 10 MHz, 32 periods) periods 14 and 15 lie within 0.06% at tt, ss −20 °C and ff 85 °C, and at V_ph 0.3 V (the iout_low_vph row) period 7 within 0.04% at tt and ff 85 °C.
+The reference currents and the bench window's departure for each rail, from the same runs. V_ph and VDRV supply the pump, so their currents are negative:
 
-One point is set against a second simulation: at tt the study's period 7 gave 10.528 uA and the tran bench of the CI run, whose window is that period, 10.524 uA (0.03% apart; at ss, −20 °C 8.1220 against 8.1212 uA).
+========= ========== ========== ========== ======== ======== ========
+corner    reference  reference  reference  window   window   window
+          I_out (uA) V_ph (uA)  VDRV (uA)  I_out    V_ph     VDRV
+                                           (%)      (%)      (%)
+========= ========== ========== ========== ======== ======== ========
+tt        18.871     −78.709    −2.377     +0.020   −0.004   −0.008
+ss_cold   12.230     −52.065    −2.312     +0.018   −0.006   −0.015
+ff_hot    17.565     −74.634    −2.494     +0.024   −0.012   −0.015
+========= ========== ========== ========== ======== ======== ========
+
+The VDRV current lies within 0.1% from period 1 on, the V_ph current from period 4 or 5 and I_out from period 5 or 6, so I_out sets the window. The bench averages over period 7 alone, 1.4 to 1.6 us, which lies at most 0.024% from the reference in any of the three currents. The flying capacitors are 1.8 times those of the layout of commit 813389b, yet the pump settles about as fast as that one did, whose period 7 lay 0.028, 0.052 and 0.017% over the reference at these corners. From period 3 to period 6 each period takes I_out's departure down by a factor of 3.0 to 4.5.
+
+In period 10 every run shows a step of 0.02 to 0.04% in all three currents at once, which then holds in every later period. The pump's own settling does not explain a step shared by all three rails. It is most likely the simulator's time grid, and it bounds how closely any window can be judged.
+
+At twice F_clk (stretch bench, fclk 10 MHz, 32 periods) periods 14 and 15 lie within 0.056% of the reference in all three currents at tt, ss −20 °C and ff 85 °C. From period 17 on, the currents of those runs jump together between two levels, 0.20% apart in I_out and VDRV at tt and 0.07% at the other two corners, so at that clock the reference itself holds only to about 0.2%. At V_ph 0.3 V (the iout_low_vph row) period 7 lies within 0.027% in all three currents at tt and ff 85 °C, where the pump gives −0.452 and −0.480 uA.
+
+One point is set against a second simulation. At tt the study's period 7 gave 18.875 uA and the tran deck run alone on the same netlist (Plate edge, as extracted), whose window is that period, 18.871 uA, 0.019% apart. At ss, −20 °C the two gave 12.232 and 12.227 uA, 0.037% apart. Both differences are the size of the step in period 10, and the tran deck's figures lie 0.002% and 0.019% from the study's reference.
 
 Results
 -------
@@ -127,39 +139,38 @@ In the same way, ``signoff sim signoff/pump.toml tran --corner tt --samples 0`` 
 Plate edge
 ----------
 
-Magic extracts about 0.26 pF between the top and bottom plate of each flying capacitor, at the edges of its 21 units. The kit's MIM model already holds an edge term of the same size: the fitted density of 2.009 fF/um² applies to a plate grown by 0.15 um (Device fit and driver energy), which gives 21 × 2.009 × (20.15² − 20²) fF = 0.25 pF per capacitor. The sign-off's figures therefore count the edge twice and the flying capacitors come out about 1.5% larger than the model alone. ``rudder fringe`` stands in for the model alone. It runs the tran bench on the extracted netlist as it stands and again with every capacitor between the two plate nets of C1, C2 and C3 taken out, on the corner's models through ``rudder.spice.run``. ``tests/test_fringe.py`` checks the stripping with the nodes in either order and the pieces of an rc net, and refuses a pair with no capacitor, a garbled value, a missing netlist and a run without a measure.
+Magic extracts about 0.46 pF between the top and bottom plate of each flying capacitor, at the edges of its 38 units. The kit's MIM model already holds an edge term of the same size: the fitted density of 2.003 fF/um² at tt applies to a plate grown by 0.15 um (Device fit and driver energy), which gives 38 × 2.003 × (20.15² − 20²) fF = 0.46 pF per capacitor. The sign-off's figures therefore count the edge twice and the flying capacitors come out about 1.5% larger than the model alone. ``rudder fringe`` stands in for the model alone. It runs the tran bench on the extracted netlist as it stands and again with every capacitor between the two plate nets of C1, C2 and C3 taken out, on the corner's models through ``rudder.spice.run``. ``tests/test_fringe.py`` checks the stripping with the nodes in either order and the pieces of an rc net, and refuses a pair with no capacitor, a garbled value, a missing netlist and a run without a measure.
 
-On the extraction of the CI run of commit ef2f938, outside CI on 2026-12-23:
+On the rc extraction of the layout of commit 485df93, extracted by signoff extract, outside CI on 2026-12-23:
 
 ========= ============= ================ ========== ========== ========== =========
 corner    netlist       taken out (fF)   I_out (uA) P_in (uW)  P_drv (uW) eff (%)
 ========= ============= ================ ========== ========== ========== =========
-ss_cold   as extracted                   8.1212     13.722     2.5945     52.115
-ss_cold   stand-in      257.7, 258.1,    8.0335     13.582     2.5944     51.876
-                        263.0
-tt        as extracted                   10.5245    17.589     2.6405     56.791
-tt        stand-in      257.7, 258.1,    10.3953    17.382     2.6405     56.574
-                        263.0
+ss_cold   as extracted                   12.2272    20.822     2.7739     57.145
+ss_cold   stand-in      460.8, 461.6,    12.1406    20.684     2.7738     57.023
+                        462.6
+tt        as extracted                   18.8714    31.480     2.8519     62.877
+tt        stand-in      460.8, 461.6,    18.6525    31.131     2.8518     62.739
+                        462.6
 ========= ============= ================ ========== ========== ========== =========
 
-The sign-off's figure is the one as extracted, which signoff's tran bench gave to the same digits (8.1212 uA at ss, −20 °C and 10.5245 uA at tt), a second simulation of the same point. The stand-in gives 1.1% less current at ss, −20 °C, 8.03 uA, still over the 8 uA row with 0.03 uA to spare. The bootstrap capacitors carry about 5.6 fF each between their plates in the extraction, which the stand-in leaves in.
+The sign-off's figure is the one as extracted, the tran bench on the netlist that signoff simulates. The stand-in gives 0.71% less current at ss, −20 °C, 12.14 uA, over the 8 uA row with 4.14 uA to spare, and 1.2% less at tt. The driver power does not move. The bootstrap capacitors carry about 3.8 fF each between their plates in the extraction, which the stand-in leaves in.
 
 Crossings
 ---------
 
-Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the rc netlist that signoff extracted in the CI run of commit 813389b, the tran deck of that commit and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-23. The capacitance-only runs of commit bde2e9c (2026-12-22) stand beside them.
+Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the rc extraction of the layout of commit 485df93, extracted by signoff extract, the tran deck of that commit and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-23.
 
-========================================== ========== ========= ========== ========== ===========
-case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)  iout, c
-                                                                                      (uA)
-========================================== ========== ========= ========== ========== ===========
-ss, −20 °C, res and cap high               9.39       55.1      15.73      2.60       9.90
-ss, 85 °C, res and cap high                10.14      55.9      16.96      2.69       10.61
-ff, 85 °C, res and cap low, V_o 1.14 V     11.05      53.6      18.56      2.66       11.22
-ff, −20 °C, res and cap high               12.29      59.4      20.41      2.62       12.51
-========================================== ========== ========= ========== ========== ===========
+========================================== ========== ========= ========== ==========
+case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)
+========================================== ========== ========= ========== ==========
+ss, −20 °C, res and cap high               15.74      61.0      26.42      2.79
+ss, 85 °C, res and cap high                18.09      62.3      30.20      2.90
+ff, 85 °C, res and cap low, V_o 1.14 V     19.93      59.8      33.56      2.67
+ff, −20 °C, res and cap high               22.21      64.7      36.82      2.84
+========================================== ========== ========= ========== ==========
 
-The layout and the tran deck of commit ef2f938 are those of 813389b, so these runs were not made again. Every case meets the current and efficiency rows, so no row was added. The extracted resistors do not follow the passive corner; only the kit's resistor and capacitor models do. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+Every case meets the current and efficiency rows, the least with 7.74 uA and 19.8 points to spare, so no row was added. At ss, −20 °C the high passive corner gives 29% more current than the specification's low capacitor corner on the same netlist (12.23 uA, Plate edge). Only the kit's resistor and capacitor models follow the passive corner, not the extracted resistors. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
 
 Cost
 ----
