@@ -80,15 +80,15 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
    * - T2
      - With the clock held low at ff, 85 °C the extracted pump draws about 203 nA from VDRV and under 1 nA from V_o, twice the 100 nA lockout budget, while the stretch bench counted V_o alone.
      - medium
-     - The stretch bench counts V_o and VDRV together in both clock states. The sizing holds the stopped-clock store loss to at most 50 nA in the pump at every corner, and the lockout budget is split 50 nA for the pump and 50 nA for the oscillator and comparator, measured at V_ph = 0 and at the lower trip.
-     - ``leak_na`` of the stretch bench is the larger clock state of both rails together (``test_leak_is_the_larger_clock_state_of_both_rails_together`` in ``tests/test_benches.py``). The driver pfets are 0.18 um long (Device fit and driver energy), and the extracted pump pays at most 18.6 nA at ff, 85 °C, and 19.4 nA at V_ph = 0 (Benches, Stopped clock). ``rudder.loss.stopped_loss`` predicts the figure (Sizing, Store loss with the clock stopped), and the sizing constraint that takes it is not built yet (issue 12, Sizing that holds after layout, part 2). The runs at the trip wait for the lockout.
+     - The stretch bench counts V_o and VDRV together in both clock states. The driver pfets are 0.18 um long, which cuts their off current twelvefold at ff, 85 °C. The sizing holds the stopped-clock store loss to at most 50 nA at every corner, at V_ph as at the corner and at V_ph = 0, as a constraint.
+     - ``rudder.loss.stopped_loss`` and ``record.stopped``, with ``test_stopped_loss_just_under_and_just_over_the_limit`` and ``test_stopped_constraint_takes_the_larger_of_light_and_dark`` in ``tests/test_optimise.py`` and the held-chain cases in ``tests/test_pump.py`` and ``tests/test_characterisation.py``. The leak row gave 18.99 nA at most (ff, 85 °C) in the sign-off of commit 485df93 (Sizing, Result). The lockout's own runs at the lower trip wait for the lockout.
    * - T3
      - Once the second sizing pass writes the extracted wiring into the record, the model bench would add the netlist's wiring again, 4.02 against 2.64 uW at tt.
      - high
-     - The record keeps device and wiring terms apart and names the extraction that it read. The bench replaces the wiring terms with those of the netlist under test and never adds to them.
-     - In part now: the model bench counts the capacitance on the nets that the schematic's driver transistors charge once, and takes the bootstrap bottom plates, which the tool already charges, out of the prediction (``test_driven_nets_are_the_ones_that_driver_transistors_charge``, ``test_wiring_counts_only_capacitors_on_driven_nets`` and ``test_plate_power_against_hand_calculation`` in ``tests/test_benches.py``). The record's wiring terms and the test that counts them once are not built yet (issue 12, part 3).
+     - The record keeps device and wiring terms apart and names the extraction that it read. The bench puts the wiring of the netlist under test in place of the record's and never beside it. The wiring is counted as the energy that VDRV gives each capacitor in the drivers' timing, lifted gates included.
+     - ``test_model_bench_counts_the_wiring_once``, ``test_model_bench_replaces_the_flying_nodes_of_the_record`` and ``test_wiring_energy_against_hand_calculation`` in ``tests/test_benches.py``. model_pdrv gave 4.9% at tt in the sign-off of commit 485df93.
    * - T4
      - The plan held two sizing objectives. The efficiency one fills any area budget, so the pre-layout area estimate decides the design, and wider switches let the back-end fault escape (S10's tenth at 8.2 uA at 1.5 times today's widths).
      - medium
-     - One objective, the greatest least-corner efficiency within an area budget given to the tool (60,000 um² by default), with the best efficiency printed at other budgets. The tenth-cut currents are printed with the model's error at ss, −20 °C, and a better design that lets the fault escape keeps the escape listed.
-     - Not built yet (issue 12, parts 2 and 5).
+     - One objective, the greatest least-corner efficiency within an area budget given to the tool (60,000 um² by default), with the best efficiency printed at 40,000, 60,000 and 80,000 um². ``rudder check`` prints the tenth-cut currents with the model's error at ss, −20 °C on the final layout. A better design that lets the fault escape keeps the escape listed.
+     - ``rudder size`` and ``rudder check`` (Sizing, Choice of widths and Two passes), ``test_area_budget_a_square_micron_either_side`` and the other constraint cases in ``tests/test_optimise.py``. In the sign-off of commit 485df93 the backend_switch_tenth entry, rebuilt through both passes, was caught at 4.36 uA at ss, −20 °C.

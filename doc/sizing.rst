@@ -47,9 +47,9 @@ Store loss with the clock stopped
 
 The V_o current is bounded from the off-state tables of the fit. V_o reaches the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 alone leads on from there, with its gate and source held at V_ph by S11 and S1, so the bound is S2 at V_gs = 0 with V_o − V_ph across it. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions to the substrate. The bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice S2 at V_gs = 0 with V_o across it and no body bias, since S2's drain current there includes one such junction. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for its 6.765 um, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it.
 
-======== ============================== ============================== =========
-corner   held low (nA)                  held high (nA)                 larger
-         VDRV       V_o bound           VDRV       V_o bound           (nA)
+======== ========== =================== ========== =================== =========
+corner   low: VDRV  low: V_o bound      high: VDRV high: V_o bound     larger
+         (nA)       (nA)                (nA)       (nA)                (nA)
 ======== ========== =================== ========== =================== =========
 tt       0.109      0.008               0.106      0.038               0.145
 tt_hot   3.167      0.039               2.941      0.447               3.388
@@ -98,40 +98,28 @@ The second pass also runs the tran bench on the first pass's extraction at ss, �
 Result
 ------
 
-From ``make size`` in the clean-clone CI run of commit ef2f938 on 2026-12-23 (CI step times): 21 units per flying capacitor (17.1 pF at nominal, 15.1 pF at cap low), C_bs 13 by 13 um, and the widths below. They are 0.53 of the balance widths at ss, −20 °C, because the predicted gap at ff, 85 °C needs it. The sizing settled in its third pass.
+The figures below come from ``make`` and a whole ``signoff run signoff/pump.toml`` in the working tree at commit 485df93 on 2026-12-23 (eight cores), which ended with SIGNOFF PASS. They are not yet from a clean-clone CI run. That run, and the two-core CI times, are still to be written here and in CI step times.
 
-======== =============== ======== ======== ======= ========
-switch   device          W (um)   fingers  chain   input
-======== =============== ======== ======== ======= ========
-S1, S5   nfet_01v8_lvt   5.125    5        1, 3    B, A
-S3, S7   nfet_01v8_lvt   2.11     2        1       BN, AN
-S4, S8   nfet_01v8_lvt   6.42     6        1, 3    A, B
-S2, S6   nfet_01v8_lvt   5.025    5        boost
-S9       nfet_01v8_lvt   2.11     2        1       AN
-S10      pfet_01v8       6.03     3        1, 3    BN
-S11, S12 nfet_01v8_lvt   0.42     1        1       BN, AN
-======== =============== ======== ======== ======= ========
+``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 9 by 9 um and a bounding box of 127.6 by 461.4 um, 58,889 um² (drawn and estimated alike). The best least-corner efficiency was 56.29% within 60,000 um² and 56.92% within 80,000 um², and no design met every constraint within 40,000 um², where the current at ss, −20 °C with the local fit of S1 needs more capacitance than fits. The widths are S1 and S5 11.165 um, S3, S7 and S9 3.54 um, S4 and S8 13.51 um, S2 and S6 15.45 um, S10 11.43 um, and S11 and S12 0.42 um.
 
-The predictions, with the sign-off's tran figures on the extracted netlist of the same run beside them (Benches, Results). Powers are in uW.
+The second pass's predictions, with the sign-off's tran and wsweep figures on the extracted netlist beside them:
 
-========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
-corner    I_out   tran    eff    tran   P_sw  P_drv eq.   eq.   gap   V_gh   I_out with a tenth of
-          (uA)    (uA)    (%)    (%)                5.12  7.9   (pts) (V)    S6 / S9 / S10 (uA)
-========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
-tt        10.50   10.52   64.8   56.8   4.78  1.33  0.90  2.40  0.50  1.580  9.12 / 9.91 / 8.02
-tt_cold   10.55   10.43   65.2   56.9   4.80  1.27  0.88  2.35  0.43  1.581  9.28 / 10.04 / 7.79
-tt_hot    10.40   10.49   63.8   56.0   4.74  1.45  0.92  2.47  0.61  1.580  8.89 / 9.70 / 8.15
-ss_cold   8.82    8.12    63.5   52.1   4.11  1.25  0.85  2.39  0.14  1.579  7.30 / 8.31 / 6.30
-ss_hot    8.82    8.67    62.8   52.7   4.11  1.35  0.89  2.44  0.40  1.578  7.15 / 8.13 / 6.81
-ff_cold   9.72    9.80    64.0   55.6   4.47  1.33  0.91  1.87  1.65  1.577  9.14 / 9.47 / 8.03
-ff_hot    9.63    9.73    61.2   52.7   4.43  1.64  0.95  2.01  2.38  1.576  8.88 / 9.26 / 8.21
-========= ======= ======= ====== ====== ===== ===== ===== ===== ===== ====== ==========================
+========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
+corner    I_out   tran    eff    tran   P_drv  wire   gap   gap   V_gh   stop   I_out with a tenth of
+          (uA)    (uA)    (%)    (%)    (uW)   (uW)   (pts) bench (V)    (nA)   S6 / S9 / S10 (uA)
+========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
+tt        17.84   18.87   62.3   62.9   2.90   1.22   -0.58 -0.42 1.436  0.2    15.94 / 15.66 / 13.72
+tt_cold   17.54   18.51   62.3   62.8   2.83   1.22   -0.68 -0.51 1.438  0.1    15.68 / 15.65 / 13.04
+tt_hot    17.89   18.89   61.7   62.4   2.97   1.22   -0.40 -0.23 1.434  4.5    15.91 / 15.36 / 14.09
+ss_cold   11.50   12.23   56.3   57.1   2.79   1.22   -0.79 -0.77 1.422  0.1    9.84 / 10.18 / 8.58
+ss_hot    14.29   15.10   59.1   59.8   2.92   1.22   -0.97 -0.76 1.418  1.1    11.99 / 12.05 / 11.14
+ff_cold   16.96   17.71   61.7   62.2   2.87   1.22   0.14  0.72  1.415  0.1    16.10 / 15.84 / 13.95
+ff_hot    16.92   17.56   59.8   60.6   3.04   1.22   1.77  1.55  1.410  24.9   15.93 / 15.38 / 14.37
+========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
 
-The model's current is within 1.8% of the extracted pump's at every corner but ss, −20 °C, where the extracted pump gives 8.12 uA against 8.82 uA predicted (8% under). The efficiency is 7.8 to 11.4 points under the prediction. At tt the extracted pump's driver power is 2.64 uW against 1.33 uW predicted, 0.92 uW of it on the wiring of the driven nets (Benches, Model agreement), which the schematic sizing does not see.
+The model reads the current 4 to 6% low and the efficiency 0.5 to 0.8 points low at every corner. ``rudder check`` gave −6.0% at ss, −20 °C (11.50 against 12.23 uA), which puts every tenth cut of this design over the row there (S10's at 9.12 uA), so on this design itself the cut would escape. The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 5.85 um in the second pass, and a tenth of that gave 4.36 uA at ss, −20 °C, so the entry is caught.
 
-The least current after extraction is 8.12 uA at ss, −20 °C in the sign-off. The stand-in without the flying capacitors' plate-to-plate edge capacitance, which the kit's MIM model already holds (Benches, Plate edge), gives 8.03 uA there on the same extraction. Both meet the 8 uA row, with 0.12 and 0.03 uA to spare, and the lower one is the figure that a change of sizing must keep above the row.
-
-The predicted tenth cut of S10 falls under 8 uA at ss, −20 °C (6.30 uA) and at three other corners, so the back-end fault takes S10. A tenth of S9 stays above 8 uA at every corner in the model. On the extracted pump the S10 fault gives 4.90 uA at ss, −20 °C (Benches, Results).
+Against the design targets of this sizing: I_out at least 8.8 uA (12.23 uA least), efficiency at least 62% at tt (62.88%) and 56% at every corner (57.14% least), least of the 40 mismatch samples at least 60% (62.79%), P_drv error at most 10% (4.9%) and stopped-clock loss at most 50 nA (18.99 nA) are met. The sweep gap of at most 1 point is missed, with 1.55 points at ff, 85 °C. Three attempts: with the gap held to 2.5 points the design above (1.77 predicted, 1.55 measured); held to 1.0 and 1.25 points no candidate of the search met every constraint within 60,000 um²; held to 1.5 points the tool found a design at 55.1% least-corner efficiency with 1.41 points predicted (not laid out). The reason is R4's: at ff, 85 °C a narrow uniform pump meets the 8 uA row on 38 units with little driver power, while one sizing must also give 8.8 uA at ss, −20 °C.
 
 Tran bench
 ----------
