@@ -87,7 +87,7 @@ def size(args):
         read = wiring.read(args.extracted, args.schematic, load(args.first), corners[0])
     held = record.stopped(corners[0])
     design, terms, frontier, log = optimise.size(corners, aims, held, read, corners[0], BUDGETS)
-    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier, held)
+    sizing = record.record(design, corners, names[0], args.limits, args.fits, log, aims, terms, read, frontier)
     fitting.write_json(Path(args.out), sizing)
     print(record.table(sizing))
     return 0

@@ -319,18 +319,19 @@ def held_store_bound(design, corner, clock, vph):
     """Upper bound of the current out of V_o with the clock held, from the off switches' leakage table.
 
     V_o reaches the pump only through S10. Held low (phase B) S10 is on and puts V_o on C3 top, which S2
-    alone joins to the rest of the pump: C3 passes no direct current, and S1 and S11 hold S2's source and
-    gate at V_ph. Held high (phase A) S10 is off, and its current can leave C3 top and C1 top, which S2
-    joins, only through S1, whose gate is at 0 and source at VPH, and through S2's two junctions to the
-    substrate, each no more than S2 draws with V_o across it. The table's edge values and the gate at
-    its source err high.
+    joins to the rest of the pump, and S2's drain junction to the substrate: C3 passes no direct current,
+    and S1 and S11 hold S2's source and gate at V_ph. Held high (phase A) S10 is off, and its current can
+    leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at 0 and source at VPH, and
+    through S2's two junctions to the substrate. Each junction draws no more than S2 with V_o across it
+    from a grounded source. The table's edge values and the gate at its source err high.
     """
     o = corner.vdd
     nfet = corner.device(SWITCHES["S2"].device)
+    junction = fit.leakage(nfet, design.switch_width("S2"), 0.0, o, 0.0)
     if clock == "low":
-        return fit.leakage(nfet, design.switch_width("S2"), 0.0, o - vph, vph)
+        return fit.leakage(nfet, design.switch_width("S2"), 0.0, o - vph, vph) + junction
     return (fit.leakage(corner.device(SWITCHES["S1"].device), design.switch_width("S1"), 0.0, o - vph, vph)
-            + 2 * fit.leakage(nfet, design.switch_width("S2"), 0.0, o, 0.0))
+            + 2 * junction)
 
 
 def stopped_loss(design, corner, chains, vph=None):

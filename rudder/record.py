@@ -63,12 +63,17 @@ def chains(design, reference):
     return found
 
 
+def stopped_states(design, corner, reference):
+    """The stopped-clock store loss with V_ph as at the corner and at V_ph = 0 in the dark."""
+    held = chains(design, reference)
+    return {"light": stopped_loss(design, corner, held), "dark": stopped_loss(design, corner, held, 0.0)}
+
+
 def stopped(reference):
-    """The store's loss in A with the clock held, the larger of V_ph as at the corner and V_ph = 0 in the dark,
-    as a function of design and corner for the sizing's constraint."""
+    """The store's loss in A with the clock held, the larger of light and dark, as a function of design and
+    corner for the sizing's constraint."""
     def loss_a(design, corner):
-        held = chains(design, reference)
-        return 1e-9 * max(stopped_loss(design, corner, held, vph)["leak_na"] for vph in (corner.vph, 0.0))
+        return 1e-9 * max(state["leak_na"] for state in stopped_states(design, corner, reference).values())
     return loss_a
 
 
@@ -152,12 +157,11 @@ def check_table(check, row):
     return "\n".join(lines)
 
 
-def record(design, corners, reference, limits, folder, log, aims, terms=None, wiring=None, frontier=None,
-           stopped=None):
+def record(design, corners, reference, limits, folder, log, aims, terms=None, wiring=None, frontier=None):
     """The sizing record that the netlist and layout are written from.
 
     terms: the wiring terms of this design (rudder.wiring), wiring: the extraction they were scaled from, both
-    None on the schematic; stopped(design, corner) gives the stopped-clock store loss in A.
+    None on the schematic.
     """
     tt = next(corner for corner in corners if corner.name == reference)
     switches = {}
@@ -179,10 +183,8 @@ def record(design, corners, reference, limits, folder, log, aims, terms=None, wi
         result = evaluate(design, corner, wiring=terms)
         result["gap_pts"] = gap(design, corner, aims["floor_ua"], terms)
         result["tenth_iout_ua"] = tenth_cuts(design, corner, terms)
-        if stopped is not None:
-            result["stopped_na"] = stopped(design, corner) * 1e9
-            held = chains(design, tt)
-            result["stopped"] = {"light": stopped_loss(design, corner, held), "dark": stopped_loss(design, corner, held, 0.0)}
+        result["stopped"] = stopped_states(design, corner, tt)
+        result["stopped_na"] = max(state["leak_na"] for state in result["stopped"].values())
         result.update(thesis_figures(design, corner, result))
         result["start"] = start_state(corner, result)
         predictions[corner.name] = result
@@ -227,7 +229,7 @@ def table(record):
               f"{'(V)':>7}{'(nA)':>7}"]
     for name, result in record["predictions"].items():
         gap_text = "none" if result["gap_pts"] is None else f"{result['gap_pts']:.2f}"
-        stop = f"{result['stopped_na']:.1f}" if "stopped_na" in result else "-"
+        stop = f"{result['stopped_na']:.1f}"
         tenth = " ".join(f"{result['tenth_iout_ua'][switch]:.2f}" for switch in BACK_END)
         lines.append(f"{name:<9}{result['iout_ua']:>7.2f}{result['eff_pct']:>7.1f}{result['psw_uw']:>7.2f}{result['pdrv_uw']:>7.2f}"
                      f"{result['pdrv_wiring_uw']:>7.2f}{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}"

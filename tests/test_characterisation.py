@@ -155,7 +155,7 @@ def stopped_pump(tmp_path_factory):
     return sizing, spice.measures(log, [f"{clock}_{rail}" for clock in ("low", "high") for rail in ("vo", "vdrv")])
 
 
-@pytest.mark.xfail(strict=True, reason="with the clock held low the V_o bound through S2 reads 0.527 nA where the sized pump draws 0.549 nA")
+@pytest.mark.xfail(strict=True, reason="held high the V_o bound through S1 and S2's junctions reads 6.1 nA on the wide sizing, over a quarter of VDRV's 17.0 nA")
 def test_stopped_loss_against_a_second_run(stopped_pump):
     from rudder import loss, record
     sizing, simulated = stopped_pump

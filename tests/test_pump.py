@@ -237,8 +237,8 @@ def test_stopped_loss_against_hand_calculation():
     # and its x3 high (3); g2's x1 is high (1) and its x3 low (30); with the generator's 5, VDRV pays
     # 10 + 13 + 31 + 5 = 59 nA. Held high the lone stages are low, 10 nA each, S1 gives 1 + 30 and g2
     # 10 + 3, and the generator 7: 151 nA.
-    # V_o: S2 alone with 0.8 V across it held low, 4 um at 2 nA/um; held high S1 as much, and S2's two
-    # junctions at 3 nA/um each: 8 and 32 nA.
+    # V_o: S2 with 0.8 V across it held low, 4 um at 2 nA/um, and its drain junction at 3 nA/um; held high
+    # S1 as much as S2's channel, and S2's two junctions: 8 + 12 = 20 and 8 + 24 = 32 nA.
     design = loss.Design(FEASIBLE, 20, 10.0)
     found = loss.stopped_loss(design, stopped_corner(5.0, 7.0), HAND_CHAINS)
     low, high = found["held"]["low"], found["held"]["high"]
@@ -246,24 +246,24 @@ def test_stopped_loss_against_hand_calculation():
                                 for name in ("S1", "S3", "S4", "S5", "S7", "S8", "S9", "S10")}
     assert low["boost_na"] == {"S11": pytest.approx(1.0), "S12": pytest.approx(1.0), "g2": pytest.approx(31.0),
                                "g6": pytest.approx(1.0)}
-    assert (low["vdrv_na"], low["vo_na"], low["store_na"]) == (pytest.approx(59.0), pytest.approx(8.0), pytest.approx(67.0))
+    assert (low["vdrv_na"], low["vo_na"], low["store_na"]) == (pytest.approx(59.0), pytest.approx(20.0), pytest.approx(79.0))
     assert (high["vdrv_na"], high["vo_na"], high["store_na"]) == (pytest.approx(151.0), pytest.approx(32.0), pytest.approx(183.0))
     assert (found["clock"], found["leak_na"]) == ("high", pytest.approx(183.0))
 
 
 @pytest.mark.parametrize("nol, clock", [((5.0, 7.0), "high"), ((200.0, 7.0), "low")])
 def test_stopped_loss_takes_the_larger_clock_state_in_either_order(nol, clock):
-    # with the generator at 200 nA held low that state reaches 262 nA against 183 held high
+    # with the generator at 200 nA held low that state reaches 274 nA against 183 held high
     found = loss.stopped_loss(loss.Design(FEASIBLE, 20, 10.0), stopped_corner(*nol), HAND_CHAINS)
     assert found["clock"] == clock
     assert found["leak_na"] == pytest.approx(max(state["store_na"] for state in found["held"].values()))
-    assert found["leak_na"] == pytest.approx({"high": 183.0, "low": 262.0}[clock])
+    assert found["leak_na"] == pytest.approx({"high": 183.0, "low": 274.0}[clock])
 
 
 def test_stopped_loss_in_the_lockout_puts_v_o_across_s2():
-    # V_ph 0: S2 held low has 1.2 V across it and no body bias, 4 um at 3 nA/um
+    # V_ph 0: S2's channel held low has 1.2 V across it and no body bias, 4 um at 3 nA/um, beside its drain junction
     found = loss.stopped_loss(loss.Design(FEASIBLE, 20, 10.0), stopped_corner(5.0, 7.0), HAND_CHAINS, vph=0.0)
-    assert found["held"]["low"]["vo_na"] == pytest.approx(12.0)
+    assert found["held"]["low"]["vo_na"] == pytest.approx(12.0 + 12.0)
 
 
 @pytest.mark.parametrize("change, complaint", [
