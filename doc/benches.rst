@@ -23,7 +23,13 @@ The derivation finds each switch's fingers by their gate net and each chain's st
 Model agreement
 ---------------
 
-``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The driven nets are taken from the schematic ``build/netlist/tree_pump.spice``: every net that a transistor inside a driver subcircuit (the taper stages, the non-overlap generator and its NOR gates) charges, other than the pump's ports. These are the phase nets A, B, AN and BN with the generator's inner nets (``xnol_a0`` and so on, as the extraction names them), the chain nets and switch gates, and the bootstrap plates bs2 and bs6 with their x1 stages. The bootstrapped gates g2 and g6, the flying capacitors' plates and any net that the schematic does not name (an unlabelled ``a_…#`` net or VSUBS) never count. The predicted driver power gets V_o²·F_clk times the capacitance that the netlist places on the driven nets. The kit's MIM model has no bottom plate, so the tool's bootstrap branch charges it itself (Sizing, Loss model). On an extracted netlist the plate stands among the capacitors of bs2 and bs6 (3.05 fF each at tt), so that term of the prediction, F_clk·V_o²·C_plate times the branch's fitted scale for each of the two branches, is taken out before the netlist's capacitance is added. The switch loss is compared as the input less the output power of the simulation against the predicted switch, bottom-plate and leakage loss. Each error is the absolute difference in % of the simulated figure.
+``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The record holds the device terms of the driver power (``pdrv_device_uw``) apart from its wiring terms, and the bench puts the wiring of the netlist under test in place of the record's, never beside it. The switch loss is compared as the input less the output power of the simulation against the predicted switch and leakage loss, with the record's flying-node loss replaced in the same way. Each error is the absolute difference in % of the simulated figure.
+
+The driven nets are taken from the schematic ``build/netlist/tree_pump.spice``: every net that a transistor inside a driver subcircuit (the taper stages, the non-overlap generator and its NOR gates) charges, other than the pump's ports. The bootstrapped gates g2 and g6 are lifted nets. Each moves with its plate from V_ph to the predicted gate high level, and the charge that it takes comes from VDRV through C_bs. The flying capacitors' plates, the rails and any net that the schematic does not name (an unlabelled ``a_…#`` net or VSUBS) count as still.
+
+The driver power's wiring term is F_clk times the energy that VDRV gives the netlist's capacitors in one cycle (``rudder.wiring.energy``). The schematic's driver transistors are stepped through one clock cycle as switches, one step a stage, which puts the edges of all driven nets in order. At each step a plate whose net a driver holds high takes its change of charge from VDRV. Every rise of a driven net thus costs C·V_o², and so does every fall of one net of a pair while the other is held high. A capacitor to a still net costs C·V_o² a cycle, one between A and B, which never overlap, 2·C·V_o², one between the output and the input of a stage such as A and AN 3·C·V_o², and one between AN and BN, which overlap at both ends, 4·C·V_o².
+
+The count was checked against ngspice on the rc extraction of commit f91534a at tt, in study runs outside CI with each part of the drivers on its own VDRV source. The tran deck drew 2.641 uW from VDRV on the extraction and 1.233 uW on the schematic, 1.41 uW apart, and the count gave 1.41 uW, where counting each capacitor once at V_o² gave 0.92 uW. Removing the coupling capacitors alone, removing those to still nets alone, or putting each coupling capacitor on both of its nets to VSS moved the simulated power as the count does, within 0.03 uW. Shorting every wire resistor moved it by 1%, and no run showed crowbar current that grows with the load. The count gave the same 1.41 uW at ss, −20 °C and ff, 85 °C, where ngspice gave 1.40 uW at both.
 
 Stretch rows
 ------------
@@ -78,41 +84,36 @@ One point is set against a second simulation. At tt the study's period 7 gave 18
 Results
 -------
 
-signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
+signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit 04129d9 on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
 
 ========= ======= ====== ========= ============== ======= ==========
 corner    iout    eff    gap       iout at 0.3 V  ratio   leak
           (uA)    (%)    (pts)     (uA)           10 MHz  (nA)
 ========= ======= ====== ========= ============== ======= ==========
-tt        10.52   56.8   1.08      −0.277         1.46    1.44
-tt_cold   10.43   56.9   0.90      −0.273         1.42    0.085
-tt_hot    10.49   56.0   1.24      −0.281         1.46    41.6
-ss_cold   8.12    52.1   0.18      −0.272         1.23    0.066
-ss_hot    8.67    52.7   1.06      −0.279         1.33    8.11
-ff_cold   9.80    55.6   1.41      −0.273         1.72    0.467
-ff_hot    9.73    52.7   2.05      −0.285         1.71    203.0
+tt        18.87   62.9   −0.42     −0.452         1.42    0.129
+tt_cold   18.51   62.8   −0.51     −0.442         1.35    0.077
+tt_hot    18.89   62.4   −0.23     −0.462         1.44    3.28
+ss_cold   12.23   57.1   −0.77     −0.324         1.07    0.077
+ss_hot    15.10   59.8   −0.76     −0.438         1.27    0.726
+ff_cold   17.71   62.2   0.72      −0.450         1.67    0.088
+ff_hot    17.56   60.6   1.55      −0.480         1.69    18.99
 ========= ======= ====== ========= ============== ======= ==========
 
-The current row holds with 0.12 uA, 1.5%, to spare at ss, −20 °C, and every other corner has at least 8.4%. Over the 40 mismatch samples at tt the least efficiency was 56.65% (sample 29). The model bench gave errors of 0.24% on the current, 3.4% on the switch loss and 16.4% on the driver power at tt, against 20% allowed. The driver power was predicted at 2.207 uW against 2.641 uW simulated. The prediction holds 1.333 uW of devices and bootstrap plates, less the plates' 0.042 uW, plus 0.916 uW for the 127.2 fF that the extraction places on the driven nets. Before the plates were taken out of the prediction, the same run's bench would have given 2.249 uW and an error of 14.8%.
+The current row holds with 4.23 uA to spare at ss, −20 °C. Over the 40 mismatch samples at tt the least efficiency was 62.79% (sample 3). The model bench gave errors of 5.4% on the current, 5.2% on the switch loss and 4.9% on the driver power at tt, against 20% allowed. The bounding box is 58,889 um². Of the stretch rows, leak now holds at every corner (18.99 nA at ff, 85 °C against 200 nA), iout_10m misses 1.6 at five corners (1.07 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects. Sizing, Result sets the tool's predictions beside these figures.
 
-Of the stretch rows, leak misses at ff, 85 °C. With the clock held low the store pays 203.0 nA there, 0.17 nA from V_o and 202.8 nA from VDRV (184.7 nA held high), against 200 nA. The next highest corner is tt, 85 °C with 41.6 nA. The VDRV current is the drivers' off-state leakage, which the bench did not count while it read V_o alone (0.17 nA at most), and the row stood in ``signoff/pending`` as ``miss:stretch/leak`` until the driver pfets went to 0.18 um (Stopped clock). iout_10m misses 1.6 at five corners (1.23 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects.
-
-The layout of ef2f938 is the layout of commit 813389b shape for shape, and its tran, wsweep, iout_10m and iout_low_vph figures and every fault figure are those of the run of 813389b. Only leak and model_pdrv moved, with their benches. Against the capacitance-only extraction of commit bde2e9c (2026-12-22, 2 us window) the current fell by 2.5% at tt and 4.0% at ss, −20 °C, and the efficiency by 0.5 and 1.2 points. The layout of commit da30821 extracted with resistance and nothing else changed gave 7.91 uA at ss, −20 °C (Design review, U1). The power terminals, the wide node channel and the met4 straps won 0.21 uA of it back.
-
-Every fault of ``signoff/pump.toml`` was caught in the run of ef2f938:
+Every fault of ``signoff/pump.toml`` was caught in the same run:
 
 ======================== ============ =====================================================================
 entry                    fails        caught by
 ======================== ============ =====================================================================
-backend_switch_tenth     spec:iout    S10 at 0.603 um: 4.90 uA at ss, −20 °C, under 8 uA at all corners
+backend_switch_tenth     spec:iout    rebuilt through both sizing passes, S10 at 0.585 um: 4.36 uA at
+                                      ss, −20 °C, under 8 uA at two corners
 open_flying_cap_lvs      lvs          C1's bottom plate stands as a net of its own, and c1b's switches
                                       match no schematic net
-open_flying_cap_iout     spec:iout    −1.26 uA at ss, −20 °C, under 8 uA at all corners
+open_flying_cap_iout     spec:iout    0.25 to 0.49 uA, under 8 uA at all corners
 narrow_metal_space       drc          m1.2 of the KLayout deck and met1.2 of Magic, 0.13 um between VDRV
                                       and VSS
 ======================== ============ =====================================================================
-
-On the schematic, before the layout existed, the same benches gave 8.79 uA at least, 64.3% and a gap of 2.82 points (commit 196a6c9).
 
 Stopped clock
 -------------

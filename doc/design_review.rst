@@ -81,14 +81,14 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - With the clock held low at ff, 85 °C the extracted pump draws about 203 nA from VDRV and under 1 nA from V_o, twice the 100 nA lockout budget, while the stretch bench counted V_o alone.
      - medium
      - The stretch bench counts V_o and VDRV together in both clock states. The driver pfets are 0.18 um long, which cuts their off current twelvefold at ff, 85 °C. The sizing holds the stopped-clock store loss to at most 50 nA at every corner, at V_ph as at the corner and at V_ph = 0, as a constraint.
-     - ``rudder.loss.stopped_loss`` and ``record.stopped``, with ``test_stopped_loss_just_under_and_just_over_the_limit`` and ``test_stopped_constraint_takes_the_larger_of_light_and_dark`` in ``tests/test_optimise.py`` and the held-chain cases in ``tests/test_pump.py`` and ``tests/test_characterisation.py``. The leak row gave 18.99 nA at most (ff, 85 °C) in the sign-off of commit 485df93 (Sizing, Result). The lockout's own runs at the lower trip wait for the lockout.
+     - ``rudder.loss.stopped_loss`` and ``record.stopped``, with ``test_stopped_loss_just_under_and_just_over_the_limit`` and ``test_stopped_constraint_takes_the_larger_of_light_and_dark`` in ``tests/test_optimise.py`` and the held-chain cases in ``tests/test_pump.py`` and ``tests/test_characterisation.py``. The leak row gave 18.99 nA at most (ff, 85 °C) in the clean-clone CI run of commit 04129d9 (Sizing, Result). The lockout's own runs at the lower trip wait for the lockout.
    * - T3
      - Once the second sizing pass writes the extracted wiring into the record, the model bench would add the netlist's wiring again, 4.02 against 2.64 uW at tt.
      - high
      - The record keeps device and wiring terms apart and names the extraction that it read. The bench puts the wiring of the netlist under test in place of the record's and never beside it. The wiring is counted as the energy that VDRV gives each capacitor in the drivers' timing, lifted gates included.
-     - ``test_model_bench_counts_the_wiring_once``, ``test_model_bench_replaces_the_flying_nodes_of_the_record`` and ``test_wiring_energy_against_hand_calculation`` in ``tests/test_benches.py``. model_pdrv gave 4.9% at tt in the sign-off of commit 485df93.
+     - ``test_model_bench_counts_the_wiring_once``, ``test_model_bench_replaces_the_flying_nodes_of_the_record`` and ``test_wiring_energy_against_hand_calculation`` in ``tests/test_benches.py``. model_pdrv gave 4.9% at tt in the clean-clone CI run of commit 04129d9.
    * - T4
      - The plan held two sizing objectives. The efficiency one fills any area budget, so the pre-layout area estimate decides the design, and wider switches let the back-end fault escape (S10's tenth at 8.2 uA at 1.5 times today's widths).
      - medium
      - One objective, the greatest least-corner efficiency within an area budget given to the tool (60,000 um² by default), with the best efficiency printed at 40,000, 60,000 and 80,000 um². ``rudder check`` prints the tenth-cut currents with the model's error at ss, −20 °C on the final layout. A better design that lets the fault escape keeps the escape listed.
-     - ``rudder size`` and ``rudder check`` (Sizing, Choice of widths and Two passes), ``test_area_budget_a_square_micron_either_side`` and the other constraint cases in ``tests/test_optimise.py``. In the sign-off of commit 485df93 the backend_switch_tenth entry, rebuilt through both passes, was caught at 4.36 uA at ss, −20 °C.
+     - ``rudder size`` and ``rudder check`` (Sizing, Choice of widths and Two passes), ``test_area_budget_a_square_micron_either_side`` and the other constraint cases in ``tests/test_optimise.py``. In the clean-clone CI run of commit 04129d9 the backend_switch_tenth entry, rebuilt through both passes, was caught at 4.36 uA at ss, −20 °C.

@@ -109,30 +109,30 @@ Ports VPH, VO and VSS (node channel), CLK (logic channel) and VDRV (chain row's 
 
 The bootstrap capacitors first stood at the end of the capacitor row, with g2, g6, bs2 and bs6 on 150 um tracks of the node channel. Extraction then put 31 fF on g2 and 13 fF between bs2 and g6. In tran runs at ss, −20 °C on the extracted netlist (2026-12-22, outside signoff) the peak of g2 fell from 1.68 V on the schematic to 1.47 V and the current from 8.8 to 4.7 uA. With the capacitors over their own columns each gate carries about 10 fF, and the same run gave 8.5 uA.
 
-The two tables below come from ``rudder layout-report`` in the clean-clone CI run of commit ef2f938 on 2026-12-23, on all eight cores. It reads that run's GDS and the rc netlist that its signoff extracted, and an rc piece of a net counts as the net.
+The two tables below come from ``rudder layout-report`` in the clean-clone CI run of commit 04129d9 on 2026-12-23, on all eight cores, for the sizing of that run (38 units a flying capacitor, Sizing, Result). It reads that run's GDS and the rc netlist that its signoff extracted, and an rc piece of a net counts as the net.
 
 =================================== ====================================
 part                                size
 =================================== ====================================
-bounding box (the area row)         190.625 x 209.800 um = 39,993 um²
-capm of the 65 capacitor units      25,538 um²
-box that holds every transistor     85.410 x 12.310 um = 1,051 um²
+bounding box (the area row)         127.625 x 461.420 um = 58,889 um²
+capm of the 116 capacitor units     45,762 um²
+box that holds every transistor     72.990 x 24.210 um = 1,767 um²
 =================================== ====================================
 
-The capacitor row sets the width. The switch and logic rows take 85 um of it, and the channels and the bootstrap row the rest of the height under the capacitors. The power terminals and the wide node channel made the block 5.76 um taller than at commit bde2e9c.
+The capacitor row sets the width. Each flying capacitor stands two units wide and 19 high, the most columns that still leave the array at least as tall as wide, so the block is tall and narrow. The sizing's area estimate gave the same bounding box to the nm.
 
 ================= ============ ============================================================
 net               wiring (fF)  of which
 ================= ============ ============================================================
-VSS               575.8        bottom plates and tracks to the substrate
-c1b, c2b, c3b     402 to 414   about 260 to the top plate (Magic's count over capm, see above)
+VSS               932.4        bottom plates and tracks to the substrate
+c1b, c2b, c3b     715 to 720   the coupling to the top plate (Magic's count over capm, see above)
                                and the rest to the substrate
-c1t, c2t, c3t     286 to 302   the same coupling to the bottom plate
-VDRV              45.6
-VPH               21.7
-AN, BN, A, B      10.9 to 15.6 the logic channel
-bs2, bs6          14.8, 14.6
-g2, g6            13.7, 14.0   on the gate channel, over the node channel
+c1t, c2t, c3t     508 to 512   the same coupling to the bottom plate
+VDRV              69.5
+VPH               29.8
+AN, BN, A, B      8.9 to 14.6  the logic channel
+bs2, bs6          11.1, 10.7
+g2, g6            14.8, 15.5   on the gate channel, over the node channel
 ================= ============ ============================================================
 
 Resistance
@@ -140,7 +140,7 @@ Resistance
 
 signoff extracts ``tree_pump`` with resistance (``parasitics = "rc"``), so every wire, li1 run and contact reaches the benches. ``rudder resistance`` reads the extracted netlist and solves each net's resistor network with the net's label held at 0 V: for every switch terminal it gives the resistance from the label to the largest single finger and to all fingers at once (shorted together, as the switch's path sees them), and for every capacitor net the resistance to all its plates at once. A transistor belongs to a switch by its gate net from the sizing record. ``tests/test_resistance.py`` checks the solver against a hand-solved three-resistor network (500/6, 150 and, shorted, 75 Ω) and refuses a garbled line, a resistor between two nets and a terminal that no resistor joins to its label.
 
-The table sets the pump of commit da30821 (its sizing record, the template with one mcon a column and the node channel over the bootstrap row) beside this one. "Before" is a copy of da30821 with ``parasitics = "rc"`` and nothing else changed, extracted by ``signoff run --only drc,lvs,pex`` on 2026-12-23 and solved by ``rudder resistance`` of commit 813389b. The "after" columns for one finger and for all fingers are ``rudder resistance`` on the rc extraction of the clean-clone CI run of commit ef2f938 (2026-12-23, eight cores). "Cell" is the same switch cell built alone by ``rudder.layout.pump.switch_cell`` (without the bars drawn on) and extracted alone by ``signoff extract`` with a scratch configuration outside the repository. The "after" cell figures date from commit 813389b and stand unchanged, because every switch cell of ef2f938 is shape-for-shape equal to that of 813389b, as is the whole layout. The wiring columns are the figure for all fingers less the cell's, which is what the wiring from the label adds. All figures are in Ω.
+The table below is of the layout of commit ef2f938 and was not made again for the sizing of 04129d9, whose second pass reads the terminal resistance of its own first layout (Sizing, Two passes). It sets the pump of commit da30821 (its sizing record, the template with one mcon a column and the node channel over the bootstrap row) beside this one. "Before" is a copy of da30821 with ``parasitics = "rc"`` and nothing else changed, extracted by ``signoff run --only drc,lvs,pex`` on 2026-12-23 and solved by ``rudder resistance`` of commit 813389b. The "after" columns for one finger and for all fingers are ``rudder resistance`` on the rc extraction of the clean-clone CI run of commit ef2f938 (2026-12-23, eight cores). "Cell" is the same switch cell built alone by ``rudder.layout.pump.switch_cell`` (without the bars drawn on) and extracted alone by ``signoff extract`` with a scratch configuration outside the repository. The "after" cell figures date from commit 813389b and stand unchanged, because every switch cell of ef2f938 is shape-for-shape equal to that of 813389b, as is the whole layout. The wiring columns are the figure for all fingers less the cell's, which is what the wiring from the label adds. All figures are in Ω.
 
 ======== ====== ========== ========== ====== ======== ========== ========== ====== ========
 switch   net    before:    before:    before before:  after:     after:     after  after:

@@ -98,7 +98,7 @@ The second pass also runs the tran bench on the first pass's extraction at ss, �
 Result
 ------
 
-The figures below come from ``make`` and a whole ``signoff run signoff/pump.toml`` in the working tree at commit 485df93 on 2026-12-23 (eight cores), which ended with SIGNOFF PASS. They are not yet from a clean-clone CI run. That run, and the two-core CI times, are still to be written here and in CI step times.
+The figures below come from the clean-clone CI run of commit 04129d9 on 2026-12-23 (eight cores, empty HOME, CI step times), whose last line was SIGNOFF PASS: the sizing record and ``rudder check`` of its ``make``, and the sign-off's figures on the extracted netlist.
 
 ``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 9 by 9 um and a bounding box of 127.6 by 461.4 um, 58,889 um² (drawn and estimated alike). The best least-corner efficiency was 56.29% within 60,000 um² and 56.92% within 80,000 um², and no design met every constraint within 40,000 um², where the current at ss, −20 °C with the local fit of S1 needs more capacitance than fits. The widths are S1 and S5 11.165 um, S3, S7 and S9 3.54 um, S4 and S8 13.51 um, S2 and S6 15.45 um, S10 11.43 um, and S11 and S12 0.42 um.
 
@@ -117,7 +117,7 @@ ff_cold   16.96   17.71   61.7   62.2   2.87   1.22   0.14  0.72  1.415  0.1    
 ff_hot    16.92   17.56   59.8   60.6   3.04   1.22   1.77  1.55  1.410  24.9   15.93 / 15.38 / 14.37
 ========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
 
-The model reads the current 4 to 6% low and the efficiency 0.5 to 0.8 points low at every corner. ``rudder check`` gave −6.0% at ss, −20 °C (11.50 against 12.23 uA), which puts every tenth cut of this design over the row there (S10's at 9.12 uA), so on this design itself the cut would escape. The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 5.85 um in the second pass, and a tenth of that gave 4.36 uA at ss, −20 °C, so the entry is caught.
+The model reads the current 4 to 6% low and the efficiency 0.5 to 0.8 points low at every corner. ``rudder check`` gave −6.0% at ss, −20 °C (11.50 against 12.23 uA, the sign-off's tran to the digit), which puts every tenth cut of this design over the row there (S10's at 9.12 uA), so on this design itself the cut would escape. The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 5.85 um in the second pass, and a tenth of that gave 4.36 uA at ss, −20 °C, so the entry is caught.
 
 Against the design targets of this sizing: I_out at least 8.8 uA (12.23 uA least), efficiency at least 62% at tt (62.88%) and 56% at every corner (57.14% least), least of the 40 mismatch samples at least 60% (62.79%), P_drv error at most 10% (4.9%) and stopped-clock loss at most 50 nA (18.99 nA) are met. The sweep gap of at most 1 point is missed, with 1.55 points at ff, 85 °C. Three attempts: with the gap held to 2.5 points the design above (1.77 predicted, 1.55 measured); held to 1.0 and 1.25 points no candidate of the search met every constraint within 60,000 um²; held to 1.5 points the tool found a design at 55.1% least-corner efficiency with 1.41 points predicted (not laid out). The reason is R4's: at ff, 85 °C a narrow uniform pump meets the 8 uA row on 38 units with little driver power, while one sizing must also give 8.8 uA at ss, −20 °C.
 
