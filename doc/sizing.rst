@@ -45,19 +45,23 @@ Store loss with the clock stopped
 
 ``rudder.loss.stopped_loss`` predicts the current that the store pays with CLK held low and held high, from VDRV and from V_o, and gives the larger state. ``rudder.record.chains`` gives the chains of a design as the record builds them and ``rudder.record.chains_of`` reads them from a record. Held low, B and AN are high; held high, A and BN are. Each stage inverts its input, so the first stage holds the opposite level to the chain's input and the second the same. A stage whose output is high leaks through its nfet and one whose output is low through its pfet, each at the held current per unit of stage of the fit (Device fit and driver energy). VDRV pays the switches' chains, the bootstrap branches (the chains on the C_bs plates and those of S11 and S12) and the non-overlap generator in that clock state.
 
-The V_o current is bounded from the off-state tables of the fit. V_o reaches the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 alone leads on from there, with its gate and source held at V_ph by S11 and S1, so the bound is S2 at V_gs = 0 with V_o − V_ph across it. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions to the substrate. The bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice S2 at V_gs = 0 with V_o across it and no body bias, since S2's drain current there includes one such junction. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for its 6.765 um, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it.
+The V_o current is bounded from the off-state tables of the fit. V_o reaches the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 leads on from there, with its gate and source held at V_ph by S11 and S1, beside S2's drain junction to the substrate. The bound is S2 at V_gs = 0 with V_o − V_ph across it plus S2 at V_gs = 0 with V_o across it and no body bias, whose drain current holds one such junction. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions, so the bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice the junction term. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for a 6.765 um S10, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it. The sizing takes the larger of V_ph as at the corner and V_ph = 0 as its constraint.
+
+The driver stages keep nfet_01v8_lvt. With the clock held low at ff, 85 °C a minimum stage leaks 9.1 nA through a 0.15 um pfet_01v8 with its output low and 0.065 nA through the nfet with its output high, so the pfets were lengthened to 0.18 um (0.77 nA a stage, three quarters of the drive), while nfet_01v8 in every stage would have saved 1.3 nA of 203 nA for a quarter less nfet drive.
+
+The record of the clean-clone CI run of commit 04129d9 predicts, at V_ph = 0.4 V:
 
 ======== ========== =================== ========== =================== =========
 corner   low: VDRV  low: V_o bound      high: VDRV high: V_o bound     larger
          (nA)       (nA)                (nA)       (nA)                (nA)
 ======== ========== =================== ========== =================== =========
-tt       0.109      0.008               0.106      0.038               0.145
-tt_hot   3.167      0.039               2.941      0.447               3.388
-ss_hot   0.686      0.016               0.638      0.126               0.764
-ff_hot   18.436     0.189               17.033     2.258               19.291
+tt       0.109      0.063               0.106      0.100               0.206
+tt_hot   3.167      0.676               2.941      1.212               4.153
+ss_hot   0.686      0.196               0.638      0.337               0.975
+ff_hot   18.436     3.399               17.033     6.124               23.158
 ======== ========== =================== ========== =================== =========
 
-These are the predictions at V_ph = 0.4 V for the sizing with 0.18 um driver pfets. At V_ph = 0 the largest is 20.16 nA at ff, 85 °C. The cold corners lie under 0.1 nA, where ngspice's least conductance sets the figure. The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``.
+At V_ph = 0 the largest is 24.85 nA at ff, 85 °C. The cold corners lie under 0.1 nA, where ngspice's least conductance sets the figure. The stretch bench measured 18.99 nA there (Benches, Results). The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``. On this sizing the V_o bound held high, 6.1 nA, is more than a quarter of VDRV's 17.0 nA, which that case does not allow, and the case stands as a listed miss: the bound errs high and keeps the 50 nA constraint safe, but it is loose.
 
 Choice of widths, capacitance and C_bs
 --------------------------------------
