@@ -1,27 +1,31 @@
 CI step times
 =============
 
-``.ci/run`` prints the time of each of its steps, and ``signoff run`` the time of each check. The figures below come from runs of ``.ci/run`` on a clean clone with an empty HOME on this project's machine (8 cores). The run of commit ef2f938 (2026-12-23) used all eight cores. The run of commit 813389b (2026-12-23) ran under ``taskset -c 0,1``, the two cores that CI has, while the settling study and the crossing runs used cores 2 to 7, and the run of commit bde2e9c (2026-12-22) ran on two cores and extracted capacitance only. The venv was built from PyPI with no pip cache. Every run ended with SIGNOFF PASS, the first two with ``parasitics = "rc"`` on ``tree_pump``. The layout and the benches that take the time are the same in ef2f938 and 813389b, so the two-core figures of 813389b still stand for CI on two cores.
+``.ci/run`` prints the time of each of its steps, and ``signoff run`` the time of each check. The figures below come from runs of ``.ci/run`` on a clean clone with an empty HOME on this project's machine (8 cores), all of commit 04129d9 (2026-12-23) but the last column. One run used all eight cores, the other ran under ``taskset -c 0,1``, the two cores that CI has, while nothing else ran on them. The run of commit 813389b (2026-12-23, two cores) is kept beside them for the step that grew. The venv was built from PyPI with no pip cache. Every run ended with SIGNOFF PASS with ``parasitics = "rc"`` on ``tree_pump``.
 
 =========================== ========= ========= ========= ==============================================
 step                        8 cores,  2 cores,  2 cores,  contents
-                            ef2f938   813389b   bde2e9c
+                            04129d9   04129d9   813389b
                             (s)       (s)       (s)
 =========================== ========= ========= ========= ==============================================
-install                     19        20        24        apt check (nothing missing), venv, pinned packages
+install                     18        18        20        apt check (nothing missing), venv, pinned packages
 build                       3         3         3         four leaf-cell layouts (``make layout``)
-fit                         38        117       131       extraction of ``rp_cfly_2x2``, 14 fit runs and
-                                                          7 energy runs (``make fit``)
-size and netlist            1         2         2         ``make size netlist``
-pump layout                 5         4         6         ``make pump``: the GDS and its picture
-pytest                      33        31        38        209, 196 and 171 cases, and 7 listed misses
-signoff pump                387       1306      1100      the whole ``signoff run signoff/pump.toml``
-\  drc, lvs, pex            7         10        11        four leaf cells and ``tree_pump``
-\  spec                     308       1169      1021      on the extracted netlist: tran (54 runs),
+fit                         95        338       117       extraction of ``rp_cfly_2x2``, 14 fit runs and
+                                                          7 energy runs at a 20 ps step (``make fit``)
+size and netlist            122       119       2         both sizing passes, the first pass's netlist,
+                                                          layout and extraction (``make size netlist``)
+pump layout                 34        33        4         ``make pump``: the GDS, its picture, and
+                                                          ``rudder check`` (extraction and one tran)
+pytest                      94        89        31        313 cases and 1 listed miss (196 and 7 at
+                                                          813389b), one of them a whole second pass
+signoff pump                686       1947      1306      the whole ``signoff run signoff/pump.toml``
+\  drc, lvs, pex            7         10        10        four leaf cells and ``tree_pump``
+\  spec                     425       1615      1169      on the extracted netlist: tran (54 runs),
                                                           stretch (7), wsweep (7 benches of 8 runs),
                                                           model (1)
-\  faults                   78        136       79        four entries, each rebuilt and checked
-total                       486       1483      1304      wall time of ``.ci/run``
+\  faults                   260       332       136       four entries; backend_switch_tenth rebuilds
+                                                          through both sizing passes
+total                       1052      2547      1483      sum of the steps
 =========================== ========= ========= ========= ==============================================
 
-At commit 813389b the whole CI took 24.7 minutes on two cores, against the 60 that CI allows, and the pump's signoff 21.8 of them. The rc netlist holds 2,480 resistors. What brought it back near the capacitance-only time: the KLU solver in every ngspice run (``[spice] options = "klu"``), which took an rc tran run from 79 to 19 s; the tran window cut from 2 to 1.6 us on the settling study; and each wsweep pump in its own run, 135 s for the eight at tt against 437 s in one matrix (Benches, Settling and Cost). The faults took longer because two entries rebuild and simulate the rc pump. The oscillator is not built, and its configuration will add to the total: 35 minutes are left for it.
+On two cores the whole CI took 42.5 minutes, against the 60 that CI allows, and the pump's signoff 32.5 of them, over the 25 that the plan's budget gives the pump's sign-off and faults. The spec check grew with the flying capacitors (38 units a capacitor against 21), which make each tran run of the rc netlist longer. The fit doubled on two cores with the 20 ps step of the energy deck. The sizing's two passes take about a minute each and run on one core, so they cost the same on two cores as on eight. The oscillator is not built, and its configuration will add to the total: 17.5 minutes are left for it under the 60 that CI allows, and under the 45 that the oscillator's own issue aims at only 2.5.
