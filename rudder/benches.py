@@ -4,15 +4,13 @@ from pathlib import Path
 
 from . import circuits, netlist, spec, spice
 from . import wiring as wiring_nets
-from .loss import chain_scales
-from .optimise import UNIFORM, fingers
+from .deck import tran_lines
+from .loss import chain_scales, fingers
+from .optimise import UNIFORM, best_gap
 from .record import chain_input, load_corners
 from .topology import SWITCHES
 
-ROOT = Path(__file__).resolve().parents[1]
-TRAN = ROOT / "benches" / "tran.sp"
 VARIANTS = ("sized",) + UNIFORM
-# a command bench keeps the spice init that signoff gives it and writes none of its own
 BENCH_MINUTES = 60
 
 
@@ -155,18 +153,6 @@ def variant_name(width):
     return "tree_pump" if width == "sized" else f"tree_pump_u{str(width).replace('.', 'p')}"
 
 
-def standalone(netlist_path, corner):
-    """The lines that stand for signoff's header when a study runs the tran deck on a netlist by itself."""
-    return [f".param vdd = {corner.vdd:g} vph = {corner.vph:g} fclk = {corner.fclk:g}", ".options klu",
-            f".include {Path(netlist_path).resolve()}"]
-
-
-def tran_lines():
-    """The tran deck's lines, without its title, comments and .end."""
-    return [line for line in read(TRAN, "tran bench").splitlines()[1:]
-            if line.strip() and not line.startswith("*") and line.strip().lower() != ".end"]
-
-
 def shared_lines():
     """The tran deck's clock, window and start-state parameters, once for every pump of a deck."""
     return [line for line in tran_lines() if re.match(r"(?i)^(Vclk |\.param |\.tran )", line)]
@@ -190,22 +176,15 @@ def efficiency(iout_ua, pin_uw, pdrv_uw, vdd):
 
 
 def gap(results, floor):
-    """Best efficiency among the uniform pumps that meet the floor, less the sized pump's; None where none does.
-
-    results: {"sized" or a width: (I_out in uA, efficiency in %)}.
-    """
-    best = None
-    for variant, (iout, eff) in results.items():
-        if variant != "sized" and iout >= floor and (best is None or eff > best):
-            best = eff
-    return None if best is None else best - results["sized"][1]
+    """The sweep gap of {"sized" or a width: (I_out in uA, efficiency in %)}."""
+    return best_gap(results["sized"][1], [value for variant, value in results.items() if variant != "sized"], floor)
 
 
 def wsweep(told, record, corners_folder, limits):
-    """The sized pump and the uniform ones, each in its own ngspice run; returns {variant: (I_out, efficiency)} and the gap.
+    """The sized pump and the uniform ones; returns {variant: (I_out, efficiency)} and the gap.
 
-    Eight pumps of the rc extraction in one matrix took 437 s at tt against 24 s for one alone, since every pump
-    then steps at the others' edges, so each runs apart in its own folder, one after another.
+    Each pump runs alone in its own folder, because pumps that share a matrix step at each other's edges. The
+    runs keep the spice init that signoff gives the bench.
     """
     text = read(told["netlist"], "netlist")
     read(told["header"], "header")
@@ -249,7 +228,7 @@ def model(told, record, schematic):
     if told["corner"] not in record.get("predictions", {}):
         raise BenchError(f"the sizing record holds no prediction at {told['corner']}")
     prediction = record["predictions"][told["corner"]]
-    missing = [key for key in ("iout_ua", "psw_uw", "pplate_uw", "pleak_uw", "pdrv_device_uw", "pdrv_wiring_uw", "ripple_v")
+    missing = [key for key in ("iout_ua", "psw_uw", "pplate_uw", "pleak_uw", "pdrv_device_uw", "pdrv_wiring_uw", "swing_v")
                if key not in prediction]
     if missing:
         raise BenchError(f"the prediction at {told['corner']} lacks {', '.join(missing)}")
@@ -262,7 +241,7 @@ def model(told, record, schematic):
     except wiring_nets.WiringError as problem:
         raise BenchError(str(problem)) from None
     wire = sum(paid.values()) * told["fclk"] * 1e6
-    nodes = wiring_nets.node_power(pairs, told["vph"], told["vdd"], prediction["ripple_v"], told["fclk"]) * 1e6
+    nodes = wiring_nets.node_power(pairs, told["vph"], told["vdd"], prediction["swing_v"], told["fclk"]) * 1e6
     deck = "\n".join([f"* model bench of tree_pump at {told['corner']}", f".include {told['header']}",
                       f".include {told['netlist']}", *tran_lines(), ".end"]) + "\n"
     log = spice.batch(told["dir"], deck, BENCH_MINUTES, log_name="bench.log")

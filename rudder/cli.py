@@ -264,20 +264,20 @@ def main(argv=None):
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")
-    command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--extracted", default="build/extracted/tree_pump.spice")
     command.add_argument("--nets", type=int, default=40)
     command.add_argument("--schematic", default="build/netlist/tree_pump.spice", help="whose drivers name the driven nets")
     command.set_defaults(run=layout_report)
 
     command = sub.add_parser("resistance", help="resistance from each net's label to the switches' terminals, from an rc extraction")
     command.add_argument("--record", default="build/size/tree_pump.json")
-    command.add_argument("--extracted", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--extracted", default="build/extracted/tree_pump.spice")
     command.set_defaults(run=resistance)
 
     command = sub.add_parser("settle", help="each rail's current per clock period from the tran bench's start state, on the extracted pump")
     command.add_argument("--corner", action="append", required=True, help="a corner of the specification (repeat)")
     command.add_argument("--limits", default="signoff/pump.limits.toml")
-    command.add_argument("--netlist", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--netlist", default="build/extracted/tree_pump.spice")
     command.add_argument("--periods", type=int, default=20)
     command.add_argument("--last", type=int, default=5, help="periods whose mean is the reference")
     command.add_argument("--window", nargs=2, type=int, action="append", default=[], metavar=("FIRST", "COUNT"),
@@ -291,12 +291,12 @@ def main(argv=None):
     command = sub.add_parser("fringe", help="tran on the extracted pump without the plate-to-plate capacitors of the flying capacitors")
     command.add_argument("--corner", action="append", required=True, help="a corner of the specification (repeat)")
     command.add_argument("--limits", default="signoff/pump.limits.toml")
-    command.add_argument("--netlist", default="build/signoff/pump/netlists/tree_pump.spice")
+    command.add_argument("--netlist", default="build/extracted/tree_pump.spice")
     command.add_argument("--out", default="build/fringe")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.set_defaults(run=fringe)
 
-    command = sub.add_parser("report", help="the sizing's predictions beside tran on the schematic at the reference corner")
+    command = sub.add_parser("report", help="the sizing's predictions beside tran on the extracted layout at the reference corner")
     command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--config", default="signoff/pump.toml")
     command.set_defaults(run=report)

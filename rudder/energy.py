@@ -29,6 +29,13 @@ HELD = {"stage_high": (f"rp_inv_{HELD_SCALE}", "0"), "stage_low": (f"rp_inv_{HEL
         "nol_clk_low": ("rp_nol", "0"), "nol_clk_high": ("rp_nol", "vo")}
 
 
+# the kit's n-well to substrate diode, reverse biased by V_o over a large well so that the junction's
+# current stands far above ngspice's least conductance, which the run sets out of the way
+WELL_CARD = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+WELL_SIZE = 1e6
+WELL_GMIN = 1e-21
+
+
 class EnergyError(ValueError):
     pass
 
@@ -149,7 +156,23 @@ def characterise(corner, extracted, folder, kit="sky130A"):
         if not joules > 0:
             raise EnergyError(f"supply {name} at {corner.name} gave {joules:.3g} J a cycle, not a positive energy")
     mim = mim_density({side: -values[f"qmim_{side:g}"] / corner.vdd for side in MIM_SIDES})
-    return summarise(corner, plate, energy, values) | {"mim": mim}
+    return summarise(corner, plate, energy, values) | {"mim": mim, "well": well(corner, Path(folder) / "well", kit)}
+
+
+def well(corner, folder, kit="sky130A"):
+    """Reverse current of the kit's n-well diode at V_o, per um² of well and per um of its edge."""
+    size = f"{WELL_SIZE:g}"
+    body = "\n".join([f".options gmin={WELL_GMIN:g}",
+                      f"VWA wa 0 {corner.vdd:g}", f"XWA 0 wa {WELL_CARD} area={size} perim=1e-6",
+                      f"VWP wp 0 {corner.vdd:g}", f"XWP 0 wp {WELL_CARD} area=1e-6 perim={size}",
+                      ".control", "op", f"let well_area = -i(VWA)/{size}", f"let well_edge = -i(VWP)/{size}",
+                      "print well_area well_edge", ".endc"])
+    log = spice.run(folder, f"n-well diode at {corner.name}", corner, body, kit)
+    values = spice.measures(log, ["well_area", "well_edge"])
+    for name, current in values.items():
+        if not current > 0:
+            raise EnergyError(f"the n-well diode at {corner.name} gave {name} = {current:.3g} A, not a reverse current")
+    return {"card": WELL_CARD, "a_per_um2": values["well_area"], "a_per_um": values["well_edge"]}
 
 
 def mim_density(capacitance):
@@ -248,5 +271,7 @@ def table(fit_record, energy_record):
               f"  taper stage, per unit: {e['held']['stage_high_a'] * 1e9:.3g} with its output high,"
               f" {e['held']['stage_low_a'] * 1e9:.3g} with its output low",
               f"  non-overlap generator: {e['held']['nol_clk_low_a'] * 1e9:.3g} with CLK held low,"
-              f" {e['held']['nol_clk_high_a'] * 1e9:.3g} held high"]
+              f" {e['held']['nol_clk_high_a'] * 1e9:.3g} held high",
+              f"  n-well to substrate at V_o ({e['well']['card']}): {e['well']['a_per_um2'] * 1e18:.3g} aA/um2,"
+              f" {e['well']['a_per_um'] * 1e18:.3g} aA/um"]
     return "\n".join(lines)

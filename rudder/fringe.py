@@ -1,12 +1,6 @@
-"""Stand-in for the MIM edge capacitance that the extraction counts twice.
-
-Magic extracts a capacitance between the two plates of each flying capacitor at its edge, and the kit's MIM model
-already holds an edge term of its own (cperim), so the stand-in runs the tran bench on the extracted netlist with
-the plate-to-plate capacitors of the flying capacitors taken out, beside the same run on the netlist as extracted.
-"""
 from pathlib import Path
 
-from . import benches, spice
+from . import deck, spice
 from .topology import FLYING
 
 FIGURES = ("iout_ua", "pin_uw", "pdrv_uw", "eff_pct")
@@ -37,11 +31,6 @@ def strip(text, pairs=None):
     return "\n".join(kept) + "\n", removed
 
 
-def deck(netlist_path, corner):
-    """The tran bench as signoff runs it, at the corner's bias, on the given netlist."""
-    return "\n".join([*benches.standalone(netlist_path, corner), *benches.tran_lines()]) + "\n"
-
-
 def run(netlist_path, corner, folder):
     """The tran figures of the pump, as extracted and with the plate-to-plate capacitors out: {name: {figure: value}}."""
     try:
@@ -54,6 +43,6 @@ def run(netlist_path, corner, folder):
     (folder / "stripped.spice").write_text(stripped)
     found = {}
     for name, path in (("extracted", Path(netlist_path)), ("stand-in", folder / "stripped.spice")):
-        log = spice.run(folder / name, f"tran of tree_pump at {corner.name}, {name}", corner, deck(path, corner))
+        log = spice.run(folder / name, f"tran of tree_pump at {corner.name}, {name}", corner, deck.tran(path, corner))
         found[name] = spice.measures(log, FIGURES)
     return found, removed

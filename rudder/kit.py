@@ -10,6 +10,9 @@ PITCH_Y = 340  # met1 track pitch
 COLUMN_REACH = 155
 # least room from a contact column's centre to a gate's edge: half a licon and the licon-to-gate space
 GATE_ROOM = 140
+# n-well over p diffusion, and the room along the fingers that a pfet switch's well tap takes at most
+NWELL_PDIFF = 180
+WELL_TAP_ROOM = 7 * PITCH_Y
 
 # smallest drawn width and length with a model, in nm
 DEVICES = {
@@ -119,3 +122,11 @@ def diffusion(params):
         source, drain = (regions[k], regions[k + 1]) if k % 2 == 0 else (regions[k + 1], regions[k])
         fingers.append({"ad": drain[0], "as": source[0], "pd": drain[1], "ps": source[1]})
     return fingers
+
+
+def pfet_well(params):
+    """Area in um² and perimeter in um of a box that holds a pfet switch's n-well with its tap, as drawn."""
+    g = transistor(params)
+    across = g["columns"][-1] - g["columns"][0] + 2 * (COLUMN_REACH + NWELL_PDIFF)
+    along = g["w"] + 2 * NWELL_PDIFF + WELL_TAP_ROOM
+    return across * along / 1e6, 2 * (across + along) / 1e3

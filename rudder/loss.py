@@ -4,13 +4,14 @@ import numpy as np
 
 from . import energy, fit
 from .fit import FINGER
-from .kit import DEVICES
-from .topology import BOOTSTRAPPED, EVERY, GROUPS, SWITCHES
+from .kit import DEVICES, pfet_well
+from .topology import BOOTSTRAPPED, EVERY, FLYING, GROUPS, SWITCHES
 from .wiring import node_power
 
 STAGES = 3
 MIN_WIDTH = max(DEVICES[device]["w_min"] for device in FINGER) / 1000
 UNIT = (20.0, 20.0)
+TENTH = 0.1
 
 
 class SizingError(ValueError):
@@ -58,17 +59,39 @@ class Design:
     def uniform(self, width):
         return Design({group: width for group in GROUPS}, self.units, self.side)
 
-    def cut(self, switch, factor=0.1):
-        """The design with one switch alone at a fraction of its width, not under the model minimum."""
+    def cut(self, switch):
+        """The design with one switch alone at a tenth of its width."""
         cut = Design(self.widths, self.units, self.side)
-        cut.overrides = {switch: max(MIN_WIDTH, self.width(switch) * factor)}
+        cut.overrides = {switch: tenth_width(self.width(switch))}
         return cut
 
     def switch_width(self, switch):
         return self.overrides.get(switch, self.width(switch))
 
 
+def tenth_width(width):
+    """A tenth of a width on the nm grid, not under the model minimum."""
+    return max(MIN_WIDTH, round(TENTH * width, 3))
+
+
+def fingers(width, device):
+    """Fingers of the device's own width, or one narrower finger; the total stays on the 5 nm grid."""
+    if not width >= MIN_WIDTH - 1e-9:
+        raise SizingError(f"{device} width {width:g} um is under the model minimum of {MIN_WIDTH} um")
+    unit = FINGER[device]
+    count = max(1, round(width / unit))
+    finger = round(width / count / 0.005) * 0.005
+    if finger < MIN_WIDTH - 1e-9:
+        finger = MIN_WIDTH
+    return round(finger, 3), count
+
+
 # slow and fast switching limits
+def slow_swing(vph, vdd, stages=STAGES):
+    """Each flying capacitor's swing in the slow-switching limit, d = ((N+1)·V_ph − V_o)/N; none backwards."""
+    return max((stages + 1) * vph - vdd, 0.0) / stages
+
+
 def slow_resistance(capacitance, frequency, stages=STAGES):
     """R_SSL = N/(C·F_clk), so that (N+1)·V_ph − V_o over it is eq. 5.2."""
     return stages / (capacitance * frequency)
@@ -93,20 +116,20 @@ def resistance(device_fit, width, gate, mid, vsb):
     return fit.channel_resistance(device_fit, width, gate, mid, vsb)
 
 
-def on_levels(group, vph, vdd, ripple, high):
+def on_levels(group, vph, vdd, swing, high):
     """Gate level, mean channel level and source-body bias while the switch carries charge, as eq. 5.14 takes them.
 
-    Each cap swings by the ripple; the pfet is seen from its well at V_o, in its own polarity.
+    Each capacitor swings by swing; the pfet is seen from its well at V_o, in its own polarity.
     """
-    p, o, d = vph, vdd, ripple
+    p, o, d = vph, vdd, swing
     return {"front_top": (o, p - d / 4, p - d / 2), "rail": (o, 0.0, 0.0), "front_bottom": (o, p, p),
             "mid": (high, 2 * p - d, 2 * p - 1.5 * d), "back_rail": (o, 0.0, 0.0),
             "back_out": (o, -d / 4, 0.0)}[group]
 
 
-def off_levels(switch, vph, vdd, ripple, high):
+def off_levels(switch, vph, vdd, swing, high):
     """V_gs, V_ds and V_sb of a switch while it is off, in its own polarity."""
-    p, o, d = vph, vdd, ripple
+    p, o, d = vph, vdd, swing
     return {"S1": (0.0, p, p), "S5": (0.0, p, p), "S3": (0.0, p, 0.0), "S7": (0.0, p, 0.0),
             "S4": (0.0, p, 0.0), "S8": (0.0, p, 0.0), "S2": (0.0, o - p, p), "S6": (p, p, 0.0),
             "S9": (0.0, 2 * p - d, 0.0), "S10": (0.0, o - (2 * p - d), 0.0),
@@ -199,18 +222,14 @@ def chain_scales(corner, kind, width):
     return scales
 
 
-def driver_energy(design, corner, discrete=True):
-    """Energy a cycle of each switch's chain and of each bootstrap branch; smooth per um where not discrete."""
-    _e_in, per_um = unit_energy(corner)
+def driver_energy(design, corner):
+    """Energy a cycle of each switch's chain and of each bootstrap branch."""
     chains = {}
     for name, switch in SWITCHES.items():
         if switch.load is None:
             continue
         width = design.switch_width(name)
-        if discrete:
-            chains[name] = energy.chain(corner.energy, chain_scales(corner, switch.load, width), switch.load, width)
-        else:
-            chains[name] = per_um[switch.load] * width
+        chains[name] = energy.chain(corner.energy, chain_scales(corner, switch.load, width), switch.load, width)
     boosts = {switch.gate: boost_energy(corner, design.side, design.switch_width(name))
               for name, switch in BOOTSTRAPPED.items()}
     return chains, boosts
@@ -233,13 +252,13 @@ def leakage(design, corner, swing, highs):
 
 
 def plate_power(design, corner, swing):
-    """Bottom plates to substrate: C1 and C2 swing by V_ph, C3 by its bottom's rise."""
-    p = corner.vph
+    """Bottom plates to substrate, each the capm area of one flying capacitor at the extracted plate capacitance."""
     plate = corner.plate * design.units * UNIT[0] * UNIT[1]
-    return corner.fclk * plate * (2 * p * p + (2 * p - swing) ** 2)
+    return node_power({f"{bottom}|rail": plate for _top, bottom in FLYING.values()}, corner.vph, corner.vdd, swing,
+                      corner.fclk)
 
 
-def evaluate(design, corner, discrete=True, wiring=None):
+def evaluate(design, corner, wiring=None):
     """The loss model at one corner: currents, powers and efficiency.
 
     wiring: the terms of rudder.wiring for this design, from an extraction; without them the layout's parasitics
@@ -254,8 +273,8 @@ def evaluate(design, corner, discrete=True, wiring=None):
     high = min(highs.values())
     drive = (STAGES + 1) * p - o
     r_ssl = slow_resistance(c_fly, f)
-    # levels at the slow-switching ripple, as the thesis's Table 5.1 takes them before charge sharing
-    swing = max(drive, 0.0) / STAGES
+    # levels at the slow-switching swing, as the thesis's Table 5.1 takes them before charge sharing
+    swing = slow_swing(p, o)
     r_on, r_wire = {}, {}
     for name, switch in SWITCHES.items():
         gate, level, vsb = on_levels(switch.group, p, o, swing, highs.get(switch.gate, high))
@@ -263,9 +282,8 @@ def evaluate(design, corner, discrete=True, wiring=None):
         r_wire[name] = wiring["path_ohm"][name] if wiring else 0.0
     r_fsl = fast_resistance(r_on[name] + r_wire[name] for name in SWITCHES)
     i_out = output_current(drive, r_ssl, r_fsl)
-    ripple = i_out / (f * c_fly)
 
-    chains, boosts = driver_energy(design, corner, discrete)
+    chains, boosts = driver_energy(design, corner)
     plates = len(boosts) * boost_plate_energy(corner, design.side)
     e_nol = corner.energy["non_overlap"]["energy"]
     p_device = f * (sum(chains.values()) + sum(boosts.values()) - plates + e_nol)
@@ -287,7 +305,7 @@ def evaluate(design, corner, discrete=True, wiring=None):
         "pdrv_uw": p_drv * 1e6, "pdrv_device_uw": p_device * 1e6, "pdrv_wiring_uw": p_wiring * 1e6,
         "pleak_uw": p_leak * 1e6, "pplate_uw": p_plate * 1e6, "pplate_from": "extraction" if extracted_nodes else "model",
         "pdrv_chains_uw": f * sum(chains.values()) * 1e6, "pdrv_boost_uw": f * (sum(boosts.values()) - plates) * 1e6,
-        "pdrv_nol_uw": f * e_nol * 1e6, "ripple_v": ripple, "gate_high_v": high,
+        "pdrv_nol_uw": f * e_nol * 1e6, "swing_v": swing, "gate_high_v": high,
         "r_ssl_kohm": r_ssl / 1e3, "r_fsl_kohm": r_fsl / 1e3, "c_fly_pf": c_fly * 1e12,
         "r_on_kohm": {switch: value / 1e3 for switch, value in r_on.items()},
         "r_wire_kohm": {switch: value / 1e3 for switch, value in r_wire.items()},
@@ -316,10 +334,12 @@ def held_stages(scales, source, clock):
 
 
 def held_store_bound(design, corner, clock, vph):
-    """Upper bound of the current out of V_o with the clock held, from the off switches' leakage table.
+    """Upper bound of the current out of V_o with the clock held, from the off switches' leakage table and the
+    kit's n-well diode.
 
-    V_o reaches the pump only through S10. Held low (phase B) S10 is on and puts V_o on C3 top, which S2
-    joins to the rest of the pump, and S2's drain junction to the substrate: C3 passes no direct current,
+    V_o feeds S10's n-well, which leaks into the substrate in either state, and reaches the rest of the pump
+    only through S10. Held low (phase B) S10 is on and puts V_o on C3 top, which S2 joins to the rest of the
+    pump, and S2's drain junction to the substrate: C3 passes no direct current,
     and S1 and S11 hold S2's source and gate at V_ph. Held high (phase A) S10 is off, and its current can
     leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at 0 and source at VPH, and
     through S2's two junctions to the substrate. Each junction draws no more than S2 with V_o across it
@@ -328,10 +348,20 @@ def held_store_bound(design, corner, clock, vph):
     o = corner.vdd
     nfet = corner.device(SWITCHES["S2"].device)
     junction = fit.leakage(nfet, design.switch_width("S2"), 0.0, o, 0.0)
+    well = well_leakage(design, corner)
     if clock == "low":
-        return fit.leakage(nfet, design.switch_width("S2"), 0.0, o - vph, vph) + junction
+        return fit.leakage(nfet, design.switch_width("S2"), 0.0, o - vph, vph) + junction + well
     return (fit.leakage(corner.device(SWITCHES["S1"].device), design.switch_width("S1"), 0.0, o - vph, vph)
-            + 2 * junction)
+            + 2 * junction + well)
+
+
+def well_leakage(design, corner):
+    """Current from V_o into the substrate through S10's n-well, at the kit's diode card."""
+    device = SWITCHES["S10"].device
+    finger, count = fingers(design.switch_width("S10"), device)
+    area, perimeter = pfet_well({"device": device, "w": finger, "nf": count})
+    well = corner.energy["well"]
+    return well["a_per_um2"] * area + well["a_per_um"] * perimeter
 
 
 def stopped_loss(design, corner, chains, vph=None):

@@ -3,9 +3,8 @@ import math
 import numpy as np
 
 from .area import ARRAYS, footprint
-from .fit import FINGER
-from .loss import (MIN_WIDTH, STAGES, UNIT, Design, SizingError, boost_energy, chain_scales, evaluate, gate_high,
-                   on_levels, resistance, unit_energy)
+from .loss import (MIN_WIDTH, UNIT, Design, SizingError, boost_energy, chain_scales, evaluate, fingers, gate_high,
+                   on_levels, resistance, slow_swing, unit_energy)
 from .topology import BACK_END, GROUPS, SWITCHES
 from .wiring import terms as wiring_terms
 
@@ -22,19 +21,21 @@ BOOST_CHAIN = [1, 3]
 START = {"front_top": 4.0, "rail": 4.0, "front_bottom": 4.0, "mid": 8.0, "back_rail": 4.0, "back_out": 12.0}
 
 
-def gap(design, corner, floor, wiring=None):
-    """Best efficiency among the uniform pumps that meet the current floor, less the design's, in points.
+def best_gap(own, uniform, floor):
+    """Best efficiency among the uniform pumps that meet the current floor, less the design's, in points; None
+    when no uniform pump meets the floor. uniform: (I_out in uA, efficiency in %) of each."""
+    best = max((eff for iout, eff in uniform if iout >= floor), default=None)
+    return None if best is None else best - own
 
-    The uniform pumps keep the design's wiring, as the sweep bench derives them from its extracted netlist.
-    None when no uniform pump meets the floor.
-    """
-    own = evaluate(design, corner, wiring=wiring)["eff_pct"]
-    best = None
+
+def gap(design, corner, floor, wiring=None):
+    """The sweep gap that the model predicts. The uniform pumps keep the design's wiring, as the sweep bench
+    derives them from its extracted netlist."""
+    uniform = []
     for width in UNIFORM:
         result = evaluate(design.uniform(width), corner, wiring=wiring)
-        if result["iout_ua"] >= floor and (best is None or result["eff_pct"] > best):
-            best = result["eff_pct"]
-    return None if best is None else best - own
+        uniform.append((result["iout_ua"], result["eff_pct"]))
+    return best_gap(evaluate(design, corner, wiring=wiring)["eff_pct"], uniform, floor)
 
 
 def tenth_cuts(design, corner, wiring=None):
@@ -64,7 +65,7 @@ def shares(design, corner):
     thesis's eq. 7.8 and 7.9.
     """
     p, o = corner.vph, corner.vdd
-    swing = max((STAGES + 1) * p - o, 0.0) / STAGES
+    swing = slow_swing(p, o)
     high = gate_high(corner, design.side, design.width("S2"))
     _e_in, per_um = unit_energy(corner)
     found = {}
@@ -109,18 +110,6 @@ def choose_side(mid, corners, floor, largest=30.0, wiring=None):
             return side
         side += SIDE_STEP
     raise SizingError(f"no C_bs up to {largest:g} um on a side lifts a {mid:g} um gate to {floor:g} V at every corner")
-
-
-def fingers(width, device):
-    """Fingers of the device's own width, or one narrower finger; the total stays on the 5 nm grid."""
-    if not width >= MIN_WIDTH - 1e-9:
-        raise SizingError(f"{device} width {width:g} um is under the model minimum of {MIN_WIDTH} um")
-    unit = FINGER[device]
-    count = max(1, round(width / unit))
-    finger = round(width / count / 0.005) * 0.005
-    if finger < MIN_WIDTH - 1e-9:
-        finger = MIN_WIDTH
-    return round(finger, 3), count
 
 
 def snap(widths):

@@ -2,16 +2,17 @@ import json
 import math
 from pathlib import Path
 
-from . import fit
+from . import deck, fit, spice
 from .fit import LENGTH
 from .kit import DEVICES
-from .loss import (MIN_WIDTH, STAGES, UNIT, Corner, Design, SizingError, chain_scales, evaluate, on_levels,
-                   stopped_loss)
-from .optimise import BOOST_CHAIN, area_of, fingers, gap, tenth_cuts, widest_miss
-from .topology import BACK_END, BOOTSTRAPPED, LIFTED, REFRESH, SWITCHES
+from .loss import (MIN_WIDTH, STAGES, UNIT, Corner, Design, SizingError, chain_scales, evaluate, fingers, on_levels,
+                   slow_swing, stopped_loss, tenth_width)
+from .optimise import BOOST_CHAIN, area_of, gap, tenth_cuts, widest_miss
+from .topology import BACK_END, BOOTSTRAPPED, REFRESH, SWITCHES
 
 # currents with the clock stopped that the energy file must hold
 HELD_KEYS = ("stage_high_a", "stage_low_a", "nol_clk_low_a", "nol_clk_high_a")
+WELL_KEYS = ("a_per_um2", "a_per_um")
 
 
 def load_corners(names, folder):
@@ -26,15 +27,17 @@ def load_corners(names, folder):
             raise SizingError(f"no energy file {path}; run make fit") from None
         except json.JSONDecodeError as problem:
             raise SizingError(f"{path} is not valid JSON: {problem}") from None
-        needed = ("stage", "self_per_unit", "gate_per_um", "bootstrap", "non_overlap", "plate_f_per_um2", "mim", "held")
+        needed = ("stage", "self_per_unit", "gate_per_um", "bootstrap", "non_overlap", "plate_f_per_um2", "mim", "held",
+                  "well")
         missing = [key for key in needed if key not in energies]
         if missing:
             raise SizingError(f"{path} lacks {', '.join(missing)}")
-        held = energies["held"]
-        for key in HELD_KEYS:
-            value = held.get(key) if isinstance(held, dict) else None
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-                raise SizingError(f"{path} held {key} = {value!r} is not a positive current; run make fit")
+        for group, keys in (("held", HELD_KEYS), ("well", WELL_KEYS)):
+            table = energies[group]
+            for key in keys:
+                value = table.get(key) if isinstance(table, dict) else None
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                    raise SizingError(f"{path} {group} {key} = {value!r} is not a positive current; run make fit")
         if record["corner"]["name"] != name:
             raise SizingError(f"{Path(folder) / (name + '.json')} holds the fit of {record['corner']['name']}")
         found.append(Corner(record, energies))
@@ -77,19 +80,11 @@ def stopped(reference):
     return loss_a
 
 
-def chains_of(sizing):
-    """(stage scales, input net) of every chain in a sizing record, as chains() gives them."""
-    found = {name: (entry["chain"], entry["input"]) for name, entry in sizing["switches"].items() if entry["chain"]}
-    for gate in LIFTED:
-        found[gate] = (sizing["boost"][gate]["chain"], sizing["boost"][gate]["input"])
-    return found
-
-
 def thesis_figures(design, corner, result):
     """Eq. 5.12 (switching loss of an endless taper-3 chain) and eq. 7.9 (least loss at the balance), summed over
     the ten transfer switches at their widths and on-state levels."""
     p, o, f = corner.vph, corner.vdd, corner.fclk
-    swing = max((STAGES + 1) * p - o, 0.0) / STAGES
+    swing = slow_swing(p, o)
     high = result["gate_high_v"]
     switching, least = 0.0, 0.0
     i_on = 2 * result["iout_ua"] * 1e-6
@@ -102,15 +97,6 @@ def thesis_figures(design, corner, result):
         mobility = entry["mu_cox"] / c_ox
         least += i_on * o * LENGTH * 1e-6 * math.sqrt(5 * f / (mobility * overdrive)) if overdrive > 0 else math.inf
     return {"eq_5_12_uw": switching * 1e6, "eq_7_9_uw": least * 1e6}
-
-
-def start_state(corner, result):
-    """Node voltages at the end of phase A that the tran bench starts from; a gate lifted in phase A is high."""
-    p, d = corner.vph, result["ripple_v"]
-    state = {"c1b": p, "c1t": 2 * p - d, "c2b": 0.0, "c2t": p, "c3b": 0.0, "c3t": 2 * p - d}
-    for switch in BOOTSTRAPPED.values():
-        state[switch.gate] = result["gate_high_v"] if switch.phase == "A" else p
-    return state
 
 
 def design_of(sizing):
@@ -129,12 +115,10 @@ def model_check(sizing, bias, extracted, folder):
 
     bias: the corner of the specification, which the simulation takes.
     """
-    from . import fringe, spice
-
     prediction = sizing.get("predictions", {}).get(bias.name)
     if prediction is None:
         raise SizingError(f"the sizing record holds no prediction at {bias.name}")
-    log = spice.run(folder, f"tran of tree_pump at {bias.name}", bias, fringe.deck(extracted, bias))
+    log = spice.run(folder, f"tran of tree_pump at {bias.name}", bias, deck.tran(extracted, bias))
     simulated = spice.measures(log, ["iout_ua"])["iout_ua"]
     predicted = prediction["iout_ua"]
     if not simulated > 0 or not predicted > 0:
@@ -186,7 +170,6 @@ def record(design, corners, reference, limits, folder, log, aims, terms=None, wi
         result["stopped"] = stopped_states(design, corner, tt)
         result["stopped_na"] = max(state["leak_na"] for state in result["stopped"].values())
         result.update(thesis_figures(design, corner, result))
-        result["start"] = start_state(corner, result)
         predictions[corner.name] = result
     footprint = area_of(design, tt)
     worst = widest_miss({name: result["tenth_iout_ua"] for name, result in predictions.items()})
@@ -202,7 +185,7 @@ def record(design, corners, reference, limits, folder, log, aims, terms=None, wi
         "switches": switches,
         "boost": {switch.gate: {"phase": switch.phase, "chain": list(BOOST_CHAIN), "input": switch.phase, "plate": switch.plate}
                   for switch in BOOTSTRAPPED.values()},
-        "backend_fault": {"switch": worst, "width_um": max(MIN_WIDTH, round(design.switch_width(worst) * 0.1, 3))},
+        "backend_fault": {"switch": worst, "width_um": tenth_width(design.switch_width(worst))},
         "wiring": {"read": wiring, "terms": terms},
         "budgets": {f"{budget:g}": entry for budget, entry in (frontier or {}).items()},
         "predictions": predictions, "passes": log,

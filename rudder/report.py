@@ -29,10 +29,10 @@ def simulated(text, corner):
 
 
 def run_tran(config, corner):
-    """tran on the schematic at one corner, without mismatch samples."""
+    """tran on the extracted layout at one corner, without mismatch samples."""
     if shutil.which("signoff") is None:
         raise ReportError("signoff is not on PATH")
-    done = subprocess.run(["signoff", "sim", config, "tran", "--corner", corner, "--schematic", "--samples", "0"],
+    done = subprocess.run(["signoff", "sim", config, "tran", "--corner", corner, "--samples", "0"],
                           capture_output=True, text=True, timeout=3600)
     if done.returncode != 0:
         raise ReportError(f"signoff sim failed: {(done.stdout + done.stderr).strip()[-400:]}")
@@ -53,7 +53,8 @@ def compare(predicted, measured):
 
 def table(rows, corner):
     """The rows as text; the model rows of the specification are judged by signoff's model bench, not here."""
-    lines = [f"tree_pump at {corner}: the tool's prediction against tran on the schematic",
+    lines = [f"tree_pump at {corner}: the second pass's prediction, with the wiring of the first layout's extraction, "
+             "against tran on the extraction of the final layout",
              f"{'figure':<10}{'tool':>10}{'tran':>10}{'error (%)':>11}"]
     lines += [f"{name:<10}{tool:>10.3f}{tran:>10.3f}{error:>+11.1f}" for name, tool, tran, error in rows]
     return "\n".join(lines)

@@ -155,21 +155,6 @@ def switch_table(extracted, gates):
     return table
 
 
-def net_table(extracted):
-    """Per net, the least and largest resistance from its label to a transistor's drain or source, gate or body and to a MIM plate."""
-    _path, resistors, terminals = _read(extracted)
-    by_net = {}
-    for _device, model, role, node in terminals:
-        kind = "mim" if model == MIM else {"g": "gate", "b": "body"}.get(role, "ds")
-        by_net.setdefault(net_of(node), {}).setdefault(kind, set()).add(node)
-    found = {}
-    for net, kinds in by_net.items():
-        values = solve(resistors.get(net, []), net, sorted(set().union(*kinds.values())))
-        found[net] = {kind: (min(values[node] for node in nodes), max(values[node] for node in nodes))
-                      for kind, nodes in kinds.items()}
-    return found
-
-
 def plate_table(extracted):
     """Per net, the resistance from its label to every MIM plate on it at once, in ohms."""
     _path, resistors, terminals = _read(extracted)

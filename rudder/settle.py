@@ -1,13 +1,8 @@
-"""Settling of the pump from the tran bench's start state: each rail's current averaged over every clock period.
-
-The study runs the tran bench's deck for many periods and measures each period apart, so the bench's window can
-be set from how far each period still lies from the steady state (the mean of the last periods).
-"""
 import re
 from dataclasses import replace
 from pathlib import Path
 
-from . import benches, spice
+from . import deck as tran_deck, spice
 
 RAILS = {"iout": "i(vo)", "iph": "i(vph)", "idrv": "i(vdrv)"}
 BOUND = 0.1  # % of the steady state that counts as settled
@@ -23,8 +18,8 @@ def deck(netlist, corner, periods):
     periods = int(periods)
     if periods < 2:
         raise SettleError(f"{periods} periods leave nothing to settle against")
-    kept = [line for line in benches.tran_lines() if not WINDOW.match(line)]
-    lines = [*benches.standalone(netlist, corner), *kept, f".tran 200p {{{periods}/fclk}}"]
+    kept = [line for line in tran_deck.tran_lines() if not WINDOW.match(line)]
+    lines = [*tran_deck.standalone(netlist, corner), *kept, f".tran 200p {{{periods}/fclk}}"]
     for k in range(periods):
         for name, current in RAILS.items():
             lines.append(f".meas tran {name}_{k} avg {current} from={{{k}/fclk}} to={{{k + 1}/fclk}}")

@@ -313,19 +313,27 @@ def terms(wiring, design):
             "path_ohm": dict(wiring["path_ohm"])}
 
 
-def swings(vph, vdd, ripple):
-    """Each flying node's level in phase B less its level in phase A."""
-    p, o, d = vph, vdd, ripple
+# charge that V_ph gives a cycle for each unit of charge that a node's capacitance takes from phase A to phase B:
+# a node is charged through the flying capacitors stacked under it, and V_ph refills each of them
+CHARGE = {"c1b": -1, "c1t": -1, "c2b": 1, "c2t": 1, "c3b": 2, "c3t": 2, "rail": 0}
+
+
+def swings(vph, vdd, swing):
+    """Each flying node's level in phase B less its level in phase A, every capacitor swinging by swing."""
+    p, o, d = vph, vdd, swing
     return {"c1b": -p, "c1t": -(p - d), "c2b": p, "c2t": p - d, "c3b": 2 * p - d, "c3t": o - 2 * p + d, "rail": 0.0}
 
 
-def node_power(nodes_f, vph, vdd, ripple, fclk):
-    """F_clk·Σ C·(ΔV_a − ΔV_b)² over the capacitors of the flying nodes."""
-    levels = swings(vph, vdd, ripple)
+def node_power(nodes_f, vph, vdd, swing, fclk):
+    """Power that V_ph pays for the capacitance of the flying nodes, F_clk·V_ph·Σ (k_a − k_b)·C·(ΔV_a − ΔV_b).
+
+    C·(ΔV_a − ΔV_b) is the charge that a capacitor takes in phase B, and k of CHARGE what V_ph pays for it.
+    """
+    levels = swings(vph, vdd, swing)
     total = 0.0
     for key, value in nodes_f.items():
         first, second = key.split("|")
         if first not in levels or second not in levels:
             raise WiringError(f"wiring class {key!r} names no flying node")
-        total += value * (levels[first] - levels[second]) ** 2
-    return fclk * total
+        total += (CHARGE[first] - CHARGE[second]) * value * (levels[first] - levels[second])
+    return fclk * vph * total

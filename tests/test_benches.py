@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -129,7 +128,7 @@ def test_model_bench_counts_the_wiring_once(monkeypatch, sweep):
     # puts the netlist's 20 fF (0.144 uW at 1.2 V and 5 MHz) in place of the record's, never beside it
     netlist_text = EXTRACTED + "Cw0 gS1 VSS 12e-15\nCw1 A VSS 8e-15\n"
     wire = 20e-15 * 1.44 * 5e6 * 1e6
-    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "ripple_v": 0.1, "gate_high_v": 1.5,
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "swing_v": 0.1, "gate_high_v": 1.5,
                   "pdrv_device_uw": 1.8, "pdrv_wiring_uw": wire, "pdrv_uw": 1.8 + wire}
     predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, netlist_text, prediction)
     assert replaced["wiring"] == pytest.approx(wire)
@@ -140,7 +139,7 @@ def test_model_bench_counts_the_wiring_once(monkeypatch, sweep):
 def test_model_bench_replaces_the_flying_nodes_of_the_record(monkeypatch, sweep):
     # the record's bottom plates from the model (0.5 uW) give way to the netlist's 100 fF from c1b to ground,
     # swung by V_ph: 100 fF x 0.16 V2 x 5 MHz = 0.08 uW
-    prediction = {"iout_ua": 10.0, "psw_uw": 4.5, "pplate_uw": 0.5, "pleak_uw": 0.01, "ripple_v": 0.1, "gate_high_v": 1.5,
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.5, "pplate_uw": 0.5, "pleak_uw": 0.01, "swing_v": 0.1, "gate_high_v": 1.5,
                   "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.05, "pdrv_uw": 1.85}
     predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, EXTRACTED + "Cw0 c1b VSS 100e-15\n", prediction)
     assert replaced["nodes"] == pytest.approx(0.08)
@@ -148,16 +147,28 @@ def test_model_bench_replaces_the_flying_nodes_of_the_record(monkeypatch, sweep)
     assert predicted["pdrv"] == pytest.approx(1.8)
 
 
+def test_model_bench_charges_c3_bottom_at_the_records_swing(monkeypatch, sweep):
+    # 100 fF from c3b to ground rises by 2·V_ph − d through C2 stacked on V_ph, which V_ph refills in phase A:
+    # 2 x 0.4 V x 100 fF x (0.8 − 0.1) V x 5 MHz = 0.28 uW at the record's swing of 0.1 V
+    prediction = {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0, "swing_v": 0.1, "gate_high_v": 1.5,
+                  "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.0, "pdrv_uw": 1.8}
+    _predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, EXTRACTED + "Cw0 c3b VSS 100e-15\n", prediction)
+    assert replaced["nodes"] == pytest.approx(0.28)
+    prediction["swing_v"] = 0.2
+    _predicted, _simulated, _errors, replaced = model_run(monkeypatch, sweep, EXTRACTED + "Cw0 c3b VSS 100e-15\n", prediction)
+    assert replaced["nodes"] == pytest.approx(0.24)
+
+
 def test_model_bench_refuses_a_prediction_without_the_gate_level(monkeypatch, sweep):
     with pytest.raises(benches.BenchError, match="no gate_high_v"):
         model_run(monkeypatch, sweep, EXTRACTED, {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
-                                                  "ripple_v": 0.1, "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.0})
+                                                  "swing_v": 0.1, "pdrv_device_uw": 1.8, "pdrv_wiring_uw": 0.0})
 
 
 def test_model_bench_refuses_a_prediction_without_its_terms_apart(monkeypatch, sweep):
     with pytest.raises(benches.BenchError, match="lacks pdrv_device_uw"):
         model_run(monkeypatch, sweep, EXTRACTED, {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
-                                                  "ripple_v": 0.1, "pdrv_wiring_uw": 0.0})
+                                                  "swing_v": 0.1, "pdrv_wiring_uw": 0.0})
 
 
 SCHEMATIC = netlist.tree_pump(netlist.load(CASES / "size" / "feasibility.json"))
@@ -247,7 +258,7 @@ def test_garbled_ngspice_output_of_the_model_bench_fails(monkeypatch, sweep):
     told, record = sweep
     (Path(told["dir"]) / "schematic.spice").write_text(Path(told["netlist"]).read_text())
     record = record | {"predictions": {"tt": {"iout_ua": 10.0, "psw_uw": 4.0, "pplate_uw": 0.0, "pleak_uw": 0.0,
-                                              "pdrv_device_uw": 2.0, "pdrv_wiring_uw": 0.0, "ripple_v": 0.1,
+                                              "pdrv_device_uw": 2.0, "pdrv_wiring_uw": 0.0, "swing_v": 0.1,
                                               "gate_high_v": 1.5}}}
     monkeypatch.setattr(spice, "batch", lambda *args, **kwargs: "iout_ua = 1.1e+01\npin_uw = 17.7\npout_uw = 1.3.1\n")
     with pytest.raises(spice.SimulationError, match="pout_uw is not a number"):

@@ -155,20 +155,40 @@ def stopped_pump(tmp_path_factory):
     return sizing, spice.measures(log, [f"{clock}_{rail}" for clock in ("low", "high") for rail in ("vo", "vdrv")])
 
 
-@pytest.mark.xfail(strict=True, reason="held high the V_o bound through S1 and S2's junctions reads 6.1 nA on the wide sizing, over a quarter of VDRV's 17.0 nA")
-def test_stopped_loss_against_a_second_run(stopped_pump):
+@pytest.fixture(scope="module")
+def stopped_prediction(stopped_pump):
     from rudder import loss, record
-    sizing, simulated = stopped_pump
-    corner = record.load_corners(["ff_hot"], FITS)[0]
-    design = loss.Design(sizing["widths_um"], sizing["flying"]["units"], sizing["bootstrap"]["side_um"])
-    predicted = loss.stopped_loss(design, corner, record.chains_of(sizing))
-    for clock in ("low", "high"):
-        state = predicted["held"][clock]
-        assert state["vdrv_na"] / simulated[f"{clock}_vdrv"] - 1 == pytest.approx(0, abs=0.15), clock
-        # a bound, but not one that swamps the drivers
-        assert simulated[f"{clock}_vo"] <= state["vo_na"] < 0.25 * state["vdrv_na"], clock
+    sizing, _simulated = stopped_pump
+    corner, reference = record.load_corners(["ff_hot", sizing["reference_corner"]], FITS)
+    design = record.design_of(sizing)
+    return loss.stopped_loss(design, corner, record.chains(design, reference))
+
+
+@pytest.mark.parametrize("clock", ["low", "high"])
+def test_stopped_vdrv_against_a_second_run(clock, stopped_pump, stopped_prediction):
+    _sizing, simulated = stopped_pump
+    predicted = stopped_prediction["held"][clock]["vdrv_na"]
+    assert predicted / simulated[f"{clock}_vdrv"] - 1 == pytest.approx(0, abs=0.15)
+
+
+@pytest.mark.parametrize("clock", ["low", "high"])
+def test_stopped_vo_bound_holds_the_simulated_current(clock, stopped_pump, stopped_prediction):
+    _sizing, simulated = stopped_pump
+    assert simulated[f"{clock}_vo"] <= stopped_prediction["held"][clock]["vo_na"]
+
+
+@pytest.mark.parametrize("clock", ["low", pytest.param("high", marks=pytest.mark.xfail(
+    strict=True, reason="held high the V_o bound through S1 and S2's junctions is over a quarter of VDRV's current"))])
+def test_stopped_vo_bound_under_a_quarter_of_vdrv(clock, stopped_prediction):
+    # a bound, but not one that swamps the drivers
+    state = stopped_prediction["held"][clock]
+    assert state["vo_na"] < 0.25 * state["vdrv_na"]
+
+
+def test_stopped_leak_against_a_second_run(stopped_pump, stopped_prediction):
+    _sizing, simulated = stopped_pump
     worst = max(simulated["low_vo"] + simulated["low_vdrv"], simulated["high_vo"] + simulated["high_vdrv"])
-    assert predicted["leak_na"] / worst - 1 == pytest.approx(0, abs=0.25)
+    assert stopped_prediction["leak_na"] / worst - 1 == pytest.approx(0, abs=0.25)
 
 
 @pytest.mark.parametrize("clock", ["low", "high"])
@@ -184,3 +204,17 @@ def test_held_chain_against_a_second_run(clock, tmp_path):
     held = energy_record("ff_hot")["held"]
     predicted = sum(scale * held["stage_high_a" if high else "stage_low_a"] for scale, high in loss.held_stages([1, 3], "B", clock))
     assert predicted / spice.measures(log, ["chain"])["chain"] - 1 == pytest.approx(0, abs=0.05)
+
+
+def test_well_diode_against_a_second_run(tmp_path):
+    # S10's well at 6 fingers of 1.905 um, both terms in one diode, at ff, 85 C where the well leaks most
+    from rudder import kit
+    corner = spec.corner("ff_hot", LIMITS)
+    area, perimeter = kit.pfet_well({"device": "pfet_01v8", "w": 1.905, "nf": 6})
+    lines = [f".options gmin={energy.WELL_GMIN:g}", f"VW w 0 {corner.vdd:g}",
+             f"XW 0 w {energy.WELL_CARD} area={area:g} perim={perimeter:g}", ".control", "op", "let well = -i(VW)",
+             "print well", ".endc"]
+    log = spice.run(tmp_path / "well", "S10's well at ff_hot", corner, "\n".join(lines))
+    well = energy_record("ff_hot")["well"]
+    predicted = well["a_per_um2"] * area + well["a_per_um"] * perimeter
+    assert predicted / spice.measures(log, ["well"])["well"] - 1 == pytest.approx(0, abs=0.02)

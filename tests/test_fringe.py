@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder import fringe, spec, spice
+from rudder import deck as tran_deck, fringe, spec, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pump.limits.toml"
@@ -42,7 +42,7 @@ def test_missing_netlist_or_garbled_run_fails(monkeypatch, tmp_path):
 
 def test_deck_is_the_tran_bench_at_the_corner():
     corner = spec.corner("ss_cold", LIMITS)
-    deck = fringe.deck("x.spice", corner).splitlines()
+    deck = tran_deck.tran("x.spice", corner).splitlines()
     assert deck[0] == ".param vdd = 1.2 vph = 0.4 fclk = 5e+06"
     assert any(line.startswith(".meas tran iout_ua avg") for line in deck)
     assert any(line.startswith(".ic v(xpump.c1b)") for line in deck)

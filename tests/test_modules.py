@@ -1,3 +1,4 @@
+import ast
 import subprocess
 import sys
 from pathlib import Path
@@ -12,3 +13,25 @@ def test_sizing_netlist_and_benches_load_no_layout_code():
     done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == []
+
+
+def test_no_module_of_the_tool_imports_one_that_imports_it():
+    # imports inside functions count too
+    found = {}
+    for path in sorted((ROOT / "rudder").glob("*.py")):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                names |= {node.module.split(".")[0]} if node.module else {alias.name for alias in node.names}
+        found[path.stem] = names - {path.stem, "layout"}
+    order = []
+
+    def visit(name, trail):
+        assert name not in trail, " imports ".join(trail + [name])
+        if name not in order:
+            for other in sorted(found.get(name, ())):
+                visit(other, trail + [name])
+            order.append(name)
+
+    for name in found:
+        visit(name, [])

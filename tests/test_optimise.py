@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -11,10 +12,10 @@ CASES = ROOT / "tests" / "cases"
 AIMS = {"target_ua": 8.8, "floor_ua": 8.0, "gap_pts": 2.5, "gate_v": 1.4, "stopped_a": 50e-9, "area_um2": 60000.0}
 
 
-def candidate(iout=9.0, gate=1.5):
+def candidate(iout=9.0, gate=1.5, other_gate=None):
     design = loss.Design(FEASIBLE, 24, 10.0)
     results = {"one": {"iout_ua": iout, "eff_pct": 60.0, "gate_high_v": gate},
-               "two": {"iout_ua": iout + 1.0, "eff_pct": 62.0, "gate_high_v": gate}}
+               "two": {"iout_ua": iout + 1.0, "eff_pct": 62.0, "gate_high_v": gate if other_gate is None else other_gate}}
     return {"design": design, "terms": None, "results": results, "eff_least": 60.0, "iout_least": iout}
 
 
@@ -47,9 +48,17 @@ def test_area_budget_a_square_micron_either_side(quiet_gap):
 
 def test_gate_level_under_the_floor_is_refused(quiet_gap):
     assert judge(candidate(gate=1.399)) == ["gate"]
+    assert judge(candidate(gate=1.401)) == []
+
+
+@pytest.mark.parametrize("first, second", [(1.399, 1.6), (1.6, 1.399)])
+def test_gate_level_takes_the_least_corner_in_either_order(first, second, quiet_gap):
+    assert judge(candidate(gate=first, other_gate=second)) == ["gate"]
 
 
 def test_gap_just_over_its_aim_is_refused(monkeypatch):
+    monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: 2.49)
+    assert judge(candidate()) == []
     monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: 2.51)
     assert judge(candidate()) == ["gap"]
     monkeypatch.setattr(optimise, "gap", lambda design, corner, floor, wiring=None: None)
@@ -89,9 +98,11 @@ def test_wiring_scales_with_the_switch_and_the_unit_count():
 
 
 def test_node_power_against_hand_calculation():
-    # C1's bottom swings by V_ph against a rail, and C1's top against C2's top by 2·(V_ph − d)
-    found = wiring.node_power({"c1b|rail": 100e-15, "c1t|c2t": 10e-15}, 0.4, 1.2, 0.1, 5e6)
-    assert found == pytest.approx(5e6 * (100e-15 * 0.16 + 10e-15 * 0.36))
+    # C1's bottom falls by V_ph and C1's top by V_ph − d while C2's top rises as much; V_ph gives the charge of
+    # C1's plates once each (k = −1), C2's once (k = 1) and C3's twice: 100 fF x 0.4 V and 10 fF x 2 x 0.6 V,
+    # and 50 fF from C3's bottom to a rail, 2 x 50 fF x 0.7 V, each at V_ph and 5 MHz
+    found = wiring.node_power({"c1b|rail": 100e-15, "c1t|c2t": 10e-15, "c3b|rail": 50e-15}, 0.4, 1.2, 0.1, 5e6)
+    assert found == pytest.approx(5e6 * 0.4 * (40e-15 + 12e-15 + 70e-15))
     with pytest.raises(wiring.WiringError, match="names no flying node"):
         wiring.node_power({"c9t|rail": 1e-15}, 0.4, 1.2, 0.1, 5e6)
 
@@ -212,3 +223,29 @@ def test_a_cut_lifted_switch_sees_its_own_gate_level():
     assert own > loss.gate_high(corner, 10.0, 4.0)
     assert result["r_on_kohm"]["S6"] == pytest.approx(hand / 1e3)
     assert result["gate_high_v"] == pytest.approx(loss.gate_high(corner, 10.0, 4.0))
+
+
+def ideal_pump(folder, extra=""):
+    """Output current and input power of the ideal pump, with an extra capacitor line."""
+    deck = (CASES / "benches" / "ideal_pump.spice").read_text() + extra + "\n.end\n"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    values = spice.measures(spice.batch(folder, deck, environment=dict(os.environ, HOME=str(folder))), ["iout", "pin"])
+    return values["iout"], values["pin"]
+
+
+@pytest.fixture(scope="module")
+def ideal_base(tmp_path_factory):
+    return ideal_pump(tmp_path_factory.mktemp("ideal") / "base")
+
+
+@pytest.mark.parametrize("pair", [("c1b", "0"), ("c1t", "0"), ("c2t", "0"), ("c3b", "0"), ("c3t", "0"), ("c1t", "c2t"),
+                                  ("c3t", "c3b")])
+def test_node_power_against_a_second_simulation(pair, ideal_base, tmp_path):
+    # 0.2 pF added to the ideal pump: what V_ph pays beyond 4·V_ph·I_out against node_power. Charging a node
+    # at its own swing, C·ΔV², reads C3's bottom 16% low, C3's top and C1's top 33% low, and C3's plates 18 nW
+    base_iout, base_pin = ideal_base
+    iout, pin = ideal_pump(tmp_path / "extra", f"CX {pair[0]} {pair[1]} 0.2p")
+    extra = (pin - 4 * 0.4 * iout) - (base_pin - 4 * 0.4 * base_iout)
+    key = "|".join(node if node != "0" else "rail" for node in pair)
+    assert wiring.node_power({key: 0.2e-12}, 0.4, 1.2, 0.4 / 3, 5e6) == pytest.approx(extra, rel=0.03, abs=2e-9)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rudder import energy, loss, optimise, record, report, spec
+from rudder import loss, optimise, record, report, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,7 +32,7 @@ def hand_corner():
          "self_per_unit": {"n0": 1.5e-15, "nph": 1.5e-15, "p": 1.5e-15},
          "gate_per_um": {"n0": 1.5e-15, "nph": 1.5e-15, "p": 1.5e-15},
          "plate_f_per_um2": 2e-17, "mim": {"f_per_um2": 2e-15, "dw_um": 0.0},
-         "non_overlap": {"energy": 1e-13}, "bootstrap": []}
+         "non_overlap": {"energy": 1e-13}, "bootstrap": [], "well": {"a_per_um2": 1e-30, "a_per_um": 1e-30}}
     for side in (6.0, 9.0, 12.0):
         for mid in (4.0, 8.0):
             c_bs, c_x = 2e-15 * side * side, K * mid + C0
@@ -81,7 +81,8 @@ def hand_figures(units=24, side=10.0):
     chain = 7e-15 + 3 * 1.5e-15 + 4 * 1.5e-15
     boost = O * O * (c_bs * c_x / (c_bs + c_x) + 2e-17 * side * side) + 3 * 1.5e-15 + 1.5e-15 + 0.42 * 1.5e-15 + 7e-15
     p_drv = F * (8 * chain + 2 * boost + 1e-13)
-    p_plate = F * 2e-17 * units * 400 * (2 * P * P + (2 * P - d) ** 2)
+    # C1's and C2's bottoms take their charge from V_ph once; C3's through C2 stacked on V_ph, which V_ph refills
+    p_plate = F * 2e-17 * units * 400 * (2 * P * P + 2 * P * (2 * P - d))
     p_in = 4 * P * i_out + p_plate
     return {"iout_ua": i_out * 1e6, "pdrv_uw": p_drv * 1e6, "psw_uw": (i_out * (4 * P - O) + p_plate) * 1e6,
             "eff_pct": 100 * (O * i_out - p_drv) / p_in, "gate_high_v": high}
@@ -205,6 +206,21 @@ def test_missing_or_garbled_held_currents_fail(tmp_path, held, complaint):
         record.load_corners(["tt"], tmp_path)
 
 
+@pytest.mark.parametrize("well, complaint", [
+    (None, "lacks well"), ({"a_per_um2": 1e-15}, "well a_per_um = None"),
+    ({"a_per_um2": 1e-15, "a_per_um": "1e-15"}, "well a_per_um = '1e-15'"),
+    ({"a_per_um2": -1e-15, "a_per_um": 1e-15}, "well a_per_um2 = -1e-15")])
+def test_missing_or_garbled_well_currents_fail(tmp_path, well, complaint):
+    energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
+    energies.pop("well", None)
+    if well is not None:
+        energies["well"] = well
+    (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
+    (tmp_path / "tt.energy.json").write_text(json.dumps(energies))
+    with pytest.raises(loss.SizingError, match=re.escape(complaint)):
+        record.load_corners(["tt"], tmp_path)
+
+
 def test_held_currents_are_read(tmp_path):
     energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
     energies["held"] = {key: (k + 1) * 1e-10 for k, key in enumerate(record.HELD_KEYS)}
@@ -237,18 +253,25 @@ def test_stopped_loss_against_hand_calculation():
     # and its x3 high (3); g2's x1 is high (1) and its x3 low (30); with the generator's 5, VDRV pays
     # 10 + 13 + 31 + 5 = 59 nA. Held high the lone stages are low, 10 nA each, S1 gives 1 + 30 and g2
     # 10 + 3, and the generator 7: 151 nA.
-    # V_o: S2 with 0.8 V across it held low, 4 um at 2 nA/um, and its drain junction at 3 nA/um; held high
-    # S1 as much as S2's channel, and S2's two junctions: 8 + 12 = 20 and 8 + 24 = 32 nA.
-    design = loss.Design(FEASIBLE, 20, 10.0)
-    found = loss.stopped_loss(design, stopped_corner(5.0, 7.0), HAND_CHAINS)
+    # V_o, with S1 at 4 um and S2 at 6 um: held low S2 with 0.8 V across it at 2 nA/um and its drain junction
+    # at 3 nA/um, 12 + 18 = 30 nA; held high S1 with 0.8 V across it and S2's two junctions, 8 + 36 = 44 nA.
+    # S10's well in both states: 2 fingers of 2 um, 1.59 by 4.74 um, 7.5366 um² at 1 nA/um² and 12.66 um at
+    # 0.5 nA/um, 13.8666 nA
+    design = loss.Design(dict(FEASIBLE, mid=6.0), 20, 10.0)
+    corner = stopped_corner(5.0, 7.0)
+    corner.energy["well"] = {"a_per_um2": 1e-9, "a_per_um": 0.5e-9}
+    found = loss.stopped_loss(design, corner, HAND_CHAINS)
     low, high = found["held"]["low"], found["held"]["high"]
+    well = 7.5366 + 6.33
     assert low["chains_na"] == {name: pytest.approx(13.0 if name == "S1" else 1.0)
                                 for name in ("S1", "S3", "S4", "S5", "S7", "S8", "S9", "S10")}
     assert low["boost_na"] == {"S11": pytest.approx(1.0), "S12": pytest.approx(1.0), "g2": pytest.approx(31.0),
                                "g6": pytest.approx(1.0)}
-    assert (low["vdrv_na"], low["vo_na"], low["store_na"]) == (pytest.approx(59.0), pytest.approx(20.0), pytest.approx(79.0))
-    assert (high["vdrv_na"], high["vo_na"], high["store_na"]) == (pytest.approx(151.0), pytest.approx(32.0), pytest.approx(183.0))
-    assert (found["clock"], found["leak_na"]) == ("high", pytest.approx(183.0))
+    assert (low["vdrv_na"], low["vo_na"], low["store_na"]) == (
+        pytest.approx(59.0), pytest.approx(30.0 + well), pytest.approx(89.0 + well))
+    assert (high["vdrv_na"], high["vo_na"], high["store_na"]) == (
+        pytest.approx(151.0), pytest.approx(44.0 + well), pytest.approx(195.0 + well))
+    assert (found["clock"], found["leak_na"]) == ("high", pytest.approx(195.0 + well))
 
 
 @pytest.mark.parametrize("nol, clock", [((5.0, 7.0), "high"), ((200.0, 7.0), "low")])
@@ -288,13 +311,6 @@ def test_held_stages_refuse_an_unknown_clock_or_input():
         loss.held_stages([1], "A", "stopped")
     with pytest.raises(loss.SizingError, match="not a phase net"):
         loss.held_stages([1], "CLK", "low")
-
-
-def test_chains_of_the_record_match_the_ones_it_is_built_from():
-    sizing = json.loads((ROOT / "build" / "size" / "tree_pump.json").read_text())
-    corner = record.load_corners([sizing["reference_corner"]], ROOT / "build" / "fit")[0]
-    design = loss.Design(sizing["widths_um"], sizing["flying"]["units"], sizing["bootstrap"]["side_um"])
-    assert record.chains_of(sizing) == {name: (list(scales), source) for name, (scales, source) in record.chains(design, corner).items()}
 
 
 def test_specification_without_the_current_row_fails():

@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from rudder import netlist, topology
-from rudder.layout import export, pump
+from rudder import kit, netlist, topology
+from rudder.layout import cells, export, pump
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "size" / "feasibility.json"
@@ -246,3 +246,18 @@ def test_drawn_bounding_box_against_the_sizing_estimate(case, tolerance):
     (x0, y0), (x1, y1) = export.summary(pump.tree_pump(record))["bbox"]
     assert (x1 - x0) / 1000 == pytest.approx(found["width_um"], rel=tolerance)
     assert (y1 - y0) / 1000 == pytest.approx(found["height_um"], abs=0.01)
+
+
+@pytest.mark.parametrize("width, fingers", [(0.42, 1), (0.84, 2), (11.43, 6), (6.765, 3), (20.0, 10)])
+def test_well_box_holds_the_drawn_pfet_well(width, fingers):
+    # the stopped-clock bound takes S10's well from kit.pfet_well, so it must not be smaller than the drawn one
+    region = kdb.Region()
+    for layer, xy in export.shapes(cells.pmos_switch("x", width, fingers)):
+        if layer[0] == "nwell":
+            (x0, y0), (x1, y1) = [min(point) for point in zip(*xy)], [max(point) for point in zip(*xy)]
+            region.insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
+    region.merge()
+    area, perimeter = kit.pfet_well({"device": "pfet_01v8", "w": round(width / fingers, 3), "nf": fingers})
+    drawn_area, drawn_perimeter = region.area() / 1e6, region.perimeter() / 1e3
+    assert drawn_area <= area < 1.3 * drawn_area
+    assert drawn_perimeter <= perimeter < 1.3 * drawn_perimeter

@@ -1,3 +1,5 @@
+from ..kit import NWELL_PDIFF
+
 # gds layer and datatype
 LAYERS = {
     "nwell": {"drawing": (64, 20), "label": (64, 5), "pin": (64, 16)},
@@ -42,7 +44,7 @@ RULES = {
     "implant_diff": 125,
     "implant_width": 380,
     "diff_space": 270,
-    "nwell_pdiff": 180,
+    "nwell_pdiff": NWELL_PDIFF,
     "nwell_ntap": 180,
     "nwell_ndiff": 340,
     "nwell_width": 840,
