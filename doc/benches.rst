@@ -23,7 +23,7 @@ The derivation finds each switch's fingers by their gate net and each chain's st
 Model agreement
 ---------------
 
-``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The record holds the device terms of the driver power (``pdrv_device_uw``) apart from its wiring terms, and the bench puts the wiring of the netlist under test in place of the record's, never beside it. The switch loss is compared as the input less the output power of the simulation against the predicted switch and leakage loss, with the record's flying-node loss replaced in the same way. Each error is the absolute difference in % of the simulated figure.
+``benches/model.py`` runs the tran deck on the netlist that signoff gives, at tt, and compares it with the sizing record's prediction at that corner. The record holds the device terms of the driver power (``pdrv_device_uw``) apart from its wiring terms, and the bench puts the wiring of the netlist under test in place of the record's, never beside it. The switch loss is compared as the input less the output power of the simulation against the predicted switch and leakage loss, with the record's flying-node loss replaced in the same way: the netlist's capacitance on the flying nodes, charged as in Sizing, Flying-node charge at the swing that the record used (``swing_v``, the slow-switching d). Each error is the absolute difference in % of the simulated figure.
 
 The driven nets are taken from the schematic ``build/netlist/tree_pump.spice``: every net that a transistor inside a driver subcircuit (the taper stages, the non-overlap generator and its NOR gates) charges, other than the pump's ports. The bootstrapped gates g2 and g6 are lifted nets. Each moves with its plate from V_ph to the predicted gate high level, and the charge that it takes comes from VDRV through C_bs. The flying capacitors' plates, the rails and any net that the schematic does not name (an unlabelled ``a_…#`` net or VSUBS) count as still.
 
@@ -41,7 +41,29 @@ Stretch rows
 Back-end fault
 --------------
 
-The ``backend_switch_tenth`` entry of ``signoff/pump.toml`` applies ``tests/faults/backend_switch_tenth.patch`` to a copy of the project. The patch makes ``rudder size`` cut the back-end switch whose tenth the tool predicts to miss the current row by the widest margin to a tenth of its width, not under 0.42 um, and the entry's build writes the sizing record and the netlist again. The sizing record names the switch (S10 for the current sizing, 6.03 um cut to 0.603 um). The entry rebuilds the record, the netlist and the layout, and fails ``spec:iout``.
+The ``backend_switch_tenth`` entry of ``signoff/pump.toml`` applies ``tests/faults/backend_switch_tenth.patch`` to a copy of the project. The patch makes ``rudder size`` cut the back-end switch whose tenth the tool predicts to miss the current row by the widest margin to a tenth of its width, not under 0.42 um, and the entry's build runs ``make`` again through both sizing passes, the netlist and the layout. It models a bug in the sizing step carried through the whole flow. Its first pass lays out a pump with the cut switch, and its second pass sizes again on that layout's wiring before it cuts, so the entry judges a design of its own and not the signed one. It fails ``spec:iout``.
+
+Back-end cuts of the signed design
+----------------------------------
+
+``tests/test_backend_cut.py`` takes the signed sizing record as it stands, cuts S6, S9 and S10 in turn to a tenth of their width (at least 0.42 um) without sizing again, writes the netlist and the layout from each cut record, extracts it with ``signoff extract`` (``parasitics = "rc"``) and runs the tran deck on the extraction at ss, −20 °C. The case requires the current or the efficiency row to break. It also holds the tenth-cut current that ``rudder check`` prints (the record's prediction with the model's error at ss, −20 °C) within 10% of the cut layout's.
+
+On the signed design of commit 634427a, with the record, netlist and extraction of its clean-clone CI run, the case gave at ss, −20 °C:
+
+======== ========= ============ ========= =================== =====================
+switch   cut to    I_out (uA)   eff (%)   rudder check's      breaks
+         (um)                             tenth (uA)
+======== ========= ============ ========= =================== =====================
+S6       1.4       10.07        54.1      10.23               wsweep (3.30 pts at
+                                                              ss, −20 °C)
+S9       0.42      7.82         48.5      11.12               iout; wsweep at six
+                                                              corners
+S10      1.24      7.08         46.3      9.55                iout; wsweep at all
+                                                              seven corners
+======== ========= ============ ========= =================== =====================
+
+The last column comes from a study outside CI on 2026-12-23: each cut record, netlist and layout in a copy of that clone, and ``signoff sim`` of tran and wsweep at every corner and of model at tt. No cut breaks the efficiency row or a model row. The S6 cut keeps 10.07 uA and is caught only by the sweep row, at ss, −20 °C, where the 8 um uniform pump gives 57.40% against 54.10%. The case therefore lists S6 as ``miss:test_a_tenth_of_a_back_end_switch_on_the_signed_design_breaks_a_row[S6]``; the design's margin is kept. ``rudder check``'s tenth-cut currents read S9 42% and S10 35% over the cut layouts, which ``test_tenth_cut_prediction_against_the_cut_layout`` lists as two misses; the cause is not found. At tt the model bench on the S9 cut read the current 15.8% high (15.93 against 13.76 uA), against 3.7% and 6.9% on the other two cuts.
+
 
 The ``open_flying_cap`` entries apply ``tests/faults/open_flying_cap.patch``, which leaves out the row of via3 that joins C1's bottom plate to its met4 landing, so the plate is open while the landing, its strap and the c1b track stay as drawn, and ``narrow_metal_space`` applies ``tests/faults/narrow_metal_space.patch``, which draws a met1 stub on VDRV 0.13 um short of the switch row's ground rail. Both rebuild the layout.
 
@@ -84,35 +106,34 @@ One point is set against a second simulation. At tt the study's period 7 gave 18
 Results
 -------
 
-signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit 04129d9 on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
+signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit 634427a on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
 
 ========= ======= ====== ========= ============== ======= ==========
 corner    iout    eff    gap       iout at 0.3 V  ratio   leak
           (uA)    (%)    (pts)     (uA)           10 MHz  (nA)
 ========= ======= ====== ========= ============== ======= ==========
-tt        18.87   62.9   −0.42     −0.452         1.42    0.129
-tt_cold   18.51   62.8   −0.51     −0.442         1.35    0.077
-tt_hot    18.89   62.4   −0.23     −0.462         1.44    3.28
-ss_cold   12.23   57.1   −0.77     −0.324         1.07    0.077
-ss_hot    15.10   59.8   −0.76     −0.438         1.27    0.726
-ff_cold   17.71   62.2   0.72      −0.450         1.67    0.088
-ff_hot    17.56   60.6   1.55      −0.480         1.69    18.99
+tt        18.98   62.9   −0.44     −0.452         1.44    0.128
+tt_cold   18.66   62.9   −0.57     −0.444         1.37    0.076
+tt_hot    18.98   62.5   −0.28     −0.462         1.45    3.26
+ss_cold   12.57   57.6   −1.08     −0.337         1.08    0.076
+ss_hot    15.24   60.0   −0.85     −0.440         1.28    0.723
+ff_cold   17.75   62.2   0.70      −0.450         1.69    0.084
+ff_hot    17.60   60.7   1.47      −0.479         1.70    18.90
 ========= ======= ====== ========= ============== ======= ==========
 
-The current row holds with 4.23 uA to spare at ss, −20 °C. Over the 40 mismatch samples at tt the least efficiency was 62.79% (sample 3). The model bench gave errors of 5.4% on the current, 5.2% on the switch loss and 4.9% on the driver power at tt, against 20% allowed. The bounding box is 58,889 um². Of the stretch rows, leak now holds at every corner (18.99 nA at ff, 85 °C against 200 nA), iout_10m misses 1.6 at five corners (1.07 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects. Sizing, Result sets the tool's predictions beside these figures.
+The current row holds with 4.57 uA to spare at ss, −20 °C. Over the 40 mismatch samples at tt the least efficiency was 62.87% (sample 29). The model bench gave errors of 4.7% on the current, 4.6% on the switch loss and 4.4% on the driver power at tt, against 20% allowed. The bounding box is 58,889 um². Of the stretch rows, leak holds at every corner (18.90 nA at ff, 85 °C against 200 nA), iout_10m misses 1.6 at five corners (1.08 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects. Sizing, Result sets the tool's predictions beside these figures.
 
 Every fault of ``signoff/pump.toml`` was caught in the same run:
 
 ======================== ============ =====================================================================
 entry                    fails        caught by
 ======================== ============ =====================================================================
-backend_switch_tenth     spec:iout    rebuilt through both sizing passes, S10 at 0.585 um: 4.36 uA at
-                                      ss, −20 °C, under 8 uA at two corners
+backend_switch_tenth     spec:iout    rebuilt through both sizing passes, S10 at 0.85 um: 5.79 uA at
+                                      ss, −20 °C, under 8 uA at one corner
 open_flying_cap_lvs      lvs          C1's bottom plate stands as a net of its own, and c1b's switches
                                       match no schematic net
-open_flying_cap_iout     spec:iout    0.25 to 0.49 uA, under 8 uA at all corners
-narrow_metal_space       drc          m1.2 of the KLayout deck and met1.2 of Magic, 0.13 um between VDRV
-                                      and VSS
+open_flying_cap_iout     spec:iout    0.25 to 0.48 uA, under 8 uA at all corners
+narrow_metal_space       drc          m1.2 of the KLayout deck, 0.13 um between VDRV and VSS
 ======================== ============ =====================================================================
 
 Stopped clock
@@ -133,7 +154,7 @@ ff_cold   0.467             0.074         0.076         0.092
 ff_hot    203.0             18.6          19.4          19.3
 ========= ================= ============= ============= ==============
 
-At ff, 85 °C the clock held low costs 18.44 nA from VDRV and 0.17 nA from V_o, and held high 17.04 and 0.015 nA. At V_ph = 0, where S2 holds V_o across it, V_o gives 0.92 nA held low. The prediction is ``rudder.loss.stopped_loss`` on the sizing of c7abb6e, whose V_o part is a bound and puts the larger state held high at every corner. The cold corners lie at ngspice's least conductance. An operating point settles a floating node only to its tolerance, and nA of leakage follow from tens of uV on a node that an on device holds: on the schematic at tt, 85 °C one operating point gave the non-overlap generator 3.26 nA held high where the next gave 0.77 nA.
+At ff, 85 °C the clock held low costs 18.44 nA from VDRV and 0.17 nA from V_o, and held high 17.04 and 0.015 nA. At V_ph = 0, where S2 holds V_o across it, V_o gives 0.92 nA held low. The prediction is ``rudder.loss.stopped_loss`` on the sizing of c7abb6e, whose V_o part is a bound and puts the larger state held high at every corner. The cold corners lie at ngspice's least conductance. An operating point settles a floating node only to its tolerance, and nA of leakage follow from tens of uV on a node that an on device holds: on the schematic at tt, 85 °C one operating point gave the non-overlap generator 3.26 nA held high where the next gave 0.77 nA. Since commit 634427a the bound also holds S10's n-well diode to the substrate (Sizing, Store loss with the clock stopped), 0.28 pA at 85 °C, which moves none of the predicted figures above at the digits given.
 
 In the same way, ``signoff sim signoff/pump.toml tran --corner tt --samples 0`` gave 10.67 uA, 56.55% and a driver power of 2.724 uW at tt (10.52 uA, 56.79% and 2.641 uW in ef2f938), and at ss, −20 °C 8.31 uA and 52.16% (8.12 uA and 52.11%). The sizing of c7abb6e has switches about 10% wider than that of ef2f938. The model bench gave errors of 0.48% on the current, 3.6% on the switch loss and 17.7% on the driver power at tt, 2.242 against 2.724 uW.
 

@@ -42,6 +42,12 @@ held currents               an x3 stage with its input held at 0 and at V_o, eac
                             and low per unit of stage, and the generator's in each clock state (``held`` in the
                             energy file), which ``rudder.record.load_corners`` refuses where missing or not a
                             positive current
+n-well diode                the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` reverse biased by V_o, once
+                            with 10⁶ um² of well and once with 10⁶ um of edge, in an operating point of its own
+                            with ngspice's least conductance at 1e-21 S so that the junction's current stands
+                            above it; the current per um² and per um (``well`` in the energy file, refused where
+                            missing or not a positive current). In the run of commit 634427a: 2.65 aA/um² and
+                            3.0 aA/um at tt, 5.5 fA/um² and 11.4 fA/um at 85 °C
 =========================== =====================================================================================
 
 The tool sums a chain ending on a switch gate as
@@ -106,6 +112,7 @@ Checks
 - An x1 and an x3 stage held from B draw from their supply, in an operating point at ff, 85 °C, what the held currents per unit predict, within 5% with the clock held low and held high.
 - The 9 um bootstrap branch at tt drew 3.0% less than a hand calculation with C_bs in series with the gate, within 15%. Counting C_bs as switched capacitance would give about 240 fJ against 20.6 fJ.
 - The non-overlap generator simulated alone at tt agreed with the fit file within 0.2% in energy and in dead time, within 5%.
+- One n-well diode of S10's box (6 fingers of 1.905 um) at ff, 85 °C draws what the per-um² and per-um currents predict, within 2% (``test_well_diode_against_a_second_run``, added at commit 634427a).
 
 R_on from the local fits against the same operating point, in %, with the global fit's error before them. The fit files come from ``rudder fit --jobs 2`` at commit f2910f0, and the figures from the operating-point deck of ``tests/test_characterisation.py`` run on those files.
 

@@ -177,7 +177,7 @@ From label to all plates at once: c1b 16.3 → 2.8, c1t 21.5 → 3.3, c2b 18.2 �
 What changed, and what is left:
 
 - Wiring. Each switch terminal hung on 35 to 62 Ω of wiring of its own: a 0.14 um met2 drop with one via2 onto a 0.3 um met3 track, the node channel above the bootstrap row, and met1 via stacks at the capacitors' lower edge with one via2 and one via3 each. The node channel now lies right over the switch row on 1 um tracks, each terminal rises on a 0.3 um drop with two via2 cuts, and each plate comes down on a 1.5 um met4 strap onto a via3 array on its track. The wiring now adds 4.9 to 16.0 Ω to every terminal on a transfer path (the target was at most about 50 Ω), and 26 to 27 Ω to the refresh switches' g2 and g6 terminals, which carry only the gates' charge.
-- Cells. With an mcon on every licon and met1 on every column, a switch cell's own resistance from its bar to all fingers fell by 16 to 40% on S1 to S10 and by 4 to 15% on the one-finger refresh switches. What is left is the licons themselves: Magic gives 185 Ω for a licon on n-diffusion and 585 Ω on p-diffusion, so a column of three licons on a 1 um nfet finger is about 62 Ω and a column of five on a 2 um pfet finger about 117 Ω, against under 1 Ω for the met1 strip over it. A terminal with few columns keeps most of it: the drain of S3, S7 and S9 (two fingers, one shared drain column) is 74 Ω. Only more diffusion contacts on a terminal, that is more or longer fingers, lower it further, which is the sizing's choice (Sizing, Resistance left after layout).
+- Cells. With an mcon on every licon and met1 on every column, a switch cell's own resistance from its bar to all fingers fell by 16 to 40% on S1 to S10 and by 4 to 15% on the one-finger refresh switches. What is left is the licons themselves: Magic gives 185 Ω for a licon on n-diffusion and 585 Ω on p-diffusion, so a column of three licons on a 1 um nfet finger is about 62 Ω and a column of five on a 2 um pfet finger about 117 Ω, against under 1 Ω for the met1 strip over it. A terminal with few columns keeps most of it: the drain of S3, S7 and S9 (two fingers, one shared drain column) is 74 Ω. Only more diffusion contacts on a terminal, that is more or longer fingers, lower it further, which is the sizing's choice (Sizing, Resistance after layout).
 - Bootstrap plates. The plate of C_bs2 lies on bs2's label node and the plate of C_bs6 296 Ω from bs6's label (282 Ω before). With C_bs (13 by 13 um, about 0.34 pF) 296 Ω is a 0.1 ns time constant against a 100 ns phase.
 
 The routing code refuses two wires of different nets on one met2 track where their spans meet, and two drops of one net that land within two pitches on one track, whose via pads would not clear.

@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``make size`` (``rudder size``, twice, Two passes) turns the fits of ``build/fit`` into the sizing record ``build/size/tree_pump.json``: the width, fingers and driver chain of every switch, the flying-capacitor unit count, the bootstrap capacitor, the bounding box and the predictions at every corner. ``make netlist`` (``rudder netlist``) writes ``build/netlist/tree_pump.spice`` from that record, and signoff takes it as the schematic of ``tree_pump``. ``rudder report`` sets the predictions at tt beside the tran bench on the schematic. The current row (8 uA) and the sweep gap (3 points) are read from ``signoff/pump.limits.toml``.
+``make size`` (``rudder size``, twice, Two passes) turns the fits of ``build/fit`` into the sizing record ``build/size/tree_pump.json``: the width, fingers and driver chain of every switch, the flying-capacitor unit count, the bootstrap capacitor, the bounding box and the predictions at every corner. ``make netlist`` (``rudder netlist``) writes ``build/netlist/tree_pump.spice`` from that record, and signoff takes it as the schematic of ``tree_pump``. ``rudder report`` sets the second pass's predictions at tt beside the tran bench on the extracted layout. The current row (8 uA) and the sweep gap (3 points) are read from ``signoff/pump.limits.toml``.
 
 Loss model
 ----------
@@ -25,15 +25,49 @@ out      S10       B       V_o          V_o + d/4       0 (well at V_o)     pfet
 
 In the record the groups are named ``front_top``, ``rail``, ``front_bottom``, ``mid``, ``back_rail`` and ``back_out``. The pfet is taken in its own polarity from its well at V_o, with its gate at ground.
 
-The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density. In the second pass C_x also holds the extracted capacitance of the heavier lifted gate to every net but its own plate, and C_bs the lighter gate's capacitance to its plate. On the first layout of this sizing the gates' 9.5 fF of wiring took 90 mV off V_gh at ss, −20 °C, and the extracted pump gave 4.18 uA there against 11.85 uA predicted without it.
+The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density. In the second pass C_x also holds the extracted capacitance of the heavier lifted gate to every net but its own plate, and C_bs the lighter gate's capacitance to its plate. In the record of the clean-clone CI run of commit 634427a the first layout put 10.3 fF on g2 and 11.0 fF on g6, and 2.3 and 2.1 fF between each gate and its own plate, which take V_gh at ss, −20 °C from 1.494 V to 1.430 V (g2) and 1.426 V (g6).
 
 The powers are:
 
-- switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the loss on the flying nodes' parasitics. In the first pass that is the bottom-plate loss F_clk·C_bp·(2·V_ph² + (2·V_ph − d)²), where C_bp is the extracted plate capacitance per um² of the flying-capacitor cell times the capm area of one capacitor; in the second pass it is the extraction's own (Two passes);
+- switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the power that V_ph pays for the flying nodes' parasitics (Flying-node charge). In the first pass those are the bottom plates, F_clk·C_bp·(2·V_ph² + 2·V_ph·(2·V_ph − d)), where C_bp is the extracted plate capacitance per um² of the flying-capacitor cell times the capm area of one capacitor; in the second pass they are the extraction's own (Two passes);
 - driver loss P_drv, the device terms F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator) plus the wiring terms. Each chain is summed as in Device fit and driver energy, Driver energy; a bootstrap branch is V_o²·(C_bs in series with C_x) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3. The wiring terms are the bootstrap bottom plates, which the kit's MIM model lacks, in the first pass, and the extracted wiring of the driven and lifted nets in the second;
 - leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground.
 
 The input power is (N+1)·V_ph·I_out plus the bottom-plate and leakage loss, and the efficiency is (V_o·I_out − P_drv)/P_in. Thesis eq. 5.12 (an endless taper-3 chain on every switch) and eq. 7.9 (the least loss at the thesis's balance width) are printed beside the tool's figures for the ten transfer switches.
+
+Flying-node charge
+------------------
+
+A capacitance on a flying node is charged through the flying capacitors stacked under it, and V_ph refills each of them in the other phase. V_ph therefore pays k·V_ph for every unit of charge that the capacitance takes from phase A to phase B, and not the node's own swing. For a capacitance C between nodes a and b, whose levels in phase B less those in phase A are ΔV_a and ΔV_b,
+
+    P = F_clk·V_ph·(k_a − k_b)·C·(ΔV_a − ΔV_b)
+
+======== ===================== ==========
+node     ΔV                    k
+======== ===================== ==========
+c1b      −V_ph                 −1
+c1t      −(V_ph − d)           −1
+c2b      V_ph                  1
+c2t      V_ph − d              1
+c3b      2·V_ph − d            2
+c3t      V_o − 2·V_ph + d      2
+rail     0                     0
+======== ===================== ==========
+
+C3's bottom plate, for one, rises through C2 stacked on V_ph, so V_ph gives its charge once through S8 in phase B and once more through S5 when C2 is refilled in phase A: 2·V_ph·C·(2·V_ph − d) a cycle, where C·(2·V_ph − d)² would read it 16% low. A capacitance across one flying capacitor costs nothing, since k is the same at both plates. ``rudder.wiring.node_power`` holds the table and the model's bottom plates go through it too.
+
+``test_node_power_against_a_second_simulation`` in ``tests/test_optimise.py`` adds 0.2 pF in turn to five nodes and between two node pairs of a pump with ideal 100 Ω switches and 10 pF capacitors (``tests/cases/benches/ideal_pump.spice``), and holds what V_ph pays beyond 4·V_ph·I_out within 3% of the formula; C·ΔV² would miss C3's top and C1's top by 33%. On the rc extraction of the layout of commit 57b94ef at tt (outside CI, 2026-12-23), 1 pF added from a node to VSS cost this much beyond 4·V_ph·ΔI_out:
+
+======== ============ ============ ============== ================== ================
+node     ΔI_out (uA)  ΔP_in (uW)   extra (uW)     formula, simulated formula at d;
+                                                  ΔV (uW)            C·ΔV² at d (uW)
+======== ============ ============ ============== ================== ================
+c3b      −1.092       +0.821       2.568          2.573              2.667; 2.222
+c3t      −1.772       −0.733       2.102          2.114              2.133; 1.422
+c1t      −0.411       −0.117       0.540          0.540              0.533; 0.356
+======== ============ ============ ============== ================== ================
+
+Each 1 pF also costs 2 to 9% of the current, which must come out of ΔP_in before either formula can be set against it.
 
 Chains
 ------
@@ -43,25 +77,27 @@ A chain has taper-3 stages from a minimum inverter until its last stage drives t
 Store loss with the clock stopped
 ---------------------------------
 
-``rudder.loss.stopped_loss`` predicts the current that the store pays with CLK held low and held high, from VDRV and from V_o, and gives the larger state. ``rudder.record.chains`` gives the chains of a design as the record builds them and ``rudder.record.chains_of`` reads them from a record. Held low, B and AN are high; held high, A and BN are. Each stage inverts its input, so the first stage holds the opposite level to the chain's input and the second the same. A stage whose output is high leaks through its nfet and one whose output is low through its pfet, each at the held current per unit of stage of the fit (Device fit and driver energy). VDRV pays the switches' chains, the bootstrap branches (the chains on the C_bs plates and those of S11 and S12) and the non-overlap generator in that clock state.
+``rudder.loss.stopped_loss`` predicts the current that the store pays with CLK held low and held high, from VDRV and from V_o, and gives the larger state. ``rudder.record.chains`` gives the chains of a design as the record builds them. Held low, B and AN are high; held high, A and BN are. Each stage inverts its input, so the first stage holds the opposite level to the chain's input and the second the same. A stage whose output is high leaks through its nfet and one whose output is low through its pfet, each at the held current per unit of stage of the fit (Device fit and driver energy). VDRV pays the switches' chains, the bootstrap branches (the chains on the C_bs plates and those of S11 and S12) and the non-overlap generator in that clock state.
 
-The V_o current is bounded from the off-state tables of the fit. V_o reaches the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 leads on from there, with its gate and source held at V_ph by S11 and S1, beside S2's drain junction to the substrate. The bound is S2 at V_gs = 0 with V_o − V_ph across it plus S2 at V_gs = 0 with V_o across it and no body bias, whose drain current holds one such junction. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions, so the bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice the junction term. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for a 6.765 um S10, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it. The sizing takes the larger of V_ph as at the corner and V_ph = 0 as its constraint.
+The V_o current is bounded from the off-state tables of the fit and the kit's n-well diode. V_o feeds S10's n-well, which leaks into the substrate in both clock states, and reaches the rest of the pump only through S10. Held low, S10 is on and puts V_o on C3 top, and S2 leads on from there, with its gate and source held at V_ph by S11 and S1, beside S2's drain junction to the substrate. The bound is S2 at V_gs = 0 with V_o − V_ph across it plus S2 at V_gs = 0 with V_o across it and no body bias, whose drain current holds one such junction. Held high, S10 is off, and what it passes can leave C3 top and C1 top, which S2 joins, only through S1, whose gate is at ground and source at VPH, and through S2's two junctions, so the bound is S1 at V_gs = 0 with V_o − V_ph across it plus twice the junction term. S10 with V_o across it would bound the same current, but at ff, 85 °C that reads 66.5 nA for a 6.765 um S10, over the constraint on its own. ``vph`` sets the cell's level, 0 for the lockout, where S2 holds V_o across it. The sizing takes the larger of V_ph as at the corner and V_ph = 0 as its constraint.
 
-The driver stages keep nfet_01v8_lvt. With the clock held low at ff, 85 °C a minimum stage leaks 9.1 nA through a 0.15 um pfet_01v8 with its output low and 0.065 nA through the nfet with its output high, so the pfets were lengthened to 0.18 um (0.77 nA a stage, three quarters of the drive), while nfet_01v8 in every stage would have saved 1.3 nA of 203 nA for a quarter less nfet drive.
+The well term is the reverse current of the kit's n-well diode card (``sky130_fd_pr__model__parasitic__diode_pd2nw``) at V_o per um² and per um of edge, which ``make fit`` measures at every corner with ngspice's least conductance set out of the way (Device fit and driver energy), times a box that holds S10's drawn well with its tap (``rudder.kit.pfet_well``). ``test_well_box_holds_the_drawn_pfet_well`` holds the box over the drawn well and within 30% of it, and ``test_well_diode_against_a_second_run`` sets the two terms against one diode of S10's size at ff, 85 °C. The term is 0.28 pA at 85 °C and under 1 fA at 27 °C and below, against a bound of nA.
 
-The record of the clean-clone CI run of commit 04129d9 predicts, at V_ph = 0.4 V:
+The record of the clean-clone CI run of commit 634427a predicts, at V_ph = 0.4 V:
 
 ======== ========== =================== ========== =================== =========
 corner   low: VDRV  low: V_o bound      high: VDRV high: V_o bound     larger
          (nA)       (nA)                (nA)       (nA)                (nA)
 ======== ========== =================== ========== =================== =========
-tt       0.109      0.063               0.106      0.100               0.206
-tt_hot   3.167      0.676               2.941      1.212               4.153
-ss_hot   0.686      0.196               0.638      0.337               0.975
-ff_hot   18.436     3.399               17.033     6.124               23.158
+tt       0.109      0.057               0.106      0.092               0.198
+tt_hot   3.167      0.612               2.941      1.105               4.046
+ss_hot   0.686      0.178               0.638      0.308               0.946
+ff_hot   18.436     3.080               17.033     5.580               22.613
 ======== ========== =================== ========== =================== =========
 
-At V_ph = 0 the largest is 24.85 nA at ff, 85 °C. The cold corners lie under 0.1 nA, where ngspice's least conductance sets the figure. The stretch bench measured 18.99 nA there (Benches, Results). The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``. On this sizing the V_o bound held high, 6.1 nA, is more than a quarter of VDRV's 17.0 nA, which that case does not allow, and the case stands as a listed miss: the bound errs high and keeps the 50 nA constraint safe, but it is loose.
+At V_ph = 0 the largest is 24.28 nA at ff, 85 °C. The cold corners lie near 0.1 nA, where ngspice's least conductance sets the figure. The stretch bench measured 18.90 nA there (Benches, Results). The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``: VDRV within 15% in each state, the simulated V_o current under the bound in each, and the larger state within 25%. Held high, the V_o bound, 5.58 nA, is more than a quarter of VDRV's 17.03 nA, which ``test_stopped_vo_bound_under_a_quarter_of_vdrv`` does not allow, and that case stands as a listed miss: the bound errs high and keeps the 50 nA constraint safe, but it is loose.
+
+The driver stages keep nfet_01v8_lvt. With the clock held low at ff, 85 °C a minimum stage leaks 9.1 nA through a 0.15 um pfet_01v8 with its output low and 0.065 nA through the nfet with its output high, so the pfets were lengthened to 0.18 um (0.77 nA a stage, three quarters of the drive), while nfet_01v8 in every stage would have saved 1.3 nA of 203 nA for a quarter less nfet drive.
 
 Choice of widths, capacitance and C_bs
 --------------------------------------
@@ -102,9 +138,9 @@ The second pass also runs the tran bench on the first pass's extraction at ss, �
 Result
 ------
 
-The figures below come from the clean-clone CI run of commit 04129d9 on 2026-12-23 (eight cores, empty HOME, CI step times), whose last line was SIGNOFF PASS: the sizing record and ``rudder check`` of its ``make``, and the sign-off's figures on the extracted netlist.
+The figures below come from the clean-clone CI run of commit 634427a on 2026-12-23 (eight cores, empty HOME, CI step times), whose last line was SIGNOFF PASS: the sizing record and ``rudder check`` of its ``make``, and the sign-off's figures on the extracted netlist.
 
-``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 9 by 9 um and a bounding box of 127.6 by 461.4 um, 58,889 um² (drawn and estimated alike). The best least-corner efficiency was 56.29% within 60,000 um² and 56.92% within 80,000 um², and no design met every constraint within 40,000 um², where the current at ss, −20 °C with the local fit of S1 needs more capacitance than fits. The widths are S1 and S5 11.165 um, S3, S7 and S9 3.54 um, S4 and S8 13.51 um, S2 and S6 15.45 um, S10 11.43 um, and S11 and S12 0.42 um.
+``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 9 by 9 um and a bounding box of 127.6 by 461.4 um, 58,889 um² (drawn and estimated alike). The best least-corner efficiency was 56.24% within 60,000 um² and 56.96% within 80,000 um², and no design met every constraint within 40,000 um², where the current at ss, −20 °C with the local fit of S1 needs more capacitance than fits. The widths are S1 and S5 11.0 um, S3, S7 and S9 3.495 um, S4 and S8 14.625 um, S2 and S6 14.0 um, S10 12.42 um, and S11 and S12 0.42 um. The first pass chose C_bs 7 by 7 um, which the lifted gates' extracted load raised to 9 by 9 um in the second.
 
 The second pass's predictions, with the sign-off's tran and wsweep figures on the extracted netlist beside them:
 
@@ -112,62 +148,61 @@ The second pass's predictions, with the sign-off's tran and wsweep figures on th
 corner    I_out   tran    eff    tran   P_drv  wire   gap   gap   V_gh   stop   I_out with a tenth of
           (uA)    (uA)    (%)    (%)    (uW)   (uW)   (pts) bench (V)    (nA)   S6 / S9 / S10 (uA)
 ========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
-tt        17.84   18.87   62.3   62.9   2.90   1.22   -0.58 -0.42 1.436  0.2    15.94 / 15.66 / 13.72
-tt_cold   17.54   18.51   62.3   62.8   2.83   1.22   -0.68 -0.51 1.438  0.1    15.68 / 15.65 / 13.04
-tt_hot    17.89   18.89   61.7   62.4   2.97   1.22   -0.40 -0.23 1.434  4.5    15.91 / 15.36 / 14.09
-ss_cold   11.50   12.23   56.3   57.1   2.79   1.22   -0.79 -0.77 1.422  0.1    9.84 / 10.18 / 8.58
-ss_hot    14.29   15.10   59.1   59.8   2.92   1.22   -0.97 -0.76 1.418  1.1    11.99 / 12.05 / 11.14
-ff_cold   16.96   17.71   61.7   62.2   2.87   1.22   0.14  0.72  1.415  0.1    16.10 / 15.84 / 13.95
-ff_hot    16.92   17.56   59.8   60.6   3.04   1.22   1.77  1.55  1.410  24.9   15.93 / 15.38 / 14.37
+tt        18.10   18.98   62.1   62.9   2.97   1.29   -0.63 -0.44 1.440  0.2    15.91 / 15.93 / 14.25
+tt_cold   17.82   18.66   62.2   62.9   2.91   1.29   -0.76 -0.57 1.442  0.1    15.63 / 15.93 / 13.59
+tt_hot    18.13   18.98   61.6   62.5   3.05   1.29   -0.46 -0.28 1.438  4.4    15.88 / 15.61 / 14.60
+ss_cold   11.78   12.57   56.2   57.6   2.86   1.29   -1.35 -1.08 1.426  0.1    9.59 / 10.43 / 8.95
+ss_hot    14.49   15.24   58.9   60.0   3.00   1.29   -1.10 -0.85 1.421  1.0    11.78 / 12.23 / 11.52
+ff_cold   17.12   17.75   61.5   62.2   2.95   1.29   0.09  0.70  1.419  0.1    16.15 / 16.04 / 14.40
+ff_hot    17.07   17.60   59.7   60.7   3.11   1.29   1.60  1.47  1.415  24.3   15.98 / 15.58 / 14.78
 ========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
 
-The model reads the current 4 to 6% low and the efficiency 0.5 to 0.8 points low at every corner. ``rudder check`` gave −6.0% at ss, −20 °C (11.50 against 12.23 uA, the sign-off's tran to the digit), which puts every tenth cut of this design over the row there (S10's at 9.12 uA), so on this design itself the cut would escape. The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 5.85 um in the second pass, and a tenth of that gave 4.36 uA at ss, −20 °C, so the entry is caught.
+The model reads the current 3 to 6% low and the efficiency 0.5 to 1.4 points low at every corner; with V_ph paying the flying nodes' charge through the stacked capacitors (Flying-node charge) it reads the input power higher than before. ``rudder check`` gave −6.3% at ss, −20 °C (11.78 against 12.57 uA, the sign-off's tran to the digit), and with that error puts every tenth cut over the row (S10's at 9.55 uA). The cut layouts of the signed record tell otherwise for two of them: S9 and S10 at a tenth give 7.82 and 7.08 uA there, and only S6 escapes (Benches, Back-end cuts of the signed design). The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 8.5 um in the second pass, and a tenth of that gave 5.79 uA at ss, −20 °C, so the entry is caught.
 
-Against the design targets of this sizing: I_out at least 8.8 uA (12.23 uA least), efficiency at least 62% at tt (62.88%) and 56% at every corner (57.14% least), least of the 40 mismatch samples at least 60% (62.79%), P_drv error at most 10% (4.9%) and stopped-clock loss at most 50 nA (18.99 nA) are met. The sweep gap of at most 1 point is missed, with 1.55 points at ff, 85 °C. Three attempts: with the gap held to 2.5 points the design above (1.77 predicted, 1.55 measured); held to 1.0 and 1.25 points no candidate of the search met every constraint within 60,000 um²; held to 1.5 points the tool found a design at 55.1% least-corner efficiency with 1.41 points predicted (not laid out). The reason is R4's: at ff, 85 °C a narrow uniform pump meets the 8 uA row on 38 units with little driver power, while one sizing must also give 8.8 uA at ss, −20 °C.
+Against the design targets of the sizing: I_out at least 8.8 uA (12.57 uA least), efficiency at least 62% at tt (62.92%) and 56% at every corner (57.61% least), least of the 40 mismatch samples at least 60% (62.87%), P_drv error at most 10% (4.4%) and stopped-clock loss at most 50 nA (18.90 nA) are met. The sweep gap of at most 1 point is missed, with 1.47 points at ff, 85 °C. Three attempts were made on the sizing of commit 04129d9: with the gap held to 2.5 points the design then signed off (1.77 predicted, 1.55 measured); held to 1.0 and 1.25 points no candidate of the search met every constraint within 60,000 um²; held to 1.5 points the tool found a design at 55.1% least-corner efficiency with 1.41 points predicted (not laid out). The reason is R4's: at ff, 85 °C a narrow uniform pump meets the 8 uA row on 38 units with little driver power, while one sizing must also give 8.8 uA at ss, −20 °C.
 
 Tran bench
 ----------
 
-``benches/tran.sp`` holds V_o and V_ph with ideal sources and feeds VDRV from a third, so each rail's current is measured apart, and clocks CLK from an ideal pulse at F_clk that starts with phase B. It starts from the end of phase A as the loss model sees it (C1 and C3 tops at 2·V_ph − d, C2 top at V_ph, the bottoms at V_ph, 0 and 0, g2 at V_ph + 0.9·V_o, g6 at V_ph), with d at 80% of its slow-switching value where the tool predicts 93% at tt. It runs for the most whole periods that fit in 1.6 us, eight at 5 MHz, and averages over the last one (Benches, Settling). It prints iout_ua, pin_uw, pout_uw = iout·V_o, pdrv_uw and eff_pct = (pout − pdrv)/pin.
+``benches/tran.sp`` holds V_o and V_ph with ideal sources and feeds VDRV from a third, so each rail's current is measured apart, and clocks CLK from an ideal pulse at F_clk that starts with phase B. It starts from the end of phase A as the loss model sees it (C1 and C3 tops at 2·V_ph − d, C2 top at V_ph, the bottoms at V_ph, 0 and 0, g2 at V_ph + 0.9·V_o, g6 at V_ph), with d at 80% of its slow-switching value, where the record's current at tt gives I_out/(F_clk·C) = 88% of it (the run named in Result). The deck writes this start state itself; the sizing record holds none. It runs for the most whole periods that fit in 1.6 us, eight at 5 MHz, and averages over the last one (Benches, Settling). It prints iout_ua, pin_uw, pout_uw = iout·V_o, pdrv_uw and eff_pct = (pout − pdrv)/pin.
 
 How far the window lies from the steady state at each corner is in Benches, Settling.
 
 Tool against tran at tt
 -----------------------
 
-``rudder report`` prints the prediction at tt beside the tran bench on the schematic (``signoff sim`` with ``--schematic``, no mismatch), as signed errors in % of the simulated figure, and judges nothing. The model rows are judged by signoff's model bench on the extracted netlist. In the clone of the CI run named above, after that run:
+``rudder report`` prints the second pass's prediction at tt, which holds the wiring of the first layout's extraction, beside the tran bench on the extraction of the final layout (``signoff sim`` with no mismatch), as signed errors in % of the simulated figure, and judges nothing. The model rows are judged by signoff's model bench, which puts the final extraction's own wiring in the prediction. In the clone of the CI run named above, after that run:
 
 ========= ======== ======== ===========
 figure    tool     tran     error (%)
 ========= ======== ======== ===========
-iout_ua   10.499   10.948   −4.1
-pin_uw    17.391   17.539   −0.8
-pout_uw   12.599   13.138   −4.1
-pdrv_uw   1.333    1.233    +8.1
-eff_pct   64.781   67.877   −4.6
+iout_ua   18.098   18.982   −4.7
+pin_uw    30.192   31.659   −4.6
+pout_uw   21.718   22.779   −4.7
+pdrv_uw   2.967    2.860    +3.7
+eff_pct   62.104   62.917   −1.3
 ========= ======== ======== ===========
 
-Resistance left after layout
-----------------------------
+Resistance after layout
+-----------------------
 
-The loss model counts each transfer switch's channel as R_on,i and nothing in series with it. On the laid-out pump each of the ten transfer switches has two terminals, and each terminal adds the resistance from its net's label to all of its fingers at once (Layout, Resistance). The table adds the two terminals of each switch, from the extraction of the clean-clone CI run of commit ef2f938 (figure for figure those of the run of 813389b), and sets them beside R_on,i of the model at ss, −20 °C, the corner that binds the current row. "Cell" is the part inside the switch cell, the switch's licons for the most part; "wiring" is what the routing from the labels adds.
+The second pass adds to R_on,i of each transfer switch the wire resistance of its path in the first layout's extraction: both terminals to their labels with all fingers at once, and each flying node's label to all of its plates (Two passes). The table sets those of the final layout's extraction (``rudder resistance`` in the clone of the run named above) beside R_on,i of the record at ss, −20 °C, the corner that binds the current row. The first and the final layout draw the same switch row, so the record's wire terms equal the final extraction's to 0.1 Ω.
 
-======== ========= ======== ========== ========== ========== ===========
-switch   W (um)    fingers  R_on,i     terminals  of which   of R_on,i
-                            (Ω)        (Ω)        cell (Ω)   (%)
-======== ========= ======== ========== ========== ========== ===========
-S1, S5   5.125     5        1259       71.9, 72.2 51.6       5.7
-S3, S7   2.11      2        660        133.1,     115.4      20.2
-                                       133.3
-S9       2.11      2        660        135.5      115.4      20.5
-S4, S8   6.42      6        1582       65.0, 67.1 44.4       4.1, 4.2
-S2, S6   5.025     5        880        77.2, 79.1 51.8       8.8, 9.0
-S10      6.03      3        1534       156.6      131.0      10.2
-======== ========= ======== ========== ========== ========== ===========
+======== ========= ======== ========== ============ ===========
+switch   W (um)    fingers  R_on,i     wiring of    of R_on,i
+                            (Ω)        the path (Ω) (%)
+======== ========= ======== ========== ============ ===========
+S1, S5   11.0      11       772        50.4, 49.8   6.5, 6.4
+S3, S7   3.495     3        381        97.2, 96.6   25.5, 25.3
+S9       3.495     3        381        98.7         25.9
+S4, S8   14.625    15       1248       43.4, 44.4   3.5, 3.6
+S2, S6   14.0      14       2992, 3331 52.4, 53.9   1.8, 1.6
+S10      12.42     6        725        100.3        13.8
+======== ========= ======== ========== ============ ===========
 
-The ten switches add 991 Ω (1,898 Ω before the power terminals and the wide node channel, commit da30821). In eq. 5.5 each counts twice, so R_FSL grows from 21.9 to 23.9 kΩ against R_SSL of 39.7 kΩ, and the model's I_out at ss, −20 °C falls by 2.1%, from 8.82 to 8.63 uA (by 4.1% with the resistance before). The rail switches S3, S7 and S9 carry the largest share, 20% over their channel, since their two fingers share one drain column of three licons. The model does not yet carry this resistance. It belongs in R_FSL as a term per switch that falls with the diffusion contacts of each terminal, that is with the number and width of its fingers, which the width alone does not give.
+The ten paths add 687 Ω. In eq. 5.5 each counts twice, so R_FSL holds 1.37 kΩ of wiring in its 25.84 kΩ against R_SSL of 22.02 kΩ, and the model's I_out at ss, −20 °C is 3.4% lower than without it. The rail switches S3, S7 and S9 carry the largest share, a quarter over their channel, since their three fingers give each terminal two contact columns (Layout, Resistance).
 
 Checks
 ------
 
-``tests/test_pump.py`` checks the loss model against hand calculations on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record. The errors of ``rudder report`` are checked against hand figures with a factor of 2 either way and a swapped sign, and a prediction without a figure or a zero simulated figure is refused.
+``tests/test_pump.py`` checks the loss model against hand calculations on a made-up corner: eq. 5.2 gives 10 uA for 15 pF, 5 MHz, 0.4 V and 1.2 V; R_on of eq. 5.14; I_out, P_drv, P_sw, the efficiency and V_gh of one design; the balance widths of two groups against the square-root rule; and eq. 5.12. It holds cases just past each limit (a uniform pump at 7.99 and 8.01 uA, the C_bs side at 1.4 V, a width at 0.415 and 0.42 um, a chain load at fanout 3), picks of the best uniform pump, the binding corner and the widest miss in both orders, and missing or garbled fit files and specifications. The stopped-clock bound is checked by hand with S1 and S2 at unequal widths (4 and 6 um) and a well term, so that one switch taken for the other shows. ``tests/test_optimise.py`` holds the constraints just either side of their bounds (8.79 and 8.81 uA, 49 and 51 nA, a square micron of area, gate levels of 1.399 and 1.401 V, gaps of 2.49 and 2.51 points), the least gate level of two corners in both orders, the flying-node charge against hand figures and the ideal pump (Flying-node charge), and the second pass's reading of an extraction. ``tests/test_netlist.py`` checks the netlist's ports, devices, diffusion and chains and refuses a missing or garbled record. The errors of ``rudder report`` are checked against hand figures with a factor of 2 either way and a swapped sign, and a prediction without a figure or a zero simulated figure is refused.

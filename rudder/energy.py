@@ -106,7 +106,7 @@ def deck(corner, plate):
             lines += circuits.mos(f"MID_{tag}", "vph", f"bg_{tag}", "vph", "0", "nfet_01v8_lvt", 1.0, nf=round(mid))
 
     # non-overlap generator with the first stages of its chains as load
-    lines += [f"XNP clk np vpre 0 rp_inv_1", f"XNOL np na nb nan nbn {supply('enol')} 0 rp_nol"]
+    lines += ["XNP clk np vpre 0 rp_inv_1", f"XNOL np na nb nan nbn {supply('enol')} 0 rp_nol"]
     for k in range(NOL_FANOUT):
         lines += [f"XLA{k} na la{k} vpre 0 rp_inv_1", f"XLB{k} nb lb{k} vpre 0 rp_inv_1"]
 

@@ -190,31 +190,21 @@ def test_missing_or_garbled_fit_files_fail(tmp_path):
         record.load_corners(["tt"], tmp_path)
 
 
-@pytest.mark.parametrize("held, complaint", [
-    (None, "lacks held"), ({"stage_high_a": 1e-10}, "stage_low_a = None"), ("1e-10", "stage_high_a = None"),
-    ({**{key: 1e-10 for key in record.HELD_KEYS}, "nol_clk_high_a": "1e-10"}, "nol_clk_high_a = '1e-10'"),
-    ({**{key: 1e-10 for key in record.HELD_KEYS}, "stage_low_a": -1e-10}, "stage_low_a = -1e-10"),
-    ({**{key: 1e-10 for key in record.HELD_KEYS}, "stage_high_a": 0.0}, "stage_high_a = 0.0")])
-def test_missing_or_garbled_held_currents_fail(tmp_path, held, complaint):
-    energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
-    energies.pop("held", None)
-    if held is not None:
-        energies["held"] = held
-    (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
-    (tmp_path / "tt.energy.json").write_text(json.dumps(energies))
-    with pytest.raises(loss.SizingError, match=re.escape(complaint)):
-        record.load_corners(["tt"], tmp_path)
+HELD = {key: 1e-10 for key in record.HELD_KEYS}
 
 
-@pytest.mark.parametrize("well, complaint", [
-    (None, "lacks well"), ({"a_per_um2": 1e-15}, "well a_per_um = None"),
-    ({"a_per_um2": 1e-15, "a_per_um": "1e-15"}, "well a_per_um = '1e-15'"),
-    ({"a_per_um2": -1e-15, "a_per_um": 1e-15}, "well a_per_um2 = -1e-15")])
-def test_missing_or_garbled_well_currents_fail(tmp_path, well, complaint):
+@pytest.mark.parametrize("group, table, complaint", [
+    ("held", None, "lacks held"), ("held", {"stage_high_a": 1e-10}, "stage_low_a = None"),
+    ("held", "1e-10", "stage_high_a = None"), ("held", {**HELD, "nol_clk_high_a": "1e-10"}, "nol_clk_high_a = '1e-10'"),
+    ("held", {**HELD, "stage_low_a": -1e-10}, "stage_low_a = -1e-10"), ("held", {**HELD, "stage_high_a": 0.0}, "stage_high_a = 0.0"),
+    ("well", None, "lacks well"), ("well", {"a_per_um2": 1e-15}, "well a_per_um = None"),
+    ("well", {"a_per_um2": 1e-15, "a_per_um": "1e-15"}, "well a_per_um = '1e-15'"),
+    ("well", {"a_per_um2": -1e-15, "a_per_um": 1e-15}, "well a_per_um2 = -1e-15")])
+def test_missing_or_garbled_stopped_currents_fail(tmp_path, group, table, complaint):
     energies = json.loads((ROOT / "build" / "fit" / "tt.energy.json").read_text())
-    energies.pop("well", None)
-    if well is not None:
-        energies["well"] = well
+    energies.pop(group, None)
+    if table is not None:
+        energies[group] = table
     (tmp_path / "tt.json").write_text((ROOT / "build" / "fit" / "tt.json").read_text())
     (tmp_path / "tt.energy.json").write_text(json.dumps(energies))
     with pytest.raises(loss.SizingError, match=re.escape(complaint)):
