@@ -1,10 +1,9 @@
 import json
-import os
 from pathlib import Path
 
 import pytest
 
-from rudder import area, cli, loss, optimise, spice, wiring
+from rudder import area, cli, loss, optimise, spec, spice, wiring
 from test_pump import FEASIBLE, hand_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -227,10 +226,9 @@ def test_a_cut_lifted_switch_sees_its_own_gate_level():
 
 def ideal_pump(folder, extra=""):
     """Output current and input power of the ideal pump, with an extra capacitor line."""
-    deck = (CASES / "benches" / "ideal_pump.spice").read_text() + extra + "\n.end\n"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    values = spice.measures(spice.batch(folder, deck, environment=dict(os.environ, HOME=str(folder))), ["iout", "pin"])
+    body = (CASES / "benches" / "ideal_pump.spice").read_text() + extra
+    log = spice.run(folder, "ideal pump", spec.corner("tt", ROOT / "signoff" / "pump.limits.toml"), body)
+    values = spice.measures(log, ["iout", "pin"])
     return values["iout"], values["pin"]
 
 

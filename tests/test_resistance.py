@@ -16,6 +16,11 @@ def test_three_resistors_against_a_hand_solution():
     assert together == pytest.approx(75.0, rel=1e-9)
 
 
+def read(name):
+    resistors, _terminals = resistance.parse((CASES / f"{name}.spice").read_text())
+    return resistors, "n", ["n__a", "n__b"]
+
+
 def test_the_largest_finger_in_either_order():
     # three.spice puts n__b 150 ohm out and n__a 83.3; swapped.spice puts n__a 150 ohm out and n__b 83.3,
     # so a pick of the first or the last finger reads 83.3 ohm in one of the two
@@ -26,11 +31,6 @@ def test_the_largest_finger_in_either_order():
     alone = {name: resistance.solve(*read(name)) for name in ("three", "swapped")}
     assert alone["three"] == {"n__a": pytest.approx(500 / 6, rel=1e-9), "n__b": pytest.approx(150.0, rel=1e-9)}
     assert alone["swapped"] == {"n__a": pytest.approx(150.0, rel=1e-9), "n__b": pytest.approx(500 / 6, rel=1e-9)}
-
-
-def read(name):
-    resistors, _terminals = resistance.parse((CASES / f"{name}.spice").read_text())
-    return resistors, "n", ["n__a", "n__b"]
 
 
 def test_a_garbled_resistor_fails():
