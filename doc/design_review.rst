@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, U1 from a reading of the landed layout, T1 to T4 from the review of the plan's second round (sizing after layout, light lockout, stopped-clock loss), and W1 to W16 from a reading of the code and documents of commit 57b94ef with four probes and a draw of five mutations outside CI. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, U1 from a reading of the landed layout, T1 to T4 from the review of the plan's second round (sizing after layout, light lockout, stopped-clock loss), W1 to W16 from a reading of the code and documents of commit 57b94ef with four probes and a draw of five mutations outside CI, and X1 and X2 from a scale sweep and an operating point on the extraction of that commit. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,13 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - medium
      - None yet; the cause is not found. The cut switch alone then sets much of R_FSL, where the quadrature of R_SSL and R_FSL is least exact, but that was not measured.
      - ``test_tenth_cut_prediction_against_the_cut_layout`` in ``tests/test_backend_cut.py`` (within 10%): S6 passes, S9 and S10 are listed misses.
+   * - X1
+     - At ss, −20 °C the pump of 57b94ef was limited by its bootstrap capacitors, not its switches: twice the switch widths alone lost 2.5 points, twice the switches with twice C_bs gained 2.8 (57.14 to 59.96%). C_bs was the least side that met the 1.4 V gate floor and no variable of the search.
+     - high
+     - C_bs climbs a ladder of sides about 10% apart from that least side while the least-corner efficiency rises and the gate's peak stays under 1.8 V, each side a candidate, at the cost of its charge from VDRV, its bottom plate and its area (Sizing, Choice of widths, capacitance and C_bs). The sizing chose 17.5 by 17.5 um, and the lifted gates stand near 1.57 V.
+     - ``test_trial_*`` and ``test_side_ladder_against_hand_figures`` in ``tests/test_optimise.py``; ``test_predicted_gate_level_within_20_mv_of_tran_at_ss_cold`` in ``tests/test_gates.py`` on the check run of ``make pump``; ``rudder gates`` at every corner and the sign-off's figures (Sizing, Result).
+   * - X2
+     - With CLK held high at ff, 85 °C, V_ph gave 3.24 uA to VSS through S5, S6 and S9 on the extraction of 57b94ef, since S12 refreshes g6 to V_ph while S9 grounds C3's bottom. The path conducts in every phase A.
+     - medium
+     - The loss model prices it as S6's off current at V_gs = V_ds = V_ph, and the record gives it and its cost at every corner. A refresh of g6 from C3's bottom, tried on the schematic, holds g6 at 1.19 V in phase B and loses at every corner, so the circuit is kept; a refresh to any level under V_ph loses the same way (Sizing, Phase-A shunt through S6). The search weighs the path in the leakage term.
+     - ``test_phase_a_shunt_against_hand_calculation`` and ``test_phase_a_shunt_against_an_operating_point_at_ff_hot`` in ``tests/test_gates.py``.

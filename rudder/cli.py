@@ -66,8 +66,10 @@ def netlist(args):
 
 
 MARGIN = 1.1
-# the tool's efficiencies differ from tran's by up to half a point, so it holds the sweep gap that much under the row
-GAP_MARGIN = 0.5
+# the sizing's aim for the sweep gap, a design target well under the row; the tool's gap read within 0.15 points of
+# the sweep bench's at ff, 85 C on the extraction (Sizing, Result), so it holds the gap 0.2 points under the aim
+GAP_TARGET = 1.0
+GAP_MARGIN = 0.2
 GATE_FLOOR = 1.4
 STOPPED = 50e-9
 BUDGETS = (40000.0, 60000.0, 80000.0)
@@ -79,7 +81,11 @@ def size(args):
 
     names = [corner.name for corner in spec.corners(args.limits)]
     floor = spec.limit("iout", "min", args.limits)
-    aims = {"target_ua": MARGIN * floor, "floor_ua": floor, "gap_pts": spec.limit("wsweep", "max", args.limits) - GAP_MARGIN,
+    row_gap = spec.limit("wsweep", "max", args.limits)
+    gap_aim = min(row_gap, GAP_TARGET) - GAP_MARGIN if args.gap is None else args.gap
+    if not 0 < gap_aim <= row_gap:
+        raise ValueError(f"a gap aim of {gap_aim:g} points is not above 0 and within the row's {row_gap:g}")
+    aims = {"target_ua": MARGIN * floor, "floor_ua": floor, "gap_pts": gap_aim,
             "gate_v": GATE_FLOOR, "stopped_a": STOPPED, "area_um2": args.budget}
     corners = record.load_corners(names, args.fits)
     read = None
@@ -101,6 +107,24 @@ def check(args):
     found = record.model_check(load(args.record), bias, args.extracted, Path(args.runs) / args.corner)
     fitting.write_json(Path(args.out), found)
     print(record.check_table(found, spec.limit("iout", "min", args.limits)))
+    return 0
+
+
+def gates(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import record
+    from .netlist import load
+
+    sizing = load(args.record)
+    known = chosen_corners(args.corner or [corner for corner in sizing["predictions"]], args.limits)
+    for name in known:
+        if name not in sizing["predictions"]:
+            raise record.SizingError(f"{args.record} holds no prediction at {name}")
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        found = dict(zip(known, pool.map(lambda name: record.gate_check(sizing["predictions"][name], known[name], args.extracted,
+                                                                       Path(args.runs) / name), known)))
+    print(f"lifted gates' high levels: {args.record} against tran on {args.extracted}")
+    print(record.gates_table(found))
     return 0
 
 
@@ -242,6 +266,7 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/pump.limits.toml")
     command.add_argument("--fits", default="build/fit")
     command.add_argument("--budget", type=float, default=60000.0, help="area budget of the bounding box in um2")
+    command.add_argument("--gap", type=float, help="aim of the predicted sweep gap in points (default: the row less half a point)")
     command.add_argument("--extracted", help="extraction of the first pass's layout, for the second pass")
     command.add_argument("--first", default="build/size/first.json", help="the sizing record that the extraction was drawn from")
     command.add_argument("--schematic", default="build/size/first.spice", help="the netlist that the extraction was matched against")
@@ -256,6 +281,15 @@ def main(argv=None):
     command.add_argument("--runs", default="build/size/check")
     command.add_argument("--out", default="build/size/check.json")
     command.set_defaults(run=check)
+
+    command = sub.add_parser("gates", help="the record's lifted-gate high levels against tran on its extracted layout, at every corner")
+    command.add_argument("--corner", action="append", help="a corner of the specification (repeat; default: every corner of the record)")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--extracted", default="build/extracted/tree_pump.spice")
+    command.add_argument("--runs", default="build/gates")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(run=gates)
 
     command = sub.add_parser("netlist", help="write the pump netlist from a sizing record")
     command.add_argument("--record", default="build/size/tree_pump.json")

@@ -21,6 +21,20 @@ def standalone(netlist_path, corner):
             f".include {Path(netlist_path).resolve()}"]
 
 
-def tran(netlist_path, corner):
-    """The tran bench as signoff runs it, at the corner's bias, on the given netlist."""
-    return "\n".join([*standalone(netlist_path, corner), *tran_lines()]) + "\n"
+def tran(netlist_path, corner, extra=()):
+    """The tran bench as signoff runs it, at the corner's bias, on the given netlist, with extra lines after it."""
+    return "\n".join([*standalone(netlist_path, corner), *tran_lines(), *extra]) + "\n"
+
+
+# each lifted gate's high level in the last period, a fifth to three tenths of a period into the phase that lifts
+# it, where the characterised branches take theirs: g6 in phase B, the first half, g2 in phase A
+GATE_WINDOWS = {"g2": (0.7, 0.8), "g6": (0.2, 0.3)}
+
+
+def gate_measures():
+    """Each lifted gate's high level, and its peak over the last period."""
+    lines = []
+    for gate, (start, stop) in GATE_WINDOWS.items():
+        lines += [f".meas tran {gate}_high_v avg v(xpump.{gate}) from={{tstart + {start:g}/fclk}} to={{tstart + {stop:g}/fclk}}",
+                  f".meas tran {gate}_peak_v max v(xpump.{gate}) from={{tstart}} to={{tstop}}"]
+    return lines

@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -228,11 +229,11 @@ def _constants(table, vgs, vsb):
         raise FitError(f"V_gs = {vgs:g} V lies above the local fits' sweep top of {table['vgs_max']:g} V")
 
     def along(row):
-        return np.interp(vgs, row["vgs"], row["mu_cox"]), np.interp(vgs, row["vgs"], row["vth"])
+        return interp(vgs, row["vgs"], row["mu_cox"]), interp(vgs, row["vgs"], row["vth"])
 
     if len(rows) == 1:
         return along(rows[0])
-    index = max(0, min(len(rows) - 2, int(np.searchsorted(bodies, vsb)) - 1))
+    index = max(0, min(len(rows) - 2, bisect.bisect_left(bodies, vsb) - 1))
     share = (vsb - bodies[index]) / (bodies[index + 1] - bodies[index])
     (k0, vth0), (k1, vth1) = along(rows[index]), along(rows[index + 1])
     return float((1 - share) * k0 + share * k1), float((1 - share) * vth0 + share * vth1)
@@ -255,7 +256,17 @@ def on_resistance(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
     table = device_fit.get("local")
     if not isinstance(table, dict):
         raise FitError(f"the fit of {device_fit.get('device', 'this device')} has no local fit table; run make fit")
-    return _read(table, width / length, vgs, vds, vsb)
+    found = _LOCAL_READS.get(id(table))
+    if found is None or found[0] is not table:
+        found = _LOCAL_READS[id(table)] = (table, {})
+    key = (width, length, vgs, vds, vsb)
+    if key not in found[1]:
+        found[1][key] = _read(table, width / length, vgs, vds, vsb)
+    return found[1][key]
+
+
+# R_on read from each local table, by the identity of the table that the fit record holds
+_LOCAL_READS = {}
 
 
 def r_on(device_fit, width, vgs, vds, vsb=0.0, length=LENGTH):
@@ -292,26 +303,65 @@ def leakage(device_fit, width, vgs, vds, vsb=0.0):
     V_ds and V_sb outside the table take its nearest edge: under 0.4 V of drain bias that overstates the
     current a little, which errs towards more loss.
     """
-    table = device_fit["leakage"]
-    grid = np.array(table["vgs"])
+    grid, bodies, drains, logs, seen = _leak_table(device_fit["leakage"])
+    key = (width, vgs, vds, vsb)
+    if key in seen:
+        return seen[key]
     if not grid[0] - 1e-9 <= vgs <= grid[-1] + 1e-9:
         raise FitError(f"V_gs = {vgs:g} V lies outside the leakage table ({grid[0]:g} to {grid[-1]:g} V)")
-    bodies = sorted({float(key.split(",")[0]) for key in table["per_um"]})
-    drains = sorted({float(key.split(",")[1]) for key in table["per_um"]})
     vsb = min(max(vsb, bodies[0]), bodies[-1])
     vds = min(max(vds, drains[0]), drains[-1])
 
     def at(body, drain):
-        return np.interp(vgs, grid, np.log(table["per_um"][f"{body:g},{drain:g}"]))
+        return interp(vgs, grid, logs[body, drain])
 
     def between(values, x):
-        k = max(0, min(len(values) - 2, int(np.searchsorted(values, x)) - 1))
+        k = max(0, min(len(values) - 2, bisect.bisect_left(values, x) - 1))
         return values[k], values[k + 1], (x - values[k]) / (values[k + 1] - values[k])
 
     b0, b1, fb = between(bodies, vsb)
     d0, d1, fd = between(drains, vds)
     log_current = ((1 - fb) * ((1 - fd) * at(b0, d0) + fd * at(b0, d1)) + fb * ((1 - fd) * at(b1, d0) + fd * at(b1, d1)))
-    return width * float(np.exp(log_current))
+    seen[key] = width * float(np.exp(log_current))
+    return seen[key]
+
+
+# parsed leakage tables and the currents read from them, by the identity of the table that the fit record holds
+_LEAK_TABLES = {}
+
+
+def _leak_table(table):
+    key = id(table)
+    found = _LEAK_TABLES.get(key)
+    if found is None or found[0] is not table:
+        grid = [float(value) for value in table["vgs"]]
+        pairs = {tuple(float(part) for part in key_text.split(",")): key_text for key_text in table["per_um"]}
+        bodies = sorted({body for body, _drain in pairs})
+        drains = sorted({drain for _body, drain in pairs})
+        logs = {pair: [float(value) for value in np.log(table["per_um"][text])] for pair, text in pairs.items()}
+        found = (table, (grid, bodies, drains, logs, {}))
+        _LEAK_TABLES[key] = found
+    return found[1]
+
+
+def interp(x, xp, fp):
+    """np.interp at one point, with its rounding: held at either end, exact at a grid point."""
+    if x != x:
+        return x
+    j = bisect.bisect_right(xp, x) - 1
+    if j < 0:
+        return fp[0]
+    if j >= len(xp) - 1:
+        return fp[-1]
+    if xp[j] == x:
+        return fp[j]
+    slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+    value = slope * (x - xp[j]) + fp[j]
+    if value != value:
+        value = slope * (x - xp[j + 1]) + fp[j + 1]
+        if value != value and fp[j] == fp[j + 1]:
+            value = fp[j]
+    return value
 
 
 def fit_device(device, corner, folder, kit="sky130A"):

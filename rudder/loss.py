@@ -251,6 +251,14 @@ def leakage(design, corner, swing, highs):
     return leaks
 
 
+def phase_a_shunt(design, corner, high):
+    """Current from V_ph to ground in phase A through S5, S6 and S9: S12 holds g6 at V_ph, S5 holds C2 top at
+    V_ph and S9 grounds C3 bottom, so S6 sees V_ph from gate and drain to its grounded source. The leakage
+    table's current at those levels; leakage() prices it for half a period."""
+    vgs, vds, vsb = off_levels("S6", corner.vph, corner.vdd, slow_swing(corner.vph, corner.vdd), high)
+    return fit.leakage(corner.device(SWITCHES["S6"].device), design.switch_width("S6"), vgs, max(vds, 0.0), vsb)
+
+
 def plate_power(design, corner, swing):
     """Bottom plates to substrate, each the capm area of one flying capacitor at the extracted plate capacitance."""
     plate = corner.plate * design.units * UNIT[0] * UNIT[1]
@@ -267,23 +275,11 @@ def evaluate(design, corner, wiring=None):
     """
     p, o, f = corner.vph, corner.vdd, corner.fclk
     c_fly = design.units * corner.unit
-    # each lifted gate with its own switch's width, so a cut S6 sees its own, higher level
-    highs = {switch.gate: gate_high(corner, design.side, design.switch_width(name), wiring, switch.gate)
-             for name, switch in BOOTSTRAPPED.items()}
-    high = min(highs.values())
+    highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt = _switch_terms(design, corner, wiring)
     drive = (STAGES + 1) * p - o
     r_ssl = slow_resistance(c_fly, f)
-    # levels at the slow-switching swing, as the thesis's Table 5.1 takes them before charge sharing
-    swing = slow_swing(p, o)
-    r_on, r_wire = {}, {}
-    for name, switch in SWITCHES.items():
-        gate, level, vsb = on_levels(switch.group, p, o, swing, highs.get(switch.gate, high))
-        r_on[name] = resistance(corner.device(switch.device), design.switch_width(name), gate, level, vsb)
-        r_wire[name] = wiring["path_ohm"][name] if wiring else 0.0
-    r_fsl = fast_resistance(r_on[name] + r_wire[name] for name in SWITCHES)
     i_out = output_current(drive, r_ssl, r_fsl)
 
-    chains, boosts = driver_energy(design, corner)
     plates = len(boosts) * boost_plate_energy(corner, design.side)
     e_nol = corner.energy["non_overlap"]["energy"]
     p_device = f * (sum(chains.values()) + sum(boosts.values()) - plates + e_nol)
@@ -292,25 +288,58 @@ def evaluate(design, corner, wiring=None):
     extracted_nodes = bool(wiring) and sum(wiring["nodes_f"].values()) > 0
     p_wiring = f * o * o * wiring["driven_f"] if extracted_nets else f * plates
     p_drv = p_device + p_wiring
-    leaks = leakage(design, corner, swing, highs)
     p_leak = sum(leaks.values())
     p_plate = node_power(wiring["nodes_f"], p, o, swing, f) if extracted_nodes else plate_power(design, corner, swing)
 
     p_out = o * i_out
     p_in = (STAGES + 1) * p * i_out + p_plate + p_leak
     efficiency = (p_out - p_drv) / p_in if p_in > 0 else -math.inf
+    # what the phase-A shunt through S6 costs: its share of the leakage is the whole of S6's
+    unshunted = (p_out - p_drv) / (p_in - leaks["S6"]) if p_in > leaks["S6"] else -math.inf
     return {
         "iout_ua": i_out * 1e6, "iin_ua": p_in / p * 1e6, "eff_pct": 100 * efficiency,
         "pin_uw": p_in * 1e6, "pout_uw": p_out * 1e6, "psw_uw": (i_out * drive + p_plate) * 1e6,
         "pdrv_uw": p_drv * 1e6, "pdrv_device_uw": p_device * 1e6, "pdrv_wiring_uw": p_wiring * 1e6,
         "pleak_uw": p_leak * 1e6, "pplate_uw": p_plate * 1e6, "pplate_from": "extraction" if extracted_nodes else "model",
         "pdrv_chains_uw": f * sum(chains.values()) * 1e6, "pdrv_boost_uw": f * (sum(boosts.values()) - plates) * 1e6,
-        "pdrv_nol_uw": f * e_nol * 1e6, "swing_v": swing, "gate_high_v": high,
+        "pdrv_nol_uw": f * e_nol * 1e6, "swing_v": swing, "gate_high_v": high, "gate_high_by_gate_v": dict(highs),
+        "shunt_ua": shunt * 1e6, "shunt_pts": 100 * (unshunted - efficiency),
         "r_ssl_kohm": r_ssl / 1e3, "r_fsl_kohm": r_fsl / 1e3, "c_fly_pf": c_fly * 1e12,
         "r_on_kohm": {switch: value / 1e3 for switch, value in r_on.items()},
         "r_wire_kohm": {switch: value / 1e3 for switch, value in r_wire.items()},
         "leak_nw": {switch: value * 1e9 for switch, value in leaks.items()},
     }
+
+
+def _switch_terms(design, corner, wiring):
+    """The terms of evaluate that do not depend on the unit count, kept on the corner for each width set, side
+    and wiring object, since the search evaluates the same widths at many unit counts."""
+    parts = corner.__dict__.get("_parts")
+    if parts is None or parts[0] is not corner.fit or parts[1] is not corner.energy:
+        parts = corner._parts = (corner.fit, corner.energy, {})
+    key = (tuple(design.widths.values()), tuple(sorted(design.overrides.items())), design.side, id(wiring))
+    found = parts[2].get(key)
+    if found is not None and found[0] is wiring:
+        return found[1]
+    p, o = corner.vph, corner.vdd
+    # each lifted gate with its own switch's width, so a cut S6 sees its own, higher level
+    highs = {switch.gate: gate_high(corner, design.side, design.switch_width(name), wiring, switch.gate)
+             for name, switch in BOOTSTRAPPED.items()}
+    high = min(highs.values())
+    # levels at the slow-switching swing, as the thesis's Table 5.1 takes them before charge sharing
+    swing = slow_swing(p, o)
+    r_on, r_wire = {}, {}
+    for name, switch in SWITCHES.items():
+        gate, level, vsb = on_levels(switch.group, p, o, swing, highs.get(switch.gate, high))
+        r_on[name] = resistance(corner.device(switch.device), design.switch_width(name), gate, level, vsb)
+        r_wire[name] = wiring["path_ohm"][name] if wiring else 0.0
+    r_fsl = fast_resistance(r_on[name] + r_wire[name] for name in SWITCHES)
+    chains, boosts = driver_energy(design, corner)
+    leaks = leakage(design, corner, swing, highs)
+    shunt = phase_a_shunt(design, corner, high)
+    terms = (highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt)
+    parts[2][key] = (wiring, terms)
+    return terms
 
 
 # store current with the clock stopped

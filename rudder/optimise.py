@@ -13,7 +13,9 @@ WIDEST = 64.0
 # widths of the widest group that the search tries, 10% apart
 SCALES = tuple(float(value) for value in np.geomspace(MIN_WIDTH, WIDEST, 54))
 SIDE_STEP = 0.5
-PASSES = 6
+SIDE_GROWTH = 1.1
+LARGEST_SIDE = 30.0
+PASSES = 10
 REFINE_STEP = 0.1
 REFINE_ROUNDS = 30
 GATE_LIMIT = 1.8
@@ -98,18 +100,35 @@ def boost_slope(corner, side, width):
     return (held(width + step) - held(width - step)) / (2 * step)
 
 
-def choose_side(mid, corners, floor, largest=30.0, wiring=None):
+def peak_of(side, mid, corners, wiring=None):
+    """The largest gate peak over the corners: the gate's high level plus the drivers' largest simulated kick."""
+    levels = [gate_high(corner, side, mid, wiring) for corner in corners]
+    kicks = [max(b["gate_peak"] - b["gate_high"] for b in corner.energy["bootstrap"]) for corner in corners]
+    return max(level + kick for level, kick in zip(levels, kicks))
+
+
+def choose_side(mid, corners, floor, largest=LARGEST_SIDE, wiring=None):
     """The smallest C_bs side (0.5 um steps) whose gate reaches the floor at every corner and stays under the rating."""
     side = 2.0
     while side <= largest:
         levels = [gate_high(corner, side, mid, wiring) for corner in corners]
-        kicks = [max(b["gate_peak"] - b["gate_high"] for b in corner.energy["bootstrap"]) for corner in corners]
         if min(levels) >= floor:
-            if max(level + kick for level, kick in zip(levels, kicks)) > GATE_LIMIT:
+            if peak_of(side, mid, corners, wiring) > GATE_LIMIT:
                 raise SizingError(f"a C_bs of {side:g} um reaches {floor:g} V but its peak passes {GATE_LIMIT} V")
             return side
         side += SIDE_STEP
     raise SizingError(f"no C_bs up to {largest:g} um on a side lifts a {mid:g} um gate to {floor:g} V at every corner")
+
+
+def side_ladder(least, largest=LARGEST_SIDE):
+    """C_bs sides from the least that lifts the gate to the floor, each about 10% over the last, on the 0.5 um
+    step, up to the largest."""
+    sides = [least]
+    while True:
+        side = max(sides[-1] + SIDE_STEP, round(sides[-1] * SIDE_GROWTH / SIDE_STEP) * SIDE_STEP)
+        if side > largest:
+            return sides
+        sides.append(side)
 
 
 def snap(widths):
@@ -140,20 +159,29 @@ def area_of(design, reference):
 
 
 def trial(widths, units, corners, aims, wiring):
-    """One candidate with snapped widths and the least C_bs for the gate floor, evaluated at every corner; None
-    where no C_bs lifts its gate."""
+    """Candidates of one width set with snapped widths, each evaluated at every corner: C_bs from the least side
+    that lifts its gate to the floor up the side ladder, while the least-corner efficiency rises and the gate's
+    peak stays under the rating. Empty where no C_bs lifts the gate."""
     widths = snap({group: max(MIN_WIDTH, width) for group, width in widths.items()})
     # the wiring terms follow the widths and the unit count, not the side
     terms = wiring_terms(wiring, Design(widths, units, 1.0))
     try:
-        side = choose_side(widths["mid"], corners, aims["gate_v"], wiring=terms)
+        least = choose_side(widths["mid"], corners, aims["gate_v"], wiring=terms)
     except SizingError:
-        return None
-    design = Design(widths, units, side)
-    results = {corner.name: evaluate(design, corner, wiring=terms) for corner in corners}
-    return {"design": design, "terms": terms, "results": results,
-            "eff_least": min(result["eff_pct"] for result in results.values()),
-            "iout_least": min(result["iout_ua"] for result in results.values())}
+        return []
+    found = []
+    for side in side_ladder(least):
+        if side > least and peak_of(side, widths["mid"], corners, terms) > GATE_LIMIT:
+            break
+        design = Design(widths, units, side)
+        results = {corner.name: evaluate(design, corner, wiring=terms) for corner in corners}
+        candidate = {"design": design, "terms": terms, "results": results,
+                     "eff_least": min(result["eff_pct"] for result in results.values()),
+                     "iout_least": min(result["iout_ua"] for result in results.values())}
+        if found and candidate["eff_least"] <= found[-1]["eff_least"]:
+            break
+        found.append(candidate)
+    return found
 
 
 def judge(candidate, corners, aims, stopped, reference):
@@ -205,8 +233,7 @@ def search(corners, aims, wiring, stopped, reference, share, budgets):
     tried, rejected = [], {}
     for units in unit_counts(largest, reference):
         for top in SCALES:
-            candidate = trial({group: top * share[group] for group in GROUPS}, units, corners, aims, wiring)
-            if candidate is not None:
+            for candidate in trial({group: top * share[group] for group in GROUPS}, units, corners, aims, wiring):
                 candidate["area_um2"] = area_of(candidate["design"], reference)["area_um2"]
                 tried.append(candidate)
     tried.sort(key=lambda candidate: -candidate["eff_least"])
@@ -225,20 +252,22 @@ def search(corners, aims, wiring, stopped, reference, share, budgets):
 
 
 def refine(pick, corners, aims, wiring, stopped, reference):
-    """Each group's width a step wider or narrower in turn while the least-corner efficiency rises and every
-    constraint holds."""
+    """Each group's width a step wider or narrower in turn, with its C_bs side searched again, while the
+    least-corner efficiency rises and every constraint holds."""
     best = pick
     for _round in range(REFINE_ROUNDS):
         moved = False
         for group in GROUPS:
             for factor in (1 + REFINE_STEP, 1 / (1 + REFINE_STEP)):
                 widths = dict(best["design"].widths, **{group: best["design"].widths[group] * factor})
-                found = trial(widths, best["design"].units, corners, aims, wiring)
-                if found is None or found["eff_least"] <= best["eff_least"] + 1e-9:
-                    continue
-                if not judge(found, corners, aims, stopped, reference):
-                    found["area_um2"] = area_of(found["design"], reference)["area_um2"]
-                    best, moved = found, True
+                for found in sorted(trial(widths, best["design"].units, corners, aims, wiring),
+                                    key=lambda candidate: -candidate["eff_least"]):
+                    if found["eff_least"] <= best["eff_least"] + 1e-9:
+                        break
+                    if not judge(found, corners, aims, stopped, reference):
+                        found["area_um2"] = area_of(found["design"], reference)["area_um2"]
+                        best, moved = found, True
+                        break
         if not moved:
             return best
     return best

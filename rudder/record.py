@@ -110,30 +110,85 @@ def design_of(sizing):
 
 
 def model_check(sizing, bias, extracted, folder):
-    """The record's current at one corner against tran on the extraction of its own layout, and the tenth-cut
-    currents there scaled by what the simulation gave for the prediction.
+    """The record's current and lifted-gate levels at one corner against tran on the extraction of its own
+    layout, and the tenth-cut currents there scaled by what the simulation gave for the prediction.
 
     bias: the corner of the specification, which the simulation takes.
     """
     prediction = sizing.get("predictions", {}).get(bias.name)
     if prediction is None:
         raise SizingError(f"the sizing record holds no prediction at {bias.name}")
-    log = spice.run(folder, f"tran of tree_pump at {bias.name}", bias, deck.tran(extracted, bias))
-    simulated = spice.measures(log, ["iout_ua"])["iout_ua"]
+    found = gate_check(prediction, bias, extracted, folder)
+    simulated = found.pop("iout_ua")
     predicted = prediction["iout_ua"]
     if not simulated > 0 or not predicted > 0:
         raise SizingError(f"at {bias.name} the model gives {predicted:g} uA and tran on {extracted} {simulated:g} uA, "
                           "so the model has no error there")
     return {"corner": bias.name, "netlist": str(extracted), "predicted_ua": predicted, "simulated_ua": simulated,
-            "error_pct": 100 * (predicted - simulated) / simulated,
+            "error_pct": 100 * (predicted - simulated) / simulated, "gates": found,
             "tenth_iout_ua": prediction["tenth_iout_ua"],
             "tenth_as_simulated_ua": {switch: value * simulated / predicted for switch, value in prediction["tenth_iout_ua"].items()}}
+
+
+def gate_check(prediction, bias, extracted, folder):
+    """One tran run on the extraction: its current, and each lifted gate's predicted and simulated high level."""
+    names = [f"{gate}_{kind}_v" for gate in deck.GATE_WINDOWS for kind in ("high", "peak")]
+    log = spice.run(folder, f"tran of tree_pump at {bias.name}", bias, deck.tran(extracted, bias, deck.gate_measures()))
+    values = spice.measures(log, ["iout_ua", *names])
+    levels = prediction.get("gate_high_by_gate_v")
+    if not isinstance(levels, dict) or set(levels) != set(deck.GATE_WINDOWS):
+        raise SizingError(f"the prediction at {bias.name} holds no high level of each of {', '.join(deck.GATE_WINDOWS)}")
+    found = {"iout_ua": values["iout_ua"]}
+    for gate in deck.GATE_WINDOWS:
+        simulated = values[f"{gate}_high_v"]
+        if not bias.vph < simulated < bias.vph + bias.vdd:
+            raise SizingError(f"tran at {bias.name} gives {gate} a high level of {simulated:g} V, not between V_ph and V_ph + V_o")
+        peak = values[f"{gate}_peak_v"]
+        if not peak >= simulated:
+            raise SizingError(f"tran at {bias.name} gives {gate} a peak of {peak:g} V under its high level of {simulated:g} V")
+        found[gate] = {"predicted_v": levels[gate], "simulated_v": simulated, "error_mv": 1000 * (levels[gate] - simulated),
+                       "peak_v": peak}
+    return found
+
+
+# phase A held: CLK high, so S5, S9 and S12 are on and S6 sees V_ph from gate and drain to ground
+SHUNT_OP = ["Xpump vph vo vdrv clk 0 tree_pump", "Vo vo 0 {vdd}", "Vph vph 0 {vph}", "Vdrv vdrv 0 {vdd}",
+            "Vclk clk 0 {vdd}", ".control", "op", "let iph_ua = -1e6*i(vph)", "print iph_ua", ".endc"]
+
+
+def shunt_check(prediction, bias, extracted, folder):
+    """The phase-A shunt that the record predicts at one corner against the current that V_ph gives the
+    extraction at an operating point with CLK held high, where the shunt is all but the whole of it."""
+    predicted = prediction.get("shunt_ua")
+    if not isinstance(predicted, (int, float)) or not predicted > 0:
+        raise SizingError(f"the prediction at {bias.name} holds no phase-A shunt current")
+    log = spice.run(folder, f"op of tree_pump at {bias.name} with CLK held high", bias,
+                    "\n".join([*deck.standalone(extracted, bias), *SHUNT_OP]))
+    simulated = spice.measures(log, ["iph_ua"])["iph_ua"]
+    if not simulated > 0:
+        raise SizingError(f"at {bias.name} with CLK held high V_ph gives {simulated:g} uA, not a current into the pump")
+    return {"corner": bias.name, "predicted_ua": predicted, "simulated_ua": simulated,
+            "error_pct": 100 * (predicted - simulated) / simulated}
+
+
+def gates_table(found):
+    """{corner: gate_check result} as text."""
+    lines = [f"{'corner':<9}" + "".join(f"{gate + ' model':>10}{'tran':>8}{'(mV)':>7}{'peak':>8}" for gate in deck.GATE_WINDOWS)
+             + f"{'I_out tran (uA)':>17}"]
+    for name, entry in found.items():
+        lines.append(f"{name:<9}" + "".join(f"{entry[gate]['predicted_v']:>10.3f}{entry[gate]['simulated_v']:>8.3f}"
+                                           f"{entry[gate]['error_mv']:>+7.0f}{entry[gate]['peak_v']:>8.3f}"
+                                           for gate in deck.GATE_WINDOWS)
+                     + f"{entry['iout_ua']:>17.2f}")
+    return "\n".join(lines)
 
 
 def check_table(check, row):
     """The model check as text, with each tenth cut's distance from the current row."""
     lines = [f"I_out at {check['corner']}: {check['predicted_ua']:.3f} uA predicted, {check['simulated_ua']:.3f} uA by tran on "
              f"{check['netlist']}, model error {check['error_pct']:+.1f}%",
+             *[f"{gate} high level: {entry['predicted_v']:.3f} V predicted, {entry['simulated_v']:.3f} V by tran "
+               f"({entry['error_mv']:+.0f} mV), peak {entry['peak_v']:.3f} V" for gate, entry in check["gates"].items()],
              f"{'tenth of':<10}{'model (uA)':>12}{'with that error (uA)':>22}{'under the row by (uA)':>24}"]
     for switch, value in check["tenth_iout_ua"].items():
         scaled = check["tenth_as_simulated_ua"][switch]
@@ -207,16 +262,17 @@ def table(record):
         chain = "boost" if entry["chain"] is None else "-".join(str(scale) for scale in entry["chain"])
         lines.append(f"{name:<7}{entry['device']:<15}{entry['w_um']:>8g}{entry['fingers']:>9d}  {chain:<11} {entry['input'] or ''}")
     lines += ["", f"{'corner':<9}{'I_out':>7}{'eff':>7}{'P_sw':>7}{'P_drv':>7}{'wire':>7}{'5.12':>7}{'7.9':>7}{'leak':>7}"
-                  f"{'gap':>7}{'V_gh':>7}{'stop':>7}   I_out with a tenth of {' '.join(BACK_END)}",
+                  f"{'gap':>7}{'V_g2':>7}{'V_g6':>7}{'shunt':>7}{'cost':>7}{'stop':>7}   I_out with a tenth of {' '.join(BACK_END)}",
               f"{'':<9}{'(uA)':>7}{'(%)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(uW)':>7}{'(pts)':>7}"
-              f"{'(V)':>7}{'(nA)':>7}"]
+              f"{'(V)':>7}{'(V)':>7}{'(uA)':>7}{'(pts)':>7}{'(nA)':>7}"]
     for name, result in record["predictions"].items():
         gap_text = "none" if result["gap_pts"] is None else f"{result['gap_pts']:.2f}"
         stop = f"{result['stopped_na']:.1f}"
         tenth = " ".join(f"{result['tenth_iout_ua'][switch]:.2f}" for switch in BACK_END)
         lines.append(f"{name:<9}{result['iout_ua']:>7.2f}{result['eff_pct']:>7.1f}{result['psw_uw']:>7.2f}{result['pdrv_uw']:>7.2f}"
                      f"{result['pdrv_wiring_uw']:>7.2f}{result['eq_5_12_uw']:>7.2f}{result['eq_7_9_uw']:>7.2f}"
-                     f"{result['pleak_uw']:>7.3f}{gap_text:>7}{result['gate_high_v']:>7.3f}{stop:>7}   {tenth}")
+                     f"{result['pleak_uw']:>7.3f}{gap_text:>7}{result['gate_high_by_gate_v']['g2']:>7.3f}"
+                     f"{result['gate_high_by_gate_v']['g6']:>7.3f}{result['shunt_ua']:>7.3f}{result['shunt_pts']:>7.2f}{stop:>7}   {tenth}")
     if record.get("budgets"):
         lines += ["", "best least-corner efficiency within each area budget:"]
         for budget, entry in record["budgets"].items():

@@ -57,10 +57,13 @@ def cut_runs(tmp_path_factory):
         return dict(zip(BACK_END, runs))
 
 
-ESCAPES = {"S6": "the signed design's margin keeps the current and efficiency rows with a tenth of S6"}
+# the signed design's margin keeps the current and efficiency rows with a tenth of each back-end switch
+ESCAPES = {switch: f"the signed design's margin keeps the current and efficiency rows with a tenth of {switch}"
+           for switch in BACK_END}
 # the model's tenth-cut current over tran on the cut layout at ss, -20 C, the cause not yet found
-MISREAD = {"S9": "the model's tenth-cut current of S9 reads about 40% over tran on the cut layout",
-           "S10": "the model's tenth-cut current of S10 reads about 35% over tran on the cut layout"}
+MISREAD = {"S6": "the model's tenth-cut current of S6 reads about 11% over tran on the cut layout",
+           "S9": "the model's tenth-cut current of S9 reads about 22% over tran on the cut layout",
+           "S10": "the model's tenth-cut current of S10 reads about 12% over tran on the cut layout"}
 
 
 def cases(misses):

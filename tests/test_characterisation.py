@@ -177,8 +177,7 @@ def test_stopped_vo_bound_holds_the_simulated_current(clock, stopped_pump, stopp
     assert simulated[f"{clock}_vo"] <= stopped_prediction["held"][clock]["vo_na"]
 
 
-@pytest.mark.parametrize("clock", ["low", pytest.param("high", marks=pytest.mark.xfail(
-    strict=True, reason="held high the V_o bound through S1 and S2's junctions is over a quarter of VDRV's current"))])
+@pytest.mark.parametrize("clock", ["low", "high"])
 def test_stopped_vo_bound_under_a_quarter_of_vdrv(clock, stopped_prediction):
     # a bound, but not one that swamps the drivers
     state = stopped_prediction["held"][clock]

@@ -180,12 +180,57 @@ def test_gate_level_takes_the_heavier_lifted_gate_in_either_order(order):
     assert found < loss.gate_high(corner, 10.0, 4.0)
 
 
-def checked(monkeypatch, predicted, simulated):
+def checked(monkeypatch, predicted, simulated, levels=(1.45, 1.40), log=None):
     from rudder import record as recording, spec as specification
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: f"iout_ua = {simulated}\n")
-    sizing = {"predictions": {"ss_cold": {"iout_ua": predicted, "tenth_iout_ua": {"S6": 5.0, "S9": 9.0}}}}
+    text = log if log is not None else (f"iout_ua = {simulated}\ng2_high_v = {levels[0]}\ng6_high_v = {levels[1]}\n"
+                                        "g2_peak_v = 1.7\ng6_peak_v = 1.7\n")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: text)
+    sizing = {"predictions": {"ss_cold": {"iout_ua": predicted, "tenth_iout_ua": {"S6": 5.0, "S9": 9.0},
+                                          "gate_high_by_gate_v": {"g2": 1.43, "g6": 1.42}}}}
     bias = specification.corner("ss_cold", ROOT / "signoff" / "pump.limits.toml")
     return recording.model_check(sizing, bias, ROOT / "build" / "netlist" / "tree_pump.spice", ROOT / "build" / "unused")
+
+
+@pytest.mark.parametrize("levels, errors", [((1.45, 1.40), (-20.0, 20.0)), ((1.40, 1.45), (30.0, -30.0))])
+def test_model_check_gate_levels_against_hand_figures(monkeypatch, levels, errors):
+    # predicted g2 1.43 and g6 1.42 V; tran's levels in both orders, so neither gate takes the other's
+    found = checked(monkeypatch, 11.0, 10.0, levels)["gates"]
+    assert found["g2"]["simulated_v"] == levels[0] and found["g6"]["simulated_v"] == levels[1]
+    assert (found["g2"]["error_mv"], found["g6"]["error_mv"]) == (pytest.approx(errors[0]), pytest.approx(errors[1]))
+
+
+PEAKS = "g2_peak_v = 1.7\ng6_peak_v = 1.7\n"
+
+
+@pytest.mark.parametrize("log", ["iout_ua = 10\ng2_high_v = 1.45\n" + PEAKS,
+                                 "iout_ua = 10\ng2_high_v = 1.45\ng6_high_v = nan\n" + PEAKS,
+                                 "iout_ua = 10\ng2_high_v = 1.45\ng6_high_v = 0.2\n" + PEAKS,
+                                 "iout_ua = 10\ng2_high_v = 1.45\ng6_high_v = 1.4\n",
+                                 "iout_ua = 10\ng2_high_v = 1.45\ng6_high_v = 1.4\ng2_peak_v = 1.7\ng6_peak_v = 1.3\n"])
+def test_model_check_without_a_gate_level_fails(monkeypatch, log):
+    # a missing or garbled gate measure, or a level under V_ph, must fail and never read as a level
+    with pytest.raises((loss.SizingError, spice.SimulationError)):
+        checked(monkeypatch, 11.0, 10.0, log=log)
+
+
+def shunt_checked(monkeypatch, predicted, log):
+    from rudder import record as recording, spec as specification
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: log)
+    bias = specification.corner("ff_hot", ROOT / "signoff" / "pump.limits.toml")
+    return recording.shunt_check({"shunt_ua": predicted}, bias, ROOT / "build" / "netlist" / "tree_pump.spice",
+                                 ROOT / "build" / "unused")
+
+
+def test_shunt_check_against_hand_figures(monkeypatch):
+    # 3.0 uA predicted where the op gives 2.5: +20%; and the other way round -1/6
+    assert shunt_checked(monkeypatch, 3.0, "iph_ua = 2.5\n")["error_pct"] == pytest.approx(20.0)
+    assert shunt_checked(monkeypatch, 2.5, "iph_ua = 3.0\n")["error_pct"] == pytest.approx(-100 / 6)
+
+
+@pytest.mark.parametrize("predicted, log", [(3.0, ""), (3.0, "iph_ua = x\n"), (3.0, "iph_ua = -1.0\n"), (0.0, "iph_ua = 2.5\n")])
+def test_shunt_check_without_a_current_fails(monkeypatch, predicted, log):
+    with pytest.raises((loss.SizingError, spice.SimulationError)):
+        shunt_checked(monkeypatch, predicted, log)
 
 
 def test_model_check_against_hand_calculation(monkeypatch):
@@ -247,3 +292,45 @@ def test_node_power_against_a_second_simulation(pair, ideal_base, tmp_path):
     extra = (pin - 4 * 0.4 * iout) - (base_pin - 4 * 0.4 * base_iout)
     key = "|".join(node if node != "0" else "rail" for node in pair)
     assert wiring.node_power({key: 0.2e-12}, 0.4, 1.2, 0.4 / 3, 5e6) == pytest.approx(extra, rel=0.03, abs=2e-9)
+
+
+def test_side_ladder_against_hand_figures():
+    # about 10% apart on the 0.5 um step, never the same side twice, and not past the largest
+    assert optimise.side_ladder(7.0, 10.0) == [7.0, 7.5, 8.0, 9.0, 10.0]
+    assert optimise.side_ladder(2.0, 3.0) == [2.0, 2.5, 3.0]
+    assert optimise.side_ladder(12.0, 11.0) == [12.0]
+
+
+def trial_with(monkeypatch, effs, peaks=None):
+    """trial() on the hand corner where each side of the ladder gives the next efficiency of effs."""
+    corner = hand_corner()
+    least = optimise.choose_side(FEASIBLE["mid"], [corner], 1.4)
+    ladder = optimise.side_ladder(least)
+    by_side = dict(zip(ladder, effs))
+    real = loss.evaluate
+
+    def evaluate(design, corner, wiring=None):
+        return dict(real(design, corner, wiring), eff_pct=by_side.get(design.side, 0.0))
+
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    if peaks is not None:
+        monkeypatch.setattr(optimise, "peak_of", lambda side, mid, corners, wiring=None: peaks.get(side, 1.0))
+    return ladder, optimise.trial(FEASIBLE, 24, [corner], AIMS, None)
+
+
+def test_trial_climbs_the_side_while_the_efficiency_rises(monkeypatch):
+    ladder, found = trial_with(monkeypatch, [60.0, 61.0, 62.0, 61.5, 63.0])
+    assert [c["design"].side for c in found] == ladder[:3]
+    assert [c["eff_least"] for c in found] == [60.0, 61.0, 62.0]
+
+
+def test_trial_keeps_the_least_side_where_a_larger_one_loses(monkeypatch):
+    ladder, found = trial_with(monkeypatch, [60.0, 59.0, 62.0])
+    assert [c["design"].side for c in found] == ladder[:1]
+
+
+def test_trial_stops_the_climb_where_the_gate_peak_passes_the_rating(monkeypatch):
+    # the third side's peak is 1.801 V, over 1.8; the second's 1.799 stands
+    ladder = optimise.side_ladder(optimise.choose_side(FEASIBLE["mid"], [hand_corner()], 1.4))
+    _ladder, found = trial_with(monkeypatch, [60.0, 61.0, 62.0, 63.0], {ladder[1]: 1.799, ladder[2]: 1.801})
+    assert [c["design"].side for c in found] == ladder[:2]
