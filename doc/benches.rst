@@ -48,21 +48,18 @@ Back-end cuts of the signed design
 
 ``tests/test_backend_cut.py`` takes the signed sizing record as it stands, cuts S6, S9 and S10 in turn to a tenth of their width (at least 0.42 um) without sizing again, writes the netlist and the layout from each cut record, extracts it with ``signoff extract`` (``parasitics = "rc"``) and runs the tran deck on the extraction at ss, −20 °C. The case requires the current or the efficiency row to break. It also holds the tenth-cut current that ``rudder check`` prints (the record's prediction with the model's error at ss, −20 °C) within 10% of the cut layout's.
 
-On the signed design of commit 634427a, with the record, netlist and extraction of its clean-clone CI run, the case gave at ss, −20 °C:
+On the signed design of commit 0870e93, with the record, netlist and extraction of its clean-clone CI run, the case gave at ss, −20 °C (the test suite of that run; the figures from ``pytest --runxfail`` on the same build):
 
-======== ========= ============ ========= =================== =====================
-switch   cut to    I_out (uA)   eff (%)   rudder check's      breaks
+======== ========= ============ ========= ===================
+switch   cut to    I_out (uA)   eff (%)   rudder check's
          (um)                             tenth (uA)
-======== ========= ============ ========= =================== =====================
-S6       1.4       10.07        54.1      10.23               wsweep (3.30 pts at
-                                                              ss, −20 °C)
-S9       0.42      7.82         48.5      11.12               iout; wsweep at six
-                                                              corners
-S10      1.24      7.08         46.3      9.55                iout; wsweep at all
-                                                              seven corners
-======== ========= ============ ========= =================== =====================
+======== ========= ============ ========= ===================
+S6       0.67      9.73         54.1      10.76
+S9       0.42      10.44        55.6      12.78
+S10      1.08      9.24         53.4      10.39
+======== ========= ============ ========= ===================
 
-The last column comes from a study outside CI on 2026-12-23: each cut record, netlist and layout in a copy of that clone, and ``signoff sim`` of tran and wsweep at every corner and of model at tt. No cut breaks the efficiency row or a model row. The S6 cut keeps 10.07 uA and is caught only by the sweep row, at ss, −20 °C, where the 8 um uniform pump gives 57.40% against 54.10%. The case therefore lists S6 as ``miss:test_a_tenth_of_a_back_end_switch_on_the_signed_design_breaks_a_row[S6]``; the design's margin is kept. ``rudder check``'s tenth-cut currents read S9 42% and S10 35% over the cut layouts, which ``test_tenth_cut_prediction_against_the_cut_layout`` lists as two misses; the cause is not found. At tt the model bench on the S9 cut read the current 15.8% high (15.93 against 13.76 uA), against 3.7% and 6.9% on the other two cuts.
+No cut breaks the current or the efficiency row: the sizing of this commit gives 14.51 uA at ss, −20 °C where that of commit 634427a gave 12.57, and each tenth keeps over 9 uA. The three cases stand as listed misses in ``signoff/pending``; the design's margin is kept and no switch is narrowed. Whether the sweep or the model rows catch these cuts was not run on this design; on the design of commit 634427a the sweep row alone caught a tenth of S6 (3.30 points at ss, −20 °C) and caught S9 and S10 at six and seven corners. ``rudder check``'s tenth-cut currents read 11%, 22% and 12% over the cut layouts, which ``test_tenth_cut_prediction_against_the_cut_layout`` (10% allowed) lists as three misses; the cause is not found.
 
 
 The ``open_flying_cap`` entries apply ``tests/faults/open_flying_cap.patch``, which leaves out the row of via3 that joins C1's bottom plate to its met4 landing, so the plate is open while the landing, its strap and the c1b track stay as drawn, and ``narrow_metal_space`` applies ``tests/faults/narrow_metal_space.patch``, which draws a met1 stub on VDRV 0.13 um short of the switch row's ground rail. Both rebuild the layout.
@@ -106,33 +103,33 @@ One point is set against a second simulation. At tt the study's period 7 gave 18
 Results
 -------
 
-signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit 634427a on 2026-12-23, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
+signoff judges every row on the netlist that Magic extracts from the layout with wire, li1 and contact resistance (Layout, Resistance). From the clean-clone CI run of commit 0870e93 on 2026-12-24, on all eight cores with an empty HOME (CI step times), whose last line was SIGNOFF PASS:
 
 ========= ======= ====== ========= ============== ======= ==========
 corner    iout    eff    gap       iout at 0.3 V  ratio   leak
           (uA)    (%)    (pts)     (uA)           10 MHz  (nA)
 ========= ======= ====== ========= ============== ======= ==========
-tt        18.98   62.9   −0.44     −0.452         1.44    0.128
-tt_cold   18.66   62.9   −0.57     −0.444         1.37    0.076
-tt_hot    18.98   62.5   −0.28     −0.462         1.45    3.26
-ss_cold   12.57   57.6   −1.08     −0.337         1.08    0.076
-ss_hot    15.24   60.0   −0.85     −0.440         1.28    0.723
-ff_cold   17.75   62.2   0.70      −0.450         1.69    0.084
-ff_hot    17.60   60.7   1.47      −0.479         1.70    18.90
+tt        18.76   63.0   −0.40     −0.432         1.41    0.118
+tt_cold   18.60   63.1   −0.43     −0.430         1.38    0.068
+tt_hot    18.67   62.6   −0.31     −0.437         1.41    3.21
+ss_cold   14.51   60.3   −0.77     −0.433         1.21    0.067
+ss_hot    15.39   60.4   −0.43     −0.436         1.29    0.706
+ff_cold   17.69   62.4   0.71      −0.426         1.66    0.076
+ff_hot    17.55   61.3   0.92      −0.446         1.65    18.65
 ========= ======= ====== ========= ============== ======= ==========
 
-The current row holds with 4.57 uA to spare at ss, −20 °C. Over the 40 mismatch samples at tt the least efficiency was 62.87% (sample 29). The model bench gave errors of 4.7% on the current, 4.6% on the switch loss and 4.4% on the driver power at tt, against 20% allowed. The bounding box is 58,889 um². Of the stretch rows, leak holds at every corner (18.90 nA at ff, 85 °C against 200 nA), iout_10m misses 1.6 at five corners (1.08 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects. Sizing, Result sets the tool's predictions beside these figures.
+The current row holds with 6.51 uA to spare at ss, −20 °C. Over the 40 mismatch samples at tt the least efficiency was 62.94% (sample 10). The model bench gave errors of 4.5% on the current, 4.3% on the switch loss and 3.2% on the driver power at tt, against 20% allowed. The bounding box is 60,017 um². Of the stretch rows, leak holds at every corner (18.65 nA at ff, 85 °C against 200 nA), iout_10m misses 1.6 at five corners (1.21 at ss, −20 °C), and iout_low_vph misses at every corner, where the three-stage pump runs slightly backwards, as the plan's analysis expects. Sizing, Result sets the tool's predictions beside these figures.
 
 Every fault of ``signoff/pump.toml`` was caught in the same run:
 
 ======================== ============ =====================================================================
 entry                    fails        caught by
 ======================== ============ =====================================================================
-backend_switch_tenth     spec:iout    rebuilt through both sizing passes, S10 at 0.85 um: 5.79 uA at
-                                      ss, −20 °C, under 8 uA at one corner
+backend_switch_tenth     spec:iout    rebuilt through both sizing passes: 7.47 uA at ss, −20 °C, under
+                                      8 uA at one corner
 open_flying_cap_lvs      lvs          C1's bottom plate stands as a net of its own, and c1b's switches
                                       match no schematic net
-open_flying_cap_iout     spec:iout    0.25 to 0.48 uA, under 8 uA at all corners
+open_flying_cap_iout     spec:iout    0.26 to 0.56 uA, under 8 uA at all corners
 narrow_metal_space       drc          m1.2 of the KLayout deck, 0.13 um between VDRV and VSS
 ======================== ============ =====================================================================
 
@@ -181,18 +178,18 @@ The sign-off's figure is the one as extracted, the tran bench on the netlist tha
 Crossings
 ---------
 
-Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the rc extraction of the layout of commit 485df93, extracted by signoff extract, the tran deck of that commit and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-23.
+Outside CI the tran deck ran once on the extracted netlist at the crossings that the specification's corners leave out: slow transistors with the high passive corner, fast transistors hot at a lower store voltage, and fast transistors with the high passive corner. The runs used the rc extraction of the clean-clone CI run of commit 0870e93, the tran deck of that commit and the kit's sections with the passive corner swapped in, through ``rudder.spice.run`` from a short script outside the repository, on 2026-12-24.
 
 ========================================== ========== ========= ========== ==========
 case                                       iout (uA)  eff (%)   pin (uW)   pdrv (uW)
 ========================================== ========== ========= ========== ==========
-ss, −20 °C, res and cap high               15.74      61.0      26.42      2.79
-ss, 85 °C, res and cap high                18.09      62.3      30.20      2.90
-ff, 85 °C, res and cap low, V_o 1.14 V     19.93      59.8      33.56      2.67
-ff, −20 °C, res and cap high               22.21      64.7      36.82      2.84
+ss, −20 °C, res and cap high               16.85      62.8      27.86      2.74
+ss, 85 °C, res and cap high                17.78      62.4      29.65      2.85
+ff, 85 °C, res and cap low, V_o 1.14 V     19.85      60.3      33.16      2.64
+ff, −20 °C, res and cap high               21.98      64.8      36.42      2.80
 ========================================== ========== ========= ========== ==========
 
-Every case meets the current and efficiency rows, the least with 7.74 uA and 19.8 points to spare, so no row was added. At ss, −20 °C the high passive corner gives 29% more current than the specification's low capacitor corner on the same netlist (12.23 uA, Plate edge). Only the kit's resistor and capacitor models follow the passive corner, not the extracted resistors. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+Every case meets the current and efficiency rows, the least with 8.85 uA and 20.3 points to spare, so no row was added. At ss, −20 °C the high passive corner gives 16% more current than the specification's low capacitor corner on the same netlist (14.51 uA). Only the kit's resistor and capacitor models follow the passive corner, not the extracted resistors. The same runs on the layout of commit 485df93 gave 15.74, 18.09, 19.93 and 22.21 uA. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
 
 Cost
 ----

@@ -25,13 +25,13 @@ out      S10       B       V_o          V_o + d/4       0 (well at V_o)     pfet
 
 In the record the groups are named ``front_top``, ``rail``, ``front_bottom``, ``mid``, ``back_rail`` and ``back_out``. The pfet is taken in its own polarity from its well at V_o, with its gate at ground.
 
-The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density. In the second pass C_x also holds the extracted capacitance of the heavier lifted gate to every net but its own plate, and C_bs the lighter gate's capacitance to its plate. In the record of the clean-clone CI run of commit 634427a the first layout put 10.3 fF on g2 and 11.0 fF on g6, and 2.3 and 2.1 fF between each gate and its own plate, which take V_gh at ss, −20 °C from 1.494 V to 1.430 V (g2) and 1.426 V (g6).
+The gate high level of S2 and S6 is V_gh = V_ph + V_o·C_bs/(C_bs + C_x), where C_x = k·W_mid + c0 is fitted at each corner to the gate levels of the six characterised bootstrap branches, and C_bs comes from the corner's measured MIM density. In the second pass C_x also holds the extracted capacitance of the heavier lifted gate to every net but its own plate, and C_bs the lighter gate's capacitance to its plate. In the record named in Result the first layout put 8.3 fF on g2 and 9.1 fF on g6, and 4.7 and 4.8 fF between each gate and its own plate, which take V_gh of the final design (C_bs 17.5 um, S2 and S6 6.72 um) at ss, −20 °C from 1.585 V to 1.567 V (g2) and 1.566 V (g6). The record gives each gate's level (``gate_high_by_gate_v``); ``rudder check`` sets both against tran on the final extraction at ss, −20 °C, and ``rudder gates`` at every corner (Result).
 
 The powers are:
 
 - switch loss P_sw = I_out·((N+1)·V_ph − V_o) plus the power that V_ph pays for the flying nodes' parasitics (Flying-node charge). In the first pass those are the bottom plates, F_clk·C_bp·(2·V_ph² + 2·V_ph·(2·V_ph − d)), where C_bp is the extracted plate capacitance per um² of the flying-capacitor cell times the capm area of one capacitor; in the second pass they are the extraction's own (Two passes);
 - driver loss P_drv, the device terms F_clk·(Σ chains + 2·bootstrap branches + non-overlap generator) plus the wiring terms. Each chain is summed as in Device fit and driver energy, Driver energy; a bootstrap branch is V_o²·(C_bs in series with C_x) plus its x3 and x1 stages, scaled by the mean ratio of the characterised branches to that formula (0.96 to 1.05 by corner), plus the x1 stage before its x3. The wiring terms are the bootstrap bottom plates, which the kit's MIM model lacks, in the first pass, and the extracted wiring of the driven and lifted nets in the second;
-- leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground.
+- leakage of every switch while it is off, for half a period, from the off-state tables of the fit; S6 conducts weakly in phase A, when its gate is refreshed to V_ph and C3's bottom is at ground (Phase-A shunt through S6).
 
 The input power is (N+1)·V_ph·I_out plus the bottom-plate and leakage loss, and the efficiency is (V_o·I_out − P_drv)/P_in. Thesis eq. 5.12 (an endless taper-3 chain on every switch) and eq. 7.9 (the least loss at the thesis's balance width) are printed beside the tool's figures for the ten transfer switches.
 
@@ -69,6 +69,46 @@ c1t      −0.411       −0.117       0.540          0.540              0.533; 
 
 Each 1 pF also costs 2 to 9% of the current, which must come out of ΔP_in before either formula can be set against it.
 
+Phase-A shunt through S6
+------------------------
+
+In phase A S12 refreshes g6 to V_ph, S5 holds C2's top at V_ph and S9 grounds C3's bottom, so S6 sees V_ph from gate and drain to a grounded source, and V_ph drives a current to ground through S5, S6 and S9 in every phase A, and with the clock held high. ``rudder.loss.phase_a_shunt`` reads it from S6's off-state table at V_gs = V_ds = V_ph and V_sb = 0; the leakage term pays it at V_ph for half a period. The record gives it at every corner (``shunt_ua``) with what it costs (``shunt_pts``, the efficiency without S6's term less the efficiency), and ``rudder size`` prints both. ``test_phase_a_shunt_against_an_operating_point_at_ff_hot`` in ``tests/test_gates.py`` sets the prediction at ff, 85 °C against the current that V_ph gives the extraction with CLK held high, within 25%.
+
+The shunt grows with S6's width and with temperature. The record named in Result predicts:
+
+========= ========== ==========
+corner    shunt      cost
+          (uA)       (pts)
+========= ========== ==========
+tt        0.079      0.03
+tt_cold   0.012      0.01
+tt_hot    0.383      0.16
+ss_cold   0.002      0.00
+ss_hot    0.111      0.05
+ff_cold   0.083      0.04
+ff_hot    1.431      0.62
+========= ========== ==========
+
+An operating point of the final extraction at ff, 85 °C with CLK held high gave 1.355 uA from V_ph, so the prediction reads 5.6% high there (``rudder.record.shunt_check``, outside CI on the same build; the test repeats it in CI). The 3.24 uA of the review came from S6 at 14.0 um; the final S6 is 6.72 um. The path costs 0.62 points at ff, 85 °C, which is not the least efficient corner, and under 0.2 elsewhere.
+
+A mend was tried on the schematic netlist of that record (``build/netlist/tree_pump.spice``, outside CI): S12's source moved from VPH to C3's bottom, so that g6 is refreshed to ground in phase A and S6 is off there. The lift then starts from ground, and g6 reaches only V_o·C_bs/(C_bs + C_x):
+
+================ ========== ======== ========== ============
+corner           netlist    I_out    eff        g6 high
+                            (uA)     (%)        (V)
+================ ========== ======== ========== ============
+tt               as built   19.74    70.18      1.590
+tt               mended     7.87     62.95      1.192
+ss, −20 °C       as built   15.80    69.36      1.590
+ss, −20 °C       mended     2.74     43.05      1.191
+ff, 85 °C        as built   17.95    68.64      1.589
+ff, 85 °C        mended     12.45    66.59      1.190
+================ ========== ======== ========== ============
+
+The schematic has no wiring, so its efficiencies stand above the extraction's; the two netlists differ only in S12's source.
+
+The mend loses at every corner and is not kept. A refresh to any level L under V_ph loses the same way: the lift V_o·C_bs/(C_bs + C_x) is under V_o = 1.2 V, so g6 reaches at most L + 1.2 V, and with C_bs already at 17.5 um the lift is 0.97·V_o; each 0.1 V taken off the refresh level comes off S6's gate drive in phase B at every corner, to save a loss of under a point at ff, 85 °C alone. Phase B, the lockout's hold state, is unchanged.
+
 Chains
 ------
 
@@ -83,19 +123,19 @@ The V_o current is bounded from the off-state tables of the fit and the kit's n-
 
 The well term is the reverse current of the kit's n-well diode card (``sky130_fd_pr__model__parasitic__diode_pd2nw``) at V_o per um² and per um of edge, which ``make fit`` measures at every corner with ngspice's least conductance set out of the way (Device fit and driver energy), times a box that holds S10's drawn well with its tap (``rudder.kit.pfet_well``). ``test_well_box_holds_the_drawn_pfet_well`` holds the box over the drawn well and within 30% of it, and ``test_well_diode_against_a_second_run`` sets the two terms against one diode of S10's size at ff, 85 °C. The term is 0.28 pA at 85 °C and under 1 fA at 27 °C and below, against a bound of nA.
 
-The record of the clean-clone CI run of commit 634427a predicts, at V_ph = 0.4 V:
+The record named in Result predicts, at V_ph = 0.4 V:
 
 ======== ========== =================== ========== =================== =========
 corner   low: VDRV  low: V_o bound      high: VDRV high: V_o bound     larger
          (nA)       (nA)                (nA)       (nA)                (nA)
 ======== ========== =================== ========== =================== =========
-tt       0.109      0.057               0.106      0.092               0.198
-tt_hot   3.167      0.612               2.941      1.105               4.046
-ss_hot   0.686      0.178               0.638      0.308               0.946
-ff_hot   18.436     3.080               17.033     5.580               22.613
+tt       0.109      0.028               0.106      0.050               0.156
+tt_hot   3.167      0.294               2.941      0.561               3.501
+ss_hot   0.686      0.086               0.638      0.160               0.798
+ff_hot   18.436     1.479               17.033     2.824               19.914
 ======== ========== =================== ========== =================== =========
 
-At V_ph = 0 the largest is 24.28 nA at ff, 85 °C. The cold corners lie near 0.1 nA, where ngspice's least conductance sets the figure. The stretch bench measured 18.90 nA there (Benches, Results). The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``: VDRV within 15% in each state, the simulated V_o current under the bound in each, and the larger state within 25%. Held high, the V_o bound, 5.58 nA, is more than a quarter of VDRV's 17.03 nA, which ``test_stopped_vo_bound_under_a_quarter_of_vdrv`` does not allow, and that case stands as a listed miss: the bound errs high and keeps the 50 nA constraint safe, but it is loose.
+At V_ph = 0 the largest is 21.31 nA at ff, 85 °C. The cold corners lie near 0.1 nA, where ngspice's least conductance sets the figure. The stretch bench measured 18.65 nA there (Benches, Results). The prediction is compared with an operating point of the schematic at ff, 85 °C in both states, and a held 1-3 chain with a second run in both states, in ``tests/test_characterisation.py``: VDRV within 15% in each state, the simulated V_o current under the bound in each, and the larger state within 25%. Held high, the V_o bound, 2.82 nA, is under a quarter of VDRV's 17.03 nA, as ``test_stopped_vo_bound_under_a_quarter_of_vdrv`` asks; with S1 and S2 of commit 634427a (11.0 and 14.0 um) it read 5.58 nA and the case was a listed miss. The bound still errs high.
 
 The driver stages keep nfet_01v8_lvt. With the clock held low at ff, 85 °C a minimum stage leaks 9.1 nA through a 0.15 um pfet_01v8 with its output low and 0.065 nA through the nfet with its output high, so the pfets were lengthened to 0.18 um (0.77 nA a stage, three quarters of the drive), while nfet_01v8 in every stage would have saved 1.3 nA of 203 nA for a quarter less nfet drive.
 
@@ -109,7 +149,7 @@ constraint                       bound
 ================================ ========================================================
 I_out                            8.8 uA, the current row plus 10%
 gate high level of S2 and S6     1.4 V, with the drivers' largest simulated kick under 1.8 V
-predicted sweep gap              2.5 points, half a point under the row
+predicted sweep gap              0.8 points: the design target of 1.0 point less 0.2, within the row of 3 (``rudder size --gap`` sets another aim)
 store loss with the clock held   50 nA, V_o and VDRV together, in either clock state
 bounding box                     the area budget
 ================================ ========================================================
@@ -117,8 +157,9 @@ bounding box                     the area budget
 The search runs over the flying-capacitor unit count and one scale for all six width groups:
 
 1. The groups share a total switch resistance. Each group adds 2·ρ_g/W_g to R_FSL and e_g·W_g to the driver energy a cycle, where ρ_g is R_on of its switches at 1 um and e_g the energy per um of gate of an endless taper chain (for S2 and S6, the slope of the bootstrap branch's energy with the gate width). For a given R_FSL the sum of energies is least at W_g ∝ sqrt(ρ_g/e_g), which is the per-path form of the balance of conduction and switching loss in the thesis's eq. 7.8 and 7.9. The shares are taken at the corner that binds the start design, and then again at the least efficient corner of each pass's choice, until a choice repeats.
-2. For every unit count whose three arrays fit the largest budget, the widest group takes each width from 0.42 to 64 um in 10% steps, and the others follow their shares. Widths are snapped to whole fingers (1 um nfet, 2 um pfet), and C_bs is the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner.
+2. For every unit count whose three arrays fit the largest budget, the widest group takes each width from 0.42 to 64 um in 10% steps, and the others follow their shares. Widths are snapped to whole fingers (1 um nfet, 2 um pfet). C_bs starts from the smallest side in 0.5 um steps that lifts the mid switch's gate to 1.4 V at every corner and climbs a ladder of sides about 10% apart (on the 0.5 um step, up to 30 um) while the least-corner efficiency rises and the gate's peak, its high level plus the drivers' largest simulated kick, stays under 1.8 V at every corner. Each side climbed is a candidate of its own, so that a side that the area budget refuses leaves the smaller one. A larger C_bs costs what the model already holds for it: the charge that VDRV gives it each cycle (V_o² times C_bs in series with C_x, at the branches' fitted scale), its bottom plate to the substrate, and the area over the gate channel that the floor plan gives it; it raises the lifted gates' level and so lowers R_on of S2 and S6, most at ss, −20 °C.
 3. The candidates are taken in order of least-corner efficiency, and the first that meets every constraint is the design. The same list gives the best design at 40,000, 60,000 and 80,000 um², which ``rudder size`` prints so that the area is chosen on purpose.
+4. The design at each budget is then refined: each group's width a step 10% wider or narrower in turn, with the C_bs ladder climbed again for each, while the least-corner efficiency rises and every constraint holds.
 
 The bounding box is estimated from the floor plan that ``rudder layout`` draws: three arrays side by side over the switch row (each with as many columns as still leave it at least as tall as wide, 21 um a unit), the switch and logic rows under them, and the bootstrap capacitors over the gate channel (Layout, Floor plan). The estimate is checked against the drawn bounding box of the built layout.
 
@@ -138,28 +179,64 @@ The second pass also runs the tran bench on the first pass's extraction at ss, �
 Result
 ------
 
-The figures below come from the clean-clone CI run of commit 634427a on 2026-12-23 (eight cores, empty HOME, CI step times), whose last line was SIGNOFF PASS: the sizing record and ``rudder check`` of its ``make``, and the sign-off's figures on the extracted netlist.
+The figures below come from the clean-clone CI run of commit 0870e93 on 2026-12-24 (eight cores, empty HOME, CI step times), whose last line was SIGNOFF PASS: the sizing record and ``rudder check`` of its ``make``, and the sign-off's figures on the extracted netlist.
 
-``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 9 by 9 um and a bounding box of 127.6 by 461.4 um, 58,889 um² (drawn and estimated alike). The best least-corner efficiency was 56.24% within 60,000 um² and 56.96% within 80,000 um², and no design met every constraint within 40,000 um², where the current at ss, −20 °C with the local fit of S1 needs more capacitance than fits. The widths are S1 and S5 11.0 um, S3, S7 and S9 3.495 um, S4 and S8 14.625 um, S2 and S6 14.0 um, S10 12.42 um, and S11 and S12 0.42 um. The first pass chose C_bs 7 by 7 um, which the lifted gates' extracted load raised to 9 by 9 um in the second.
+``rudder size`` chose 38 units of 20 by 20 um per flying capacitor (19 rows of 2), C_bs 17.5 by 17.5 um and a bounding box of 127.6 by 469.9 um, 59,974 um², as estimated; the layout draws 127.6 by 470.3 um, 60,017 um², since S10's 2.155 um pfet fingers add a track to the switch row that the estimate holds fixed (``test_drawn_bounding_box_of_the_signed_record_against_its_estimate``, a listed miss). The best least-corner efficiency was 59.87% within 60,000 um² and 61.15% within 80,000 um² (46 units), and no design met every constraint within 40,000 um². The widths are S1 and S5 9.55 um, S3, S7 and S9 3.68 um, S4 and S8 14.0 um, S2 and S6 6.72 um, S10 10.775 um, and S11 and S12 0.42 um. The first pass chose 32 units, C_bs 11 by 11 um and narrower front switches (S1 and S5 4.48 um, S10 4.59 um) on the schematic; the second, with the wiring of that layout, came back to 38 units and climbed C_bs to 17.5 um.
 
 The second pass's predictions, with the sign-off's tran and wsweep figures on the extracted netlist beside them:
 
-========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
-corner    I_out   tran    eff    tran   P_drv  wire   gap   gap   V_gh   stop   I_out with a tenth of
-          (uA)    (uA)    (%)    (%)    (uW)   (uW)   (pts) bench (V)    (nA)   S6 / S9 / S10 (uA)
-========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
-tt        18.10   18.98   62.1   62.9   2.97   1.29   -0.63 -0.44 1.440  0.2    15.91 / 15.93 / 14.25
-tt_cold   17.82   18.66   62.2   62.9   2.91   1.29   -0.76 -0.57 1.442  0.1    15.63 / 15.93 / 13.59
-tt_hot    18.13   18.98   61.6   62.5   3.05   1.29   -0.46 -0.28 1.438  4.4    15.88 / 15.61 / 14.60
-ss_cold   11.78   12.57   56.2   57.6   2.86   1.29   -1.35 -1.08 1.426  0.1    9.59 / 10.43 / 8.95
-ss_hot    14.49   15.24   58.9   60.0   3.00   1.29   -1.10 -0.85 1.421  1.0    11.78 / 12.23 / 11.52
-ff_cold   17.12   17.75   61.5   62.2   2.95   1.29   0.09  0.70  1.419  0.1    16.15 / 16.04 / 14.40
-ff_hot    17.07   17.60   59.7   60.7   3.11   1.29   1.60  1.47  1.415  24.3   15.98 / 15.58 / 14.78
-========= ======= ======= ====== ====== ====== ====== ===== ===== ====== ====== ======================
+======= ===== ===== ==== ==== ===== ==== ===== ===== ===== ==== =====================
+corner  I_out tran  eff  tran P_drv wire gap   gap   V_gh  stop I_out with a tenth of
+        (uA)  (uA)  (%)  (%)  (uW)  (uW) (pts) bench (V)   (nA) S6 / S9 / S10 (uA)
+======= ===== ===== ==== ==== ===== ==== ===== ===== ===== ==== =====================
+tt      17.90 18.76 62.6 63.0 2.77  1.22 -0.75 -0.40 1.569 0.2  14.50 / 15.71 / 13.55
+tt_cold 17.86 18.60 62.8 63.1 2.71  1.22 -0.85 -0.43 1.569 0.1  14.59 / 15.96 / 13.06
+tt_hot  17.79 18.67 62.2 62.6 2.84  1.22 -0.70 -0.31 1.569 3.8  14.19 / 15.25 / 13.79
+ss_cold 14.06 14.51 59.9 60.3 2.68  1.22 -1.90 -0.77 1.566 0.1  10.44 / 12.39 / 10.08
+ss_hot  14.85 15.39 60.1 60.4 2.80  1.22 -1.05 -0.43 1.565 0.9  11.00 / 12.53 / 11.41
+ff_cold 17.00 17.69 62.1 62.4 2.75  1.22 -0.13 0.71  1.565 0.1  15.36 / 15.88 / 13.82
+ff_hot  16.83 17.55 60.8 61.3 2.90  1.22 0.78  0.92  1.564 21.3 14.85 / 15.27 / 14.11
+======= ===== ===== ==== ==== ===== ==== ===== ===== ===== ==== =====================
 
-The model reads the current 3 to 6% low and the efficiency 0.5 to 1.4 points low at every corner; with V_ph paying the flying nodes' charge through the stacked capacitors (Flying-node charge) it reads the input power higher than before. ``rudder check`` gave −6.3% at ss, −20 °C (11.78 against 12.57 uA, the sign-off's tran to the digit), and with that error puts every tenth cut over the row (S10's at 9.55 uA). The cut layouts of the signed record tell otherwise for two of them: S9 and S10 at a tenth give 7.82 and 7.08 uA there, and only S6 escapes (Benches, Back-end cuts of the signed design). The ``backend_switch_tenth`` entry, which cuts in both passes, rebuilds a different design: its first layout has S10 at a tenth, its gate wiring scaled with the width then holds S10 to 8.5 um in the second pass, and a tenth of that gave 5.79 uA at ss, −20 °C, so the entry is caught.
+The model reads the current 3 to 5% low and the efficiency 0.3 to 0.5 points low at every corner. ``rudder check`` gave −3.0% at ss, −20 °C (14.06 against 14.51 uA, the sign-off's tran to the digit), and the lifted gates within 8 mV of tran at every corner (``rudder gates`` on the same build):
 
-Against the design targets of the sizing: I_out at least 8.8 uA (12.57 uA least), efficiency at least 62% at tt (62.92%) and 56% at every corner (57.61% least), least of the 40 mismatch samples at least 60% (62.87%), P_drv error at most 10% (4.4%) and stopped-clock loss at most 50 nA (18.90 nA) are met. The sweep gap of at most 1 point is missed, with 1.47 points at ff, 85 °C. Three attempts were made on the sizing of commit 04129d9: with the gap held to 2.5 points the design then signed off (1.77 predicted, 1.55 measured); held to 1.0 and 1.25 points no candidate of the search met every constraint within 60,000 um²; held to 1.5 points the tool found a design at 55.1% least-corner efficiency with 1.41 points predicted (not laid out). The reason is R4's: at ff, 85 °C a narrow uniform pump meets the 8 uA row on 38 units with little driver power, while one sizing must also give 8.8 uA at ss, −20 °C.
+========= ========= ======= ======= ========= ======= =======
+corner    g2 model  tran    peak    g6 model  tran    peak
+          (V)       (V)     (V)     (V)       (V)     (V)
+========= ========= ======= ======= ========= ======= =======
+tt        1.570     1.568   1.598   1.569     1.574   1.605
+tt_cold   1.571     1.568   1.601   1.569     1.574   1.604
+tt_hot    1.570     1.568   1.578   1.569     1.574   1.583
+ss_cold   1.567     1.565   1.601   1.566     1.571   1.598
+ss_hot    1.567     1.564   1.587   1.565     1.570   1.583
+ff_cold   1.566     1.564   1.581   1.565     1.570   1.599
+ff_hot    1.566     1.563   1.586   1.564     1.570   1.592
+========= ========= ======= ======= ========= ======= =======
+
+The peak of either gate stays under 1.61 V, under the 1.8 V rating. With the model's error ``rudder check`` puts every tenth cut over the row, and the cut layouts of the signed record agree: S6 at 0.67 um, S9 at 0.42 um and S10 at 1.08 um give 9.73, 10.44 and 9.24 uA at ss, −20 °C, all over the current and efficiency rows, so the back-end cut of the signed design escapes for each switch, by the design's margin, and the three cases are listed misses (Benches, Back-end cuts of the signed design). The ``backend_switch_tenth`` entry, which cuts in both passes, is caught at 7.47 uA at ss, −20 °C.
+
+Attempts
+~~~~~~~~
+
+Each attempt was sized, laid out and extracted by ``make``, and its figures on the extraction come from ``signoff sim signoff/pump.toml tran wsweep`` outside CI (attempt 2 also from the CI run above, to the same digits). The figures of commit 2fd6bb0, the design before this sizing, come from its clean-clone CI run.
+
+========================================= ========== ========== ======= ======= ====== ====== =====================
+attempt                                   C_bs       predicted  signed  tt      MC     gap    kept
+                                          (um)       least (%)  least   (%)     least  (pts)
+                                                                (%)             (%)
+========================================= ========== ========== ======= ======= ====== ====== =====================
+2fd6bb0: least C_bs for 1.4 V, gap 2.5    9          56.24      57.61   62.92   62.87  1.47   the design before
+1: C_bs climbed, gap aim 2.5              17.5       59.91      60.41   62.97   not    1.27   no: tt, gap, ff_cold
+                                                                                run
+2: C_bs climbed, gap aim 0.8              17.5       59.87      60.25   63.04   62.94  0.92   yes
+mend: g6 refreshed from C3's bottom       17.5       not sized  43.05 *  62.95 * none  none   no (Phase-A shunt)
+========================================= ========== ========== ======= ======= ====== ====== =====================
+
+\* on the schematic of attempt 2, where the same netlist as built gives 69.36 and 70.18%.
+
+Attempt 1 met the least-corner target but gave 62.97% at tt, 0.03 under the 63% target, 62.09% at ff, −20 °C, 0.13 under that corner's 62.22% of 2fd6bb0, and a gap of 1.27 points at ff, 85 °C. Held to a predicted gap of 0.8 points, attempt 2 lost 0.04 points of predicted least-corner efficiency and met every target but the box, which its layout overran by 17 um² (below). A third attempt with an estimate that follows the widest finger would size and sign off again and was not made in this issue.
+
+Against the design targets of this sizing: the least efficiency at least 58.5% (60.25% at ss, −20 °C) with no corner worse than at 2fd6bb0 (every corner gained, from 0.12 points at tt to 2.64 at ss, −20 °C), tt at least 63% (63.04%), the least of 40 Monte Carlo samples at least 62.8% (62.94%), the sweep gap at most 1.0 point (0.92 at ff, 85 °C), stopped-clock loss at most 50 nA (18.65 nA measured at ff, 85 °C; 21.31 nA predicted), and peak device voltage under 1.8 V (1.605 V, the lifted gates) are met. The box within 60,000 um² is missed by 17 um²: the search held the estimate, 59,974 um², to the budget, and the drawn box is 60,017 um² for the reason above; the locked area row allows 100,000 um². The earlier targets of the sizing, I_out at least 8.8 uA (14.51 uA least) and P_drv error at most 10% (3.2%), hold too.
 
 Tran bench
 ----------

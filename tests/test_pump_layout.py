@@ -261,3 +261,13 @@ def test_well_box_holds_the_drawn_pfet_well(width, fingers):
     drawn_area, drawn_perimeter = region.area() / 1e6, region.perimeter() / 1e3
     assert drawn_area <= area < 1.3 * drawn_area
     assert drawn_perimeter <= perimeter < 1.3 * drawn_perimeter
+
+
+@pytest.mark.xfail(strict=True, reason="the estimate holds the switch row's height fixed, and the signed record's "
+                                       "2.155 um pfet fingers of S10 add a track: 470.26 um drawn against 469.92")
+def test_drawn_bounding_box_of_the_signed_record_against_its_estimate():
+    # the record that make wrote, with the box that the sizing held to the area budget
+    record = json.loads((ROOT / "build" / "size" / "tree_pump.json").read_text())
+    (x0, y0), (x1, y1) = export.summary(pump.tree_pump(record))["bbox"]
+    assert (x1 - x0) / 1000 == pytest.approx(record["area"]["width_um"], abs=0.01)
+    assert (y1 - y0) / 1000 == pytest.approx(record["area"]["height_um"], abs=0.01)
