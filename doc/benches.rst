@@ -100,6 +100,29 @@ At twice F_clk (stretch bench, fclk 10 MHz, 32 periods) periods 14 and 15 lie wi
 
 One point is set against a second simulation. At tt the study's period 7 gave 18.875 uA and the tran deck run alone on the same netlist (Plate edge, as extracted), whose window is that period, 18.871 uA, 0.019% apart. At ss, −20 °C the two gave 12.232 and 12.227 uA, 0.037% apart. Both differences are the size of the step in period 10, and the tran deck's figures lie 0.002% and 0.019% from the study's reference.
 
+From rest
+~~~~~~~~~
+
+``rudder settle --rest`` runs the same study with the tran deck's start state left out, so that the pump starts from its operating point with the clock low and the flying capacitors empty, as at power-up with the store already charged. On the rc extraction of the design of commit 0870e93 at tt (20 periods, 4 us, outside CI on 2026-12-24), departure of each period's average from the mean of the last five, in %:
+
+====== ========== ========= =========
+period I_out      V_ph      VDRV
+====== ========== ========= =========
+0      −99.753    −39.424   49.323
+1      175.500    −30.082   −0.252
+2      48.926     4.906     −0.097
+3      14.870     1.801     −0.060
+4      4.497      0.540     −0.028
+5      1.374      0.153     −0.049
+6      0.425      0.039     −0.015
+7      0.138      0.004     −0.014
+8      0.051      −0.007    −0.013
+9      0.025      −0.010    −0.013
+10     −0.017     0.017     0.020
+====== ========== ========= =========
+
+I_out lies within 0.1% of the reference from period 8, V_ph's current from period 6 and VDRV's from period 2. The reference, 18.7560 uA, equals the tran bench's 18.75605 uA on the same netlist in the CI run of that commit to the digits given, so the bench's start state leads to the same steady state as the pump's own start. From rest the pump settles about 1.5 periods later than from the bench's start state (period 8 against 6 to 7). The run took 20,454 time points, 1,020 a period as the bench's do, and 121 s with other runs beside it: ngspice did not crawl. A review run on the extraction of commit 57b94ef had crawled at steps of 6 to 12 ps after the first edge; that netlist was not at hand, and neither this extraction nor the first pass's layout of the same commit (4 periods, 4,074 points) reproduces it, with KLU or without (4 periods, 4,087 points, four times as long). ``test_deck_from_rest_drops_only_the_start_state`` and ``test_deck_from_rest_without_a_start_state_to_drop_fails`` in ``tests/test_settle.py`` hold the deck.
+
 Results
 -------
 

@@ -33,3 +33,33 @@ On two cores the whole CI took 42.5 minutes, against the 60 that CI allows, and 
 The clean-clone run of commit 634427a (2026-12-23, eight cores, empty HOME) ended with SIGNOFF PASS after 3,503 s: install 29, build 5, fit 377, size and netlist 263, pump layout 88, pytest 394 (343 cases and 4 listed misses) and signoff pump 2,347 s (drc, lvs and pex 16, spec 1,709, faults 637). The machine ran slower that day than in the runs above: the tran deck on the rc extraction of commit 57b94ef at ss, −20 °C took 99 s alone on one thread, where a run of that netlist took about 27 CPU-seconds at 04129d9, and the old code's first sizing pass took 82 s against 40.8 s. The run's times are therefore not set beside the others, and no two-core run was made. Of what the commit itself adds, pytest holds the back-end cuts of the signed design (three layouts, extractions and tran runs at ss, −20 °C in one fixture, 80 to 110 s on eight cores), and each sizing pass tries more candidates on the new plate term (118 s against 82 s for the first pass on the same machine).
 
 The clean-clone run of commit 0870e93 (2026-12-24, eight cores, empty HOME) ended with SIGNOFF PASS after 2,482 s: install 25, build 4, fit 154, size and netlist 454, pump layout 58, pytest 321 (362 cases and 6 listed misses) and signoff pump 1,440 s (drc, lvs and pex 13, spec 842, faults 596). Studies of the same session ran beside it on the same cores for most of its length, so its times stand above what the machine gives alone. Its size step grew with the C_bs side that the search climbs, and the second pass read the wiring once for each width set and unit count; Sizing, Two passes gives the pass times after the repair that followed.
+
+Where a tran run's time goes
+----------------------------
+
+One run of the tran deck on the rc extraction of commit 0870e93 at tt, with ``.options acct``, on one thread, outside CI on 2026-12-24 while other runs shared the machine: 36.2 s of analysis and under 1 s to read, expand and parse the netlist. The matrix holds 47,726 non-zeros, 16,720 of the circuit and 31,006 of fill-in. The run took 8,180 time points (29 rejected) and 21,174 Newton iterations, 2.6 a point. Of the analysis, the factorisation took 19.1 s (53%), the device evaluation 11.9 s (33%), the solve 1.5 s and the truncation-error check 0.9 s.
+
+The step is the cost. The ``.tran 200p`` line sets ngspice's largest step to its 200 ps print step, and 1.6 us at 200 ps is 8,000 points, so all but a few of the points lie on that ceiling; the edges add the rest. The start state is not where the time goes: the run from rest (Benches, Settling) took the same 1,020 points a period, with 78 rejected in 20 periods. The 80 resistors over 1e8 Ω (of 3,504), which come from Magic's resistance network on the VSS and VDRV meshes, moved no figure when dropped from a copy of the netlist and saved 5% of the time, so the layout was not changed for them.
+
+Attempts to halve a run
+-----------------------
+
+The repair aims at half the cost a run with every figure of values.csv within 0.1% of the clean-clone run of commit 0870e93. Three attempts were measured outside CI on the same extraction, on one thread a run; the times are ratios of wall or analysis times of runs that shared the machine at once:
+
+================================================ ========== ================================================
+attempt                                          time of a  figures against the run of 0870e93
+                                                 run at tt
+================================================ ========== ================================================
+none: ``.tran 200p``, eight periods              36.2 s     (the reference)
+1: ``.tran 500p`` and ``.tran 1n``               0.48 and   at tt P_drv +1.07% and +1.73%, the efficiency
+                                                 0.33 of it −0.11 and −0.17 points
+2: ``.tran 2n`` with ``trtol=1`` in the tran,    0.52 of it at tt every tran figure within 0.1%; the whole
+   wsweep, model and stretch decks                          spec check (300 s against 842 s in CI, on eight
+                                                            cores): 19 of 86 figures over 0.1%, the
+                                                            efficiency at ff, −20 °C 0.11%, model_pdrv
+                                                            3.1%, the sweep gaps 0.1% to 14.5%
+3: the window from eight periods to six and five 0.79 and   at tt I_out +0.20% and +0.70%, the efficiency
+                                                 0.75 of it +0.16 and +0.56 points
+================================================ ========== ================================================
+
+None is taken. The sweep gaps and the model errors are small differences of nearly equal figures, so 0.1% of them is 0.0004 points of efficiency for the gap of −0.40 points at tt, well inside what the step itself decides: the driver power reads 2.809 uW at 200 ps, 2.839 at 500 ps and 2.857 at 1 ns, so a straight line through them puts the figure at a vanishing step about 0.7% under the 200 ps one, and with ``trtol=1`` it moved between 2.806 and 2.823 uW as the largest step went from 1 to 2 ns. Any change to the step, the tolerances or the window moves those figures by more than the bar allows, and the bar is kept. The plan's target of 14 minutes for the pump's spec check on two cores is therefore not met by this repair; attempt 2 would meet it, and needs the bar set against the figures' own numerical error, which this repair does not decide.

@@ -176,6 +176,8 @@ A kind of capacitance that the extraction does not carry keeps the model's plate
 
 The second pass also runs the tran bench on the first pass's extraction at ss, −20 °C and sets the model's current for that design beside it. The tool prints the tenth-cut currents of the final design there with that error, so that a catch within the model's error of the row shows before the sign-off meets it.
 
+Pass time. The search evaluates the loss model about a million times a pass (each unit count, width scale and C_bs side at seven corners, over up to ten share passes). ``rudder.fit`` keeps each leakage and R_on read of its tables, ``rudder.loss`` keeps the terms that do not follow the unit count for each width set, side and extraction, and the search reads only the efficiency, the current and the gate level of each candidate (``loss.figures``, the same arithmetic as ``evaluate``); the area of each candidate is kept too. On one core, outside CI on 2026-12-24, the first pass of the record named in Result took 22 s and the second 72 s, of which about 30 s is its tran run, where the code of that record took 61 s and over 6 minutes (its CI step of both passes, the first layout and extraction took 454 s), and the code of commit 2fd6bb0 134 s under the profiler for a first pass of a search without the C_bs ladder. Both records came out the same to the digit as that record's (``cmp`` of the JSON files, the file paths aside); the caches were also checked against the records of 2fd6bb0 with its search. A pass of a few seconds is not reached: the rest is the model's Python for each evaluation, about 20 us.
+
 Result
 ------
 

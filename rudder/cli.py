@@ -198,13 +198,14 @@ def settle(args):
     out = Path(args.out)
 
     def one(name):
-        return study.run(args.netlist, known[name], args.periods, out / name, vph=args.vph, fclk=args.fclk)
+        return study.run(args.netlist, known[name], args.periods, out / name, vph=args.vph, fclk=args.fclk, rest=args.rest)
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = dict(zip(args.corner, pool.map(one, args.corner)))
     windows = [tuple(window) for window in args.window]
     bias = ", ".join(f"{name} = {value:g}" for name, value in (("vph", args.vph), ("fclk", args.fclk)) if value is not None)
-    print(f"settling from the tran bench's start state, {args.periods} periods, reference the last {args.last}"
+    print(f"settling from {'rest' if args.rest else 'the tran bench' + chr(39) + 's start state'}, {args.periods} periods, "
+          f"reference the last {args.last}"
           + (f", {bias}" if bias else ""))
     for name, series in results.items():
         print(f"{name}: departure of each period's average from the reference, in %")
@@ -318,6 +319,7 @@ def main(argv=None):
                          help="a bench window to judge, in periods from the start (repeat)")
     command.add_argument("--vph", type=float)
     command.add_argument("--fclk", type=float)
+    command.add_argument("--rest", action="store_true", help="start from rest, without the bench's start state")
     command.add_argument("--out", default="build/settle")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.set_defaults(run=settle)

@@ -273,27 +273,10 @@ def evaluate(design, corner, wiring=None):
     are the bootstrap and flying-capacitor bottom plates of the model, which the driver and plate terms keep
     apart from the devices' own.
     """
-    p, o, f = corner.vph, corner.vdd, corner.fclk
-    c_fly = design.units * corner.unit
-    highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt = _switch_terms(design, corner, wiring)
-    drive = (STAGES + 1) * p - o
-    r_ssl = slow_resistance(c_fly, f)
-    i_out = output_current(drive, r_ssl, r_fsl)
-
-    plates = len(boosts) * boost_plate_energy(corner, design.side)
-    e_nol = corner.energy["non_overlap"]["energy"]
-    p_device = f * (sum(chains.values()) + sum(boosts.values()) - plates + e_nol)
-    # where the extraction carries no capacitance of a kind, the model's bottom plates stand for it
-    extracted_nets = bool(wiring) and wiring["driven_f"] > 0
-    extracted_nodes = bool(wiring) and sum(wiring["nodes_f"].values()) > 0
-    p_wiring = f * o * o * wiring["driven_f"] if extracted_nets else f * plates
-    p_drv = p_device + p_wiring
-    p_leak = sum(leaks.values())
-    p_plate = node_power(wiring["nodes_f"], p, o, swing, f) if extracted_nodes else plate_power(design, corner, swing)
-
-    p_out = o * i_out
-    p_in = (STAGES + 1) * p * i_out + p_plate + p_leak
-    efficiency = (p_out - p_drv) / p_in if p_in > 0 else -math.inf
+    (i_out, drive, r_ssl, c_fly, p_device, p_wiring, p_drv, p_leak, p_plate, extracted_nodes, p_out, p_in, efficiency,
+     plates, e_nol, terms) = _powers(design, corner, wiring)
+    p, f = corner.vph, corner.fclk
+    highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt, _sums = terms
     # what the phase-A shunt through S6 costs: its share of the leakage is the whole of S6's
     unshunted = (p_out - p_drv) / (p_in - leaks["S6"]) if p_in > leaks["S6"] else -math.inf
     return {
@@ -311,15 +294,73 @@ def evaluate(design, corner, wiring=None):
     }
 
 
+def figures(design, corner, wiring=None):
+    """What the search reads of evaluate, to the same digits: {eff_pct, iout_ua, gate_high_v}."""
+    (i_out, *_rest, efficiency, _plates, _e_nol, terms) = _powers(design, corner, wiring)
+    return {"eff_pct": 100 * efficiency, "iout_ua": i_out * 1e6, "gate_high_v": terms[1]}
+
+
+def _powers(design, corner, wiring):
+    p, o, f = corner.vph, corner.vdd, corner.fclk
+    c_fly = design.units * corner.unit
+    terms = _switch_terms(design, corner, wiring)
+    swing, r_fsl, boosts = terms[2], terms[5], terms[7]
+    chain_sum, boost_sum, p_leak = terms[10]
+    p_nodes = _extracted_plates(wiring, corner, swing)
+    drive = (STAGES + 1) * p - o
+    r_ssl = slow_resistance(c_fly, f)
+    i_out = output_current(drive, r_ssl, r_fsl)
+
+    plates = len(boosts) * boost_plate_energy(corner, design.side)
+    e_nol = corner.energy["non_overlap"]["energy"]
+    p_device = f * (chain_sum + boost_sum - plates + e_nol)
+    # where the extraction carries no capacitance of a kind, the model's bottom plates stand for it
+    extracted_nets = bool(wiring) and wiring["driven_f"] > 0
+    extracted_nodes = p_nodes is not None
+    p_wiring = f * o * o * wiring["driven_f"] if extracted_nets else f * plates
+    p_drv = p_device + p_wiring
+    p_plate = p_nodes if extracted_nodes else _model_plates(design, corner, swing)
+
+    p_out = o * i_out
+    p_in = (STAGES + 1) * p * i_out + p_plate + p_leak
+    efficiency = (p_out - p_drv) / p_in if p_in > 0 else -math.inf
+    return (i_out, drive, r_ssl, c_fly, p_device, p_wiring, p_drv, p_leak, p_plate, extracted_nodes, p_out, p_in,
+            efficiency, plates, e_nol, terms)
+
+
+def _extracted_plates(wiring, corner, swing):
+    """node_power of the extraction's flying nodes, None where it carries none; kept on the corner."""
+    if not (bool(wiring) and sum(wiring["nodes_f"].values()) > 0):
+        return None
+    memo = corner.__dict__.setdefault("_nodes", {})
+    key = (tuple(wiring["nodes_f"].items()), swing)
+    if key not in memo:
+        memo[key] = node_power(wiring["nodes_f"], corner.vph, corner.vdd, swing, corner.fclk)
+    return memo[key]
+
+
+def _model_plates(design, corner, swing):
+    """plate_power, kept on the corner for each unit count."""
+    memo = corner.__dict__.setdefault("_plates", {})
+    key = (design.units, swing, corner.plate)
+    if key not in memo:
+        memo[key] = plate_power(design, corner, swing)
+    return memo[key]
+
+
 def _switch_terms(design, corner, wiring):
     """The terms of evaluate that do not depend on the unit count, kept on the corner for each width set, side
     and wiring object, since the search evaluates the same widths at many unit counts."""
     parts = corner.__dict__.get("_parts")
     if parts is None or parts[0] is not corner.fit or parts[1] is not corner.energy:
         parts = corner._parts = (corner.fit, corner.energy, {})
-    key = (tuple(design.widths.values()), tuple(sorted(design.overrides.items())), design.side, id(wiring))
+    # the switch terms read of the wiring only what every design takes as extracted
+    held = None if not wiring else (wiring["lifted_f"], wiring["lifted_plate_f"], wiring["path_ohm"])
+    key = (tuple(design.widths.values()), tuple(sorted(design.overrides.items())), design.side,
+           None if held is None else tuple(id(part) for part in held))
     found = parts[2].get(key)
-    if found is not None and found[0] is wiring:
+    if found is not None and (found[0] is held or (held is not None and found[0] is not None
+                                                   and all(a is b for a, b in zip(found[0], held)))):
         return found[1]
     p, o = corner.vph, corner.vdd
     # each lifted gate with its own switch's width, so a cut S6 sees its own, higher level
@@ -337,8 +378,9 @@ def _switch_terms(design, corner, wiring):
     chains, boosts = driver_energy(design, corner)
     leaks = leakage(design, corner, swing, highs)
     shunt = phase_a_shunt(design, corner, high)
-    terms = (highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt)
-    parts[2][key] = (wiring, terms)
+    sums = (sum(chains.values()), sum(boosts.values()), sum(leaks.values()))
+    terms = (highs, high, swing, r_on, r_wire, r_fsl, chains, boosts, leaks, shunt, sums)
+    parts[2][key] = (held, terms)
     return terms
 
 

@@ -1,10 +1,11 @@
+import functools
 import math
 
 import numpy as np
 
 from .area import ARRAYS, footprint
-from .loss import (MIN_WIDTH, UNIT, Design, SizingError, boost_energy, chain_scales, evaluate, fingers, gate_high,
-                   on_levels, resistance, slow_swing, unit_energy)
+from .loss import (MIN_WIDTH, UNIT, Design, SizingError, boost_energy, chain_scales, evaluate, fingers, figures,
+                   gate_high, on_levels, resistance, slow_swing, unit_energy)
 from .topology import BACK_END, GROUPS, SWITCHES
 from .wiring import terms as wiring_terms
 
@@ -35,9 +36,9 @@ def gap(design, corner, floor, wiring=None):
     derives them from its extracted netlist."""
     uniform = []
     for width in UNIFORM:
-        result = evaluate(design.uniform(width), corner, wiring=wiring)
+        result = figures(design.uniform(width), corner, wiring=wiring)
         uniform.append((result["iout_ua"], result["eff_pct"]))
-    return best_gap(evaluate(design, corner, wiring=wiring)["eff_pct"], uniform, floor)
+    return best_gap(figures(design, corner, wiring=wiring)["eff_pct"], uniform, floor)
 
 
 def tenth_cuts(design, corner, wiring=None):
@@ -155,7 +156,15 @@ def columns(design, reference):
 
 
 def area_of(design, reference):
-    return footprint(design.units, UNIT, design.side, columns(design, reference))
+    return dict(_area(reference, tuple(design.widths.values()), tuple(sorted(design.overrides.items())), design.units,
+                      design.side))
+
+
+@functools.lru_cache(maxsize=65536)
+def _area(reference, widths, overrides, units, side):
+    design = Design(dict(zip(GROUPS, widths)), units, side)
+    design.overrides = dict(overrides)
+    return footprint(units, UNIT, side, columns(design, reference))
 
 
 def trial(widths, units, corners, aims, wiring):
@@ -174,7 +183,7 @@ def trial(widths, units, corners, aims, wiring):
         if side > least and peak_of(side, widths["mid"], corners, terms) > GATE_LIMIT:
             break
         design = Design(widths, units, side)
-        results = {corner.name: evaluate(design, corner, wiring=terms) for corner in corners}
+        results = {corner.name: figures(design, corner, wiring=terms) for corner in corners}
         candidate = {"design": design, "terms": terms, "results": results,
                      "eff_least": min(result["eff_pct"] for result in results.values()),
                      "iout_least": min(result["iout_ua"] for result in results.values())}

@@ -7,18 +7,24 @@ from . import deck as tran_deck, spice
 RAILS = {"iout": "i(vo)", "iph": "i(vph)", "idrv": "i(vdrv)"}
 BOUND = 0.1  # % of the steady state that counts as settled
 WINDOW = re.compile(r"(?i)^\.(param\s+(periods|tstart|tstop)\b|tran\s|meas\s)")
+START = re.compile(r"(?i)^\.ic\s")
 
 
 class SettleError(ValueError):
     pass
 
 
-def deck(netlist, corner, periods):
-    """The tran bench's pump, sources and start state run for periods whole clock periods, each measured apart."""
+def deck(netlist, corner, periods, rest=False):
+    """The tran bench's pump, sources and start state run for periods whole clock periods, each measured apart;
+    rest drops the start state, so the pump starts from the operating point with the clock low and the flying
+    capacitors empty."""
     periods = int(periods)
     if periods < 2:
         raise SettleError(f"{periods} periods leave nothing to settle against")
-    kept = [line for line in tran_deck.tran_lines() if not WINDOW.match(line)]
+    bench = tran_deck.tran_lines()
+    if not any(START.match(line) for line in bench):
+        raise SettleError("the tran bench holds no start state" + (" to drop" if rest else ""))
+    kept = [line for line in bench if not WINDOW.match(line) and not (rest and START.match(line))]
     lines = [*tran_deck.standalone(netlist, corner), *kept, f".tran 200p {{{periods}/fclk}}"]
     for k in range(periods):
         for name, current in RAILS.items():
@@ -78,8 +84,9 @@ def settled(departures, bound):
     return found
 
 
-def run(netlist, corner, periods, folder, vph=None, fclk=None):
-    """One ngspice run of the study at corner, with vph or fclk set over the corner's; {rail: per-period list}."""
+def run(netlist, corner, periods, folder, vph=None, fclk=None, rest=False):
+    """One ngspice run of the study at corner, with vph or fclk set over the corner's, from the bench's start state
+    or from rest; {rail: per-period list}."""
     params = dict(corner.params)
     if vph is not None:
         params["vph"] = vph
@@ -88,6 +95,6 @@ def run(netlist, corner, periods, folder, vph=None, fclk=None):
     corner = replace(corner, params=params)
     if not Path(netlist).is_file():
         raise SettleError(f"no netlist {netlist}")
-    log = spice.run(folder, f"settling of tree_pump at {corner.name}", corner, deck(netlist, corner, periods))
+    log = spice.run(folder, f"settling of tree_pump at {corner.name}", corner, deck(netlist, corner, periods, rest))
     names = [f"{name}_{k}" for k in range(periods) for name in RAILS]
     return per_period(spice.measures(log, names), periods)

@@ -309,8 +309,18 @@ def terms(wiring, design):
         driven += value * (design.switch_width(owner) / wiring["widths_um"][owner] if owner else 1.0)
     grow = design.units / wiring["units"]
     return {"driven_f": driven, "nodes_f": {key: value * grow for key, value in wiring["nodes_f"].items()},
-            "lifted_f": dict(wiring["lifted_f"]), "lifted_plate_f": dict(wiring["lifted_plate_f"]),
-            "path_ohm": dict(wiring["path_ohm"])}
+            **_as_extracted(wiring)}
+
+
+# the terms that every design takes as extracted, one copy for each extraction read, which nothing changes
+_EXTRACTED = {}
+
+
+def _as_extracted(wiring):
+    found = _EXTRACTED.get(id(wiring))
+    if found is None or found[0] is not wiring:
+        found = _EXTRACTED[id(wiring)] = (wiring, {key: dict(wiring[key]) for key in ("lifted_f", "lifted_plate_f", "path_ohm")})
+    return found[1]
 
 
 # charge that V_ph gives a cycle for each unit of charge that a node's capacitance takes from phase A to phase B:

@@ -307,12 +307,12 @@ def trial_with(monkeypatch, effs, peaks=None):
     least = optimise.choose_side(FEASIBLE["mid"], [corner], 1.4)
     ladder = optimise.side_ladder(least)
     by_side = dict(zip(ladder, effs))
-    real = loss.evaluate
+    real = loss.figures
 
-    def evaluate(design, corner, wiring=None):
+    def figures(design, corner, wiring=None):
         return dict(real(design, corner, wiring), eff_pct=by_side.get(design.side, 0.0))
 
-    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    monkeypatch.setattr(optimise, "figures", figures)
     if peaks is not None:
         monkeypatch.setattr(optimise, "peak_of", lambda side, mid, corners, wiring=None: peaks.get(side, 1.0))
     return ladder, optimise.trial(FEASIBLE, 24, [corner], AIMS, None)
@@ -334,3 +334,20 @@ def test_trial_stops_the_climb_where_the_gate_peak_passes_the_rating(monkeypatch
     ladder = optimise.side_ladder(optimise.choose_side(FEASIBLE["mid"], [hand_corner()], 1.4))
     _ladder, found = trial_with(monkeypatch, [60.0, 61.0, 62.0, 63.0], {ladder[1]: 1.799, ladder[2]: 1.801})
     assert [c["design"].side for c in found] == ladder[:2]
+
+
+@pytest.mark.parametrize("wired", [False, True])
+def test_figures_read_as_evaluate_does(wired):
+    # the search's lean read must give the record's evaluate to the digit, with and without wiring
+    corner = hand_corner()
+    design = loss.Design(FEASIBLE, 24, 10.0)
+    read = {"units": 20, "widths_um": {"S1": 2.0}, "owners": {"gs1": "S1"}, "driven_f": {"gs1": 4e-15, "a": 10e-15},
+            "nodes_f": {"c1b|rail": 100e-15}, "path_ohm": {name: 50.0 for name in loss.SWITCHES},
+            "lifted_f": {"g2": 9e-15, "g6": 8e-15}, "lifted_plate_f": {"g2": 2e-15, "g6": 1.5e-15}}
+    terms = wiring.terms(read, design) if wired else None
+    full, lean = loss.evaluate(design, corner, terms), loss.figures(design, corner, terms)
+    assert lean == {"eff_pct": full["eff_pct"], "iout_ua": full["iout_ua"], "gate_high_v": full["gate_high_v"]}
+    # and the kept terms answer a second design of other widths with its own figures
+    other = loss.Design(dict(FEASIBLE, mid=2 * FEASIBLE["mid"]), 24, 10.0)
+    assert loss.figures(other, corner, terms)["iout_ua"] != lean["iout_ua"]
+    assert loss.figures(other, corner, terms) == {key: loss.evaluate(other, corner, terms)[key] for key in lean}

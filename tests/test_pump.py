@@ -146,21 +146,21 @@ def test_gap_takes_the_best_uniform_pump_in_either_order(order, monkeypatch):
     table = {width: (9.0, 50.0) for width in optimise.UNIFORM}
     table[order[0]], table[order[1]] = (9.0, 60.0), (9.0, 55.0)
     table["own"] = (10.0, 58.0)
-    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    monkeypatch.setattr(optimise, "figures", fake_evaluate(table))
     assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(2.0)
 
 
 def test_gap_counts_a_uniform_pump_just_over_the_floor_and_not_one_just_under(monkeypatch):
     table = {width: (7.0, 50.0) for width in optimise.UNIFORM}
     table[1.0], table[2.0], table["own"] = (7.99, 70.0), (8.01, 62.0), (10.0, 58.0)
-    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    monkeypatch.setattr(optimise, "figures", fake_evaluate(table))
     assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) == pytest.approx(4.0)
 
 
 def test_gap_is_none_when_no_uniform_pump_meets_the_floor(monkeypatch):
     table = {width: (7.9, 70.0) for width in optimise.UNIFORM}
     table["own"] = (10.0, 58.0)
-    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(table))
+    monkeypatch.setattr(optimise, "figures", fake_evaluate(table))
     assert optimise.gap(loss.Design(OWN, 24, 10.0), None, 8.0) is None
 
 

@@ -62,3 +62,18 @@ def test_missing_measure_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(settle.SettleError, match="no netlist"):
         settle.run(tmp_path / "none.spice", corner(), 3, tmp_path / "run")
+
+
+def test_deck_from_rest_drops_only_the_start_state():
+    text = settle.deck("x.spice", corner(), 4, rest=True)
+    assert ".ic " not in text.lower()
+    assert "Vdrv vdrv 0 {vdd}" in text and ".tran 200p {4/fclk}" in text
+    assert text.replace("\n", "") == "".join(line for line in settle.deck("x.spice", corner(), 4).splitlines()
+                                              if not line.startswith(".ic "))
+
+
+def test_deck_from_rest_without_a_start_state_to_drop_fails(monkeypatch):
+    lines = [line for line in settle.tran_deck.tran_lines() if not line.startswith(".ic ")]
+    monkeypatch.setattr(settle.tran_deck, "tran_lines", lambda: lines)
+    with pytest.raises(settle.SettleError, match="no start state to drop"):
+        settle.deck("x.spice", corner(), 4, rest=True)

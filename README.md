@@ -35,4 +35,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 | `doc/` | layout, fit and sizing reference, design review table, CI step times, block notes |
 | `tests/` | pytest tests, with `cases/` (inputs that the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
 
-The layout technology, the leaf cells and the whole pump (`make pump`, which also draws `build/tree_pump.png`; `.venv/bin/rudder layout-report` gives its area split and wiring, and `.venv/bin/rudder resistance` the resistance from each net's label to the switch terminals, both from `build/extracted/tree_pump.spice`, which `make pump` extracts with `signoff extract`) are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`, the loss model, the sizing record and the netlist (`make size netlist`, which sizes on the schematic, lays out and extracts that pass with `signoff extract`, and sizes again with its wiring; `make pump` ends with `.venv/bin/rudder check`, the model's current and lifted-gate levels at ss, −20 °C against tran on the final extraction with the tenth-cut currents; `.venv/bin/rudder gates` sets the lifted gates' levels against tran at every corner; `.venv/bin/rudder report` sets the second pass's predictions beside the tran bench on the extracted layout) in `doc/sizing.rst`, and the benches, their settling (`.venv/bin/rudder settle`), the MIM edge stand-in (`.venv/bin/rudder fringe`) and the planted faults in `doc/benches.rst`.
+The layout technology, the leaf cells and the whole pump (`make pump`, which also draws `build/tree_pump.png`; `.venv/bin/rudder layout-report` gives its area split and wiring, and `.venv/bin/rudder resistance` the resistance from each net's label to the switch terminals, both from `build/extracted/tree_pump.spice`, which `make pump` extracts with `signoff extract`) are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`, the loss model, the sizing record and the netlist (`make size netlist`, which sizes on the schematic, lays out and extracts that pass with `signoff extract`, and sizes again with its wiring; `make pump` ends with `.venv/bin/rudder check`, the model's current and lifted-gate levels at ss, −20 °C against tran on the final extraction with the tenth-cut currents; `.venv/bin/rudder gates` sets the lifted gates' levels against tran at every corner; `.venv/bin/rudder report` sets the second pass's predictions beside the tran bench on the extracted layout) in `doc/sizing.rst`, and the benches, their settling (`.venv/bin/rudder settle`, with `--rest` from rest), the MIM edge stand-in (`.venv/bin/rudder fringe`) and the planted faults in `doc/benches.rst`.
