@@ -204,8 +204,8 @@ def settle(args):
         results = dict(zip(args.corner, pool.map(one, args.corner)))
     windows = [tuple(window) for window in args.window]
     bias = ", ".join(f"{name} = {value:g}" for name, value in (("vph", args.vph), ("fclk", args.fclk)) if value is not None)
-    print(f"settling from {'rest' if args.rest else 'the tran bench' + chr(39) + 's start state'}, {args.periods} periods, "
-          f"reference the last {args.last}"
+    start = "rest" if args.rest else "the tran bench's start state"
+    print(f"settling from {start}, {args.periods} periods, reference the last {args.last}"
           + (f", {bias}" if bias else ""))
     for name, series in results.items():
         print(f"{name}: departure of each period's average from the reference, in %")
@@ -267,7 +267,7 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/pump.limits.toml")
     command.add_argument("--fits", default="build/fit")
     command.add_argument("--budget", type=float, default=60000.0, help="area budget of the bounding box in um2")
-    command.add_argument("--gap", type=float, help="aim of the predicted sweep gap in points (default: the row less half a point)")
+    command.add_argument("--gap", type=float, help="aim of the predicted sweep gap in points (default: the design target of 1.0 less 0.2)")
     command.add_argument("--extracted", help="extraction of the first pass's layout, for the second pass")
     command.add_argument("--first", default="build/size/first.json", help="the sizing record that the extraction was drawn from")
     command.add_argument("--schematic", default="build/size/first.spice", help="the netlist that the extraction was matched against")

@@ -354,13 +354,13 @@ def _switch_terms(design, corner, wiring):
     parts = corner.__dict__.get("_parts")
     if parts is None or parts[0] is not corner.fit or parts[1] is not corner.energy:
         parts = corner._parts = (corner.fit, corner.energy, {})
-    # the switch terms read of the wiring only what every design takes as extracted
+    # the switch terms read of the wiring only what every design takes as extracted; the entry holds those
+    # parts, so their identities stay theirs
     held = None if not wiring else (wiring["lifted_f"], wiring["lifted_plate_f"], wiring["path_ohm"])
     key = (tuple(design.widths.values()), tuple(sorted(design.overrides.items())), design.side,
            None if held is None else tuple(id(part) for part in held))
     found = parts[2].get(key)
-    if found is not None and (found[0] is held or (held is not None and found[0] is not None
-                                                   and all(a is b for a, b in zip(found[0], held)))):
+    if found is not None:
         return found[1]
     p, o = corner.vph, corner.vdd
     # each lifted gate with its own switch's width, so a cut S6 sees its own, higher level
