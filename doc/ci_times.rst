@@ -34,6 +34,32 @@ The clean-clone run of commit 634427a (2026-12-23, eight cores, empty HOME) ende
 
 The clean-clone run of commit 0870e93 (2026-12-24, eight cores, empty HOME) ended with SIGNOFF PASS after 2,482 s: install 25, build 4, fit 154, size and netlist 454, pump layout 58, pytest 321 (362 cases and 6 listed misses) and signoff pump 1,440 s (drc, lvs and pex 13, spec 842, faults 596). Studies of the same session ran beside it on the same cores for most of its length, so its times stand above what the machine gives alone. Its size step grew with the C_bs side that the search climbs, and the second pass read the wiring once for each width set and unit count; Sizing, Two passes gives the pass times after the repair that followed.
 
+Runs after the sizing repairs
+-----------------------------
+
+Clean-clone runs of ``.ci/run`` with an empty HOME, each ending with SIGNOFF PASS, nothing else running on the cores they had. values.csv of commit 9fd3cad equals that of 0870e93 figure by figure (``cmp`` of the two files), and so does the sizing record, so no figure of this repair moved.
+
+=========================== ========= ============ ==============================================
+step                        8 cores,  2 cores,     contents
+                            9fd3cad   3fe351d
+                            (s)       (s)
+=========================== ========= ============ ==============================================
+install                     21        26           apt check (nothing missing), venv, pinned packages
+build                       4         5            four leaf-cell layouts
+fit                         121       466          14 fit runs and 7 energy runs
+size and netlist            94        108          both sizing passes, the first layout and its
+                                                   extraction
+pump layout                 47        48           the GDS, its picture and ``rudder check``
+pytest                      139       166          366 cases and 7 listed misses
+signoff pump                1028      3280         ``signoff run signoff/pump.toml``
+\  drc, lvs, pex            9         12
+\  spec                     738       2923         118 runs of the rc netlist
+\  faults                   289       356          four entries
+total                       1454      4099         sum of the steps
+=========================== ========= ============ ==============================================
+
+The two-core run went under ``taskset -c 0,1``; 3fe351d differs from 9fd3cad only in how the kept switch terms are found and two help texts, and its values.csv is the same to the byte. On two cores the whole CI took 68.3 minutes, over the 60 that CI allows, and the pump's sign-off 54.7 of them, over the plan's 25 for the pump's sign-off and faults. The plan's targets for this repair on two cores are missed: the build (install to pump layout) took 10.9 minutes against 8, most of it the fit (466 s); the spec check 48.7 minutes against 14; the faults 5.9 minutes against 5. The sizing's share fell from 454 s at 0870e93 to 108 s. Each of the 118 rc runs of the spec check costs about 25 CPU-seconds here, and this repair did not halve it (Attempts to halve a run). The machine's speed differs between days: the tran deck at ss, −20 °C on one thread took 27 s at 04129d9 and 99 s in the run of 634427a, so the columns of different days are not set against each other.
+
 Where a tran run's time goes
 ----------------------------
 

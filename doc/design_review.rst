@@ -31,7 +31,7 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - With V_o held, I_in = 4·I_out whatever R_on is, so at ff, 85 °C a 1 um uniform pump reaches 72.3% against 65.4% for the sized pump, a gap of 7 points.
      - high
      - Only uniform pumps that meet the current row count. The tool sizes for the least driver loss at the required current and holds the predicted gap at every corner as a constraint. If no sizing meets both rows, the row is recorded out of reach with the analysis and three attempts.
-     - The tool's gap prediction at every corner, a constraint of the sizing held half a point under the row, and the ``test_gap_*`` cases in ``tests/test_pump.py`` and ``tests/test_benches.py``. On the schematic at commit 196a6c9 the bench measured 2.82 points at ff, 85 °C, 0.44 points over the tool. On the extracted pump of commit 634427a the tool predicts 1.60 points there and the bench measured 1.47 (Sizing, Result).
+     - The tool's gap prediction at every corner, a constraint of the sizing held at 0.8 points since commit 0870e93 (half a point under the row before), and the ``test_gap_*`` cases in ``tests/test_pump.py`` and ``tests/test_benches.py``. On the schematic at commit 196a6c9 the bench measured 2.82 points at ff, 85 °C, 0.44 points over the tool. On the extracted pump of commit 634427a the tool predicted 1.60 points there and the bench measured 1.47; on that of commit 0870e93 0.78 and 0.92 (Sizing, Result).
    * - R5
      - Under the open flying-capacitor fault, unlabelled inner nets take positional names, ``.ic`` names a net that no longer exists, and signoff voids the run, so the fault is not caught.
      - high

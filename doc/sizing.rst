@@ -231,10 +231,10 @@ attempt                                   C_bs       predicted  signed  tt      
 1: C_bs climbed, gap aim 2.5              17.5       59.91      60.41   62.97   not    1.27   no: tt, gap, ff_cold
                                                                                 run
 2: C_bs climbed, gap aim 0.8              17.5       59.87      60.25   63.04   62.94  0.92   yes
-mend: g6 refreshed from C3's bottom       17.5       not sized  43.05 *  62.95 * none  none   no (Phase-A shunt)
+mend: g6 refreshed from C3's bottom       17.5       not sized  43.05*  62.95*  none   none   no (Phase-A shunt)
 ========================================= ========== ========== ======= ======= ====== ====== =====================
 
-\* on the schematic of attempt 2, where the same netlist as built gives 69.36 and 70.18%.
+\* at ss, −20 °C and tt on the schematic of attempt 2, where the same netlist as built gives 69.36 and 70.18%.
 
 Attempt 1 met the least-corner target but gave 62.97% at tt, 0.03 under the 63% target, 62.09% at ff, −20 °C, 0.13 under that corner's 62.22% of 2fd6bb0, and a gap of 1.27 points at ff, 85 °C. Held to a predicted gap of 0.8 points, attempt 2 lost 0.04 points of predicted least-corner efficiency and met every target but the box, which its layout overran by 17 um² (below). A third attempt with an estimate that follows the widest finger would size and sign off again and was not made in this issue.
 
