@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout fit size netlist pump test lock clean
+.PHONY: all layout fit size netlist pump views lef va test lock clean
 
-all: layout fit size netlist pump
+all: layout fit size netlist pump views
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -65,6 +65,19 @@ build/gds/tree_pump.gds: build/size/tree_pump.json $(SOURCES)
 
 build/tree_pump.png: build/gds/tree_pump.gds
 	klayout -zz -r rudder/layout/picture.py -rd gds=build/gds/tree_pump.gds -rd png=$@
+
+views: lef va
+
+lef: build/lef/tree_pump.lef
+
+build/lef/tree_pump.lef: build/gds/tree_pump.gds rudder/layout/lef.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc rudder/layout/lef.tcl
+
+# the model's cards come from the sizing record, so they move with it as the lef moves with the layout
+va: build/va/tree_pump.osdi
+
+build/va/tree_pump.osdi build/va/tree_pump.spice &: build/size/tree_pump.json va/tree_pump.va $(SOURCES)
+	$(BIN)/rudder va
 
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \

@@ -142,6 +142,25 @@ def report(args):
     return 0
 
 
+def va(args):
+    from . import record, spec, vamodel
+    from .netlist import load
+
+    sizing = load(args.record)
+    names = [corner.name for corner in spec.corners(args.limits)]
+    corners = record.load_corners(names, args.fits)
+    cards = {corner.name: vamodel.parameters(sizing, corner) for corner in corners}
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "tree_pump.spice").write_text(vamodel.library(cards, args.record, args.fits))
+    vamodel.compile_model(args.source, out / "tree_pump.osdi")
+    print(f"wrote {out / 'tree_pump.spice'} and {out / 'tree_pump.osdi'}")
+    for name, values in cards.items():
+        print(f"{name}: C {values['c'] * 1e12:.3f} pF, R_FSL {values['rfsl'] / 1e3:.3f} kohm, "
+              f"gph {values['gph']:.3f}/V, gdrv {values['gdrv']:.3f}/V, C_drv {values['cdrv'] * 1e12:.3f} pF")
+    return 0
+
+
 def layout_report(args):
     from .layout import report as layout_report_module
     split = layout_report_module.area_split(args.gds)
@@ -296,6 +315,14 @@ def main(argv=None):
     command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--out", default="build/netlist/tree_pump.spice")
     command.set_defaults(run=netlist)
+
+    command = sub.add_parser("va", help="write the Verilog-A model's cards from the sizing record and compile the model")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--fits", default="build/fit")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--source", default="va/tree_pump.va")
+    command.add_argument("--out", default="build/va")
+    command.set_defaults(run=va)
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")
