@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout fit size netlist pump views lef va test lock clean
+.PHONY: all layout fit size netlist pump views lef va datasheet test lock clean
 
-all: layout fit size netlist pump views
+all: layout fit size netlist pump views build/datasheet/datasheet.rst
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -79,11 +79,21 @@ va: build/va/tree_pump.osdi
 build/va/tree_pump.osdi build/va/tree_pump.spice &: build/size/tree_pump.json va/tree_pump.va $(SOURCES)
 	$(BIN)/rudder va
 
+# the datasheet and its plots come from the figures of the clean-clone run that doc/datasheet/run.json holds;
+# make datasheet puts them in doc/
+build/datasheet/datasheet.rst: doc/datasheet/run.json build/va/tree_pump.osdi rudder/datasheet.py
+	$(BIN)/rudder datasheet
+
+datasheet: build/datasheet/datasheet.rst
+	cp build/datasheet/datasheet.rst doc/datasheet.rst
+	cp build/datasheet/vph.png build/datasheet/fclk.png doc/datasheet/
+
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \
 	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/pump.toml; status=$$?; \
 	echo "step signoff pump: $$(( $$(date +%s) - start )) s"; exit $$status
+	$(BIN)/rudder collect --out build/datasheet/run.json
 
 lock:
 	@test -n "$(LOCK)" || { echo "make lock LOCK=<folder that holds the locked signoff/>" >&2; exit 2; }

@@ -64,6 +64,8 @@ No cut breaks the current or the efficiency row: the sizing of this commit gives
 
 The ``open_flying_cap`` entries apply ``tests/faults/open_flying_cap.patch``, which leaves out the row of via3 that joins C1's bottom plate to its met4 landing, so the plate is open while the landing, its strap and the c1b track stay as drawn, and ``narrow_metal_space`` applies ``tests/faults/narrow_metal_space.patch``, which draws a met1 stub on VDRV 0.13 um short of the switch row's ground rail. Both rebuild the layout.
 
+``va_half_rssl`` applies ``tests/faults/va_half_rssl.patch``, which halves R_SSL in ``va/tree_pump.va`` as if each stage's flying capacitance counted twice, compiles the model again with ``rudder va``, and must fail the hand calculation of eq. 5.2 in ``tests/test_vamodel.py`` (Hand-over views, Model check). By hand the model's current at the nominal point would rise by about half (R_out from 22.3 to 14.7 kΩ at tt), which the model check's goals would refuse too; that is not run, because it would cost the check's eight tran runs again.
+
 Settling
 --------
 

@@ -161,6 +161,29 @@ def va(args):
     return 0
 
 
+def collect(args):
+    from . import datasheet, fit as fitting
+
+    commit = args.commit or datasheet.head_commit()
+    data = datasheet.collect(args.signoff, args.record, args.cards, args.lef, args.limits, args.config, commit)
+    fitting.write_json(Path(args.out), data)
+    print(f"wrote {args.out} from the run of {commit} in {args.signoff} ({data['verdict']})")
+    return 0
+
+
+def datasheet(args):
+    from . import datasheet as sheet
+
+    data = sheet.load(args.figures)
+    out = Path(args.out)
+    plots = Path(args.plots)
+    sheet.plot(data, args.osdi, plots, args.runs)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sheet.render(data) + "\n")
+    print(f"wrote {out} and its plots in {plots} from {args.figures}")
+    return 0
+
+
 def layout_report(args):
     from .layout import report as layout_report_module
     split = layout_report_module.area_split(args.gds)
@@ -323,6 +346,25 @@ def main(argv=None):
     command.add_argument("--source", default="va/tree_pump.va")
     command.add_argument("--out", default="build/va")
     command.set_defaults(run=va)
+
+    command = sub.add_parser("collect", help="take the datasheet's figures from a signoff run of the pump")
+    command.add_argument("--signoff", default="build/signoff/pump", help="the run's folder")
+    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("--cards", default="build/va/tree_pump.spice")
+    command.add_argument("--lef", default="build/lef/tree_pump.lef")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--config", default="signoff/pump.toml")
+    command.add_argument("--commit", help="the commit that the run built (default: git's HEAD)")
+    command.add_argument("--out", default="build/datasheet/run.json")
+    command.set_defaults(run=collect)
+
+    command = sub.add_parser("datasheet", help="write the datasheet and its plots from the figures that collect took")
+    command.add_argument("--figures", default="doc/datasheet/run.json")
+    command.add_argument("--osdi", default="build/va/tree_pump.osdi")
+    command.add_argument("--out", default="build/datasheet/datasheet.rst")
+    command.add_argument("--plots", default="build/datasheet", help="where the plots go; the datasheet names them in doc/datasheet/")
+    command.add_argument("--runs", default="build/datasheet/runs")
+    command.set_defaults(run=datasheet)
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")

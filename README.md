@@ -7,7 +7,7 @@ A tree charge pump on sky130A that lifts one photovoltaic cell at about 0.4 V in
 On a fresh machine two commands do all the set-up:
 
     make          # venv, then every netlist, layout, fit and view of the default specification into build/
-    make test     # pytest, then signoff run signoff/pump.toml
+    make test     # pytest, then signoff run signoff/pump.toml, then the datasheet's figures of that run
 
 `make` creates `.venv` and installs the project with its pinned packages from PyPI: laygo2, numpy, scipy, matplotlib, klayout and pytest, plus PyYAML, which laygo2 imports without declaring it. Every package that the plan names is served. laygo2's own GDS export needs gdspy, which is not installed, so `rudder.layout.export` writes GDS through klayout.db.
 
@@ -17,7 +17,8 @@ The project also needs these tools on PATH, with sky130A under `$PDK_ROOT`:
 |---|---|
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and the specification's benches |
 | ngspice 45 | fits, characterisation and benches |
-| Magic, Netgen, KLayout | called by signoff |
+| OpenVAF (`openvaf`) | compiles the Verilog-A model into `build/va/tree_pump.osdi` |
+| Magic, Netgen, KLayout | called by signoff; Magic also writes the LEF |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and CI prints that list at its end. `.ci/run` installs what is missing and calls `make test`.
 
@@ -32,7 +33,10 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 | `cells/` | SPICE schematics of the leaf cells, written apart from their layouts |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `doc/` | layout, fit and sizing reference, design review table, CI step times, block notes |
+| `lef/`, `va/` | the committed LEF abstract, the Verilog-A model and its cards by corner |
+| `doc/` | the datasheet, layout, fit and sizing reference, hand-over views, design review table, CI step times, block notes |
 | `tests/` | pytest tests, with `cases/` (inputs that the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted faults) |
 
 The layout technology, the leaf cells and the whole pump (`make pump`, which also draws `build/tree_pump.png`; `.venv/bin/rudder layout-report` gives its area split and wiring, and `.venv/bin/rudder resistance` the resistance from each net's label to the switch terminals, both from `build/extracted/tree_pump.spice`, which `make pump` extracts with `signoff extract`) are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`, the loss model, the sizing record and the netlist (`make size netlist`, which sizes on the schematic, lays out and extracts that pass with `signoff extract`, and sizes again with its wiring; `make pump` ends with `.venv/bin/rudder check`, the model's current and lifted-gate levels at ss, −20 °C against tran on the final extraction with the tenth-cut currents; `.venv/bin/rudder gates` sets the lifted gates' levels against tran at every corner; `.venv/bin/rudder report` sets the second pass's predictions beside the tran bench on the extracted layout) in `doc/sizing.rst`, and the benches, their settling (`.venv/bin/rudder settle`, with `--rest` from rest), the MIM edge stand-in (`.venv/bin/rudder fringe`) and the planted faults in `doc/benches.rst`.
+
+The hand-over views (`make views`: the LEF that Magic writes from the GDS, and the Verilog-A model's cards from the sizing record with the model compiled by OpenVAF) and the datasheet (`make datasheet`, from the figures of one signoff run that `rudder collect` took into `doc/datasheet/run.json`) are described in `doc/views.rst`.
