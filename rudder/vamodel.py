@@ -24,7 +24,7 @@ POINTS = (("nominal", 0.40, 1.2, 5e6), ("vph_0p35", 0.35, 1.2, 5e6), ("vph_0p45"
 FIGURES = ("iout_ua", "pin_uw", "pdrv_uw")
 
 
-class ModelError(RuntimeError):
+class ModelError(ValueError):
     pass
 
 
