@@ -158,6 +158,8 @@ open_flying_cap_iout     spec:iout    0.26 to 0.56 uA, under 8 uA at all corners
 narrow_metal_space       drc          m1.2 of the KLayout deck, 0.13 um between VDRV and VSS
 ======================== ============ =====================================================================
 
+In the clean-clone run of commit 199a2e7 the four entries above were caught again, with the same figures (7.47 uA at ss, −20 °C for backend_switch_tenth, 0.26 to 0.56 uA for open_flying_cap_iout), and ``va_half_rssl`` exited with 1 and printed "1 failed" (the hand calculation of eq. 5.2).
+
 Stopped clock
 -------------
 

@@ -60,6 +60,34 @@ total                       1454      4099         sum of the steps
 
 The two-core run went under ``taskset -c 0,1``; 3fe351d differs from 9fd3cad only in how the kept switch terms are found and two help texts, and its values.csv is the same to the byte. On two cores the whole CI took 68.3 minutes, over the 60 that CI allows, and the pump's sign-off 54.7 of them, over the plan's 25 for the pump's sign-off and faults. The plan's targets for this repair on two cores are missed: the build (install to pump layout) took 10.9 minutes against 8, most of it the fit (466 s); the spec check 48.7 minutes against 14; the faults 5.9 minutes against 5. The sizing's share fell from 454 s at 0870e93 to 108 s. Each of the 118 rc runs of the spec check costs about 25 CPU-seconds here, and this repair did not halve it (Attempts to halve a run). The machine's speed differs between days: the tran deck at ss, −20 °C on one thread took 27 s at 04129d9 and 99 s in the run of 634427a, so the columns of different days are not set against each other.
 
+Runs with the hand-over views
+-----------------------------
+
+Clean-clone runs of ``.ci/run`` with an empty HOME on eight cores, each ending with SIGNOFF PASS. Nothing else ran on the machine during the run of 054d528 but short tests; during that of 199a2e7 nothing ran beside it. 199a2e7 adds the datasheet, its generator, the fault ``va_half_rssl`` and one change to an exception's class to 054d528.
+
+=========================== ========= ========= ==============================================
+step                        054d528   199a2e7   contents
+                            (s)       (s)
+=========================== ========= ========= ==============================================
+install                     26        24        apt check (nothing missing), venv, pinned packages
+build                       4         3         four leaf-cell layouts
+fit                         123       111       14 fit runs and 7 energy runs
+size and netlist            107       93        both sizing passes, the first layout and its
+                                                extraction
+pump layout                 55        45        the GDS, its picture and ``rudder check``
+views                       1         1         the LEF, the model's cards and its compile
+pytest                      142       152       397 and 420 cases, each with 7 listed misses;
+                                                at 199a2e7 ``make`` writes the datasheet first
+signoff pump                1148      1303      ``signoff run signoff/pump.toml``
+\  drc, lvs, pex, lef        9         9
+\  spec                     889       956       126 runs of the rc netlist: the 118 before and
+                                                the model check's 8
+\  faults                   258       348       four entries, and five at 199a2e7
+total                       1606      1732      sum of the steps
+=========================== ========= ========= ==============================================
+
+The model check runs its eight tran runs one after the other in one bench, 31 to 51 s each on one thread (the ``signoff sim`` of it at 054d528 took 317 s), so it ends after the other benches of the spec check when eight cores share them. The fault ``va_half_rssl`` copies the project before its one test. No two-core run was made in this issue. By the model check's CPU time the two-core run grows by about 3 minutes over the 68.3 of 3fe351d, to about 71 minutes against the 60 that CI allows; that is an estimate, not a measurement.
+
 Where a tran run's time goes
 ----------------------------
 

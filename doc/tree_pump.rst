@@ -10,7 +10,7 @@ Light lockout
 
 The pump must stop when it cannot deliver charge. Below V_ph = V_o/(N+1) = 0.3 V eq. 5.2 turns negative, and a clocked pump then drains the store into the cell. Because the oscillator runs from V_o with a frequency that falls only in proportion to V_ph, the clock never stops by itself, and the reverse current holds a dark cell just under 0.3 V.
 
-A lockout with hysteresis must therefore hold phase A, in which S10 is off, and stop the clock unless 4·V_ph exceeds V_o by a margin. It is checked by a bench that takes the single-diode cell model from light to dark and back, with the store held at V_o.
+A lockout with hysteresis must therefore stop the clock low, in phase B, unless 4·V_ph exceeds V_o by a margin. Phase B is the hold state because no switch pair gives a DC path from V_o or V_ph there; in phase A S5, S6 and S9 shunt the cell (Sizing, Phase-A shunt through S6). It is checked by a bench that takes the single-diode cell model from light to dark and back, with the store held at V_o.
 
 The reverse current was shown on the plan's feasibility deck (tt, 27 °C, 19 pF, 4, 12 and 8 um switches, C_bs 150 fF, bootstrapped), changed only in V_ph and F_clk and run in ngspice 45 on 2026-12-22, averaged over whole periods:
 
