@@ -76,7 +76,7 @@ size and netlist            107       93        both sizing passes, the first la
                                                 extraction
 pump layout                 55        45        the GDS, its picture and ``rudder check``
 views                       1         1         the LEF, the model's cards and its compile
-pytest                      142       152       397 and 420 cases, each with 7 listed misses;
+pytest                      142       152       397 and 411 cases, each with 7 listed misses;
                                                 at 199a2e7 ``make`` writes the datasheet first
 signoff pump                1148      1303      ``signoff run signoff/pump.toml``
 \  drc, lvs, pex, lef        9         9
