@@ -184,6 +184,22 @@ def datasheet(args):
     return 0
 
 
+def osc_passives(args):
+    from . import passives, spec
+
+    print(f"res_xhigh_po {args.w:g} by {args.l:g} um and cap_mim_m3_1 {args.side:g} by {args.side:g} um at the corners of {args.limits}")
+    print("corner     res   cap   R as ngspice (kohm)  R with the body law (kohm)  C (fF)   RC against tt")
+    reference = None
+    for corner in spec.corners(args.limits, need=("vph",)):
+        plain = passives.xhigh_po(args.l, args.w, corner.res, corner.process, corner.temp, body_law=False)["total"]
+        held = passives.xhigh_po(args.l, args.w, corner.res, corner.process, corner.temp)["total"]
+        capacitance = passives.mim(args.side, args.side, corner.cap)
+        reference = reference or held * capacitance
+        print(f"{corner.name:10s} {corner.res:5s} {corner.cap:5s} {plain / 1e3:19.1f}  {held / 1e3:26.1f}  {capacitance * 1e15:6.2f}   "
+              f"{held * capacitance / reference:.3f}")
+    return 0
+
+
 def layout_report(args):
     from .layout import report as layout_report_module
     split = layout_report_module.area_split(args.gds)
@@ -365,6 +381,13 @@ def main(argv=None):
     command.add_argument("--plots", default="build/datasheet", help="where the plots go; the datasheet names them in doc/datasheet/")
     command.add_argument("--runs", default="build/datasheet/runs")
     command.set_defaults(run=datasheet)
+
+    command = sub.add_parser("osc-passives", help="the oscillator's timing resistor and MIM unit at every corner, from the kit's cards")
+    command.add_argument("--limits", default="signoff/osc.limits.toml")
+    command.add_argument("--l", type=float, default=100.0, help="resistor length in um")
+    command.add_argument("--w", type=float, default=0.35, help="resistor width in um")
+    command.add_argument("--side", type=float, default=10.0, help="MIM side in um")
+    command.set_defaults(run=osc_passives)
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")

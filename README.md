@@ -40,3 +40,5 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 The layout technology, the leaf cells and the whole pump (`make pump`, which also draws `build/tree_pump.png`; `.venv/bin/rudder layout-report` gives its area split and wiring, and `.venv/bin/rudder resistance` the resistance from each net's label to the switch terminals, both from `build/extracted/tree_pump.spice`, which `make pump` extracts with `signoff extract`) are described in `doc/layout.rst`, the device fit and the driver-energy characterisation (`make fit`, which writes `build/fit/`) in `doc/fit.rst`, the loss model, the sizing record and the netlist (`make size netlist`, which sizes on the schematic, lays out and extracts that pass with `signoff extract`, and sizes again with its wiring; `make pump` ends with `.venv/bin/rudder check`, the model's current and lifted-gate levels at ss, −20 °C against tran on the final extraction with the tenth-cut currents; `.venv/bin/rudder gates` sets the lifted gates' levels against tran at every corner; `.venv/bin/rudder report` sets the second pass's predictions beside the tran bench on the extracted layout) in `doc/sizing.rst`, and the benches, their settling (`.venv/bin/rudder settle`, with `--rest` from rest), the MIM edge stand-in (`.venv/bin/rudder fringe`) and the planted faults in `doc/benches.rst`.
 
 The hand-over views (`make views`: the LEF that Magic writes from the GDS, and the Verilog-A model's cards from the sizing record with the model compiled by OpenVAF) and the datasheet (`make datasheet`, from the figures of one signoff run that `rudder collect` took into `doc/datasheet/run.json`) are described in `doc/views.rst`.
+
+The relaxation oscillator is not built yet; `doc/relax_osc.rst` gives the rules that bind it, its timing passives at every corner from the kit's cards (`.venv/bin/rudder osc-passives`) and the schematic studies of its core and light lockout.
