@@ -63,30 +63,32 @@ The two-core run went under ``taskset -c 0,1``; 3fe351d differs from 9fd3cad onl
 Runs with the hand-over views
 -----------------------------
 
-Clean-clone runs of ``.ci/run`` with an empty HOME on eight cores, each ending with SIGNOFF PASS. Nothing else ran on the machine during the run of 054d528 but short tests; during that of 199a2e7 nothing ran beside it. 199a2e7 adds the datasheet, its generator, the fault ``va_half_rssl`` and one change to an exception's class to 054d528.
+Clean-clone runs of ``.ci/run`` with an empty HOME, each ending with SIGNOFF PASS. The eight-core run of 054d528 shared the machine only with short tests, and that of 199a2e7 with nothing. The two-core run of 785facb went under ``taskset -c 0,1``, with nothing else on those two cores and schematic studies of one or two ngspice runs at a time on others. 199a2e7 adds the datasheet, its generator, the fault ``va_half_rssl`` and one change to an exception's class to 054d528, and 785facb adds the oscillator's passives table and its tests to the datasheet of 2d3de8a; values.csv of 785facb equals that of 2d3de8a, which has the code of 199a2e7, byte for byte.
 
-=========================== ========= ========= ==============================================
-step                        054d528   199a2e7   contents
-                            (s)       (s)
-=========================== ========= ========= ==============================================
-install                     26        24        apt check (nothing missing), venv, pinned packages
-build                       4         3         four leaf-cell layouts
-fit                         123       111       14 fit runs and 7 energy runs
-size and netlist            107       93        both sizing passes, the first layout and its
-                                                extraction
-pump layout                 55        45        the GDS, its picture and ``rudder check``
-views                       1         1         the LEF, the model's cards and its compile
-pytest                      142       152       397 and 411 cases, each with 7 listed misses;
-                                                at 199a2e7 ``make`` writes the datasheet first
-signoff pump                1148      1303      ``signoff run signoff/pump.toml``
-\  drc, lvs, pex, lef        9         9
-\  spec                     889       956       126 runs of the rc netlist: the 118 before and
-                                                the model check's 8
-\  faults                   258       348       four entries, and five at 199a2e7
-total                       1606      1732      sum of the steps
-=========================== ========= ========= ==============================================
+=========================== ========= ========= ========= ==============================================
+step                        8 cores,  8 cores,  2 cores,  contents
+                            054d528   199a2e7   785facb
+                            (s)       (s)       (s)
+=========================== ========= ========= ========= ==============================================
+install                     26        24        27        apt check (nothing missing), venv, pinned packages
+build                       4         3         4         four leaf-cell layouts
+fit                         123       111       513       14 fit runs and 7 energy runs
+size and netlist            107       93        85        both sizing passes, the first layout and its
+                                                          extraction
+pump layout                 55        45        45        the GDS, its picture and ``rudder check``
+views                       1         1         1         the LEF, the model's cards and its compile
+pytest                      142       152       175       397, 411 and 423 cases, each with 7 listed
+                                                          misses; from 199a2e7 ``make`` writes the
+                                                          datasheet first
+signoff pump                1148      1303      3463      ``signoff run signoff/pump.toml``
+\  drc, lvs, pex, lef        9         9         15
+\  spec                     889       956       3073      126 runs of the rc netlist: the 118 before and
+                                                          the model check's 8
+\  faults                   258       348       389       four entries, and five from 199a2e7
+total                       1606      1732      4313      sum of the steps
+=========================== ========= ========= ========= ==============================================
 
-The model check runs its eight tran runs one after the other in one bench, 31 to 51 s each on one thread (the ``signoff sim`` of it at 054d528 took 317 s), so it ends after the other benches of the spec check when eight cores share them. The fault ``va_half_rssl`` copies the project before its one test. No two-core run was made in this issue. By the model check's CPU time the two-core run grows by about 3 minutes over the 68.3 of 3fe351d, to about 71 minutes against the 60 that CI allows; that is an estimate, not a measurement.
+On two cores the whole CI took 71.9 minutes, 3.6 more than the 68.3 of 3fe351d and over the 60 that CI allows. The spec check grew from 2,923 to 3,073 s with the model check's eight tran runs, which run one after the other in one bench (31 to 51 s each on one thread; the ``signoff sim`` of the bench at 054d528 took 317 s), and the faults from 356 to 389 s with ``va_half_rssl``, which copies the project before its one test. The plan's two-core targets stay missed as before (CI step times, Runs after the sizing repairs).
 
 Where a tran run's time goes
 ----------------------------

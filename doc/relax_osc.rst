@@ -72,6 +72,23 @@ ff_hot    5     6.240        7.529          50.03  1.681        0.453      32.1
 
 The held code keeps every corner within 3.75 to 6.25 MHz, by 10 to 20 kHz only, and misses the project's aim of ±15%: the comparator's delay is about 46% of the ramp period and falls when hot (0.75 of tt's) and rises when cold (1.36), the same way as the resistor's drift, so the two add. The core draws 1.08 uW from V_o at tt, under the 1.5 uW of the plan and over its 0.5 uW aim. With EN low it draws 0.03 to 29.1 nA from V_o (ff, 85 °C), close to its 30 nA share. It starts from rest at ss, −20 °C (first edge 0.97 us after the rails start) and ff, 85 °C. From V_ph 0.30 to 0.50 V at tt, code 3, F_clk rises from 3.50 to 5.61 MHz.
 
+A second study on the same day (netlist ``doc/relax_osc/core_study_2.spice``) went after the drift. The old comparator's tail, a pfet with its gate at 0 V, carries 190, 260 and 350 nA at −20, 27 and 85 °C, which makes the delay fall when hot; an lvt pfet tail of the same kind is flat (1.14 uA at all three), so the second study takes it, with lvt devices in the input pair and its mirror and a self-timed latch in the second stage, and the delay falls to 19 to 26 ns at tt. A current set by a res_xhigh_po would rise when hot and is no cure. The divider's lower leg takes three series nfets with V_o on their gates, whose resistance rises when hot, so the threshold reads 0.182, 0.196 and 0.218 V at −20, 27 and 85 °C and cancels most of the resistor's drift (with the nfets at 40% of the leg it overcompensated). With the code held from 27 °C:
+
+========= ===== ============ =========== ====== ============ ==========
+corner    code  F_clk        against     duty   V_o power    t_d
+                (MHz)        5 MHz       (%)    (uW)         (ns)
+========= ===== ============ =========== ====== ============ ==========
+tt        4     4.802        −4.0%       50.14  0.98         22.8
+tt_cold   4     4.858        −2.8%       50.09  0.93         19.9
+tt_hot    4     4.660        −6.8%       50.04  1.05         26.0
+ss_cold   1     4.921        −1.6%       50.09  0.81         22.1
+ss_hot    1     4.851        −3.0%       50.11  0.91         27.1
+ff_cold   7     5.385        +7.7%       50.10  1.14         15.5
+ff_hot    7     5.892        +17.8%      50.00  1.48         7.5
+========= ===== ============ =========== ====== ============ ==========
+
+The ss rows come from a later run of the same netlist with each nfet_01v8 of 0.42 by 20 um in the reset one-shot replaced by two of 0.42 by 10 um in series: the ss card of that device returns NaN in triode from l = 19.5 um to its bin edge at 20.2 um, at every temperature, which filled the operating point with NaN and showed as a singular matrix at the divider tap. The two in series carry 1 to 2.5% less current at tt and ff, and code 3 at tt moved from 5.260 to 5.258 MHz. It is not a design yet: with EN low the comparator's inner nodes float to about 0.5 V on leakage and half turn on its second stage, so V_o gives 76 nA at ss, −20 °C, 33 nA at ff, 85 °C and 17 nA at tt, −20 °C, over the 30 nA share; the linear trim of 5 to 12 units cannot reach 5 MHz at ff (code 7 gives 5.47 MHz at 27 °C), where a resistor segment switched by T2 with T0 and T1 on the capacitor would keep every step at 12.5% or less; the power at ff, 85 °C is 1.48 uW; and the start-up and the fit were not run.
+
 Light lockout study
 -------------------
 

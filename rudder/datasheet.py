@@ -340,7 +340,7 @@ def plot(data, osdi, folder, runs):
         bottom.plot(x, [efficiency(model[point[0]], point[2]) if model[point[0]]["pin_uw"] > 0 else math.nan
                         for point in points])
         marks = [point for point in vamodel.POINTS if point[0] in pick]
-        tran = {point[0]: {figure: figures[f"tr_{point[0]}_{figure}"] for figure in vamodel.FIGURES} for point in marks}
+        tran = {point[0]: {kind: figures[f"tr_{point[0]}_{kind}"] for kind in vamodel.FIGURES} for point in marks}
         top.plot([point[axis] * scale for point in marks], [tran[point[0]]["iout_ua"] for point in marks], "o",
                  label="extracted pump")
         bottom.plot([point[axis] * scale for point in marks if tran[point[0]]["pin_uw"] > 0],
@@ -351,7 +351,7 @@ def plot(data, osdi, folder, runs):
         bottom.set_ylim(0, 100)
         top.axhline(0, color="grey", linewidth=0.5)
         top.legend()
-        top.set_title(f"tree_pump at tt, V_o 1.2 V" + (", 5 MHz" if name == "vph" else ", V_ph 0.4 V")
+        top.set_title("tree_pump at tt, V_o 1.2 V" + (", 5 MHz" if name == "vph" else ", V_ph 0.4 V")
                       + f" (run of {data['commit']})")
         figure.tight_layout()
         figure.savefig(folder / f"{name}.png", dpi=100, metadata={"Software": None})
