@@ -27,7 +27,7 @@ The held-code search is not built. It stands in ``signoff/pending`` as ``miss:tr
 Passives by corner
 ------------------
 
-``rudder osc-passives`` reads the kit's cards (``rudder.passives``): the xhigh_po sheet and head resistance of each resistor corner, the poly bias of each process, the head and body laws of the card, and the MIM density and edge growth of each capacitor corner. ``tests/test_passives.py`` sets the resistor against an operating point of the kit's own subcircuit at tt, ss with high and ff with low passives within 0.5%, the MIM against a ramp at each capacitor corner within 0.5%, and the body law against a hand calculation. For the plan's 0.35 by 100 um resistor and a 10 by 10 um MIM at the oscillator's corners:
+``rudder osc-passives`` reads the kit's cards (``rudder.passives``): the xhigh_po sheet and head resistance of each resistor corner, the poly bias of each process, the head and body laws of the card, and the MIM density and edge growth of each capacitor corner. ``tests/test_passives.py`` sets the resistor against an operating point of the kit's own subcircuit at tt, ss with high and ff with low passives within 0.5%, the MIM against a ramp at each capacitor corner within 0.5%, and the body law against a hand calculation. For the plan's 0.35 by 100 um resistor and a 10 by 10 um MIM at the oscillator's corners, as ``rudder osc-passives`` of commit 785facb prints them:
 
 ========= ===== ===== ============= ================ ======= ==========
 corner    res   cap   R as ngspice  R with the body  C (fF)  RC, tt = 1
