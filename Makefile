@@ -6,9 +6,9 @@ CELLS := rp_nsw_4u rp_psw_12u rp_drv_inv_3 rp_cfly_2x2
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard rudder/*.py rudder/layout/*.py)
 
-.PHONY: all layout fit size netlist pump views lef va datasheet test lock clean
+.PHONY: all layout fit size netlist pump views lef va osc datasheet test lock clean
 
-all: layout fit size netlist pump views build/datasheet/datasheet.rst
+all: layout fit size netlist pump views osc build/datasheet/datasheet.rst
 
 $(BIN)/rudder: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -88,11 +88,21 @@ datasheet: build/datasheet/datasheet.rst
 	cp build/datasheet/datasheet.rst doc/datasheet.rst
 	cp build/datasheet/vph.png build/datasheet/fclk.png doc/datasheet/
 
+# the oscillator's timing capacitor is sized from its characterised cells; its trip takes the pump's driver energy
+OSC_CELLS := cells/osc_compare.spice cells/osc_toggle.spice cells/light_lockout.spice
+
+osc: build/netlist/relax_osc.spice
+
+build/netlist/relax_osc.spice build/osc/relax_osc.json &: $(OSC_CELLS) build/size/tree_pump.json build/netlist/tree_pump.spice build/fit/table.txt signoff/osc.limits.toml $(SOURCES)
+	$(BIN)/rudder osc
+
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \
 	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/pump.toml; status=$$?; \
 	echo "step signoff pump: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/osc.toml; status=$$?; \
+	echo "step signoff osc: $$(( $$(date +%s) - start )) s"; exit $$status
 	$(BIN)/rudder collect --out build/datasheet/run.json
 
 lock:

@@ -46,7 +46,7 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - res_xhigh_po (0.35 by 100 um) and a 10 by 10 um MIM spread R·C from 0.742 to 1.307 of nominal, wider than ±25%, and ngspice drops the resistor's tc1.
      - medium (stretch row)
      - A 3-bit trim of the timing capacitor, searched by the bench, with the untrimmed spread printed. The tool's prediction and the datasheet carry the card's temperature coefficient. See also S2.
-     - The ``osc_tran`` trim search at every corner. Not built yet (oscillator trim).
+     - The ``osc_tran`` trim search at every corner, which prints the trimmed and the untrimmed frequency, on the ``freq`` row (Relaxation oscillator, Results).
    * - R8
      - About 130 schematic runs of 12.8 to 20.1 s take 28 to 43 CPU-minutes against the 15 minutes budgeted for the pump.
      - medium
@@ -66,7 +66,7 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - The trim code is searched again at each temperature, so the frequency row cannot see drift, and the simulated resistor has none. With the card's coefficients the resistor alone moves f by −11% at −20 °C and +16% at 85 °C.
      - medium (stretch row)
      - The code is searched once at 27 °C for each process and passive corner and held at −20 and 85 °C, and the bench applies the body's tc1 and tc2. The rule stands in Relaxation oscillator.
-     - The resistor runs in Relaxation oscillator show the case. The held-code search is not built yet; listed as ``miss:trim_drift``.
+     - ``osc_tran`` searches the code at 27 °C with the body law of 27 °C and holds it at the corner's temperature with that temperature's law, on the ``freq`` row at every corner (Relaxation oscillator, Trim over temperature). ``test_scale_bodies_stretches_every_resistor_and_refuses_none`` and ``test_body_factor_from_the_card`` in ``tests/test_osc.py``.
    * - U1
      - Capacitance-only extraction hides the switch terminals' resistance. The layout of da30821, signed off at 8.46 uA least with ``parasitics = "c"``, gave 7.91 uA at ss, −20 °C with ``parasitics = "rc"``, under the 8 uA row; its switch terminals sat 67 to 144 Ω from their labels through all fingers, 135 to 318 Ω to a single finger.
      - high
@@ -76,7 +76,7 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - A lockout trip at 4·V_ph = V_o + 50 mV lets the store lose charge. Every cycle the store pays the drivers about 0.44 pC and the pump returns (C/3)·(4·V_ph − V_o), so at V_ph 0.3125 V and 3.9 MHz the pump delivers 1.11 uA and costs the store 2.70 uA.
      - high
      - The lower trip meets 4·V_ph ≥ V_o + N·(Q_drv + Q_osc)/C at the low capacitance corner (about 1.12·V_o) plus four times the comparator's offset, and the tool computes it at every corner. The light-to-dark bench holds a dim level, and its mean store current must not be negative.
-     - Not built yet. The tool's trip and the lockout come with issue 14 (Relaxation oscillator, part 1), the light-to-dark bench with its dim level with issue 16 (Maximum power point study). Listed as ``miss:dark_drain``.
+     - ``rudder osc`` computes the least lower trip at every corner from the pump record's driver power, the oscillator's own predicted charge at the trip, the flying capacitor at the low capacitance corner and a 40-seed mismatch sigma of the lockout, and prints it beside the string's 5/17·V_o (Relaxation oscillator, Light lockout). ``test_trip_against_a_hand_calculation`` and ``test_trip_just_above_and_below_the_break_even`` in ``tests/test_osc.py``. The ``idle`` row holds the lockout current at V_ph 0 and under the lower trip, and ``rudder osc-lockout`` runs the lockout on a V_ph ramp with the schematic pump outside CI. The light-to-dark bench with its dim level comes with issue 16 (Maximum power point study), so ``miss:dark_drain`` stays.
    * - T2
      - With the clock held low at ff, 85 °C the extracted pump draws about 203 nA from VDRV and under 1 nA from V_o, twice the 100 nA lockout budget, while the stretch bench counted V_o alone.
      - medium

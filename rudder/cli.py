@@ -200,6 +200,92 @@ def osc_passives(args):
     return 0
 
 
+def osc_design(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import fit as fitting, osc, oscchar, oscnet, oscsize, spec
+    from .netlist import load
+
+    corners = spec.corners(args.limits, need=("vph",))
+    pump_corners = {corner.name: corner for corner in spec.corners(args.pump_limits)}
+    searched = {corner.name: oscsize.search_corner(corner, corners) for corner in corners}
+    runs = {corner.name: corner for corner in corners} | {corner.name: corner for corner in searched.values()}
+    slow = next(corner for corner in searched.values() if corner.process == "ss")
+    fast = next(corner for corner in searched.values() if corner.process == "ff")
+    gate_per_um = oscsize.gate_capacitance(Path(args.fits) / f"{args.reference}.energy.json")
+    load_f = oscsize.clk_load(Path(args.pump_netlist).read_text(), gate_per_um)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    cells_path = out / "cells.spice"
+    cells_path.write_text("\n".join(oscnet.cell_text(name, args.cells) for name in oscnet.CELLS))
+    record = {"tool": "rudder osc", "kit": args.kit, "limits": str(args.limits), "ngspice": version(),
+              "resistor": dict(oscsize.RESISTOR), "timing": dict(oscsize.START), "clk_load_f": load_f,
+              "lockout": {"lower": list(oscsize.LOWER), "upper": list(oscsize.UPPER)},
+              "corners": {corner.name: {"vph": corner.vph, "vdd": corner.vdd} for corner in corners}}
+
+    # the cells are characterised once, with the starting timing capacitor; what they give hardly moves with its
+    # size, and the sized capacitor's MIM comes from the kit
+    def one(corner):
+        return corner.name, oscchar.characterise(record, corner, cells_path, out / "runs" / corner.name, load_f * 1e15,
+                                                 args.kit)
+
+    seeds = range(1, args.samples + 1)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        offsets = [pool.submit(oscchar.offset_trip, cells_path, runs[args.reference], out / "runs" / "offset", seed,
+                               args.kit) for seed in seeds]
+        terms = dict(pool.map(one, runs.values()))
+        sigma = oscchar.offset_statistics({seed: future.result() for seed, future in zip(seeds, offsets)})
+    record["characterised_timing"] = dict(record["timing"])
+    record["timing"], record["need_f"] = oscsize.size_timing(record, terms, slow, fast, args.kit)
+    record["characterisation"] = terms
+    record["predictions"], record["nominal_code"] = oscsize.predictions(record, terms, corners, args.kit)
+    pump = load(args.pump_record)
+    pump_fclk = pump_corners[args.reference].fclk
+    record["lockout"]["offset"] = sigma
+    record["lockout"]["trips"] = oscsize.trips(record, terms, corners, pump, pump_fclk, sigma["sigma_v"], args.kit)
+    fitting.write_json(out / "relax_osc.json", record)
+    netlist_path = Path(args.netlist)
+    netlist_path.parent.mkdir(parents=True, exist_ok=True)
+    netlist_path.write_text(oscnet.write(record, args.cells))
+    report = oscsize.table(record)
+    (out / "table.txt").write_text(report + "\n")
+    print(report)
+    print(f"wrote {out / 'relax_osc.json'} and {netlist_path}")
+    return 0
+
+
+def osc_sweep(args):
+    from . import osc, oscstudy, spec
+
+    record = osc.load(args.record)
+    corner = next(one for one in spec.corners(args.limits, need=("vph",)) if one.name == args.corner)
+    rows = oscstudy.sweep(record, corner, Path(args.netlist).read_text(), Path(args.out), args.kit)
+    print(f"relax_osc at {corner.name}, code {rows[0]['code']}, {version()}: F_clk and power from V_o against V_ph")
+    print("V_ph (V)  tool (MHz)  ngspice (MHz)  error (%)  tool (uW)  ngspice (uW)")
+    for row in rows:
+        print(f"{row['vph']:8.3f}  {row['tool_hz'] / 1e6:10.3f}  {row['sim_hz'] / 1e6:13.3f}  "
+              f"{100 * (row['tool_hz'] / row['sim_hz'] - 1):9.2f}  {row['tool_w'] * 1e6:9.3f}  {row['sim_w'] * 1e6:12.3f}")
+    return 0
+
+
+def osc_lockout(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import osc, oscstudy, spec
+
+    record = osc.load(args.record)
+    corners = [one for one in spec.corners(args.limits, need=("vph",)) if one.name in args.corner]
+    text = Path(args.netlist).read_text()
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        found = list(pool.map(lambda corner: oscstudy.lockout(record, corner, args.pump, text, Path(args.out) / corner.name,
+                                                              args.kit), corners))
+    print(f"light lockout on a V_ph ramp with the schematic pump, {version()}")
+    print("corner    trip (mV)  need (mV)  release (mV)  edges locked  store loss, stopped (nA)  store gain, running (uA)  restart (us)")
+    for corner, row in zip(corners, found):
+        print(f"{corner.name:<9}{row['trip_v'] * 1e3:10.1f}{row['required_v'] * 1e3:11.1f}{row['release_v'] * 1e3:14.1f}"
+              f"{row['edges_locked']:14d}{row['loss_stopped_a'] * 1e9:26.2f}{row['gain_running_a'] * 1e6:26.3f}"
+              f"{row['restart_s'] * 1e6:14.2f}")
+    return 0
+
+
 def layout_report(args):
     from .layout import report as layout_report_module
     split = layout_report_module.area_split(args.gds)
@@ -388,6 +474,41 @@ def main(argv=None):
     command.add_argument("--w", type=float, default=0.35, help="resistor width in um")
     command.add_argument("--side", type=float, default=10.0, help="MIM side in um")
     command.set_defaults(run=osc_passives)
+
+    command = sub.add_parser("osc", help="size the oscillator from its equations and characterised cells, and write its record and netlist")
+    command.add_argument("--limits", default="signoff/osc.limits.toml")
+    command.add_argument("--pump-limits", default="signoff/pump.limits.toml")
+    command.add_argument("--pump-record", default="build/size/tree_pump.json", help="whose driver energy and flying capacitor set the trip")
+    command.add_argument("--pump-netlist", default="build/netlist/tree_pump.spice", help="whose clock pin loads CLK")
+    command.add_argument("--fits", default="build/fit")
+    command.add_argument("--reference", default="tt")
+    command.add_argument("--cells", default="cells")
+    command.add_argument("--samples", type=int, default=40, help="mismatch samples of the lockout's offset, seeds 1 to N")
+    command.add_argument("--out", default="build/osc")
+    command.add_argument("--netlist", default="build/netlist/relax_osc.spice")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=osc_design)
+
+    command = sub.add_parser("osc-sweep", help="the oscillator's F_clk against V_ph, tool and ngspice, outside CI")
+    command.add_argument("--record", default="build/osc/relax_osc.json")
+    command.add_argument("--netlist", default="build/netlist/relax_osc.spice")
+    command.add_argument("--limits", default="signoff/osc.limits.toml")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--out", default="build/osc/sweep")
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=osc_sweep)
+
+    command = sub.add_parser("osc-lockout", help="the light lockout on a V_ph ramp with the schematic pump, outside CI")
+    command.add_argument("--corner", action="append", required=True, help="a corner of the specification (repeat)")
+    command.add_argument("--record", default="build/osc/relax_osc.json")
+    command.add_argument("--netlist", default="build/netlist/relax_osc.spice")
+    command.add_argument("--pump", default="build/netlist/tree_pump.spice")
+    command.add_argument("--limits", default="signoff/osc.limits.toml")
+    command.add_argument("--out", default="build/osc/lockout")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=osc_lockout)
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")

@@ -119,3 +119,11 @@ def mim(w_um, l_um, cap="typ", kit="sky130A"):
     params = corner_params(_continuous(kit) / f"parameters_cap_{PASSIVE_FILES[cap]}.spice", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
     grown = params["sw_cap_mim_dw"] * 1e6
     return params["sw_cap_mim_ca"] * (w_um + grown) * (l_um + grown)
+
+
+def length_offset(kit="sky130A"):
+    """The length that the xhigh_po card takes off l for its body (um), from leff = l - offset."""
+    found = re.fullmatch(r"\{\s*l\s*-\s*([0-9.]+)\s*\}", resistor_card(kit)["leff"])
+    if not found:
+        raise KitError(f"{RESISTOR} leff {resistor_card(kit)['leff']!r} is not l less a length")
+    return float(found[1])

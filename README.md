@@ -7,7 +7,7 @@ A tree charge pump on sky130A that lifts one photovoltaic cell at about 0.4 V in
 On a fresh machine two commands do all the set-up:
 
     make          # venv, then every netlist, layout, fit and view of the default specification into build/
-    make test     # pytest, then signoff run signoff/pump.toml, then the datasheet's figures of that run
+    make test     # pytest, then signoff run signoff/pump.toml and signoff/osc.toml, then the datasheet's figures
 
 `make` creates `.venv` and installs the project with its pinned packages from PyPI: laygo2, numpy, scipy, matplotlib, klayout and pytest, plus PyYAML, which laygo2 imports without declaring it. Every package that the plan names is served. laygo2's own GDS export needs gdspy, which is not installed, so `rudder.layout.export` writes GDS through klayout.db.
 
@@ -41,4 +41,4 @@ The layout technology, the leaf cells and the whole pump (`make pump`, which als
 
 The hand-over views (`make views`: the LEF that Magic writes from the GDS, and the Verilog-A model's cards from the sizing record with the model compiled by OpenVAF) and the datasheet (`make datasheet`, from the figures of one signoff run that `rudder collect` took into `doc/datasheet/run.json`) are described in `doc/views.rst`.
 
-The relaxation oscillator is not built yet; `doc/relax_osc.rst` gives the rules that bind it, its timing passives at every corner from the kit's cards (`.venv/bin/rudder osc-passives`) and the schematic studies of its core and light lockout.
+The relaxation oscillator (`make osc`, which characterises its cells, sizes its timing capacitor and computes the lockout's trip with `.venv/bin/rudder osc`, and writes `build/netlist/relax_osc.spice`; `.venv/bin/rudder osc-sweep` and `.venv/bin/rudder osc-lockout` run its feed-forward sweep and its lockout with the pump outside CI; `.venv/bin/rudder osc-passives` prints its timing passives at every corner) is described in `doc/relax_osc.rst`. It is held on the schematic until its layout exists.
