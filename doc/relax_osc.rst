@@ -81,6 +81,51 @@ osc_start deck     first_us, the first CLK edge from rest                       
 
 ``osc_tran`` runs the eight codes at 27 °C with the body law of 27 °C in one ngspice run, takes the code nearest 5 MHz, and runs it at the corner's temperature with that temperature's body law. A search that finds no code within 3.75 to 6.25 MHz prints the nearest and exits with an error, so the row fails with no figure. ``osc_model`` runs the code that the tool predicts at tt and compares frequency and power. The project's own rows (idle, duty, start) carry ``[[goal]]`` entries, so they gate CI.
 
+Results
+-------
+
+The figures below come from the clean-clone CI run of commit ae4fd07 (ngspice 45, six cores): ``rudder osc`` as ``make osc`` printed it, and signoff's osc run, which ended SIGNOFF OPEN with every row met on the schematic and model_freq and model_power open until the layout exists. The tool sized a base of five 2.75 um MIM units and trim steps of 3.11 um squares, with code 3 nominal and a CLK load of 3.77 fF.
+
+========= ======= ========= ======= ========= ======== ======== ========= ======= ========
+corner    code,   code,     F_clk,  F_clk,    against  untrim-  duty (%) P_vo,    P_vo,
+          tool    searched  tool    ngspice   5 MHz    med                tool    ngspice
+                            (MHz)   (MHz)              (MHz)              (uW)    (uW)
+========= ======= ========= ======= ========= ======== ======== ========= ======= ========
+tt        3       3         5.085   4.919     −1.6%    4.919    49.88     1.055   1.095
+tt_cold   3       3         5.006   5.029     +0.6%    5.029    50.21     0.962   1.034
+tt_hot    3       3         5.078   4.666     −6.7%    4.666    50.15     1.063   1.117
+ss_cold   1       1         4.764   4.770     −4.6%    3.671    50.68     0.805   0.915
+ss_hot    1       1         5.200   4.769     −4.6%    3.651    50.04     0.949   0.997
+ff_cold   7       6         4.743   5.132     +2.6%    6.629    50.21     1.162   1.244
+ff_hot    7       6         4.792   4.777     −4.5%    6.225    50.23     1.315   1.443
+========= ======= ========= ======= ========= ======== ======== ========= ======= ========
+
+With the code held from 27 °C every corner lies within −6.7% and +2.6% of 5 MHz, inside the ±15% aim and the 3.75 to 6.25 MHz row. The nominal code alone would give 3.65 to 6.63 MHz. The divider's nfet leg takes up most of the resistor's drift: at tt the code held at −20 and 85 °C moves F_clk by +2.2% and −5.1%, where ngspice without the body law would read +8.6% and −11.3% in the tool. The tool predicts the code that the search finds at every corner but ff, where the search takes code 6 (5.097 MHz at 27 °C) and the tool code 7 (4.849 MHz, against 5.219 at code 6). At tt the model row reads 3.38% for frequency (5.085 against 4.919 MHz) and 3.57% for power (1.055 against 1.095 uW), against 20%. The block draws 1.09 uW from V_o at tt, under the 1.5 uW of the plan and over its 0.5 uW aim. From V_ph it draws 0.30 to 0.47 uA, which the pump's input counts.
+
+In lockout the block draws 21.5 to 36.5 nA from V_o at V_ph = 0 (ss, −20 °C the most) and 7.1 to 12.7 nA at 5 mV under the lower trip, against its 50 nA share. The V_ph = 0 figure is taken 15 to 25 us after the rails rise, while the lockout's bias still settles, and is the higher of the two. From rest the first CLK edge comes 1.27 us after the rails start at ss, −20 °C and 1.14 us at ff, 85 °C.
+
+Feed-forward sweep
+------------------
+
+F_clk against V_ph at tt with code 3, from ``rudder osc-sweep`` run outside CI on the build of commit ae4fd07 (its sweep command as in the commit that documents it). From rest the lockout holds the clock under its upper trip, so the three lowest points run no clock.
+
+========= ========== ========== ========= ========== ==========
+V_ph (V)  tool (MHz) ngspice    error     tool (uW)  ngspice
+                     (MHz)                           (uW)
+========= ========== ========== ========= ========== ==========
+0.300     3.384      locked               0.862
+0.325     3.841      locked               0.914
+0.350     4.274      locked               0.963
+0.375     4.688      4.539      +3.3%     1.010      1.055
+0.400     5.085      4.919      +3.4%     1.055      1.095
+0.425     5.467      5.288      +3.4%     1.099      1.133
+0.450     5.835      5.662      +3.1%     1.141      1.186
+0.475     6.192      6.027      +2.7%     1.181      1.226
+0.500     6.537      6.349      +3.0%     1.221      1.274
+========= ========== ========== ========= ========== ==========
+
+F_clk rises by 14.5 MHz/V over the range, 0.29% per mV at 0.4 V, close to proportional to V_ph − k·V_o. The tool stays 2.7 to 3.4% over ngspice.
+
 Light lockout
 -------------
 
@@ -96,7 +141,35 @@ The lower trip must keep the store gaining: every clock period the store pays th
 
 with C the flying capacitor at the low capacitance corner and σ the sigma of the lower trip over 40 mismatch samples at tt (seeds 1 to 40, the kit's tt_mm section, V_ph falling at 0.1 mV/us). ``rudder osc`` takes Q_drv from the pump record's driver power at each corner and Q_osc from its own prediction at V_ph = V_L, and prints the least trip beside the string's 5/17·V_o.
 
+The tool's trip at each corner, from the same run (the pump record's driver charge Q_drv, the oscillator's own Q_osc at V_ph = V_L, C = 27.21 pF at the low capacitance corner, and a sigma of 3.35 mV over 40 samples, 346.5 to 363.2 mV):
+
+========= =========== =========== ============= ============
+corner    Q_drv (pC)  Q_osc (pC)  least V_L     5/17·V_o
+                                  (mV)          (mV)
+========= =========== =========== ============= ============
+tt        0.462       0.187       331.3         352.9
+tt_cold   0.452       0.174       330.7         352.9
+tt_hot    0.474       0.190       331.7         352.9
+ss_cold   0.446       0.151       329.9         352.9
+ss_hot    0.467       0.163       330.8         352.9
+ff_cold   0.458       0.222       332.2         352.9
+ff_hot    0.484       0.253       333.7         352.9
+========= =========== =========== ============= ============
+
+``rudder osc-lockout`` runs the block with the schematic pump on one store held at 1.2 V (V_o and V_DRV together), from rest, with V_ph at 0.40 V, falling through the lower trip at 2 mV/us to 0.20 V, held dark, and rising through the upper trip at 2 mV/us to 0.39 V. Outside CI, on the build of commit ae4fd07:
+
+========= ========== ========== ============ ============== ============ ============ ==========
+corner    trip (mV)  least      release (mV) CLK edges      store loss,  store gain,  restart
+                     (mV)                    while locked   dark (nA)    running (uA) (us)
+========= ========== ========== ============ ============== ============ ============ ==========
+tt        343.0      331.3      390.0        0              10.77        15.74        0.04
+ss_cold   343.9      329.9      387.8        0              14.92        15.05        0.05
+ff_hot    342.3      333.7      390.0        0              33.91        10.28        0.04
+========= ========== ========== ============ ============== ============ ============ ==========
+
+The clock stops with CLK low, the store loses 10.8 to 33.9 nA while dark (pump and block together, against 100 nA), and the clock restarts within 50 ns of EN. On the 2 mV/us ramp the comparators lag, so the trip reads about 10 mV under the string's 352.9 mV and the release up to 15 mV over its 375 mV. The trip still clears the least trip by 8.6 to 14.0 mV. The release at 390 mV is the top of the ramp at tt and ff, 85 °C, where EN rose 1.2 us after V_ph stopped rising. At power-up EN rises with the rails, falls 14 ns later and rises again 125 ns after that (1.006, 1.020 and 1.145 us at tt). The first CLK edge follows the second rise (1.19 us), so the glitch reaches no switch.
+
 Open points
 -----------
 
-The layout of the block comes next, and with it the extracted rows. The light-to-dark bench with the single-diode cell comes with the maximum power point study, so ``miss:dark_drain`` stays. The crossing runs of the oscillator outside CI are not done (``unbuilt:study/crossings``).
+In a study of the lockout cell outside CI (not repeated by a command of the project, at ss, −20 and 85 °C and ff, −20 °C), its taps and bias settle for milliseconds after power-up: the bias stack pulls h12 down to about 0.75 V by 2 ms and the current falls from 10 to 18 nA to about 5 nA, moving the upper tap by up to 5 mV low until the strings correct it, which at −20 °C takes seconds. Its tap capacitors take about 11,000 um² of MIM, which the layout must place over the strings and the bias stack. The characterisation runs the cells with the starting timing capacitor (six units and 2.75 um steps) and takes the sized capacitor's MIM from the kit. The layout of the block comes next, and with it the extracted rows. The light-to-dark bench with the single-diode cell comes with the maximum power point study, so ``miss:dark_drain`` stays. The crossing runs of the oscillator outside CI are not done (``unbuilt:study/crossings``).

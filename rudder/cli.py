@@ -262,6 +262,9 @@ def osc_sweep(args):
     print(f"relax_osc at {corner.name}, code {rows[0]['code']}, {version()}: F_clk and power from V_o against V_ph")
     print("V_ph (V)  tool (MHz)  ngspice (MHz)  error (%)  tool (uW)  ngspice (uW)")
     for row in rows:
+        if row["sim_hz"] is None:
+            print(f"{row['vph']:8.3f}  {row['tool_hz'] / 1e6:10.3f}  {'locked':>13}  {'':9}  {row['tool_w'] * 1e6:9.3f}")
+            continue
         print(f"{row['vph']:8.3f}  {row['tool_hz'] / 1e6:10.3f}  {row['sim_hz'] / 1e6:13.3f}  "
               f"{100 * (row['tool_hz'] / row['sim_hz'] - 1):9.2f}  {row['tool_w'] * 1e6:9.3f}  {row['sim_w'] * 1e6:12.3f}")
     return 0

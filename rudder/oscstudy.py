@@ -23,10 +23,16 @@ def sweep(record, corner, netlist_text, folder, kit="sky130A"):
     for vph in SWEEP:
         at = replace(corner, params={**corner.params, "vph": vph})
         predicted = oscsize.predict(record, terms, at, code, kit=kit)
-        simulated = oscbench.simulate(Path(folder) / f"vph{vph:g}", header, text,
-                                      [(code, oscbench.stop_us({code: predicted["fclk_hz"]}))], corner.vdd, vph,
-                                      record["clk_load_f"] * 1e15, f"relax_osc at V_ph {vph:g} V, code {code}",
-                                      oscbench.SETTLED_US)[code]
+        try:
+            simulated = oscbench.simulate(Path(folder) / f"vph{vph:g}", header, text,
+                                          [(code, oscbench.stop_us({code: predicted["fclk_hz"]}))], corner.vdd, vph,
+                                          record["clk_load_f"] * 1e15, f"relax_osc at V_ph {vph:g} V, code {code}",
+                                          oscbench.SETTLED_US)[code]
+        except (oscbench.BenchError, spice.SimulationError) as problem:
+            # from rest the lockout holds the clock under its upper trip; over it a stopped clock is a fault
+            if vph >= osc.trip_designed(corner.vdd, tuple(record["lockout"]["upper"])) or "measure" not in str(problem):
+                raise
+            simulated = {"fclk_hz": None, "power_w": None}
         rows.append({"vph": vph, "code": code, "tool_hz": predicted["fclk_hz"], "sim_hz": simulated["fclk_hz"],
                      "tool_w": predicted["power_w"], "sim_w": simulated["power_w"]})
     return rows
