@@ -119,3 +119,34 @@ none: ``.tran 200p``, eight periods              36.2 s     (the reference)
 ================================================ ========== ================================================
 
 None is taken. The sweep gaps and the model errors are small differences of nearly equal figures, so 0.1% of them is 0.0004 points of efficiency for the gap of −0.40 points at tt, well inside what the step itself decides: the driver power reads 2.809 uW at 200 ps, 2.839 at 500 ps and 2.857 at 1 ns, so a straight line through them puts the figure at a vanishing step about 0.7% under the 200 ps one, and with ``trtol=1`` it moved between 2.806 and 2.823 uW as the largest step went from 1 to 2 ns. Any change to the step, the tolerances or the window moves those figures by more than the bar allows, and the bar is kept. The plan's target of 14 minutes for the pump's spec check on two cores is therefore not met by this repair; attempt 2 would meet it, and needs the bar set against the figures' own numerical error, which this repair does not decide.
+
+Runs with the oscillator on the schematic
+-----------------------------------------
+
+Clean-clone runs of ``.ci/run`` of commit ae4fd07 (2026-12-24) with an empty HOME, started together: one under ``taskset -c 2-7`` (six cores), one under ``taskset -c 0,1`` (two cores). Each ran alone on its own cores, but the two shared the machine's memory and caches for the six-core run's 57 minutes. Both ended with SIGNOFF PASS on ``tree_pump`` and SIGNOFF OPEN on ``relax_osc``, whose only open rows were model_freq and model_power for want of a layout. The eight-core column is the clean-clone run of 99bd154, which changes only doc/relax_osc.rst and the sweep study's printout against ae4fd07, and which shared the machine with schematic studies.
+
+=========================== ========= ========= ========= ==============================================
+step                        6 cores,  2 cores,  8 cores,  contents
+                            ae4fd07   ae4fd07   99bd154
+                            (s)       (s)       (s)
+=========================== ========= ========= ========= ==============================================
+install                     25        25        39        apt check (nothing missing), venv, pinned packages
+build                       4         5         6         four leaf-cell layouts
+fit                         398       562       372       14 fit runs and 7 energy runs
+size and netlist            95        94        135       both sizing passes, the first layout and its
+                                                          extraction
+pump layout                 57        59        78        the GDS, its picture and ``rudder check``
+views                       2         0         2         the LEF, the model's cards and its compile
+oscillator                  49        112       52        ``make osc``: the cells' characterisation at
+                                                          every corner and the sizing
+pytest                      169       217       232       472 cases and 7 listed misses
+signoff pump                2078      4774      2457      ``signoff run signoff/pump.toml``
+\  spec                     1521      4131      2032      126 runs of the rc netlist
+\  faults                   556       642       425       five entries
+signoff osc                 992       2569      930       ``signoff run signoff/osc.toml`` on the
+                                                          schematic: osc_tran, osc_model, osc_idle,
+                                                          osc_start
+total                       3869      8417      4303      sum of the steps
+=========================== ========= ========= ========= ==============================================
+
+On two cores the whole CI took 140.3 minutes, over the 60 that CI allows and the 45 that the oscillator's layout issue sets. The pump's spec check took 4,131 s against 3,073 s for the same 126 runs at 785facb: the six-core run beside it held the memory bus for most of that time, so the step's growth is the shared machine's and not the design's. The oscillator's configuration adds 42.8 minutes on two cores: each of its benches simulates the light lockout's 290 devices with the core, and osc_tran runs the code search at 27 °C and the held code at the corner's temperature for seven corners.
