@@ -166,6 +166,7 @@ def collect(args):
 
     commit = args.commit or datasheet.head_commit()
     data = datasheet.collect(args.signoff, args.record, args.cards, args.lef, args.limits, args.config, commit)
+    data["oscillator"] = datasheet.collect_oscillator(args.osc_signoff, args.osc_record, args.osc_limits, args.osc_config)
     fitting.write_json(Path(args.out), data)
     print(f"wrote {args.out} from the run of {commit} in {args.signoff} ({data['verdict']})")
     return 0
@@ -452,13 +453,17 @@ def main(argv=None):
     command.add_argument("--out", default="build/va")
     command.set_defaults(run=va)
 
-    command = sub.add_parser("collect", help="take the datasheet's figures from a signoff run of the pump")
+    command = sub.add_parser("collect", help="take the datasheet's figures from signoff runs of the pump and the oscillator")
     command.add_argument("--signoff", default="build/signoff/pump", help="the run's folder")
     command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--cards", default="build/va/tree_pump.spice")
     command.add_argument("--lef", default="build/lef/tree_pump.lef")
     command.add_argument("--limits", default="signoff/pump.limits.toml")
     command.add_argument("--config", default="signoff/pump.toml")
+    command.add_argument("--osc-signoff", default="build/signoff/osc", help="the oscillator's run folder")
+    command.add_argument("--osc-record", default="build/osc/relax_osc.json")
+    command.add_argument("--osc-limits", default="signoff/osc.limits.toml")
+    command.add_argument("--osc-config", default="signoff/osc.toml")
     command.add_argument("--commit", help="the commit that the run built (default: git's HEAD)")
     command.add_argument("--out", default="build/datasheet/run.json")
     command.set_defaults(run=collect)

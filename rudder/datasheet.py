@@ -23,6 +23,17 @@ PINS = {
 }
 
 
+OSC_PINS = {
+    "VPH": "cell input; the timing resistor charges the timing capacitor from it, and the lockout compares it",
+    "VO": "supply, from the store",
+    "VSS": "ground and substrate",
+    "T0, T1, T2": "trim code of the timing capacitor, static; high adds 1, 2 and 4 trim units",
+    "CLK": "clock to the pump, 0 to V_o, 50% duty; held low (phase B) while the lockout holds",
+}
+OSC_CORNER_FIGURES = ("code", "freq_mhz", "untrimmed_mhz", "duty_pct", "power_uw", "ivph_ua")
+OSC_MODEL_FIGURES = ("tool_mhz", "sim_mhz", "tool_power_uw", "sim_power_uw", "err_freq_pct", "err_power_pct")
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -167,6 +178,52 @@ def collect(run, record_path, cards_path, lef_path, limits, configuration, commi
             "sizing": sizing, "card_tt": card, "lef": lef_summary(_read(lef_path, "LEF"))}
 
 
+def collect_oscillator(run, record_path, limits, configuration):
+    """What the datasheet takes of one signoff run of relax_osc and its sizing record."""
+    run = Path(run)
+    report = json.loads(_read(run / "report.json", "signoff report of the oscillator"))
+    if "verdict" not in report:
+        raise DatasheetError(f"{run / 'report.json'} holds no verdict")
+    corners = spec.corners(limits, need=("vph",))
+    held = {}
+    for corner in corners:
+        log = _read(run / "spec" / "osc_tran" / corner.name / "command.log", f"osc_tran log at {corner.name}")
+        try:
+            held[corner.name] = spice.measures(log, OSC_CORNER_FIGURES)
+        except spice.SimulationError as problem:
+            raise DatasheetError(f"osc_tran at {corner.name}: {problem}") from None
+    log = _read(run / "spec" / "osc_model" / "tt" / "command.log", "osc_model log")
+    try:
+        model = spice.measures(log, OSC_MODEL_FIGURES)
+    except spice.SimulationError as problem:
+        raise DatasheetError(f"osc_model at tt: {problem}") from None
+    text = _read(run / "spec" / "values.csv", "oscillator's spec values")
+    found = values(text)
+    netlists = sorted({line.rsplit(",", 1)[-1] for line in text.splitlines()[1:] if line.strip()})
+    record = json.loads(_read(record_path, "oscillator's sizing record"))
+    try:
+        trips = record["lockout"]["trips"]
+        sizing = {"resistor_um": [record["resistor"]["w_um"], record["resistor"]["l_um"]],
+                  "unit_um": record["timing"]["unit_um"], "base_units": record["timing"]["base_units"],
+                  "step_um": record["timing"]["step_um"], "nominal_code": record["nominal_code"],
+                  "sigma_mv": 1e3 * record["lockout"]["offset"]["sigma_v"],
+                  "samples": record["lockout"]["offset"]["samples"],
+                  "designed_mv": {name: 1e3 * entry["designed_v"] for name, entry in trips.items()},
+                  "required_mv": {name: 1e3 * entry["required_v"] for name, entry in trips.items()},
+                  "predicted": {name: {"code": entry["code"], "fclk_mhz": entry["fclk_hz"] / 1e6, "power_uw": entry["power_w"] * 1e6}
+                                for name, entry in record["predictions"].items()}}
+    except (KeyError, TypeError) as problem:
+        raise DatasheetError(f"the oscillator's sizing record lacks {problem}") from None
+    missing = [corner.name for corner in corners if corner.name not in sizing["predicted"]]
+    if missing:
+        raise DatasheetError(f"the oscillator's sizing record has no prediction at {', '.join(missing)}")
+    return {"verdict": report["verdict"], "netlist": ", ".join(netlists),
+            "rows": named(rows(_read(run / "spec" / "table.md", "oscillator's spec table")), row_names([limits, configuration])),
+            "values": found, "held": held, "model": model, "sizing": sizing,
+            "corners": {corner.name: {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "vph": corner.vph,
+                                      "res": corner.res, "cap": corner.cap} for corner in corners}}
+
+
 def head_commit(root="."):
     done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7}", done.stdout.strip()):
@@ -176,7 +233,7 @@ def head_commit(root="."):
 
 def load(path):
     data = json.loads(_read(path, "datasheet run file"))
-    needed = ("commit", "verdict", "rows", "values", "corners", "electrical", "model", "sizing", "card_tt", "lef")
+    needed = ("commit", "verdict", "rows", "values", "corners", "electrical", "model", "sizing", "card_tt", "lef", "oscillator")
     missing = [key for key in needed if key not in data]
     if missing:
         raise DatasheetError(f"{path} lacks {', '.join(missing)}")
@@ -296,14 +353,59 @@ def render(data):
             "- Start-up from an empty store is not covered: V_o is held by a source in every bench, and below about "
             "0.7 V on VDRV the drivers stop.",
             f"- Below V_ph = V_o/(N+1) = 0.3 V the clocked pump drains the store into the cell ({reverse:.2f} uA into V_o at "
-            "V_ph 0.25 V, 5 MHz, tt). The light lockout that stops the clock is not built yet, so the user must hold CLK "
-            "low (phase B) in the dark.",
+            "V_ph 0.25 V, 5 MHz, tt). relax_osc's light lockout holds CLK low below its lower trip (Clock source), and a "
+            "clock from elsewhere must be held low (phase B) in the dark.",
             "- The kit's MIM model already holds the capacitors' edge, and Magic extracts it again, so the sign-off "
             "counts about 1.5% more flying capacitance than silicon has. With the edge taken out the current is 0.7% "
             "lower at ss, −20 °C and 1.2% lower at tt (Benches, Plate edge, on the layout of commit 485df93, outside CI).",
             "- The model is fitted about V_ph 0.4 V, V_o 1.2 V and 5 MHz, and checked from 0.35 to 0.45 V, 1.1 to 1.3 V "
             "and 2.5 to 10 MHz; it has no start-up, ripple or lockout.", ""]
+    out += render_oscillator(data)
     return "\n".join(out)
+
+
+def render_oscillator(data):
+    run, osc = data["commit"], data["oscillator"]
+    sizing, held, model, corners = osc["sizing"], osc["held"], osc["model"], osc["corners"]
+    unmet = [row["name"] for row in osc["rows"] if not row["Status"].startswith("met")]
+    verdict = f"SIGNOFF {osc['verdict']}" + (f", with {' and '.join(unmet)} unmet" if unmet else "")
+    if osc["netlist"] == "schematic":
+        verdict += ", because its rows are held on the schematic until the block is laid out"
+    out = ["Clock source", "------------", "",
+           "``relax_osc`` clocks the pump from V_o. A res_xhigh_po resistor "
+           f"({sizing['resistor_um'][0]:g} by {sizing['resistor_um'][1]:g} um) charges a cap_mim_m3_1 timing capacitor from "
+           "V_ph, and a comparator resets it at a threshold taken from V_o, so the frequency follows V_ph. A toggle halves "
+           "the comparator's rate into a 50% clock. The timing capacitor holds "
+           f"{sizing['base_units']} base units of {sizing['unit_um']:g} um square and a 3-bit trim of {sizing['step_um']:g} um "
+           "units, whose code is set once at 27 °C and held over temperature. A light lockout enables the clock only while "
+           f"V_ph stands above its lower trip. The figures below come from the clean-clone CI run of {run} on the "
+           f"{osc['netlist']} netlist of relax_osc, whose sign-off ended with {verdict}.", ""]
+    out += table(["pin", "function"], [[name, text] for name, text in OSC_PINS.items()])
+    out += ["", f"The held code and the clock at V_ph 0.4 V at each corner (run of {run}). The code is searched at 27 °C "
+                "with the corner's process and passives and held at its temperature, with the resistor's temperature "
+                "coefficients from its model card applied by the bench. The tool's prediction stands beside it.", ""]
+    lines = []
+    for name, figures in held.items():
+        corner, predicted = corners[name], sizing["predicted"][name]
+        lines.append([name, corner["process"], f"{corner['temp']:g} °C", f"{corner['res']}, {corner['cap']}", f"{figures['code']:g}",
+                      f"{figures['freq_mhz']:.3f}", f"{figures['untrimmed_mhz']:.3f}", f"{figures['duty_pct']:.1f}",
+                      f"{figures['power_uw']:.3f}", f"{predicted['fclk_mhz']:.3f} (code {predicted['code']})"])
+    out += table(["corner", "process", "temperature", "res, cap", "code", "F_clk (MHz)", "untrimmed (MHz)", "duty (%)",
+                  "power (uW)", "tool (MHz)"], lines)
+    least = min(sizing["designed_mv"].values())
+    required = max(sizing["required_mv"].values())
+    idle, start = _row_of(osc, "idle"), _row_of(osc, "start")
+    out += ["", f"At tt the tool gives {model['tool_mhz']:.3f} MHz and {model['tool_power_uw']:.3f} uW against "
+                f"{model['sim_mhz']:.3f} MHz and {model['sim_power_uw']:.3f} uW in ngspice, errors of "
+                f"{model['err_freq_pct']:.2f}% and {model['err_power_pct']:.2f}%. The untrimmed column is the nominal code "
+                f"{sizing['nominal_code']} at the corner.", "",
+            f"The lockout's lower trip is set at {least:.1f} mV by its reference strings. It must stand above "
+            f"{required:.1f} mV at the worst corner, the level at which the pump returns the charge that the drivers and "
+            f"the oscillator take each cycle at the low capacitance corner, plus four times the comparator's offset sigma "
+            f"({sizing['sigma_mv']:.2f} mV over {sizing['samples']} fixed-seed samples). In lockout the block draws at most {idle['Worst']} nA from V_o "
+            f"({idle['Where']}), and from rest the first CLK edge comes {start['Worst']} us after the rails rise "
+            f"({start['Where']}).", ""]
+    return out
 
 
 def sweep_points():
