@@ -3,21 +3,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rudder import osc, oscbench, spec, spice  # noqa: E402
+from rudder import osc, oscbench, spice  # noqa: E402
 
 RECORD = "build/osc/relax_osc.json"
 
 
 def main():
-    told = oscbench.environment()
-    header = oscbench.read(told["header"], "header")
-    text = oscbench.read(told["netlist"], "netlist")
-    oscbench.check_ports(text)
-    record = osc.load(RECORD)
-    predicted = osc.prediction(record, told["corner"])
-    corner = next((one for one in spec.corners(osc.LIMITS, need=("vph",)) if one.name == told["corner"]), None)
-    if corner is None:
-        raise oscbench.BenchError(f"{told['corner']} is not a corner of {osc.LIMITS}")
+    told, header, text, record, corner = oscbench.start(RECORD, osc.LIMITS)
+    predicted = osc.prediction(record, corner.name)
     res = corner.res
     code = predicted["code"]
     simulated = oscbench.simulate(Path(told["dir"]) / "model", header, oscbench.held_netlist(text, res, told["temp"]),

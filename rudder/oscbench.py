@@ -50,6 +50,21 @@ def check_ports(text, name="relax_osc"):
         raise BenchError(f"{name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
 
 
+def start(record_path, limits):
+    """What signoff gives an oscillator bench: its environment, header, checked netlist, the record and the corner."""
+    from . import spec
+
+    told = environment()
+    header = read(told["header"], "header")
+    text = read(told["netlist"], "netlist")
+    check_ports(text)
+    record = osc.load(record_path)
+    corner = next((one for one in spec.corners(limits, need=("vph",)) if one.name == told["corner"]), None)
+    if corner is None:
+        raise BenchError(f"{told['corner']} is not a corner of {limits}")
+    return told, header, text, record, corner
+
+
 def at_temperature(header, temp):
     """signoff's header with the temperature set to temp in place of the corner's."""
     text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
