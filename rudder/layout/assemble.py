@@ -73,9 +73,14 @@ class Block:
         self.design.append(lo.Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
 
     def add(self, design, x=0, y=0, mirror=False):
-        """Copy every shape of design, shifted by (x, y) and mirrored about y = 0 first when asked."""
+        """Copy every shape of design, shifted by (x, y) and mirrored about y = 0 first when asked.
+
+        A sub-design's boundary stays out: Magic takes the last boundary that it reads as the flat cell's box.
+        """
         flip = np.array([1, -1]) if mirror else np.array([1, 1])
         for layer, xy in export.shapes(design):
+            if layer[0] == "boundary":
+                continue
             box = np.sort(np.asarray(xy) * flip, axis=0) + np.array([x, y])
             self.rect(layer[0], box[0][0], box[0][1], box[1][0], box[1][1])
         pins = {}
