@@ -91,3 +91,20 @@ RULES = {
     "met3_capm": 140,
     "capm_via3": 140,
 }
+
+# res_xhigh_po, from the kit's Magic rules and its resistor generator
+LAYERS["polyres"] = {"drawing": (66, 13)}
+LAYERS["urpm"] = {"drawing": (79, 20)}
+RULES |= {
+    "xres_width": 350,
+    "xres_length_min": 500,
+    "xres_licon_width": 190,
+    "xres_licon_length": 2000,
+    "xres_poly_licon": 80,
+    "xres_space": 210,
+    "xres_psdm": 110,
+    "xres_npc": 95,
+    "xres_urpm": 200,
+    "urpm_width": 1270,
+    "urpm_space": 840,
+}
