@@ -1,0 +1,558 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import COLUMN_REACH, PITCH_X, PITCH_Y, ParameterError, count, nm
+from . import cells, export, grids
+from .assemble import Block, RouteError, on_track, via_shapes
+from .cells import NWELL_TAP
+from .templates import BAR, BAR_END, draw_mim, draw_tap, mim_geometry, mos_geometry
+from .tech import RULES as R
+
+# rules that tech.RULES does not hold yet
+WELL_SPACE = 1270  # nwell.2a, between wells of different nets
+UNRELATED_MET3 = 1340  # capm.11, from a capm to met3 that is not its own bottom plate
+LATCHUP = 15000  # LU.3, from p diffusion to its n-well's tap
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+
+
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name, self.nets, self.model, self.params = name, nets, model, params
+
+    def __repr__(self):
+        return f"{self.name} {' '.join(self.nets)} {self.model}"
+
+
+def read_devices(path):
+    """Instances of the first subcircuit of a SPICE file: name, nets, model and its numeric parameters."""
+    text = Path(path).read_text()
+    devices = []
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            inside = True
+            continue
+        if word == ".ends":
+            break
+        if not inside or not line[0] in "xX":
+            continue
+        words = line.split()
+        nets = [w for w in words[1:] if "=" not in w]
+        if len(nets) < 3:
+            raise ParameterError(f"{path}:{number}: {words[0]} names no model after its nets")
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                try:
+                    params[key.lower()] = float(value)
+                except ValueError:
+                    raise ParameterError(f"{path}:{number}: {key} = {value!r} is not a number") from None
+        devices.append(Device(words[0], nets[:-1], nets[-1], params))
+    if not devices:
+        raise ParameterError(f"{path} holds no subcircuit instances")
+    return devices
+
+
+def _prefixed(devices, prefix):
+    pattern = re.compile(rf"{re.escape(prefix)}\d+$")
+    found = sorted((d for d in devices if pattern.match(d.name)), key=lambda d: int(d.name[len(prefix):]))
+    if not found:
+        raise ParameterError(f"no device {prefix}1, {prefix}2, ... in the netlist")
+    return found
+
+
+def _size(devices, what):
+    sizes = {(d.params.get("w"), d.params.get("l")) for d in devices}
+    if len(sizes) != 1 or None in next(iter(sizes)):
+        raise ParameterError(f"{what} has devices of sizes {sorted(sizes, key=str)}; a structure has one size")
+    return next(iter(sizes))
+
+
+def _outside(devices, chain):
+    names = {d.name for d in chain}
+    return {net for d in devices if d.name not in names for net in d.nets}
+
+
+def diode_chain(devices, prefix, low="VSS", high="VO"):
+    """A diode-connected pfet_01v8_lvt string from low to high, each device on its own source:
+    {"count", "w", "l", "taps": {node number: net}}, where node k lies above device k and a tap is a node
+    that other devices use."""
+    chain = _prefixed(devices, prefix)
+    node = low
+    for d in chain:
+        if d.model != PFET_LVT or len(d.nets) != 4:
+            raise ParameterError(f"{d.name} is not a four-terminal pfet_01v8_lvt")
+        drain, gate, source, body = d.nets
+        if drain != node or gate != node or body != source:
+            raise ParameterError(f"{d.name} ({' '.join(d.nets)}) is not a diode on {node} with its body on its source")
+        node = source
+    if node != high:
+        raise ParameterError(f"{prefix} string ends on {node}, not {high}")
+    used = _outside(devices, chain)
+    taps = {k + 1: d.nets[2] for k, d in enumerate(chain[:-1]) if d.nets[2] in used}
+    w, l = _size(chain, f"{prefix} string")
+    return {"count": len(chain), "w": w, "l": l, "taps": taps}
+
+
+def series_stack(devices, prefix, top="pb", bottom="VSS"):
+    """An nfet_01v8 stack from top to bottom with every gate on one net and the body on bottom."""
+    chain = _prefixed(devices, prefix)
+    gates = {d.nets[1] for d in chain}
+    if len(gates) != 1:
+        raise ParameterError(f"{prefix} stack has gates on {', '.join(sorted(gates))}; a stack has one gate net")
+    node = top
+    for d in chain:
+        if d.model != NFET or len(d.nets) != 4:
+            raise ParameterError(f"{d.name} is not a four-terminal nfet_01v8")
+        if d.nets[0] != node or d.nets[3] != bottom:
+            raise ParameterError(f"{d.name} ({' '.join(d.nets)}) does not continue the stack from {node}")
+        node = d.nets[2]
+    if node != bottom:
+        raise ParameterError(f"{prefix} stack ends on {node}, not {bottom}")
+    w, l = _size(chain, f"{prefix} stack")
+    return {"count": len(chain), "w": w, "l": l, "gate": gates.pop()}
+
+
+def resistor_chain(devices, prefix, start="VO", end="px", body="VSS"):
+    chain = _prefixed(devices, prefix)
+    node = start
+    for d in chain:
+        if d.model != XHIGH_PO or len(d.nets) != 3:
+            raise ParameterError(f"{d.name} is not a three-terminal res_xhigh_po")
+        if d.nets[0] != node or d.nets[2] != body:
+            raise ParameterError(f"{d.name} ({' '.join(d.nets)}) does not continue the chain from {node}")
+        node = d.nets[1]
+    if node != end:
+        raise ParameterError(f"{prefix} chain ends on {node}, not {end}")
+    w, l = _size(chain, f"{prefix} chain")
+    return {"count": len(chain), "w": w, "l": l}
+
+
+def bank(devices, top):
+    """The cap_mim_m3_1 units whose top plate (first terminal) is top, grouped by bottom plate in the order
+    the netlist meets them: [(bottom net, [(w, l), ...]), ...].
+
+    A unit with top on its bottom plate is refused: a bank joins its top plates on met4 over separate
+    met3 bottom plates and cannot draw it.
+    """
+    groups = {}
+    for d in devices:
+        if d.model != MIM:
+            continue
+        if len(d.nets) != 2:
+            raise ParameterError(f"{d.name} is not a two-terminal cap_mim_m3_1")
+        if d.nets[1] == top:
+            raise ParameterError(f"{d.name} has {top} on its bottom plate (second terminal); a bank of {top} "
+                                 f"takes units with {top} on the top plate")
+        if d.nets[0] == top:
+            groups.setdefault(d.nets[1], []).append((d.params["w"], d.params["l"]))
+    if not groups:
+        raise ParameterError(f"no cap_mim_m3_1 has its top plate on {top}")
+    return list(groups.items())
+
+
+# diode string
+
+def diode_unit(name, w, l, kit="sky130A"):
+    """One pfet_01v8_lvt with its gate on its drain, in its own n-well, its ntap on the source: ports D and S.
+
+    The device is mirrored so that its source bar lies next to the tap above it and its gate bar at the
+    bottom, where the drain joins it.
+    """
+    cell = cells.Cell(name, kit)
+    params = {"device": "pfet_01v8_lvt", "w": w, "l": l}
+    g = mos_geometry(params)
+    top = g["gate"] // PITCH_Y + 1
+    fet = cell.place("mos", params, mn=[0, top], transform="MX")
+    first, last = g["columns"][0], g["columns"][-1]
+    tap_x = first - PITCH_X // 2
+    fine = grids.fine_placement()
+    well = cell.place("tap", {"kind": "ntap", "n": (last - first) // PITCH_X + 1}, mn=[tap_x // 5, top * PITCH_Y // 5],
+                      grid=fine)
+    x0, x1 = g["diff_x"]
+    cell.rect("nwell", x0 - R["nwell_pdiff"], top * PITCH_Y - g["diff_y"][1] - R["nwell_pdiff"],
+              x1 + R["nwell_pdiff"], (top + 1) * PITCH_Y + NWELL_TAP)
+    cell.jumper("met1", fet.pins["D"], fet.pins["G"], last - BAR_END, last + BAR_END)
+    cell.jumper("met1", fet.pins["S"], well.pins["T"], first - BAR_END, first + BAR_END)
+
+    # a wide device's far edge is out of the tap's latch-up reach, so a second tap lies under the gate bar,
+    # joined to the source bar on met2 over the source column
+    tap_y = (top + 1) * PITCH_Y - R["licon"] // 2 - R["tap_licon"]
+    if tap_y - (top * PITCH_Y - g["diff_y"][1]) > LATCHUP:
+        low = cell.place("tap", {"kind": "ntap", "n": (last - first) // PITCH_X + 1}, mn=[tap_x // 5, -2 * PITCH_Y // 5],
+                         grid=fine)
+        cell.rect("nwell", x0 - R["nwell_pdiff"], -PITCH_Y - NWELL_TAP, x1 + R["nwell_pdiff"], g["bbox"][1][1] // 2)
+        source_y = (top - 1) * PITCH_Y
+        cell.rect("met2", first - R["met2_width"] // 2, -PITCH_Y, first + R["met2_width"] // 2, source_y)
+        for y in (-PITCH_Y, source_y):
+            for layer, box in via_shapes(first, y, "met1", "met2"):
+                cell.rect(layer, *box)
+    cell.pin("D", fet.pins["G"])
+    cell.pin("S", well.pins["T"])
+    return cell.design
+
+
+def _pin(design, net):
+    for pin in design.pins.values():
+        if pin.netname == net:
+            return tuple(int(v) for v in np.sort(np.asarray(pin.xy), axis=0).ravel())
+    raise RouteError(f"{design.name} has no pin {net}")
+
+
+def _extent(design):
+    box = export.summary(design)["bbox"]
+    return box[0][0], box[0][1], box[1][0], box[1][1]
+
+
+def diode_string(name, count_, w, l, taps, low="VSS", high="VO", kit="sky130A"):
+    """count_ diode units in a row from low on the left to high on the right, each unit's source strapped on
+    met1 across the gap between the wells to the next unit's gate bar: ports low, high and each tap, {node: net}.
+    """
+    n = count(count_, "count")
+    for node in taps:
+        if not 1 <= node < n:
+            raise ParameterError(f"tap node {node} is not between two of the {n} devices")
+    unit = diode_unit(f"{name}_unit", w, l, kit)
+    g = mos_geometry({"device": "pfet_01v8_lvt", "w": w, "l": l})
+    well_left = g["diff_x"][0] - R["nwell_pdiff"]
+    well_width = g["diff_x"][1] - g["diff_x"][0] + 2 * R["nwell_pdiff"]
+    step = well_width + WELL_SPACE
+    block = Block(name, kit)
+    parts = [block.add(unit, k * step - well_left, 0) for k in range(n)]
+    half = BAR // 2
+
+    # each source across the gap to the next gate bar, on a strap in the middle of the gap
+    for k in range(n - 1):
+        _layer, source = parts[k].pin("S")
+        _layer, gate = parts[k + 1].pin("D")
+        x = (k + 1) * step - WELL_SPACE // 2
+        block.rect("met1", source[2] - 10, source[1], x + half, source[3])
+        block.rect("met1", x - half, gate[1], gate[0] + 10, gate[3])
+        block.rect("met1", x - half, gate[1], x + half, source[3])
+
+    block.port(low, "met1", parts[0].pin("D")[1])
+    block.port(high, "met1", parts[-1].pin("S")[1])
+    for node, net in taps.items():
+        block.port(net, "met1", parts[node - 1].pin("S")[1])
+    return block.design
+
+
+# bias stack
+
+def stack_geometry(count_, w, l, per_row):
+    """Coordinates of a folded series stack in nm: rows in mirrored pairs on one gate bar, ptaps between pairs."""
+    n, per_row = count(count_, "count"), count(per_row, "per_row")
+    rows, rest = divmod(n, per_row)
+    if rest or rows % 2:
+        raise ParameterError(f"{n} devices do not fill an even number of rows of {per_row}")
+    w, l = nm(w, "w"), nm(l, "l")
+    pitch = PITCH_X * math.ceil((l + R["poly_space"]) / PITCH_X)
+    left = PITCH_X // 2
+    right = left + per_row * pitch
+    gates = [left + pitch // 2 + k * pitch for k in range(per_row)]
+    # a pair: tap on the first track, row A's contacts on the fourth, gate bar over it, row B mirrored
+    tap_top = PITCH_Y + R["licon"] // 2 + R["tap_licon"]
+    centre = PITCH_Y * math.ceil((tap_top + R["diff_space"] + w / 2 + R["implant_diff"]) / PITCH_Y)
+    gate = PITCH_Y * math.ceil((centre + w / 2 + 305) / PITCH_Y)
+    pair = 2 * gate - 2 * PITCH_Y
+    width = right + COLUMN_END
+    return {"count": n, "rows": rows, "per_row": per_row, "w": w, "l": l, "pitch": pitch, "left": left,
+            "right": right, "gates": gates, "centre": centre, "gate": gate, "pair": pair,
+            "bbox": ((0, 0), (width, rows // 2 * pair + 2 * PITCH_Y))}
+
+
+COLUMN_END = PITCH_X // 2  # cell edge past a row's end column
+
+
+def _stamp(block, drawing, x, y):
+    for shape in drawing.elements.values():
+        box = np.sort(np.asarray(shape.xy), axis=0)
+        block.rect(shape.layer[0], box[0][0] + x, box[0][1] + y, box[1][0] + x, box[1][1] + y)
+    return {net: tuple(int(v) for v in (np.sort(np.asarray(pin.xy), axis=0) + [x, y]).ravel())
+            for net, pin in drawing.pins.items()}
+
+
+def bias_stack(name, count_, w, l, per_row, top="pb", bottom="VSS", gate_net="h12", kit="sky130A"):
+    """nfet_01v8 in series, gates sharing diffusion along a row and rows joined end to end on met1.
+
+    Row pairs face each other across one gate bar, so rows 2k and 2k + 1 join at the right end and
+    rows 2k + 1 and 2k + 2 at the left end, across the ptap between the pairs. The taps stop short of
+    the end columns for those joins. Ports top (the first row's free end), bottom (every tap and the
+    last row's end) and gate_net (every gate bar, on a met2 spine).
+    """
+    g = stack_geometry(count_, w, l, per_row)
+    block = Block(name, kit)
+    half, w, l = R["licon"] // 2, g["w"], g["l"]
+    pairs = g["rows"] // 2
+    x0, x1 = g["left"] - COLUMN_REACH, g["right"] + COLUMN_REACH
+    first, last = g["gates"][0], g["gates"][-1]
+    taps = []
+
+    # taps: the tap template spans whole pitches from its origin
+    span = (last - first) // PITCH_X
+    tap_x = first - PITCH_X // 2
+    for p in range(pairs + 1):
+        pins = _stamp(block, draw_tap({"kind": "ptap", "n": span})[0], tap_x, p * g["pair"])
+        taps.append(pins["T"])
+
+    ends = []
+    for p in range(pairs):
+        base = p * g["pair"]
+        bar = base + g["gate"]
+        for centre in (base + g["centre"], base + 2 * g["gate"] - g["centre"]):
+            y0, y1 = centre - w // 2, centre + w // 2
+            block.rect("diff", x0, y0, x1, y1)
+            block.rect("nsdm", x0 - R["implant_diff"], y0 - R["implant_diff"], x1 + R["implant_diff"], y1 + R["implant_diff"])
+            for x in (g["left"], g["right"]):
+                block.rect("licon", x - half, centre - half, x + half, centre + half)
+                block.rect("li", x - half, centre - half - R["li_licon_end"], x + half, centre + half + R["li_licon_end"])
+                block.rect("mcon", x - half, centre - half, x + half, centre + half)
+            ends.append(centre)
+
+        # gates run through both rows and the bar between them
+        low = base + g["centre"] - w // 2 - R["poly_endcap"]
+        high = base + 2 * g["gate"] - g["centre"] + w // 2 + R["poly_endcap"]
+        for x in g["gates"]:
+            block.rect("poly", x - l // 2, low, x + l // 2, high)
+            block.rect("licon", x - half, bar - half, x + half, bar + half)
+            block.rect("mcon", x - half, bar - half, x + half, bar + half)
+        block.rect("poly", first - l // 2, bar - half - R["poly_licon_end"], last + l // 2, bar + half + R["poly_licon_end"])
+        block.rect("npc", first - half - R["npc_licon"], bar - half - R["npc_licon"], last + half + R["npc_licon"],
+                   bar + half + R["npc_licon"])
+        block.rect("li", first - half - R["li_licon_end"], bar - half, last + half + R["li_licon_end"], bar + half)
+        block.rect("met1", first - BAR_END, bar - BAR // 2, last + BAR_END, bar + BAR // 2)
+
+    # row ends: row r joins row r + 1 at the right for even r, at the left for odd r
+    reach = half + R["met1_mcon"]
+    for r in range(g["rows"] - 1):
+        x = g["right"] if r % 2 == 0 else g["left"]
+        block.rect("met1", x - reach, ends[r] - half - R["met1_mcon_end"], x + reach, ends[r + 1] + half + R["met1_mcon_end"])
+
+    # the first row's free end, long enough for the met1 area rule, short of the gate bar
+    x = g["left"]
+    pad = (x - reach, ends[0] - half - R["met1_mcon_end"], x + reach, g["gate"] - BAR // 2 - R["met1_space"])
+    block.rect("met1", *pad)
+    block.port(top, "met1", pad)
+
+    # the last row's free end up to the top tap's track and along it onto the tap bar
+    end_x = g["left"] if (g["rows"] - 1) % 2 else g["right"]
+    tap = taps[-1]
+    track = (tap[1] + tap[3]) // 2
+    block.rect("met1", end_x - reach, ends[-1] - half - R["met1_mcon_end"], end_x + reach, track + BAR // 2)
+    block.rect("met1", min(end_x - reach, tap[2] - 10), track - BAR // 2, max(end_x + reach, tap[0] + 10), track + BAR // 2)
+
+    # spines on met2: the taps on one track, the gate bars on the next but one
+    tap_spine = on_track(first)
+    gate_spine = tap_spine + 2 * PITCH_X
+    tracks = [(t[1] + t[3]) // 2 for t in taps]
+    bars = [p * g["pair"] + g["gate"] for p in range(pairs)]
+    block.vertical(bottom, tap_spine, tracks[0], tracks[-1])
+    for y in tracks:
+        block.via(tap_spine, y, "met1", "met2")
+    if len(bars) > 1:
+        block.vertical(gate_net, gate_spine, bars[0], bars[-1])
+        for y in bars:
+            block.via(gate_spine, y, "met1", "met2")
+    else:
+        block.vertical(gate_net, gate_spine, bars[0] - PITCH_Y, bars[0] + PITCH_Y)
+        block.via(gate_spine, bars[0], "met1", "met2")
+    block.port(bottom, "met1", taps[0])
+    block.port(gate_net, "met1", (first - BAR_END, bars[0] - BAR // 2, last + BAR_END, bars[0] + BAR // 2))
+    return block.design
+
+
+# capacitor banks
+
+BANK_GAP = 1000  # between units of one bottom plate, as in mim_array
+TAB = 1000  # a bottom plate's met3 tab on the array's edge
+LANDING = 1500  # the top plate's met4 landing
+
+
+def bank_geometry(groups, columns):
+    """Slots of a bank: each bottom plate takes whole rows, the first at the bottom; a second one stands over
+    it, far enough that neither plate's met3 comes within the capm.11 space of the other's capm."""
+    columns = count(columns, "columns")
+    if not groups or len(groups) > 2:
+        raise ParameterError(f"a bank has one or two bottom plates, not {len(groups)}; each takes one edge")
+    side = max(max(max(w, l) for w, l in sizes) for _net, sizes in groups)
+    unit = mim_geometry({"w": side, "l": side})
+    step = unit["w"] + BANK_GAP
+    y = TAB
+    plates, slots = [], []
+    for net, sizes in groups:
+        rows = math.ceil(len(sizes) / columns)
+        low = y
+        for k, (w, l) in enumerate(sizes):
+            if w != l:
+                raise ParameterError(f"a bank unit of {w} by {l} um is not square")
+            row, column = divmod(k, columns)
+            offset = (unit["w"] - nm(w, "w")) // 2
+            slots.append((net, w, column * step + offset, low + row * step + offset))
+        y = low + (rows - 1) * step + unit["w"] + 2 * unit["edge"]
+        plates.append((net, low, y))
+        y += UNRELATED_MET3 - unit["edge"]
+    width = (columns - 1) * step + unit["w"] + 2 * unit["edge"]
+    return {"unit": unit, "step": step, "slots": slots, "plates": plates, "width": width}
+
+
+def tap_bank(name, top, groups, columns=5, kit="sky130A"):
+    """cap_mim_m3_1 units with one top plate on met4 and one met3 bottom plate per net in groups.
+
+    The first bottom plate has its met3 tab along the lower edge, a second one along the upper edge; the top
+    plate comes down its spine to a met4 landing under the lower tab. Ports top (met4) and each bottom
+    net (met3).
+    """
+    g = bank_geometry(groups, columns)
+    unit, step = g["unit"], g["step"]
+    block = Block(name, kit)
+    xs, ys = unit["vias"]
+    reach = unit["stripe"] // 2
+
+    # units, each centred in its slot; its via rows must fall on those of the full-size unit
+    rows = {}
+    for net, side, x, y in g["slots"]:
+        part = mim_geometry({"w": side, "l": side})
+        shift = (unit["w"] - part["w"]) // 2
+        if [v + shift for v in part["vias"][1]] != ys:
+            raise RouteError(f"a {side} um unit's via rows miss those of the {unit['w'] / 1000:g} um unit")
+        _stamp(block, draw_mim({"w": side, "l": side})[0], x, y)
+        row = y - shift
+        rows[row] = max(rows.get(row, 0), x + part["vias"][0][-1] + reach)
+
+    # bottom plates and their tabs
+    for k, (net, low, high) in enumerate(g["plates"]):
+        block.rect("met3", 0, low, g["width"], high)
+        tab = (0, low - TAB, g["width"], low) if k == 0 else (0, high, g["width"], high + TAB)
+        block.rect("met3", *tab)
+        block.port(net, "met3", tab)
+
+    # top plate: a stripe over each via row of a row of units, one spine on the left, a landing below
+    for row, right in rows.items():
+        for y in ys:
+            block.rect("met4", xs[0] - reach, row + y - reach, right, row + y + reach)
+    lowest, highest = min(rows), max(rows)
+    block.rect("met4", xs[0] - reach, lowest + ys[0] - reach, xs[0] + reach, highest + ys[-1] + reach)
+    landing_low = -TAB
+    x = xs[0] - reach
+    block.rect("met4", x, landing_low, x + LANDING, lowest + ys[0] + reach)
+    block.port(top, "met4", (x, landing_low, x + LANDING, 0))
+    return block.design
+
+
+# power-up kick resistor
+
+def _copy(block, design, x, y):
+    """Every shape of design moved by (x, y) except its boundary, which Magic would take as the block's box."""
+    for layer, xy in export.shapes(design):
+        if layer[0] == "boundary":
+            continue
+        box = np.sort(np.asarray(xy), axis=0)
+        block.rect(layer[0], box[0][0] + x, box[0][1] + y, box[1][0] + x, box[1][1] + y)
+    return {pin.netname: tuple(int(v) for v in (np.sort(np.asarray(pin.xy), axis=0) + [x, y]).ravel())
+            for pin in design.pins.values()}
+
+
+def kick_resistor(name, count_, l, w=0.35, span=None, start="VO", end="px", body="VSS", kit="sky130A"):
+    """count_ res_xhigh_po cells side by side in series from start to end, each B joined to the next A on met1
+    under the row, with a ptap on body below the joins: ports start, end and body."""
+    from .resistor import xhigh_po
+
+    n = count(count_, "count")
+    unit = xhigh_po(f"{name}_unit", l, w=w, span=span, kit=kit)
+    x0, y0, x1, y1 = _extent(unit)
+    ends = {net: _pin(unit, net) for net in ("A", "B")}
+    if any(box[1] > y0 for box in ends.values()):
+        raise ParameterError(f"a span of {span} um leaves a pin of the resistor on its upper edge; "
+                             f"give one that splits l = {l} um into an even number of segments")
+    block = Block(name, kit)
+    step = x1 - x0
+    pins = [_copy(block, unit, k * step - x0, -y0) for k in range(n)]
+
+    # joins and the chain's ends one track under the row
+    join = -2 * PITCH_Y
+    half = BAR // 2
+    for k in range(n):
+        for net in ("A", "B"):
+            box = pins[k][net]
+            block.rect("met1", box[0], join - half, box[2], box[1] + 10)
+    for k in range(n - 1):
+        left, right = pins[k]["B"], pins[k + 1]["A"]
+        block.rect("met1", left[0], join - half, right[2], join + half)
+    for net, box in ((start, pins[0]["A"]), (end, pins[-1]["B"])):
+        block.port(net, "met1", (box[0], join - half, box[2], box[1]))
+
+    # body tap
+    span_pitches = max(2, (n * step) // PITCH_X)
+    tap = _stamp(block, draw_tap({"kind": "ptap", "n": span_pitches})[0], 0, join - 5 * PITCH_Y)
+    block.port(body, "met1", tap["T"])
+    return block.design
+
+
+# schematic of one structure, for lvs on its own
+
+def structure_schematic(name, ports, devices):
+    lines = [f"* {name}, from cells/light_lockout.spice", f".subckt {name} {' '.join(ports)}"]
+    for d in devices:
+        values = " ".join(f"{key}={value:g}" for key, value in d.params.items())
+        lines.append(f"{d.name} {' '.join(d.nets)} {d.model} {values}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# the structures of light_lockout: cell, builder, ports, devices
+NETLIST = Path(__file__).resolve().parents[2] / "cells" / "light_lockout.spice"
+BANKS = {"ll_bank_l5": "l5", "ll_bank_h5": "h5", "ll_bank_h12": "h12", "ll_bank_px": "px"}
+STACK_ROW = 16  # devices a row of the bias stack
+BANK_COLUMNS = 5
+KICK_SPAN = 10.0  # um of body a segment of the kick resistor
+
+
+def structures(devices):
+    """{cell: (ports, devices, builder)} of every regular structure, from the lockout's netlist."""
+    found = {}
+    for cell, prefix in (("ll_string_low", "XL"), ("ll_string_high", "XH")):
+        spec = diode_chain(devices, prefix)
+        chain = _prefixed(devices, prefix)
+        taps = list(dict.fromkeys(spec["taps"].values()))
+        found[cell] = (["VSS", "VO", *taps], chain,
+                       lambda name, kit, s=spec: diode_string(name, s["count"], s["w"], s["l"], s["taps"], kit=kit))
+    spec = series_stack(devices, "XB")
+    found["ll_bias_stack"] = (["pb", spec["gate"], "VSS"], _prefixed(devices, "XB"),
+                              lambda name, kit, s=spec: bias_stack(name, s["count"], s["w"], s["l"], STACK_ROW,
+                                                                   gate_net=s["gate"], kit=kit))
+    for cell, top in BANKS.items():
+        groups = bank(devices, top)
+        units = [d for d in devices if d.model == MIM and d.nets[0] == top]
+        columns = min(BANK_COLUMNS, len(units))
+        found[cell] = ([top, *[net for net, _sizes in groups]], units,
+                       lambda name, kit, t=top, gr=groups, c=columns: tap_bank(name, t, gr, columns=c, kit=kit))
+    spec = resistor_chain(devices, "XRp")
+    found["ll_kick_resistor"] = (["VO", "px", "VSS"], _prefixed(devices, "XRp"),
+                                 lambda name, kit, s=spec: kick_resistor(name, s["count"], s["l"], s["w"], span=KICK_SPAN,
+                                                                         kit=kit))
+    return found
+
+
+def build(name, netlist=NETLIST, kit="sky130A"):
+    made = structures(read_devices(netlist))
+    if name not in made:
+        raise ParameterError(f"no lockout structure {name!r}; known: {', '.join(made)}")
+    return made[name][2](name, kit)
+
+
+def schematic(name, netlist=NETLIST):
+    made = structures(read_devices(netlist))
+    ports, devices, _builder = made[name]
+    return structure_schematic(name, ports, devices)

@@ -1,0 +1,187 @@
+from pathlib import Path
+
+import pytest
+
+from rudder.kit import ParameterError
+from rudder.layout import export, lockout
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "lockout"
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return lockout.read_devices(ROOT / "cells" / "light_lockout.spice")
+
+
+def netlist(tmp_path, *lines):
+    path = tmp_path / "part.spice"
+    path.write_text("\n".join([".subckt part VO VSS", *lines, ".ends"]) + "\n")
+    return lockout.read_devices(path)
+
+
+def size(design):
+    (x0, y0), (x1, y1) = export.summary(design)["bbox"]
+    return x1 - x0, y1 - y0
+
+
+def pins(design):
+    return sorted({pin.netname: pin.layer[0] for pin in design.pins.values()}.items())
+
+
+# structures as the netlist holds them, against a count by hand
+
+def test_strings_from_the_netlist(devices):
+    assert lockout.diode_chain(devices, "XL") == {"count": 17, "w": 16, "l": 16, "taps": {5: "l5"}}
+    assert lockout.diode_chain(devices, "XH") == {"count": 16, "w": 8, "l": 20, "taps": {5: "h5", 12: "h12"}}
+
+
+def test_banks_from_the_netlist(devices):
+    unit = (14, 14)
+    assert lockout.bank(devices, "l5") == [("VO", [unit] * 5), ("VSS", [unit] * 12 + [(13.4, 13.4)])]
+    assert lockout.bank(devices, "h5") == [("VO", [unit] * 5), ("VSS", [unit] * 11 + [(12.9, 12.9)])]
+    assert lockout.bank(devices, "h12") == [("VO", [unit] * 20)]
+    assert lockout.bank(devices, "px") == [("VSS", [(22, 22)])]
+
+
+def test_stack_and_kick_from_the_netlist(devices):
+    assert lockout.series_stack(devices, "XB") == {"count": 160, "w": 0.42, "l": 18, "gate": "h12"}
+    assert lockout.resistor_chain(devices, "XRp") == {"count": 5, "w": 0.35, "l": 160}
+
+
+def test_structures_leave_the_logic(devices):
+    made = lockout.structures(devices)
+    taken = {d.name for _ports, parts, _build in made.values() for d in parts}
+    assert len(devices) == 290
+    # 17 + 16 strings, 18 + 17 + 20 + 1 capacitors, 160 stack, 5 resistors
+    assert len(taken) == 254
+    rest = [d for d in devices if d.name not in taken]
+    assert len(rest) == 36
+    assert not any(d.model == lockout.MIM for d in rest)
+
+
+@pytest.mark.parametrize("cell", ["ll_string_low", "ll_string_high", "ll_bias_stack", "ll_bank_l5", "ll_bank_h5",
+                                  "ll_bank_h12", "ll_bank_px", "ll_kick_resistor"])
+def test_lvs_schematic_is_the_lockout_part(cell):
+    assert (CASES / f"{cell}.spice").read_text() == lockout.schematic(cell)
+
+
+# refusals
+
+def test_bank_with_plates_swapped_is_refused(tmp_path):
+    parts = netlist(tmp_path, "XC1 l5 VO sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+                    "XC2 VO l5 sky130_fd_pr__cap_mim_m3_1 w=14 l=14")
+    with pytest.raises(ParameterError, match="XC2 has l5 on its bottom plate"):
+        lockout.bank(parts, "l5")
+    assert lockout.bank(parts[:1], "l5") == [("VO", [(14, 14)])]
+
+
+def test_bank_of_three_bottom_plates_is_refused():
+    groups = [("VO", [(14, 14)]), ("VSS", [(14, 14)]), ("VPH", [(14, 14)])]
+    with pytest.raises(ParameterError, match="one or two bottom plates, not 3"):
+        lockout.tap_bank("x", "l5", groups)
+    lockout.tap_bank("x", "l5", groups[:2])
+
+
+def test_unit_whose_via_rows_miss_the_row_is_refused():
+    # 12 um keeps two via rows, 8 um has one
+    lockout.tap_bank("x", "l5", [("VO", [(14, 14), (12, 12)])])
+    with pytest.raises(Exception, match="via rows miss"):
+        lockout.tap_bank("x", "l5", [("VO", [(14, 14), (8, 8)])])
+
+
+def test_string_that_is_not_a_diode_is_refused(tmp_path):
+    parts = netlist(tmp_path, "XL1 VSS VSS n1 n1 sky130_fd_pr__pfet_01v8_lvt w=16 l=16",
+                    "XL2 n1 VSS VO VO sky130_fd_pr__pfet_01v8_lvt w=16 l=16")
+    with pytest.raises(ParameterError, match="XL2 .* is not a diode on n1"):
+        lockout.diode_chain(parts, "XL")
+
+
+def test_string_of_two_sizes_is_refused(tmp_path):
+    parts = netlist(tmp_path, "XL1 VSS VSS n1 n1 sky130_fd_pr__pfet_01v8_lvt w=16 l=16",
+                    "XL2 n1 n1 VO VO sky130_fd_pr__pfet_01v8_lvt w=16 l=15")
+    with pytest.raises(ParameterError, match="one size"):
+        lockout.diode_chain(parts, "XL")
+
+
+def test_stack_with_a_second_gate_net_is_refused(tmp_path):
+    parts = netlist(tmp_path, "XB1 pb h12 b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18",
+                    "XB2 b1 h5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18")
+    with pytest.raises(ParameterError, match="gates on h12, h5"):
+        lockout.series_stack(parts, "XB")
+
+
+@pytest.mark.parametrize("per_row, words", [(32, "even number of rows"), (15, "even number of rows")])
+def test_stack_that_leaves_a_row_open_is_refused(per_row, words):
+    with pytest.raises(ParameterError, match=words):
+        lockout.stack_geometry(160, 0.42, 18, per_row)
+    assert lockout.stack_geometry(160, 0.42, 18, 16)["rows"] == 10
+    assert lockout.stack_geometry(160, 0.42, 18, 40)["rows"] == 4
+
+
+@pytest.mark.parametrize("line, words", [
+    ("XL1 VSS VSS l1 l1 sky130_fd_pr__pfet_01v8_lvt w=16u l=16", "w = '16u' is not a number"),
+    ("XL1 VSS", "names no model"),
+])
+def test_garbled_netlist_is_refused(tmp_path, line, words):
+    with pytest.raises(ParameterError, match=words):
+        netlist(tmp_path, line)
+
+
+def test_missing_structure_is_refused(tmp_path):
+    parts = netlist(tmp_path, "XC1 l5 VO sky130_fd_pr__cap_mim_m3_1 w=14 l=14")
+    with pytest.raises(ParameterError, match="no device XB1"):
+        lockout.series_stack(parts, "XB")
+    with pytest.raises(ParameterError, match="top plate on h5"):
+        lockout.bank(parts, "h5")
+
+
+# sizes by hand from the templates' geometry, in nm
+
+def test_low_string_size():
+    # gate pitch 460 * ceil((16000 + 280) / 460) = 16560, diffusion 16560 + 2 * 155 = 16870, well 180 more a side:
+    # 17230, then 1270 to the next well; 16 steps of 18500 and the last well
+    # up: gate track 17000 (over the diffusion top 16680 + 305), mirrored under track 51, ntap on track 52 with
+    # its well 385 over it: 18065; the second ntap's well reaches 340 + 385 under 0
+    design = lockout.build("ll_string_low")
+    assert size(design) == (16 * 18500 + 17230, 18065 + 725)
+    assert pins(design) == [("VO", "met1"), ("VSS", "met1"), ("l5", "met1")]
+
+
+def test_high_string_size():
+    # pitch 460 * 45 = 20700, diffusion 21010, well 21370, step 22640; gate track 9180 under track 28, well top
+    # 9860 + 385; the lowest shape is the npc around the gate contacts, 155 over 0
+    design = lockout.build("ll_string_high")
+    assert size(design) == (15 * 22640 + 21370, 10245 - 155)
+    assert pins(design) == [("VO", "met1"), ("VSS", "met1"), ("h12", "met1"), ("h5", "met1")]
+
+
+def test_stack_size_and_shared_diffusion():
+    # 16 gates at 460 * ceil(18210 / 460) = 18400, end columns 155 of diffusion and 125 of implant past them;
+    # five pairs of 3400 and the top tap's implant over its track: 340 + 205 + 125, less the bottom one's 10
+    design = lockout.build("ll_bias_stack")
+    assert size(design) == (16 * 18400 + 2 * (155 + 125), 5 * 3400 + 670 - 10)
+    shapes = export.summary(design)["shapes"]
+    assert shapes["diff"] == 10
+    # a contact at each end of a row and one on each gate of a pair, which runs through both rows; six taps
+    # of one contact a pitch from the first gate's centre to the last one's, 15 * 18400 / 460
+    assert shapes["licon"] == 2 * 10 + 5 * 16 + 6 * 600
+    assert pins(design) == [("VSS", "met1"), ("h12", "met1"), ("pb", "met1")]
+
+
+@pytest.mark.parametrize("cell, height, names", [
+    # tab 1000 under the bottom plate; one row of 14280 for VO, 1200 to the VSS plate, three rows at 15000,
+    # its tab on top; the landing 1000 under everything
+    ("ll_bank_l5", 1000 + 14280 + 1200 + 2 * 15000 + 14280 + 1000 + 1000, [("VO", "met3"), ("VSS", "met3"), ("l5", "met4")]),
+    ("ll_bank_h12", 1000 + 3 * 15000 + 14280 + 1000, [("VO", "met3"), ("h12", "met4")]),
+])
+def test_bank_size(cell, height, names):
+    design = lockout.build(cell)
+    assert size(design) == (4 * 15000 + 14280, height)
+    assert pins(design) == names
+
+
+def test_kick_capacitor_size():
+    design = lockout.build("ll_bank_px")
+    assert size(design) == (22280, 1000 + 22280 + 1000)
+    assert pins(design) == [("VSS", "met3"), ("px", "met4")]
