@@ -14,10 +14,15 @@ GATE_ROOM = 140
 NWELL_PDIFF = 180
 WELL_TAP_ROOM = 7 * PITCH_Y
 
-# smallest drawn width and length with a model, in nm
+# smallest drawn width and length with a model, in nm, from the kit's model bins: the pump's sized devices,
+# which its records may name, and every transistor that the mos template draws
 DEVICES = {
     "nfet_01v8_lvt": {"polarity": "n", "w_min": 420, "l_min": 150, "lvt": True},
     "pfet_01v8": {"polarity": "p", "w_min": 420, "l_min": 150, "lvt": False},
+}
+TRANSISTORS = DEVICES | {
+    "nfet_01v8": {"polarity": "n", "w_min": 360, "l_min": 150, "lvt": False},
+    "pfet_01v8_lvt": {"polarity": "p", "w_min": 420, "l_min": 350, "lvt": True},
 }
 
 
@@ -90,9 +95,9 @@ def transistor(params):
     """Device, drawn size and the gate and contact columns of a multi-finger transistor, in nm."""
     p = parameters(params, {"device": None, "w": None, "l": None, "nf": 1, "power": False}, ["device", "w"])
     device = p["device"]
-    if device not in DEVICES:
-        raise ParameterError(f"device {device!r} has no template; known: {', '.join(DEVICES)}")
-    spec = DEVICES[device]
+    if device not in TRANSISTORS:
+        raise ParameterError(f"device {device!r} has no template; known: {', '.join(TRANSISTORS)}")
+    spec = TRANSISTORS[device]
     w = nm(p["w"], "w")
     l = nm(p["l"], "l") if p["l"] is not None else spec["l_min"]
     nf = count(p["nf"], "nf")
