@@ -86,7 +86,7 @@ def test_bank_of_three_bottom_plates_is_refused():
 def test_unit_whose_via_rows_miss_the_row_is_refused():
     # 12 um keeps two via rows, 8 um has one
     lockout.tap_bank("x", "l5", [("VO", [(14, 14), (12, 12)])])
-    with pytest.raises(Exception, match="via rows miss"):
+    with pytest.raises(ParameterError, match="via rows miss"):
         lockout.tap_bank("x", "l5", [("VO", [(14, 14), (8, 8)])])
 
 
@@ -122,6 +122,7 @@ def test_stack_that_leaves_a_row_open_is_refused(per_row, words):
 @pytest.mark.parametrize("line, words", [
     ("XL1 VSS VSS l1 l1 sky130_fd_pr__pfet_01v8_lvt w=16u l=16", "w = '16u' is not a number"),
     ("XL1 VSS", "names no model"),
+    ("+ w=16", "continuation lines"),
 ])
 def test_garbled_netlist_is_refused(tmp_path, line, words):
     with pytest.raises(ParameterError, match=words):
@@ -185,3 +186,51 @@ def test_kick_capacitor_size():
     design = lockout.build("ll_bank_px")
     assert size(design) == (22280, 1000 + 22280 + 1000)
     assert pins(design) == [("VSS", "met3"), ("px", "met4")]
+
+
+def test_kick_resistor_size():
+    from rudder.layout import resistor
+
+    unit = resistor.xhigh_po("unit", 160, span=lockout.KICK_SPAN)
+    (_x0, _y0), (step, _y1) = export.summary(unit)["bbox"]
+    top = max(xy[1][1] for layer, xy in export.shapes(unit) if layer[0] != "boundary")
+    assert step == 10120
+    design = lockout.build("ll_kick_resistor")
+    # the tap is a pitch short of the five boxes, from 230 + 75, its implant 125 wider; its track 6 pitches under
+    # the row, the implant 205 + 125 under that
+    assert size(design) == (109 * 460 - 150 + 250, top + 6 * 340 + 330)
+    assert pins(design) == [("VO", "met1"), ("VSS", "met1"), ("px", "met1")]
+
+
+def test_kick_resistor_with_a_pin_on_top_is_refused():
+    # 160 um in 15 um segments is 11 of them, so B leaves from the upper edge
+    with pytest.raises(ParameterError, match="even number of segments"):
+        lockout.kick_resistor("x", 5, 160, span=15.0)
+
+
+def ntaps(design):
+    return export.summary(design)["shapes"]["tap"]
+
+
+def test_second_well_tap_just_past_latchup_reach():
+    # the far diffusion edge lies 815 nm plus w from the tap: 15 um at w = 14.185 um
+    assert ntaps(lockout.diode_unit("x", 14.18, 16)) == 1
+    assert ntaps(lockout.diode_unit("x", 14.19, 16)) == 2
+
+
+def test_floor_plan_keeps_cells_apart():
+    made = lockout.structures(lockout.read_devices(ROOT / "cells" / "light_lockout.spice"))
+    sizes = {cell: size(lockout.build(cell)) for cell in made}
+    sizes["logic"] = (45000, 60000)
+    places, (width, height) = lockout.floor_plan(sizes)
+    boxes = [(x, y, x + sizes[cell][0], y + sizes[cell][1]) for cell, (x, y) in places.items()]
+    for k, a in enumerate(boxes):
+        assert 0 <= a[0] and a[2] <= width and 0 <= a[1] and a[3] <= height
+        for b in boxes[k + 1:]:
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]
+    # the high string sets the width unless the top row is wider
+    top_row = 3 * 74280 + 22280 + sizes["ll_kick_resistor"][0] + 45000 + 5 * 5000
+    assert width == max(360970, top_row)
+    assert height == 10090 + 18790 + 17660 + 62760 + 3 * 10000
+    with pytest.raises(ParameterError, match="no size for logic"):
+        lockout.floor_plan({cell: sizes[cell] for cell in made})

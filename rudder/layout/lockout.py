@@ -15,6 +15,7 @@ from .tech import RULES as R
 WELL_SPACE = 1270  # nwell.2a, between wells of different nets
 UNRELATED_MET3 = 1340  # capm.11, from a capm to met3 that is not its own bottom plate
 LATCHUP = 15000  # LU.3, from p diffusion to its n-well's tap
+GATE_CLEARANCE = 305  # gate track over the diffusion, as the mos template keeps it
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -26,9 +27,6 @@ class Device:
     def __init__(self, name, nets, model, params):
         self.name, self.nets, self.model, self.params = name, nets, model, params
 
-    def __repr__(self):
-        return f"{self.name} {' '.join(self.nets)} {self.model}"
-
 
 def read_devices(path):
     """Instances of the first subcircuit of a SPICE file: name, nets, model and its numeric parameters."""
@@ -39,13 +37,15 @@ def read_devices(path):
         line = line.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
+        if line.startswith("+"):
+            raise ParameterError(f"{path}:{number}: continuation lines are not read; join the line")
         word = line.split()[0].lower()
         if word == ".subckt":
             inside = True
             continue
         if word == ".ends":
             break
-        if not inside or not line[0] in "xX":
+        if not inside or line[0] not in "xX":
             continue
         words = line.split()
         nets = [w for w in words[1:] if "=" not in w]
@@ -216,11 +216,11 @@ def _extent(design):
     return box[0][0], box[0][1], box[1][0], box[1][1]
 
 
-def diode_string(name, count_, w, l, taps, low="VSS", high="VO", kit="sky130A"):
-    """count_ diode units in a row from low on the left to high on the right, each unit's source strapped on
+def diode_string(name, units, w, l, taps, low="VSS", high="VO", kit="sky130A"):
+    """A row of diode units from low on the left to high on the right, each unit's source strapped on
     met1 across the gap between the wells to the next unit's gate bar: ports low, high and each tap, {node: net}.
     """
-    n = count(count_, "count")
+    n = count(units, "units")
     for node in taps:
         if not 1 <= node < n:
             raise ParameterError(f"tap node {node} is not between two of the {n} devices")
@@ -251,9 +251,9 @@ def diode_string(name, count_, w, l, taps, low="VSS", high="VO", kit="sky130A"):
 
 # bias stack
 
-def stack_geometry(count_, w, l, per_row):
+def stack_geometry(units, w, l, per_row):
     """Coordinates of a folded series stack in nm: rows in mirrored pairs on one gate bar, ptaps between pairs."""
-    n, per_row = count(count_, "count"), count(per_row, "per_row")
+    n, per_row = count(units, "units"), count(per_row, "per_row")
     rows, rest = divmod(n, per_row)
     if rest or rows % 2:
         raise ParameterError(f"{n} devices do not fill an even number of rows of {per_row}")
@@ -265,15 +265,9 @@ def stack_geometry(count_, w, l, per_row):
     # a pair: tap on the first track, row A's contacts on the fourth, gate bar over it, row B mirrored
     tap_top = PITCH_Y + R["licon"] // 2 + R["tap_licon"]
     centre = PITCH_Y * math.ceil((tap_top + R["diff_space"] + w / 2 + R["implant_diff"]) / PITCH_Y)
-    gate = PITCH_Y * math.ceil((centre + w / 2 + 305) / PITCH_Y)
-    pair = 2 * gate - 2 * PITCH_Y
-    width = right + COLUMN_END
+    gate = PITCH_Y * math.ceil((centre + w / 2 + GATE_CLEARANCE) / PITCH_Y)
     return {"count": n, "rows": rows, "per_row": per_row, "w": w, "l": l, "pitch": pitch, "left": left,
-            "right": right, "gates": gates, "centre": centre, "gate": gate, "pair": pair,
-            "bbox": ((0, 0), (width, rows // 2 * pair + 2 * PITCH_Y))}
-
-
-COLUMN_END = PITCH_X // 2  # cell edge past a row's end column
+            "right": right, "gates": gates, "centre": centre, "gate": gate, "pair": 2 * gate - 2 * PITCH_Y}
 
 
 def _stamp(block, drawing, x, y):
@@ -284,7 +278,7 @@ def _stamp(block, drawing, x, y):
             for net, pin in drawing.pins.items()}
 
 
-def bias_stack(name, count_, w, l, per_row, top="pb", bottom="VSS", gate_net="h12", kit="sky130A"):
+def bias_stack(name, units, w, l, per_row, top="pb", bottom="VSS", gate_net="h12", kit="sky130A"):
     """nfet_01v8 in series, gates sharing diffusion along a row and rows joined end to end on met1.
 
     Row pairs face each other across one gate bar, so rows 2k and 2k + 1 join at the right end and
@@ -292,7 +286,7 @@ def bias_stack(name, count_, w, l, per_row, top="pb", bottom="VSS", gate_net="h1
     the end columns for those joins. Ports top (the first row's free end), bottom (every tap and the
     last row's end) and gate_net (every gate bar, on a met2 spine).
     """
-    g = stack_geometry(count_, w, l, per_row)
+    g = stack_geometry(units, w, l, per_row)
     block = Block(name, kit)
     half, w, l = R["licon"] // 2, g["w"], g["l"]
     pairs = g["rows"] // 2
@@ -426,7 +420,7 @@ def tap_bank(name, top, groups, columns=5, kit="sky130A"):
         part = mim_geometry({"w": side, "l": side})
         shift = (unit["w"] - part["w"]) // 2
         if [v + shift for v in part["vias"][1]] != ys:
-            raise RouteError(f"a {side} um unit's via rows miss those of the {unit['w'] / 1000:g} um unit")
+            raise ParameterError(f"a {side} um unit's via rows miss those of the {unit['w'] / 1000:g} um unit")
         _stamp(block, draw_mim({"w": side, "l": side})[0], x, y)
         row = y - shift
         rows[row] = max(rows.get(row, 0), x + part["vias"][0][-1] + reach)
@@ -464,12 +458,12 @@ def _copy(block, design, x, y):
             for pin in design.pins.values()}
 
 
-def kick_resistor(name, count_, l, w=0.35, span=None, start="VO", end="px", body="VSS", kit="sky130A"):
-    """count_ res_xhigh_po cells side by side in series from start to end, each B joined to the next A on met1
+def kick_resistor(name, units, l, w=0.35, span=None, start="VO", end="px", body="VSS", kit="sky130A"):
+    """res_xhigh_po cells side by side in series from start to end, each B joined to the next A on met1
     under the row, with a ptap on body below the joins: ports start, end and body."""
     from .resistor import xhigh_po
 
-    n = count(count_, "count")
+    n = count(units, "units")
     unit = xhigh_po(f"{name}_unit", l, w=w, span=span, kit=kit)
     x0, y0, x1, y1 = _extent(unit)
     ends = {net: _pin(unit, net) for net in ("A", "B")}
@@ -493,11 +487,36 @@ def kick_resistor(name, count_, l, w=0.35, span=None, start="VO", end="px", body
     for net, box in ((start, pins[0]["A"]), (end, pins[-1]["B"])):
         block.port(net, "met1", (box[0], join - half, box[2], box[1]))
 
-    # body tap
-    span_pitches = max(2, (n * step) // PITCH_X)
-    tap = _stamp(block, draw_tap({"kind": "ptap", "n": span_pitches})[0], 0, join - 5 * PITCH_Y)
+    # body tap, a pitch short of the row so that its implant stays inside the resistors' boxes
+    pitches = max(2, (n * step) // PITCH_X - 1)
+    tap = _stamp(block, draw_tap({"kind": "ptap", "n": pitches})[0], PITCH_X // 2, join - 5 * PITCH_Y)
     block.port(body, "met1", tap["T"])
     return block.design
+
+
+# floor plan
+
+CHANNEL = 10000  # between rows, for the met3 tracks that join them
+SPACE = 5000  # between the cells of the top row
+PLAN_ROWS = [["ll_string_high"], ["ll_string_low"], ["ll_bias_stack"],
+             ["ll_bank_l5", "ll_bank_h5", "ll_bank_h12", "ll_bank_px", "ll_kick_resistor", "logic"]]
+
+
+def floor_plan(sizes):
+    """Lower-left corners of every cell in nm, rows from the bottom with a channel over each, and the block's
+    width and height. sizes: {cell: (width, height)} in nm, with "logic" for the box the generic generator fills."""
+    missing = [cell for row in PLAN_ROWS for cell in row if cell not in sizes]
+    if missing:
+        raise ParameterError(f"the floor plan has no size for {', '.join(missing)}")
+    places, y, width = {}, 0, 0
+    for row in PLAN_ROWS:
+        x = 0
+        for cell in row:
+            places[cell] = (x, y)
+            x += sizes[cell][0] + SPACE
+        width = max(width, x - SPACE)
+        y += max(sizes[cell][1] for cell in row) + CHANNEL
+    return places, (width, y - CHANNEL)
 
 
 # schematic of one structure, for lvs on its own
