@@ -234,3 +234,8 @@ def test_floor_plan_keeps_cells_apart():
     assert height == 10090 + 18790 + 17660 + 62760 + 3 * 10000
     with pytest.raises(ParameterError, match="no size for logic"):
         lockout.floor_plan({cell: sizes[cell] for cell in made})
+
+
+@pytest.mark.parametrize("cell", sorted(lockout.structures(lockout.read_devices(ROOT / "cells" / "light_lockout.spice"))))
+def test_cell_starts_at_the_origin(cell):
+    assert export.summary(lockout.build(cell))["bbox"][0] == (0, 0)

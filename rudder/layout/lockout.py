@@ -565,10 +565,17 @@ def structures(devices):
 
 
 def build(name, netlist=NETLIST, kit="sky130A"):
+    """One structure, moved so that its drawn extent starts at (0, 0)."""
     made = structures(read_devices(netlist))
     if name not in made:
         raise ParameterError(f"no lockout structure {name!r}; known: {', '.join(made)}")
-    return made[name][2](name, kit)
+    design = made[name][2](name, kit)
+    x0, y0, _x1, _y1 = _extent(design)
+    block = Block(name, kit)
+    placed = block.add(design, -x0, -y0)
+    for net, (layer, box) in placed.pins.items():
+        block.port(net, layer, box)
+    return block.design
 
 
 def schematic(name, netlist=NETLIST):
