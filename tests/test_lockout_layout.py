@@ -51,6 +51,7 @@ def test_stack_and_kick_from_the_netlist(devices):
 
 def test_structures_leave_the_logic(devices):
     made = lockout.structures(devices)
+    assert tuple(made) == lockout.CELLS
     taken = {d.name for _ports, parts, _build in made.values() for d in parts}
     assert len(devices) == 290
     # 17 + 16 strings, 18 + 17 + 20 + 1 capacitors, 160 stack, 5 resistors
@@ -60,8 +61,7 @@ def test_structures_leave_the_logic(devices):
     assert not any(d.model == lockout.MIM for d in rest)
 
 
-@pytest.mark.parametrize("cell", ["ll_string_low", "ll_string_high", "ll_bias_stack", "ll_bank_l5", "ll_bank_h5",
-                                  "ll_bank_h12", "ll_bank_px", "ll_kick_resistor"])
+@pytest.mark.parametrize("cell", lockout.CELLS)
 def test_lvs_schematic_is_the_lockout_part(cell):
     assert (CASES / f"{cell}.spice").read_text() == lockout.schematic(cell)
 
@@ -236,6 +236,6 @@ def test_floor_plan_keeps_cells_apart():
         lockout.floor_plan({cell: sizes[cell] for cell in made})
 
 
-@pytest.mark.parametrize("cell", sorted(lockout.structures(lockout.read_devices(ROOT / "cells" / "light_lockout.spice"))))
+@pytest.mark.parametrize("cell", lockout.CELLS)
 def test_cell_starts_at_the_origin(cell):
     assert export.summary(lockout.build(cell))["bbox"][0] == (0, 0)

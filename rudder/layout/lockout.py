@@ -533,6 +533,7 @@ def structure_schematic(name, ports, devices):
 # the structures of light_lockout: cell, builder, ports, devices
 NETLIST = Path(__file__).resolve().parents[2] / "cells" / "light_lockout.spice"
 BANKS = {"ll_bank_l5": "l5", "ll_bank_h5": "h5", "ll_bank_h12": "h12", "ll_bank_px": "px"}
+CELLS = ("ll_string_low", "ll_string_high", "ll_bias_stack", *BANKS, "ll_kick_resistor")
 STACK_ROW = 16  # devices a row of the bias stack
 BANK_COLUMNS = 5
 KICK_SPAN = 10.0  # um of body a segment of the kick resistor
