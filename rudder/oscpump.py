@@ -202,12 +202,35 @@ def run_system(pump_path, osc_path, corner, code, fclk, folder, kit="sky130A"):
     return settled(figures(table, corner.vdd, corner.vph, oscbench.SETTLED_US * 1e-6)), log
 
 
-def run_ideal(pump_path, corner, fclk, folder, kit="sky130A"):
-    """tran.sp on the pump at fclk, and I_out over the period before its window."""
+def long_tran(pump_path, corner, count=PERIODS):
+    """tran.sp run for three blocks of count periods, its figures over the last and I_out over the one before.
+    The bench's own window is one period near 1.6 us, which under 5 MHz is the seventh and not yet within 0.1%
+    of the steady state, so the ideal clock beside the oscillator is averaged as the system run is."""
+    lines, found = [], {"periods": 0, "tstart": 0}
+    for line in deck.tran_lines():
+        name = re.match(r"(?i)^\.param\s+(periods|tstart)\b", line)
+        if name:
+            found[name[1].lower()] += 1
+            line = f".param periods = {3 * count}" if name[1].lower() == "periods" else \
+                f".param tstart = {{(periods - {count})/fclk}}"
+        lines.append(line)
+    if found != {"periods": 1, "tstart": 1}:
+        raise OscPumpError(f"the tran bench sets periods and tstart {found['periods']} and {found['tstart']} times, "
+                           "not once each")
+    extra = [f".meas tran iout_prev_ua avg par('1e6*i(vo)') from={{tstart - {count}/fclk}} to={{tstart}}"]
+    return "\n".join([*deck.standalone(pump_path, corner), *lines, *extra]) + "\n"
+
+
+def run_ideal(pump_path, corner, fclk, folder, kit="sky130A", bench=False):
+    """The pump on an ideal clock at fclk: tran.sp itself with I_out over the period before its window, or with
+    bench false averaged over whole periods as the system run is."""
     at = replace(corner, params={**corner.params, "fclk": fclk})
-    extra = [".meas tran iout_prev_ua avg par('1e6*i(vo)') from={tstart - 1/fclk} to={tstart}"]
-    log = spice.run(folder, f"tree_pump on an ideal clock at {fclk / 1e6:.5g} MHz, {corner.name}", corner,
-                    deck.tran(pump_path, at, extra), kit, RUN_MINUTES)
+    if bench:
+        text = deck.tran(pump_path, at, [".meas tran iout_prev_ua avg par('1e6*i(vo)') from={tstart - 1/fclk} to={tstart}"])
+    else:
+        text = long_tran(pump_path, at)
+    log = spice.run(folder, f"tree_pump on an ideal clock at {fclk / 1e6:.5g} MHz, {corner.name}", corner, text, kit,
+                    RUN_MINUTES)
     found = spice.measures(log, IDEAL)
     found["fclk_hz"] = fclk
     found["settle_pct"] = 100 * (found["iout_ua"] - found["iout_prev_ua"]) / found["iout_ua"]
@@ -220,8 +243,8 @@ def analysis_seconds(log):
 
 
 def study(record, corner, pump_path, osc_text, folder, signed_folder, code=None, kit="sky130A"):
-    """One corner: the trim code, the system run, tran.sp at the measured F_clk and at 5 MHz, and the signed
-    figures. Every run's wall time and ngspice's analysis time are kept."""
+    """One corner: the trim code, the system run, the ideal clock at the measured F_clk over whole periods as the
+    system run, tran.sp itself at 5 MHz, and the signed figures. Every run's wall time and ngspice's analysis time are kept."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = {"corner": corner.name, "signed": signed(Path(signed_folder) / corner.name), "times": {}}
@@ -238,9 +261,10 @@ def study(record, corner, pump_path, osc_text, folder, signed_folder, code=None,
     started = time.monotonic()
     found["system"], log = run_system(pump_path, held, corner, code, estimate, folder / "system", kit)
     found["times"]["system"] = (time.monotonic() - started, analysis_seconds(log))
-    for name, fclk in (("ideal", found["system"]["fclk_hz"]), ("ideal_5mhz", found["signed"]["fclk_hz"])):
+    for name, fclk, bench in (("ideal", found["system"]["fclk_hz"], False),
+                              ("ideal_5mhz", found["signed"]["fclk_hz"], True)):
         started = time.monotonic()
-        found[name], log = run_ideal(pump_path, corner, fclk, folder / name, kit)
+        found[name], log = run_ideal(pump_path, corner, fclk, folder / name, kit, bench)
         found["times"][name] = (time.monotonic() - started, analysis_seconds(log))
     return found
 

@@ -1,6 +1,6 @@
 import pytest
 
-from rudder import oscpump
+from rudder import oscpump, spec
 
 # a hand-made clock: rises at 0.5, 1.5, 3.5, 4, 6 and 7 us, periods of 1, 2, 0.5, 2 and 1 us, each high for
 # 0.25 us, edges 10 ns long
@@ -154,3 +154,14 @@ def test_system_deck_keeps_every_supply_apart_and_holds_the_code():
     assert "Vt0 t0 0 1.2" in text and "Vt1 t1 0 0" in text and "Vt2 t2 0 1.2" in text
     assert "uic" not in text and "Cload" not in text
     assert oscpump.stop_time(5e6) == pytest.approx(10e-6 + 1.25 * 9 / 5e6)
+
+
+def test_ideal_clock_is_averaged_over_the_last_of_three_blocks(monkeypatch):
+    corner = spec.Corner("tt", "tt", 1.2, 27, params={"vph": 0.4, "fclk": 4.9e6})
+    text = oscpump.long_tran("pump.spice", corner)
+    assert ".param periods = 24" in text and ".param tstart = {(periods - 8)/fclk}" in text
+    assert "from={tstart - 8/fclk} to={tstart}" in text
+    assert "floor(" not in text and ".ic v(xpump.c1b)={vph}" in text and "fclk = 4.9e+06" in text
+    monkeypatch.setattr(oscpump.deck, "tran_lines", lambda: [".param tstop = {periods/fclk}"])
+    with pytest.raises(oscpump.OscPumpError, match="0 and 0 times"):
+        oscpump.long_tran("pump.spice", corner)
