@@ -374,6 +374,34 @@ def settle(args):
     return 0
 
 
+def osc_pump(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import osc, oscbench, oscpump
+
+    known = chosen_corners(args.corner, args.limits)
+    record = osc.load(args.record)
+    text = oscbench.read(args.osc, "oscillator netlist")
+    oscbench.check_ports(text)
+    if not Path(args.pump).is_file():
+        raise oscpump.OscPumpError(f"no pump netlist {args.pump}")
+    out = Path(args.out)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda name: oscpump.study(record, known[name], args.pump, text, out / name,
+                                                           args.signed, args.code, args.kit), args.corner))
+    first = known[args.corner[0]]
+    print(f"tree_pump clocked by relax_osc, V_ph {first.vph:g} V, V_o held at {first.vdd:g} V, {version()}")
+    print(f"pump {args.pump} ({oscpump.digest(args.pump)}), oscillator {args.osc} ({oscpump.digest(args.osc)})")
+    print(f"window: the last {oscpump.PERIODS} whole periods from {oscbench.SETTLED_US:g} us on; settle: I_out "
+          f"against the {oscpump.PERIODS} periods before, at most {oscpump.BOUND:g}%")
+    for line in oscpump.table(results, first.vdd):
+        print(line)
+    for found in results:
+        print(f"{found['corner']}: " + ", ".join(
+            f"{name} {wall:.0f} s" + (f" (ngspice {ngspice:.0f} s)" if ngspice is not None else "")
+            for name, (wall, ngspice) in found["times"].items()))
+    return 0
+
+
 def fringe(args):
     from concurrent.futures import ThreadPoolExecutor
     from . import fringe as study
@@ -559,6 +587,19 @@ def main(argv=None):
     command.add_argument("--record", default="build/size/tree_pump.json")
     command.add_argument("--config", default="signoff/pump.toml")
     command.set_defaults(run=report)
+
+    command = sub.add_parser("osc-pump", help="the extracted pump clocked by the oscillator, beside an ideal clock, outside CI")
+    command.add_argument("--corner", action="append", required=True, help="a corner of the pump's specification (repeat)")
+    command.add_argument("--limits", default="signoff/pump.limits.toml")
+    command.add_argument("--pump", default="build/extracted/tree_pump.spice")
+    command.add_argument("--osc", default="build/netlist/relax_osc.spice", help="the schematic, or an extraction with its ports")
+    command.add_argument("--record", default="build/osc/relax_osc.json")
+    command.add_argument("--signed", default="build/signoff/pump/spec/tran", help="signoff's tran runs, one folder a corner")
+    command.add_argument("--code", type=int, help="hold this code instead of the trim search's")
+    command.add_argument("--out", default="build/oscpump")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--kit", default="sky130A")
+    command.set_defaults(run=osc_pump)
 
     args = parser.parse_args(argv)
     try:
