@@ -96,7 +96,8 @@ def tran_deck(header_path, netlist_path, runs, vdd, vph, load_ff, title, settle_
              *[f"Vt{bit} t{bit} 0 0" for bit in range(3)],
              "* the pump's clock pin",
              f"Cload clk 0 {load_ff:g}f",
-             ".control"]
+             ".control",
+             "save v(clk) i(vo) i(vph)"]
     for code, stop in runs:
         lines += [f"alter vt{bit} dc={level:g}" for bit, level in enumerate(code_levels(code, vdd))]
         lines += [f"tran 0.5n {stop + RISE_US + settle_us:g}u uic",
