@@ -15,7 +15,7 @@ def main():
     load = record["clk_load_f"] * 1e15
 
     found = oscbench.search(folder / "search", header, text, corner.res, told["vdd"], told["vph"], load,
-                            predicted["search_fclk_hz"])
+                            predicted["search_fclk_hz"], shared=folder.parent / "shared")
     code, nearest = osc.nearest_code(found)
     for one, value in sorted(found.items()):
         print(f"search code {one}: {value / 1e6:.4f} MHz")

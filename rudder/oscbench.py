@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import os
 import re
 from pathlib import Path
@@ -160,14 +163,34 @@ def simulate(folder, header, netlist_text, runs, vdd, vph, load_ff, title, settl
     return {code: figures(log, vdd, vph, code) for code in codes}
 
 
-def search(folder, header, netlist_text, res, vdd, vph, load_ff, predicted, kit="sky130A"):
+def search(folder, header, netlist_text, res, vdd, vph, load_ff, predicted, kit="sky130A", shared=None):
     """F_clk of every code at 27 C with the body law of 27 C: {code: Hz}. A code that does not run raises.
 
-    predicted: {code: Hz} of the tool, which sets the length of each run."""
+    predicted: {code: Hz} of the tool, which sets the length of each run. shared: a folder where a search of
+    the same header, netlist and runs, which a corner at another temperature of the same process and passives
+    makes, is run once and read by the others."""
     warm = at_temperature(header, 27)
     text = held_netlist(netlist_text, res, 27, kit)
     runs = [(code, stop_us({code: predicted[str(code)]})) for code in osc.CODES]
-    found = simulate(folder, warm, text, runs, vdd, vph, load_ff, "relax_osc at every code, 27 C")
+    if shared is None:
+        return _search(folder, warm, text, runs, vdd, vph, load_ff)
+    key = hashlib.sha256(json.dumps([warm, text, runs, vdd, vph, load_ff]).encode()).hexdigest()[:16]
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / f"{key}.lock", "w") as lock:
+        # a second corner waits here while the first runs the search
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = shared / f"{key}.json"
+        if done.exists():
+            found = json.loads(done.read_text())
+            return {int(code): value for code, value in found["fclk_hz"].items()}
+        found = _search(folder, warm, text, runs, vdd, vph, load_ff)
+        done.write_text(json.dumps({"folder": str(Path(folder).resolve()), "fclk_hz": found}))
+        return found
+
+
+def _search(folder, header, text, runs, vdd, vph, load_ff):
+    found = simulate(folder, header, text, runs, vdd, vph, load_ff, "relax_osc at every code, 27 C")
     return {code: values["fclk_hz"] for code, values in found.items()}
 
 

@@ -304,3 +304,34 @@ def test_study_ramp_and_mean():
     assert oscstudy.mean([0, 1, 2], [1.0, 3.0, 3.0], 0, 2) == pytest.approx(2.5)
     with pytest.raises(osc.OscError):
         oscstudy.mean([0, 1, 2], [1.0, 3.0, 3.0], 5, 6)
+
+
+def test_a_search_of_the_same_deck_is_run_once_and_shared(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, header, text, runs, vdd, vph, load_ff):
+        calls.append(folder)
+        return {code: 5e6 + code for code, _stop in runs}
+
+    monkeypatch.setattr(oscbench, "_search", fake)
+    predicted = {str(code): 5e6 - 2e5 * code for code in osc.CODES}
+    header = ".lib x tt\n.temp -20\n"
+    netlist = "xrt vph ramp VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100\n"
+    first = oscbench.search(tmp_path / "cold", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
+    second = oscbench.search(tmp_path / "hot", header.replace("-20", "85"), netlist, "typ", 1.2, 0.4, 3.77, predicted,
+                             shared=tmp_path / "shared")
+    assert first == second and len(calls) == 1
+    oscbench.search(tmp_path / "other", header, netlist.replace("l=100", "l=101"), "typ", 1.2, 0.4, 3.77, predicted,
+                    shared=tmp_path / "shared")
+    assert len(calls) == 2
+
+
+def test_a_garbled_shared_search_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscbench, "_search", lambda *args: {code: 5e6 for code in osc.CODES})
+    predicted = {str(code): 5e6 for code in osc.CODES}
+    header, netlist = ".temp 27\n", "xrt vph ramp VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100\n"
+    oscbench.search(tmp_path / "a", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
+    for done in (tmp_path / "shared").glob("*.json"):
+        done.write_text("{not json")
+    with pytest.raises(ValueError):
+        oscbench.search(tmp_path / "b", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
