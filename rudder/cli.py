@@ -273,6 +273,12 @@ def osc_sweep(args):
     return 0
 
 
+def osc_crossings(args):
+    from . import osccross
+
+    return osccross.run(args)
+
+
 def osc_lockout(args):
     from concurrent.futures import ThreadPoolExecutor
     from . import osc, oscstudy, spec
@@ -547,6 +553,13 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--kit", default="sky130A")
     command.set_defaults(run=osc_lockout)
+
+    from . import osccross
+
+    command = sub.add_parser("osc-crossings", help="the oscillator's benches at the crossings of process, passives, "
+                                                   "temperature and V_o, outside CI")
+    osccross.arguments(command)
+    command.set_defaults(run=osc_crossings)
 
     command = sub.add_parser("layout-report", help="area split of the pump's layout and the wiring of its nets")
     command.add_argument("--gds", default="build/gds/tree_pump.gds")
