@@ -9,7 +9,8 @@ Vdrv vdrv 0 {vdd}
 * clock low for the first half period, so t = 0 starts phase B
 Vclk clk 0 pulse(0 {vdd} {0.5/fclk} 100p 100p {0.5/fclk - 100p} {1/fclk})
 
-* window: from this start the eighth period lies within 0.06% of the steady state at every corner (Benches, Settling)
+* window: from this start the eighth period's current lies 0.03% over the steady state at tt and 0.36% over it at
+* ss, -20 C on the layout of 99bd154 (Benches, Settling)
 .param periods = {floor(1.6e-6*fclk + 1e-6)}
 .param tstop = {periods/fclk}
 .param tstart = {(periods - 1)/fclk}

@@ -98,6 +98,18 @@ The VDRV current lies within 0.1% from period 1 on, the V_ph current from period
 
 In period 10 every run shows a step of 0.02 to 0.04% in all three currents at once, which then holds in every later period. The pump's own settling does not explain a step shared by all three rails. It is most likely the simulator's time grid, and it bounds how closely any window can be judged.
 
+The pump's later layouts settle more slowly at the slow cold corner. ``rudder settle --corner ss_cold --corner tt --periods 24 --window 7 1`` on the rc extraction of the clean-clone run of commit 99bd154 (2026-12-24, outside CI), against the mean of periods 19 to 23:
+
+========= ====== ====== ====== ====== ====== ============ ==========
+corner    5      6      7      8      9      bench window reference
+                                             (7)          I_out (uA)
+========= ====== ====== ====== ====== ====== ============ ==========
+tt        +0.237 +0.080 +0.034 +0.019 +0.015 +0.034       18.756
+ss_cold   +2.571 +1.107 +0.364 +0.132 +0.056 +0.364       14.460
+========= ====== ====== ====== ====== ====== ============ ==========
+
+At ss, −20 °C I_out comes within 0.1% only from period 9, so the bench's period 7 reads 0.36% high there (14.512 against 14.460 uA); the V_ph and VDRV currents lie within 0.015%. The efficiency reads about 0.25 points high at that corner by the same account (Benches, Own clock). Both rows keep margins of several uA and tens of points, so the window was not lengthened, which would cost every tran run a quarter more time.
+
 At twice F_clk (stretch bench, fclk 10 MHz, 32 periods) periods 14 and 15 lie within 0.056% of the reference in all three currents at tt, ss −20 °C and ff 85 °C. From period 17 on, the currents of those runs jump together between two levels, 0.20% apart in I_out and VDRV at tt and 0.07% at the other two corners, so at that clock the reference itself holds only to about 0.2%. At V_ph 0.3 V (the iout_low_vph row) period 7 lies within 0.027% in all three currents at tt and ff 85 °C, where the pump gives −0.452 and −0.480 uA.
 
 One point is set against a second simulation. At tt the study's period 7 gave 18.875 uA and the tran deck run alone on the same netlist (Plate edge, as extracted), whose window is that period, 18.871 uA, 0.019% apart. At ss, −20 °C the two gave 12.232 and 12.227 uA, 0.037% apart. Both differences are the size of the step in period 10, and the tran deck's figures lie 0.002% and 0.019% from the study's reference.
