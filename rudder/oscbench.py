@@ -15,6 +15,8 @@ SETTLED_US = 10.0
 # clock rises counted from the start: the lockout and the first ramps settle before the first
 FIRST_RISE = 4
 LAST_RISE = 12
+# least period against the mean that still counts as one
+RUNT = 0.5
 FIGURES = ("t_first", "t_last", "t_fall", "q_vo", "q_vph")
 
 
@@ -122,6 +124,8 @@ def tran_deck(header_path, netlist_path, runs, vdd, vph, load_ff, title, settle_
                   f"meas tran t_first{code} when v(clk)={vdd / 2:g} rise={FIRST_RISE} td={settle_us:g}u",
                   f"meas tran t_last{code} when v(clk)={vdd / 2:g} rise={LAST_RISE} td={settle_us:g}u",
                   f"meas tran t_fall{code} when v(clk)={vdd / 2:g} fall=1 td=$&t_first{code}",
+                  *[f"meas tran t_rise{code}_{rise} when v(clk)={vdd / 2:g} rise={rise} td={settle_us:g}u"
+                    for rise in range(FIRST_RISE + 1, LAST_RISE)],
                   f"meas tran q_vo{code} integ i(vo) from=$&t_first{code} to=$&t_last{code}",
                   f"meas tran q_vph{code} integ i(vph) from=$&t_first{code} to=$&t_last{code}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -139,6 +143,16 @@ def figures(log, vdd, vph, code=""):
         raise BenchError(f"the counted clock rises are {span:g} s apart")
     periods = LAST_RISE - FIRST_RISE
     fclk = periods / span
+    try:
+        rises = [values["t_first"]] + list(spice.measures(log, [f"t_rise{code}_{rise}" for rise in
+                                                                 range(FIRST_RISE + 1, LAST_RISE)]).values()) + [values["t_last"]]
+    except spice.SimulationError as problem:
+        raise BenchError(f"the clock did not run its periods: {problem}") from None
+    # a reset that toggles CLK twice puts a runt among the periods, which would count as one
+    shortest = min(later - earlier for earlier, later in zip(rises, rises[1:]))
+    if shortest < RUNT * span / periods:
+        raise BenchError(f"a clock period of {shortest * 1e9:.3g} ns among periods of {span / periods * 1e9:.3g} ns "
+                         "on average is a runt")
     duty = (values["t_fall"] - values["t_first"]) * fclk
     if not 0 < duty < 1:
         raise BenchError(f"the duty cycle {duty:g} is not a fraction")

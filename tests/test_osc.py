@@ -140,13 +140,14 @@ def test_fit_missing_or_garbled_fails(tmp_path):
         oscsize.gate_capacitance(tmp_path / "bad.json")
 
 
+RISES = "".join(f"t_rise_{rise} = {1e-6 + 0.2e-6 * (rise - 4):.6e}\n" for rise in range(5, 12))
 LOG = """
 t_first             =  1.000000e-06
 t_last              =  2.600000e-06
 t_fall              =  1.100000e-06
 q_vo                = -1.600000e-12
 q_vph               = -0.500000e-12
-"""
+""" + RISES
 
 
 def test_bench_figures_from_a_log():
@@ -335,3 +336,12 @@ def test_a_garbled_shared_search_fails(tmp_path, monkeypatch):
         done.write_text("{not json")
     with pytest.raises(ValueError):
         oscbench.search(tmp_path / "b", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
+
+
+def test_a_runt_among_the_periods_fails_and_a_short_period_over_half_counts():
+    # mean period 0.2 us; rise 7 moved from 1.6 us to just over and just under 0.1 us after rise 6
+    assert oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.505000e-06"), 1.2, 0.4)["fclk_hz"] == pytest.approx(5e6)
+    with pytest.raises(oscbench.BenchError, match="runt"):
+        oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.495000e-06"), 1.2, 0.4)
+    with pytest.raises(oscbench.BenchError):
+        oscbench.figures(LOG.replace("t_rise_9", "t_rose_9"), 1.2, 0.4)
