@@ -150,3 +150,27 @@ total                       3869      8417      4303      sum of the steps
 =========================== ========= ========= ========= ==============================================
 
 On two cores the whole CI took 140.3 minutes, over the 60 that CI allows and the 45 that the oscillator's layout issue sets. The pump's spec check took 4,131 s against 3,073 s for the same 126 runs at 785facb: the six-core run beside it held the memory bus for most of that time, so the step's growth is the shared machine's and not the design's. The oscillator's configuration adds 42.8 minutes on two cores: each of its benches simulates the light lockout's 290 devices with the core, and osc_tran runs the code search at 27 °C and the held code at the corner's temperature for seven corners.
+
+Where the oscillator's time goes
+--------------------------------
+
+Decks of the clean-clone run of 99bd154, run again outside CI on 2026-12-24, one thread a run under ``taskset``, with signoff's ``.spiceinit``; the figures of every run with ngspice's default solver equal those of CI to the printed digit. Other work shared the machine, so single wall times scatter by up to 30%; the pairs below ran side by side on two cores and then swapped.
+
+=========================== ======= ========== ========== ================================================
+bench                       corner  default    KLU (s)    largest figure change with KLU
+                                    solver (s)
+=========================== ======= ========== ========== ================================================
+pump tran                   tt      204.9      64.6       none at 7 digits; signoff/pump.toml already sets KLU
+pump tran                   ss_cold 193.1      76.5       none
+pump wsweep, one of 56 runs tt      200.1      45.8       none
+osc_idle                    tt      20.9       19.1       idle_na +0.047%
+osc_start                   ss_cold 79.3       69.3       first_mhz +0.197%, fifth and ninth −0.19%
+osc_tran search             tt      332        267        code 0 −1.46%, the chosen code +0.56%
+osc_tran held               tt      106.7      99.7       duty_pct +0.48%, power_uw +0.27%
+=========================== ======= ========== ========== ================================================
+
+The pump's runs already use KLU, so the solver gives nothing more there. On the oscillator KLU saves about 9% and moves four figures by more than the 0.1% bar, so it is not taken: duty, power and the search frequencies differ by 0.2 to 1.5% between two exact solvers, and the search counts its periods from the start, during the lockout's power-up kick. Device evaluation is about 70% of every oscillator run (230 of 331 s of the search at tt), and the factorisation under 10%.
+
+Of the oscillator's 43 minutes on two cores, osc_tran takes 4,564 of about 5,010 CPU-seconds. Its eight-code search at 27 °C is two thirds of it, and the cold and hot corners of one process and passives ran the same search deck again (tt three times, ss and ff twice each). From commit 03b763b the search runs once for each deck and the other corners read its result, keyed by the deck's content, which saves about 1,820 CPU-seconds, about 15 minutes on two cores. Saving only the three vectors that the measures read took the held run's analysis from 95.2 to 89.4 s with every figure unchanged. Two other cuts were measured and not taken: osc_model repeats osc_tran's held run at tt (about 1 minute), and the runs simulate 20 to 38% past their last counted rise, which a margin of 1.15 in place of 1.5 would cut (about 4 minutes) while tolerating a clock only 19% slower than the tool predicts.
+
+With those cuts the two-core CI comes to about 119 minutes by this account. The pump's spec check and faults alone take about 80 minutes on two cores (7,570 CPU-seconds of ngspice in the spec: tran 2,718, wsweep 2,872, stretch about 1,300, vamodel 626, model 51), so the 45 minutes that the oscillator's layout issue sets cannot be met while every figure is held within 0.1% of its run (Attempts to halve a run).
