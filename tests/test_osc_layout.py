@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from rudder.layout import analog, export
+from rudder.kit import ParameterError
 from rudder.layout.assemble import RouteError
+from rudder.layout.templates import mos_geometry
 from rudder.layout.oscillator import PLANS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,9 +147,68 @@ def test_row_of_mixed_polarity_is_refused():
         analog.generate(plan)
 
 
-def test_device_with_its_body_off_the_row_tap_is_refused(tmp_path):
+def test_nfet_with_its_body_off_the_row_tap_is_refused(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text(HEAD + "xp A B VO A sky130_fd_pr__pfet_01v8 w=0.42 l=0.18\n" + TAIL)
-    plan = {"name": "cell", "schematic": path, "rows": [{"tap": "VO", "devices": ["xp"]}]}
-    with pytest.raises(RouteError, match="body on A, but its row taps VO"):
+    path.write_text(HEAD + "xn A B VSS A sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" + TAIL)
+    plan = {"name": "cell", "schematic": path, "rows": [{"tap": "VSS", "devices": ["xn"]}]}
+    with pytest.raises(RouteError, match="body on A, but its row taps VSS; an nfet's body is the substrate"):
         analog.generate(plan)
+
+
+def _boxes(design, layer):
+    return [tuple(np.sort(np.asarray(xy), axis=0).ravel()) for kind, xy in export.shapes(design) if kind[0] == layer]
+
+
+def _inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+@pytest.fixture(scope="module")
+def string(tmp_path_factory):
+    # a diode string's first two devices, the lower one on its own source, between two devices on the rail
+    path = tmp_path_factory.mktemp("string") / "cell.spice"
+    path.write_text(HEAD + "xl2 A A VO VO sky130_fd_pr__pfet_01v8_lvt w=2 l=2\n"
+                    "xl1 VSS VSS A A sky130_fd_pr__pfet_01v8_lvt w=2 l=2\n"
+                    "xp B A VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18\n"
+                    "xn B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" + TAIL)
+    plan = {"name": "cell", "schematic": path,
+            "rows": [{"tap": "VSS", "devices": ["xn"]}, {"tap": "VO", "devices": ["xl2", "xl1", "xp"]}]}
+    return analog.generate(plan)
+
+
+def test_device_on_its_own_body_gets_its_own_tap_on_that_net(string):
+    design, routes = string
+    assert routes["wells"] == {"xl1": "A"}
+    assert [net for net, _box in routes["taps"]] == ["VSS", "VO", "A", "VO"]
+    # the own tap's bar carries a via1 up to A's drop, and A has a track in both channels
+    own = routes["taps"][2][1]
+    assert any(_inside(cut, own) for cut in _boxes(design, "via1"))
+    assert [index for index, _y in routes["tracks"]["A"]] == [0, 1]
+
+
+def test_own_well_keeps_its_spacing_from_the_rail_wells(string):
+    design, routes = string
+    wells = _boxes(design, "nwell")
+    around = [next(box for box in wells if _inside(tap, box)) for _net, tap in routes["taps"][1:]]
+    own = around.pop(1)
+    assert min(max(own[0] - box[2], box[0] - own[2]) for box in around) >= analog.WELL_SPACE
+
+
+def test_compact_long_device_width_against_a_hand_sum():
+    # first column 0.23 um in, 0.14 um to the gate, 20 um of gate, 0.14 um to the last column and 0.23 um to the
+    # edge: 20.74 um, rounded up to 46 poly pitches; by the pitch rule two pitches of 45 x 0.46 um
+    params = {"device": "nfet_01v8", "w": 0.42, "l": 20}
+    assert mos_geometry(params | {"compact": True})["bbox"][1][0] == 46 * 460
+    assert mos_geometry(params)["bbox"][1][0] == 2 * 45 * 460
+
+
+@pytest.mark.parametrize("l, compact", [(0.18, 2 * 460), (0.185, 3 * 460)])
+def test_compact_applies_just_past_one_poly_pitch(l, compact):
+    params = {"device": "pfet_01v8", "w": 0.42, "l": l}
+    assert mos_geometry(params | {"compact": True})["bbox"][1][0] == compact
+    assert mos_geometry(params)["bbox"][1][0] == (2 * 460 if l == 0.18 else 2 * 920)
+
+
+def test_compact_that_is_not_a_flag_is_refused():
+    with pytest.raises(ParameterError, match="compact = 'yes' is neither"):
+        mos_geometry({"device": "pfet_01v8", "w": 0.42, "compact": "yes"})

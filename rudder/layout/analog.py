@@ -19,6 +19,11 @@ SIZES = {"w", "l"}
 IGNORED = {"ad", "as", "pd", "ps"}
 # met4 joins between channels, on their own pitch
 MET4_PITCH, MET4_OFFSET, _width = TRACKS["met4"]
+# nwell.2a, between n-wells on different nets
+WELL_SPACE = 1270
+WELL_REACH = R["nwell_ntap"] - TAP_INSET
+# between the tap strips of two wells, so that the wells around them keep their spacing
+WELL_GAP = PITCH_X * -(-(WELL_SPACE + 2 * WELL_REACH) // PITCH_X)
 
 
 def _track_wire():
@@ -195,7 +200,10 @@ def read(path):
 
 @dataclass
 class Slot:
-    """A transistor in its row: where it stands, whether its source ties to the tap, and its drops' tracks from its left edge."""
+    """A transistor in its row: where it stands, whether its source ties to the tap, and its drops' tracks from its left edge.
+
+    A device in a well of its own (own) has its body on its own tap, which drops to the channel like a terminal.
+    """
     device: Device
     fingers: int
     x: int
@@ -204,31 +212,38 @@ class Slot:
     drain: str
     tied: bool
     tracks: list
+    own: bool = False
+
+    @property
+    def well(self):
+        return self.device.body
 
 
 def _slot(device, rail, fingers, x):
-    if device.body != rail:
-        raise RouteError(f"{device.name} has its body on {device.body}, but its row taps {rail}")
+    own = device.body != rail
+    if own and device.polarity == "n":
+        raise RouteError(f"{device.name} has its body on {device.body}, but its row taps {rail}; an nfet's body is "
+                         f"the substrate, and no p-well island is drawn")
     source, drain = device.source, device.drain
-    if drain == rail and source != rail:
+    if drain == device.body and source != device.body:
         source, drain = drain, source
-    tied = source == rail
+    tied = source == rail and not own
     params = _params(device, fingers)
     geometry = mos_geometry(params)
-    terminals = _drops(source, drain, device.gate, tied)
+    terminals = _drops(source, drain, device.gate, tied, device.body if own else None)
     columns = geometry["columns"]
     tracks = list(range(on_track(columns[0]), columns[-1] + 1, PITCH_X))
     while len(tracks) < len(terminals):
         tracks.append(tracks[-1] + PITCH_X)
     width = max(geometry["bbox"][1][0], tracks[len(terminals) - 1] + PITCH_X // 2)
-    return Slot(device, fingers, x, width, source, drain, tied, tracks[:len(terminals)])
+    return Slot(device, fingers, x, width, source, drain, tied, tracks[:len(terminals)], own)
 
 
 def _params(device, fingers):
     w = round(device.w * 1000)
     if w % (5 * fingers):
         raise RouteError(f"{device.name} w = {device.w:g} um does not split into {fingers} fingers on the 5 nm grid")
-    return {"device": device.model, "w": w / fingers / 1000, "l": device.l, "nf": fingers}
+    return {"device": device.model, "w": w / fingers / 1000, "l": device.l, "nf": fingers, "compact": True}
 
 
 class Tracks(Channel):
@@ -240,14 +255,33 @@ class Tracks(Channel):
 
 
 @dataclass
+class Group:
+    """Neighbouring devices of a row on one tap strip and, in a p row, one n-well; net is the tap's."""
+    net: str
+    slots: list
+    x0: int = 0
+    x1: int = 0
+    rail_x: int = None
+    tap: object = None
+
+
+@dataclass
 class Row:
     rail: str
     polarity: str
     slots: list
     height: int
-    rail_x: int = None
+    groups: list
     y: int = 0
-    tap: object = None
+
+    @property
+    def tap(self):
+        """The pin of the row's first strip on its rail, or None where every device has a well of its own."""
+        return next((group.tap for group in self.groups if group.net == self.rail), None)
+
+    @property
+    def rail_x(self):
+        return next((group.rail_x for group in self.groups if group.rail_x is not None), None)
 
 
 def _row(plan_row, devices, fingers):
@@ -257,24 +291,31 @@ def _row(plan_row, devices, fingers):
     polarity = {device.polarity for device in chosen}
     if len(polarity) != 1:
         raise RouteError(f"the row tapped to {plan_row['tap']} mixes n and p devices")
-    slots, x = [], 0
-    for device in chosen:
-        slot = _slot(device, plan_row["tap"], fingers.get(device.name, 1), x)
-        slots.append(slot)
-        x += slot.width + GAP
+    slots = [_slot(device, plan_row["tap"], fingers.get(device.name, 1), 0) for device in chosen]
+    groups = []
+    for slot in slots:
+        if groups and groups[-1].net == slot.well:
+            groups[-1].slots.append(slot)
+        else:
+            groups.append(Group(slot.well, [slot]))
     height = 2 * PITCH_Y + max(mos_geometry(_params(slot.device, slot.fingers))["bbox"][1][1] for slot in slots)
-    return Row(plan_row["tap"], polarity.pop(), slots, height)
+    return Row(plan_row["tap"], polarity.pop(), slots, height, groups)
 
 
-def _shift(row, dx):
-    """Move a row's devices right, to make room for the drop from its tap."""
-    for slot in row.slots:
-        slot.x += dx
-
-
-def _right(row):
-    last = row.slots[-1]
-    return PITCH_X * -(-(last.x + last.width) // PITCH_X)
+def _arrange(row, dropped):
+    """Devices left to right, each strip on the rail starting with room for the rail's drop where it has one."""
+    x = 0
+    for group in row.groups:
+        group.x0 = x
+        if group.net == row.rail and row.rail in dropped:
+            group.rail_x = x + PITCH_X // 2
+            x += 2 * PITCH_X
+        for slot in group.slots:
+            slot.x = x
+            x += slot.width + GAP
+        last = group.slots[-1]
+        group.x1 = PITCH_X * -(-(last.x + last.width) // PITCH_X)
+        x = group.x1 + WELL_GAP
 
 
 def generate(plan, kit="sky130A"):
@@ -303,10 +344,9 @@ def generate(plan, kit="sky130A"):
     dropped = {net for row in rows for slot in row.slots for net in _terminals(slot)}
     dropped |= {row.rail for row in rows if sum(other.rail == row.rail for other in rows) > 1}
     dropped |= {net for net in plan.get("labels", []) if net in {row.rail for row in rows}}
+    dropped |= {row.rail for row in rows if sum(group.net == row.rail for group in row.groups) > 1}
     for row in rows:
-        if row.rail in dropped:
-            _shift(row, 2 * PITCH_X)
-            row.rail_x = PITCH_X // 2
+        _arrange(row, dropped)
 
     block = Block(circuit.name, kit)
     channels = []
@@ -327,7 +367,7 @@ def generate(plan, kit="sky130A"):
 
     # ports and bench nets on their first track, or a rail on its tap
     ports = {}
-    rails = {row.rail: row for row in rows}
+    rails = {row.rail: row for row in rows if row.tap is not None}
     for net in [*circuit.ports, *plan.get("labels", [])]:
         holder = next((channel for channel in channels if net in channel.tracks), None)
         if holder is not None:
@@ -341,21 +381,29 @@ def generate(plan, kit="sky130A"):
         block.port(net, *ports[net])
     tracks = {net: [(index, channel.y(net)) for index, channel in enumerate(channels) if net in channel.tracks]
               for net in circuit.nets}
-    return block.design, {"tracks": tracks, "ports": ports, "rails": sorted(rails), "circuit": circuit}
+    wells = {slot.device.name: slot.well for row in rows for slot in row.slots if slot.own}
+    taps = [(group.net, group.tap[1]) for row in rows for group in row.groups]
+    return block.design, {"tracks": tracks, "ports": ports, "rails": sorted(rails), "wells": wells, "taps": taps,
+                          "circuit": circuit}
 
 
 def _draw_row(block, row, channel, kit):
+    for group in row.groups:
+        _draw_group(block, row, group, channel, kit)
+
+
+def _draw_group(block, row, group, channel, kit):
     """Tap strip, devices with their tied sources, the n-well of a p row, and every drop to the channel."""
-    right = _right(row)
-    tap = Cell(f"tap_{row.rail}", kit)
-    strip = tap.place("tap", {"kind": "ptap" if row.polarity == "n" else "ntap", "n": max(2, right // PITCH_X)}, mn=[0, 0])
+    tap = Cell(f"tap_{group.net}", kit)
+    kind = "ptap" if row.polarity == "n" else "ntap"
+    strip = tap.place("tap", {"kind": kind, "n": max(2, (group.x1 - group.x0) // PITCH_X)}, mn=[0, 0])
     tap.pin("T", strip.pins["T"])
-    row.tap = block.add(tap.design, 0, row.y).pin("T")
-    if row.rail_x is not None:
-        channel.drop(row.rail, row.rail_x, center_y(row.tap[1]))
+    group.tap = block.add(tap.design, group.x0, row.y).pin("T")
+    if group.rail_x is not None:
+        channel.drop(row.rail, group.rail_x, center_y(group.tap[1]))
 
     wells = []
-    for slot in row.slots:
+    for slot in group.slots:
         params = _params(slot.device, slot.fingers)
         cell = Cell(slot.device.name, kit)
         fet = cell.place("mos", params, mn=[0, 2])
@@ -365,13 +413,15 @@ def _draw_row(block, row, channel, kit):
         wells.append(2 * PITCH_Y + geometry["diff_y"][1] + R["nwell_pdiff"])
         device = block.add(cell.design, slot.x, row.y)
         bars = {"S": slot.source, "D": slot.drain, "G": slot.device.gate}
+        boxes = {pin: device.pin(pin)[1] for pin in bars}
+        if slot.own:
+            bars["B"], boxes["B"] = slot.well, group.tap[1]
         if slot.tied:
             column = slot.x + geometry["columns"][0]
-            _layer, source = device.pin("S")
-            block.rect("met1", column - BAR_END, row.tap[1][1], column + BAR_END, source[3])
+            block.rect("met1", column - BAR_END, group.tap[1][1], column + BAR_END, boxes["S"][3])
         # each net drops once, from its lowest bar, with a via at any higher bar of its own
         for net, x in zip(_terminals(slot), (slot.x + track for track in slot.tracks)):
-            pins = [device.pin(pin)[1] for pin, other in bars.items() if other == net and not (pin == "S" and slot.tied)]
+            pins = [boxes[pin] for pin, other in bars.items() if other == net and not (pin == "S" and slot.tied)]
             for box in pins:
                 if x + BAR_END > box[2]:
                     block.rect("met1", box[2] - 10, box[1], x + BAR_END, box[3])
@@ -380,19 +430,19 @@ def _draw_row(block, row, channel, kit):
             for other in ys[1:]:
                 block.via(x, other, "met1", "met2")
     if row.polarity == "p":
-        box = row.tap[1]
+        box = group.tap[1]
         bottom = center_y(box) - R["licon"] // 2 - R["tap_licon"] - R["nwell_ntap"]
-        reach = R["nwell_ntap"] - TAP_INSET
-        block.rect("nwell", -reach, bottom, right + reach, row.y + max(wells))
+        block.rect("nwell", group.x0 - WELL_REACH, bottom, group.x1 + WELL_REACH, row.y + max(wells))
 
 
-def _drops(source, drain, gate, tied):
-    """Nets that a device sends to its channel, each once, bottom bar first: source unless tied, drain, gate."""
-    return list(dict.fromkeys(([] if tied else [source]) + [drain, gate]))
+def _drops(source, drain, gate, tied, body=None):
+    """Nets that a device sends to its channel, each once, bottom bar first: its own tap's body, source unless
+    tied, drain, gate."""
+    return list(dict.fromkeys(([body] if body else []) + ([] if tied else [source]) + [drain, gate]))
 
 
 def _terminals(slot):
-    return _drops(slot.source, slot.drain, slot.device.gate, slot.tied)
+    return _drops(slot.source, slot.drain, slot.device.gate, slot.tied, slot.well if slot.own else None)
 
 
 def _join(block, channels):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import laygo2.object as lo
 
-from ..kit import COLUMN_REACH, PITCH_X, PITCH_Y, ParameterError, count, nm, parameters, snap, transistor
+from ..kit import COLUMN_REACH, GATE_ROOM, PITCH_X, PITCH_Y, ParameterError, count, nm, parameters, snap, transistor
 from .tech import RULES as R
 
 # a met1 bar over one row of mcon, and its reach past the centre of the outer contact
@@ -48,8 +48,21 @@ def mos_geometry(params):
     A power device has an mcon on every licon and met1 over every column. Its source columns come down to
     the source bar under the diffusion and its drain columns go up to a drain bar over it, so no finger's
     current runs along li1. Logic devices keep one mcon a column and the drain bar across the diffusion.
+
+    With compact true, a device longer than the poly pitch allows has its contact columns at the least room
+    from its gates, the first half a pitch in, and its width rounded up to the pitch once rather than a finger.
     """
+    params = dict(params)
+    compact = params.pop("compact", False)
+    if not isinstance(compact, bool):
+        raise ParameterError(f"compact = {compact!r} is neither true nor false")
     g = transistor(params)
+    width = (g["nf"] + 1) * g["pitch"]
+    if compact and g["pitch"] > PITCH_X:
+        step = g["l"] + 2 * GATE_ROOM
+        columns = [PITCH_X // 2 + j * step for j in range(g["nf"] + 1)]
+        g = g | {"pitch": step, "columns": columns, "gates": [column + step // 2 for column in columns[:-1]]}
+        width = PITCH_X * math.ceil((columns[-1] + PITCH_X // 2) / PITCH_X)
     w, nf, power, columns = g["w"], g["nf"], g["power"], g["columns"]
     half = R["licon"] // 2
     source = PITCH_Y
@@ -67,7 +80,7 @@ def mos_geometry(params):
         drain = max(source + 2 * PITCH_Y, min(drain, PITCH_Y * ((diff_y[1] - 65) // PITCH_Y)))
     gate_track = PITCH_Y * math.ceil(max(diff_y[1] + 305, drain + 2 * PITCH_Y) / PITCH_Y)
     return g | {"diff_x": diff_x, "diff_y": diff_y, "rows": rows, "source": source, "drain": drain, "gate": gate_track,
-                "bbox": ((0, 0), ((nf + 1) * g["pitch"], gate_track + PITCH_Y))}
+                "bbox": ((0, 0), (width, gate_track + PITCH_Y))}
 
 
 def draw_mos(params):
