@@ -83,12 +83,59 @@ def test_toggle_against_a_hand_count():
     assert not circuit.passives
 
 
-def test_compare_keeps_its_passives_and_is_refused_until_they_have_templates():
-    circuit = analog.read(ROOT / "cells" / "osc_compare.spice")
+@pytest.fixture(scope="module")
+def compare():
+    return analog.generate(PLANS["osc_compare"])
+
+
+def test_compare_places_its_passives_over_its_top_channel(compare):
+    design, routes = compare
+    circuit = routes["circuit"]
     assert len(circuit.devices) == 37
     assert [passive.name for passive in circuit.passives] == ["xdivh", "xdivl", "xdivc"]
-    with pytest.raises(RouteError, match="xdivh .*xdivl .*xdivc"):
-        analog.generate(PLANS["osc_compare"])
+    pins = {pin.netname: pin.layer[0] for pin in design.pins.values()}
+    assert pins == {"RAMP": "met3", "VO": "met3", "VSS": "met3", "EN": "met3", "RST": "met3", "ref": "met3"}
+    # the divider's nets reach the top channel, where the passives drop
+    top = len(PLANS["osc_compare"]["rows"]) - 1
+    for net in ("top", "ref", "divm", "VSS"):
+        assert top in [index for index, _y in routes["tracks"][net]], net
+    # one capm, 6 um square, and the resistors' 60 and 8 segments of 25 and 25.25 um
+    assert [np.ptp(np.asarray(xy), axis=0).tolist() for layer, xy in export.shapes(design) if layer[0] == "capm"] == [[6000, 6000]]
+    bodies = sorted(int(np.ptp(np.asarray(xy), axis=0)[1]) for layer, xy in export.shapes(design) if layer[0] == "polyres")
+    assert bodies == [25000] * 60 + [25250] * 8
+
+
+def _compare_with(passives):
+    return dict(PLANS["osc_compare"]) | {"passives": passives}
+
+
+def test_plan_that_places_an_unknown_passive_is_refused():
+    passives = PLANS["osc_compare"]["passives"] | {"xdivx": {"kind": "mim"}}
+    with pytest.raises(RouteError, match="places xdivx, which its schematic lacks"):
+        analog.generate(_compare_with(passives))
+
+
+def test_plan_that_leaves_a_passive_out_is_refused():
+    passives = {name: spec for name, spec in PLANS["osc_compare"]["passives"].items() if name != "xdivc"}
+    with pytest.raises(RouteError, match="passives that its plan does not place: xdivc"):
+        analog.generate(_compare_with(passives))
+
+
+def test_passive_under_the_wrong_template_is_refused():
+    passives = PLANS["osc_compare"]["passives"] | {"xdivc": {"kind": "xhigh_po", "span": 25}}
+    with pytest.raises(RouteError, match="xdivc is a cap_mim_m3_1, which the 'xhigh_po' template does not draw"):
+        analog.generate(_compare_with(passives))
+
+
+@pytest.mark.parametrize("span, count", [(25.25, 8), (25.245, 10)])
+def test_resistor_takes_an_even_count_of_segments(span, count):
+    # 202 um fits 8 segments of 25.25 um; a span just under takes 9, made up to 10
+    passive = analog.Passive("xr", ["A", "B", "VSS"], "res_xhigh_po_0p35", {"l": 202.0}, 1)
+    part = analog._resistor(passive, span, "sky130A")
+    bodies = [xy for layer, xy in export.shapes(part.design) if layer[0] == "polyres"]
+    assert len(bodies) == count
+    assert part.pins == {"A": "A", "B": "B"}
+    assert not [xy for layer, xy in export.shapes(part.design) if layer[0] == "boundary"]
 
 
 @pytest.fixture(scope="module")

@@ -1,12 +1,17 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from ..kit import GRID, PITCH_X, PITCH_Y, ParameterError, TRANSISTORS, count, transistor
+from . import export
 from .assemble import PAD_REACH, Block, Channel, RouteError, center_y, on_track
 from .blocks import GAP
-from .cells import Cell
+from .cells import Cell, mim_array
 from .grids import TRACKS
+from .resistor import segments as resistor_segments, xhigh_po
 from .tech import RULES as R
 from .templates import BAR_END, TAP_INSET, mos_geometry
 
@@ -19,6 +24,9 @@ SIZES = {"w", "l"}
 IGNORED = {"ad", "as", "pd", "ps"}
 # met4 joins between channels, on their own pitch
 MET4_PITCH, MET4_OFFSET, _width = TRACKS["met4"]
+# from the top channel to the passives over it: capm.11 keeps a capm 1.34 um from met3 of other nets
+PASSIVE_SPACE = 4 * PITCH_Y
+PASSIVE_SEARCH = 200
 # nwell.2a, between n-wells on different nets
 WELL_SPACE = 1270
 WELL_REACH = R["nwell_ntap"] - TAP_INSET
@@ -323,10 +331,7 @@ def generate(plan, kit="sky130A"):
     circuit = read(plan["schematic"])
     if circuit.name != plan["name"]:
         raise RouteError(f"{plan['schematic']} holds {circuit.name}, not {plan['name']}")
-    if circuit.passives:
-        waiting = ", ".join(f"{passive.name} ({plan.get('passives', {}).get(passive.name, 'no template')})"
-                            for passive in circuit.passives)
-        raise RouteError(f"{circuit.name} holds passives that no template here draws: {waiting}")
+    passives = _passives(circuit, plan)
     devices = {device.name: device for device in circuit.devices}
     placed = [name for row in plan["rows"] for name in row["devices"]]
     unknown = sorted(set(placed) - set(devices))
@@ -345,6 +350,7 @@ def generate(plan, kit="sky130A"):
     dropped |= {row.rail for row in rows if sum(other.rail == row.rail for other in rows) > 1}
     dropped |= {net for net in plan.get("labels", []) if net in {row.rail for row in rows}}
     dropped |= {row.rail for row in rows if sum(group.net == row.rail for group in row.groups) > 1}
+    dropped |= {net for part in passives for net in part.pins.values()}
     for row in rows:
         _arrange(row, dropped)
 
@@ -356,11 +362,16 @@ def generate(plan, kit="sky130A"):
         nets = [row.rail] if row.rail_x is not None else []
         for slot in row.slots:
             nets += [net for net in _terminals(slot) if net not in nets]
+        if row is rows[-1]:
+            # the passives drop from above, so their nets take the channel's top tracks
+            above = list(dict.fromkeys(net for part in passives for net in part.pins.values()))
+            nets = [net for net in nets if net not in above] + above
         channel = Tracks(block, nets, y + row.height, wire=TRACK_WIRE)
         _draw_row(block, row, channel, kit)
         channels.append(channel)
         y = channel.top + PITCH_Y
 
+    _place_passives(block, passives, channels[-1], channels[-1].top + PASSIVE_SPACE)
     _join(block, channels)
     for channel in channels:
         channel.finish()
@@ -385,6 +396,95 @@ def generate(plan, kit="sky130A"):
     taps = [(group.net, group.tap[1]) for row in rows for group in row.groups]
     return block.design, {"tracks": tracks, "ports": ports, "rails": sorted(rails), "wells": wells, "taps": taps,
                           "circuit": circuit}
+
+
+@dataclass
+class Part:
+    """A passive's drawn cell and the net of each of its pins, which lie at its lower edge."""
+    passive: Passive
+    design: object
+    pins: dict
+
+
+def _resistor(passive, span, kit):
+    """A res_xhigh_po body in an even count of segments, so both pins come out at its lower edge."""
+    if "w" in passive.params and round(passive.params["w"] * 1000) != 350:
+        raise RouteError(f"{passive.name} w = {passive.params['w']:g} um: the template draws 0.35 um only")
+    if "l" not in passive.params:
+        raise RouteError(f"{passive.name} has no l")
+    length = round(passive.params["l"] * 1000)
+    longest = round(span * 1000)
+    segments = math.ceil(length / longest)
+    segments += segments % 2
+    segment = GRID * -(-length // (segments * GRID))
+    design = xhigh_po(passive.name, length / 1000, span=segment / 1000, kit=kit)
+    if len(resistor_segments(length / 1000, segment / 1000)) != segments:
+        raise RouteError(f"{passive.name} does not split into {segments} segments of {segment / 1000:g} um")
+    # the resistor's own box goes, because Magic would take it as the whole cell's
+    for name in [name for name, rect in design.rects.items() if rect.layer[0] == "boundary"]:
+        del design.rects[name]
+        design.elements.pop(name, None)
+    a, b, _body = passive.nodes
+    return Part(passive, design, {"A": a, "B": b})
+
+
+def _mim(passive, kit):
+    missing = sorted({"w", "l"} - set(passive.params))
+    if missing:
+        raise RouteError(f"{passive.name} has no {' or '.join(missing)}")
+    top, bottom = passive.nodes
+    design = mim_array(passive.name, 1, 1, w=passive.params["w"], l=passive.params["l"], tap=False, kit=kit)
+    return Part(passive, design, {"TOP": top, "BOT": bottom})
+
+
+def _passives(circuit, plan, kit="sky130A"):
+    """Each passive of the schematic drawn by the template its plan names, in the plan's order."""
+    wanted = plan.get("passives", {})
+    names = [passive.name for passive in circuit.passives]
+    unknown = [name for name in wanted if name not in names]
+    if unknown:
+        raise RouteError(f"the plan of {circuit.name} places {', '.join(unknown)}, which its schematic lacks")
+    left = [name for name in names if name not in wanted]
+    if left:
+        raise RouteError(f"{circuit.name} holds passives that its plan does not place: {', '.join(left)}")
+    found = {passive.name: passive for passive in circuit.passives}
+    parts = []
+    for name, spec in wanted.items():
+        passive = found[name]
+        kind = spec.get("kind")
+        if kind == "xhigh_po" and RESISTOR.match(passive.model):
+            parts.append(_resistor(passive, spec["span"], kit))
+        elif kind == "mim" and passive.model == "cap_mim_m3_1":
+            parts.append(_mim(passive, kit))
+        else:
+            raise RouteError(f"{name} is a {passive.model}, which the {kind!r} template does not draw")
+    return parts
+
+
+def _snap(value):
+    return GRID * round(value / GRID)
+
+
+def _place_passives(block, parts, channel, y):
+    """Passives side by side at y over the top channel, each moved right until its drops clear the row's."""
+    x = 0
+    for part in parts:
+        (left, low), _high = export.summary(part.design)["bbox"]
+        pins = {pin.netname: np.sort(np.asarray(pin.xy), axis=0).ravel() for pin in part.design.pins.values()}
+        drops = [(net, _snap((box[0] + box[2]) / 2), _snap(center_y(box))) for pin, net in part.pins.items()
+                 for box in [pins[pin]]]
+        for step in range(PASSIVE_SEARCH):
+            dx, dy = _snap(x - left) + step * PITCH_X, _snap(y - low)
+            clear = all(block.blocking(net, px + dx, channel.y(net), py + dy) is None
+                        and not channel.crowded(net, px + dx) for net, px, py in drops)
+            if clear:
+                break
+        else:
+            raise RouteError(f"no place over the channel within {PASSIVE_SEARCH} pitches lets {part.passive.name} drop")
+        block.add(part.design, dx, dy)
+        for net, px, py in drops:
+            channel.drop(net, px + dx, py + dy)
+        x = dx + export.summary(part.design)["bbox"][1][0] + GAP
 
 
 def _draw_row(block, row, channel, kit):

@@ -17,18 +17,21 @@ PLANS = {
     },
 }
 
-# the two res_xhigh_po bodies and the MIM are to come from rudder.layout.resistor.xhigh_po and the mim template;
-# until they do, the generator refuses the cell and names them
+# the long starve and divider nfets take rows of their own, and the passives stand over the top channel,
+# their segments sized so both resistors are one height
 PLANS["osc_compare"] = {
     "name": "osc_compare",
     "schematic": CELLS / "osc_compare.spice",
     "rows": [
+        {"tap": "VSS", "devices": ["xd1sa", "xd1sb", "xd3sa", "xd3sb"]},
+        {"tap": "VSS", "devices": ["xdivn1", "xdivn2", "xdivn3"]},
         {"tap": "VSS", "devices": ["xenn", "xclampd", "xclampo", "xloadd", "xloado", "xgain", "xsnap", "xfoot", "xi0n",
-                                   "xi1n", "xi2n", "xd1n", "xd2n", "xd3n", "xd1sa", "xd1sb", "xd3sa", "xd3sb", "xdivn1",
-                                   "xdivn2", "xdivn3"]},
-        {"tap": "VO", "devices": ["xenp", "xdivsw", "xinr", "xinf", "xtail", "xloada", "xloadb", "xclear", "xhold", "xi0p",
-                                  "xi1p", "xi2p", "xd1p", "xd2p", "xd2s", "xd3p"]},
+                                   "xi1n", "xi2n", "xd1n", "xd2n", "xd3n"]},
+        {"tap": "VO", "devices": ["xtail", "xinr", "xinf", "xloada", "xloadb"]},
+        {"tap": "VO", "devices": ["xenp", "xdivsw", "xclear", "xhold", "xi0p", "xi1p", "xi2p", "xd1p", "xd2p", "xd2s",
+                                  "xd3p"]},
     ],
-    "passives": {"xdivh": "resistor.xhigh_po l=1500", "xdivl": "resistor.xhigh_po l=202", "xdivc": "mim 6 by 6 um"},
+    "passives": {"xdivh": {"kind": "xhigh_po", "span": 25.3}, "xdivl": {"kind": "xhigh_po", "span": 25.3},
+                 "xdivc": {"kind": "mim"}},
     "labels": ["ref"],
 }
