@@ -7,12 +7,15 @@ from .spice import SimulationError, version
 
 
 def layout(args):
+    from . import osc
     from .layout import analog, cells, export, oscillator, pump as pump_layout
     from .netlist import load
     names = args.cells or list(cells.LEAF_CELLS)
     for name in names:
         if name == "tree_pump":
             design = pump_layout.tree_pump(load(args.record), kit=args.kit)
+        elif name == "relax_osc":
+            design, _info = oscillator.relax_osc(osc.load(args.record), kit=args.kit)
         elif name in oscillator.PLANS:
             design = analog.build(name, kit=args.kit)
         else:
@@ -397,8 +400,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
     command = sub.add_parser("layout", help="write leaf-cell layouts as GDS")
-    command.add_argument("cells", nargs="*", help="leaf cells, tree_pump from its sizing record, or the oscillator's cells (default: every leaf cell)")
-    command.add_argument("--record", default="build/size/tree_pump.json")
+    command.add_argument("cells", nargs="*", help="leaf cells, tree_pump or relax_osc from its sizing record, or the oscillator's cells (default: every leaf cell)")
+    command.add_argument("--record", default="build/size/tree_pump.json",
+                         help="the sizing record of tree_pump, or of relax_osc (build/osc/relax_osc.json)")
     command.add_argument("--out", default="build/gds")
     command.add_argument("--kit", default="sky130A")
     command.set_defaults(run=layout)

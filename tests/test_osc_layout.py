@@ -7,7 +7,8 @@ from rudder.layout import analog, export
 from rudder.kit import ParameterError
 from rudder.layout.assemble import RouteError
 from rudder.layout.templates import mos_geometry
-from rudder.layout.oscillator import PLANS
+from rudder.layout import oscillator
+from rudder.layout.oscillator import PLANS, TOP
 
 ROOT = Path(__file__).resolve().parents[1]
 HEAD = ".subckt cell A B VSS VO\n"
@@ -155,7 +156,7 @@ def test_every_net_of_the_toggle_has_a_pin_or_a_track(toggle):
            {device.gate for device in circuit.devices if device.polarity == "p"}
     assert all(len(routes["tracks"][net]) == 2 for net in both)
     pins = {pin.netname: pin.layer[0] for pin in design.pins.values()}
-    assert pins == {"RST": "met3", "EN": "met3", "CLK": "met3", "VSS": "met1", "VO": "met1"}
+    assert pins == {"RST": "met3", "EN": "met3", "CLK": "met3", "VSS": "met3", "VO": "met3"}
 
 
 def test_each_port_label_lies_on_metal_of_its_layer(toggle):
@@ -169,14 +170,15 @@ def test_each_port_label_lies_on_metal_of_its_layer(toggle):
 
 
 def test_toggle_size_against_a_hand_sum(toggle):
-    # across, the wider p row: 8 pfets tied to VO of 0.92 um and 5 with three drops of 1.38 um, 12 gaps of
-    # 0.92 um, and the well 0.105 um past both ends; up: rows of 0.68 + 2.38 um (the 0.84 um nfet) and
-    # 0.68 + 2.72 um (the 1.26 um pfet), channels of 12 and 13 tracks at 0.74 um with a met1 pitch over the
-    # first, and the top track 0.2 um under the top of its channel
+    # across, the wider p row: the 0.92 um drop of VO from its tap, 8 pfets tied to VO of 0.92 um and 5 with
+    # three drops of 1.38 um, 12 gaps of 0.92 um, and the well 0.105 um past the right end; at the left, a
+    # rail's track with its one drop at 0.23 um runs on 0.555 um past it for the met3 area rule; up: rows of
+    # 0.68 + 2.38 um (the 0.84 um nfet) and 0.68 + 2.72 um (the 1.26 um pfet), channels of 13 and 14 tracks at
+    # 0.74 um with a met1 pitch over the first, and the top track 0.2 um under the top of its channel
     design, _routes = toggle
     (x0, y0), (x1, y1) = export.summary(design)["bbox"]
-    assert (x0, x1) == (-105, 8 * 920 + 5 * 1380 + 12 * 920 + 105)
-    assert y1 == (680 + 2380) + 12 * 740 + 340 + (680 + 2720) + 13 * 740 - 200
+    assert (x0, x1) == (230 - 555, 920 + 8 * 920 + 5 * 1380 + 12 * 920 + 105)
+    assert y1 == (680 + 2380) + 13 * 740 + 340 + (680 + 2720) + 14 * 740 - 200
 
 
 def test_plan_that_leaves_a_device_out_is_refused():
@@ -259,3 +261,67 @@ def test_compact_applies_just_past_one_poly_pitch(l, compact):
 def test_compact_that_is_not_a_flag_is_refused():
     with pytest.raises(ParameterError, match="compact = 'yes' is neither"):
         mos_geometry({"device": "pfet_01v8", "w": 0.42, "compact": "yes"})
+
+
+RECORD = {"resistor": {"w_um": 0.35, "l_um": 100.0},
+          "timing": {"unit_um": 2.75, "base_units": 5, "step_um": 3.11, "switch_um": [0.42, 0.84, 1.68], "reset_um": 2.0}}
+
+
+@pytest.fixture(scope="module")
+def top():
+    return oscillator.relax_osc(RECORD)
+
+
+def test_top_ports_lie_on_metal_in_the_top_cell(top):
+    design, info = top
+    pins = {pin.netname: pin for pin in design.pins.values()}
+    assert sorted(pins) == sorted(["VPH", "VO", "VSS", "T0", "T1", "T2", "CLK"])
+    shapes = export.shapes(design)
+    for net, pin in pins.items():
+        box = np.sort(np.asarray(pin.xy), axis=0)
+        assert pin.layer[0] in ("met3", "met4"), net
+        assert any(layer[0] == pin.layer[0] and (np.sort(xy, axis=0)[0] <= box[0]).all()
+                   and (np.sort(xy, axis=0)[1] >= box[1]).all() for layer, xy in shapes), net
+
+
+def test_top_stacks_its_blocks_right_of_the_lockout_place(top):
+    _design, info = top
+    blocks = info["blocks"]
+    assert blocks["lockout"] == (0, 0, 250000, 250000)
+    assert blocks["lockout"][2] < blocks["column"][0] < blocks["column"][2] < blocks["timing"][0]
+    assert blocks["timing"][3] < blocks["xcmp"][1] and blocks["xcmp"][3] < blocks["xtog"][1]
+    # ramp's vertical is the one next to the blocks, and CLK and the trim lines have none
+    assert max(info["column"], key=info["column"].get) == "ramp"
+    assert not {"CLK", "T0", "T1", "T2"} & set(info["column"])
+
+
+def test_timing_block_groups_each_mim_bank_on_one_array():
+    ports, cells, primitives = oscillator.top_instances(oscillator.oscnet.write(RECORD, oscillator.CELLS))
+    plan = oscillator.timing_plan(ports, cells, primitives)
+    assert plan["passives"]["xcb"]["units"] == [f"xcb{index}" for index in range(5)]
+    assert [len(plan["passives"][f"xct{bit}"]["units"]) for bit in range(3)] == [1, 2, 4]
+    assert plan["rows"][0]["devices"] == ["xst0", "xst1", "xst2", "xreset"]
+    assert sorted(plan["circuit"].ports) == sorted(["VPH", "ramp", "VSS", "T0", "T1", "T2", "rst"])
+
+
+def test_top_plan_that_places_an_unknown_instance_is_refused():
+    plan = TOP | {"cells": TOP["cells"] | {"xbuf": "osc_toggle"}}
+    with pytest.raises(RouteError, match="places xbuf, which its netlist lacks"):
+        oscillator.relax_osc(RECORD, plan=plan)
+
+
+def test_top_plan_that_leaves_an_instance_out_is_refused():
+    plan = TOP | {"cells": {"xcmp": "osc_compare"}}
+    with pytest.raises(RouteError, match="holds xtog, which its plan does not place"):
+        oscillator.relax_osc(RECORD, plan=plan)
+
+
+def test_shared_net_without_a_vertical_is_refused():
+    plan = TOP | {"column": ["ramp", "VSS", "rst", "VO"]}
+    with pytest.raises(RouteError, match="en join blocks of relax_osc but have no vertical"):
+        oscillator.relax_osc(RECORD, plan=plan)
+
+
+def test_netlist_without_the_top_is_refused():
+    with pytest.raises(RouteError, match="no .subckt relax_osc"):
+        oscillator.top_instances(".subckt other A\n.ends\n")

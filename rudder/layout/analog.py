@@ -27,6 +27,8 @@ MET4_PITCH, MET4_OFFSET, _width = TRACKS["met4"]
 # from the top channel to the passives over it: capm.11 keeps a capm 1.34 um from met3 of other nets
 PASSIVE_SPACE = 4 * PITCH_Y
 PASSIVE_SEARCH = 200
+# between passives: capm.11 keeps a capm 1.34 um from met3 of other nets, which a MIM's plate edge is 0.14 um in from
+PASSIVE_GAP = 4 * PITCH_X
 # nwell.2a, between n-wells on different nets
 WELL_SPACE = 1270
 WELL_REACH = R["nwell_ntap"] - TAP_INSET
@@ -328,7 +330,7 @@ def _arrange(row, dropped):
 
 def generate(plan, kit="sky130A"):
     """A cell's layout from its schematic and plan; returns the design and where each net was put."""
-    circuit = read(plan["schematic"])
+    circuit = plan["circuit"] if "circuit" in plan else read(plan["schematic"])
     if circuit.name != plan["name"]:
         raise RouteError(f"{plan['schematic']} holds {circuit.name}, not {plan['name']}")
     passives = _passives(circuit, plan)
@@ -348,7 +350,8 @@ def generate(plan, kit="sky130A"):
     # a tap's net that a terminal or another row needs comes up from the tap left of the devices
     dropped = {net for row in rows for slot in row.slots for net in _terminals(slot)}
     dropped |= {row.rail for row in rows if sum(other.rail == row.rail for other in rows) > 1}
-    dropped |= {net for net in plan.get("labels", []) if net in {row.rail for row in rows}}
+    # every port has a track, where the level above can reach it on met3
+    dropped |= {net for net in [*circuit.ports, *plan.get("labels", [])] if net in {row.rail for row in rows}}
     dropped |= {row.rail for row in rows if sum(group.net == row.rail for group in row.groups) > 1}
     dropped |= {net for part in passives for net in part.pins.values()}
     for row in rows:
@@ -365,6 +368,11 @@ def generate(plan, kit="sky130A"):
         if row is rows[-1]:
             # the passives drop from above, so their nets take the channel's top tracks
             above = list(dict.fromkeys(net for part in passives for net in part.pins.values()))
+            order = plan.get("tracks", above)
+            if sorted(order) != sorted(above):
+                raise RouteError(f"the plan of {circuit.name} orders the top tracks {', '.join(order)}, "
+                                 f"but its passives need {', '.join(above)}")
+            above = order
             nets = [net for net in nets if net not in above] + above
         channel = Tracks(block, nets, y + row.height, wire=TRACK_WIRE)
         _draw_row(block, row, channel, kit)
@@ -428,36 +436,50 @@ def _resistor(passive, span, kit):
     return Part(passive, design, {"A": a, "B": b})
 
 
-def _mim(passive, kit):
-    missing = sorted({"w", "l"} - set(passive.params))
-    if missing:
-        raise RouteError(f"{passive.name} has no {' or '.join(missing)}")
-    top, bottom = passive.nodes
-    design = mim_array(passive.name, 1, 1, w=passive.params["w"], l=passive.params["l"], tap=False, kit=kit)
-    return Part(passive, design, {"TOP": top, "BOT": bottom})
+def _mim(name, units, kit):
+    """Parallel cap_mim_m3_1 units of one size in a row on shared plates."""
+    for passive in units:
+        missing = sorted({"w", "l"} - set(passive.params))
+        if missing:
+            raise RouteError(f"{passive.name} has no {' or '.join(missing)}")
+    first = units[0]
+    odd = [passive.name for passive in units[1:] if (passive.nodes, passive.params) != (first.nodes, first.params)]
+    if odd:
+        raise RouteError(f"{', '.join(odd)} of {name} differ from {first.name} in their nodes or size")
+    top, bottom = first.nodes
+    design = mim_array(name, 1, len(units), w=first.params["w"], l=first.params["l"], tap=False, kit=kit)
+    return Part(first, design, {"TOP": top, "BOT": bottom})
 
 
 def _passives(circuit, plan, kit="sky130A"):
-    """Each passive of the schematic drawn by the template its plan names, in the plan's order."""
+    """Each passive of the schematic drawn by the template its plan names, in the plan's order.
+
+    A MIM entry may name its parallel units, which then share one array.
+    """
     wanted = plan.get("passives", {})
     names = [passive.name for passive in circuit.passives]
-    unknown = [name for name in wanted if name not in names]
+    placed = [unit for name, spec in wanted.items() for unit in spec.get("units", [name])]
+    unknown = [name for name in placed if name not in names]
     if unknown:
         raise RouteError(f"the plan of {circuit.name} places {', '.join(unknown)}, which its schematic lacks")
-    left = [name for name in names if name not in wanted]
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if twice:
+        raise RouteError(f"the plan of {circuit.name} places {', '.join(twice)} twice")
+    left = [name for name in names if name not in placed]
     if left:
         raise RouteError(f"{circuit.name} holds passives that its plan does not place: {', '.join(left)}")
     found = {passive.name: passive for passive in circuit.passives}
     parts = []
     for name, spec in wanted.items():
-        passive = found[name]
+        units = [found[unit] for unit in spec.get("units", [name])]
         kind = spec.get("kind")
-        if kind == "xhigh_po" and RESISTOR.match(passive.model):
-            parts.append(_resistor(passive, spec["span"], kit))
-        elif kind == "mim" and passive.model == "cap_mim_m3_1":
-            parts.append(_mim(passive, kit))
+        if kind == "xhigh_po" and len(units) == 1 and RESISTOR.match(units[0].model):
+            parts.append(_resistor(units[0], spec["span"], kit))
+        elif kind == "mim" and all(unit.model == "cap_mim_m3_1" for unit in units):
+            parts.append(_mim(name, units, kit))
         else:
-            raise RouteError(f"{name} is a {passive.model}, which the {kind!r} template does not draw")
+            models = ", ".join(sorted({unit.model for unit in units}))
+            raise RouteError(f"{name} is a {models}, which the {kind!r} template does not draw")
     return parts
 
 
@@ -484,7 +506,7 @@ def _place_passives(block, parts, channel, y):
         block.add(part.design, dx, dy)
         for net, px, py in drops:
             channel.drop(net, px + dx, py + dy)
-        x = dx + export.summary(part.design)["bbox"][1][0] + GAP
+        x = dx + export.summary(part.design)["bbox"][1][0] + PASSIVE_GAP
 
 
 def _draw_row(block, row, channel, kit):
