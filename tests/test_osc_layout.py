@@ -172,13 +172,27 @@ def test_each_port_label_lies_on_metal_of_its_layer(toggle):
 def test_toggle_size_against_a_hand_sum(toggle):
     # across, the wider p row: the 0.92 um drop of VO from its tap, 8 pfets tied to VO of 0.92 um and 5 with
     # three drops of 1.38 um, 12 gaps of 0.92 um, and the well 0.105 um past the right end; at the left, a
-    # rail's track with its one drop at 0.23 um runs on 0.555 um past it for the met3 area rule; up: rows of
-    # 0.68 + 2.38 um (the 0.84 um nfet) and 0.68 + 2.72 um (the 1.26 um pfet), channels of 13 and 14 tracks at
-    # 0.74 um with a met1 pitch over the first, and the top track 0.2 um under the top of its channel
+    # rail's track with its one drop at 0.23 um has 0.165 um of via pad each side and, to be 0.75 um long for
+    # the met3 area rule, runs on 0.42 um further; up: rows of 0.68 + 2.38 um (the 0.84 um nfet) and
+    # 0.68 + 2.72 um (the 1.26 um pfet), channels of 13 and 14 tracks at 0.73 um with a met1 pitch over the
+    # first, and the top track 0.2 um under the top of its channel
     design, _routes = toggle
     (x0, y0), (x1, y1) = export.summary(design)["bbox"]
-    assert (x0, x1) == (230 - 555, 920 + 8 * 920 + 5 * 1380 + 12 * 920 + 105)
-    assert y1 == (680 + 2380) + 13 * 740 + 340 + (680 + 2720) + 14 * 740 - 200
+    assert (x0, x1) == (230 - 165 - 420, 920 + 8 * 920 + 5 * 1380 + 12 * 920 + 105)
+    assert y1 == (680 + 2380) + 13 * 730 + 340 + (680 + 2720) + 14 * 730 - 200
+
+
+def test_short_track_is_lengthened_onto_the_grid():
+    # a 330 nm track must be 240000 / 330 = 727 nm long and 20 nm more; 747 nm is off the 5 nm grid
+    block = analog.Block("cell")
+    channel = analog.Channel(block, ["A"], 0, wire=330)
+    channel.drop("A", 230, -2000)
+    channel.finish()
+    tracks = [np.sort(np.asarray(rect.xy), axis=0) for rect in block.design.rects.values() if rect.layer[0] == "met3"
+              and np.ptp(np.asarray(rect.xy), axis=0)[0] > 330]
+    (left, _low), (right, _high) = tracks[0]
+    assert (left, right) == (230 - 165 - 420, 230 + 165)
+    assert left % 5 == 0 and right - left == 750
 
 
 def test_plan_that_leaves_a_device_out_is_refused():
@@ -325,3 +339,10 @@ def test_shared_net_without_a_vertical_is_refused():
 def test_netlist_without_the_top_is_refused():
     with pytest.raises(RouteError, match="no .subckt relax_osc"):
         oscillator.top_instances(".subckt other A\n.ends\n")
+
+
+def test_routed_output_pin_takes_its_wire_width():
+    # the driver's met2 output runs from y = 1.7 to 3.4 um at x = 0.69 um and is 0.14 um wide
+    from rudder.layout import cells
+    pin = cells.driver_inverter("rp_drv_inv_3", 3).pins["OUT"]
+    assert np.sort(np.asarray(pin.xy), axis=0).ravel().tolist() == [620, 1700, 760, 3400]

@@ -37,15 +37,10 @@ WELL_GAP = PITCH_X * -(-(WELL_SPACE + 2 * WELL_REACH) // PITCH_X)
 
 
 def _track_wire():
-    """A track as wide as the via2 and via3 pads on it, so that two pads of one net side by side leave no notch.
-
-    It is widened on to where Channel.finish lengthens a short track by a whole number of grid steps, which
-    it does not snap.
-    """
+    """A track as wide as the via2 and via3 pads on it, so that two pads of one net side by side leave no notch,
+    and its edges stay on the grid."""
     wire = max(R["via2"] + 2 * R["met3_via2"], R["via3"] + 2 * R["met3_via3"])
-    while wire % (2 * GRID) or (R["met3_area"] // wire) % GRID:
-        wire += GRID
-    return wire
+    return 2 * GRID * -(-wire // (2 * GRID))
 
 
 TRACK_WIRE = _track_wire()

@@ -1,7 +1,7 @@
 import numpy as np
 import laygo2.object as lo
 
-from ..kit import PITCH_X, PITCH_Y, kit_path
+from ..kit import GRID, PITCH_X, PITCH_Y, kit_path
 from . import export
 from .tech import RULES as R
 from .templates import CUTS, STACK, via3_array
@@ -192,5 +192,6 @@ class Channel:
         for net, (low, high) in self.spans.items():
             # a track with one drop still meets the met3 area rule
             short = max(0, R["met3_area"] // self.wire + 20 - (high - low + 2 * reach))
+            short = GRID * -(-short // GRID)
             self.block.horizontal("met3", self.tracks[net], low - reach - short, high + reach, width=self.wire)
             self.spans[net] = (low - short, high)

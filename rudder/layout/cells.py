@@ -27,8 +27,16 @@ class Cell:
         self.design.append(lo.Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
 
     def pin(self, net, shape):
-        """A port on the metal of an instance pin, in the top cell."""
+        """A port on the metal of an instance pin, in the top cell.
+
+        A routed wire's points run along its middle, so its pin takes the wire's width across and keeps its
+        length, which the levels above read.
+        """
         xy = np.sort(np.asarray(shape.xy), axis=0)
+        for axis, extension in ((0, "hextension"), (1, "vextension")):
+            if xy[0][axis] == xy[1][axis]:
+                xy[0][axis] -= getattr(shape, extension, 0)
+                xy[1][axis] += getattr(shape, extension, 0)
         self.design.append(lo.Pin(name=net, xy=xy, layer=[shape.layer[0], "pin"], netname=net))
 
     def jumper(self, layer, a, b, x0, x1):

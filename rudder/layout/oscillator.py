@@ -193,4 +193,4 @@ def relax_osc(record, kit="sky130A", plan=TOP, exposed=()):
     top.rect("boundary", 0, 0, width, height)
     extent["lockout"] = (0, 0, width, height)
     extent["column"] = (left_edge, 0, right_edge, top_y)
-    return top.design, {"blocks": extent, "column": xs, "ports": labelled}
+    return top.design, {"blocks": extent, "column": xs, "stubs": stubs, "ports": labelled}
