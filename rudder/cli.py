@@ -234,13 +234,23 @@ def osc_design(args):
         return corner.name, oscchar.characterise(record, corner, cells_path, out / "runs" / corner.name, load_f * 1e15,
                                                  args.kit)
 
-    seeds = range(1, args.samples + 1)
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        offsets = [pool.submit(oscchar.offset_trip, cells_path, runs[args.reference], out / "runs" / "offset", seed,
-                               args.kit) for seed in seeds]
-        terms = dict(pool.map(one, runs.values()))
-        sigma = oscchar.offset_statistics({seed: future.result() for seed, future in zip(seeds, offsets)})
-    record["characterised_timing"] = dict(record["timing"])
+    if bool(args.first) != bool(args.extracted):
+        raise osc.OscError("the second pass takes both --first and --extracted")
+    if args.first:
+        # second pass: the first pass's cells and offset, with the wiring that its layout puts on the ramp node
+        first = osc.load(args.first)
+        terms, sigma = first["characterisation"], first["lockout"]["offset"]
+        record["characterised_timing"] = first["characterised_timing"]
+        record["timing"]["wiring_f"] = oscsize.ramp_wiring(Path(args.extracted).read_text())
+        record["first"] = {"record": str(args.first), "extracted": str(args.extracted)}
+    else:
+        seeds = range(1, args.samples + 1)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            offsets = [pool.submit(oscchar.offset_trip, cells_path, runs[args.reference], out / "runs" / "offset", seed,
+                                   args.kit) for seed in seeds]
+            terms = dict(pool.map(one, runs.values()))
+            sigma = oscchar.offset_statistics({seed: future.result() for seed, future in zip(seeds, offsets)})
+        record["characterised_timing"] = dict(record["timing"])
     record["timing"], record["need_f"] = oscsize.size_timing(record, terms, slow, fast, args.kit)
     record["characterisation"] = terms
     record["predictions"], record["nominal_code"] = oscsize.predictions(record, terms, corners, args.kit)
@@ -534,6 +544,8 @@ def main(argv=None):
     command.add_argument("--samples", type=int, default=40, help="mismatch samples of the lockout's offset, seeds 1 to N")
     command.add_argument("--out", default="build/osc")
     command.add_argument("--netlist", default="build/netlist/relax_osc.spice")
+    command.add_argument("--first", help="the first pass's record, whose characterisation and offset the second pass takes")
+    command.add_argument("--extracted", help="the first pass's layout extracted, whose ramp wiring the second pass sizes for")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--kit", default="sky130A")
     command.set_defaults(run=osc_design)

@@ -7,7 +7,8 @@ from . import osc, oscnet, passives
 
 # starting design: the cells' own sizes and the plan's resistor; rudder osc sizes the timing capacitor
 RESISTOR = {"w_um": 0.35, "l_um": 100.0}
-START = {"unit_um": 2.75, "base_units": 6, "step_um": 2.75, "switch_um": [0.42, 0.84, 1.68], "reset_um": 2.0}
+START = {"unit_um": 2.75, "base_units": 6, "step_um": 2.75, "switch_um": [0.42, 0.84, 1.68], "reset_um": 2.0,
+         "wiring_f": {"fixed": 0.0, "bot0": 0.0, "bot1": 0.0, "bot2": 0.0}}
 # room left at the slow and fast ends of the code range for the search
 MARGIN = 0.05
 SIDE_GRID = 0.01
@@ -33,9 +34,46 @@ def resistance(record, corner, body_law=True, kit="sky130A"):
 
 
 def ramp_capacitance(record, terms, code, cap, kit="sky130A"):
-    """C_t at a code: the kit's MIM and the parasitics, read at codes 0 and 7 and taken linear between."""
+    """C_t at a code: the kit's MIM, the cells' parasitics read at codes 0 and 7 and taken linear between, and
+    the layout's wiring, of which the part to a trim unit's bottom plate counts while its switch is on."""
     parasitic = terms["c_par0_f"] + (terms["c_par7_f"] - terms["c_par0_f"]) * code / 7
-    return oscnet.mim_total(record["timing"], code, cap, kit) + parasitic
+    return oscnet.mim_total(record["timing"], code, cap, kit) + parasitic + wiring_at(record["timing"], code)
+
+
+def wiring_at(timing, code):
+    wiring = timing.get("wiring_f")
+    if wiring is None:
+        raise osc.OscError("the record's timing has no wiring_f; the first pass sets it to zero")
+    return wiring["fixed"] + sum(wiring[f"bot{bit}"] for bit in range(len(osc.BITS)) if code >> bit & 1)
+
+
+def ramp_wiring(extracted, net="ramp"):
+    """Wiring capacitance (F) on the ramp node of an extracted relax_osc: {fixed, bot0, bot1, bot2}.
+
+    Capacitors to a trim unit's bottom plate stand apart, since they count only while its switch is on."""
+    found = {"fixed": 0.0} | {f"bot{bit}": 0.0 for bit in range(len(osc.BITS))}
+    seen = 0
+    for number, line in enumerate(extracted.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) != 4:
+            raise osc.OscError(f"extracted line {number} is no two-terminal capacitor: {line.strip()[:80]}")
+        nodes = [word.lower() for word in words[1:3]]
+        if net not in nodes:
+            continue
+        other = nodes[1] if nodes[0] == net else nodes[0]
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise osc.OscError(f"extracted line {number}: {words[3]!r} is not a capacitance") from None
+        if not value >= 0:
+            raise osc.OscError(f"extracted line {number}: {words[3]!r} is not a capacitance")
+        found[other if other in found and other != "fixed" else "fixed"] += value
+        seen += 1
+    if not seen:
+        raise osc.OscError(f"the extraction holds no capacitor on {net}")
+    return found
 
 
 def predict(record, terms, corner, code, body_law=True, kit="sky130A"):
@@ -83,7 +121,7 @@ def size_timing(record, terms, slow, fast, kit="sky130A"):
     for name, corner in (("slow", slow), ("fast", fast)):
         found = terms[corner.name]
         c_t = needed_capacitance(resistance(record, corner, kit=kit), found, corner.vph, corner.vdd)
-        need[name] = c_t - found["c_par0_f"]
+        need[name] = c_t - found["c_par0_f"] - wiring_at(timing, 0)
     unit_slow = passives.mim(timing["unit_um"], timing["unit_um"], slow.cap, kit)
     timing["base_units"] = int(need["slow"] / (1 + MARGIN) // unit_slow)
     if timing["base_units"] < 1:

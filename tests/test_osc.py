@@ -345,3 +345,38 @@ def test_a_runt_among_the_periods_fails_and_a_short_period_over_half_counts():
         oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.495000e-06"), 1.2, 0.4)
     with pytest.raises(oscbench.BenchError):
         oscbench.figures(LOG.replace("t_rise_9", "t_rose_9"), 1.2, 0.4)
+
+
+EXTRACTED = """* relax_osc, extracted by Magic
+.subckt relax_osc VPH VO VSS T0 T1 T2 CLK
+X0 ramp bot2 sky130_fd_pr__cap_mim_m3_1 l=3.11 w=3.11
+Cw0 CLK VO 9.4971e-16
+Cw1 VSS ramp 1.5e-14
+Cw2 ramp VO 2.0e-15
+Cw3 bot0 ramp 1.0e-15
+Cw4 ramp bot1 2.0e-15
+Cw5 bot2 ramp 4.0e-15
+.ends
+"""
+
+
+def test_ramp_wiring_is_split_into_its_fixed_part_and_each_trim_unit():
+    found = oscsize.ramp_wiring(EXTRACTED)
+    assert found["fixed"] == pytest.approx(17e-15)
+    assert (found["bot0"], found["bot1"], found["bot2"]) == pytest.approx((1e-15, 2e-15, 4e-15))
+    timing = {"wiring_f": found}
+    assert oscsize.wiring_at(timing, 0) == pytest.approx(17e-15)
+    assert oscsize.wiring_at(timing, 5) == pytest.approx(22e-15)
+    assert oscsize.wiring_at(timing, 6) == pytest.approx(23e-15)
+
+
+@pytest.mark.parametrize("text", [EXTRACTED.replace("1.5e-14", "1.5e-14x"), EXTRACTED.replace("Cw1 VSS ramp 1.5e-14", "Cw1 VSS ramp 1.5e-14 m=2"),
+                                  EXTRACTED.replace("ramp", "rump"), EXTRACTED.replace("2.0e-15", "-2.0e-15"), ""])
+def test_garbled_or_empty_ramp_wiring_fails(text):
+    with pytest.raises(osc.OscError):
+        oscsize.ramp_wiring(text)
+
+
+def test_a_record_without_wiring_fails():
+    with pytest.raises(osc.OscError, match="wiring_f"):
+        oscsize.wiring_at({"base_units": 5}, 0)
