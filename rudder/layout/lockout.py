@@ -1,20 +1,22 @@
 import math
 import re
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from ..kit import COLUMN_REACH, PITCH_X, PITCH_Y, ParameterError, count, nm
+from ..kit import COLUMN_REACH, GRID, PITCH_X, PITCH_Y, ParameterError, count, nm
 from . import cells, export, grids
-from .assemble import Block, RouteError, on_track, via_shapes
+from .assemble import PAD_REACH, Block, RouteError, on_track, via_shapes
 from .cells import NWELL_TAP
+from .grids import TRACKS
 from .templates import BAR, BAR_END, draw_mim, draw_tap, mim_geometry, mos_geometry
 from .tech import RULES as R
 
-# rules that tech.RULES does not hold yet
-WELL_SPACE = 1270  # nwell.2a, between wells of different nets
-UNRELATED_MET3 = 1340  # capm.11, from a capm to met3 that is not its own bottom plate
-LATCHUP = 15000  # LU.3, from p diffusion to its n-well's tap
+WELL_SPACE = R["nwell_space"]
+UNRELATED_MET3 = R["capm_unrelated_met3"]
+LATCHUP = R["latchup_reach"]
+MET4_PITCH, MET4_OFFSET, _met4_width = TRACKS["met4"]
 GATE_CLEARANCE = 305  # gate track over the diffusion, as the mos template keeps it
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -583,3 +585,233 @@ def schematic(name, netlist=NETLIST):
     made = structures(read_devices(netlist))
     ports, devices, _builder = made[name]
     return structure_schematic(name, ports, devices)
+
+
+# logic: every device that no structure takes, laid out by the row-and-channel generator
+
+LOGIC = "ll_logic"
+PORTS = ("VPH", "VO", "VSS", "EN")
+# rows from the bottom, each over its own channel: the n-fets of the comparators' loads, the latch and the kick
+# inverters, the latch's and the kick's p-fets with the comparators' slow pull-ups, the tails and the bias mirror,
+# and one row for each comparator's long input pair
+LOGIC_ROWS = [
+    {"tap": "VSS", "devices": ["XMld", "XMlo", "XSln", "XMhd", "XMho", "XShn", "XSpb"]},
+    {"tap": "VSS", "devices": ["Xqna", "Xqnb", "Xqbna", "Xqbnb", "XEn", "XPi1n", "XPi2n", "XPi3n"]},
+    {"tap": "VO", "devices": ["Xqpa", "Xqpb", "Xqbpa", "Xqbpb", "XEp", "XPi1p", "XPi2p", "XPi3p", "XSlp1", "XShp1"]},
+    {"tap": "VO", "devices": ["XPB", "XTl1", "XTl2", "XTl3", "XTh1", "XTh2", "XTh3"]},
+    {"tap": "VO", "devices": ["XIlp1", "XIln1"]},
+    {"tap": "VO", "devices": ["XIhp1", "XIhn1"]},
+]
+
+
+def logic_devices(devices):
+    taken = {d.name for _ports, parts, _build in structures(devices).values() for d in parts}
+    return [d for d in devices if d.name not in taken]
+
+
+def logic_schematic(devices):
+    """The logic as a subcircuit of its own: the lockout's ports that it uses, then the nets it shares with the
+    structures."""
+    rest = logic_devices(devices)
+    names = {d.name for d in rest}
+    inside = {net for d in rest for net in d.nets}
+    outside = {net for d in devices if d.name not in names for net in d.nets}
+    ports = [net for net in PORTS if net in inside] + sorted((inside & outside) - set(PORTS))
+    return structure_schematic(LOGIC, ports, rest)
+
+
+def logic(devices, kit="sky130A"):
+    """The logic's design and the generator's routes; the generator reads its schematic from a file."""
+    from .analog import generate
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{LOGIC}.spice"
+        path.write_text(logic_schematic(devices))
+        return generate({"name": LOGIC, "schematic": path, "rows": LOGIC_ROWS, "labels": []}, kit=kit)
+
+
+# the whole lockout
+
+# which side of its row each structure pin leaves on; the upper string's VSS end is its gate bar under the
+# row, and it rises through the first unit, and the banks' VSS tabs on their upper edge come down on met2
+# under the plates, where a bank draws no met2
+SIDES = {"ll_string_high": "up", "ll_string_low": {"VSS": "down"}, "ll_bias_stack": "down"}
+TRACK_ORDER = ["VSS", "VO", "l5", "h5", "h12", "pb", "px"]
+# where along a pin its drop is tried first, as fractions of its length
+DROP_AT = {("ll_bias_stack", "VSS"): 0.3, ("ll_bias_stack", "h12"): 0.6}
+TRIES = (0.5, 0.4, 0.6, 0.3, 0.7, 0.2, 0.8)
+STRAP = 600  # a top plate's met4 strap down to its track
+RISER = 8 * PITCH_X  # left of the logic, where its ports come down to the channel under the top row
+STRIP_GAP = 1000  # from a row to the substrate strip beside it
+
+
+def _side(cell, net):
+    side = SIDES.get(cell, "down")
+    return side.get(net, "up") if isinstance(side, dict) else side
+
+
+def _at_origin(design, kit):
+    x0, y0, _x1, _y1 = _extent(design)
+    block = Block(design.name, kit)
+    placed = block.add(design, -x0, -y0)
+    for net, (layer, box) in placed.pins.items():
+        block.port(net, layer, box)
+    return block.design
+
+
+def _along(box, fraction):
+    return on_track(box[0] + (box[2] - box[0]) * fraction)
+
+
+def _middle(box):
+    """The centre of a pin in y, on the manufacturing grid, which a via placed there must keep."""
+    return GRID * round((box[1] + box[3]) / 2 / GRID)
+
+
+def _drop(block, channel, net, xs, pin_y, layer="met1"):
+    """A drop at the first of xs that neither crowds the net's own drops nor runs beside another net's."""
+    track = channel.y(net)
+    for x in xs:
+        if not channel.crowded(net, x) and not block.blocking(net, x, pin_y, track):
+            channel.drop(net, x, pin_y, layer)
+            return x
+    raise RouteError(f"{net} finds no free drop at x = {', '.join(str(x) for x in xs)}")
+
+
+def _join(block, channels, avoid):
+    """Each net with tracks in several channels rises on a met4 track of its own, clear of the top plates' straps."""
+    taken = []
+    for net in TRACK_ORDER:
+        holders = [channel for channel in channels if net in channel.tracks]
+        if len(holders) < 2:
+            continue
+        xs = [x for channel in holders for x in channel.drops.get(net, [])]
+        goal = sum(xs) / len(xs)
+        grid = [MET4_OFFSET + MET4_PITCH * k for k in range(int(max(xs) // MET4_PITCH) + 2)]
+        free = [x for x in grid if all(abs(x - other) >= 2 * MET4_PITCH for other in taken)
+                and all(abs(x - other) >= STRAP + MET4_PITCH for other in avoid)]
+        x = min(free, key=lambda candidate: abs(candidate - goal))
+        taken.append(x)
+        ys = [channel.y(net) for channel in holders]
+        block.vertical(net, x, min(ys), max(ys), layer="met4")
+        for channel in holders:
+            channel.reach(net, x)
+            block.via(x, channel.y(net), "met3", "met4", upright=("met4",))
+
+
+def _strip(block, x0, x1, y):
+    """A ptap strip from x0 to x1 with its tap bar's lower edge at y; returns the bar."""
+    pins = _stamp(block, draw_tap({"kind": "ptap", "n": max(2, (x1 - x0) // PITCH_X)})[0], x0, y - PITCH_Y + BAR // 2)
+    return pins["T"]
+
+
+def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
+    """The whole lockout as one flat design: structures by the floor plan, the logic beside the banks, and
+    channels of met3 tracks over each row joined on met4. Ports VPH, VO, VSS and EN on metal."""
+    from .analog import TRACK_WIRE, Tracks
+
+    devices = read_devices(netlist)
+    made = structures(devices)
+    parts = {cell: _at_origin(builder(cell, kit), kit) for cell, (_ports, _devices, builder) in made.items()}
+    logic_design, routes = logic(devices, kit)
+    x0, y0, x1, y1 = _extent(logic_design)
+    parts["logic"] = _at_origin(logic_design, kit)
+    sizes = {cell: _extent(design)[2:] for cell, design in parts.items()}
+    sizes["logic"] = (x1 - x0 + RISER, y1 - y0)
+    places, (width, height) = floor_plan(sizes)
+
+    block = Block(name, kit)
+    pins = {}
+    for cell, (x, y) in places.items():
+        shift = RISER if cell == "logic" else 0
+        pins[cell] = block.add(parts[cell], x + shift, y).pins
+
+    # a channel over every row but the top one, its substrate strip beside the row that needs one
+    tops = [places[row[0]][1] + max(sizes[cell][1] for cell in row) for row in PLAN_ROWS]
+    bottoms = [places[row[0]][1] for row in PLAN_ROWS]
+    wanted = [set() for _row in PLAN_ROWS[1:]]
+    for r, row in enumerate(PLAN_ROWS):
+        for cell in row:
+            for net in pins[cell]:
+                if cell == "logic" and net in ("VPH", "EN"):
+                    continue
+                k = r if _side(cell, net) == "up" else r - 1
+                wanted[k].add(net)
+    for k in range(len(wanted)):
+        wanted[k].add("VSS")
+    channels, strips = [], []
+    for k, nets in enumerate(wanted):
+        ordered = [net for net in TRACK_ORDER if net in nets]
+        pitch = TRACK_WIRE + 400
+        room = bottoms[k + 1] - tops[k]
+        if k < len(wanted) - 1:
+            strip_y = tops[k] + STRIP_GAP
+            low = strip_y + 2 * PITCH_Y + STRIP_GAP
+        else:
+            strip_y = bottoms[k + 1] - STRIP_GAP - 2 * PITCH_Y
+            low = tops[k] + STRIP_GAP
+        high = low + pitch * len(ordered)
+        if high > (strip_y if k == len(wanted) - 1 else bottoms[k + 1] - STRIP_GAP):
+            raise RouteError(f"channel {k} of {room} nm does not hold {len(ordered)} tracks and its strip")
+        channels.append(Tracks(block, ordered, low, wire=TRACK_WIRE))
+        span = max(sizes[cell][0] + places[cell][0] for cell in PLAN_ROWS[k + 1 if k == len(wanted) - 1 else k])
+        strips.append(_strip(block, 0, span, strip_y))
+
+    # structure pins down or up to their channel
+    straps = []
+    for r, row in enumerate(PLAN_ROWS):
+        for cell in row:
+            if cell == "logic":
+                continue
+            for net, (layer, box) in pins[cell].items():
+                up = _side(cell, net) == "up"
+                channel = channels[r if up else r - 1]
+                start = DROP_AT.get((cell, net))
+                xs = [_along(box, f) for f in ((start,) if start else ()) + TRIES]
+                if layer == "met4":
+                    x = (box[0] + box[2]) // 2
+                    channel.strap(net, x, box[3], STRAP)
+                    straps.append(x)
+                elif layer == "met3":
+                    y = _middle(box)
+                    x = next(x for x in xs if not block.blocking(net, x, y, channel.y(net)) and not channel.crowded(net, x))
+                    block.via(x, y, "met2", "met3")
+                    channel.drop(net, x, y, "met2")
+                else:
+                    _drop(block, channel, net, xs, _middle(box))
+
+    # each substrate strip to its channel's VSS track
+    for channel, bar in zip(channels, strips):
+        _drop(block, channel, "VSS", [_along(bar, f) for f in (0.1, 0.9, 0.5, 0.3, 0.7)], _middle(bar))
+
+    # the logic's ports: VPH and EN out to the right edge, the rest along their tracks to risers on its left
+    lx, ly = places["logic"]
+    lx += RISER
+    shift = (lx - x0, ly - y0)
+    top = channels[-1]
+    right = lx + x1 - x0
+    riser = lx - 2 * PITCH_X
+    for net, (layer, box) in sorted(routes["ports"].items(), key=lambda item: -item[1][1][1]):
+        box = (box[0] + shift[0], box[1] + shift[1], box[2] + shift[0], box[3] + shift[1])
+        y = _middle(box)
+        if layer != "met3":
+            raise RouteError(f"the logic's port {net} is on {layer}, not on a met3 track")
+        if net in ("VPH", "EN"):
+            end = (box[0], box[1], right + PITCH_X, box[3])
+            block.rect("met3", *end)
+            block.port(net, "met3", (right, box[1], right + PITCH_X, box[3]))
+            continue
+        x = on_track(riser)
+        block.rect("met3", x - PAD_REACH, box[1], box[2], box[3])
+        block.via(x, y, "met2", "met3")
+        top.drop(net, x, y, "met2")
+        riser -= 2 * PITCH_X
+
+    _join(block, channels, straps)
+    for channel in channels:
+        channel.finish()
+    for net in ("VO", "VSS"):
+        low, high = top.spans[net]
+        half = TRACK_WIRE // 2
+        block.port(net, "met3", (low - PAD_REACH, top.y(net) - half, high + PAD_REACH, top.y(net) + half))
+    return _at_origin(block.design, kit)

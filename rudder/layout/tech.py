@@ -108,3 +108,10 @@ RULES |= {
     "urpm_width": 1270,
     "urpm_space": 840,
 }
+
+# spacings and reaches that the lockout's structures keep, from the kit's design rules
+RULES |= {
+    "nwell_space": 1270,  # nwell.2a, between n-wells on different nets
+    "capm_unrelated_met3": 1340,  # capm.11, from a capm to met3 that is not its own bottom plate
+    "latchup_reach": 15000,  # LU.3, from p diffusion to its n-well's tap
+}
