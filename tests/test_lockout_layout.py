@@ -1,9 +1,11 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rudder.kit import ParameterError
 from rudder.layout import export, lockout
+from rudder.layout.assemble import RouteError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lockout"
@@ -141,32 +143,34 @@ def test_missing_structure_is_refused(tmp_path):
 
 def test_low_string_size():
     # gate pitch 460 * ceil((16000 + 280) / 460) = 16560, diffusion 16560 + 2 * 155 = 16870, well 180 more a side:
-    # 17230, then 1270 to the next well; 16 steps of 18500 and the last well
+    # 17230, then 1270 to the next well, a step of 18500; nine columns, the turn's strap in the middle of the
+    # gap after the last, 635 on and half a bar (115) wide
     # up: gate track 17000 (over the diffusion top 16680 + 305), mirrored under track 51, ntap on track 52 with
-    # its well 385 over it: 18065; the second ntap's well reaches 340 + 385 under 0
+    # its well 385 over it: 18065; the second ntap's well reaches 340 + 385 under 0; two rows 1270 apart
     design = lockout.build("ll_string_low")
-    assert size(design) == (16 * 18500 + 17230, 18065 + 725)
+    assert size(design) == (9 * 18500 - 635 + 115, 2 * (18065 + 725) + 1270)
     assert pins(design) == [("VO", "met1"), ("VSS", "met1"), ("l5", "met1")]
 
 
 def test_high_string_size():
     # pitch 460 * 45 = 20700, diffusion 21010, well 21370, step 22640; gate track 9180 under track 28, well top
-    # 9860 + 385; the lowest shape is the npc around the gate contacts, 155 over 0
+    # 9860 + 385; the lowest shape is the npc around the gate contacts, 155 over 0, and the well starts at 660;
+    # eight columns and the turn's strap, the second row a well and 1270 over the first
     design = lockout.build("ll_string_high")
-    assert size(design) == (15 * 22640 + 21370, 10245 - 155)
+    assert size(design) == (8 * 22640 - 635 + 115, (10245 - 660 + 1270) + 10245 - 155)
     assert pins(design) == [("VO", "met1"), ("VSS", "met1"), ("h12", "met1"), ("h5", "met1")]
 
 
 def test_stack_size_and_shared_diffusion():
-    # 16 gates at 460 * ceil(18210 / 460) = 18400, end columns 155 of diffusion and 125 of implant past them;
-    # five pairs of 3400 and the top tap's implant over its track: 340 + 205 + 125, less the bottom one's 10
+    # 8 gates at 460 * ceil(18210 / 460) = 18400, end columns 155 of diffusion and 125 of implant past them;
+    # ten pairs of 3400 and the top tap's implant over its track: 340 + 205 + 125, less the bottom one's 10
     design = lockout.build("ll_bias_stack")
-    assert size(design) == (16 * 18400 + 2 * (155 + 125), 5 * 3400 + 670 - 10)
+    assert size(design) == (8 * 18400 + 2 * (155 + 125), 10 * 3400 + 670 - 10)
     shapes = export.summary(design)["shapes"]
-    assert shapes["diff"] == 10
-    # a contact at each end of a row and one on each gate of a pair, which runs through both rows; six taps
-    # of one contact a pitch from the first gate's centre to the last one's, 15 * 18400 / 460
-    assert shapes["licon"] == 2 * 10 + 5 * 16 + 6 * 600
+    assert shapes["diff"] == 20
+    # a contact at each end of a row and one on each gate of a pair, which runs through both rows; eleven taps
+    # of one contact a pitch from the first gate's centre to the last one's, 7 * 18400 / 460
+    assert shapes["licon"] == 2 * 20 + 10 * 8 + 11 * 280
     assert pins(design) == [("VSS", "met1"), ("h12", "met1"), ("pb", "met1")]
 
 
@@ -229,9 +233,11 @@ def test_floor_plan_keeps_cells_apart():
         for b in boxes[k + 1:]:
             assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]
     # the high string sets the width unless the top row is wider
-    top_row = 3 * 74280 + 22280 + sizes["ll_kick_resistor"][0] + 45000 + 5 * 5000
-    assert width == max(360970, top_row)
-    assert height == 10090 + 18790 + 17660 + 62760 + 3 * 10000
+    top_row = 74280 + sizes["ll_kick_resistor"][0] + 45000 + 2 * 5000
+    assert width == max(180600, top_row) == 180600
+    assert height == 20945 + 38850 + 34660 + 62760 + 61280 + 4 * 10000
+    sizes["logic"] = (180600 - top_row + 45000 + 5, 60000)
+    assert lockout.floor_plan(sizes)[1][0] == 180605
     with pytest.raises(ParameterError, match="no size for logic"):
         lockout.floor_plan({cell: sizes[cell] for cell in made})
 
@@ -239,3 +245,91 @@ def test_floor_plan_keeps_cells_apart():
 @pytest.mark.parametrize("cell", lockout.CELLS)
 def test_cell_starts_at_the_origin(cell):
     assert export.summary(lockout.build(cell))["bbox"][0] == (0, 0)
+
+
+# the whole lockout
+
+# the 36 devices that no structure takes, by hand from cells/light_lockout.spice
+LOGIC_BY_HAND = {
+    "bias mirror": ["XPB"],
+    "low comparator": ["XTl1", "XTl2", "XTl3", "XIlp1", "XIln1", "XMld", "XMlo", "XSlp1", "XSln"],
+    "high comparator": ["XTh1", "XTh2", "XTh3", "XIhp1", "XIhn1", "XMhd", "XMho", "XShp1", "XShn"],
+    "latch": ["Xqpa", "Xqpb", "Xqna", "Xqnb", "Xqbpa", "Xqbpb", "Xqbna", "Xqbnb", "XEp", "XEn"],
+    "kick inverters": ["XPi1p", "XPi1n", "XPi2p", "XPi2n", "XPi3p", "XPi3n", "XSpb"],
+}
+
+
+def test_logic_plan_places_the_logic_devices_once(devices):
+    by_hand = [name for names in LOGIC_BY_HAND.values() for name in names]
+    planned = [name for row in lockout.LOGIC_ROWS for name in row["devices"]]
+    assert len(by_hand) == 36
+    assert sorted(planned) == sorted(by_hand) == sorted(d.name for d in lockout.logic_devices(devices))
+
+
+def test_logic_schematic_ports(devices):
+    # h12 feeds only the stack and its bank, so the logic takes every net that it shares but h12
+    text = lockout.logic_schematic(devices)
+    assert ".subckt ll_logic VPH VO VSS EN h5 l5 pb px" in text
+    assert text.count("sky130_fd_pr__") == 36
+
+
+@pytest.fixture(scope="module")
+def whole():
+    return lockout.assemble()
+
+
+def drawn(design, layer):
+    return [np.sort(np.asarray(xy), axis=0).ravel() for name, xy in export.shapes(design) if name[0] == layer]
+
+
+def test_ports_on_metal(whole):
+    design, _record = whole
+    assert pins(design) == [("EN", "met3"), ("VO", "met3"), ("VPH", "met3"), ("VSS", "met3")]
+    for pin in design.pins.values():
+        box = np.sort(np.asarray(pin.xy), axis=0).ravel()
+        assert any(r[0] <= box[0] and r[1] <= box[1] and box[2] <= r[2] and box[3] <= r[3]
+                   for r in drawn(design, pin.layer[0])), pin.netname
+
+
+def test_every_shared_net_is_reached(whole, devices):
+    _design, record = whole
+    parts = {cell: {net for d in parts for net in d.nets} for cell, (_ports, parts, _build) in lockout.structures(devices).items()}
+    parts["logic"] = {net for d in lockout.logic_devices(devices) for net in d.nets}
+    # by hand: the nets that two parts share, and the ports that only the logic uses
+    shared = {"VSS", "VO", "l5", "h5", "h12", "pb", "px"}
+    assert {net for cell, nets in parts.items() for net in nets
+            if any(net in other for name, other in parts.items() if name != cell)} == shared
+    for cell, nets in parts.items():
+        for net in nets & (shared | {"VPH", "EN"}):
+            assert (cell, net) in record["landed"], (cell, net)
+    # each shared net's channels run without a gap, and a join ties every neighbouring pair of them
+    for net in shared:
+        holders = [k for k, nets in enumerate(record["channels"]) if net in nets]
+        assert holders == list(range(holders[0], holders[-1] + 1)), net
+        joined = sorted((a, b) for name, a, b, _x in record["joins"] if name == net)
+        assert joined == list(zip(holders, holders[1:])), net
+    assert record["landed"]["logic", "VPH"] is None and record["landed"]["logic", "EN"] is None
+
+
+def test_block_size(whole):
+    # the floor plan's width and the logic's VPH and EN a pitch out past the logic; the rows' heights and four
+    # channels of 10 um
+    design, _record = whole
+    width, height = size(design)
+    assert height == 20945 + 38850 + 34660 + 62760 + 61280 + 4 * 10000
+    assert 180600 < width <= 190000
+
+
+def test_substrate_strip_in_every_channel(whole):
+    design, record = whole
+    # the stack's own taps are 128.9 um long, the shortest strip spans the two banks of its row
+    strips = [r for r in drawn(design, "psdm") if r[2] - r[0] > 150000]
+    assert len(strips) == len(record["channels"]) == 4
+
+
+def test_channel_just_too_narrow_is_refused(monkeypatch):
+    # a channel keeps 3 * 1000 around its strip and tracks, the strip's 680, and seven tracks of 340 + 400:
+    # 8860 nm; the default is 10000
+    monkeypatch.setattr(lockout, "CHANNEL", 8850)
+    with pytest.raises(RouteError, match="has 5170 nm for 7 tracks of 740 nm"):
+        lockout.assemble()

@@ -7,7 +7,7 @@ import numpy as np
 
 from ..kit import COLUMN_REACH, GRID, PITCH_X, PITCH_Y, ParameterError, count, nm
 from . import cells, export, grids
-from .assemble import PAD_REACH, Block, RouteError, on_track, via_shapes
+from .assemble import PAD_REACH, WIDE_SPACE, Block, RouteError, on_track, via_shapes
 from .cells import NWELL_TAP
 from .grids import TRACKS
 from .templates import BAR, BAR_END, draw_mim, draw_tap, mim_geometry, mos_geometry
@@ -218,11 +218,13 @@ def _extent(design):
     return box[0][0], box[0][1], box[1][0], box[1][1]
 
 
-def diode_string(name, units, w, l, taps, low="VSS", high="VO", kit="sky130A"):
-    """A row of diode units from low on the left to high on the right, each unit's source strapped on
-    met1 across the gap between the wells to the next unit's gate bar: ports low, high and each tap, {node: net}.
+def diode_string(name, units, w, l, taps, low="VSS", high="VO", columns=None, kit="sky130A"):
+    """Diode units in rows of columns from low at the lower left, left to right in the first row and back in the
+    next, each unit's source strapped on met1 through the gap beside its well to the next unit's gate bar:
+    ports low, high and each tap, {node: net}.
     """
     n = count(units, "units")
+    columns = count(columns or n, "columns")
     for node in taps:
         if not 1 <= node < n:
             raise ParameterError(f"tap node {node} is not between two of the {n} devices")
@@ -231,18 +233,32 @@ def diode_string(name, units, w, l, taps, low="VSS", high="VO", kit="sky130A"):
     well_left = g["diff_x"][0] - R["nwell_pdiff"]
     well_width = g["diff_x"][1] - g["diff_x"][0] + 2 * R["nwell_pdiff"]
     step = well_width + WELL_SPACE
+    wells = [np.asarray(xy)[:, 1] for layer, xy in export.shapes(unit) if layer[0] == "nwell"]
+    rise = max(y.max() for y in wells) - min(y.min() for y in wells) + WELL_SPACE
     block = Block(name, kit)
-    parts = [block.add(unit, k * step - well_left, 0) for k in range(n)]
+    spots = []
+    for k in range(n):
+        row, j = divmod(k, columns)
+        spots.append((j if row % 2 == 0 else columns - 1 - j, row))
+    parts = [block.add(unit, column * step - well_left, row * rise) for column, row in spots]
     half = BAR // 2
 
-    # each source across the gap to the next gate bar, on a strap in the middle of the gap
+    # each source through the gap on its way, or beside the row's last unit, to the next gate bar
     for k in range(n - 1):
         _layer, source = parts[k].pin("S")
         _layer, gate = parts[k + 1].pin("D")
-        x = (k + 1) * step - WELL_SPACE // 2
-        block.rect("met1", source[2] - 10, source[1], x + half, source[3])
-        block.rect("met1", x - half, gate[1], gate[0] + 10, gate[3])
-        block.rect("met1", x - half, gate[1], x + half, source[3])
+        (column, row), (next_column, next_row) = spots[k], spots[k + 1]
+        rightward = row % 2 == 0
+        x = (column + 1 if rightward else column) * step - WELL_SPACE // 2
+        if rightward:
+            block.rect("met1", source[2] - 10, source[1], x + half, source[3])
+        else:
+            block.rect("met1", x - half, source[1], source[0] + 10, source[3])
+        if (next_row == row) != rightward:
+            block.rect("met1", gate[2] - 10, gate[1], x + half, gate[3])
+        else:
+            block.rect("met1", x - half, gate[1], gate[0] + 10, gate[3])
+        block.rect("met1", x - half, min(gate[1], source[1]), x + half, max(gate[3], source[3]))
 
     block.port(low, "met1", parts[0].pin("D")[1])
     block.port(high, "met1", parts[-1].pin("S")[1])
@@ -499,9 +515,13 @@ def kick_resistor(name, units, l, w=0.35, span=None, start="VO", end="px", body=
 # floor plan
 
 CHANNEL = 10000  # between rows, for the met3 tracks that join them
-SPACE = 5000  # between the cells of the top row
-PLAN_ROWS = [["ll_string_high"], ["ll_string_low"], ["ll_bias_stack"],
-             ["ll_bank_l5", "ll_bank_h5", "ll_bank_h12", "ll_bank_px", "ll_kick_resistor", "logic"]]
+SPACE = 5000  # between the cells of a row
+# the banks stand in the upper rows, short of the right edge in the fourth, where the joins between the two
+# channels beside it rise clear of their met4
+PLAN_ROWS = [["ll_string_high"], ["ll_string_low"], ["ll_bias_stack", "ll_bank_px"], ["ll_bank_l5", "ll_bank_h5"],
+             ["ll_bank_h12", "ll_kick_resistor", "logic"]]
+# cells that draw met4, which no join may cross
+MET4_CELLS = ("ll_bank_l5", "ll_bank_h5", "ll_bank_h12", "ll_bank_px", "logic")
 
 
 def floor_plan(sizes):
@@ -536,7 +556,9 @@ def structure_schematic(name, ports, devices):
 NETLIST = Path(__file__).resolve().parents[2] / "cells" / "light_lockout.spice"
 BANKS = {"ll_bank_l5": "l5", "ll_bank_h5": "h5", "ll_bank_h12": "h12", "ll_bank_px": "px"}
 CELLS = ("ll_string_low", "ll_string_high", "ll_bias_stack", *BANKS, "ll_kick_resistor")
-STACK_ROW = 16  # devices a row of the bias stack
+STACK_ROW = 8  # devices a row of the bias stack
+# units a row of each diode string, which folds back over itself so that the block stays near square
+STRING_COLUMNS = {"ll_string_low": 9, "ll_string_high": 8}
 BANK_COLUMNS = 5
 KICK_SPAN = 10.0  # um of body a segment of the kick resistor
 
@@ -549,7 +571,8 @@ def structures(devices):
         chain = _prefixed(devices, prefix)
         taps = list(dict.fromkeys(spec["taps"].values()))
         found[cell] = (["VSS", "VO", *taps], chain,
-                       lambda name, kit, s=spec: diode_string(name, s["count"], s["w"], s["l"], s["taps"], kit=kit))
+                       lambda name, kit, s=spec, c=cell: diode_string(name, s["count"], s["w"], s["l"], s["taps"],
+                                                                      columns=STRING_COLUMNS[c], kit=kit))
     spec = series_stack(devices, "XB")
     found["ll_bias_stack"] = (["pb", spec["gate"], "VSS"], _prefixed(devices, "XB"),
                               lambda name, kit, s=spec: bias_stack(name, s["count"], s["w"], s["l"], STACK_ROW,
@@ -633,16 +656,20 @@ def logic(devices, kit="sky130A"):
 # the whole lockout
 
 # which side of its row each structure pin leaves on; the upper string's VSS end is its gate bar under the
-# row, and it rises through the first unit, and the banks' VSS tabs on their upper edge come down on met2
-# under the plates, where a bank draws no met2
-SIDES = {"ll_string_high": "up", "ll_string_low": {"VSS": "down"}, "ll_bias_stack": "down"}
+# row, and it rises through the first unit, and the tap pins of both strings rise through the folded row
+# over them; the l5 and h5 banks have their VSS tab on the upper edge
+SIDES = {"ll_string_high": "up", "ll_string_low": {"VSS": "down"}, "ll_bias_stack": "down",
+         "ll_bank_l5": {"VSS": "up", "VO": "down", "l5": "down"}, "ll_bank_h5": {"VSS": "up", "VO": "down", "h5": "down"}}
 TRACK_ORDER = ["VSS", "VO", "l5", "h5", "h12", "pb", "px"]
+# which edge of each channel its substrate strip lies on: beside the strings, then under the banks
+STRIP_SIDES = ["low", "low", "high", "high"]
 # where along a pin its drop is tried first, as fractions of its length
 DROP_AT = {("ll_bias_stack", "VSS"): 0.3, ("ll_bias_stack", "h12"): 0.6}
-TRIES = (0.5, 0.4, 0.6, 0.3, 0.7, 0.2, 0.8)
+TRIES = (0.5, 0.4, 0.6, 0.3, 0.7, 0.2, 0.8, 0.1, 0.9)
 STRAP = 600  # a top plate's met4 strap down to its track
-RISER = 8 * PITCH_X  # left of the logic, where its ports come down to the channel under the top row
+RISER = 8 * PITCH_X  # left of the logic, where its ports come down to the channel under its row
 STRIP_GAP = 1000  # from a row to the substrate strip beside it
+MET4_MARGIN = 1000  # from a join to a cell that draws met4
 
 
 def _side(cell, net):
@@ -678,25 +705,35 @@ def _drop(block, channel, net, xs, pin_y, layer="met1"):
     raise RouteError(f"{net} finds no free drop at x = {', '.join(str(x) for x in xs)}")
 
 
-def _join(block, channels, avoid):
-    """Each net with tracks in several channels rises on a met4 track of its own, clear of the top plates' straps."""
-    taken = []
+def _join(block, channels, crossings, straps, width):
+    """Each net rises on met4 from its track in one channel to its track in the next, across the row between
+    them where no cell draws met4, clear of the other joins and of the top plates' straps in either channel.
+
+    crossings[k]: (x0, x1) of the cells with met4 in the row over channel k; straps: (x, channel) of each strap.
+    """
+    taken = {k: [] for k in range(len(channels))}
+    joins = []
+    grid = [MET4_OFFSET + MET4_PITCH * i for i in range(width // MET4_PITCH + 1)]
     for net in TRACK_ORDER:
-        holders = [channel for channel in channels if net in channel.tracks]
-        if len(holders) < 2:
-            continue
-        xs = [x for channel in holders for x in channel.drops.get(net, [])]
-        goal = sum(xs) / len(xs)
-        grid = [MET4_OFFSET + MET4_PITCH * k for k in range(int(max(xs) // MET4_PITCH) + 2)]
-        free = [x for x in grid if all(abs(x - other) >= 2 * MET4_PITCH for other in taken)
-                and all(abs(x - other) >= STRAP + MET4_PITCH for other in avoid)]
-        x = min(free, key=lambda candidate: abs(candidate - goal))
-        taken.append(x)
-        ys = [channel.y(net) for channel in holders]
-        block.vertical(net, x, min(ys), max(ys), layer="met4")
-        for channel in holders:
-            channel.reach(net, x)
-            block.via(x, channel.y(net), "met3", "met4", upright=("met4",))
+        holders = [k for k, channel in enumerate(channels) if net in channel.tracks]
+        for a, b in zip(holders, holders[1:]):
+            xs = channels[a].drops.get(net, []) + channels[b].drops.get(net, []) or [width // 2]
+            goal = sum(xs) / len(xs)
+            free = [x for x in grid
+                    if all(x < x0 - MET4_MARGIN or x > x1 + MET4_MARGIN for x0, x1 in crossings[a])
+                    and all(abs(x - other) >= 2 * MET4_PITCH for other in taken[a] + taken[b])
+                    and all(abs(x - other) >= STRAP // 2 + MET4_PITCH for other, k in straps if k in (a, b))]
+            if not free:
+                raise RouteError(f"{net} finds no room on met4 from channel {a} to channel {b}")
+            x = min(free, key=lambda candidate: abs(candidate - goal))
+            taken[a].append(x)
+            taken[b].append(x)
+            joins.append((net, a, b, x))
+            block.vertical(net, x, channels[a].y(net), channels[b].y(net), layer="met4")
+            for k in (a, b):
+                channels[k].reach(net, x)
+                block.via(x, channels[k].y(net), "met3", "met4", upright=("met4",))
+    return joins
 
 
 def _strip(block, x0, x1, y):
@@ -705,9 +742,15 @@ def _strip(block, x0, x1, y):
     return pins["T"]
 
 
-def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
-    """The whole lockout as one flat design: structures by the floor plan, the logic beside the banks, and
-    channels of met3 tracks over each row joined on met4. Ports VPH, VO, VSS and EN on metal."""
+def light_lockout(kit="sky130A", netlist=NETLIST):
+    """The whole lockout as one flat design, ports VPH, VO, VSS and EN on met3."""
+    return assemble(kit, netlist)[0]
+
+
+def assemble(kit="sky130A", netlist=NETLIST, name="light_lockout"):
+    """The lockout's design: structures by the floor plan, the logic beside the h12 bank, and a channel of met3
+    tracks over each row but the top one, joined on met4. Also a record of the routing: the channel that each
+    part's pin lands in, {(cell, net): channel}, each channel's nets, and each join (net, channel, channel, x)."""
     from .analog import TRACK_WIRE, Tracks
 
     devices = read_devices(netlist)
@@ -718,7 +761,7 @@ def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
     parts["logic"] = _at_origin(logic_design, kit)
     sizes = {cell: _extent(design)[2:] for cell, design in parts.items()}
     sizes["logic"] = (x1 - x0 + RISER, y1 - y0)
-    places, (width, height) = floor_plan(sizes)
+    places, (width, _height) = floor_plan(sizes)
 
     block = Block(name, kit)
     pins = {}
@@ -726,52 +769,56 @@ def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
         shift = RISER if cell == "logic" else 0
         pins[cell] = block.add(parts[cell], x + shift, y).pins
 
-    # a channel over every row but the top one, its substrate strip beside the row that needs one
+    # the nets of each channel: every pin that leaves a row towards it, and every net that passes it on its way
     tops = [places[row[0]][1] + max(sizes[cell][1] for cell in row) for row in PLAN_ROWS]
     bottoms = [places[row[0]][1] for row in PLAN_ROWS]
-    wanted = [set() for _row in PLAN_ROWS[1:]]
+    wanted = [{"VSS"} for _row in PLAN_ROWS[1:]]
     for r, row in enumerate(PLAN_ROWS):
         for cell in row:
             for net in pins[cell]:
                 if cell == "logic" and net in ("VPH", "EN"):
                     continue
-                k = r if _side(cell, net) == "up" else r - 1
-                wanted[k].add(net)
-    for k in range(len(wanted)):
-        wanted[k].add("VSS")
+                wanted[r if _side(cell, net) == "up" else r - 1].add(net)
+    for net in TRACK_ORDER:
+        holders = [k for k, nets in enumerate(wanted) if net in nets]
+        for k in range(min(holders, default=0), max(holders, default=-1)):
+            wanted[k].add(net)
+
+    # tracks in the middle of what the strip leaves of each channel
     channels, strips = [], []
+    pitch = TRACK_WIRE + WIDE_SPACE
     for k, nets in enumerate(wanted):
         ordered = [net for net in TRACK_ORDER if net in nets]
-        pitch = TRACK_WIRE + 400
-        room = bottoms[k + 1] - tops[k]
-        if k < len(wanted) - 1:
+        if STRIP_SIDES[k] == "low":
             strip_y = tops[k] + STRIP_GAP
-            low = strip_y + 2 * PITCH_Y + STRIP_GAP
+            low, high = strip_y + 2 * PITCH_Y, bottoms[k + 1]
         else:
             strip_y = bottoms[k + 1] - STRIP_GAP - 2 * PITCH_Y
-            low = tops[k] + STRIP_GAP
-        high = low + pitch * len(ordered)
-        if high > (strip_y if k == len(wanted) - 1 else bottoms[k + 1] - STRIP_GAP):
-            raise RouteError(f"channel {k} of {room} nm does not hold {len(ordered)} tracks and its strip")
-        channels.append(Tracks(block, ordered, low, wire=TRACK_WIRE))
-        span = max(sizes[cell][0] + places[cell][0] for cell in PLAN_ROWS[k + 1 if k == len(wanted) - 1 else k])
-        strips.append(_strip(block, 0, span, strip_y))
+            low, high = tops[k], strip_y
+        room = high - low - 2 * STRIP_GAP
+        if room < pitch * len(ordered):
+            raise RouteError(f"channel {k} has {room} nm for {len(ordered)} tracks of {pitch} nm")
+        start = low + STRIP_GAP + (room - pitch * len(ordered)) // 2 // (2 * GRID) * (2 * GRID)
+        channels.append(Tracks(block, ordered, start, wire=TRACK_WIRE))
+        row = PLAN_ROWS[k if STRIP_SIDES[k] == "low" else k + 1]
+        strips.append(_strip(block, 0, max(places[cell][0] + sizes[cell][0] for cell in row), strip_y))
 
     # structure pins down or up to their channel
-    straps = []
+    straps, landed = [], {}
     for r, row in enumerate(PLAN_ROWS):
         for cell in row:
             if cell == "logic":
                 continue
             for net, (layer, box) in pins[cell].items():
-                up = _side(cell, net) == "up"
-                channel = channels[r if up else r - 1]
+                k = r if _side(cell, net) == "up" else r - 1
+                channel = channels[k]
+                landed[cell, net] = k
                 start = DROP_AT.get((cell, net))
                 xs = [_along(box, f) for f in ((start,) if start else ()) + TRIES]
                 if layer == "met4":
                     x = (box[0] + box[2]) // 2
-                    channel.strap(net, x, box[3], STRAP)
-                    straps.append(x)
+                    channel.strap(net, x, box[3] if _side(cell, net) == "down" else box[1], STRAP)
+                    straps.append((x, k))
                 elif layer == "met3":
                     y = _middle(box)
                     x = next(x for x in xs if not block.blocking(net, x, y, channel.y(net)) and not channel.crowded(net, x))
@@ -785,10 +832,10 @@ def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
         _drop(block, channel, "VSS", [_along(bar, f) for f in (0.1, 0.9, 0.5, 0.3, 0.7)], _middle(bar))
 
     # the logic's ports: VPH and EN out to the right edge, the rest along their tracks to risers on its left
+    r = next(r for r, row in enumerate(PLAN_ROWS) if "logic" in row)
     lx, ly = places["logic"]
     lx += RISER
     shift = (lx - x0, ly - y0)
-    top = channels[-1]
     right = lx + x1 - x0
     riser = lx - 2 * PITCH_X
     for net, (layer, box) in sorted(routes["ports"].items(), key=lambda item: -item[1][1][1]):
@@ -797,21 +844,26 @@ def light_lockout(kit="sky130A", netlist=NETLIST, name="light_lockout"):
         if layer != "met3":
             raise RouteError(f"the logic's port {net} is on {layer}, not on a met3 track")
         if net in ("VPH", "EN"):
-            end = (box[0], box[1], right + PITCH_X, box[3])
-            block.rect("met3", *end)
+            landed["logic", net] = None
+            block.rect("met3", box[0], box[1], right + PITCH_X, box[3])
             block.port(net, "met3", (right, box[1], right + PITCH_X, box[3]))
             continue
         x = on_track(riser)
         block.rect("met3", x - PAD_REACH, box[1], box[2], box[3])
         block.via(x, y, "met2", "met3")
-        top.drop(net, x, y, "met2")
+        channels[r - 1].drop(net, x, y, "met2")
+        landed["logic", net] = r - 1
         riser -= 2 * PITCH_X
 
-    _join(block, channels, straps)
+    crossings = [[(places[cell][0], places[cell][0] + sizes[cell][0]) for cell in row if cell in MET4_CELLS]
+                 for row in PLAN_ROWS[1:]]
+    joins = _join(block, channels, crossings, straps, width)
     for channel in channels:
         channel.finish()
+    top = channels[-1]
     for net in ("VO", "VSS"):
         low, high = top.spans[net]
         half = TRACK_WIRE // 2
         block.port(net, "met3", (low - PAD_REACH, top.y(net) - half, high + PAD_REACH, top.y(net) + half))
-    return _at_origin(block.design, kit)
+    record = {"landed": landed, "channels": [list(channel.tracks) for channel in channels], "joins": joins}
+    return _at_origin(block.design, kit), record
