@@ -291,6 +291,15 @@ def test_ports_on_metal(whole):
                    for r in drawn(design, pin.layer[0])), pin.netname
 
 
+def test_ports_reach_the_edges(whole):
+    # VO and VSS from the left edge along the top channel, VPH and EN out to the right edge
+    design, _record = whole
+    width, _height = size(design)
+    boxes = {pin.netname: np.sort(np.asarray(pin.xy), axis=0).ravel() for pin in design.pins.values()}
+    assert boxes["VO"][0] == boxes["VSS"][0] == 0
+    assert boxes["VPH"][2] == boxes["EN"][2] == width
+
+
 def test_every_shared_net_is_reached(whole, devices):
     _design, record = whole
     parts = {cell: {net for d in parts for net in d.nets} for cell, (_ports, parts, _build) in lockout.structures(devices).items()}

@@ -858,12 +858,16 @@ def assemble(kit="sky130A", netlist=NETLIST, name="light_lockout"):
     crossings = [[(places[cell][0], places[cell][0] + sizes[cell][0]) for cell in row if cell in MET4_CELLS]
                  for row in PLAN_ROWS[1:]]
     joins = _join(block, channels, crossings, straps, width)
+    # the ports VO and VSS run out to the left edge on their tracks of the top channel
+    top = channels[-1]
+    for net in ("VO", "VSS"):
+        top.reach(net, 0)
     for channel in channels:
         channel.finish()
-    top = channels[-1]
     for net in ("VO", "VSS"):
         low, high = top.spans[net]
         half = TRACK_WIRE // 2
-        block.port(net, "met3", (low - PAD_REACH, top.y(net) - half, high + PAD_REACH, top.y(net) + half))
+        reach = max(PAD_REACH, half)
+        block.port(net, "met3", (low - reach, top.y(net) - half, high + reach, top.y(net) + half))
     record = {"landed": landed, "channels": [list(channel.tracks) for channel in channels], "joins": joins}
     return _at_origin(block.design, kit), record
