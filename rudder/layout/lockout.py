@@ -1,20 +1,22 @@
 import math
 import re
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from ..kit import COLUMN_REACH, PITCH_X, PITCH_Y, ParameterError, count, nm
+from ..kit import COLUMN_REACH, GRID, PITCH_X, PITCH_Y, ParameterError, count, nm
 from . import cells, export, grids
-from .assemble import Block, RouteError, on_track, via_shapes
+from .assemble import PAD_REACH, WIDE_SPACE, Block, RouteError, on_track, via_shapes
 from .cells import NWELL_TAP
+from .grids import TRACKS
 from .templates import BAR, BAR_END, draw_mim, draw_tap, mim_geometry, mos_geometry
 from .tech import RULES as R
 
-# rules that tech.RULES does not hold yet
-WELL_SPACE = 1270  # nwell.2a, between wells of different nets
-UNRELATED_MET3 = 1340  # capm.11, from a capm to met3 that is not its own bottom plate
-LATCHUP = 15000  # LU.3, from p diffusion to its n-well's tap
+WELL_SPACE = R["nwell_space"]
+UNRELATED_MET3 = R["capm_unrelated_met3"]
+LATCHUP = R["latchup_reach"]
+MET4_PITCH, MET4_OFFSET, _met4_width = TRACKS["met4"]
 GATE_CLEARANCE = 305  # gate track over the diffusion, as the mos template keeps it
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -216,11 +218,13 @@ def _extent(design):
     return box[0][0], box[0][1], box[1][0], box[1][1]
 
 
-def diode_string(name, units, w, l, taps, low="VSS", high="VO", kit="sky130A"):
-    """A row of diode units from low on the left to high on the right, each unit's source strapped on
-    met1 across the gap between the wells to the next unit's gate bar: ports low, high and each tap, {node: net}.
+def diode_string(name, units, w, l, taps, low="VSS", high="VO", columns=None, kit="sky130A"):
+    """Diode units in rows of columns from low at the lower left, left to right in the first row and back in the
+    next, each unit's source strapped on met1 through the gap beside its well to the next unit's gate bar:
+    ports low, high and each tap, {node: net}.
     """
     n = count(units, "units")
+    columns = count(columns or n, "columns")
     for node in taps:
         if not 1 <= node < n:
             raise ParameterError(f"tap node {node} is not between two of the {n} devices")
@@ -229,18 +233,32 @@ def diode_string(name, units, w, l, taps, low="VSS", high="VO", kit="sky130A"):
     well_left = g["diff_x"][0] - R["nwell_pdiff"]
     well_width = g["diff_x"][1] - g["diff_x"][0] + 2 * R["nwell_pdiff"]
     step = well_width + WELL_SPACE
+    wells = [np.asarray(xy)[:, 1] for layer, xy in export.shapes(unit) if layer[0] == "nwell"]
+    rise = max(y.max() for y in wells) - min(y.min() for y in wells) + WELL_SPACE
     block = Block(name, kit)
-    parts = [block.add(unit, k * step - well_left, 0) for k in range(n)]
+    spots = []
+    for k in range(n):
+        row, j = divmod(k, columns)
+        spots.append((j if row % 2 == 0 else columns - 1 - j, row))
+    parts = [block.add(unit, column * step - well_left, row * rise) for column, row in spots]
     half = BAR // 2
 
-    # each source across the gap to the next gate bar, on a strap in the middle of the gap
+    # each source through the gap on its way, or beside the row's last unit, to the next gate bar
     for k in range(n - 1):
         _layer, source = parts[k].pin("S")
         _layer, gate = parts[k + 1].pin("D")
-        x = (k + 1) * step - WELL_SPACE // 2
-        block.rect("met1", source[2] - 10, source[1], x + half, source[3])
-        block.rect("met1", x - half, gate[1], gate[0] + 10, gate[3])
-        block.rect("met1", x - half, gate[1], x + half, source[3])
+        (column, row), (next_column, next_row) = spots[k], spots[k + 1]
+        rightward = row % 2 == 0
+        x = (column + 1 if rightward else column) * step - WELL_SPACE // 2
+        if rightward:
+            block.rect("met1", source[2] - 10, source[1], x + half, source[3])
+        else:
+            block.rect("met1", x - half, source[1], source[0] + 10, source[3])
+        if (next_row == row) != rightward:
+            block.rect("met1", gate[2] - 10, gate[1], x + half, gate[3])
+        else:
+            block.rect("met1", x - half, gate[1], gate[0] + 10, gate[3])
+        block.rect("met1", x - half, min(gate[1], source[1]), x + half, max(gate[3], source[3]))
 
     block.port(low, "met1", parts[0].pin("D")[1])
     block.port(high, "met1", parts[-1].pin("S")[1])
@@ -497,9 +515,13 @@ def kick_resistor(name, units, l, w=0.35, span=None, start="VO", end="px", body=
 # floor plan
 
 CHANNEL = 10000  # between rows, for the met3 tracks that join them
-SPACE = 5000  # between the cells of the top row
-PLAN_ROWS = [["ll_string_high"], ["ll_string_low"], ["ll_bias_stack"],
-             ["ll_bank_l5", "ll_bank_h5", "ll_bank_h12", "ll_bank_px", "ll_kick_resistor", "logic"]]
+SPACE = 5000  # between the cells of a row
+# the banks stand in the upper rows, short of the right edge in the fourth, where the joins between the two
+# channels beside it rise clear of their met4
+PLAN_ROWS = [["ll_string_high"], ["ll_string_low"], ["ll_bias_stack", "ll_bank_px"], ["ll_bank_l5", "ll_bank_h5"],
+             ["ll_bank_h12", "ll_kick_resistor", "logic"]]
+# cells that draw met4, which no join may cross
+MET4_CELLS = ("ll_bank_l5", "ll_bank_h5", "ll_bank_h12", "ll_bank_px", "logic")
 
 
 def floor_plan(sizes):
@@ -534,7 +556,9 @@ def structure_schematic(name, ports, devices):
 NETLIST = Path(__file__).resolve().parents[2] / "cells" / "light_lockout.spice"
 BANKS = {"ll_bank_l5": "l5", "ll_bank_h5": "h5", "ll_bank_h12": "h12", "ll_bank_px": "px"}
 CELLS = ("ll_string_low", "ll_string_high", "ll_bias_stack", *BANKS, "ll_kick_resistor")
-STACK_ROW = 16  # devices a row of the bias stack
+STACK_ROW = 8  # devices a row of the bias stack
+# units a row of each diode string, which folds back over itself so that the block stays near square
+STRING_COLUMNS = {"ll_string_low": 9, "ll_string_high": 8}
 BANK_COLUMNS = 5
 KICK_SPAN = 10.0  # um of body a segment of the kick resistor
 
@@ -547,7 +571,8 @@ def structures(devices):
         chain = _prefixed(devices, prefix)
         taps = list(dict.fromkeys(spec["taps"].values()))
         found[cell] = (["VSS", "VO", *taps], chain,
-                       lambda name, kit, s=spec: diode_string(name, s["count"], s["w"], s["l"], s["taps"], kit=kit))
+                       lambda name, kit, s=spec, c=cell: diode_string(name, s["count"], s["w"], s["l"], s["taps"],
+                                                                      columns=STRING_COLUMNS[c], kit=kit))
     spec = series_stack(devices, "XB")
     found["ll_bias_stack"] = (["pb", spec["gate"], "VSS"], _prefixed(devices, "XB"),
                               lambda name, kit, s=spec: bias_stack(name, s["count"], s["w"], s["l"], STACK_ROW,
@@ -583,3 +608,266 @@ def schematic(name, netlist=NETLIST):
     made = structures(read_devices(netlist))
     ports, devices, _builder = made[name]
     return structure_schematic(name, ports, devices)
+
+
+# logic: every device that no structure takes, laid out by the row-and-channel generator
+
+LOGIC = "ll_logic"
+PORTS = ("VPH", "VO", "VSS", "EN")
+# rows from the bottom, each over its own channel: the n-fets of the comparators' loads, the latch and the kick
+# inverters, the latch's and the kick's p-fets with the comparators' slow pull-ups, the tails and the bias mirror,
+# and one row for each comparator's long input pair
+LOGIC_ROWS = [
+    {"tap": "VSS", "devices": ["XMld", "XMlo", "XSln", "XMhd", "XMho", "XShn", "XSpb"]},
+    {"tap": "VSS", "devices": ["Xqna", "Xqnb", "Xqbna", "Xqbnb", "XEn", "XPi1n", "XPi2n", "XPi3n"]},
+    {"tap": "VO", "devices": ["Xqpa", "Xqpb", "Xqbpa", "Xqbpb", "XEp", "XPi1p", "XPi2p", "XPi3p", "XSlp1", "XShp1"]},
+    {"tap": "VO", "devices": ["XPB", "XTl1", "XTl2", "XTl3", "XTh1", "XTh2", "XTh3"]},
+    {"tap": "VO", "devices": ["XIlp1", "XIln1"]},
+    {"tap": "VO", "devices": ["XIhp1", "XIhn1"]},
+]
+
+
+def logic_devices(devices):
+    taken = {d.name for _ports, parts, _build in structures(devices).values() for d in parts}
+    return [d for d in devices if d.name not in taken]
+
+
+def logic_schematic(devices):
+    """The logic as a subcircuit of its own: the lockout's ports that it uses, then the nets it shares with the
+    structures."""
+    rest = logic_devices(devices)
+    names = {d.name for d in rest}
+    inside = {net for d in rest for net in d.nets}
+    outside = {net for d in devices if d.name not in names for net in d.nets}
+    ports = [net for net in PORTS if net in inside] + sorted((inside & outside) - set(PORTS))
+    return structure_schematic(LOGIC, ports, rest)
+
+
+def logic(devices, kit="sky130A"):
+    """The logic's design and the generator's routes; the generator reads its schematic from a file."""
+    from .analog import generate
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{LOGIC}.spice"
+        path.write_text(logic_schematic(devices))
+        return generate({"name": LOGIC, "schematic": path, "rows": LOGIC_ROWS, "labels": []}, kit=kit)
+
+
+# the whole lockout
+
+# which side of its row each structure pin leaves on; the upper string's VSS end is its gate bar under the
+# row, and it rises through the first unit, and the tap pins of both strings rise through the folded row
+# over them; the l5 and h5 banks have their VSS tab on the upper edge
+SIDES = {"ll_string_high": "up", "ll_string_low": {"VSS": "down"}, "ll_bias_stack": "down",
+         "ll_bank_l5": {"VSS": "up", "VO": "down", "l5": "down"}, "ll_bank_h5": {"VSS": "up", "VO": "down", "h5": "down"}}
+TRACK_ORDER = ["VSS", "VO", "l5", "h5", "h12", "pb", "px"]
+# which edge of each channel its substrate strip lies on: beside the strings, then under the banks
+STRIP_SIDES = ["low", "low", "high", "high"]
+# where along a pin its drop is tried first, as fractions of its length
+DROP_AT = {("ll_bias_stack", "VSS"): 0.3, ("ll_bias_stack", "h12"): 0.6}
+TRIES = (0.5, 0.4, 0.6, 0.3, 0.7, 0.2, 0.8, 0.1, 0.9)
+STRAP = 600  # a top plate's met4 strap down to its track
+RISER = 8 * PITCH_X  # left of the logic, where its ports come down to the channel under its row
+STRIP_GAP = 1000  # from a row to the substrate strip beside it
+MET4_MARGIN = 1000  # from a join to a cell that draws met4
+
+
+def _side(cell, net):
+    side = SIDES.get(cell, "down")
+    return side.get(net, "up") if isinstance(side, dict) else side
+
+
+def _at_origin(design, kit):
+    x0, y0, _x1, _y1 = _extent(design)
+    block = Block(design.name, kit)
+    placed = block.add(design, -x0, -y0)
+    for net, (layer, box) in placed.pins.items():
+        block.port(net, layer, box)
+    return block.design
+
+
+def _along(box, fraction):
+    return on_track(box[0] + (box[2] - box[0]) * fraction)
+
+
+def _middle(box):
+    """The centre of a pin in y, on the manufacturing grid, which a via placed there must keep."""
+    return GRID * round((box[1] + box[3]) / 2 / GRID)
+
+
+def _drop(block, channel, net, xs, pin_y, layer="met1"):
+    """A drop at the first of xs that neither crowds the net's own drops nor runs beside another net's."""
+    track = channel.y(net)
+    for x in xs:
+        if not channel.crowded(net, x) and not block.blocking(net, x, pin_y, track):
+            channel.drop(net, x, pin_y, layer)
+            return x
+    raise RouteError(f"{net} finds no free drop at x = {', '.join(str(x) for x in xs)}")
+
+
+def _join(block, channels, crossings, straps, width):
+    """Each net rises on met4 from its track in one channel to its track in the next, across the row between
+    them where no cell draws met4, clear of the other joins and of the top plates' straps in either channel.
+
+    crossings[k]: (x0, x1) of the cells with met4 in the row over channel k; straps: (x, channel) of each strap.
+    """
+    taken = {k: [] for k in range(len(channels))}
+    joins = []
+    grid = [MET4_OFFSET + MET4_PITCH * i for i in range(width // MET4_PITCH + 1)]
+    for net in TRACK_ORDER:
+        holders = [k for k, channel in enumerate(channels) if net in channel.tracks]
+        for a, b in zip(holders, holders[1:]):
+            xs = channels[a].drops.get(net, []) + channels[b].drops.get(net, []) or [width // 2]
+            goal = sum(xs) / len(xs)
+            free = [x for x in grid
+                    if all(x < x0 - MET4_MARGIN or x > x1 + MET4_MARGIN for x0, x1 in crossings[a])
+                    and all(abs(x - other) >= 2 * MET4_PITCH for other in taken[a] + taken[b])
+                    and all(abs(x - other) >= STRAP // 2 + MET4_PITCH for other, k in straps if k in (a, b))]
+            if not free:
+                raise RouteError(f"{net} finds no room on met4 from channel {a} to channel {b}")
+            x = min(free, key=lambda candidate: abs(candidate - goal))
+            taken[a].append(x)
+            taken[b].append(x)
+            joins.append((net, a, b, x))
+            block.vertical(net, x, channels[a].y(net), channels[b].y(net), layer="met4")
+            for k in (a, b):
+                channels[k].reach(net, x)
+                block.via(x, channels[k].y(net), "met3", "met4", upright=("met4",))
+    return joins
+
+
+def _strip(block, x0, x1, y):
+    """A ptap strip from x0 to x1 with its tap bar's lower edge at y; returns the bar."""
+    pins = _stamp(block, draw_tap({"kind": "ptap", "n": max(2, (x1 - x0) // PITCH_X)})[0], x0, y - PITCH_Y + BAR // 2)
+    return pins["T"]
+
+
+def light_lockout(kit="sky130A", netlist=NETLIST):
+    """The whole lockout as one flat design, ports VPH, VO, VSS and EN on met3."""
+    return assemble(kit, netlist)[0]
+
+
+def assemble(kit="sky130A", netlist=NETLIST, name="light_lockout"):
+    """The lockout's design: structures by the floor plan, the logic beside the h12 bank, and a channel of met3
+    tracks over each row but the top one, joined on met4. Also a record of the routing: the channel that each
+    part's pin lands in, {(cell, net): channel}, each channel's nets, and each join (net, channel, channel, x)."""
+    from .analog import TRACK_WIRE, Tracks
+
+    devices = read_devices(netlist)
+    made = structures(devices)
+    parts = {cell: _at_origin(builder(cell, kit), kit) for cell, (_ports, _devices, builder) in made.items()}
+    logic_design, routes = logic(devices, kit)
+    x0, y0, x1, y1 = _extent(logic_design)
+    parts["logic"] = _at_origin(logic_design, kit)
+    sizes = {cell: _extent(design)[2:] for cell, design in parts.items()}
+    sizes["logic"] = (x1 - x0 + RISER, y1 - y0)
+    places, (width, _height) = floor_plan(sizes)
+
+    block = Block(name, kit)
+    pins = {}
+    for cell, (x, y) in places.items():
+        shift = RISER if cell == "logic" else 0
+        pins[cell] = block.add(parts[cell], x + shift, y).pins
+
+    # the nets of each channel: every pin that leaves a row towards it, and every net that passes it on its way
+    tops = [places[row[0]][1] + max(sizes[cell][1] for cell in row) for row in PLAN_ROWS]
+    bottoms = [places[row[0]][1] for row in PLAN_ROWS]
+    wanted = [{"VSS"} for _row in PLAN_ROWS[1:]]
+    for r, row in enumerate(PLAN_ROWS):
+        for cell in row:
+            for net in pins[cell]:
+                if cell == "logic" and net in ("VPH", "EN"):
+                    continue
+                wanted[r if _side(cell, net) == "up" else r - 1].add(net)
+    for net in TRACK_ORDER:
+        holders = [k for k, nets in enumerate(wanted) if net in nets]
+        for k in range(min(holders, default=0), max(holders, default=-1)):
+            wanted[k].add(net)
+
+    # tracks in the middle of what the strip leaves of each channel
+    channels, strips = [], []
+    pitch = TRACK_WIRE + WIDE_SPACE
+    for k, nets in enumerate(wanted):
+        ordered = [net for net in TRACK_ORDER if net in nets]
+        if STRIP_SIDES[k] == "low":
+            strip_y = tops[k] + STRIP_GAP
+            low, high = strip_y + 2 * PITCH_Y, bottoms[k + 1]
+        else:
+            strip_y = bottoms[k + 1] - STRIP_GAP - 2 * PITCH_Y
+            low, high = tops[k], strip_y
+        room = high - low - 2 * STRIP_GAP
+        if room < pitch * len(ordered):
+            raise RouteError(f"channel {k} has {room} nm for {len(ordered)} tracks of {pitch} nm")
+        start = low + STRIP_GAP + (room - pitch * len(ordered)) // 2 // (2 * GRID) * (2 * GRID)
+        channels.append(Tracks(block, ordered, start, wire=TRACK_WIRE))
+        row = PLAN_ROWS[k if STRIP_SIDES[k] == "low" else k + 1]
+        strips.append(_strip(block, 0, max(places[cell][0] + sizes[cell][0] for cell in row), strip_y))
+
+    # structure pins down or up to their channel
+    straps, landed = [], {}
+    for r, row in enumerate(PLAN_ROWS):
+        for cell in row:
+            if cell == "logic":
+                continue
+            for net, (layer, box) in pins[cell].items():
+                k = r if _side(cell, net) == "up" else r - 1
+                channel = channels[k]
+                landed[cell, net] = k
+                start = DROP_AT.get((cell, net))
+                xs = [_along(box, f) for f in ((start,) if start else ()) + TRIES]
+                if layer == "met4":
+                    x = (box[0] + box[2]) // 2
+                    channel.strap(net, x, box[3] if _side(cell, net) == "down" else box[1], STRAP)
+                    straps.append((x, k))
+                elif layer == "met3":
+                    y = _middle(box)
+                    x = next(x for x in xs if not block.blocking(net, x, y, channel.y(net)) and not channel.crowded(net, x))
+                    block.via(x, y, "met2", "met3")
+                    channel.drop(net, x, y, "met2")
+                else:
+                    _drop(block, channel, net, xs, _middle(box))
+
+    # each substrate strip to its channel's VSS track
+    for channel, bar in zip(channels, strips):
+        _drop(block, channel, "VSS", [_along(bar, f) for f in (0.1, 0.9, 0.5, 0.3, 0.7)], _middle(bar))
+
+    # the logic's ports: VPH and EN out to the right edge, the rest along their tracks to risers on its left
+    r = next(r for r, row in enumerate(PLAN_ROWS) if "logic" in row)
+    lx, ly = places["logic"]
+    lx += RISER
+    shift = (lx - x0, ly - y0)
+    right = lx + x1 - x0
+    riser = lx - 2 * PITCH_X
+    for net, (layer, box) in sorted(routes["ports"].items(), key=lambda item: -item[1][1][1]):
+        box = (box[0] + shift[0], box[1] + shift[1], box[2] + shift[0], box[3] + shift[1])
+        y = _middle(box)
+        if layer != "met3":
+            raise RouteError(f"the logic's port {net} is on {layer}, not on a met3 track")
+        if net in ("VPH", "EN"):
+            landed["logic", net] = None
+            block.rect("met3", box[0], box[1], right + PITCH_X, box[3])
+            block.port(net, "met3", (right, box[1], right + PITCH_X, box[3]))
+            continue
+        x = on_track(riser)
+        block.rect("met3", x - PAD_REACH, box[1], box[2], box[3])
+        block.via(x, y, "met2", "met3")
+        channels[r - 1].drop(net, x, y, "met2")
+        landed["logic", net] = r - 1
+        riser -= 2 * PITCH_X
+
+    crossings = [[(places[cell][0], places[cell][0] + sizes[cell][0]) for cell in row if cell in MET4_CELLS]
+                 for row in PLAN_ROWS[1:]]
+    joins = _join(block, channels, crossings, straps, width)
+    # the ports VO and VSS run out to the left edge on their tracks of the top channel
+    top = channels[-1]
+    for net in ("VO", "VSS"):
+        top.reach(net, 0)
+    for channel in channels:
+        channel.finish()
+    for net in ("VO", "VSS"):
+        low, high = top.spans[net]
+        half = TRACK_WIRE // 2
+        reach = max(PAD_REACH, half)
+        block.port(net, "met3", (low - reach, top.y(net) - half, high + reach, top.y(net) + half))
+    record = {"landed": landed, "channels": [list(channel.tracks) for channel in channels], "joins": joins}
+    return _at_origin(block.design, kit), record
