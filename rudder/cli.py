@@ -8,7 +8,7 @@ from .spice import SimulationError, version
 
 def layout(args):
     from . import osc
-    from .layout import analog, cells, export, oscillator, pump as pump_layout
+    from .layout import analog, cells, export, lockout, oscillator, pump as pump_layout
     from .netlist import load
     names = args.cells or list(cells.LEAF_CELLS)
     for name in names:
@@ -18,6 +18,10 @@ def layout(args):
             design, _info = oscillator.relax_osc(osc.load(args.record), kit=args.kit)
         elif name in oscillator.PLANS:
             design = analog.build(name, kit=args.kit)
+        elif name == "light_lockout":
+            design = lockout.light_lockout(kit=args.kit)
+        elif name in lockout.CELLS:
+            design = lockout.build(name, kit=args.kit)
         else:
             design = cells.build(name, kit=args.kit)
         path = Path(args.out) / f"{name}.gds"
@@ -444,7 +448,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudder", description="tree charge pump sizing and layout")
     sub = parser.add_subparsers(dest="command", required=True)
     command = sub.add_parser("layout", help="write leaf-cell layouts as GDS")
-    command.add_argument("cells", nargs="*", help="leaf cells, tree_pump or relax_osc from its sizing record, or the oscillator's cells (default: every leaf cell)")
+    command.add_argument("cells", nargs="*", help="leaf cells, tree_pump or relax_osc from its sizing record, the oscillator's cells, the light lockout and its structure cells (default: every leaf cell)")
     command.add_argument("--record", default="build/size/tree_pump.json",
                          help="the sizing record of tree_pump, or of relax_osc (build/osc/relax_osc.json)")
     command.add_argument("--out", default="build/gds")
