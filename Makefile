@@ -90,11 +90,35 @@ datasheet: build/datasheet/datasheet.rst
 
 # the oscillator's timing capacitor is sized from its characterised cells; its trip takes the pump's driver energy
 OSC_CELLS := cells/osc_compare.spice cells/osc_toggle.spice cells/light_lockout.spice
+OSC_GDS := build/gds/osc_toggle.gds build/gds/osc_compare.gds build/gds/light_lockout.gds
 
-osc: build/netlist/relax_osc.spice
+osc: build/netlist/relax_osc.spice build/gds/relax_osc.gds $(OSC_GDS) build/relax_osc.png
 
-build/netlist/relax_osc.spice build/osc/relax_osc.json &: $(OSC_CELLS) build/size/tree_pump.json build/netlist/tree_pump.spice build/fit/table.txt signoff/osc.limits.toml $(SOURCES)
-	$(BIN)/rudder osc
+build/gds/osc_%.gds: cells/osc_%.spice $(SOURCES) $(BIN)/rudder
+	$(BIN)/rudder layout osc_$* --out build/gds
+
+build/gds/light_lockout.gds: cells/light_lockout.spice $(SOURCES) $(BIN)/rudder
+	$(BIN)/rudder layout light_lockout --out build/gds
+
+# first pass on the characterised cells, then its layout extracted as the sign-off extracts the block
+build/osc/first/relax_osc.json: $(OSC_CELLS) build/size/tree_pump.json build/netlist/tree_pump.spice build/fit/table.txt signoff/osc.limits.toml $(SOURCES)
+	$(BIN)/rudder osc --out build/osc/first --netlist build/osc/first/relax_osc.spice
+
+build/osc/first.extracted.spice: build/osc/first/relax_osc.json
+	cp build/osc/first/relax_osc.spice build/netlist/relax_osc.spice
+	$(BIN)/rudder layout relax_osc --record $< --out build/gds
+	signoff extract signoff/osc.toml relax_osc
+	mv build/extracted/relax_osc.spice $@
+
+# second pass with the wiring that the first layout puts on the ramp node
+build/netlist/relax_osc.spice build/osc/relax_osc.json &: build/osc/first.extracted.spice
+	$(BIN)/rudder osc --first build/osc/first/relax_osc.json --extracted $<
+
+build/gds/relax_osc.gds: build/osc/relax_osc.json $(OSC_CELLS) $(SOURCES)
+	$(BIN)/rudder layout relax_osc --record build/osc/relax_osc.json --out build/gds
+
+build/relax_osc.png: build/gds/relax_osc.gds
+	klayout -zz -r rudder/layout/picture.py -rd gds=build/gds/relax_osc.gds -rd png=$@
 
 test: all
 	@start=$$(date +%s); $(BIN)/pytest -q; status=$$?; \

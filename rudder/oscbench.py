@@ -15,8 +15,8 @@ SETTLED_US = 10.0
 # clock rises counted from the start: the lockout and the first ramps settle before the first
 FIRST_RISE = 4
 LAST_RISE = 12
-# least period against the mean that still counts as one
-RUNT = 0.5
+# how far a counted period may lie from their mean
+SPREAD = 0.25
 FIGURES = ("t_first", "t_last", "t_fall", "q_vo", "q_vph")
 
 
@@ -148,11 +148,12 @@ def figures(log, vdd, vph, code=""):
                                                                  range(FIRST_RISE + 1, LAST_RISE)]).values()) + [values["t_last"]]
     except spice.SimulationError as problem:
         raise BenchError(f"the clock did not run its periods: {problem}") from None
-    # a reset that toggles CLK twice puts a runt among the periods, which would count as one
-    shortest = min(later - earlier for earlier, later in zip(rises, rises[1:]))
-    if shortest < RUNT * span / periods:
-        raise BenchError(f"a clock period of {shortest * 1e9:.3g} ns among periods of {span / periods * 1e9:.3g} ns "
-                         "on average is a runt")
+    # a reset that toggles CLK twice shifts its phase by half a period, so one period comes out short
+    mean = span / periods
+    for earlier, later in zip(rises, rises[1:]):
+        if abs(later - earlier - mean) > SPREAD * mean:
+            raise BenchError(f"a clock period of {(later - earlier) * 1e9:.3g} ns at {earlier * 1e6:.4g} us among periods "
+                             f"of {mean * 1e9:.3g} ns on average is no steady clock")
     duty = (values["t_fall"] - values["t_first"]) * fclk
     if not 0 < duty < 1:
         raise BenchError(f"the duty cycle {duty:g} is not a fraction")

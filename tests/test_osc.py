@@ -338,11 +338,13 @@ def test_a_garbled_shared_search_fails(tmp_path, monkeypatch):
         oscbench.search(tmp_path / "b", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
 
 
-def test_a_runt_among_the_periods_fails_and_a_short_period_over_half_counts():
-    # mean period 0.2 us; rise 7 moved from 1.6 us to just over and just under 0.1 us after rise 6
-    assert oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.505000e-06"), 1.2, 0.4)["fclk_hz"] == pytest.approx(5e6)
-    with pytest.raises(oscbench.BenchError, match="runt"):
-        oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.495000e-06"), 1.2, 0.4)
+def test_a_period_off_the_mean_by_a_quarter_fails_and_one_just_inside_counts():
+    # mean period 0.2 us; rise 7 moved from 1.6 us so that one period lies just inside or just past 0.15 or 0.25 us
+    for inside in ("1.551000e-06", "1.649000e-06"):
+        assert oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", f"t_rise_7 = {inside}"), 1.2, 0.4)["fclk_hz"] == pytest.approx(5e6)
+    for outside in ("1.549000e-06", "1.651000e-06"):
+        with pytest.raises(oscbench.BenchError, match="no steady clock"):
+            oscbench.figures(LOG.replace("t_rise_7 = 1.600000e-06", f"t_rise_7 = {outside}"), 1.2, 0.4)
     with pytest.raises(oscbench.BenchError):
         oscbench.figures(LOG.replace("t_rise_9", "t_rose_9"), 1.2, 0.4)
 

@@ -104,7 +104,8 @@ def test_terms_take_the_same_process_and_temperature_and_the_nearest_passives(or
 TERMS = {"k": 0.16, "law": {"t0_s": 15e-9, "vx_v": 0.01}, "pulse_s": 2.6e-9, "iq_a": 380e-9, "ilock_a": 13e-9,
          "e_reset_j": 57e-15, "c_par0_f": 7.7e-15, "c_par7_f": 3.9e-15}
 RECORD = {"resistor": {"w_um": 0.35, "l_um": 100.0}, "clk_load_f": 3.8e-15, "nominal_code": 3,
-          "timing": {"unit_um": 2.75, "base_units": 5, "step_um": 3.11, "switch_um": [0.42, 0.84, 1.68], "reset_um": 2.0},
+          "timing": {"unit_um": 2.75, "base_units": 5, "step_um": 3.11, "switch_um": [0.42, 0.84, 1.68], "reset_um": 2.0,
+                     "wiring_f": {"fixed": 0.0, "bot0": 0.0, "bot1": 0.0, "bot2": 0.0}},
           "characterisation": {"ss_high_27": TERMS, "ss_cold": TERMS}}
 NETLIST = (".subckt relax_osc VPH VO VSS T0 T1 T2 CLK\n"
            "xrt VPH ramp VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100\n.ends relax_osc\n")
