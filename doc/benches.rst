@@ -228,7 +228,44 @@ ff, 85 °C, res and cap low, V_o 1.14 V     19.85      60.3      33.16      2.64
 ff, −20 °C, res and cap high               21.98      64.8      36.42      2.80
 ========================================== ========== ========= ========== ==========
 
-Every case meets the current and efficiency rows, the least with 8.85 uA and 20.3 points to spare, so no row was added. At ss, −20 °C the high passive corner gives 16% more current than the specification's low capacitor corner on the same netlist (14.51 uA). Only the kit's resistor and capacitor models follow the passive corner, not the extracted resistors. The same runs on the layout of commit 485df93 gave 15.74, 18.09, 19.93 and 22.21 uA. The oscillator's crossings wait for the oscillator, and ``unbuilt:study/crossings`` stays in ``signoff/pending``.
+Every case meets the current and efficiency rows, the least with 8.85 uA and 20.3 points to spare, so no row was added. At ss, −20 °C the high passive corner gives 16% more current than the specification's low capacitor corner on the same netlist (14.51 uA). Only the kit's resistor and capacitor models follow the passive corner, not the extracted resistors. The same runs on the layout of commit 485df93 gave 15.74, 18.09, 19.93 and 22.21 uA. The oscillator's crossings follow.
+
+
+The oscillator's crossings
+--------------------------
+
+``rudder osc-crossings`` runs the oscillator's benches at the crossings that its corners leave out, with the trim code searched at 27 °C on the crossing's process and passives and held at its temperature as osc_tran holds it, and the start-up and lockout decks as signoff runs them. It flags a held clock whose frequency at 27 °C does not repeat its own search within 1% as no steady clock. The run below used the schematic netlist of commit ee42179 (the same netlist as the clean-clone run of 99bd154), on two cores outside CI on 2026-12-24.
+
+============ ======= ======== ====== ===== ==== =========== =============== ======== ========== =========
+crossing     process passives T (°C) V_o   code F_clk (MHz) untrimmed (MHz) duty (%) start (us) idle (nA)
+============ ======= ======== ====== ===== ==== =========== =============== ======== ========== =========
+ss_low       ss      low      27     1.20  4    5.161       5.749           49.89    1.227      17.5
+ff_high      ff      high     27     1.20  2    5.208       4.360           53.49    1.167      39.9
+ss_low_cold  ss      low      −20    1.20  4    5.199       5.746           49.72    1.277      18.9
+ff_high_hot  ff      high     85     1.14  3    4.787       4.787           49.64    1.159      41.1
+============ ======= ======== ====== ===== ==== =========== =============== ======== ========== =========
+
+Every figure lies inside the freq, duty, start and idle limits, but the ff_high row is not a steady clock. In its held run one reset toggles CLK twice, falling at 11.088 us and rising again 2 ns later, which shifts the clock by half a period: the counted rises are 205, 105, 201 ns apart, and the window reads 5.208 MHz against 4.907 MHz in the search. The same deck with ``method=gear``, or run alone with only CLK saved, gives no such pulse and 4.90 to 5.00 MHz, so the pulse may come from the trapezoidal ringing of CLK and RST (±30 mV from one step to the next as RST falls) and not from the circuit. The circuit does leave room for it: the toggle takes RST and its own local inverse, so for one inverter delay the master's pass gates and keeper are on together, and at fast transistors with the long high-passive ramp the reset pulse is at its shortest. From commit 09e0505 the benches refuse any counted period more than a quarter off the mean, so a double toggle fails a row instead of reading as a faster clock. The crossing stays open against the toggle until it takes a two-phase reset or the pulse is shown to be numerical.
+
+Own clock
+---------
+
+``rudder osc-pump`` runs the extracted pump clocked by relax_osc: CLK from the oscillator, which takes its supply and V_ph from sources of their own so that its power is measured apart, V_ph 0.4 V, V_o and VDRV held at 1.2 V, and the trim code searched at 27 °C and held as osc_tran holds it. The pump starts from its operating point with CLK low and the oscillator from rest. Figures are averaged over the last eight whole clock periods from 10 us on, and the current over those periods must lie within 0.1% of the eight before. Beside it the same pump runs on an ideal clock at the oscillator's measured frequency for 24 periods, averaged over the last eight. The system efficiency counts the oscillator's power from V_o as a loss and its V_ph current as input, (P_out − P_drv − P_osc)/(P_in + P_osc,ph).
+
+The run below used the rc extraction of the clean-clone run of commit 99bd154 for the pump and the schematic relax_osc of that run, with the code of commit ddf30bd, on two cores outside CI on 2026-12-24 (26 minutes).
+
+======== ======================= =========== ======== ========== ========= ========== ======= ========== ============= ==========
+corner   clock                   F_clk (MHz) duty (%) I_out (uA) P_in (uW) P_drv (uW) eff (%) P_osc (uW) P_osc,ph (uW) system (%)
+======== ======================= =========== ======== ========== ========= ========== ======= ========== ============= ==========
+tt       relax_osc, code 3       4.9541      50.07    18.6255    31.0355   2.7883     63.032  1.1039     0.1498        59.189
+tt       ideal, same F_clk       4.9541      50.00    18.6256    31.0362   2.7830     63.048
+tt       ideal, 5 MHz, signed    5.0000      50.00    18.7560    31.2491   2.8089     63.036
+ss_cold  relax_osc, code 3       4.8852      50.14    14.2771    24.0395   2.6771     60.132  0.8989     0.1201        56.113
+ss_cold  ideal, same F_clk       4.8852      50.00    14.2785    24.0402   2.6724     60.157
+ss_cold  ideal, 5 MHz, signed    5.0000      50.00    14.5052    24.3498   2.7353     60.251
+======== ======================= =========== ======== ========== ========= ========== ======= ========== ============= ==========
+
+On its own clock the pump gives the current and efficiency that an ideal clock at the same frequency gives, within 0.01% and 0.03 points. Counting the oscillator's power takes the system efficiency 3.9 points under the pump's at tt and 4.0 points under it at ss, −20 °C. The two specifications give ss, −20 °C different MIM corners (the pump's cap low, the oscillator's cap high), where one die has one. The run takes the pump's corner for both, so the trim search there finds code 3 (4.971 MHz at 27 °C) where osc_tran, on cap high, finds code 1. The signed 5 MHz figure at ss, −20 °C lies 0.36% over the settled current (Settling).
 
 Cost
 ----
