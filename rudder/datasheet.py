@@ -359,7 +359,11 @@ def render(data):
             "counts about 1.5% more flying capacitance than silicon has. With the edge taken out the current is 0.7% "
             "lower at ss, −20 °C and 1.2% lower at tt (Benches, Plate edge, on the layout of commit 485df93, outside CI).",
             "- The model is fitted about V_ph 0.4 V, V_o 1.2 V and 5 MHz, and checked from 0.35 to 0.45 V, 1.1 to 1.3 V "
-            "and 2.5 to 10 MHz; it has no start-up, ripple or lockout.", ""]
+            "and 2.5 to 10 MHz; it has no start-up, ripple or lockout.",
+            "- On relax_osc's own clock the pump gives the current and efficiency of an ideal clock at the same frequency "
+            "within 0.03 points, but the oscillator's own 0.9 to 1.1 uW takes the system's efficiency 3.9 points under "
+            "the pump's at tt and 4.0 points under it at ss, −20 °C (Benches, Own clock, on the pump of the run of 99bd154 "
+            "and the oscillator's schematic, outside CI).", ""]
     out += render_oscillator(data)
     return "\n".join(out)
 
