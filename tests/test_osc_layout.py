@@ -298,15 +298,81 @@ def test_top_ports_lie_on_metal_in_the_top_cell(top):
                    and (np.sort(xy, axis=0)[1] >= box[1]).all() for layer, xy in shapes), net
 
 
-def test_top_stacks_its_blocks_right_of_the_lockout_place(top):
+def test_top_stacks_its_blocks_right_of_the_lockout(top):
     _design, info = top
     blocks = info["blocks"]
-    assert blocks["lockout"] == (0, 0, 250000, 250000)
+    assert blocks["lockout"] == (0, 0, 183445, 258495)
     assert blocks["lockout"][2] < blocks["column"][0] < blocks["column"][2] < blocks["timing"][0]
     assert blocks["timing"][3] < blocks["xcmp"][1] and blocks["xcmp"][3] < blocks["xtog"][1]
     # ramp's vertical is the one next to the blocks, and CLK and the trim lines have none
     assert max(info["column"], key=info["column"].get) == "ramp"
+    assert min(info["column"], key=info["column"].get) == "VPH"
     assert not {"CLK", "T0", "T1", "T2"} & set(info["column"])
+    assert not oscillator.clashes(info["wires"], info["stubs"])
+
+
+@pytest.fixture(scope="module")
+def lockout_pins():
+    from rudder.layout import lockout
+    return {pin.netname: np.sort(np.asarray(pin.xy), axis=0).ravel() for pin in lockout.light_lockout().pins.values()}
+
+
+def _covers(box, x0, y0, x1, y1):
+    return box[0] <= x0 and box[1] <= y0 and x1 <= box[2] and y1 <= box[3]
+
+
+@pytest.mark.parametrize("port, net", [("VPH", "VPH"), ("VO", "VO"), ("VSS", "VSS"), ("EN", "en")])
+def test_lockout_net_reaches_its_vertical(top, lockout_pins, port, net):
+    design, info = top
+    x0, y0, _x1, _y1 = info["blocks"]["lockout"]
+    pin = lockout_pins[port] + [x0, y0, x0, y0]
+    y = (pin[1] + pin[3]) // 2
+    x = info["column"][net]
+    boxes = {layer: _boxes(design, layer) for layer in ("met3", "via3", "met4")}
+    # one met3 wire from the pin's right end over the column to the vertical, a via3 there, and the vertical
+    assert any(_covers(box, pin[2] - 10, y - 10, x + 10, y + 10) and box[1] >= pin[1] and box[3] <= pin[3]
+               for box in boxes["met3"]), port
+    assert any(_covers(box, x - 10, y - 10, x + 10, y + 10) for box in boxes["via3"]), port
+    assert any(_covers(box, x - 10, y - 10, x + 10, y + 10) and box[3] - box[1] > 1000 for box in boxes["met4"]), port
+
+
+def test_top_size_against_its_parts_by_hand(top):
+    # across: the lockout's 183.445 um up to 399 poly pitches, two pitches, six verticals and a pitch on 0.92 um,
+    # the blocks' gap of 2.04 um, and the widest block; up: the lockout, which is taller than the stack
+    design, info = top
+    blocks = info["blocks"]
+    widest = max(blocks[name][2] - blocks[name][0] for name in ("timing", "xcmp", "xtog"))
+    stack = sum(blocks[name][3] - blocks[name][1] for name in ("timing", "xcmp", "xtog")) + 2 * 2040
+    (x0, y0), (x1, y1) = export.summary(design)["bbox"]
+    assert (x0, y0) == (0, 0)
+    assert x1 == 399 * 460 + 2 * 460 + 7 * 920 + 2040 + widest
+    assert stack < 258495 and y1 == 258495
+    # the stack stands no higher than the lockout's top
+    assert blocks["xtog"][3] <= 258495
+
+
+@pytest.mark.parametrize("apart, clash", [(oscillator.WIRE_PITCH - 5, True), (oscillator.WIRE_PITCH, False)])
+def test_lockout_wire_beside_a_stub_clashes_just_under_the_pitch(apart, clash):
+    wire = ("VO", 10000, 0, 5000)
+    assert bool(oscillator.clashes([wire], [("CLK", 10000 + apart, 4000, 9000)])) is clash
+    # a wire of the same net, or one that ends before the stub starts, never clashes
+    assert not oscillator.clashes([wire], [("VO", 10000 + apart, 4000, 9000), ("CLK", 10000, 5000, 9000)])
+
+
+def test_lockout_net_without_a_vertical_is_refused():
+    plan = TOP | {"column": ["ramp", "VSS", "rst", "en", "VO"]}
+    with pytest.raises(RouteError, match="VPH join blocks of relax_osc but have no vertical"):
+        oscillator.relax_osc(RECORD, plan=plan)
+
+
+def test_lockout_port_off_met3_is_refused(monkeypatch):
+    from rudder.layout.assemble import Block
+    block = Block("light_lockout")
+    block.rect("met2", 0, 0, 1000, 1000)
+    block.port("VPH", "met2", (0, 0, 1000, 1000))
+    monkeypatch.setattr(oscillator.lockout, "light_lockout", lambda kit="sky130A": block.design)
+    with pytest.raises(RouteError, match="the lockout's port VPH is on met2, not on met3"):
+        oscillator.relax_osc(RECORD)
 
 
 def test_timing_block_groups_each_mim_bank_on_one_array():
@@ -331,7 +397,7 @@ def test_top_plan_that_leaves_an_instance_out_is_refused():
 
 
 def test_shared_net_without_a_vertical_is_refused():
-    plan = TOP | {"column": ["ramp", "VSS", "rst", "VO"]}
+    plan = TOP | {"column": ["ramp", "VSS", "rst", "VO", "VPH"]}
     with pytest.raises(RouteError, match="en join blocks of relax_osc but have no vertical"):
         oscillator.relax_osc(RECORD, plan=plan)
 

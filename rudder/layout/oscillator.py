@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import oscnet
-from ..kit import PITCH_X, PITCH_Y
-from . import analog, export
+from ..kit import GRID, PITCH_X, PITCH_Y
+from . import analog, export, lockout
 from .analog import TRACK_WIRE
-from .assemble import Block, RouteError
+from .assemble import WIDE_SPACE, Block, RouteError
 
 CELLS = Path(__file__).resolve().parents[2] / "cells"
 
@@ -47,16 +47,15 @@ PLANS["osc_compare"] = {
 }
 
 # the top cell: the hand-drawn cells and a timing block generated from the record's ramp parts stand in one
-# column, bottom to top, right of a routing column of met4 verticals and the lockout's place
+# column, bottom to top, right of a routing column of met4 verticals, with the lockout left of the column
 TOP = {
     "name": "relax_osc",
     "cells": {"xcmp": "osc_compare", "xtog": "osc_toggle"},
     "stack": ["timing", "xcmp", "xtog"],
     "lockout": "xlock",
-    # the lockout's box until its layout exists, in um
-    "lockout_size": (250.0, 250.0),
-    # verticals from the blocks outward: ramp nearest, shortest and between VSS and rst, away from CLK and the trim
-    "column": ["ramp", "VSS", "rst", "en", "VO"],
+    # verticals from the blocks outward: ramp nearest, shortest and between VSS and rst, away from CLK and the trim;
+    # VPH, which only the lockout and the timing resistor take, is outermost
+    "column": ["ramp", "VSS", "rst", "en", "VO", "VPH"],
     "timing": {
         "rows": "switches",
         # the timing resistor about as tall as the MIM arrays beside it
@@ -69,6 +68,9 @@ TOP = {
 BLOCK_GAP = 6 * PITCH_Y
 COLUMN_PITCH = 2 * PITCH_X
 COLUMN_WIRE = 400
+# least distance between the centres of two met3 wires of different nets in the column
+WIRE_PITCH = TRACK_WIRE + WIDE_SPACE
+STACK_SEARCH = 200
 
 
 def top_instances(text, name="relax_osc"):
@@ -112,12 +114,21 @@ def timing_plan(ports, cells, primitives, spec=TOP["timing"]):
             "passives": passives, "tracks": spec["tracks"]}
 
 
-def relax_osc(record, kit="sky130A", plan=TOP, exposed=()):
-    """The oscillator's top cell from its sizing record, with the lockout's place left open.
+def clashes(wires, stubs):
+    """Pairs of a lockout wire and a block's stub, of different nets, that overlap in x on met3 closer than
+    WIRE_PITCH apart; each wire is (net, y, x0, x1)."""
+    found = []
+    for wire in wires:
+        for stub in stubs:
+            if wire[0] != stub[0] and abs(wire[1] - stub[1]) < WIRE_PITCH and wire[2] < stub[3] and stub[2] < wire[3]:
+                found.append((wire, stub))
+    return found
 
-    exposed names inner nets to label as ports as well, for checking the top while the lockout is missing.
-    """
-    ports, cells, primitives = top_instances(oscnet.write(record, CELLS))
+
+def relax_osc(record, kit="sky130A", plan=TOP):
+    """The oscillator's top cell from its sizing record, with the lockout left of its routing column."""
+    text = oscnet.write(record, CELLS)
+    ports, cells, primitives = top_instances(text)
     placed = [*plan["cells"], plan["lockout"]]
     unknown = sorted(set(placed) - set(cells))
     if unknown:
@@ -128,6 +139,8 @@ def relax_osc(record, kit="sky130A", plan=TOP, exposed=()):
     for instance, cell in plan["cells"].items():
         if cells[instance][0] != cell:
             raise RouteError(f"{instance} is a {cells[instance][0]}, not the plan's {cell}")
+    lock_cell, lock_nets = cells[plan["lockout"]]
+    lock_names = dict(zip(top_instances(text, lock_cell)[0], lock_nets))
 
     # each block with its ports named by the top level's nets
     blocks = {}
@@ -138,59 +151,96 @@ def relax_osc(record, kit="sky130A", plan=TOP, exposed=()):
     design, routes = analog.generate(timing, kit=kit)
     blocks["timing"] = (design, routes, {net: net for net in routes["circuit"].ports})
 
-    width, height = (round(size * 1000) for size in plan["lockout_size"])
     reach = {}
     for instance in plan["stack"]:
         for net in blocks[instance][2].values():
             reach.setdefault(net, []).append(instance)
+    for net in lock_names.values():
+        reach.setdefault(net, []).append("lockout")
     shared = [net for net, holders in reach.items() if len(holders) > 1]
     missing = sorted(set(shared) - set(plan["column"]))
     if missing:
         raise RouteError(f"{', '.join(missing)} join blocks of {plan['name']} but have no vertical in its column")
     column = [net for net in plan["column"] if net in shared]
-    left_edge = PITCH_X * -(-width // PITCH_X) + 2 * PITCH_X
+
+    lock = lockout.light_lockout(kit)
+    (_lx0, _ly0), (lock_width, lock_height) = export.summary(lock)["bbox"]
+    left_edge = PITCH_X * -(-lock_width // PITCH_X) + 2 * PITCH_X
     right_edge = left_edge + (len(column) + 1) * COLUMN_PITCH
     xs = {net: right_edge - (k + 1) * COLUMN_PITCH for k, net in enumerate(column)}
 
-    top = Block(plan["name"], kit)
+    # the stack in its own height, and each port's stub to its vertical or out to the column's edge
+    places, stubs = {}, []
     y = 0
-    stubs = {}
-    extent = {}
     for instance in plan["stack"]:
         design, routes, names = blocks[instance]
         (x0, y0), (x1, y1) = export.summary(design)["bbox"]
         dx, dy = right_edge + BLOCK_GAP - x0, y - y0
-        top.add(design, dx, dy)
-        extent[instance] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        places[instance] = (dx, dy)
         for port, net in names.items():
             layer, box = routes["ports"][port]
             if layer != "met3":
                 raise RouteError(f"{instance} port {port} is on {layer}, not on a met3 track")
-            track = (box[1] + box[3]) // 2 + dy
             start = xs[net] - COLUMN_WIRE // 2 if net in xs else left_edge
-            top.horizontal("met3", track, start, box[0] + dx + TRACK_WIRE, width=TRACK_WIRE)
-            if net in xs:
-                top.via(xs[net], track, "met3", "met4", upright=("met4",))
-            stubs.setdefault(net, []).append((start, track))
+            stubs.append((net, (box[1] + box[3]) // 2 + dy, start, box[0] + dx + TRACK_WIRE))
         y = y1 + dy + BLOCK_GAP
+    stack_height = y - BLOCK_GAP
+
+    # the lockout's ports along their met3 tracks, out of its right edge to their verticals
+    wires = []
+    for pin in lock.pins.values():
+        box = np.sort(np.asarray(pin.xy), axis=0).ravel()
+        if pin.layer[0] != "met3":
+            raise RouteError(f"the lockout's port {pin.netname} is on {pin.layer[0]}, not on met3")
+        net = lock_names.get(pin.netname)
+        if net is None:
+            raise RouteError(f"the lockout's port {pin.netname} is not in its netlist's .subckt")
+        wires.append((net, int(box[1] + box[3]) // 2, int(box[2]) - TRACK_WIRE, xs[net] + COLUMN_WIRE // 2))
+
+    # the lockout's ports lie in its upper part, so the stack's top starts level with the lockout's and steps
+    # down until no stub runs beside a lockout wire
+    highest = GRID * ((lock_height - stack_height) // GRID)
+    for step in range(STACK_SEARCH):
+        lift = highest - step * PITCH_Y
+        if not clashes(wires, [(net, track + lift, x0, x1) for net, track, x0, x1 in stubs]):
+            break
+    else:
+        raise RouteError(f"no height of the stack within {STACK_SEARCH} pitches clears the lockout's wires")
+    base = min(0, lift)
+    stubs = [(net, track + lift - base, x0, x1) for net, track, x0, x1 in stubs]
+    wires = [(net, track - base, x0, x1) for net, track, x0, x1 in wires]
+
+    top = Block(plan["name"], kit)
+    top.add(lock, 0, -base)
+    extent = {"lockout": (0, -base, lock_width, lock_height - base)}
+    for instance in plan["stack"]:
+        design = blocks[instance][0]
+        dx, dy = places[instance]
+        dy += lift - base
+        (x0, y0), (x1, y1) = export.summary(design)["bbox"]
+        top.add(design, dx, dy)
+        extent[instance] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    for net, track, x0, x1 in [*stubs, *wires]:
+        top.horizontal("met3", track, x0, x1, width=TRACK_WIRE)
+        if net in xs:
+            top.via(xs[net], track, "met3", "met4", upright=("met4",))
 
     # verticals, and a port on each top net
+    heights = {}
+    for net, track, _x0, _x1 in [*stubs, *wires]:
+        heights.setdefault(net, []).append(track)
     for net, x in xs.items():
-        ys = [track for _start, track in stubs[net]]
-        top.vertical(net, x, min(ys) - COLUMN_WIRE, max(ys) + COLUMN_WIRE, layer="met4", width=COLUMN_WIRE)
-    labelled = [*ports, *exposed]
-    for net in labelled:
+        top.vertical(net, x, min(heights[net]) - COLUMN_WIRE, max(heights[net]) + COLUMN_WIRE, layer="met4",
+                     width=COLUMN_WIRE)
+    for net in ports:
         if net in xs:
-            ys = [track for _start, track in stubs[net]]
-            top.port(net, "met4", (xs[net] - COLUMN_WIRE // 2, min(ys), xs[net] + COLUMN_WIRE // 2, min(ys) + COLUMN_WIRE))
-        elif net in stubs:
-            start, track = stubs[net][0]
+            low = min(heights[net])
+            top.port(net, "met4", (xs[net] - COLUMN_WIRE // 2, low, xs[net] + COLUMN_WIRE // 2, low + COLUMN_WIRE))
+        elif net in heights:
+            _net, track, start, _end = next(stub for stub in stubs if stub[0] == net)
             top.port(net, "met3", (start, track - TRACK_WIRE // 2, start + TRACK_WIRE, track + TRACK_WIRE // 2))
-        elif net not in cells[plan["lockout"]][1]:
+        else:
             raise RouteError(f"port {net} of {plan['name']} reaches no block")
-    top_y = max(height, y - BLOCK_GAP)
-    # the lockout's place holds only its box
-    top.rect("boundary", 0, 0, width, height)
-    extent["lockout"] = (0, 0, width, height)
+    top_y = max(extent["lockout"][3], *(box[3] for box in extent.values()))
     extent["column"] = (left_edge, 0, right_edge, top_y)
-    return top.design, {"blocks": extent, "column": xs, "stubs": stubs, "ports": labelled}
+    return top.design, {"blocks": extent, "column": xs, "stubs": stubs, "wires": wires, "ports": ports}
