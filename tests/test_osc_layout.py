@@ -365,13 +365,24 @@ def test_lockout_net_without_a_vertical_is_refused():
         oscillator.relax_osc(RECORD, plan=plan)
 
 
-def test_lockout_port_off_met3_is_refused(monkeypatch):
+def _stand_in(monkeypatch, pins):
     from rudder.layout.assemble import Block
     block = Block("light_lockout")
-    block.rect("met2", 0, 0, 1000, 1000)
-    block.port("VPH", "met2", (0, 0, 1000, 1000))
+    block.rect("met3", 0, 0, 1000, 1000)
+    for net, layer in pins.items():
+        block.port(net, layer, (0, 0, 1000, 1000))
     monkeypatch.setattr(oscillator.lockout, "light_lockout", lambda kit="sky130A": block.design)
+
+
+def test_lockout_port_off_met3_is_refused(monkeypatch):
+    _stand_in(monkeypatch, {"VPH": "met2", "VO": "met3", "VSS": "met3", "EN": "met3"})
     with pytest.raises(RouteError, match="the lockout's port VPH is on met2, not on met3"):
+        oscillator.relax_osc(RECORD)
+
+
+def test_lockout_without_a_port_is_refused(monkeypatch):
+    _stand_in(monkeypatch, {"VPH": "met3", "VSS": "met3"})
+    with pytest.raises(RouteError, match="the lockout has no port EN, VO"):
         oscillator.relax_osc(RECORD)
 
 

@@ -188,6 +188,9 @@ def relax_osc(record, kit="sky130A", plan=TOP):
 
     # the lockout's ports along their met3 tracks, out of its right edge to their verticals
     wires = []
+    absent = sorted(set(lock_names) - {pin.netname for pin in lock.pins.values()})
+    if absent:
+        raise RouteError(f"the lockout has no port {', '.join(absent)}")
     for pin in lock.pins.values():
         box = np.sort(np.asarray(pin.xy), axis=0).ravel()
         if pin.layer[0] != "met3":
@@ -195,7 +198,8 @@ def relax_osc(record, kit="sky130A", plan=TOP):
         net = lock_names.get(pin.netname)
         if net is None:
             raise RouteError(f"the lockout's port {pin.netname} is not in its netlist's .subckt")
-        wires.append((net, int(box[1] + box[3]) // 2, int(box[2]) - TRACK_WIRE, xs[net] + COLUMN_WIRE // 2))
+        start = int(max(box[0], box[2] - TRACK_WIRE))
+        wires.append((net, int(box[1] + box[3]) // 2, start, xs[net] + COLUMN_WIRE // 2))
 
     # the lockout's ports lie in its upper part, so the stack's top starts level with the lockout's and steps
     # down until no stub runs beside a lockout wire
@@ -241,6 +245,6 @@ def relax_osc(record, kit="sky130A", plan=TOP):
             top.port(net, "met3", (start, track - TRACK_WIRE // 2, start + TRACK_WIRE, track + TRACK_WIRE // 2))
         else:
             raise RouteError(f"port {net} of {plan['name']} reaches no block")
-    top_y = max(extent["lockout"][3], *(box[3] for box in extent.values()))
+    top_y = max(box[3] for box in extent.values())
     extent["column"] = (left_edge, 0, right_edge, top_y)
     return top.design, {"blocks": extent, "column": xs, "stubs": stubs, "wires": wires, "ports": ports}
