@@ -337,8 +337,10 @@ def test_substrate_strip_in_every_channel(whole):
 
 
 def test_channel_just_too_narrow_is_refused(monkeypatch):
-    # a channel keeps 3 * 1000 around its strip and tracks, the strip's 680, and seven tracks of 340 + 400:
-    # 8860 nm; the default is 10000
-    monkeypatch.setattr(lockout, "CHANNEL", 8850)
-    with pytest.raises(RouteError, match="has 5170 nm for 7 tracks of 740 nm"):
+    # a channel keeps 3 * 1000 around its strip and tracks, the strip's 680, and seven tracks of 330 + 400:
+    # 8790 nm; the default is 10000
+    monkeypatch.setattr(lockout, "CHANNEL", 8780)
+    with pytest.raises(RouteError, match="has 5100 nm for 7 tracks of 730 nm"):
         lockout.assemble()
+    monkeypatch.setattr(lockout, "CHANNEL", 8790)
+    lockout.assemble()

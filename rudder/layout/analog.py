@@ -30,7 +30,7 @@ PASSIVE_SEARCH = 200
 # between passives: capm.11 keeps a capm 1.34 um from met3 of other nets, which a MIM's plate edge is 0.14 um in from
 PASSIVE_GAP = 4 * PITCH_X
 # nwell.2a, between n-wells on different nets
-WELL_SPACE = 1270
+WELL_SPACE = R["nwell_space"]
 WELL_REACH = R["nwell_ntap"] - TAP_INSET
 # between the tap strips of two wells, so that the wells around them keep their spacing
 WELL_GAP = PITCH_X * -(-(WELL_SPACE + 2 * WELL_REACH) // PITCH_X)
