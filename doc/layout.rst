@@ -255,3 +255,36 @@ before (fF)  after (fF)   height before  height after   edited record
 125.21       111.77       208.80         212.42         42 units, C_bs 12 um, S1, S4, S5 and S8 of four 1.5 um fingers,
                                                         S2 and S6 of seven
 ============ ============ ============== ============== =============================================================
+
+The oscillator
+--------------
+
+``relax_osc`` is drawn by the same technology. Its hand-drawn cells go through a row-and-channel generator (``rudder/layout/analog.py``) that reads the cell's subcircuit and a plan of rows in ``rudder/layout/oscillator.py``: every transistor of a row stands on one shared tap strip, a row of pfets in one n-well, a pfet whose body is not the row's rail in an n-well and tap of its own, and each row has a channel of met3 tracks above it, one a net, fed by met2 drops from the devices' met1 bars. Channels are joined on met4. Long devices are drawn compact, with their contact columns at the least room from the gate, so a one-finger nfet of l = 20 um is 21.16 um wide. The generator refuses a device under the kit's least size, a multiplier, and an nfet whose body is not VSS, since no p-well island is drawn.
+
+The res_xhigh_po template (``rudder/layout/resistor.py``) draws a w = 0.35 um body as straight segments side by side, each with its own heads and a 0.19 by 2.0 um licon slot, joined head to head on li into a series chain; signoff's LVS merges the series segments, and Magic extracts each at its drawn length. One PSDM, NPC and URPM cover the whole array. With an even number of segments both pins come out on the lower edge. The extracted chains differ from the schematic device by under 0.1% at tt (15 segments of 100 um: 11.0607 against 11.0637 MΩ), because each segment's own heads add 224 Ω and the card takes 0.059 um off each segment's length.
+
+The light lockout (``rudder/layout/lockout.py``) draws its regular parts as structures: the two diode-connected pfet_01v8_lvt strings, each device in its own n-well with its source tap and, where its far edge lies beyond the 15 um latch-up reach, a second tap under its gate bar; the tap capacitor banks of 14 by 14 um MIM units, each bottom plate its own met3 sheet; the bias stack of 160 nfets in rows of eight on shared diffusion; and the kick resistor. Its 36 logic devices go through the generator. Every structure and the whole lockout are DRC and LVS clean on their own.
+
+================ ============== =============================================================================
+block            size (um)      contents
+================ ============== =============================================================================
+osc_toggle       26.68 x 26.30  26 devices in an n row and a p row
+osc_compare      48.525 x 85.28 40 devices: the divider as 60 and 8 segments of 25 and 25.25 um, its 6 um MIM
+light_lockout    183.4 x 258.5  290 devices: strings in two folded rows each, the stack and px bank, the l5 and
+                                h5 banks, the h12 bank, kick resistor and logic
+================ ============== =============================================================================
+
+The top cell places the lockout on the left with its right edge facing a met4 routing column of six verticals (ramp, VSS, rst, en, VO and VPH from the blocks outward), and stacks the timing block, the comparator and the toggle on the column's right. The timing block holds the trim switches and the reset nfet in one row, the timing resistor as 16 segments of 6.25 um and one MIM array each for the base units and the three trim groups, with ramp on its top track. ramp is the innermost vertical, 23 um long, and no lockout wire, CLK or trim line crosses it. The ports VO, VSS and VPH are labelled on met4 at the foot of their verticals, T0, T1, T2 and CLK on met3 at the column's edge.
+
+========= ===================== ===================== =====================
+block     x (um)                y (um)                size (um)
+========= ===================== ===================== =====================
+relax_osc 0 to 255.520          0 to 258.495          255.520 x 258.495
+lockout   0 to 183.445          0 to 258.495          183.445 x 258.495
+column    184.460 to 190.900    0 to 258.495          6.44 wide
+timing    192.940 to 255.520    118.410 to 142.495    62.580 x 24.085
+compare   192.940 to 241.465    144.535 to 229.815    48.525 x 85.280
+toggle    192.940 to 219.620    231.855 to 258.155    26.680 x 26.300
+========= ===================== ===================== =====================
+
+The block takes 66,051 um², 72% of it the lockout; the area under the stack, 62.6 by 118.4 um, is empty, because the lockout sets the height. ``make osc`` draws the picture ``build/relax_osc.png``. The first layout's extraction puts 29.1 fF of wiring on ramp against 148 fF of MIM at code 3: 17.5 fF to VSS, 1.1, 1.8 and 3.7 fF to the three trim units' bottom plates, and 5.1 fF to other nets, most of it to the comparator's input pair. ``rudder osc`` sizes the timing capacitor a second time with that wiring (Relaxation oscillator, Sizing).
