@@ -287,4 +287,4 @@ compare   192.940 to 241.465    144.535 to 229.815    48.525 x 85.280
 toggle    192.940 to 219.620    231.855 to 258.155    26.680 x 26.300
 ========= ===================== ===================== =====================
 
-The block takes 66,051 um², 72% of it the lockout; the area under the stack, 62.6 by 118.4 um, is empty, because the lockout sets the height. ``make osc`` draws the picture ``build/relax_osc.png``. The first layout's extraction puts 29.1 fF of wiring on ramp against 148 fF of MIM at code 3: 17.5 fF to VSS, 1.1, 1.8 and 3.7 fF to the three trim units' bottom plates, and 5.1 fF to other nets, most of it to the comparator's input pair. ``rudder osc`` sizes the timing capacitor a second time with that wiring (Relaxation oscillator, Sizing).
+The block takes 66,051 um², 72% of it the lockout; the area under the stack, 62.6 by 118.4 um, is empty, because the lockout sets the height. ``make osc`` draws the picture ``build/relax_osc.png``. The first layout's extraction puts 29.1 fF of wiring on ramp against 148 fF of MIM at code 3: 17.5 fF to VSS, 1.1, 1.8 and 3.7 fF to the three trim units' bottom plates, and 5.1 fF to other nets, most of it to the comparator's input pair. ``rudder osc`` sizes the timing capacitor a second time with that wiring (Relaxation oscillator, Equations).

@@ -37,6 +37,8 @@ R comes from the kit's card with the body's tc1 and tc2 (``rudder.passives``), w
 
 The tool sizes the timing capacitor: a base of whole 2.75 um MIM units and three trim bits of 1, 2 and 4 squares of one side, chosen so that the equation reaches 5 MHz at code 0 at the slow corner (ss, high res and cap, 27 °C) and at code 7 at the fast corner (ff, low res and cap, 27 °C), each with 5% to spare. The CLK load is the gate capacitance of the pump's clock pin, from the netlist of the pump and the fit's gate capacitance per um.
 
+The sizing takes two passes, as the pump's does. The first pass characterises the cells and sizes the capacitor on the schematic. Its layout is extracted as signoff extracts the block, and the second pass keeps the first pass's characterisation and offset and adds the wiring that the extraction puts on the ramp node to C_t: a fixed part (to VSS and every net that holds still or moves with the clock) and, for each trim unit, the wiring to its bottom plate, which counts only while its switch is on. It then sizes the capacitor again and writes the final record, netlist and layout (``make osc``).
+
 Trim over temperature
 ---------------------
 
