@@ -189,7 +189,9 @@ def search(folder, header, netlist_text, res, vdd, vph, load_ff, predicted, kit=
     runs = [(code, stop_us({code: predicted[str(code)]})) for code in osc.CODES]
     if shared is None:
         return _search(folder, warm, text, runs, vdd, vph, load_ff)
-    key = hashlib.sha256(json.dumps([warm, text, runs, vdd, vph, load_ff]).encode()).hexdigest()[:16]
+    # the header's comments name the corner, so they stay out of the key
+    cards = [line for line in warm.splitlines() if not line.lstrip().startswith("*")]
+    key = hashlib.sha256(json.dumps([cards, text, runs, vdd, vph, load_ff]).encode()).hexdigest()[:16]
     shared = Path(shared)
     shared.mkdir(parents=True, exist_ok=True)
     with open(shared / f"{key}.lock", "w") as lock:

@@ -316,10 +316,10 @@ def test_a_search_of_the_same_deck_is_run_once_and_shared(tmp_path, monkeypatch)
 
     monkeypatch.setattr(oscbench, "_search", fake)
     predicted = {str(code): 5e6 - 2e5 * code for code in osc.CODES}
-    header = ".lib x tt\n.temp -20\n"
+    header = "* tt_cold\n.lib x tt\n.temp -20\n"
     netlist = "xrt vph ramp VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100\n"
     first = oscbench.search(tmp_path / "cold", header, netlist, "typ", 1.2, 0.4, 3.77, predicted, shared=tmp_path / "shared")
-    second = oscbench.search(tmp_path / "hot", header.replace("-20", "85"), netlist, "typ", 1.2, 0.4, 3.77, predicted,
+    second = oscbench.search(tmp_path / "hot", header.replace("-20", "85").replace("tt_cold", "tt_hot"), netlist, "typ", 1.2, 0.4, 3.77, predicted,
                              shared=tmp_path / "shared")
     assert first == second and len(calls) == 1
     oscbench.search(tmp_path / "other", header, netlist.replace("l=100", "l=101"), "typ", 1.2, 0.4, 3.77, predicted,
