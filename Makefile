@@ -100,19 +100,10 @@ build/gds/osc_%.gds: cells/osc_%.spice $(SOURCES) $(BIN)/rudder
 build/gds/light_lockout.gds: cells/light_lockout.spice $(SOURCES) $(BIN)/rudder
 	$(BIN)/rudder layout light_lockout --out build/gds
 
-# first pass on the characterised cells, then its layout extracted as the sign-off extracts the block
-build/osc/first/relax_osc.json: $(OSC_CELLS) build/size/tree_pump.json build/netlist/tree_pump.spice build/fit/table.txt signoff/osc.limits.toml $(SOURCES)
-	$(BIN)/rudder osc --out build/osc/first --netlist build/osc/first/relax_osc.spice
-
-build/osc/first.extracted.spice: build/osc/first/relax_osc.json
-	cp build/osc/first/relax_osc.spice build/netlist/relax_osc.spice
-	$(BIN)/rudder layout relax_osc --record $< --out build/gds
-	signoff extract signoff/osc.toml relax_osc
-	mv build/extracted/relax_osc.spice $@
-
-# second pass with the wiring that the first layout puts on the ramp node
-build/netlist/relax_osc.spice build/osc/relax_osc.json &: build/osc/first.extracted.spice
-	$(BIN)/rudder osc --first build/osc/first/relax_osc.json --extracted $<
+# the timing capacitor is sized on the schematic's cells; rudder osc --first and --extracted size it again with the
+# ramp wiring of a laid-out pass, and --characterised-cells takes the cells' extractions, outside CI
+build/netlist/relax_osc.spice build/osc/relax_osc.json &: $(OSC_CELLS) build/size/tree_pump.json build/netlist/tree_pump.spice build/fit/table.txt signoff/osc.limits.toml $(SOURCES)
+	$(BIN)/rudder osc
 
 build/gds/relax_osc.gds: build/osc/relax_osc.json $(OSC_CELLS) $(SOURCES)
 	$(BIN)/rudder layout relax_osc --record build/osc/relax_osc.json --out build/gds

@@ -226,7 +226,8 @@ def osc_design(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     cells_path = out / "cells.spice"
-    cells_path.write_text("\n".join(oscnet.cell_text(name, args.cells) for name in oscnet.CELLS))
+    # the cells are characterised as laid out when their extraction is given
+    cells_path.write_text("\n".join(oscnet.cell_text(name, args.characterised_cells or args.cells) for name in oscnet.CELLS))
     record = {"tool": "rudder osc", "kit": args.kit, "limits": str(args.limits), "ngspice": version(),
               "resistor": dict(oscsize.RESISTOR), "timing": dict(oscsize.START), "clk_load_f": load_f,
               "lockout": {"lower": list(oscsize.LOWER), "upper": list(oscsize.UPPER)},
@@ -545,6 +546,8 @@ def main(argv=None):
     command.add_argument("--fits", default="build/fit")
     command.add_argument("--reference", default="tt")
     command.add_argument("--cells", default="cells")
+    command.add_argument("--characterised-cells", help="a folder of the cells' extractions, which the characterisation takes "
+                                                       "in place of their schematics")
     command.add_argument("--samples", type=int, default=40, help="mismatch samples of the lockout's offset, seeds 1 to N")
     command.add_argument("--out", default="build/osc")
     command.add_argument("--netlist", default="build/netlist/relax_osc.spice")
