@@ -279,12 +279,12 @@ The top cell places the lockout on the left with its right edge facing a met4 ro
 ========= ===================== ===================== =====================
 block     x (um)                y (um)                size (um)
 ========= ===================== ===================== =====================
-relax_osc 0 to 250.860          0 to 258.495          250.860 x 258.495
+relax_osc 0 to 255.520          0 to 258.495          255.520 x 258.495
 lockout   0 to 183.445          0 to 258.495          183.445 x 258.495
 column    184.460 to 190.900    0 to 258.495          6.44 wide
-timing    192.940 to 250.860    118.410 to 142.495    57.920 x 24.085
+timing    192.940 to 255.520    118.410 to 142.495    62.580 x 24.085
 compare   192.940 to 241.465    144.535 to 229.815    48.525 x 85.280
 toggle    192.940 to 219.620    231.855 to 258.155    26.680 x 26.300
 ========= ===================== ===================== =====================
 
-The table holds the layout of the second pass's record (four base units, trim steps of 2.98 um). The block takes 64,848 um², 73% of it the lockout; the area under the stack, 57.9 by 118.4 um, is empty, because the lockout sets the height. ``make osc`` draws the picture ``build/relax_osc.png``. The first layout's extraction (five base units of 2.75 um and trim steps of 3.11 um) puts 29.1 fF of wiring on ramp against 148 fF of MIM at code 3: 17.5 fF to VSS, 1.1, 1.8 and 3.7 fF to the three trim units' bottom plates, and 5.1 fF to other nets, most of it to the comparator's input pair. ``rudder osc`` sizes the timing capacitor a second time with that wiring (Relaxation oscillator, Equations).
+The table holds the layout of the record that ``make osc`` writes (five base units of 2.75 um, trim steps of 3.11 um). The block takes 66,051 um², 72% of it the lockout; the area under the stack, 62.6 by 118.4 um, is empty, because the lockout sets the height. The three cells pass signoff's DRC, LVS and extraction alone in CI, and the whole block passed them outside CI (373 devices and 7 ports match); its rows hold the schematic (Relaxation oscillator, Layout). ``make osc`` draws the picture ``build/relax_osc.png``. Its extraction puts 29.1 fF of wiring on ramp against 148 fF of MIM at code 3: 17.5 fF to VSS, 1.1, 1.8 and 3.7 fF to the three trim units' bottom plates, and 5.1 fF to other nets, most of it to the comparator's input pair. ``rudder osc --first`` sizes the timing capacitor a second time with that wiring (Relaxation oscillator, Equations).

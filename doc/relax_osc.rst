@@ -37,7 +37,7 @@ R comes from the kit's card with the body's tc1 and tc2 (``rudder.passives``), w
 
 The tool sizes the timing capacitor: a base of whole 2.75 um MIM units and three trim bits of 1, 2 and 4 squares of one side, chosen so that the equation reaches 5 MHz at code 0 at the slow corner (ss, high res and cap, 27 °C) and at code 7 at the fast corner (ff, low res and cap, 27 °C), each with 5% to spare. The CLK load is the gate capacitance of the pump's clock pin, from the netlist of the pump and the fit's gate capacitance per um.
 
-The sizing takes two passes, as the pump's does. The first pass characterises the cells and sizes the capacitor on the schematic. Its layout is extracted as signoff extracts the block, and the second pass keeps the first pass's characterisation and offset and adds the wiring that the extraction puts on the ramp node to C_t: a fixed part (to VSS and every net that holds still or moves with the clock) and, for each trim unit, the wiring to its bottom plate, which counts only while its switch is on. It then sizes the capacitor again and writes the final record, netlist and layout (``make osc``).
+The sizing takes two passes, as the pump's does. The first pass characterises the cells and sizes the capacitor on the schematic. Its layout is extracted as signoff extracts the block, and the second pass keeps the first pass's characterisation and offset and adds the wiring that the extraction puts on the ramp node to C_t: a fixed part (to VSS and every net that holds still or moves with the clock) and, for each trim unit, the wiring to its bottom plate, which counts only while its switch is on. It then sizes the capacitor again and writes the final record, netlist and layout (``rudder osc --first RECORD --extracted NETLIST``). ``make osc`` runs the first pass alone while the rows hold the schematic (Layout).
 
 Trim over temperature
 ---------------------
@@ -171,7 +171,25 @@ ff_hot    342.3      333.7      390.0        0              33.91        10.28  
 
 The clock stops with CLK low, the store loses 10.8 to 33.9 nA while dark (pump and block together, against 100 nA), and the clock restarts within 50 ns of EN. On the 2 mV/us ramp the comparators lag, so the trip reads about 10 mV under the string's 352.9 mV and the release up to 15 mV over its 375 mV. The trip still clears the least trip by 8.6 to 14.0 mV. The release at 390 mV is the top of the ramp at tt and ff, 85 °C, where EN rose 1.2 us after V_ph stopped rising. At power-up EN rises with the rails, falls 14 ns later and rises again 125 ns after that (1.006, 1.020 and 1.145 us at tt). The first CLK edge follows the second rise (1.19 us), so the glitch reaches no switch.
 
+Layout
+------
+
+The block is laid out (Layout, The oscillator) and the whole of it passed signoff's DRC, LVS with sizes and extraction outside CI (373 devices and 7 ports match, 3,368 fF of wiring). Laid out, it does not run as the tool sizes it. ``signoff run signoff/osc.toml`` with the layout in place, on the second pass's record (four base units, 2.98 um trim steps) with the code of commit 10b9772, gave at tt an extracted block of 2.435 MHz and 2.545 uW at code 3 against the tool's 4.986 MHz and 1.044 uW, errors of 104.8% and 59.0% against the 20% of model_freq and model_power. The rest of that run was stopped. A probe of the same netlist shows why: the ramp resets every 205 ns where the schematic resets every 102 ns, and it peaks at 0.295 V against a threshold of 0.196 V, so the comparator's delay, not the RC charge, sets the period.
+
+The wiring puts about ten times the schematic's capacitance on the comparator's high-impedance nodes (fF, from the same extraction):
+
+============ ====== ============= ====== ============ ======
+node         wiring node          wiring node         wiring
+============ ====== ============= ====== ============ ======
+outa         9.4    sense         18.6   late1        12.3
+diode        9.8    trip          14.1   late2        11.0
+tail         10.3   tripb         12.8   earlyb       14.3
+ref          12.2   rst           53.1   enb          30.3
+============ ====== ============= ====== ============ ======
+
+The second stage's sense node is pulled up by two 0.42 by 5 um pfets in series and the one-shot's inverters are starved by 0.42 by 10 um nfets, so these nodes slow the most. The characterisation of the extracted cells (``rudder osc --characterised-cells build/extracted``, outside CI on the same day) reads, at tt on the 1.0 V/us step, the threshold at 0.196 V and the reset at 0.279 V, a delay of about 83 ns against 19.9 ns on the schematic, and a reset pulse of 45 ns; with that delay no timing capacitor from 1 fF to 10 pF gives 5 MHz at the slow corner, and the tool stops. The rows therefore hold the schematic in CI, signoff checks the three cells' layouts alone, and ``make osc`` draws the whole block without signing it. The mend is in the comparator: a second-stage load and tail that are stronger together, shorter starve devices, and a plan that keeps sense, outa, diode, late1 and late2 on short tracks, at some cost in static current.
+
 Open points
 -----------
 
-In a study of the lockout cell outside CI (not repeated by a command of the project, at ss, −20 and 85 °C and ff, −20 °C), its taps and bias settle for milliseconds after power-up: the bias stack pulls h12 down to about 0.75 V by 2 ms and the current falls from 10 to 18 nA to about 5 nA, moving the upper tap by up to 5 mV low until the strings correct it, which at −20 °C takes seconds. Its tap capacitors take about 11,000 um² of MIM, which the layout must place over the strings and the bias stack. The characterisation runs the cells with the starting timing capacitor (six units and 2.75 um steps) and takes the sized capacitor's MIM from the kit. The layout of the block comes next, and with it the extracted rows. The light-to-dark bench with the single-diode cell comes with the maximum power point study, so ``miss:dark_drain`` stays. The crossing runs of the oscillator outside CI are not done (``unbuilt:study/crossings``).
+In a study of the lockout cell outside CI (not repeated by a command of the project, at ss, −20 and 85 °C and ff, −20 °C), its taps and bias settle for milliseconds after power-up: the bias stack pulls h12 down to about 0.75 V by 2 ms and the current falls from 10 to 18 nA to about 5 nA, moving the upper tap by up to 5 mV low until the strings correct it, which at −20 °C takes seconds. Its tap capacitors take about 11,000 um² of MIM, which the layout must place over the strings and the bias stack. The characterisation runs the cells with the starting timing capacitor (six units and 2.75 um steps) and takes the sized capacitor's MIM from the kit. The extracted rows wait for a faster comparator (Layout). The light-to-dark bench with the single-diode cell comes with the maximum power point study, so ``miss:dark_drain`` stays. The crossing runs of the oscillator ran on the schematic (Benches, The oscillator's crossings); on the extraction they wait for the comparator.

@@ -41,4 +41,4 @@ The layout technology, the leaf cells and the whole pump (`make pump`, which als
 
 The hand-over views (`make views`: the LEF that Magic writes from the GDS, and the Verilog-A model's cards from the sizing record with the model compiled by OpenVAF) and the datasheet (`make datasheet`, from the figures of one signoff run that `rudder collect` took into `doc/datasheet/run.json`) are described in `doc/views.rst`.
 
-The relaxation oscillator (`make osc`, which characterises its cells, sizes its timing capacitor and computes the lockout's trip with `.venv/bin/rudder osc`, lays that pass out, extracts it with `signoff extract` and sizes again with the ramp node's wiring, then writes `build/netlist/relax_osc.spice`, the layouts `build/gds/relax_osc.gds` and its cells, and the picture `build/relax_osc.png`; `.venv/bin/rudder osc-sweep` and `.venv/bin/rudder osc-lockout` run its feed-forward sweep and its lockout with the pump, `.venv/bin/rudder osc-crossings` its benches at the crossings, and `.venv/bin/rudder osc-pump` the extracted pump on its clock, all outside CI; `.venv/bin/rudder osc-passives` prints its timing passives at every corner) is described in `doc/relax_osc.rst`, its layout in `doc/layout.rst`.
+The relaxation oscillator (`make osc`, which characterises its cells, sizes its timing capacitor and computes the lockout's trip with `.venv/bin/rudder osc`, and writes `build/netlist/relax_osc.spice`, the layouts `build/gds/relax_osc.gds` and its cells, and the picture `build/relax_osc.png`; `rudder osc --first RECORD --extracted NETLIST` sizes it again with the ramp wiring of a laid-out pass, and `--characterised-cells build/extracted` characterises the cells as extracted; `.venv/bin/rudder osc-sweep` and `.venv/bin/rudder osc-lockout` run its feed-forward sweep and its lockout with the pump, `.venv/bin/rudder osc-crossings` its benches at the crossings, and `.venv/bin/rudder osc-pump` the extracted pump on its clock, all outside CI; `.venv/bin/rudder osc-passives` prints its timing passives at every corner) is described in `doc/relax_osc.rst`, its layout in `doc/layout.rst`. Its rows hold the schematic, because laid out its comparator is too slow (Relaxation oscillator, Layout).
