@@ -374,7 +374,7 @@ def render_oscillator(data):
     unmet = [row["name"] for row in osc["rows"] if not row["Status"].startswith("met")]
     verdict = f"SIGNOFF {osc['verdict']}" + (f", with {' and '.join(unmet)} unmet" if unmet else "")
     if osc["netlist"] == "schematic":
-        verdict += ", because its rows are held on the schematic until the block is laid out"
+        verdict += ", because its rows hold the schematic while the laid-out comparator is too slow (Relaxation oscillator, Layout)"
     out = ["Clock source", "------------", "",
            "``relax_osc`` clocks the pump from V_o. A res_xhigh_po resistor "
            f"({sizing['resistor_um'][0]:g} by {sizing['resistor_um'][1]:g} um) charges a cap_mim_m3_1 timing capacitor from "
