@@ -173,4 +173,4 @@ The pump's runs already use KLU, so the solver gives nothing more there. On the 
 
 Of the oscillator's 43 minutes on two cores, osc_tran takes 4,564 of about 5,010 CPU-seconds. Its eight-code search at 27 °C is two thirds of it, and the cold and hot corners of one process and passives ran the same search deck again (tt three times, ss and ff twice each). From commit b065d6f the search runs once for each deck and the other corners read its result, keyed by the deck's content without the header's comments, which name the corner (03b763b keyed the comments too, so nothing was shared), and that saves about 1,820 CPU-seconds. A corner that waits for the search holds its worker meanwhile, so on two cores the wall time falls by less than the 15 minutes those seconds would make. Saving only the three vectors that the measures read took the held run's analysis from 95.2 to 89.4 s with every figure unchanged. Two other cuts were measured and not taken: osc_model repeats osc_tran's held run at tt (about 1 minute), and the runs simulate 20 to 38% past their last counted rise, which a margin of 1.15 in place of 1.5 would cut (about 4 minutes) while tolerating a clock only 19% slower than the tool predicts.
 
-With those cuts the two-core CI comes to about 119 minutes by this account. The pump's spec check and faults alone take about 80 minutes on two cores (7,570 CPU-seconds of ngspice in the spec: tran 2,718, wsweep 2,872, stretch about 1,300, vamodel 626, model 51), so the 45 minutes that the oscillator's layout issue sets cannot be met while every figure is held within 0.1% of its run (Attempts to halve a run).
+With the two cuts taken the two-core CI comes to about 123 minutes at best by this account, and to about 119 with all four. The pump's spec check and faults alone take about 80 minutes on two cores (7,570 CPU-seconds of ngspice in the spec: tran 2,718, wsweep 2,872, stretch about 1,300, vamodel 626, model 51), so the 45 minutes that the oscillator's layout issue sets cannot be met while every figure is held within 0.1% of its run (Attempts to halve a run).
