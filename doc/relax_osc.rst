@@ -187,7 +187,19 @@ tail         10.3   tripb         12.8   earlyb       14.3
 ref          12.2   rst           53.1   enb          30.3
 ============ ====== ============= ====== ============ ======
 
-The second stage's sense node is pulled up by two 0.42 by 5 um pfets in series and the one-shot's inverters are starved by 0.42 by 10 um nfets, so these nodes slow the most. The characterisation of the extracted cells (``rudder osc --characterised-cells build/extracted``, outside CI on the same day) reads, at tt on the 1.0 V/us step, the threshold at 0.196 V and the reset at 0.279 V, a delay of about 83 ns against 19.9 ns on the schematic, and a reset pulse of 45 ns; with that delay no timing capacitor from 1 fF to 10 pF gives 5 MHz at the slow corner, and the tool stops. The rows therefore hold the schematic in CI, signoff checks the three cells' layouts alone, and ``make osc`` draws the whole block without signing it. The mend is in the comparator: a second-stage load and tail that are stronger together, shorter starve devices, and a plan that keeps sense, outa, diode, late1 and late2 on short tracks, at some cost in static current.
+The second stage's sense node is pulled up by two 0.42 by 5 um pfets in series and the one-shot's inverters are starved by 0.42 by 10 um nfets, so these nodes slow the most. The characterisation of the extracted cells (``rudder osc --characterised-cells build/extracted``, outside CI on the same day) reads, at tt on the 1.0 V/us step, the threshold at 0.196 V and the reset at 0.279 V, a delay of about 83 ns against 19.9 ns on the schematic, and a reset pulse of 45 ns; with that delay no timing capacitor from 1 fF to 10 pF gives 5 MHz at the slow corner, and the tool stops. The rows therefore hold the schematic in CI, signoff checks the three cells' layouts alone, and ``make osc`` draws the whole block without signing it. A study of the extracted comparator outside CI (the characterisation deck on the cells as ``rudder osc`` feeds them, at tt, ss at 27 and −20 °C and ff at 85 °C, on 2026-12-24) timed the path at tt on the 1.0 V/us step:
+
+=============================== ========= =========
+step                            schematic extracted
+                                (ns)      (ns)
+=============================== ========= =========
+ramp crossing to sense at 1.0 V 10        44.6
+sense from 1.0 to 0.6 V         9.4       22
+sense to trip                   4         13.9
+trip to RST                     0.6       4
+=============================== ========= =========
+
+Each step is slowed by the wiring, and much of it is coupling between neighbouring tracks whose nodes swing in opposite directions (sense to trip 2.3 fF, trip to tripb 4.0 fF, late1 to RST 3.3 fF, outa to sense 1.7 fF across the gain device). The schematic cannot buy the delay back cheaply: a tail and second-stage load twice as strong gave 60 ns at 680 nA of static current against 376 nA, and four times as strong 44 ns at 1,323 nA (2,374 nA at ff, 85 °C). Shortening the one-shot's starve devices from 10 + 10 um to 0.5 + 0.5 um takes the reset pulse of the extracted cells from 45 to 14 ns at tt (64 to 20 ns at ss, 27 °C, and 25 to 9 ns at ff, 85 °C) at no cost in static current, but leaves the delay as it is, and the extracted cells switch about 380 fJ a reset against 57 fJ on the schematic, the charge of about 200 fF of switched wiring. Neither change is taken yet. The mend belongs in the layout: a plan that separates anti-phase tracks and keeps sense, outa, diode, trip, late1 and late2 short, with the shorter starves.
 
 Open points
 -----------
