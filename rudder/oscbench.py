@@ -131,8 +131,11 @@ def tran_deck(header_path, netlist_path, runs, vdd, vph, load_ff, title, settle_
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def figures(log, vdd, vph, code=""):
-    """F_clk, duty, power from V_o and current from V_ph over the counted periods of a tran log."""
+def figures(log, vdd, vph, code="", steady=True):
+    """F_clk, duty, power from V_o and current from V_ph over the counted periods of a tran log.
+
+    steady: every counted period must lie within SPREAD of their mean; a search, which counts from the start,
+    is not held to it."""
     try:
         found = spice.measures(log, [f"{name}{code}" for name in FIGURES])
     except spice.SimulationError as problem:
@@ -150,7 +153,7 @@ def figures(log, vdd, vph, code=""):
         raise BenchError(f"the clock did not run its periods: {problem}") from None
     # a reset that toggles CLK twice shifts its phase by half a period, so one period comes out short
     mean = span / periods
-    for earlier, later in zip(rises, rises[1:]):
+    for earlier, later in zip(rises, rises[1:]) if steady else ():
         if abs(later - earlier - mean) > SPREAD * mean:
             raise BenchError(f"a clock period of {(later - earlier) * 1e9:.3g} ns at {earlier * 1e6:.4g} us among periods "
                              f"of {mean * 1e9:.3g} ns on average is no steady clock")
@@ -175,7 +178,7 @@ def simulate(folder, header, netlist_text, runs, vdd, vph, load_ff, title, settl
         raise BenchError("a run names a code twice")
     deck = tran_deck(folder / "header.spice", folder / "relax_osc.spice", runs, vdd, vph, load_ff, title, settle_us)
     log = spice.batch(folder, deck, RUN_MINUTES, dict(os.environ, HOME=str(folder)), log_name="bench.log")
-    return {code: figures(log, vdd, vph, code) for code in codes}
+    return {code: figures(log, vdd, vph, code, steady=settle_us > 0) for code in codes}
 
 
 def search(folder, header, netlist_text, res, vdd, vph, load_ff, predicted, kit="sky130A", shared=None):

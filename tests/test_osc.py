@@ -382,3 +382,10 @@ def test_garbled_or_empty_ramp_wiring_fails(text):
 def test_a_record_without_wiring_fails():
     with pytest.raises(osc.OscError, match="wiring_f"):
         oscsize.wiring_at({"base_units": 5}, 0)
+
+
+def test_a_search_counting_from_the_start_is_not_held_to_the_spread():
+    shifted = LOG.replace("t_rise_7 = 1.600000e-06", "t_rise_7 = 1.549000e-06")
+    assert oscbench.figures(shifted, 1.2, 0.4, steady=False)["fclk_hz"] == pytest.approx(5e6)
+    with pytest.raises(oscbench.BenchError, match="no steady clock"):
+        oscbench.figures(shifted, 1.2, 0.4)
