@@ -245,7 +245,7 @@ ss_low_cold  ss      low      −20    1.20  4    5.199       5.746           49
 ff_high_hot  ff      high     85     1.14  3    4.787       4.787           49.64    1.159      41.1
 ============ ======= ======== ====== ===== ==== =========== =============== ======== ========== =========
 
-Every figure lies inside the freq, duty, start and idle limits, but the ff_high row is not a steady clock. In its held run one reset toggles CLK twice, falling at 11.088 us and rising again 2 ns later, which shifts the clock by half a period: the counted rises are 205, 105, 201 ns apart, and the window reads 5.208 MHz against 4.907 MHz in the search. The same deck with ``method=gear``, or run alone with only CLK saved, gives no such pulse and 4.90 to 5.00 MHz, so the pulse may come from the trapezoidal ringing of CLK and RST (±30 mV from one step to the next as RST falls) and not from the circuit. The circuit does leave room for it: the toggle takes RST and its own local inverse, so for one inverter delay the master's pass gates and keeper are on together, and at fast transistors with the long high-passive ramp the reset pulse is at its shortest. From commit 09e0505 the benches refuse any counted period more than a quarter off the mean, so a double toggle fails a row instead of reading as a faster clock. The crossing stays open against the toggle until it takes a two-phase reset or the pulse is shown to be numerical.
+Every figure lies inside the freq, duty, start and idle limits, but the ff_high row is not a steady clock. In its held run one reset toggles CLK twice, falling at 11.088 us and rising again 2 ns later, which shifts the clock by half a period: the counted rises are 205, 105, 201 ns apart, and the window reads 5.208 MHz against 4.907 MHz in the search. The same deck with ``method=gear``, or run alone with only CLK saved, gives no such pulse and 4.90 to 5.00 MHz, so the pulse may come from the trapezoidal ringing of CLK and RST (±30 mV from one step to the next as RST falls) and not from the circuit. The circuit does leave room for it: the toggle takes RST and its own local inverse, so for one inverter delay the master's pass gates and keeper are on together, and at fast transistors with the long high-passive ramp the reset pulse is at its shortest. From commit cded67d a held run, which counts its periods after the start has settled, fails when any counted period lies more than a quarter off their mean, so a double toggle fails a row instead of reading as a faster clock. The trim search counts from the start and is not held to it: in the clean-clone run of commit 53be25b, where the search was held to it too, the search at ff (low passives, 27 °C) failed at code 1, whose clock rises 120, 62 and 115 ns apart at 1.92 us, the same half-period shift during the lockout's power-up kick. The codes that the search picks at ff lie far from code 1, so the pick did not move. The crossing stays open against the toggle until it takes a two-phase reset or the pulse is shown to be numerical.
 
 Own clock
 ---------
