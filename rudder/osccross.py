@@ -113,10 +113,6 @@ def terms_for(record, corner, corners):
     return record["characterisation"][best.name]
 
 
-def header(corner, kit="sky130A"):
-    return "\n".join(spice.model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n"
-
-
 def tran(record, corner, text, folder, corners, kit="sky130A"):
     """osc_tran at the corner: every code at 27 C for its process and passives, the nearest code to the target
     held at its temperature, and the nominal code beside it."""
@@ -125,13 +121,13 @@ def tran(record, corner, text, folder, corners, kit="sky130A"):
     searched = oscsize.search_corner(corner)
     warm_terms, held_terms = terms_for(record, searched, corners), terms_for(record, corner, corners)
     predicted = {str(code): oscsize.predict(record, warm_terms, searched, code, kit=kit)["fclk_hz"] for code in osc.CODES}
-    found = oscbench.search(folder / "search", header(corner, kit), text, corner.res, corner.vdd, corner.vph, load,
+    found = oscbench.search(folder / "search", spice.header(corner, kit), text, corner.res, corner.vdd, corner.vph, load,
                             predicted, kit)
     code, nearest = osc.nearest_code(found)
     nominal = record["nominal_code"]
     runs = [(one, oscbench.stop_us({one: oscsize.predict(record, held_terms, corner, one, kit=kit)["fclk_hz"]}))
             for one in dict.fromkeys((code, nominal))]
-    held = oscbench.simulate(folder / "held", header(corner, kit), oscbench.held_netlist(text, corner.res, corner.temp, kit),
+    held = oscbench.simulate(folder / "held", spice.header(corner, kit), oscbench.held_netlist(text, corner.res, corner.temp, kit),
                              runs, corner.vdd, corner.vph, load,
                              f"relax_osc at code {code} held at {corner.temp:g} C, and at the nominal code",
                              oscbench.SETTLED_US)

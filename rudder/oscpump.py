@@ -147,14 +147,10 @@ def signed(folder):
 
 # runs
 
-def header(corner, kit="sky130A"):
-    return "\n".join(spice.model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n"
-
-
 def trim(record, corner, osc_text, folder, kit="sky130A"):
     """The code that osc_tran holds: the one nearest 5 MHz at 27 C on the corner's models, with the bodies of 27 C."""
     predicted = osc.prediction(record, corner.name)["search_fclk_hz"]
-    found = oscbench.search(folder, header(corner, kit), osc_text, corner.res, corner.vdd, corner.vph,
+    found = oscbench.search(folder, spice.header(corner, kit), osc_text, corner.res, corner.vdd, corner.vph,
                             record["clk_load_f"] * 1e15, predicted, kit)
     code, nearest = osc.nearest_code(found)
     low, high = osc.window()

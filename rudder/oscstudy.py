@@ -15,7 +15,7 @@ RUNNING = (4e-6, 8e-6)
 
 def sweep(record, corner, netlist_text, folder, kit="sky130A"):
     """F_clk at each V_ph of SWEEP at the corner's nominal code, simulated and predicted."""
-    header = "\n".join(spice.model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n"
+    header = spice.header(corner, kit)
     text = oscbench.held_netlist(netlist_text, corner.res, corner.temp, kit)
     code = record["predictions"][corner.name]["code"]
     terms = record["characterisation"][corner.name]

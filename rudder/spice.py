@@ -88,6 +88,11 @@ def model_lines(corner, kit="sky130A"):
     return lines
 
 
+def header(corner, kit="sky130A"):
+    """The models and temperature of a corner, as a deck's header."""
+    return "\n".join(model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n"
+
+
 def run(folder, title, corner, body, kit="sky130A", minutes=MINUTES):
     """One ngspice run of body at corner, alone in folder; returns the log. Any error raises."""
     folder = Path(folder)
@@ -95,7 +100,7 @@ def run(folder, title, corner, body, kit="sky130A", minutes=MINUTES):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = f"* {title}\n" + "\n".join(model_lines(corner, kit)) + f"\n.temp {corner.temp:g}\n{body.rstrip()}\n.end\n"
+    deck = f"* {title}\n" + header(corner, kit) + f"{body.rstrip()}\n.end\n"
     return batch(folder, deck, minutes, _environment(folder))
 
 
