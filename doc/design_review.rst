@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, U1 from a reading of the landed layout, T1 to T4 from the review of the plan's second round (sizing after layout, light lockout, stopped-clock loss), W1 to W16 from a reading of the code and documents of commit 57b94ef with four probes and a draw of five mutations outside CI, and X1 and X2 from a scale sweep and an operating point on the extraction of that commit. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R9 come from the review of the plan before design work, S1 and S2 from a second reading of the plan and the specification, U1 from a reading of the landed layout, T1 to T4 from the review of the plan's second round (sizing after layout, light lockout, stopped-clock loss), W1 to W16 from a reading of the code and documents of commit 57b94ef with four probes and a draw of five mutations outside CI, X1 and X2 from a scale sweep and an operating point on the extraction of that commit, and Y1 from the lockout's start on slow store ramps. Each row names the test or run that covers the finding. Where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ R1 to R9 come from the review of the plan before design work, S1 and S2 from a s
      - medium
      - The loss model prices it as S6's off current at V_gs = V_ds = V_ph, and the record gives it and its cost at every corner. A refresh of g6 from C3's bottom, tried on the schematic, holds g6 at 1.19 V in phase B and loses at every corner, so the circuit is kept; a refresh to any level under V_ph loses the same way (Sizing, Phase-A shunt through S6). The search weighs the path in the leakage term.
      - ``test_phase_a_shunt_against_hand_calculation`` and ``test_phase_a_shunt_against_an_operating_point_at_ff_hot`` in ``tests/test_gates.py``.
+   * - Y1
+     - A store rising over 50 us or 1 ms keeps CLK low long after the ramp, where the datasheet gave about a microsecond.
+     - low
+     - The datasheet and Light lockout name the 1 us rise.
+     - None; no bench ramps the store more slowly.

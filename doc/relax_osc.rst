@@ -135,7 +135,7 @@ Light lockout
 
     V_L = (5/17)·V_o + V_os,L,    V_H = (5/16)·V_o + V_os,H,    V_H − V_L = (5/272)·V_o = 22.1 mV at 1.2 V
 
-Two subthreshold comparators with lvt pfet inputs drive the latch, biased from a stack of 160 nfet_01v8 whose gates sit at 3/4 of V_o on the upper string, a current that moves 1.6 times over the corners. MIM dividers in the strings' ratios hold the taps against the comparators' kickback and set them on power-up, when the strings carry femtoamps at ss, −20 °C and would need seconds. A power-up timer (an xhigh_po of 5.9 MΩ on a 0.97 pF MIM and three inverters) pulls the bias low for the first microseconds so that the comparators can set the latch while the bias stack fills its channel. In DC the timer is off.
+Two subthreshold comparators with lvt pfet inputs drive the latch, biased from a stack of 160 nfet_01v8 whose gates sit at 3/4 of V_o on the upper string, a current that moves 1.6 times over the corners. MIM dividers in the strings' ratios hold the taps against the comparators' kickback and set them on power-up, when the strings carry femtoamps at ss, −20 °C and would need seconds. A power-up timer (an xhigh_po of 5.9 MΩ on a 0.97 pF MIM and three inverters) pulls the bias low for the first microseconds so that the comparators can set the latch while the bias stack fills its channel. The timer sets the latch only when V_o rises within its span. A slower store leaves EN low until the bias stack has filled, long after the ramp. In DC the timer is off.
 
 The lower trip must keep the store gaining: every clock period the store pays the drivers and the oscillator Q_drv + Q_osc, and the pump returns (C/N)·(4·V_ph − V_o), so
 

@@ -407,8 +407,9 @@ def render_oscillator(data):
             f"{required:.1f} mV at the worst corner, the level at which the pump returns the charge that the drivers and "
             f"the oscillator take each cycle at the low capacitance corner, plus four times the comparator's offset sigma "
             f"({sizing['sigma_mv']:.2f} mV over {sizing['samples']} fixed-seed samples). In lockout the block draws at most {idle['Worst']} nA from V_o "
-            f"({idle['Where']}), and from rest the first CLK edge comes {start['Worst']} us after the rails rise "
-            f"({start['Where']}).", ""]
+            f"({idle['Where']}), and from rest, with both rails rising from 0 in 1 us, the first CLK edge comes "
+            f"{start['Worst']} us after the rails rise ({start['Where']}). A store that rises more slowly, over 50 us "
+            f"or 1 ms, holds CLK low long after the ramp, until the lockout's bias stack has filled.", ""]
     return out
 
 
