@@ -81,6 +81,16 @@ def test_long_body_is_drawn_as_fifteen_straight_segments_of_the_whole_length():
     assert len(boxes(design, "licon")) == 30
 
 
+def test_each_slot_meets_the_body_and_stands_80_nm_inside_the_poly_end():
+    # as the kit's resistor: 202 um at a span of 70 um, three segments of 67.33 um, each strip 67.33 + 2 x 2.08 um
+    design = resistor.xhigh_po("r", 202, span=70)
+    bodies, strips, slots = boxes(design, "polyres"), boxes(design, "poly"), boxes(design, "licon")
+    for (_bx0, by0, _bx1, by1), (x0, y0, x1, y1) in zip(bodies, strips):
+        mine = sorted(s for s in slots if x0 <= s[0] and s[2] <= x1)
+        assert [(s[0] - x0, s[2] - x0) for s in mine] == [(80, 270)] * 2
+        assert [(s[1], s[3]) for s in mine] == [(y0 + 80, by0), (by1, y1 - 80)]
+
+
 def test_segments_stand_at_the_resistor_spacing():
     # 350 um bodies 210 nm apart, the precision resistors' least spacing, which also clears li of free heads
     design = resistor.xhigh_po("r", 1500, span=100)
