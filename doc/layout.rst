@@ -263,7 +263,7 @@ The oscillator
 
 ``relax_osc`` is drawn by the same technology. Its hand-drawn cells go through a row-and-channel generator (``rudder/layout/analog.py``) that reads the cell's subcircuit and a plan of rows in ``rudder/layout/oscillator.py``: every transistor of a row stands on one shared tap strip, a row of pfets in one n-well, a pfet whose body is not the row's rail in an n-well and tap of its own, and each row has a channel of met3 tracks above it, one a net, fed by met2 drops from the devices' met1 bars. Channels are joined on met4. Long devices are drawn compact, with their contact columns at the least room from the gate, so a one-finger nfet of l = 20 um is 21.16 um wide. The generator refuses a device under the kit's least size, a multiplier, and an nfet whose body is not VSS, since no p-well island is drawn.
 
-The res_xhigh_po template (``rudder/layout/resistor.py``) draws a w = 0.35 um body as straight segments side by side, each with its own heads and a 0.19 by 2.0 um licon slot, joined head to head on li into a series chain. Each slot meets the body, as the kit's own resistor draws it, and stands 80 nm inside the poly's end, so the array's NPC, 95 nm past the poly, encloses it by 0.175 um against the 0.1 um of licon.15. Signoff's LVS merges the series segments, and Magic extracts each at its drawn length. One PSDM, NPC and URPM cover the whole array. With an even number of segments both pins come out on the lower edge. The extracted chains differ from the schematic device by under 0.1% at tt (15 segments of 100 um: 11.0607 against 11.0637 MΩ), because each segment's own heads add 224 Ω and the card takes 0.059 um off each segment's length.
+The res_xhigh_po template (``rudder/layout/resistor.py``) draws a w = 0.35 um body as straight segments side by side, each with its own heads and a 0.19 by 2.0 um licon slot, joined head to head on li into a series chain. Each slot meets the body, as the kit's own resistor draws it, and stands 80 nm inside the poly's end, so the array's NPC, 95 nm past the poly, encloses it by 0.175 um against the 0.1 um of licon.15. Signoff's LVS merges the series segments, and Magic extracts each at its drawn length. One PSDM, NPC and URPM cover the whole array. With an even number of segments both pins come out on the lower edge. The extracted chains differ from the schematic device by under 0.1% at tt: 15 segments of 100 um, drawn by the template of commit 21143b1, extracted by ``signoff extract`` with a scratch configuration outside the repository and held at 1 V in ngspice at tt, 27 C, give 11.0578 against 11.0637 MΩ for one device of 1500 um; the card's heads and voltage terms act once a segment.
 
 The light lockout (``rudder/layout/lockout.py``) draws its regular parts as structures: the two diode-connected pfet_01v8_lvt strings, each device in its own n-well with its source tap and, where its far edge lies beyond the 15 um latch-up reach, a second tap under its gate bar; the tap capacitor banks of 14 by 14 um MIM units, each bottom plate its own met3 sheet; the bias stack of 160 nfets in rows of eight on shared diffusion; and the kick resistor. Its 36 logic devices go through the generator. Every structure and the whole lockout are DRC and LVS clean on their own.
 
