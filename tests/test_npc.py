@@ -3,8 +3,6 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-import numpy as np
-
 from rudder.layout import export, npc, resistor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,9 +53,8 @@ def test_flush_and_missing_npc_fail(tmp_path):
 
 
 def test_npc_in_two_abutting_pieces_is_one_enclosure(tmp_path):
-    lower, upper = around(LICON, 100, 100, 100, 100), around(LICON, 100, 100, 100, 100)
-    split = (lower[0], lower[1], lower[2], 85), (upper[0], 85, upper[2], upper[3])
-    assert npc.check(pad(tmp_path, list(split))) == (1, [])
+    x0, y0, x1, y1 = around(LICON, 100, 100, 100, 100)
+    assert npc.check(pad(tmp_path, [(x0, y0, x1, 85), (x0, 85, x1, y1)])) == (1, [])
 
 
 def test_licon_off_poly_is_not_held(tmp_path):
@@ -86,17 +83,9 @@ def test_missing_garbled_and_ambiguous_gds_fail(tmp_path):
 
 
 def test_resistor_heads_are_enclosed(tmp_path):
-    # each slot meets the body, 80 nm inside the poly's end, and the array's npc is 95 nm past the poly
+    # three segments, six slots, each 80 nm inside the poly's end under the array's npc 95 nm past the poly
     path = tmp_path / "r.gds"
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("r")
-    for (name, _purpose), xy in export.shapes(resistor.xhigh_po("r", 202, span=70)):
-        layer = {"licon": npc.LICON, "poly": npc.POLY, "npc": npc.NPC}.get(name)
-        if layer:
-            x0, y0, x1, y1 = (int(v) for v in np.sort(np.asarray(xy), axis=0).ravel())
-            cell.shapes(layout.layer(*layer)).insert(kdb.Box(x0, y0, x1, y1))
-    layout.write(str(path))
+    export.write_gds(resistor.xhigh_po("r", 202, span=70), path)
     assert npc.check(path) == (6, [])
 
 
