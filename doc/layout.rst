@@ -67,7 +67,7 @@ Magic's extraction counts met4 over capm, and the fringe of its edges, as coupli
 
 The extent of ``rp_nsw_4u``, the shape counts of a two-finger logic and power transistor, the power columns' ends, the via3 arrays of a met4 landing and of a channel strap, and a wide drop's via2 pair are checked against hand calculations in ``tests/test_layout.py``.
 
-Signoff's DRC does not check licon.15, NPC round each licon on poly by 0.1 um: Magic writes NPC itself round its poly contacts and has no rule on it, and the kit's KLayout deck checks NPC round poly licons only inside areaid.core (licon.6). ``rudder/layout/npc.py`` checks it on the flattened top cell, and ``tests/test_npc.py`` runs it on every GDS that the build draws but the MIM unit, which has no poly. Its cases hold an NPC 95 nm short on each side in turn, flush and missing NPC, NPC in two abutting pieces, a licon on diffusion, spots in the same order whichever is drawn first, and a missing, garbled or two-topped GDS, all of which fail but the pieces and the diffusion.
+Signoff's DRC does not check licon.15, NPC round each licon on poly by 0.1 um: Magic writes NPC itself round its poly contacts and has no rule on it, and the kit's KLayout deck checks NPC round poly licons only inside areaid.core (licon.6). ``rudder/layout/npc.py`` checks it on the flattened top cell, and ``tests/test_npc.py`` runs it on every GDS that the build draws but the MIM unit, which has no poly. Its cases hold NPC at 0.1 um, which passes, and 95 nm short on each side in turn, flush and missing, which fail at the licon's edge or middle; NPC in two abutting pieces and a licon on diffusion, which pass; two short spots drawn in either order, which come out in the same order; and a missing, garbled or two-topped GDS, which fails.
 
 The pump
 --------
