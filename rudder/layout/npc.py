@@ -8,11 +8,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LICON = (66, 44)
-POLY = (66, 20)
-NPC = (95, 20)
-# licon.15, in um
-ENCLOSURE = 0.1
+from .tech import LAYERS, RULES
+
+LICON, POLY, NPC = (LAYERS[name]["drawing"] for name in ("licon", "poly", "npc"))
 
 
 class NpcError(ValueError):
@@ -45,7 +43,7 @@ def check(path):
     top = tops[0]
     marked = _region(layout, top, LICON) & _region(layout, top, POLY)
     npc = _region(layout, top, NPC)
-    distance = round(ENCLOSURE / layout.dbu)
+    distance = round(RULES["npc_licon"] / 1000 / layout.dbu)
     spots = []
     for pair in npc.enclosing_check(marked, distance, False, kdb.Metrics.Euclidian).each():
         box = pair.second.bbox()

@@ -73,7 +73,7 @@ def draw_segment(params):
     d.rect("poly", 0, 0, w, top)
     d.rect("polyres", 0, HEAD, w, HEAD + length)
     reach = R["xres_licon_length"] + inset + R["li_licon_end"]
-    # each slot meets the body, as the kit draws it, with the poly and its npc past the outer end
+    # each slot meets the body, as the kit draws it, with 80 nm of poly past its outer end
     for net, low in (("R0", inset), ("R1", top - HEAD)):
         d.rect("licon", slot, low, slot + R["xres_licon_width"], low + R["xres_licon_length"])
         li = (0, 0, w, reach) if net == "R0" else (0, top - reach, w, top)
